@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# Makefile: netlists, benches, tests and sign-off of the clock PLL
+# ------------------------------------------------------------------------------
+
+PYTHON   := build/venv/bin/python
+CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_vco pll_buf pll_div
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN    := $(patsubst sch/%.sch,build/netlist/%.spice,$(wildcard $(CELLS:%=sch/%.sch)))
+CORNER   ?= tt
+
+.PHONY: all venv netlist loop ring counter pump preset test signoff clean
+
+all: netlist
+
+# Python environment
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Leaf cells
+netlist: venv $(DRAWN)
+
+build/netlist/%.spice: sch/%.sch tools/netlist.py $(wildcard sch/sym/*.sym) $(wildcard sch/*.sym)
+	$(PYTHON) tools/netlist.py $< $@
+
+# Benches at one corner
+loop ring counter pump preset: netlist
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# Tests and sign-off
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pll.toml
+
+signoff: netlist
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf build/netlist build/signoff build/bench

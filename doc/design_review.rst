@@ -1,0 +1,114 @@
+=============================
+Clock PLL design review table
+=============================
+
+1. Scope
+========
+
+The architecture was reviewed by reading it against the requirements and the
+locked limits, before any circuit was drawn. Each fault below was shown with a
+failing case, and the plan was changed to remove it. No limit was eased. A
+second reading of the plan added the cases R2-1 to R2-4, which were then run on
+the blocks where the blocks exist. The last column names the test, bench or
+run that covers each case, or the key under which it waits in
+``signoff/pending``.
+
+2. Faults and fixes
+===================
+
+The table lists each failing case with its severity and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - A filter of 8 kΩ, 16 pF and 0.52 pF with a 6.75 MHz crossover closes at 9.36 MHz because the C2 pole lifts the response, and a +15% trim error then passes 10.8 MHz.
+     - high
+     - Crossover 5.3 MHz, zero at fc/10, pole at 4·fc: 4 kΩ, 72 pF, 1.8 pF, 35 µA. Trim error held to ±22%, 5.7 to 10.5 MHz.
+     - Rows bandwidth_low and bandwidth_high (pending: ``model``).
+   * - DR-02
+     - At ff, R and C at 0.8 move the zero to fc/3.6 while the trim holds fc, giving 1.54 dB of peaking, 2.0 dB with a -32% trim.
+     - high
+     - Zero at fc/10 and pole at 4·fc keep peaking at or below 1.21 dB over R and C ±20% and trim ±22%.
+     - Row peaking (pending: ``model``).
+   * - DR-03
+     - A four-step binary band search can stop a full band step from the target; at ss, N = 15, lock then needs VCTRL = 0.183 V, outside the window.
+     - high
+     - A fifth count on the neighbouring band keeps the band whose count is nearer M, so lock lies within half a band step of V_mid.
+     - ``pllbench.loop.band_search`` and its tests; the ring bench prints band_step_max_pct against half_window_reach_pct. Logic-bench sweep across band gaps pending (``logic-bench``).
+   * - DR-04
+     - End bands were judged at V_mid, so an ss ring with f_max between 4.0 and 4.4 GHz passes range_high but fails calibration, and band 0 was never counted.
+     - high
+     - The neighbouring count measures band 0, and an end band fails only when lock is not detected within 4 µs of release.
+     - Pending: ``controller``, ``logic-bench``.
+   * - DR-05
+     - The bank capacitors follow cap_scale and the device capacitance does not, so at ss the top band step grows to 15% while the window shrinks, and overlap falls to 2.2%.
+     - high
+     - Fine range at least 25% of f over the window at tt and 21% at ss, span 1.35 to 5.4 GHz at tt.
+     - Rows band_overlap, band_overlap_crossed and band_overlap_wire2 (ring bench).
+   * - DR-06
+     - At ss, 50 nA of leakage over a trimmed 22.8 µA pump and 5% mismatch give a static offset of 10.8 ps against the 10 ps lock limit.
+     - high
+     - 35 µA pump with 4 kΩ, and leakage onto VCTRL under 15 nA at 125 °C so the offset stays under 4 ps.
+     - Pump bench prints leak_na and static_offset_ps; the loop bench prints static_offset_ps beside lock_error_ps.
+   * - DR-07
+     - A preset 0.4% off frequency leaves 21 ps of error after 400 ns because the slow tail has the R·C1 time constant of 288 ns.
+     - high
+     - VCTRL preset to the lock voltage found by two short open-loop transistor runs, a 100 ps step at 100 ns and a 500 ns run.
+     - Loop bench prints preset_error_ppm and previous_error_ps beside lock_error_ps; rows lock_typical and lock_corners.
+   * - DR-08
+     - At 100 time points a period, the 400 ns transistor loop takes 27 to 56 minutes a corner.
+     - medium
+     - 5 ps maximum step and a 40 minute bench limit, timed at tt first; the two-run form where a corner passes 30 minutes.
+     - Loop bench prints loop_cpu_s; bench times are recorded in the datasheet.
+   * - DR-09
+     - A code K/Δcount above 31 was clamped and counted as success; cold with R +20% needs code 35.
+     - medium
+     - Weak-inversion bias keeps the code range 7 to 23, and a code outside 1 to 31 sets cal_fail (trim range) while the loop is still released.
+     - ``pllbench.loop.trim_code`` and its tests; controller cases pending (``controller``).
+   * - DR-10
+     - A lock detector that accepts ±1 count a window reports lock 1.6% off frequency and never flags loss of lock.
+     - medium
+     - Lock after 4 windows of exactly 64, loss of lock after 2 windows that are not.
+     - Pending: ``controller``, ``logic-bench``.
+   * - DR-11
+     - A ring at -96 dBc/Hz at 6 MHz gives 3.8 ps in total against 4 ps.
+     - medium
+     - Ring target -99 dBc/Hz at 6 MHz, ring power up to 2 mW.
+     - Row jitter (pending: ``noise-bench``).
+   * - DR-12
+     - The bandwidth stack took ±5% for pump current although the window allowed 10%.
+     - low
+     - Pump current within 5% over V_mid ± 60 mV and 10% over the window.
+     - Pump bench prints icp_dev_mid_pct and icp_dev_window_pct at every corner.
+   * - DR-13
+     - Released on band 0 with the target out of reach, VCTRL runs to the rail, and a counter that miscounts there makes the loop run away.
+     - medium
+     - The counter divides correctly up to the ring's band-0 frequency with VCTRL at the pump's upper rail, at every corner.
+     - Counter bench prints f_max_ghz at every corner; the margin against the ring's top is pending (``model``).
+   * - R2-1
+     - Four pseudo-differential stages have a static state with equal outputs in each stage, which only the latches oppose, and a ring bench started differentially would never show it.
+     - high
+     - Latches sized against the main inverters so that the equal-output state is unstable; every ring-bench run starts from it through the EN edge.
+     - Ring bench, every band and both window ends at every corner.
+   * - R2-2
+     - A loop 0.3% slow slips a reference cycle every 5.2 windows, so four windows of exactly 64 still occur and lock is reported.
+     - high
+     - Add a phase check to the lock detector: each reference cycle whose UP or DN pulse exceeds a set width is flagged, and flagged cycles block lock and, repeated, signal loss of lock.
+     - Pending: ``controller``, ``logic-bench`` (cases 0.3% and 0.5% off).
+   * - R2-3
+     - Trimmed at -40 °C and heated to 125 °C, a bias with I·R proportional to U_T raises pump current times R by 1.71, and the bandwidth leaves 10.8 MHz.
+     - high
+     - A bias whose I·R is nearly flat over temperature, with the replica trim kept.
+     - Preset bench prints ibias_ir_drift_pct at every corner; model cases trimmed at one temperature end and measured at the other pending (``model``).
+   * - R2-4
+     - Threshold mismatch of 20 mV for one fin gives about 11% sigma on the ratio of pump and preset currents with 16-fin mirrors, against a ±3% budget.
+     - high
+     - Mirror devices sized from the ratio budget, and pump, preset and bias benches run with fixed-seed offsets into the model's bandwidth rows.
+     - Mirror sizes in the pump and preset schematics; the mismatch runs pending (``mismatch-trim``).

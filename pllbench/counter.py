@@ -1,0 +1,344 @@
+# ------------------------------------------------------------------------------
+# counter.py: feedback counter speed and power bench
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+import time
+
+import numpy as np
+
+from . import spice
+from .measure import MeasureError, crossings
+
+# ------------------------------------------------------------------------------
+# Bench plan
+# ------------------------------------------------------------------------------
+
+RATIOS          = range(8, 17)
+F_FLOOR         = 2e9           # lowest ring frequency
+F_CEILING       = 16e9          # top of the search
+F_SETTLE        = 4e9           # clock before the first reload
+COARSE_RUNGS    = 4             # first ladder, F_FLOOR to F_CEILING
+FINE_RUNGS      = 3             # rungs inside a bracket
+RESOLUTION      = 1.05          # last pass to first fail
+PERIODS         = 3             # FB periods checked at each rung
+POWER_F         = 4e9
+POWER_N         = 16
+POWER_SETTLE    = 33            # power-up to the first reload, at most
+SOURCE_EDGE     = 20e-12
+PHASE_LOAD      = 20e-15        # clock output load that PH0's buffer also drives
+FB_LOAD         = 1e-15         # PFD input
+MAX_STEP        = 10e-12
+MAX_STEP_COLD   = 5e-12         # below 0 degC
+TAIL            = 2             # cycles after the last rung
+SOURCE_DELAY    = 50e-12        # first source edge
+
+# ------------------------------------------------------------------------------
+# Clock schedule
+# ------------------------------------------------------------------------------
+
+
+def ladder(low, high, rungs):
+    """Geometric frequencies from low to high, both included."""
+    if rungs < 2 or not 0 < low < high:
+        raise MeasureError("a ladder needs two rungs or more and 0 < low < high")
+    return [low * (high / low) ** (index / (rungs - 1)) for index in range(rungs)]
+
+
+def inside(low, high, rungs):
+    """Geometric frequencies strictly between low and high."""
+    if rungs < 1 or not 0 < low < high:
+        raise MeasureError("a bracket needs a rung or more and 0 < low < high")
+    return [low * (high / low) ** (index / (rungs + 1)) for index in range(1, rungs + 1)]
+
+
+def schedule(ratio, frequencies, settle_hz=F_SETTLE):
+    """Period of every source cycle, and the first and last cycle of each rung.
+
+    The counter starts in reload, so its FB edges follow clock edges ratio - 1,
+    2 * ratio - 1 and so on (counted from zero). The cycles before the first of
+    them run at settle_hz. Each rung then holds PERIODS whole FB periods and ends
+    with the cycle that opens at its last FB edge's clock edge, so that the
+    register's capture at that edge is judged at the rung's own frequency.
+    TAIL cycles at the end let the last FB edge arrive.
+    """
+    if ratio < 2 or not frequencies or min(frequencies) <= 0 or settle_hz <= 0:
+        raise MeasureError("a schedule needs a ratio of 2 or more and positive frequencies")
+    periods = [1 / settle_hz] * (ratio - 1)
+    rungs = []
+    for rung, frequency in enumerate(frequencies):
+        cycles = PERIODS * ratio + (rung == 0)
+        rungs.append((len(periods), len(periods) + cycles - 1))
+        periods += [1 / frequency] * cycles
+    periods += [1 / frequencies[-1]] * TAIL
+    return np.array(periods), rungs
+
+
+def source_pwl(periods, delay, edge):
+    """PWL pairs of a 0 to vdd clock with the given cycle periods, high for half of each."""
+    points = ["0 0"]
+    start = delay
+    for period in periods:
+        half = period / 2
+        points += [f"{start:.6e} 0", f"{start + edge:.6e} {{vdd}}",
+                   f"{start + half:.6e} {{vdd}}", f"{start + half + edge:.6e} 0"]
+        start += period
+    return " ".join(points), start
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+
+def period_verdicts(clock_edges, fb_edges, ratio, first_cause, periods):
+    """Pass or fail of each FB period, from the clock edge that each FB edge should follow.
+
+    FB edge m (from zero) must follow clock edge first_cause + m * ratio by the
+    latency of the first FB edge, within half a local clock period. The first
+    latency must be shorter than the clock period before its edge. A missing
+    or extra FB edge, or a count off by one, fails that period and the ones after.
+    """
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if ratio < 2 or periods < 1:
+        raise MeasureError("period_verdicts needs a ratio of 2 or more and a period to check")
+    if clock_edges.size < 2 or fb_edges.size < 1:
+        raise MeasureError("no clock or no FB edges")
+    if not 1 <= first_cause < clock_edges.size - 1:
+        raise MeasureError(f"clock edge {first_cause} is not in the run")
+    latency = fb_edges[0] - clock_edges[first_cause]
+    if not 0 < latency < clock_edges[first_cause] - clock_edges[first_cause - 1]:
+        raise MeasureError(f"the first FB edge lies {latency * 1e12:.0f} ps from its clock edge")
+    verdicts = np.zeros(periods, bool)
+    for period in range(periods):
+        cause, index = first_cause + (period + 1) * ratio, period + 1
+        if index >= fb_edges.size or cause + 1 >= clock_edges.size:
+            break
+        local = clock_edges[cause + 1] - clock_edges[cause]
+        if abs(fb_edges[index] - clock_edges[cause] - latency) >= local / 2:
+            break
+        verdicts[period] = True
+    return verdicts
+
+
+def highest_pass(frequencies, verdicts, ratio):
+    """Highest rung below the first failing one, or None when the first rung fails.
+
+    verdicts holds one entry for each FB period, PERIODS to a rung in order.
+    """
+    verdicts = np.asarray(verdicts, bool)
+    if len(frequencies) < 1 or verdicts.size != PERIODS * len(frequencies):
+        raise MeasureError(f"{verdicts.size} period verdicts for {len(frequencies)} rungs")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("rungs must rise in frequency")
+    best = None
+    for rung, frequency in enumerate(frequencies):
+        if not verdicts[rung * PERIODS:(rung + 1) * PERIODS].all():
+            break
+        best = frequency
+    return best
+
+
+def clock_delivered(periods, clock_edges, delay):
+    """Number of leading source cycles whose rising edge reached the counter's clock pin."""
+    periods, clock_edges = np.asarray(periods, float), np.asarray(clock_edges, float)
+    if periods.size < 1 or clock_edges.size < 1:
+        raise MeasureError("no source cycles or no clock edges")
+    starts = delay + np.concatenate(([0.0], np.cumsum(periods)[:-1]))
+    offset = clock_edges[0] - starts[0]
+    if not 0 < offset < periods[0]:
+        raise MeasureError(f"the first clock edge lies {offset * 1e12:.0f} ps after its source edge")
+    count = 0
+    for index, start in enumerate(starts):
+        if index >= clock_edges.size or abs(clock_edges[index] - start - offset) >= periods[index] / 2:
+            break
+        count += 1
+    return count
+
+
+def cycles_between(clock_edges, fb_edges):
+    """Clock cycles between successive FB edges, from each edge's place among the clock edges."""
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if clock_edges.size < 2 or fb_edges.size < 2:
+        raise MeasureError("two clock and two FB edges are needed")
+    if fb_edges[0] < clock_edges[0] or fb_edges[-1] > clock_edges[-1]:
+        raise MeasureError("FB edges lie outside the clock edges")
+    return np.diff(np.interp(fb_edges, clock_edges, np.arange(clock_edges.size)))
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source over [start, stop]; ngspice gives its current as negative."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal arrays")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window is not inside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    drawn = -np.interp(grid, time, current)
+    power = vdd * np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid)) / (stop - start)
+    if power <= 0:
+        raise MeasureError("the counter supply delivers no power")
+    return power
+
+
+def worst(results):
+    """(lowest f_max, the ratio that sets it); the lower ratio wins a tie."""
+    if not results:
+        raise MeasureError("no ratios measured")
+    ratio = min(results, key=lambda key: (results[key], key))
+    return results[ratio], ratio
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+
+def deck(ratio, periods, reload_start=True):
+    bits = " ".join("vdd_div" if ratio >> bit & 1 else "0" for bit in range(5))
+    pwl, stop = source_pwl(periods, SOURCE_DELAY, SOURCE_EDGE)
+
+    # The run skips the operating point (uic) because the kit's models give no DC solution
+    # for the counter at -40 degC. Below 0 degC the step is also halved, as trap integration
+    # stalls on the drive inverters at 10 ps. The reload start holds the register at LDB = 0.
+    start = ".ic v(xdut.rc)={vdd} v(xdut.ldb)=0" if reload_start else ""
+    step = MAX_STEP_COLD if spice.corner_parameter("temp", 25) < 0 else MAX_STEP
+    return f"""
+.subckt bench_inv a y vdd vss fins=2
+N1 y a vdd vdd pmos_lvt l=20n nfin=fins
+N2 y a vss vss nmos_lvt l=20n nfin=fins
+.ends bench_inv
+
+* supplies
+Vbench vdd 0 {{vdd}}
+Vdiv vdd_div 0 {{vdd}}
+
+* clock source, kit inverters and PH0 buffer
+Vsource src 0 pwl({pwl})
+Xdrive1 src drive1 vdd 0 bench_inv fins=2
+Xdrive2 drive1 drive2 vdd 0 bench_inv fins=6
+Xbuf vdd 0 drive2 clk pll_buf
+Cdrive1 drive1 0 {{0.15f*wire_scale}}
+Cdrive2 drive2 0 {{0.15f*wire_scale}}
+Cphase clk 0 {{{PHASE_LOAD:.3e}+0.15f*wire_scale}}
+
+* counter and PFD input load
+Xdut vdd_div 0 clk {bits} fb pll_div
+Cfb fb 0 {{{FB_LOAD:.3e}+0.15f*wire_scale}}
+{start}
+.tran 1p {stop:.6e} 0 {step:.3e} uic
+"""
+
+
+def simulate(ratio, periods, name, reload_start=True):
+    waves, _ = spice.run_waves(deck(ratio, periods, reload_start), name, ["v(clk)", "v(fb)", "i(vdiv)"])
+    vdd = spice.corner_parameter("vdd")
+    clock = crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
+    fb = crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
+
+    # The run starts from zero on every node, so FB can rise once before the first clock edge.
+    if clock.size:
+        fb = fb[fb > clock[0]]
+    return waves, clock, fb
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+
+def try_rungs(ratio, frequencies, name):
+    """Highest passing rung of one run, or None when its first rung fails."""
+    periods, rungs = schedule(ratio, frequencies, min(F_SETTLE, frequencies[0]))
+    _, clock, fb = simulate(ratio, periods, name)
+    verdicts = period_verdicts(clock, fb, ratio, ratio - 1, PERIODS * len(frequencies))
+
+    # A rung whose source edges did not all reach the counter fails with those above it.
+    delivered = clock_delivered(periods, clock, SOURCE_DELAY)
+    for rung, (_, last) in enumerate(rungs):
+        if delivered < last + 2:
+            verdicts[rung * PERIODS:] = False
+            break
+    return highest_pass(frequencies, verdicts, ratio)
+
+
+def next_rungs(passed, failed):
+    """Rungs of the next run from the bracket so far, or None when the search is done."""
+    if passed is None:
+        if failed <= F_FLOOR * 1.0001:
+            raise MeasureError(f"the counter fails at {F_FLOOR / 1e9:.1f} GHz, the bottom of the search")
+        low = max(F_FLOOR, failed / RESOLUTION ** FINE_RUNGS)
+        return ladder(low, failed / RESOLUTION, FINE_RUNGS) if low < failed / RESOLUTION else [F_FLOOR]
+    if failed is None:
+        if passed >= F_CEILING / 1.0001:
+            return None
+        above = [passed * RESOLUTION ** step for step in range(1, FINE_RUNGS + 1)]
+        return [frequency for frequency in above if frequency < F_CEILING] + [F_CEILING] \
+            if above[-1] >= F_CEILING else above
+    if failed / passed <= RESOLUTION * 1.0001:
+        return None
+    return inside(passed, failed, FINE_RUNGS)
+
+
+def search(ratio, guess=None):
+    """Highest input frequency divided right at this ratio, within RESOLUTION of the lowest failing one."""
+    if guess is None:
+        frequencies = ladder(F_FLOOR, F_CEILING, COARSE_RUNGS)
+    else:
+        frequencies = [guess] + ([min(guess * RESOLUTION, F_CEILING)] if guess < F_CEILING / 1.0001 else [])
+    passed = failed = None
+    for run in range(1, 12):
+        best = try_rungs(ratio, frequencies, f"n{ratio}_run{run}")
+        if best is not None:
+            passed = best if passed is None else max(passed, best)
+        above = [frequency for frequency in frequencies if best is None or frequency > best]
+        if above:
+            failed = above[0] if failed is None else min(failed, above[0])
+        frequencies = next_rungs(passed, failed)
+        if frequencies is None:
+            return passed
+    raise MeasureError(f"N = {ratio}: the search did not close")
+
+
+def power(name="power"):
+    """Counter supply power at POWER_F and POWER_N, from power-up, over whole FB periods after the first reload."""
+    cycles = POWER_SETTLE + PERIODS * POWER_N + TAIL
+    waves, clock, fb = simulate(POWER_N, np.full(cycles, 1 / POWER_F), name, reload_start=False)
+    fb = fb[fb < clock[-1]]
+    counts = cycles_between(clock, fb)
+    if counts.size < PERIODS or np.any(np.abs(counts[-PERIODS:] - POWER_N) > 0.25):
+        raise MeasureError(f"from power-up the counter does not divide by {POWER_N}: {np.round(counts, 2)}")
+    vdd = spice.corner_parameter("vdd")
+    return average_power(waves["time"], waves["i(vdiv)"], vdd, fb[-PERIODS - 1], fb[-1])
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+
+def main():
+    begun = time.process_time()
+    results, guess = {}, None
+    for ratio in RATIOS:
+        results[ratio] = guess = search(ratio, guess)
+        print(f"# N = {ratio}: {guess / 1e9:.2f} GHz", file=sys.stderr)
+    lowest, ratio = worst(results)
+    if lowest >= F_CEILING / 1.0001:
+        print(f"# every ratio divides right at the top of the search, {F_CEILING / 1e9:.0f} GHz", file=sys.stderr)
+    watts = power()
+    print(f"f_max_ghz = {lowest / 1e9:.3f}")
+    print(f"f_max_n8_ghz = {results[8] / 1e9:.3f}")
+    print(f"f_max_n16_ghz = {results[16] / 1e9:.3f}")
+    print(f"n_worst = {ratio}")
+    print(f"power_uw = {watts * 1e6:.1f}")
+    print(f"# bench CPU {time.process_time() - begun:.0f} s in Python", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasureError) as error:
+        sys.exit(f"counter: {error}")

@@ -1,0 +1,486 @@
+# ------------------------------------------------------------------------------
+# loop.py: calibration and closed loop on transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .edges import lock_figures, phase_errors, spur_dbc, spur_from_phase
+from .measure import MeasureError, crossings, frequency
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Loop plan
+# ------------------------------------------------------------------------------
+
+F_REF        = 250e6
+T_REF        = 1 / F_REF
+N_LOOP       = 16
+M_BAND       = 256          # reference cycles a band count
+M_TRIM       = 1024         # reference cycles a trim count
+R_RATIO      = 5e3 / 4e3    # R_th over the filter resistor
+I_RATIO      = 15e-6 / 2.5e-6  # I_t over the pump's unit current
+FC_TARGET    = 5.3e6        # open-loop crossover
+CODE_LIMITS  = (1, 31)
+
+# The trim constant is code times delta count. Only ratios and counts remain in it.
+K_TRIM = round(2 * M_TRIM * T_REF * I_RATIO * R_RATIO * 2 * math.pi * FC_TARGET)
+
+STEP_TIME    = 100e-9
+STEP_SIZE    = 100e-12
+RUN_TIME     = 500e-9
+MAX_STEP     = 5e-12
+EDGE_TIME    = 25e-12       # reference source edges
+PHASE_LOAD   = 20e-15       # external load on each clock output
+SETTLE_TIME  = 2e-9         # ring start before a count
+COUNT_TIME   = 4e-9         # ring edges counted after it
+
+CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_vco", "pll_buf", "pll_div"]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# Cells swapped for their stand-ins on the development bench
+STAND_INS = set()
+
+
+def cell(name):
+    return f"beh_{name}" if name in STAND_INS else name
+
+
+def stand_in_include():
+    return f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"' if STAND_INS else ""
+
+
+# ------------------------------------------------------------------------------
+# Counting, as the controller does it
+# ------------------------------------------------------------------------------
+
+def count(frequency_hz, divide, cycles):
+    """Divided-clock edges counted over a number of reference cycles."""
+    if frequency_hz <= 0 or divide <= 0:
+        raise LoopError("count needs a positive frequency and ratio")
+    return math.floor(frequency_hz / divide * cycles * T_REF)
+
+
+def band_search(count_of_band, target=M_BAND):
+    """Binary search over four band bits, then the neighbouring band; the band whose count is nearer target wins.
+
+    count_of_band(band) returns the divided-clock count over M_BAND reference cycles.
+    Returns (band, {band: count}).
+    """
+    counts, band = {}, 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        counts[trial] = count_of_band(trial)
+        if counts[trial] <= target:
+            band = trial
+    if band not in counts:
+        counts[band] = count_of_band(band)
+    neighbour = band + 1 if counts[band] < target else band - 1
+    if 0 <= neighbour <= 15:
+        counts[neighbour] = count_of_band(neighbour)
+        if abs(counts[neighbour] - target) < abs(counts[band] - target):
+            band = neighbour
+    return band, counts
+
+
+def trim_code(delta_count):
+    """(pump code, fault): K over delta count, clamped to the code range."""
+    if delta_count <= 0:
+        return CODE_LIMITS[0], "no tuning"
+    code = round(K_TRIM / delta_count)
+    if code < CODE_LIMITS[0] or code > CODE_LIMITS[1]:
+        return min(max(code, CODE_LIMITS[0]), CODE_LIMITS[1]), "trim range"
+    return code, ""
+
+
+def bits(value, width, names):
+    return {f"{names}{index}": (value >> index) & 1 for index in range(width)}
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def supplies(codes):
+    lines = ["Vdd vdd 0 {vdd}"]
+    for name, level in codes.items():
+        lines.append(f"V{name.lower()} {name.lower()} 0 {{{level}*vdd}}")
+    return lines
+
+
+def core_text():
+    """pll_core, with the blocks in STAND_INS swapped for their stand-ins."""
+    text = (ROOT / "spice" / "pll_core.spice").read_text()
+    for name in STAND_INS:
+        text = re.sub(rf"(?m)^(x\S+\s.*\s){name}\s*$", rf"\g<1>beh_{name}", text)
+    return text
+
+
+# Stimuli are smooth expressions of time with no breakpoints. A PWL or PULSE
+# breakpoint that lands within rounding of a regular time point makes ngspice
+# stop with a time step of 1e-24 s while the ring runs.
+
+def smooth_step(start, width=EDGE_TIME):
+    """Expression rising from 0 to 1 around start, 10 to 90% in about width."""
+    return f"0.5*(1+tanh((time-{start:.6e})/{width / 2.2:.6e}))"
+
+
+def reference_expression(first_edge, step_time, step_size):
+    """The reference as a B-source expression: 50% duty, real edges, a phase step at step_time.
+
+    Every edge at or after step_time moves by step_size. The move is made in the
+    middle of the low half-period before, so the level does not change, and the
+    reference stays low until a quarter period before its first edge.
+    """
+    sharpness = 2.2 * T_REF / (2 * math.pi * EDGE_TIME)
+    quiet = first_edge + math.ceil((step_time - first_edge) / T_REF - 1e-6) * T_REF - T_REF / 4
+    shift = f"{step_size:.6e}*{smooth_step(quiet, T_REF / 8)}"
+    phase = f"2*pi*(time-{first_edge:.6e}-{shift})/{T_REF:.6e}"
+    gate = smooth_step(first_edge - T_REF / 4, T_REF / 8)
+    return f"{{vdd}}*{gate}*0.5*(1+tanh({sharpness:.4f}*sin({phase})))"
+
+
+def reference_source(first_edge, stop, step_time, step_size):
+    """The bench's reference: the expression into two kit inverters, whose output is the source impedance.
+
+    A resistor from an ideal source into the reference buffer's gate made a node
+    of 0.1 ps that stopped trapezoidal integration on the reference edge.
+    """
+    expression = reference_expression(first_edge, step_time, step_size).replace("{vdd}", "v(vdd)")
+    return "\n".join([
+        f"Bref ref_drive 0 V = {expression}",
+        "Nref_p1 ref_mid ref_drive vdd vdd pmos_lvt l=20n nfin=4",
+        "Nref_n1 ref_mid ref_drive 0 0 nmos_lvt l=20n nfin=3",
+        "Nref_p2 ref ref_mid vdd vdd pmos_lvt l=20n nfin=8",
+        "Nref_n2 ref ref_mid 0 0 nmos_lvt l=20n nfin=6",
+        "Cwire_ref_mid ref_mid 0 {0.15f*wire_scale}",
+        "Cwire_ref ref 0 {0.15f*wire_scale}",
+    ])
+
+
+def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=None, max_step=MAX_STEP):
+    """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
+
+    The pump is enabled at pump_on, half a reference period before an aligned
+    reference edge, because a feedback edge with no reference edge before it
+    would hold DN for a whole period and pull VCTRL far off its preset.
+    """
+    names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
+    levels = {name: codes[name] for name in names}
+    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    lines = [core_text(), stand_in_include()] + supplies(levels)
+    pump = "0" if pump_on is None else f"V = v(vdd)*{smooth_step(pump_on)}"
+    lines += [
+        f"Ben_pump en_pump 0 {pump}" if pump_on is not None else "Ven_pump en_pump 0 0",
+        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
+        reference,
+        "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi b0 b1 b2 b3 t0 t1 t2 t3 t4"
+        " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb pll_core",
+    ]
+    for phase in ("clk0", "clk90", "clk180", "clk270"):
+        lines.append(f"Cload_{phase} {phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}")
+    lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.{filter_node})={vctrl:.6f}")
+    lines.append(f".tran 1p {stop:.4e} 0 {max_step:.3e}")
+    return "\n".join(lines)
+
+
+def filter_node():
+    """The inner node of pll_lf between R and C1, read from its netlist."""
+    _, netlist = spice.environment_files()
+    text = netlist.read_text()
+    match = re.search(r"(?ims)^\.subckt\s+pll_lf\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise LoopError("the netlist holds no pll_lf")
+    ports = {word.lower() for word in match[1].split()}
+    inner = []
+    for line in match[2].splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "r":
+            inner += [node for node in words[1:3] if node.lower() not in ports | {"0"}]
+    if len(set(inner)) != 1:
+        raise LoopError(f"pll_lf has no single node between R and C1: {sorted(set(inner))}")
+    return inner[0]
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def preset_voltages(folder):
+    """V_mid, V_lo and V_hi of the transistor presets, each on its own loaded filter."""
+    lines = [stand_in_include(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
+    selections = {"mid": ("low", "low"), "lo": ("high", "low"), "hi": ("low", "high")}
+    for name, (select_lo, select_hi) in selections.items():
+        lines += [f"xbias_{name} vdd 0 en ibn_cp_{name} ibn_pre_{name} {cell('pll_bias')}",
+                  f"xcp_{name} vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 ibn_cp_{name} vctrl_{name} {cell('pll_cp')}",
+                  f"xpreset_{name} vdd 0 ibn_pre_{name} en {select_lo} {select_hi} vctrl_{name} {cell('pll_preset')}",
+                  f"xlf_{name} vctrl_{name} 0 {cell('pll_lf')}"]
+    lines += [".op", ".control", "run", *[f"print v(vctrl_{name})" for name in selections], ".endc"]
+    text = spice.run("\n".join(lines), "presets", folder)
+    found = {}
+    for name in selections:
+        match = re.search(rf"(?m)^v\(vctrl_{name}\)\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise LoopError(f"no operating point for the {name} preset")
+        found[name] = float(match[1])
+    return found
+
+
+def ring_frequency(band, vctrl, folder, tag):
+    """Frequency of the loaded ring (ring, buffers, counter) at a band and control voltage."""
+    codes = bits(band, 4, "B") | bits(N_LOOP, 5, "N")
+    lines = [stand_in_include()] + supplies(codes) + [
+        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
+        f"Vctrl vctrl 0 {vctrl:.6f}",
+        f"xvco vdd 0 en_vco vctrl b0 b1 b2 b3 ph0 ph90 ph180 ph270 {cell('pll_vco')}",
+    ]
+    for phase in ("0", "90", "180", "270"):
+        lines += [f"xbuf{phase} vdd 0 ph{phase} clk{phase} {cell('pll_buf')}",
+                  f"Cload{phase} clk{phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}",
+                  f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
+    lines += [f"xdiv vdd 0 clk0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
+              f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 1p"]
+    waves, _ = spice.run_waves("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder)
+    return frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=SETTLE_TIME)
+
+
+def vdd_now():
+    return spice.corner_parameter("vdd")
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def edge_times(waves, name):
+    return crossings(waves["time"], waves[name], 0.5 * vdd_now(), "rise")
+
+
+def open_loop(codes, vctrl, node, folder, tag, stop=14e-9):
+    """Pump off: the ring's frequency, the counter's edges and the delays at a preset control voltage."""
+    reference = reference_source(4e-9, stop, 1.0, 0.0)
+    body = core_deck(codes, reference, vctrl, node, stop, max_step=2e-12)
+    waves, _ = spice.run_waves(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
+    clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
+    rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=stop / 3)
+    late = feedback[feedback > stop / 3]
+    if late.size < 2:
+        raise LoopError(f"open_{tag}: the counter gave {late.size} edges after {stop / 3 * 1e9:.1f} ns")
+    periods = np.round(np.diff(late) * rate).astype(int)
+    if np.any(periods != N_LOOP):
+        raise LoopError(f"open_{tag}: the counter divides by {sorted(set(periods))}, not {N_LOOP}")
+    previous = np.array([clock[clock < edge][-1] for edge in late])
+    return {"frequency": rate, "fb": feedback, "fb_delay": float(np.median(late - previous)),
+            "ref_delay": float(np.median(edge_times(waves, "v(xcore.ref_sq)")[:2] - edge_times(waves, "v(ref_drive)")[:2]))}
+
+
+def aligned_reference(feedback_edge, ref_delay, earliest=6e-9):
+    """First reference edge that lands at the PFD with a feedback edge, a whole number of periods after earliest."""
+    first = feedback_edge - ref_delay
+    return first - math.floor((first - earliest) / T_REF) * T_REF
+
+
+def full_loop(codes, vctrl, node, first_reference, folder):
+    """Every block on transistors, 500 ns with the reference step."""
+    reference = reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE)
+    body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=first_reference - T_REF / 2)
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
+    waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
+    reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
+    return waves, reference, feedback, edge_times(waves, "v(clk0)")
+
+
+def settling_loop(codes, fit, vctrl, node, folder):
+    """Ring and counter as the fitted stand-in, every other block on transistors, 500 ns with the reference step."""
+    frequency_hz = fit["f0"]
+    lag = fit["fb_delay"] * frequency_hz
+    first_feedback = (N_LOOP + lag) / frequency_hz
+    first_reference = aligned_reference(first_feedback, fit["ref_delay"])
+    levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
+    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    pump_on = first_reference - T_REF / 2
+    lines = [f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"'] + supplies(levels) + [
+        f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}",
+        "Ven_vco en_vco 0 {vdd}",
+        reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE),
+        "xbias    vdd 0 en_bias ibn_cp ibn_pre pll_bias",
+        "xrefbuf  vdd 0 ref ref_sq pll_refbuf",
+        "xpfd     vdd 0 ref_sq fb en_pump up upb dn dnb pll_pfd",
+        "xcp      vdd 0 up upb dn dnb en_pump t0 t1 t2 t3 t4 ibn_cp vctrl pll_cp",
+        "xlf      vctrl 0 pll_lf",
+        "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi vctrl pll_preset",
+        f"xosc     vdd 0 en_vco vctrl fb phase beh_ring_counter f0={fit['f0']:.9e} k1={fit['k1']:.6e}"
+        f" k2={fit['k2']:.6e} v0={fit['v0']:.6f} divide={N_LOOP} lag={lag:.6f}",
+    ]
+    for net in ("ref_sq", "fb", "up", "upb", "dn", "dnb", "vctrl", "ibn_cp", "ibn_pre"):
+        lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
+    lines += [f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {MAX_STEP:.3e}"]
+    signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)"]
+    waves = spice.run_waves("\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
+    return waves, edge_times(waves, "v(ref_sq)"), edge_times(waves, "v(fb)")
+
+
+def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, offset=60e-12):
+    """Every block on transistors, started in lock with the reference a little late, for a few reference cycles.
+
+    The late reference makes the feedback lead, so the pump must pull VCTRL down
+    and the phase error must shrink: the correction of the right sign.
+    """
+    stop = first_reference + (cycles + 0.25) * T_REF
+    reference = reference_source(first_reference + offset, stop, 1.0, 0.0)
+    body = core_deck(codes, reference, vctrl, node, stop, pump_on=first_reference - T_REF / 2)
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
+    waves = spice.run_waves(body, "cycles", signals, folder, timeout_s=60 * 60)[0]
+    clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
+    pairs = phase_errors(edge_times(waves, "v(xcore.ref_sq)"), feedback, T_REF)
+    pairs = pairs[pairs[:, 0] > first_reference]
+    if pairs.shape[0] < cycles - 1:
+        raise LoopError(f"the transistor run gave {pairs.shape[0]} phase errors in {cycles} cycles")
+    inside = [(clock > start) & (clock <= end) for start, end in zip(feedback[:-1], feedback[1:])]
+    counted = [int(np.count_nonzero(window)) for window in inside if feedback[0] > first_reference - T_REF]
+    time_axis, vctrl_wave = waves["time"], waves["v(xcore.vctrl)"]
+    start_index = np.searchsorted(time_axis, first_reference)
+    window = time_axis >= stop - 5 * T_REF
+    power = -np.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+    return {"count_min": min(counted), "count_max": max(counted),
+            "error_first_ps": pairs[0, 1] * 1e12, "error_last_ps": pairs[-1, 1] * 1e12,
+            "vctrl_change_mv": (vctrl_wave[-1] - vctrl_wave[start_index]) * 1e3,
+            "power_mw": power * vdd_now() * 1e3}
+
+
+def settled_figures(reference, feedback):
+    pairs = phase_errors(reference, feedback, T_REF)
+    after = pairs[pairs[:, 0] > STEP_TIME]
+    worst_last, worst_previous, offset = lock_figures(after[:, 1])
+    return {"lock_error_ps": worst_last * 1e12, "previous_error_ps": worst_previous * 1e12,
+            "static_offset_ps": offset * 1e12}, pairs
+
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def quadratic(points):
+    """f0, k1, k2 of f = f0 + k1 (v - v0) + k2 (v - v0)^2 through three (v, f) points, about the middle one."""
+    (v_low, f_low), (v_mid, f_mid), (v_high, f_high) = sorted(points)
+    k2, k1, f0 = np.polyfit([v_low - v_mid, 0.0, v_high - v_mid], [f_low, f_mid, f_high], 2)
+    return {"v0": v_mid, "f0": f0, "k1": k1, "k2": k2}
+
+
+def lock_voltage(fit, target):
+    """The control voltage at which the fitted quadratic gives the target frequency, on the rising side."""
+    a, b, c = fit["k2"], fit["k1"], fit["f0"] - target
+    if b <= 0:
+        raise LoopError("the ring's gain is not positive")
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        raise LoopError("the fitted ring never reaches the target frequency")
+    step = -2 * c / (b + math.sqrt(discriminant))
+    return fit["v0"] + step
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Calibrate on transistors and close the loop at N = 16")
+    parser.add_argument("--behavioural", default="", help="comma-separated cells to swap for stand-ins")
+    parser.add_argument("--full", action="store_true", help="run the 500 ns loop with every block on transistors")
+    arguments = parser.parse_args(argv)
+    for name in filter(None, arguments.behavioural.split(",")):
+        if name not in CELLS:
+            raise LoopError(f"no stand-in for {name}")
+        STAND_INS.add(name)
+    folder = spice.work_folder()
+
+    # presets on transistors
+    presets = preset_voltages(folder)
+    say("v_mid", presets["mid"])
+    say("v_lo", presets["lo"])
+    say("v_hi", presets["hi"])
+
+    # band search at V_mid
+    target = N_LOOP * F_REF
+    frequencies = {}
+
+    def band_count(band):
+        frequencies[band] = ring_frequency(band, presets["mid"], folder, f"band{band}")
+        return count(frequencies[band], N_LOOP, M_BAND)
+
+    band, counts = band_search(band_count)
+    say("band", band)
+    say("band_count", counts[band])
+
+    # replica-referenced trim
+    low = ring_frequency(band, presets["lo"], folder, "trim_lo")
+    high = ring_frequency(band, presets["hi"], folder, "trim_hi")
+    delta = count(high, N_LOOP, M_TRIM) - count(low, N_LOOP, M_TRIM)
+    code, fault = trim_code(delta)
+    if fault:
+        raise LoopError(f"calibration failed ({fault}): delta count {delta}")
+    say("delta_count", delta)
+    say("trim_code", code)
+    fit = quadratic([(presets["lo"], low), (presets["mid"], frequencies[band]), (presets["hi"], high)])
+    say("kvco_ghz_per_v", fit["k1"] / 1e9)
+
+    # lock voltage from two open-loop runs
+    codes = bits(band, 4, "B") | bits(code, 5, "T") | bits(N_LOOP, 5, "N")
+    node = filter_node()
+    first = lock_voltage(fit, target)
+    run_one = open_loop(codes, first, node, folder, "1")
+    second = first + (target - run_one["frequency"]) / fit["k1"]
+    run_two = open_loop(codes, second, node, folder, "2")
+    say("v_lock", second)
+    say("preset_error_ppm", (run_two["frequency"] - target) / target * 1e6)
+    say("counter_delay_ps", run_two["fb_delay"] * 1e12)
+
+    # the stand-in is the quadratic moved onto the measured open-loop point
+    fit = fit | {"f0": run_two["frequency"] + fit["k1"] * (fit["v0"] - second), "ref_delay": run_two["ref_delay"],
+                 "fb_delay": run_two["fb_delay"]}
+    fit["f0"] -= fit["k2"] * (second - fit["v0"]) ** 2
+    first_reference = aligned_reference(run_two["fb"][run_two["fb"] > 6e-9][0], run_two["ref_delay"])
+
+    if arguments.full:
+        waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
+        figures, pairs = settled_figures(reference, feedback)
+        figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)
+        vctrl_wave = waves["v(xcore.vctrl)"]
+    else:
+        # settling run, then ten cycles on transistors
+        waves, reference, feedback = settling_loop(codes, fit, second, node, folder)
+        figures, pairs = settled_figures(reference, feedback)
+        window = waves["time"] >= RUN_TIME - 10 * T_REF
+        figures["spur_dbc"] = spur_from_phase(waves["time"][window], waves["v(phase)"][window], F_REF)
+        vctrl_wave = waves["v(vctrl)"]
+        cycles = transistor_cycles(codes, second, node, first_reference, folder)
+        figures |= {f"cycles_{name}": value for name, value in cycles.items() if name != "power_mw"}
+        figures["power_mw"] = cycles["power_mw"]
+    for name, value in figures.items():
+        say(name, value)
+
+    np.savetxt(folder / "phase_error.txt", pairs, header="reference_edge_s phase_error_s")
+    grid = np.arange(0, RUN_TIME, 0.5e-9)
+    np.savetxt(folder / "vctrl.txt", np.column_stack([grid, np.interp(grid, waves["time"], vctrl_wave)]),
+               header="time_s vctrl_v")
+    say("loop_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasureError, LoopError) as error:
+        sys.exit(f"loop: {error}")

@@ -1,0 +1,323 @@
+# ------------------------------------------------------------------------------
+# ring.py: oscillator bands, fine tuning and start-up
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from . import spice
+from .measure import MeasureError, crossings, frequency
+from .waves import read_wrdata
+
+BANDS          = 16
+WINDOW_MARGIN  = 0.20       # V from each rail
+KVCO_STEP      = 0.025      # V either side of VDD/2
+TARGET_HZ      = 4.0e9
+PHASE_LOAD     = "20f"      # next stage of each phase
+CLOCK_LOAD     = "1f"       # counter clock input, or its dummy on the other phases
+EN_START       = 50e-12
+EN_EDGE        = 20e-12
+CTRL_EDGE      = 20e-12
+
+# Each run is sized from the slowest band frequencies expected at a process over
+# its supply, temperature and wire crossings. A run that ends with too few cycles
+# fails rather than report a figure.
+SLOW_BAND15_HZ = 2.6e9      # at ss
+SLOW_STEP      = 0.267      # added period a band, relative to band 15
+PROCESS_SPEED  = {"ss": 1.0, "tt": 1.4, "ff": 1.8}
+START_CYCLES   = 2.0        # growth from the equal-output state, longest in band 0 at ss
+SETTLE_CYCLES  = 1.0
+MEASURE_CYCLES = 2.6
+POINTS_A_CYCLE = 120        # of the expected slowest cycle
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def window_frequency(time, volts, level, start, end, least_cycles=2):
+    """Mean frequency from the rising crossings that fall between start and end."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape:
+        raise MeasureError("time and volts differ in length")
+    if end <= start:
+        raise MeasureError(f"empty window {start:.3g} to {end:.3g} s")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:.3g} and {end:.3g} s")
+    return frequency(time[inside], volts[inside], level, start, least_cycles)
+
+
+def window_edges(time, volts, level, start, end):
+    edges = crossings(time, volts, level, "rise")
+    return edges[(edges >= start) & (edges <= end)]
+
+
+def start_delay(time, volts, level, after, end):
+    """Time from after to the first falling crossing before end; the buffered phase rests high while EN is low."""
+    edges = crossings(time, volts, level, "fall")
+    edges = edges[(edges > after) & (edges <= end)]
+    if edges.size == 0:
+        raise MeasureError(f"no falling edge between {after:.3g} and {end:.3g} s")
+    return float(edges[0] - after)
+
+
+def phase_lag(time, lead, lag, level, start, end):
+    """Median delay of each rising edge of lag after the rising edge of lead, in periods."""
+    first = window_edges(time, lead, level, start, end)
+    second = window_edges(time, lag, level, start, end)
+    if first.size < 3 or second.size < 2:
+        raise MeasureError("too few edges for a phase lag")
+    period = np.mean(np.diff(first))
+    shares = []
+    for edge in first[:-1]:
+        later = second[second > edge]
+        if later.size:
+            shares.append(((later[0] - edge) / period) % 1.0)
+    if not shares:
+        raise MeasureError("no lagging edge follows a leading one")
+    return float(np.median(shares))
+
+
+def mean_power(time, current, vdd, start, end):
+    """Supply power averaged from start to end; current is the source's branch current, negative when it supplies."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time >= start) & (time <= end)
+    if end <= start or np.count_nonzero(inside) < 3:
+        raise MeasureError("no samples to average the supply current over")
+    charge = np.trapezoid(current[inside], time[inside])
+    power = -charge / (time[inside][-1] - time[inside][0]) * vdd
+    if not power > 0:
+        raise MeasureError(f"the supply delivers no power ({power:.3g} W)")
+    return power
+
+
+def overlap_min_pct(f_bottom, f_top):
+    """Least overlap of adjacent bands, (f_top[k] - f_bottom[k+1]) / f_bottom[k+1], in %."""
+    f_bottom, f_top = np.asarray(f_bottom, float), np.asarray(f_top, float)
+    if f_bottom.shape != f_top.shape or f_bottom.size < 2:
+        raise MeasureError("need equal bottom and top frequencies of two bands or more")
+    if not np.all(f_bottom > 0) or not np.all(f_top > f_bottom):
+        raise MeasureError("every band must rise from bottom to top of the window")
+    return float(np.min((f_top[:-1] - f_bottom[1:]) / f_bottom[1:]) * 100)
+
+
+def band_step_max_pct(f_mid):
+    """Largest step between adjacent bands, in % of the lower one; bands must rise with the code."""
+    f_mid = np.asarray(f_mid, float)
+    if f_mid.size < 2 or not np.all(f_mid > 0):
+        raise MeasureError("need positive frequencies of two bands or more")
+    steps = np.diff(f_mid) / f_mid[:-1]
+    if np.any(steps <= 0):
+        band = int(np.flatnonzero(steps <= 0)[0])
+        raise MeasureError(f"band {band + 1} is not faster than band {band}")
+    return float(np.max(steps) * 100)
+
+
+def half_window_reach_pct(f_bottom, f_mid, f_top):
+    """Least fine range from VDD/2 to either end of the window, over bands, in % of f at VDD/2."""
+    f_bottom, f_mid, f_top = (np.asarray(values, float) for values in (f_bottom, f_mid, f_top))
+    if not f_bottom.shape == f_mid.shape == f_top.shape or f_mid.size == 0:
+        raise MeasureError("need bottom, middle and top frequencies of the same bands")
+    down, up = (f_mid - f_bottom) / f_mid, (f_top - f_mid) / f_mid
+    return float(min(np.min(down), np.min(up)) * 100)
+
+
+def nearest_band(f_mid, target=TARGET_HZ):
+    f_mid = np.asarray(f_mid, float)
+    if f_mid.size == 0:
+        raise MeasureError("no bands")
+    return int(np.argmin(np.abs(f_mid - target)))
+
+
+def kvco_ghz_per_v(f_low, f_high, step):
+    if step <= 0:
+        raise MeasureError("the control step must be positive")
+    return (f_high - f_low) / step / 1e9
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def slow_period(band, speed=1.0):
+    return (1 + SLOW_STEP * (BANDS - 1 - band)) / (SLOW_BAND15_HZ * speed)
+
+
+def plan(band, levels, speed=1.0):
+    """Control segments [(volts, window start, window end)], the stop time and the largest step."""
+    period = slow_period(band, speed)
+    settle, length = SETTLE_CYCLES * period, (SETTLE_CYCLES + MEASURE_CYCLES) * period
+    segments, start = [], EN_START + EN_EDGE + START_CYCLES * period
+    for volts in levels:
+        segments.append((volts, start + settle, start + length))
+        start += length + CTRL_EDGE
+    return segments, start, period / POINTS_A_CYCLE
+
+
+def control_pwl(segments):
+    points = [(0.0, segments[0][0])]
+    for (volts, _, end), following in zip(segments, segments[1:] + [None]):
+        if following is not None:
+            points += [(end, volts), (end + CTRL_EDGE, following[0])]
+    return " ".join(f"{time:.4e} {volts:.4f}" for time, volts in points)
+
+
+def deck(name, band, segments, stop, step, vdd, leakage=False):
+    bits = [(band >> bit) & 1 for bit in range(4)]
+    latched = {"PH0": vdd, "PH180": vdd, "PH90": vdd, "PH270": vdd,
+            "xvco.S1P": 0.0, "xvco.S1N": 0.0, "xvco.S3P": 0.0, "xvco.S3N": 0.0}
+    lines = [
+        "* supplies",
+        "Vring vddr 0 {vdd}",
+        "Vbuf vddb 0 {vdd}",
+        "",
+        "* control voltage through the filter's series resistance",
+        f"Vctrl vcs 0 PWL({control_pwl(segments)})",
+        "Rctrl vcs VCTRL 1k",
+        "",
+        "* enable edge through two kit inverters",
+        f"Ven ens 0 PWL(0 0 {EN_START:.4e} 0 {EN_START + EN_EDGE:.4e} {vdd:.4f})",
+        "Nen1 en1 ens vddb vddb pmos_lvt l=20n nfin=2",
+        "Nen2 en1 ens 0 0 nmos_lvt l=20n nfin=2",
+        "Nen3 EN en1 vddb vddb pmos_lvt l=20n nfin=4",
+        "Nen4 EN en1 0 0 nmos_lvt l=20n nfin=4",
+        "",
+        "* band code",
+    ]
+    for bit, value in enumerate(bits):
+        lines += [f"Vb{bit} bs{bit} 0 {vdd if value else 0.0:.4f}", f"Rb{bit} bs{bit} B{bit} 1k"]
+    lines += [
+        "",
+        "* ring, buffers and their loads",
+        "xvco vddr 0 EN VCTRL B0 B1 B2 B3 PH0 PH90 PH180 PH270 pll_vco",
+    ]
+    for phase in ("0", "90", "180", "270"):
+        lines += [f"xbuf{phase} vddb 0 PH{phase} CK{phase} pll_buf",
+                  f"Cload{phase} CK{phase} 0 {{{PHASE_LOAD}+{CLOCK_LOAD}+0.15f*wire_scale}}"]
+    lines += ["", "* wire loads of the nets placed here"]
+    for net in ("VCTRL", "vcs", "EN", "en1", "B0", "B1", "B2", "B3", "PH0", "PH90", "PH180", "PH270"):
+        lines.append(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}")
+    state = " ".join(f"v({node})={volts:.4f}" for node, volts in latched.items())
+    lines += [
+        "",
+        "* equal-output latched state, which EN low also holds",
+        f".ic {state}",
+        f".nodeset {state}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    if leakage:
+        # EN is low at the operating point, so the tail sits near ground and the
+        # control gates see the largest gate-to-channel voltage.
+        lines += ["op", "let leak = -i(vctrl)", "echo \"vctrl_leak_amps: $&leak\""]
+    lines += [
+        f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata {name}.dat v(CK0) v(CK90) i(Vring)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(band, levels, vdd, folder, speed, leakage=False, name=None):
+    segments, stop, step = plan(band, levels, speed)
+    name = name or f"band{band:02d}"
+    text = spice.run(deck(name, band, segments, stop, step, vdd, leakage), name, folder)
+    data = folder / f"{name}.dat"
+    if not data.is_file():
+        raise spice.SimulationError(f"{name}: ngspice wrote no waveforms")
+    return read_wrdata(data), segments, text
+
+
+def leakage_amps(text):
+    for line in text.splitlines():
+        if line.startswith("vctrl_leak_amps:"):
+            return float(line.split(":")[1])
+    raise spice.SimulationError("the leakage operating point printed nothing")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def sweep(vdd, folder, speed):
+    low, high, mid = WINDOW_MARGIN, vdd - WINDOW_MARGIN, vdd / 2
+    level = vdd / 2
+    table, starts, leakage = {}, [], None
+    for band in range(BANDS):
+        # Alternate bands start at the two window ends, so that start-up is shown at both.
+        levels = (low, mid, high) if band % 2 == 0 else (high, mid, low)
+        waves, segments, text = simulate(band, levels, vdd, folder, speed, leakage=band == 1)
+        if band == 1:
+            leakage = abs(leakage_amps(text))
+        time, clock = waves["time"], waves["v(ck0)"]
+        try:
+            delay = start_delay(time, clock, level, EN_START, segments[0][2])
+        except MeasureError:
+            raise BenchError(f"band {band} does not start from the equal-output state with VCTRL at {levels[0]:.3f} V")
+        starts.append(delay)
+
+        # The first window opens a settling time after the first edge, wherever the plan put it.
+        volts, start, end = segments[0]
+        segments[0] = (volts, max(start, EN_START + delay + SETTLE_CYCLES * slow_period(band, speed)), end)
+        found = {}
+        for volts, start, end in segments:
+            try:
+                found[round(volts, 4)] = window_frequency(time, clock, level, start, end)
+            except MeasureError as error:
+                raise BenchError(f"band {band} with VCTRL at {volts:.3f} V: {error}")
+        volts, start, end = segments[1]
+        lag = phase_lag(time, clock, waves["v(ck90)"], level, start, end)
+        if not 0.15 < lag < 0.35:
+            raise BenchError(f"band {band}: PH90 lags PH0 by {lag:.3f} of a period, so the ring is not in its first mode")
+        power = mean_power(time, waves["i(vring)"], vdd, *window_edges(time, clock, level, start, end)[[0, -1]])
+        table[band] = (found[round(low, 4)], found[round(mid, 4)], found[round(high, 4)], power)
+    return table, max(starts), leakage
+
+
+def main():
+    vdd = spice.corner_parameter("vdd")
+    folder = spice.work_folder()
+    speed = PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
+    table, start_max, leakage = sweep(vdd, folder, speed)
+
+    f_bottom = np.array([table[band][0] for band in range(BANDS)])
+    f_mid = np.array([table[band][1] for band in range(BANDS)])
+    f_top = np.array([table[band][2] for band in range(BANDS)])
+    chosen = nearest_band(f_mid)
+
+    mid = vdd / 2
+    waves, segments, _ = simulate(chosen, (mid - KVCO_STEP, mid + KVCO_STEP), vdd, folder, speed, name="kvco")
+    f_low, f_high = (window_frequency(waves["time"], waves["v(ck0)"], vdd / 2, start, end)
+                     for _, start, end in segments)
+
+    print("band  f_bottom  f_mid  f_top (GHz)")
+    for band in range(BANDS):
+        print(f"{band:4d}  {f_bottom[band] / 1e9:7.3f}  {f_mid[band] / 1e9:7.3f}  {f_top[band] / 1e9:7.3f}")
+    print(f"f_min_ghz = {f_bottom[0] / 1e9:.4f}")
+    print(f"f_max_ghz = {f_top[-1] / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap_min_pct(f_bottom, f_top):.3f}")
+    print(f"band_step_max_pct = {band_step_max_pct(f_mid):.3f}")
+    print(f"half_window_reach_pct = {half_window_reach_pct(f_bottom, f_mid, f_top):.3f}")
+    print(f"kvco_band = {chosen}")
+    print(f"kvco_ghz_per_v = {kvco_ghz_per_v(f_low, f_high, 2 * KVCO_STEP):.4f}")
+    print(f"ring_power_mw = {table[chosen][3] * 1e3:.4f}")
+    print(f"start_ns_max = {start_max * 1e9:.4f}")
+    print(f"vctrl_leakage_na = {leakage * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, spice.SimulationError) as error:
+        sys.exit(f"ring: {error}")

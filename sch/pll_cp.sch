@@ -1,0 +1,590 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pll_cp: source-switched charge pump, 5-bit trim, dummy branch} -400 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -260 0 0 {name=p3 lab=UP}
+C {ipin.sym} -400 -240 0 0 {name=p4 lab=UPB}
+C {ipin.sym} -400 -220 0 0 {name=p5 lab=DN}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=DNB}
+C {ipin.sym} -400 -180 0 0 {name=p7 lab=EN}
+C {ipin.sym} -400 -160 0 0 {name=p8 lab=T0}
+C {ipin.sym} -400 -140 0 0 {name=p9 lab=T1}
+C {ipin.sym} -400 -120 0 0 {name=p10 lab=T2}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=T3}
+C {ipin.sym} -400 -80 0 0 {name=p12 lab=T4}
+C {iopin.sym} -400 -60 0 0 {name=p13 lab=IBN}
+C {iopin.sym} -400 -40 0 0 {name=p14 lab=VCTRL}
+T {Bias: PMOS diode on IBN (4 units), NMOS branch of 8 units} -20 -95 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 0 0 0 {name=NENIp model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ENB}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=EN}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {enable complement} -30 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 0 0 0 {name=NENIn model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=ENB}
+C {lab_pin.sym} 280 30 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 240 0 0 0 {name=l7 lab=EN}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
+C {sym/pfet.sym} 520 0 0 0 {name=NRD model=pmos_rvt l=40n nfin=3}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 540 30 0 0 {name=l10 lab=DSW}
+C {lab_pin.sym} 500 0 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VDD}
+T {switch replica at the code-14 density} 490 45 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 780 0 0 0 {name=NDIO model=pmos_lvt l=160n nfin=40}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=DSW}
+C {lab_pin.sym} 800 30 0 0 {name=l14 lab=IBN}
+C {lab_pin.sym} 760 0 0 0 {name=l15 lab=IBN}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
+T {diode: 10 uA, 125 nA a fin} 750 45 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 0 0 0 {name=NRC model=pmos_rvt l=40n nfin=7}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1060 30 0 0 {name=l18 lab=CSW}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=ENB}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VDD}
+C {sym/pfet.sym} 1300 0 0 0 {name=NCPY model=pmos_lvt l=160n nfin=83}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=CSW}
+C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=BN}
+C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=IBN}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
+T {copy: 20 uA into the NMOS diode} 1270 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 0 0 0 {name=NNDIO model=nmos_lvt l=320n nfin=40}
+C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=BN}
+C {lab_pin.sym} 1580 30 0 0 {name=l26 lab=NSWD}
+C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=BN}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
+T {NMOS diode, 8 units} 1530 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 0 0 0 {name=NRN model=nmos_rvt l=40n nfin=5}
+C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=NSWD}
+C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=EN}
+C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VSS}
+T {switch replica} 1790 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 0 200 0 0 {name=NBNOFF model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 170 0 0 {name=l33 lab=BN}
+C {lab_pin.sym} 20 230 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} -20 200 0 0 {name=l35 lab=ENB}
+C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
+T {holds BN low when off} -30 245 0 0 0.15 0.15 {}
+C {sym/res.sym} 260 200 0 0 {name=R1 value="\{1G*res_scale\}"}
+C {lab_pin.sym} 260 170 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 260 230 0 0 {name=l38 lab=SPM}
+T {bleed: keeps the idle SPM off VCTRL} 230 245 0 0 0.15 0.15 {}
+C {sym/res.sym} 520 200 0 0 {name=R2 value="\{1G*res_scale\}"}
+C {lab_pin.sym} 520 170 0 0 {name=l39 lab=SNM}
+C {lab_pin.sym} 520 230 0 0 {name=l40 lab=VSS}
+T {bleed: keeps the idle SNM off VCTRL} 490 245 0 0 0.15 0.15 {}
+T {Source switches: main on UPB and DN, dummy on UP and DNB} -20 305 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 400 0 0 {name=NSWP model=pmos_rvt l=40n nfin=12}
+C {lab_pin.sym} 20 370 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 20 430 0 0 {name=l42 lab=SPM}
+C {lab_pin.sym} -20 400 0 0 {name=l43 lab=UPB}
+C {lab_pin.sym} 20 400 0 0 {name=l44 lab=VDD}
+T {UP switch, rvt for leakage} -30 445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 400 0 0 {name=NSWN model=nmos_rvt l=40n nfin=8}
+C {lab_pin.sym} 280 370 0 0 {name=l45 lab=SNM}
+C {lab_pin.sym} 280 430 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 240 400 0 0 {name=l47 lab=DN}
+C {lab_pin.sym} 280 400 0 0 {name=l48 lab=VSS}
+T {DN switch, rvt for leakage} 230 445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 400 0 0 {name=NSWPD model=pmos_rvt l=40n nfin=12}
+C {lab_pin.sym} 540 370 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 540 430 0 0 {name=l50 lab=SPD}
+C {lab_pin.sym} 500 400 0 0 {name=l51 lab=UP}
+C {lab_pin.sym} 540 400 0 0 {name=l52 lab=VDD}
+T {dummy UP switch} 490 445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 780 400 0 0 {name=NSWND model=nmos_rvt l=40n nfin=8}
+C {lab_pin.sym} 800 370 0 0 {name=l53 lab=SND}
+C {lab_pin.sym} 800 430 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 760 400 0 0 {name=l55 lab=DNB}
+C {lab_pin.sym} 800 400 0 0 {name=l56 lab=VSS}
+T {dummy DN switch} 750 445 0 0 0.15 0.15 {}
+T {Bit 0: weight 1} -20 505 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 600 0 0 {name=NG0p0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 570 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 20 630 0 0 {name=l58 lab=EB0}
+C {lab_pin.sym} -20 600 0 0 {name=l59 lab=T0}
+C {lab_pin.sym} 20 600 0 0 {name=l60 lab=VDD}
+T {bit enable} -30 645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 260 600 0 0 {name=NG0p1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 570 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 280 630 0 0 {name=l62 lab=EB0}
+C {lab_pin.sym} 240 600 0 0 {name=l63 lab=EN}
+C {lab_pin.sym} 280 600 0 0 {name=l64 lab=VDD}
+C {sym/nfet.sym} 520 600 0 0 {name=NG0n0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 570 0 0 {name=l65 lab=EB0}
+C {lab_pin.sym} 540 630 0 0 {name=l66 lab=G0_s0}
+C {lab_pin.sym} 500 600 0 0 {name=l67 lab=T0}
+C {lab_pin.sym} 540 600 0 0 {name=l68 lab=VSS}
+C {sym/nfet.sym} 780 600 0 0 {name=NG0n1 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 570 0 0 {name=l69 lab=G0_s0}
+C {lab_pin.sym} 800 630 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 760 600 0 0 {name=l71 lab=EN}
+C {lab_pin.sym} 800 600 0 0 {name=l72 lab=VSS}
+C {sym/pfet.sym} 1040 600 0 0 {name=NI0p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1060 570 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 1060 630 0 0 {name=l74 lab=E0}
+C {lab_pin.sym} 1020 600 0 0 {name=l75 lab=EB0}
+C {lab_pin.sym} 1060 600 0 0 {name=l76 lab=VDD}
+C {sym/nfet.sym} 1300 600 0 0 {name=NI0n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1320 570 0 0 {name=l77 lab=E0}
+C {lab_pin.sym} 1320 630 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 1280 600 0 0 {name=l79 lab=EB0}
+C {lab_pin.sym} 1320 600 0 0 {name=l80 lab=VSS}
+C {sym/nfet.sym} 1560 600 0 0 {name=NTP0n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1580 570 0 0 {name=l81 lab=GP0}
+C {lab_pin.sym} 1580 630 0 0 {name=l82 lab=IBN}
+C {lab_pin.sym} 1540 600 0 0 {name=l83 lab=E0}
+C {lab_pin.sym} 1580 600 0 0 {name=l84 lab=VSS}
+T {gate to BP} 1530 645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1820 600 0 0 {name=NTP0p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1840 570 0 0 {name=l85 lab=IBN}
+C {lab_pin.sym} 1840 630 0 0 {name=l86 lab=GP0}
+C {lab_pin.sym} 1800 600 0 0 {name=l87 lab=EB0}
+C {lab_pin.sym} 1840 600 0 0 {name=l88 lab=VDD}
+C {sym/pfet.sym} 0 800 0 0 {name=NUP0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 770 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 20 830 0 0 {name=l90 lab=GP0}
+C {lab_pin.sym} -20 800 0 0 {name=l91 lab=E0}
+C {lab_pin.sym} 20 800 0 0 {name=l92 lab=VDD}
+T {gate off} -30 845 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 800 0 0 {name=NTN0n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 770 0 0 {name=l93 lab=GN0}
+C {lab_pin.sym} 280 830 0 0 {name=l94 lab=BN}
+C {lab_pin.sym} 240 800 0 0 {name=l95 lab=E0}
+C {lab_pin.sym} 280 800 0 0 {name=l96 lab=VSS}
+T {gate to BN} 230 845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 800 0 0 {name=NTN0p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 770 0 0 {name=l97 lab=BN}
+C {lab_pin.sym} 540 830 0 0 {name=l98 lab=GN0}
+C {lab_pin.sym} 500 800 0 0 {name=l99 lab=EB0}
+C {lab_pin.sym} 540 800 0 0 {name=l100 lab=VDD}
+C {sym/nfet.sym} 780 800 0 0 {name=NDW0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 770 0 0 {name=l101 lab=GN0}
+C {lab_pin.sym} 800 830 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 760 800 0 0 {name=l103 lab=EB0}
+C {lab_pin.sym} 800 800 0 0 {name=l104 lab=VSS}
+T {gate off} 750 845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 800 0 0 {name=NP0 model=pmos_lvt l=160n nfin=10}
+C {lab_pin.sym} 1060 770 0 0 {name=l105 lab=SPM}
+C {lab_pin.sym} 1060 830 0 0 {name=l106 lab=VCTRL}
+C {lab_pin.sym} 1020 800 0 0 {name=l107 lab=GP0}
+C {lab_pin.sym} 1060 800 0 0 {name=l108 lab=VDD}
+T {1 x 2.5 uA source} 1010 845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 800 0 0 {name=NPD0 model=pmos_lvt l=160n nfin=10}
+C {lab_pin.sym} 1320 770 0 0 {name=l109 lab=SPD}
+C {lab_pin.sym} 1320 830 0 0 {name=l110 lab=VDUM}
+C {lab_pin.sym} 1280 800 0 0 {name=l111 lab=GP0}
+C {lab_pin.sym} 1320 800 0 0 {name=l112 lab=VDD}
+T {dummy} 1270 845 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 800 0 0 {name=NN0 model=nmos_lvt l=320n nfin=5}
+C {lab_pin.sym} 1580 770 0 0 {name=l113 lab=VCTRL}
+C {lab_pin.sym} 1580 830 0 0 {name=l114 lab=SNM}
+C {lab_pin.sym} 1540 800 0 0 {name=l115 lab=GN0}
+C {lab_pin.sym} 1580 800 0 0 {name=l116 lab=VSS}
+T {1 x 2.5 uA sink} 1530 845 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 800 0 0 {name=NND0 model=nmos_lvt l=320n nfin=5}
+C {lab_pin.sym} 1840 770 0 0 {name=l117 lab=VDUM}
+C {lab_pin.sym} 1840 830 0 0 {name=l118 lab=SND}
+C {lab_pin.sym} 1800 800 0 0 {name=l119 lab=GN0}
+C {lab_pin.sym} 1840 800 0 0 {name=l120 lab=VSS}
+T {dummy} 1790 845 0 0 0.15 0.15 {}
+T {Bit 1: weight 2} -20 905 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 1000 0 0 {name=NG1p0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 970 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 20 1030 0 0 {name=l122 lab=EB1}
+C {lab_pin.sym} -20 1000 0 0 {name=l123 lab=T1}
+C {lab_pin.sym} 20 1000 0 0 {name=l124 lab=VDD}
+T {bit enable} -30 1045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 260 1000 0 0 {name=NG1p1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 970 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 280 1030 0 0 {name=l126 lab=EB1}
+C {lab_pin.sym} 240 1000 0 0 {name=l127 lab=EN}
+C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=VDD}
+C {sym/nfet.sym} 520 1000 0 0 {name=NG1n0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 970 0 0 {name=l129 lab=EB1}
+C {lab_pin.sym} 540 1030 0 0 {name=l130 lab=G1_s0}
+C {lab_pin.sym} 500 1000 0 0 {name=l131 lab=T1}
+C {lab_pin.sym} 540 1000 0 0 {name=l132 lab=VSS}
+C {sym/nfet.sym} 780 1000 0 0 {name=NG1n1 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 970 0 0 {name=l133 lab=G1_s0}
+C {lab_pin.sym} 800 1030 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 760 1000 0 0 {name=l135 lab=EN}
+C {lab_pin.sym} 800 1000 0 0 {name=l136 lab=VSS}
+C {sym/pfet.sym} 1040 1000 0 0 {name=NI1p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1060 970 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 1060 1030 0 0 {name=l138 lab=E1}
+C {lab_pin.sym} 1020 1000 0 0 {name=l139 lab=EB1}
+C {lab_pin.sym} 1060 1000 0 0 {name=l140 lab=VDD}
+C {sym/nfet.sym} 1300 1000 0 0 {name=NI1n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1320 970 0 0 {name=l141 lab=E1}
+C {lab_pin.sym} 1320 1030 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1280 1000 0 0 {name=l143 lab=EB1}
+C {lab_pin.sym} 1320 1000 0 0 {name=l144 lab=VSS}
+C {sym/nfet.sym} 1560 1000 0 0 {name=NTP1n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1580 970 0 0 {name=l145 lab=GP1}
+C {lab_pin.sym} 1580 1030 0 0 {name=l146 lab=IBN}
+C {lab_pin.sym} 1540 1000 0 0 {name=l147 lab=E1}
+C {lab_pin.sym} 1580 1000 0 0 {name=l148 lab=VSS}
+T {gate to BP} 1530 1045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1820 1000 0 0 {name=NTP1p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1840 970 0 0 {name=l149 lab=IBN}
+C {lab_pin.sym} 1840 1030 0 0 {name=l150 lab=GP1}
+C {lab_pin.sym} 1800 1000 0 0 {name=l151 lab=EB1}
+C {lab_pin.sym} 1840 1000 0 0 {name=l152 lab=VDD}
+C {sym/pfet.sym} 0 1200 0 0 {name=NUP1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 20 1230 0 0 {name=l154 lab=GP1}
+C {lab_pin.sym} -20 1200 0 0 {name=l155 lab=E1}
+C {lab_pin.sym} 20 1200 0 0 {name=l156 lab=VDD}
+T {gate off} -30 1245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 1200 0 0 {name=NTN1n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 1170 0 0 {name=l157 lab=GN1}
+C {lab_pin.sym} 280 1230 0 0 {name=l158 lab=BN}
+C {lab_pin.sym} 240 1200 0 0 {name=l159 lab=E1}
+C {lab_pin.sym} 280 1200 0 0 {name=l160 lab=VSS}
+T {gate to BN} 230 1245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 1200 0 0 {name=NTN1p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 1170 0 0 {name=l161 lab=BN}
+C {lab_pin.sym} 540 1230 0 0 {name=l162 lab=GN1}
+C {lab_pin.sym} 500 1200 0 0 {name=l163 lab=EB1}
+C {lab_pin.sym} 540 1200 0 0 {name=l164 lab=VDD}
+C {sym/nfet.sym} 780 1200 0 0 {name=NDW1 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l165 lab=GN1}
+C {lab_pin.sym} 800 1230 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 760 1200 0 0 {name=l167 lab=EB1}
+C {lab_pin.sym} 800 1200 0 0 {name=l168 lab=VSS}
+T {gate off} 750 1245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 1200 0 0 {name=NP1 model=pmos_lvt l=160n nfin=20}
+C {lab_pin.sym} 1060 1170 0 0 {name=l169 lab=SPM}
+C {lab_pin.sym} 1060 1230 0 0 {name=l170 lab=VCTRL}
+C {lab_pin.sym} 1020 1200 0 0 {name=l171 lab=GP1}
+C {lab_pin.sym} 1060 1200 0 0 {name=l172 lab=VDD}
+T {2 x 2.5 uA source} 1010 1245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 1200 0 0 {name=NPD1 model=pmos_lvt l=160n nfin=20}
+C {lab_pin.sym} 1320 1170 0 0 {name=l173 lab=SPD}
+C {lab_pin.sym} 1320 1230 0 0 {name=l174 lab=VDUM}
+C {lab_pin.sym} 1280 1200 0 0 {name=l175 lab=GP1}
+C {lab_pin.sym} 1320 1200 0 0 {name=l176 lab=VDD}
+T {dummy} 1270 1245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 1200 0 0 {name=NN1 model=nmos_lvt l=320n nfin=10}
+C {lab_pin.sym} 1580 1170 0 0 {name=l177 lab=VCTRL}
+C {lab_pin.sym} 1580 1230 0 0 {name=l178 lab=SNM}
+C {lab_pin.sym} 1540 1200 0 0 {name=l179 lab=GN1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l180 lab=VSS}
+T {2 x 2.5 uA sink} 1530 1245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 1200 0 0 {name=NND1 model=nmos_lvt l=320n nfin=10}
+C {lab_pin.sym} 1840 1170 0 0 {name=l181 lab=VDUM}
+C {lab_pin.sym} 1840 1230 0 0 {name=l182 lab=SND}
+C {lab_pin.sym} 1800 1200 0 0 {name=l183 lab=GN1}
+C {lab_pin.sym} 1840 1200 0 0 {name=l184 lab=VSS}
+T {dummy} 1790 1245 0 0 0.15 0.15 {}
+T {Bit 2: weight 4} -20 1305 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 1400 0 0 {name=NG2p0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 1370 0 0 {name=l185 lab=VDD}
+C {lab_pin.sym} 20 1430 0 0 {name=l186 lab=EB2}
+C {lab_pin.sym} -20 1400 0 0 {name=l187 lab=T2}
+C {lab_pin.sym} 20 1400 0 0 {name=l188 lab=VDD}
+T {bit enable} -30 1445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 260 1400 0 0 {name=NG2p1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 1370 0 0 {name=l189 lab=VDD}
+C {lab_pin.sym} 280 1430 0 0 {name=l190 lab=EB2}
+C {lab_pin.sym} 240 1400 0 0 {name=l191 lab=EN}
+C {lab_pin.sym} 280 1400 0 0 {name=l192 lab=VDD}
+C {sym/nfet.sym} 520 1400 0 0 {name=NG2n0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 1370 0 0 {name=l193 lab=EB2}
+C {lab_pin.sym} 540 1430 0 0 {name=l194 lab=G2_s0}
+C {lab_pin.sym} 500 1400 0 0 {name=l195 lab=T2}
+C {lab_pin.sym} 540 1400 0 0 {name=l196 lab=VSS}
+C {sym/nfet.sym} 780 1400 0 0 {name=NG2n1 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 1370 0 0 {name=l197 lab=G2_s0}
+C {lab_pin.sym} 800 1430 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 760 1400 0 0 {name=l199 lab=EN}
+C {lab_pin.sym} 800 1400 0 0 {name=l200 lab=VSS}
+C {sym/pfet.sym} 1040 1400 0 0 {name=NI2p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1060 1370 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 1060 1430 0 0 {name=l202 lab=E2}
+C {lab_pin.sym} 1020 1400 0 0 {name=l203 lab=EB2}
+C {lab_pin.sym} 1060 1400 0 0 {name=l204 lab=VDD}
+C {sym/nfet.sym} 1300 1400 0 0 {name=NI2n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1320 1370 0 0 {name=l205 lab=E2}
+C {lab_pin.sym} 1320 1430 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1280 1400 0 0 {name=l207 lab=EB2}
+C {lab_pin.sym} 1320 1400 0 0 {name=l208 lab=VSS}
+C {sym/nfet.sym} 1560 1400 0 0 {name=NTP2n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1580 1370 0 0 {name=l209 lab=GP2}
+C {lab_pin.sym} 1580 1430 0 0 {name=l210 lab=IBN}
+C {lab_pin.sym} 1540 1400 0 0 {name=l211 lab=E2}
+C {lab_pin.sym} 1580 1400 0 0 {name=l212 lab=VSS}
+T {gate to BP} 1530 1445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1820 1400 0 0 {name=NTP2p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1840 1370 0 0 {name=l213 lab=IBN}
+C {lab_pin.sym} 1840 1430 0 0 {name=l214 lab=GP2}
+C {lab_pin.sym} 1800 1400 0 0 {name=l215 lab=EB2}
+C {lab_pin.sym} 1840 1400 0 0 {name=l216 lab=VDD}
+C {sym/pfet.sym} 0 1600 0 0 {name=NUP2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 1570 0 0 {name=l217 lab=VDD}
+C {lab_pin.sym} 20 1630 0 0 {name=l218 lab=GP2}
+C {lab_pin.sym} -20 1600 0 0 {name=l219 lab=E2}
+C {lab_pin.sym} 20 1600 0 0 {name=l220 lab=VDD}
+T {gate off} -30 1645 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 1600 0 0 {name=NTN2n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 1570 0 0 {name=l221 lab=GN2}
+C {lab_pin.sym} 280 1630 0 0 {name=l222 lab=BN}
+C {lab_pin.sym} 240 1600 0 0 {name=l223 lab=E2}
+C {lab_pin.sym} 280 1600 0 0 {name=l224 lab=VSS}
+T {gate to BN} 230 1645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 1600 0 0 {name=NTN2p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 1570 0 0 {name=l225 lab=BN}
+C {lab_pin.sym} 540 1630 0 0 {name=l226 lab=GN2}
+C {lab_pin.sym} 500 1600 0 0 {name=l227 lab=EB2}
+C {lab_pin.sym} 540 1600 0 0 {name=l228 lab=VDD}
+C {sym/nfet.sym} 780 1600 0 0 {name=NDW2 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 1570 0 0 {name=l229 lab=GN2}
+C {lab_pin.sym} 800 1630 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 760 1600 0 0 {name=l231 lab=EB2}
+C {lab_pin.sym} 800 1600 0 0 {name=l232 lab=VSS}
+T {gate off} 750 1645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 1600 0 0 {name=NP2 model=pmos_lvt l=160n nfin=40}
+C {lab_pin.sym} 1060 1570 0 0 {name=l233 lab=SPM}
+C {lab_pin.sym} 1060 1630 0 0 {name=l234 lab=VCTRL}
+C {lab_pin.sym} 1020 1600 0 0 {name=l235 lab=GP2}
+C {lab_pin.sym} 1060 1600 0 0 {name=l236 lab=VDD}
+T {4 x 2.5 uA source} 1010 1645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 1600 0 0 {name=NPD2 model=pmos_lvt l=160n nfin=40}
+C {lab_pin.sym} 1320 1570 0 0 {name=l237 lab=SPD}
+C {lab_pin.sym} 1320 1630 0 0 {name=l238 lab=VDUM}
+C {lab_pin.sym} 1280 1600 0 0 {name=l239 lab=GP2}
+C {lab_pin.sym} 1320 1600 0 0 {name=l240 lab=VDD}
+T {dummy} 1270 1645 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 1600 0 0 {name=NN2 model=nmos_lvt l=320n nfin=20}
+C {lab_pin.sym} 1580 1570 0 0 {name=l241 lab=VCTRL}
+C {lab_pin.sym} 1580 1630 0 0 {name=l242 lab=SNM}
+C {lab_pin.sym} 1540 1600 0 0 {name=l243 lab=GN2}
+C {lab_pin.sym} 1580 1600 0 0 {name=l244 lab=VSS}
+T {4 x 2.5 uA sink} 1530 1645 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 1600 0 0 {name=NND2 model=nmos_lvt l=320n nfin=20}
+C {lab_pin.sym} 1840 1570 0 0 {name=l245 lab=VDUM}
+C {lab_pin.sym} 1840 1630 0 0 {name=l246 lab=SND}
+C {lab_pin.sym} 1800 1600 0 0 {name=l247 lab=GN2}
+C {lab_pin.sym} 1840 1600 0 0 {name=l248 lab=VSS}
+T {dummy} 1790 1645 0 0 0.15 0.15 {}
+T {Bit 3: weight 8} -20 1705 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 1800 0 0 {name=NG3p0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 1770 0 0 {name=l249 lab=VDD}
+C {lab_pin.sym} 20 1830 0 0 {name=l250 lab=EB3}
+C {lab_pin.sym} -20 1800 0 0 {name=l251 lab=T3}
+C {lab_pin.sym} 20 1800 0 0 {name=l252 lab=VDD}
+T {bit enable} -30 1845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 260 1800 0 0 {name=NG3p1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 1770 0 0 {name=l253 lab=VDD}
+C {lab_pin.sym} 280 1830 0 0 {name=l254 lab=EB3}
+C {lab_pin.sym} 240 1800 0 0 {name=l255 lab=EN}
+C {lab_pin.sym} 280 1800 0 0 {name=l256 lab=VDD}
+C {sym/nfet.sym} 520 1800 0 0 {name=NG3n0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 1770 0 0 {name=l257 lab=EB3}
+C {lab_pin.sym} 540 1830 0 0 {name=l258 lab=G3_s0}
+C {lab_pin.sym} 500 1800 0 0 {name=l259 lab=T3}
+C {lab_pin.sym} 540 1800 0 0 {name=l260 lab=VSS}
+C {sym/nfet.sym} 780 1800 0 0 {name=NG3n1 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 1770 0 0 {name=l261 lab=G3_s0}
+C {lab_pin.sym} 800 1830 0 0 {name=l262 lab=VSS}
+C {lab_pin.sym} 760 1800 0 0 {name=l263 lab=EN}
+C {lab_pin.sym} 800 1800 0 0 {name=l264 lab=VSS}
+C {sym/pfet.sym} 1040 1800 0 0 {name=NI3p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1060 1770 0 0 {name=l265 lab=VDD}
+C {lab_pin.sym} 1060 1830 0 0 {name=l266 lab=E3}
+C {lab_pin.sym} 1020 1800 0 0 {name=l267 lab=EB3}
+C {lab_pin.sym} 1060 1800 0 0 {name=l268 lab=VDD}
+C {sym/nfet.sym} 1300 1800 0 0 {name=NI3n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1320 1770 0 0 {name=l269 lab=E3}
+C {lab_pin.sym} 1320 1830 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 1280 1800 0 0 {name=l271 lab=EB3}
+C {lab_pin.sym} 1320 1800 0 0 {name=l272 lab=VSS}
+C {sym/nfet.sym} 1560 1800 0 0 {name=NTP3n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1580 1770 0 0 {name=l273 lab=GP3}
+C {lab_pin.sym} 1580 1830 0 0 {name=l274 lab=IBN}
+C {lab_pin.sym} 1540 1800 0 0 {name=l275 lab=E3}
+C {lab_pin.sym} 1580 1800 0 0 {name=l276 lab=VSS}
+T {gate to BP} 1530 1845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1820 1800 0 0 {name=NTP3p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1840 1770 0 0 {name=l277 lab=IBN}
+C {lab_pin.sym} 1840 1830 0 0 {name=l278 lab=GP3}
+C {lab_pin.sym} 1800 1800 0 0 {name=l279 lab=EB3}
+C {lab_pin.sym} 1840 1800 0 0 {name=l280 lab=VDD}
+C {sym/pfet.sym} 0 2000 0 0 {name=NUP3 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 1970 0 0 {name=l281 lab=VDD}
+C {lab_pin.sym} 20 2030 0 0 {name=l282 lab=GP3}
+C {lab_pin.sym} -20 2000 0 0 {name=l283 lab=E3}
+C {lab_pin.sym} 20 2000 0 0 {name=l284 lab=VDD}
+T {gate off} -30 2045 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 2000 0 0 {name=NTN3n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 1970 0 0 {name=l285 lab=GN3}
+C {lab_pin.sym} 280 2030 0 0 {name=l286 lab=BN}
+C {lab_pin.sym} 240 2000 0 0 {name=l287 lab=E3}
+C {lab_pin.sym} 280 2000 0 0 {name=l288 lab=VSS}
+T {gate to BN} 230 2045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 2000 0 0 {name=NTN3p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 1970 0 0 {name=l289 lab=BN}
+C {lab_pin.sym} 540 2030 0 0 {name=l290 lab=GN3}
+C {lab_pin.sym} 500 2000 0 0 {name=l291 lab=EB3}
+C {lab_pin.sym} 540 2000 0 0 {name=l292 lab=VDD}
+C {sym/nfet.sym} 780 2000 0 0 {name=NDW3 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 1970 0 0 {name=l293 lab=GN3}
+C {lab_pin.sym} 800 2030 0 0 {name=l294 lab=VSS}
+C {lab_pin.sym} 760 2000 0 0 {name=l295 lab=EB3}
+C {lab_pin.sym} 800 2000 0 0 {name=l296 lab=VSS}
+T {gate off} 750 2045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 2000 0 0 {name=NP3 model=pmos_lvt l=160n nfin=80}
+C {lab_pin.sym} 1060 1970 0 0 {name=l297 lab=SPM}
+C {lab_pin.sym} 1060 2030 0 0 {name=l298 lab=VCTRL}
+C {lab_pin.sym} 1020 2000 0 0 {name=l299 lab=GP3}
+C {lab_pin.sym} 1060 2000 0 0 {name=l300 lab=VDD}
+T {8 x 2.5 uA source} 1010 2045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 2000 0 0 {name=NPD3 model=pmos_lvt l=160n nfin=80}
+C {lab_pin.sym} 1320 1970 0 0 {name=l301 lab=SPD}
+C {lab_pin.sym} 1320 2030 0 0 {name=l302 lab=VDUM}
+C {lab_pin.sym} 1280 2000 0 0 {name=l303 lab=GP3}
+C {lab_pin.sym} 1320 2000 0 0 {name=l304 lab=VDD}
+T {dummy} 1270 2045 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 2000 0 0 {name=NN3 model=nmos_lvt l=320n nfin=40}
+C {lab_pin.sym} 1580 1970 0 0 {name=l305 lab=VCTRL}
+C {lab_pin.sym} 1580 2030 0 0 {name=l306 lab=SNM}
+C {lab_pin.sym} 1540 2000 0 0 {name=l307 lab=GN3}
+C {lab_pin.sym} 1580 2000 0 0 {name=l308 lab=VSS}
+T {8 x 2.5 uA sink} 1530 2045 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 2000 0 0 {name=NND3 model=nmos_lvt l=320n nfin=40}
+C {lab_pin.sym} 1840 1970 0 0 {name=l309 lab=VDUM}
+C {lab_pin.sym} 1840 2030 0 0 {name=l310 lab=SND}
+C {lab_pin.sym} 1800 2000 0 0 {name=l311 lab=GN3}
+C {lab_pin.sym} 1840 2000 0 0 {name=l312 lab=VSS}
+T {dummy} 1790 2045 0 0 0.15 0.15 {}
+T {Bit 4: weight 16} -20 2105 0 0 0.22 0.22 {}
+C {sym/pfet.sym} 0 2200 0 0 {name=NG4p0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 2170 0 0 {name=l313 lab=VDD}
+C {lab_pin.sym} 20 2230 0 0 {name=l314 lab=EB4}
+C {lab_pin.sym} -20 2200 0 0 {name=l315 lab=T4}
+C {lab_pin.sym} 20 2200 0 0 {name=l316 lab=VDD}
+T {bit enable} -30 2245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 260 2200 0 0 {name=NG4p1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 2170 0 0 {name=l317 lab=VDD}
+C {lab_pin.sym} 280 2230 0 0 {name=l318 lab=EB4}
+C {lab_pin.sym} 240 2200 0 0 {name=l319 lab=EN}
+C {lab_pin.sym} 280 2200 0 0 {name=l320 lab=VDD}
+C {sym/nfet.sym} 520 2200 0 0 {name=NG4n0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 2170 0 0 {name=l321 lab=EB4}
+C {lab_pin.sym} 540 2230 0 0 {name=l322 lab=G4_s0}
+C {lab_pin.sym} 500 2200 0 0 {name=l323 lab=T4}
+C {lab_pin.sym} 540 2200 0 0 {name=l324 lab=VSS}
+C {sym/nfet.sym} 780 2200 0 0 {name=NG4n1 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 2170 0 0 {name=l325 lab=G4_s0}
+C {lab_pin.sym} 800 2230 0 0 {name=l326 lab=VSS}
+C {lab_pin.sym} 760 2200 0 0 {name=l327 lab=EN}
+C {lab_pin.sym} 800 2200 0 0 {name=l328 lab=VSS}
+C {sym/pfet.sym} 1040 2200 0 0 {name=NI4p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1060 2170 0 0 {name=l329 lab=VDD}
+C {lab_pin.sym} 1060 2230 0 0 {name=l330 lab=E4}
+C {lab_pin.sym} 1020 2200 0 0 {name=l331 lab=EB4}
+C {lab_pin.sym} 1060 2200 0 0 {name=l332 lab=VDD}
+C {sym/nfet.sym} 1300 2200 0 0 {name=NI4n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1320 2170 0 0 {name=l333 lab=E4}
+C {lab_pin.sym} 1320 2230 0 0 {name=l334 lab=VSS}
+C {lab_pin.sym} 1280 2200 0 0 {name=l335 lab=EB4}
+C {lab_pin.sym} 1320 2200 0 0 {name=l336 lab=VSS}
+C {sym/nfet.sym} 1560 2200 0 0 {name=NTP4n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1580 2170 0 0 {name=l337 lab=GP4}
+C {lab_pin.sym} 1580 2230 0 0 {name=l338 lab=IBN}
+C {lab_pin.sym} 1540 2200 0 0 {name=l339 lab=E4}
+C {lab_pin.sym} 1580 2200 0 0 {name=l340 lab=VSS}
+T {gate to BP} 1530 2245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1820 2200 0 0 {name=NTP4p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1840 2170 0 0 {name=l341 lab=IBN}
+C {lab_pin.sym} 1840 2230 0 0 {name=l342 lab=GP4}
+C {lab_pin.sym} 1800 2200 0 0 {name=l343 lab=EB4}
+C {lab_pin.sym} 1840 2200 0 0 {name=l344 lab=VDD}
+C {sym/pfet.sym} 0 2400 0 0 {name=NUP4 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 2370 0 0 {name=l345 lab=VDD}
+C {lab_pin.sym} 20 2430 0 0 {name=l346 lab=GP4}
+C {lab_pin.sym} -20 2400 0 0 {name=l347 lab=E4}
+C {lab_pin.sym} 20 2400 0 0 {name=l348 lab=VDD}
+T {gate off} -30 2445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 2400 0 0 {name=NTN4n model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 2370 0 0 {name=l349 lab=GN4}
+C {lab_pin.sym} 280 2430 0 0 {name=l350 lab=BN}
+C {lab_pin.sym} 240 2400 0 0 {name=l351 lab=E4}
+C {lab_pin.sym} 280 2400 0 0 {name=l352 lab=VSS}
+T {gate to BN} 230 2445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 2400 0 0 {name=NTN4p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 540 2370 0 0 {name=l353 lab=BN}
+C {lab_pin.sym} 540 2430 0 0 {name=l354 lab=GN4}
+C {lab_pin.sym} 500 2400 0 0 {name=l355 lab=EB4}
+C {lab_pin.sym} 540 2400 0 0 {name=l356 lab=VDD}
+C {sym/nfet.sym} 780 2400 0 0 {name=NDW4 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l357 lab=GN4}
+C {lab_pin.sym} 800 2430 0 0 {name=l358 lab=VSS}
+C {lab_pin.sym} 760 2400 0 0 {name=l359 lab=EB4}
+C {lab_pin.sym} 800 2400 0 0 {name=l360 lab=VSS}
+T {gate off} 750 2445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 2400 0 0 {name=NP4 model=pmos_lvt l=160n nfin=160}
+C {lab_pin.sym} 1060 2370 0 0 {name=l361 lab=SPM}
+C {lab_pin.sym} 1060 2430 0 0 {name=l362 lab=VCTRL}
+C {lab_pin.sym} 1020 2400 0 0 {name=l363 lab=GP4}
+C {lab_pin.sym} 1060 2400 0 0 {name=l364 lab=VDD}
+T {16 x 2.5 uA source} 1010 2445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 2400 0 0 {name=NPD4 model=pmos_lvt l=160n nfin=160}
+C {lab_pin.sym} 1320 2370 0 0 {name=l365 lab=SPD}
+C {lab_pin.sym} 1320 2430 0 0 {name=l366 lab=VDUM}
+C {lab_pin.sym} 1280 2400 0 0 {name=l367 lab=GP4}
+C {lab_pin.sym} 1320 2400 0 0 {name=l368 lab=VDD}
+T {dummy} 1270 2445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 2400 0 0 {name=NN4 model=nmos_lvt l=320n nfin=80}
+C {lab_pin.sym} 1580 2370 0 0 {name=l369 lab=VCTRL}
+C {lab_pin.sym} 1580 2430 0 0 {name=l370 lab=SNM}
+C {lab_pin.sym} 1540 2400 0 0 {name=l371 lab=GN4}
+C {lab_pin.sym} 1580 2400 0 0 {name=l372 lab=VSS}
+T {16 x 2.5 uA sink} 1530 2445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 2400 0 0 {name=NND4 model=nmos_lvt l=320n nfin=80}
+C {lab_pin.sym} 1840 2370 0 0 {name=l373 lab=VDUM}
+C {lab_pin.sym} 1840 2430 0 0 {name=l374 lab=SND}
+C {lab_pin.sym} 1800 2400 0 0 {name=l375 lab=GN4}
+C {lab_pin.sym} 1840 2400 0 0 {name=l376 lab=VSS}
+T {dummy} 1790 2445 0 0 0.15 0.15 {}
+T {Dummy node follower: 5T amplifier in unity gain, 5 uA tail} -20 2505 0 0 0.22 0.22 {}
+C {sym/nfet.sym} 0 2600 0 0 {name=NFI1 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 20 2570 0 0 {name=l377 lab=FM}
+C {lab_pin.sym} 20 2630 0 0 {name=l378 lab=FT}
+C {lab_pin.sym} -20 2600 0 0 {name=l379 lab=VCTRL}
+C {lab_pin.sym} 20 2600 0 0 {name=l380 lab=VSS}
+T {input on VCTRL, small for gate leakage} -30 2645 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 2600 0 0 {name=NFI2 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 280 2570 0 0 {name=l381 lab=VDUM}
+C {lab_pin.sym} 280 2630 0 0 {name=l382 lab=FT}
+C {lab_pin.sym} 240 2600 0 0 {name=l383 lab=VDUM}
+C {lab_pin.sym} 280 2600 0 0 {name=l384 lab=VSS}
+C {sym/pfet.sym} 520 2600 0 0 {name=NFL1 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 540 2570 0 0 {name=l385 lab=VDD}
+C {lab_pin.sym} 540 2630 0 0 {name=l386 lab=FM}
+C {lab_pin.sym} 500 2600 0 0 {name=l387 lab=FM}
+C {lab_pin.sym} 540 2600 0 0 {name=l388 lab=VDD}
+T {mirror load} 490 2645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 780 2600 0 0 {name=NFL2 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 800 2570 0 0 {name=l389 lab=VDD}
+C {lab_pin.sym} 800 2630 0 0 {name=l390 lab=VDUM}
+C {lab_pin.sym} 760 2600 0 0 {name=l391 lab=FM}
+C {lab_pin.sym} 800 2600 0 0 {name=l392 lab=VDD}
+C {sym/nfet.sym} 1040 2600 0 0 {name=NFT model=nmos_lvt l=320n nfin=10}
+C {lab_pin.sym} 1060 2570 0 0 {name=l393 lab=FT}
+C {lab_pin.sym} 1060 2630 0 0 {name=l394 lab=VSS}
+C {lab_pin.sym} 1020 2600 0 0 {name=l395 lab=BN}
+C {lab_pin.sym} 1060 2600 0 0 {name=l396 lab=VSS}
+T {tail, 2 units} 1010 2645 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1300 2600 0 0 {name=C1 value="\{1p*cap_scale\}"}
+C {lab_pin.sym} 1300 2570 0 0 {name=l397 lab=VDUM}
+C {lab_pin.sym} 1300 2630 0 0 {name=l398 lab=VSS}
+T {holds VDUM through pulses} 1270 2645 0 0 0.15 0.15 {}

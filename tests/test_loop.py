@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# test_loop.py: calibration arithmetic and the loop bench's reference
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from pllbench import loop
+from pllbench.measure import crossings
+
+
+def test_count_of_a_known_frequency():
+    assert loop.count(4.0e9, 16, 256) == 256
+    assert loop.count(4.0e9 * 1.01, 16, 256) == 258
+    assert loop.count(2.0e9, 16, 256) == 128
+
+
+def test_trim_constant_gives_the_nominal_code():
+    assert loop.K_TRIM == 2046
+    assert loop.trim_code(146) == (14, "")
+    assert loop.trim_code(292) == (7, "")
+
+
+@pytest.mark.parametrize("delta, fault", [(0, "no tuning"), (-3, "no tuning"), (40, "trim range"), (5000, "trim range")])
+def test_trim_faults(delta, fault):
+    code, found = loop.trim_code(delta)
+    assert found == fault
+    assert 1 <= code <= 31
+
+
+def bands(step=0.06, lowest=150.0):
+    return {band: lowest * (1 + step) ** band for band in range(16)}
+
+
+@pytest.mark.parametrize("target", [180.0, 256.0, 300.0, 331.0])
+def test_band_search_finds_the_nearest_band(target):
+    counts = bands()
+    asked = []
+
+    def count_of_band(band):
+        asked.append(band)
+        return counts[band]
+
+    band, seen = loop.band_search(count_of_band, target)
+    nearest = min(counts, key=lambda b: abs(counts[b] - target))
+    assert band == nearest
+    assert len(asked) <= 6
+    assert all(seen[b] == counts[b] for b in seen)
+
+
+@pytest.mark.parametrize("below, above, expected", [(250.0, 258.0, 1), (254.0, 262.0, 0)])
+def test_band_search_takes_the_nearer_neighbour_in_both_orders(below, above, expected):
+    counts = {0: below, 1: above, **{band: 400.0 + band for band in range(2, 16)}}
+    band, _ = loop.band_search(lambda b: counts[b], 256)
+    assert band == expected
+
+
+def evaluate(expression, time, vdd=0.7):
+    """The B-source expression on a time grid, with ngspice's names bound to numpy."""
+    names = {"time": time, "tanh": np.tanh, "sin": np.sin, "pi": np.pi, "v": lambda node: vdd}
+    return eval(expression.replace("v(vdd)", "v('vdd')"), {"__builtins__": {}}, names)
+
+
+def test_reference_edges_and_step():
+    line = loop.reference_source(6e-9, 20e-9, 14e-9, 100e-12).splitlines()[0]
+    assert line.startswith("Bref ref_drive 0 V = ")
+    time = np.linspace(0, 24e-9, 240001)
+    level = evaluate(line.split("V = ", 1)[1], time)
+    rises = crossings(time, level, 0.35, "rise")
+    falls = crossings(time, level, 0.35, "fall")
+    assert rises == pytest.approx([6e-9, 10e-9, 14.1e-9, 18.1e-9, 22.1e-9], abs=0.2e-12)
+    assert falls[0] == pytest.approx(8e-9, abs=0.2e-12)
+    assert level[time < 4e-9].max() < 0.01
+    steepest = np.max(np.abs(np.diff(level) / np.diff(time)))
+    assert 0.8 * 0.7 / 25e-12 < steepest < 1.5 * 0.7 / 25e-12
+
+
+def test_smooth_step_is_half_way_at_its_start():
+    expression = loop.smooth_step(1e-9)
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert evaluate(expression, time) == pytest.approx([0.0, 0.5, 1.0], abs=1e-6)
+
+
+def test_filter_node_read_from_the_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pll_lf VCTRL VSS\nR1 VCTRL zero {4k*res_scale}\nC1 zero VSS {72p*cap_scale}\n"
+                       "C2 VCTRL VSS {1.8p*cap_scale}\n.ends pll_lf\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert loop.filter_node() == "zero"
+
+
+def test_filter_node_missing_raises(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pll_vco VDD VSS\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(loop.LoopError):
+        loop.filter_node()
+
+
+def test_quadratic_through_three_points_in_any_order():
+    curve = lambda v: 3e9 + 6e9 * (v - 0.35) - 4e9 * (v - 0.35) ** 2
+    points = [(0.275, curve(0.275)), (0.35, curve(0.35)), (0.425, curve(0.425))]
+    for ordered in (points, points[::-1]):
+        fit = loop.quadratic(ordered)
+        assert fit["v0"] == pytest.approx(0.35)
+        assert fit["f0"] == pytest.approx(3e9)
+        assert fit["k1"] == pytest.approx(6e9)
+        assert fit["k2"] == pytest.approx(-4e9)
+
+
+def test_lock_voltage_on_the_rising_side():
+    fit = {"v0": 0.35, "f0": 3.9e9, "k1": 6e9, "k2": -4e9}
+    voltage = loop.lock_voltage(fit, 4.0e9)
+    step = voltage - 0.35
+    assert 3.9e9 + 6e9 * step - 4e9 * step ** 2 == pytest.approx(4.0e9, rel=1e-9)
+    assert 0.35 < voltage < 0.4
+    below = loop.lock_voltage(fit | {"k2": 0.0}, 3.84e9)
+    assert below == pytest.approx(0.34)
+
+
+def test_lock_voltage_needs_a_positive_gain():
+    with pytest.raises(loop.LoopError):
+        loop.lock_voltage({"v0": 0.35, "f0": 4e9, "k1": -1e9, "k2": 0.0}, 4.1e9)
+
+
+def test_reference_lands_with_the_feedback_edge():
+    first = loop.aligned_reference(17.3e-9, 20e-12)
+    assert first == pytest.approx(17.28e-9 - 2 * loop.T_REF)
+    assert 6e-9 <= first < 6e-9 + loop.T_REF

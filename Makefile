@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN    := $(patsubst sch/%.sch,build/netlist/%.spice,$(wildcard $(CELLS:%=sch/%.sch)))
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop ring counter pump preset test signoff clean
+.PHONY: all venv netlist loop loop-full ring counter pump preset test signoff clean
 
 all: netlist
 
@@ -29,6 +29,10 @@ build/netlist/%.spice: sch/%.sch tools/netlist.py $(wildcard sch/sym/*.sym) $(wi
 # Benches at one corner
 loop ring counter pump preset: netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# Whole loop on transistors, about 80 CPU minutes at tt
+loop-full: netlist
+	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop_full
 
 # Tests and sign-off
 test: netlist

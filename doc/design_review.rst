@@ -9,7 +9,8 @@ The architecture was reviewed by reading it against the requirements and the
 locked limits, before any circuit was drawn. Each fault below was shown with a
 failing case, and the plan was changed to remove it. No limit was eased. A
 second reading of the plan added the cases R2-1 to R2-4, which were then run on
-the blocks where the blocks exist. The last column names the test, bench or
+the blocks where the blocks exist. The block benches then showed the cases
+B-1 to B-5, where the drawn blocks differ from the plan. The last column names the test, bench or
 run that covers each case, or the key under which it waits in
 ``signoff/pending``.
 
@@ -112,3 +113,28 @@ The table lists each failing case with its severity and fix.
      - high
      - Mirror devices sized from the ratio budget, and pump, preset and bias benches run with fixed-seed offsets into the model's bandwidth rows.
      - Mirror sizes in the pump and preset schematics; the mismatch runs pending (``mismatch-trim``).
+   * - B-1
+     - The bias was drawn as a threshold-difference beta multiplier (an rvt diode against an slvt device) in place of the weak-inversion one, to meet R2-3. Its I·R drifts by under 3% from -40 to 125 °C.
+     - medium
+     - The change of bias is itself a change of the plan and must get the same review as the plan.
+     - Preset bench prints ibias_ir_drift_pct; review of the changed bias pending (``review-bias``).
+   * - B-2
+     - The preset settles VCTRL through R_th, the switch and the filter's own 4 kΩ, about 0.68 µs, so 512 reference cycles leave 2.1 mV at tt and 5.3 mV at ss against 1 mV.
+     - medium
+     - The sequencer gives each preset 1024 reference cycles to settle, which leaves under 1 mV at every corner.
+     - Preset bench prints preset_settle_mv; the sequencer length pending (``controller``).
+   * - B-3
+     - The drawn ring has an oscillator gain near 1.7·f per volt (6.9 GHz/V at 4.07 GHz at tt) against 1.0·f per volt in the plan, so the trim code sits near 9 at tt and lower at ff, against 14 in the plan.
+     - medium
+     - The trim constant K follows from ratios and counts alone, so the crossover stays as planned; the code quantisation step grows to about ±6% at code 8. A smaller pump unit current would restore the code range.
+     - Loop bench prints trim_code and kvco_ghz_per_v; bandwidth rows pending (``model``).
+   * - B-4
+     - The pump's unit sources give a ratio sigma of about 7% (UP) and 10% (DN) against the preset's I_t at code 14, computed from 20 mV for one fin, against the ±3% of the bandwidth budget.
+     - high
+     - Larger mirrors halve the sigma but double the static offset; the trade is still open.
+     - Pending: ``mismatch-trim``.
+   * - B-5
+     - The loop run with every block on transistors takes about 80 minutes a corner (6 ns of simulated time a minute), well past 30 minutes.
+     - medium
+     - The two-run form: a settling run with the ring and counter as a stand-in fitted at the corner, and ten reference cycles on transistors started in lock.
+     - Loop bench; the full run is the make target ``loop-full``.

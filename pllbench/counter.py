@@ -2,9 +2,8 @@
 # counter.py: feedback counter speed and power bench
 # ------------------------------------------------------------------------------
 
-import math
+import resource
 import sys
-import time
 
 import numpy as np
 
@@ -27,10 +26,11 @@ POWER_F         = 4e9
 POWER_N         = 16
 POWER_SETTLE    = 33            # power-up to the first reload, at most
 SOURCE_EDGE     = 20e-12
+SOURCE_MARGIN   = 2e-3          # source levels inside the rails
 PHASE_LOAD      = 20e-15        # clock output load that PH0's buffer also drives
 FB_LOAD         = 1e-15         # PFD input
-MAX_STEP        = 10e-12
-MAX_STEP_COLD   = 5e-12         # below 0 degC
+MAX_STEP        = 5e-12
+MAX_STEP_COLD   = 2.5e-12       # below 0 degC
 TAIL            = 2             # cycles after the last rung
 SOURCE_DELAY    = 50e-12        # first source edge
 
@@ -76,13 +76,18 @@ def schedule(ratio, frequencies, settle_hz=F_SETTLE):
 
 
 def source_pwl(periods, delay, edge):
-    """PWL pairs of a 0 to vdd clock with the given cycle periods, high for half of each."""
-    points = ["0 0"]
+    """PWL pairs of a clock with the given cycle periods, high for half of each.
+
+    The levels stay SOURCE_MARGIN inside the rails, because a gate held exactly at
+    a rail stalls the kit's models at -40 degC.
+    """
+    low, high = f"{SOURCE_MARGIN:g}", f"{{vdd-{SOURCE_MARGIN:g}}}"
+    points = [f"0 {low}"]
     start = delay
     for period in periods:
         half = period / 2
-        points += [f"{start:.6e} 0", f"{start + edge:.6e} {{vdd}}",
-                   f"{start + half:.6e} {{vdd}}", f"{start + half + edge:.6e} 0"]
+        points += [f"{start:.6e} {low}", f"{start + edge:.6e} {high}",
+                   f"{start + half:.6e} {high}", f"{start + half + edge:.6e} {low}"]
         start += period
     return " ".join(points), start
 
@@ -122,7 +127,7 @@ def period_verdicts(clock_edges, fb_edges, ratio, first_cause, periods):
     return verdicts
 
 
-def highest_pass(frequencies, verdicts, ratio):
+def highest_pass(frequencies, verdicts):
     """Highest rung below the first failing one, or None when the first rung fails.
 
     verdicts holds one entry for each FB period, PERIODS to a rung in order.
@@ -199,11 +204,14 @@ def deck(ratio, periods, reload_start=True):
     bits = " ".join("vdd_div" if ratio >> bit & 1 else "0" for bit in range(5))
     pwl, stop = source_pwl(periods, SOURCE_DELAY, SOURCE_EDGE)
 
-    # The run skips the operating point (uic) because the kit's models give no DC solution
-    # for the counter at -40 degC. Below 0 degC the step is also halved, as trap integration
-    # stalls on the drive inverters at 10 ps. The reload start holds the register at LDB = 0.
+    # The kit's models give no DC solution for the counter at -40 degC, so a cold run skips
+    # the operating point (uic) and starts from zero on every node. Trap integration stalls
+    # on the drive inverters with a 10 ps step, and at -40 degC with 5 ps, so the step is
+    # held to 5 ps and to 2.5 ps below 0 degC.
+    # The reload start holds the register at LDB = 0.
+    cold = spice.corner_parameter("temp", 25) < 0
     start = ".ic v(xdut.rc)={vdd} v(xdut.ldb)=0" if reload_start else ""
-    step = MAX_STEP_COLD if spice.corner_parameter("temp", 25) < 0 else MAX_STEP
+    step, skip = (MAX_STEP_COLD, "uic") if cold else (MAX_STEP, "")
     return f"""
 .subckt bench_inv a y vdd vss fins=2
 N1 y a vdd vdd pmos_lvt l=20n nfin=fins
@@ -227,7 +235,7 @@ Cphase clk 0 {{{PHASE_LOAD:.3e}+0.15f*wire_scale}}
 Xdut vdd_div 0 clk {bits} fb pll_div
 Cfb fb 0 {{{FB_LOAD:.3e}+0.15f*wire_scale}}
 {start}
-.tran 1p {stop:.6e} 0 {step:.3e} uic
+.tran 1p {stop:.6e} 0 {step:.3e} {skip}
 """
 
 
@@ -237,7 +245,7 @@ def simulate(ratio, periods, name, reload_start=True):
     clock = crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
     fb = crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
 
-    # The run starts from zero on every node, so FB can rise once before the first clock edge.
+    # A cold run starts from zero on every node, so FB can rise once before the first clock edge.
     if clock.size:
         fb = fb[fb > clock[0]]
     return waves, clock, fb
@@ -260,7 +268,7 @@ def try_rungs(ratio, frequencies, name):
         if delivered < last + 2:
             verdicts[rung * PERIODS:] = False
             break
-    return highest_pass(frequencies, verdicts, ratio)
+    return highest_pass(frequencies, verdicts)
 
 
 def next_rungs(passed, failed):
@@ -319,7 +327,6 @@ def power(name="power"):
 
 
 def main():
-    begun = time.process_time()
     results, guess = {}, None
     for ratio in RATIOS:
         results[ratio] = guess = search(ratio, guess)
@@ -333,7 +340,8 @@ def main():
     print(f"f_max_n16_ghz = {results[16] / 1e9:.3f}")
     print(f"n_worst = {ratio}")
     print(f"power_uw = {watts * 1e6:.1f}")
-    print(f"# bench CPU {time.process_time() - begun:.0f} s in Python", file=sys.stderr)
+    simulated = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"# ngspice CPU {simulated:.0f} s", file=sys.stderr)
     return 0
 
 

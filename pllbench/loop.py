@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import os
 import re
 import resource
 import sys
@@ -42,6 +43,11 @@ EDGE_TIME    = 25e-12       # reference source edges
 PHASE_LOAD   = 20e-15       # external load on each clock output
 SETTLE_TIME  = 2e-9         # ring start before a count
 COUNT_TIME   = 4e-9         # ring edges counted after it
+
+# The source nodes of the pump's unused bits float between two off devices.
+# A shunt of 10 GOhm on every node lets Newton settle them; it adds 35 pA at
+# mid-rail, far under the pump's own leakage.
+SHUNT = ".option rshunt=1e10"
 
 CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_vco", "pll_buf", "pll_div"]
 
@@ -191,6 +197,7 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=None, max_step
     ]
     for phase in ("clk0", "clk90", "clk180", "clk270"):
         lines.append(f"Cload_{phase} {phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}")
+    lines.append(SHUNT)
     lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.{filter_node})={vctrl:.6f}")
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.3e}")
     return "\n".join(lines)
@@ -326,7 +333,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
     ]
     for net in ("ref_sq", "fb", "up", "upb", "dn", "dnb", "vctrl", "ibn_cp", "ibn_pre"):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
-    lines += [f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {MAX_STEP:.3e}"]
+    lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {MAX_STEP:.3e}"]
     signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)"]
     waves = spice.run_waves("\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
     return waves, edge_times(waves, "v(ref_sq)"), edge_times(waves, "v(fb)")
@@ -453,7 +460,7 @@ def main(argv=None):
     fit["f0"] -= fit["k2"] * (second - fit["v0"]) ** 2
     first_reference = aligned_reference(run_two["fb"][run_two["fb"] > 6e-9][0], run_two["ref_delay"])
 
-    if arguments.full:
+    if arguments.full or os.environ.get("LOOP_FULL") == "1":
         waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
         figures, pairs = settled_figures(reference, feedback)
         figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)

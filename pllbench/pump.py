@@ -21,10 +21,6 @@ SKEW_STEP  = 20e-12
 MAX_STEP   = 2e-12
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
@@ -146,8 +142,8 @@ Cdm MID VSS {0.15f*wire_scale}
 """
 
 
-# OSDI devices get no gmin, so with every bit off the pump's source nodes float between two
-# cut-off devices and the operating point fails at -40 C. A 10 Gohm shunt adds under 0.1 nA.
+# OSDI devices get no gmin, so the source nodes of an unused bit float between two cut-off
+# devices and the operating point fails at -40 C. A 10 Gohm shunt adds under 0.1 nA.
 SHUNT = ".options rshunt=1e10"
 
 
@@ -245,9 +241,10 @@ def pulse_deck(vdd):
         f"Vctrl vctrl 0 {vdd / 2}",
         wire("ref_drv", "fb_drv", "ref", "fb", "en", "up", "upb", "dn", "dnb",
              "t0", "t1", "t2", "t3", "t4", "vctrl"),
+        SHUNT,
         f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
     ])
-    return body, start, delays, measured
+    return body, delays, measured
 
 
 # ------------------------------------------------------------------------------
@@ -276,12 +273,12 @@ def static_figures(vdd):
         "icp_dev_window_pct": max(spread_pct(volts, amps, mid, low, high) for amps in (up, down)),
         "updn_mismatch_pct": mismatch_pct(icp_up, icp_dn),
         "leak_na": worst_leak(volts, [sweeps["idle"][1], sweeps["off"][1]], [low, mid, high]) * 1e9,
-    }, 0.5 * (icp_up + icp_dn)
+    }
 
 
-def pulse_figures(vdd, icp):
-    body, start, delays, measured = pulse_deck(vdd)
-    waves, _ = spice.run_waves(body, "pump_pulse", ["v(ref)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vctrl)"])
+def pulse_figures(vdd):
+    body, delays, measured = pulse_deck(vdd)
+    waves, _ = spice.run_waves(body, "pump_pulse", ["v(ref)", "v(up)", "v(upb)", "v(dn)", "i(vctrl)"])
     time = waves["time"]
     level = vdd / 2
     ref_edges = crossings(time, waves["v(ref)"], level, "rise")
@@ -299,23 +296,20 @@ def pulse_figures(vdd, icp):
     up = pulse_widths(time, waves["v(up)"], level, *window)
     down = pulse_widths(time, waves["v(dn)"], level, *window)
     upb = pulse_widths(time, waves["v(upb)"], level, *window, polarity="low")
-    dnb = pulse_widths(time, waves["v(dnb)"], level, *window, polarity="low")
-    if not up.size == down.size == upb.size == dnb.size == 1:
+    if not up.size == down.size == upb.size == 1:
         raise MeasureError("expected one UP and one DN pulse at zero delay")
     return {
         "pfd_reset_ps": min(up[0], down[0]) * 1e12,
-        "pfd_width_diff_ps": (upb[0] - down[0]) * 1e12,
-        "pfd_width_diff_b_ps": (up[0] - dnb[0]) * 1e12,
+        "pfd_dn_extra_ps": (down[0] - upb[0]) * 1e12,
         "static_offset_ps": offset * 1e12,
         "charge_gain_ua": slope * 1e6,
-        "charge_gain_ratio": slope / icp,
     }
 
 
 def main():
     vdd = spice.corner_parameter("vdd")
-    figures, icp = static_figures(vdd)
-    figures.update(pulse_figures(vdd, icp))
+    figures = static_figures(vdd)
+    figures.update(pulse_figures(vdd))
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")
@@ -325,5 +319,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, WaveError, BenchError) as error:
+    except (spice.SimulationError, MeasureError, WaveError) as error:
         sys.exit(f"pump: {error}")

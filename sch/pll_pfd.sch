@@ -324,7 +324,7 @@ C {lab_pin.sym} 20 1570 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} 20 1630 0 0 {name=l242 lab=RX0}
 C {lab_pin.sym} -20 1600 0 0 {name=l243 lab=UQ}
 C {lab_pin.sym} 20 1600 0 0 {name=l244 lab=VDD}
-T {both set} -30 1645 0 0 0.15 0.15 {}
+T {both set: reset pulse 45 ps at tt} -30 1645 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 260 1600 0 0 {name=NR0p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 1570 0 0 {name=l245 lab=VDD}
 C {lab_pin.sym} 280 1630 0 0 {name=l246 lab=RX0}
@@ -473,7 +473,8 @@ C {lab_pin.sym} 1580 2170 0 0 {name=l353 lab=VDD}
 C {lab_pin.sym} 1580 2230 0 0 {name=l354 lab=DN}
 C {lab_pin.sym} 1540 2200 0 0 {name=l355 lab=DY}
 C {lab_pin.sym} 1580 2200 0 0 {name=l356 lab=VDD}
-C {sym/nfet.sym} 1820 2200 0 0 {name=NDCn model=nmos_lvt l=20n nfin=3}
+T {2-fin pull-down: DN ends 5 ps late, cancelling the PMOS source-node charge} 1530 2245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 2200 0 0 {name=NDCn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1840 2170 0 0 {name=l357 lab=DN}
 C {lab_pin.sym} 1840 2230 0 0 {name=l358 lab=VSS}
 C {lab_pin.sym} 1800 2200 0 0 {name=l359 lab=DY}

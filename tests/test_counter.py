@@ -62,7 +62,7 @@ def test_source_pwl_edges():
 
 
 def test_every_period_passes_across_a_frequency_step():
-    periods = [250e-12] * 15 + [100e-12] * 60
+    periods = [250e-12] * 15 + [100e-12] * 70
     clock = clock_of(periods)
     fb = fb_of(clock, 16, 5, latency=80e-12)
     assert counter.period_verdicts(clock, fb, 16, 15, 4).all()
@@ -123,13 +123,13 @@ def test_empty_inputs_raise():
 
 def test_highest_pass_stops_at_the_first_failing_rung():
     frequencies = [2e9, 4e9, 8e9]
-    assert counter.highest_pass(frequencies, [True] * 9, 8) == 8e9
-    assert counter.highest_pass(frequencies, [True] * 3 + [True, False, True] + [True] * 3, 8) == 2e9
-    assert counter.highest_pass(frequencies, [False] + [True] * 8, 8) is None
+    assert counter.highest_pass(frequencies, [True] * 9) == 8e9
+    assert counter.highest_pass(frequencies, [True] * 3 + [True, False, True] + [True] * 3) == 2e9
+    assert counter.highest_pass(frequencies, [False] + [True] * 8) is None
     with pytest.raises(MeasureError):
-        counter.highest_pass(frequencies, [True] * 8, 8)
+        counter.highest_pass(frequencies, [True] * 8)
     with pytest.raises(MeasureError):
-        counter.highest_pass([4e9, 2e9, 8e9], [True] * 9, 8)
+        counter.highest_pass([4e9, 2e9, 8e9], [True] * 9)
 
 
 def test_clock_delivered_finds_the_first_lost_edge():

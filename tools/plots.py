@@ -34,18 +34,30 @@ def lock_transient(folder, output, title):
     figure.savefig(output, dpi=90)
 
 
-def tuning_curves(table, output, title):
-    data = np.loadtxt(table, ndmin=2)
+def ring_table(log):
+    """{band: (f_bottom, f_mid, f_top)} in Hz from the per-band table that the ring bench prints."""
+    bands = {}
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].isdigit():
+            bands[int(words[0])] = tuple(float(word) * 1e9 for word in words[1:])
+    if sorted(bands) != list(range(16)):
+        raise SystemExit(f"{log}: no complete band table")
+    return bands
+
+
+def tuning_curves(log, vdd, output, title):
+    bands = ring_table(log)
+    control = [0.2, vdd / 2, vdd - 0.2]
     figure, axis = plt.subplots(figsize=(6, 4))
-    for band in np.unique(data[:, 0]).astype(int):
-        rows = data[data[:, 0] == band]
-        axis.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", markersize=3, label=str(band) if band % 3 == 0 else None)
+    for band, frequencies in bands.items():
+        axis.plot(control, np.array(frequencies) / 1e9, "o-", markersize=3, color=plt.cm.viridis(band / 15))
+        axis.text(control[-1] + 0.005, frequencies[-1] / 1e9, str(band), fontsize=6, va="center")
     axis.axhline(2.0, color="grey", linestyle=":")
     axis.axhline(4.0, color="grey", linestyle=":")
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(title, fontsize=9)
-    axis.legend(title="band", fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -53,14 +65,15 @@ def tuning_curves(table, output, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet figures")
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
-    parser.add_argument("--tuning", type=Path, help="tuning table of the ring bench: band, VCTRL, frequency")
+    parser.add_argument("--tuning", type=Path, help="command.log of a ring bench run, with its band table")
+    parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", default="")
     parser.add_argument("--output", type=Path, required=True)
     arguments = parser.parse_args(argv)
     if arguments.loop:
         lock_transient(arguments.loop, arguments.output, arguments.title)
     elif arguments.tuning:
-        tuning_curves(arguments.tuning, arguments.output, arguments.title)
+        tuning_curves(arguments.tuning, arguments.vdd, arguments.output, arguments.title)
     else:
         parser.error("give --loop or --tuning")
     return 0

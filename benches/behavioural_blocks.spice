@@ -85,5 +85,6 @@ Bout OUT VSS V = v(VDD)*(0.5 + 0.5*tanh(30*(v(IN) - 0.5*v(VDD))))
 Cphase PHASE VSS 1
 Rphase PHASE VSS 1e15
 Bfreq VSS PHASE I = (v(EN) > 0.5*v(VDD) && time > 0) ? f0 + k1*(v(VCTRL) - v0) + k2*(v(VCTRL) - v0)*(v(VCTRL) - v0) : 0
-Bfb   FB    VSS V = v(VDD)*(0.5 + 0.5*tanh(40*sin(2*pi*(v(PHASE) - lag)/divide)))
+* FB starts high and first rises at 3/4 of a division, so no early edge reaches the PFD.
+Bfb   FB    VSS V = v(VDD)*(0.5 + 0.5*tanh(40*sin(2*pi*((v(PHASE) - lag)/divide + 0.25))))
 .ends beh_ring_counter

@@ -102,17 +102,17 @@ The table lists each failing case with its severity and fix.
      - A loop 0.3% slow slips a reference cycle every 5.2 windows, so four windows of exactly 64 still occur and lock is reported.
      - high
      - Add a phase check to the lock detector: each reference cycle whose UP or DN pulse exceeds a set width is flagged, and flagged cycles block lock and, repeated, signal loss of lock.
-     - Pending: ``controller``, ``logic-bench`` (cases 0.3% and 0.5% off).
+     - Pending: ``lock-detect-phase`` (cases 0.3% and 0.5% off).
    * - R2-3
      - Trimmed at -40 °C and heated to 125 °C, a bias with I·R proportional to U_T raises pump current times R by 1.71, and the bandwidth leaves 10.8 MHz.
      - high
-     - A bias whose I·R is nearly flat over temperature, with the replica trim kept.
-     - Preset bench prints ibias_ir_drift_pct at every corner; model cases trimmed at one temperature end and measured at the other pending (``model``).
+     - A threshold-difference beta multiplier whose I·R moves by under 3% from -40 to 125 °C, with the replica trim kept.
+     - Preset bench prints ibias_ir_drift_pct at every corner, held to ±10% by a goal of the configuration; model cases trimmed at one temperature end and measured at the other pending (``temperature-trim``).
    * - R2-4
      - Threshold mismatch of 20 mV for one fin gives about 11% sigma on the ratio of pump and preset currents with 16-fin mirrors, against a ±3% budget.
      - high
      - Mirror devices sized from the ratio budget, and pump, preset and bias benches run with fixed-seed offsets into the model's bandwidth rows.
-     - Mirror sizes in the pump and preset schematics; the mismatch runs pending (``mismatch-trim``).
+     - The bias outputs and preset mirrors use 256 to 384 fins (1.5% ratio sigma between the two bias outputs); the pump's unit sources still give 7 to 10%. The mismatch runs are pending (``mismatch-trim``).
    * - B-1
      - The bias was drawn as a threshold-difference beta multiplier (an rvt diode against an slvt device) in place of the weak-inversion one, to meet R2-3. Its I·R drifts by under 3% from -40 to 125 °C.
      - medium
@@ -137,4 +137,4 @@ The table lists each failing case with its severity and fix.
      - The loop run with every block on transistors takes about 80 minutes a corner (6 ns of simulated time a minute), well past 30 minutes.
      - medium
      - The two-run form: a settling run with the ring and counter as a stand-in fitted at the corner, and ten reference cycles on transistors started in lock.
-     - Loop bench; the full run is the make target ``loop-full``.
+     - Loop bench; the whole-transistor run is the make target ``loop-full``, whose result is recorded in the datasheet.

@@ -2,7 +2,6 @@
 # counter.py: feedback counter speed and power bench
 # ------------------------------------------------------------------------------
 
-import resource
 import sys
 
 import numpy as np
@@ -340,8 +339,7 @@ def main():
     print(f"f_max_n16_ghz = {results[16] / 1e9:.3f}")
     print(f"n_worst = {ratio}")
     print(f"power_uw = {watts * 1e6:.1f}")
-    simulated = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"# ngspice CPU {simulated:.0f} s", file=sys.stderr)
+    spice.print_cpu_time()
     return 0
 
 

@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -38,7 +37,7 @@ K_TRIM = round(2 * M_TRIM * T_REF * I_RATIO * R_RATIO * 2 * math.pi * FC_TARGET)
 STEP_TIME    = 100e-9
 STEP_SIZE    = 100e-12
 RUN_TIME     = 500e-9
-MAX_STEP     = 5e-12
+MAX_STEP     = 2e-12
 EDGE_TIME    = 25e-12       # reference source edges
 PHASE_LOAD   = 20e-15       # external load on each clock output
 SETTLE_TIME  = 2e-9         # ring start before a count
@@ -134,6 +133,9 @@ def core_text():
     return text
 
 
+# With a 5 ps cap on the time step ngspice loses the step at a reference edge
+# (trouble at the reference driver), so every loop run is held to 2 ps.
+
 # Stimuli are smooth expressions of time with no breakpoints. A PWL or PULSE
 # breakpoint that lands within rounding of a regular time point makes ngspice
 # stop with a time step of 1e-24 s while the ring runs.
@@ -176,20 +178,19 @@ def reference_source(first_edge, stop, step_time, step_size):
     ])
 
 
-def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=None, max_step=MAX_STEP):
+def core_deck(codes, reference, vctrl, filter_node, stop, pump=True, max_step=MAX_STEP):
     """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
 
-    The pump is enabled at pump_on, half a reference period before an aligned
-    reference edge, because a feedback edge with no reference edge before it
-    would hold DN for a whole period and pull VCTRL far off its preset.
+    With pump set, the PFD and pump are enabled from the operating point on, and
+    the reference must land with the counter's first edge. Enabling them later
+    kicks VCTRL by about 1 mV through the pump's switches, and a feedback edge
+    with no reference edge before it holds DN for a whole period.
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}
-    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     lines = [core_text(), stand_in_include()] + supplies(levels)
-    pump = "0" if pump_on is None else f"V = v(vdd)*{smooth_step(pump_on)}"
     lines += [
-        f"Ben_pump en_pump 0 {pump}" if pump_on is not None else "Ven_pump en_pump 0 0",
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi b0 b1 b2 b3 t0 t1 t2 t3 t4"
@@ -278,7 +279,7 @@ def edge_times(waves, name):
 def open_loop(codes, vctrl, node, folder, tag, stop=14e-9):
     """Pump off: the ring's frequency, the counter's edges and the delays at a preset control voltage."""
     reference = reference_source(4e-9, stop, 1.0, 0.0)
-    body = core_deck(codes, reference, vctrl, node, stop, max_step=2e-12)
+    body = core_deck(codes, reference, vctrl, node, stop, pump=False)
     waves, _ = spice.run_waves(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=stop / 3)
@@ -293,16 +294,15 @@ def open_loop(codes, vctrl, node, folder, tag, stop=14e-9):
             "ref_delay": float(np.median(edge_times(waves, "v(xcore.ref_sq)")[:2] - edge_times(waves, "v(ref_drive)")[:2]))}
 
 
-def aligned_reference(feedback_edge, ref_delay, earliest=6e-9):
-    """First reference edge that lands at the PFD with a feedback edge, a whole number of periods after earliest."""
-    first = feedback_edge - ref_delay
-    return first - math.floor((first - earliest) / T_REF) * T_REF
+def aligned_reference(feedback_edge, ref_delay):
+    """The reference source edge that lands at the PFD with the counter's first edge."""
+    return feedback_edge - ref_delay
 
 
 def full_loop(codes, vctrl, node, first_reference, folder):
     """Every block on transistors, 500 ns with the reference step."""
     reference = reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE)
-    body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=first_reference - T_REF / 2)
+    body = core_deck(codes, reference, vctrl, node, RUN_TIME)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
     waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
@@ -313,13 +313,11 @@ def settling_loop(codes, fit, vctrl, node, folder):
     """Ring and counter as the fitted stand-in, every other block on transistors, 500 ns with the reference step."""
     frequency_hz = fit["f0"]
     lag = fit["fb_delay"] * frequency_hz
-    first_feedback = (N_LOOP + lag) / frequency_hz
+    first_feedback = (0.75 * N_LOOP + lag) / frequency_hz
     first_reference = aligned_reference(first_feedback, fit["ref_delay"])
     levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
-    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
-    pump_on = first_reference - T_REF / 2
+    levels |= {"EN_BIAS": 1, "EN_PUMP": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     lines = [f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"'] + supplies(levels) + [
-        f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}",
         "Ven_vco en_vco 0 {vdd}",
         reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE),
         "xbias    vdd 0 en_bias ibn_cp ibn_pre pll_bias",
@@ -347,7 +345,7 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, of
     """
     stop = first_reference + (cycles + 0.25) * T_REF
     reference = reference_source(first_reference + offset, stop, 1.0, 0.0)
-    body = core_deck(codes, reference, vctrl, node, stop, pump_on=first_reference - T_REF / 2)
+    body = core_deck(codes, reference, vctrl, node, stop)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
     waves = spice.run_waves(body, "cycles", signals, folder, timeout_s=60 * 60)[0]
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
@@ -355,8 +353,9 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, of
     pairs = pairs[pairs[:, 0] > first_reference]
     if pairs.shape[0] < cycles - 1:
         raise LoopError(f"the transistor run gave {pairs.shape[0]} phase errors in {cycles} cycles")
-    inside = [(clock > start) & (clock <= end) for start, end in zip(feedback[:-1], feedback[1:])]
-    counted = [int(np.count_nonzero(window)) for window in inside if feedback[0] > first_reference - T_REF]
+    counted = [int(np.count_nonzero((clock > start) & (clock <= end))) for start, end in zip(feedback[:-1], feedback[1:])]
+    if len(counted) < cycles - 1:
+        raise LoopError(f"the transistor run gave {len(counted) + 1} feedback edges in {cycles} cycles")
     time_axis, vctrl_wave = waves["time"], waves["v(xcore.vctrl)"]
     start_index = np.searchsorted(time_axis, first_reference)
     window = time_axis >= stop - 5 * T_REF
@@ -458,7 +457,7 @@ def main(argv=None):
     fit = fit | {"f0": run_two["frequency"] + fit["k1"] * (fit["v0"] - second), "ref_delay": run_two["ref_delay"],
                  "fb_delay": run_two["fb_delay"]}
     fit["f0"] -= fit["k2"] * (second - fit["v0"]) ** 2
-    first_reference = aligned_reference(run_two["fb"][run_two["fb"] > 6e-9][0], run_two["ref_delay"])
+    first_reference = aligned_reference(run_two["fb"][0], run_two["ref_delay"])
 
     if arguments.full or os.environ.get("LOOP_FULL") == "1":
         waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
@@ -482,7 +481,7 @@ def main(argv=None):
     grid = np.arange(0, RUN_TIME, 0.5e-9)
     np.savetxt(folder / "vctrl.txt", np.column_stack([grid, np.interp(grid, waves["time"], vctrl_wave)]),
                header="time_s vctrl_v")
-    say("loop_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    spice.print_cpu_time()
     return 0
 
 

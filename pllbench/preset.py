@@ -258,6 +258,7 @@ def main():
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    spice.print_cpu_time()
     return 0
 
 

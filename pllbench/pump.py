@@ -314,6 +314,7 @@ def main():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
+    spice.print_cpu_time()
 
 
 if __name__ == "__main__":

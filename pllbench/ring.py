@@ -313,6 +313,7 @@ def main():
     print(f"ring_power_mw = {table[chosen][3] * 1e3:.4f}")
     print(f"start_ns_max = {start_max * 1e9:.4f}")
     print(f"vctrl_leakage_na = {leakage * 1e9:.4f}")
+    spice.print_cpu_time()
     return 0
 
 

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -112,3 +113,8 @@ def measures(text):
                 raise SimulationError(f"the measure {match[1]} failed")
             found[match[1].lower()] = float(match[2])
     return found
+
+
+def print_cpu_time():
+    """The bench's ngspice CPU time, printed as a figure for the datasheet's table of bench times."""
+    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}", flush=True)

@@ -128,6 +128,4 @@ def test_lock_voltage_needs_a_positive_gain():
 
 
 def test_reference_lands_with_the_feedback_edge():
-    first = loop.aligned_reference(17.3e-9, 20e-12)
-    assert first == pytest.approx(17.28e-9 - 2 * loop.T_REF)
-    assert 6e-9 <= first < 6e-9 + loop.T_REF
+    assert loop.aligned_reference(4.37e-9, 60e-12) == pytest.approx(4.31e-9)

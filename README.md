@@ -26,7 +26,8 @@ spread, Kvco and N are trimmed out together.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Use
 

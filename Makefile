@@ -5,7 +5,6 @@
 PYTHON   := build/venv/bin/python
 CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_vco pll_buf pll_div
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN    := $(patsubst sch/%.sch,build/netlist/%.spice,$(wildcard $(CELLS:%=sch/%.sch)))
 CORNER   ?= tt
 
 .PHONY: all venv netlist loop loop-full ring counter pump preset test signoff clean
@@ -21,7 +20,7 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # Leaf cells
-netlist: venv $(DRAWN)
+netlist: venv $(NETLISTS)
 
 build/netlist/%.spice: sch/%.sch tools/netlist.py $(wildcard sch/sym/*.sym) $(wildcard sch/*.sym)
 	$(PYTHON) tools/netlist.py $< $@

@@ -178,19 +178,23 @@ def reference_source(first_edge, stop, step_time, step_size):
     ])
 
 
-def core_deck(codes, reference, vctrl, filter_node, stop, pump=True, max_step=MAX_STEP):
+def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=None, max_step=MAX_STEP):
     """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
 
-    With pump set, the PFD and pump are enabled from the operating point on, and
-    the reference must land with the counter's first edge. Enabling them later
-    kicks VCTRL by about 1 mV through the pump's switches, and a feedback edge
-    with no reference edge before it holds DN for a whole period.
+    The PFD and pump are off at the operating point, so the counter starts from
+    the same state as in the open-loop runs, and they are enabled at pump_on
+    (never, if None), half a reference period before the first feedback edge.
+    A feedback edge with no reference edge before it would hold DN for a whole
+    period, and a counter state taken from another operating point moved the
+    first feedback edge by 1.75 ns.
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}
-    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     lines = [core_text(), stand_in_include()] + supplies(levels)
+    pump = "Ven_pump en_pump 0 0" if pump_on is None else f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}"
     lines += [
+        pump,
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi b0 b1 b2 b3 t0 t1 t2 t3 t4"
@@ -279,7 +283,7 @@ def edge_times(waves, name):
 def open_loop(codes, vctrl, node, folder, tag, stop=14e-9):
     """Pump off: the ring's frequency, the counter's edges and the delays at a preset control voltage."""
     reference = reference_source(4e-9, stop, 1.0, 0.0)
-    body = core_deck(codes, reference, vctrl, node, stop, pump=False)
+    body = core_deck(codes, reference, vctrl, node, stop)
     waves, _ = spice.run_waves(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=stop / 3)
@@ -302,7 +306,7 @@ def aligned_reference(feedback_edge, ref_delay):
 def full_loop(codes, vctrl, node, first_reference, folder):
     """Every block on transistors, 500 ns with the reference step."""
     reference = reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE)
-    body = core_deck(codes, reference, vctrl, node, RUN_TIME)
+    body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=first_reference - T_REF / 2)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
     waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
@@ -316,8 +320,10 @@ def settling_loop(codes, fit, vctrl, node, folder):
     first_feedback = (0.75 * N_LOOP + lag) / frequency_hz
     first_reference = aligned_reference(first_feedback, fit["ref_delay"])
     levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
-    levels |= {"EN_BIAS": 1, "EN_PUMP": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    pump_on = first_reference - T_REF / 2
     lines = [f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"'] + supplies(levels) + [
+        f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}",
         "Ven_vco en_vco 0 {vdd}",
         reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE),
         "xbias    vdd 0 en_bias ibn_cp ibn_pre pll_bias",
@@ -345,7 +351,7 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, of
     """
     stop = first_reference + (cycles + 0.25) * T_REF
     reference = reference_source(first_reference + offset, stop, 1.0, 0.0)
-    body = core_deck(codes, reference, vctrl, node, stop)
+    body = core_deck(codes, reference, vctrl, node, stop, pump_on=first_reference - T_REF / 2)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
     waves = spice.run_waves(body, "cycles", signals, folder, timeout_s=60 * 60)[0]
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")

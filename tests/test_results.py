@@ -38,3 +38,11 @@ def test_missing_markers_fail(tmp_path):
     path.write_text("no markers\n")
     with pytest.raises(SystemExit):
         results.insert(path, "table")
+    with pytest.raises(SystemExit):
+        results.insert(path, "table", "loop")
+
+
+def test_printed_figures_skip_other_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("v_mid = 0.35\n# note = x\nband  f_bottom\nlock_error_ps = 1.29e0\nloop: failed = \n")
+    assert results.printed(log) == {"v_mid": 0.35, "lock_error_ps": 1.29}

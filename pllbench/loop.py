@@ -160,7 +160,7 @@ def reference_expression(first_edge, step_time, step_size):
     return f"{{vdd}}*{gate}*0.5*(1+tanh({sharpness:.4f}*sin({phase})))"
 
 
-def reference_source(first_edge, stop, step_time, step_size):
+def reference_source(first_edge, step_time, step_size):
     """The bench's reference: the expression into two kit inverters, whose output is the source impedance.
 
     A resistor from an ideal source into the reference buffer's gate made a node
@@ -282,7 +282,7 @@ def edge_times(waves, name):
 
 def open_loop(codes, vctrl, node, folder, tag, stop=14e-9):
     """Pump off: the ring's frequency, the counter's edges and the delays at a preset control voltage."""
-    reference = reference_source(4e-9, stop, 1.0, 0.0)
+    reference = reference_source(4e-9, 1.0, 0.0)
     body = core_deck(codes, reference, vctrl, node, stop)
     waves, _ = spice.run_waves(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
@@ -305,7 +305,7 @@ def aligned_reference(feedback_edge, ref_delay):
 
 def full_loop(codes, vctrl, node, first_reference, folder):
     """Every block on transistors, 500 ns with the reference step."""
-    reference = reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE)
+    reference = reference_source(first_reference, STEP_TIME, STEP_SIZE)
     body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=first_reference - T_REF / 2)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
     waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
@@ -325,7 +325,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
     lines = [f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"'] + supplies(levels) + [
         f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}",
         "Ven_vco en_vco 0 {vdd}",
-        reference_source(first_reference, RUN_TIME, STEP_TIME, STEP_SIZE),
+        reference_source(first_reference, STEP_TIME, STEP_SIZE),
         "xbias    vdd 0 en_bias ibn_cp ibn_pre pll_bias",
         "xrefbuf  vdd 0 ref ref_sq pll_refbuf",
         "xpfd     vdd 0 ref_sq fb en_pump up upb dn dnb pll_pfd",
@@ -350,7 +350,7 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, of
     and the phase error must shrink: the correction of the right sign.
     """
     stop = first_reference + (cycles + 0.25) * T_REF
-    reference = reference_source(first_reference + offset, stop, 1.0, 0.0)
+    reference = reference_source(first_reference + offset, 1.0, 0.0)
     body = core_deck(codes, reference, vctrl, node, stop, pump_on=first_reference - T_REF / 2)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
     waves = spice.run_waves(body, "cycles", signals, folder, timeout_s=60 * 60)[0]

@@ -62,7 +62,7 @@ def evaluate(expression, time, vdd=0.7):
 
 
 def test_reference_edges_and_step():
-    line = loop.reference_source(6e-9, 20e-9, 14e-9, 100e-12).splitlines()[0]
+    line = loop.reference_source(6e-9, 14e-9, 100e-12).splitlines()[0]
     assert line.startswith("Bref ref_drive 0 V = ")
     time = np.linspace(0, 24e-9, 240001)
     level = evaluate(line.split("V = ", 1)[1], time)

@@ -11,11 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from pllmodel.loop import Loop
+from pllmodel.parameters import BANDS, ParameterError, Parameters
+
+from . import blocks, spice
 from .edges import lock_figures, phase_errors, spur_dbc, spur_from_phase
 from .measure import MeasureError, crossings, frequency
 
 ROOT = Path(__file__).resolve().parent.parent
+STAND_IN_FILE = ROOT / "spice" / "pll_standin.spice"
 
 # ------------------------------------------------------------------------------
 # Loop plan
@@ -40,13 +44,11 @@ RUN_TIME     = 500e-9
 MAX_STEP     = 2e-12
 EDGE_TIME    = 25e-12       # reference source edges
 PHASE_LOAD   = 20e-15       # external load on each clock output
+MONITOR_LOAD = 1e-15        # controller input on UP_MON and DN_MON
 SETTLE_TIME  = 2e-9         # ring start before a count
 COUNT_TIME   = 4e-9         # ring edges counted after it
 
-# The source nodes of the pump's unused bits float between two off devices.
-# A shunt of 10 GOhm on every node lets Newton settle them; it adds 35 pA at
-# mid-rail, far under the pump's own leakage.
-SHUNT = ".option rshunt=1e10"
+SHUNT = spice.OPTIONS
 
 CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_vco", "pll_buf", "pll_div"]
 
@@ -64,7 +66,7 @@ def cell(name):
 
 
 def stand_in_include():
-    return f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"' if STAND_INS else ""
+    return f'.include "{STAND_IN_FILE}"' if STAND_INS else ""
 
 
 # ------------------------------------------------------------------------------
@@ -198,10 +200,12 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=None, max_step
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi b0 b1 b2 b3 t0 t1 t2 t3 t4"
-        " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb pll_core",
+        " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb up_mon dn_mon pll_core",
     ]
     for phase in ("clk0", "clk90", "clk180", "clk270"):
         lines.append(f"Cload_{phase} {phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}")
+    for net in ("up_mon", "dn_mon"):
+        lines.append(f"Cload_{net} {net} 0 {{{MONITOR_LOAD}*cap_scale}}")
     lines.append(SHUNT)
     lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.{filter_node})={vctrl:.6f}")
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.3e}")
@@ -239,7 +243,7 @@ def preset_voltages(folder):
                   f"xcp_{name} vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 ibn_cp_{name} vctrl_{name} {cell('pll_cp')}",
                   f"xpreset_{name} vdd 0 ibn_pre_{name} en {select_lo} {select_hi} vctrl_{name} {cell('pll_preset')}",
                   f"xlf_{name} vctrl_{name} 0 {cell('pll_lf')}"]
-    lines += [".op", ".control", "run", *[f"print v(vctrl_{name})" for name in selections], ".endc"]
+    lines += [SHUNT, ".op", ".control", "run", *[f"print v(vctrl_{name})" for name in selections], ".endc"]
     text = spice.run("\n".join(lines), "presets", folder)
     found = {}
     for name in selections:
@@ -263,7 +267,7 @@ def ring_frequency(band, vctrl, folder, tag):
                   f"Cload{phase} clk{phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}",
                   f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
     lines += [f"xdiv vdd 0 clk0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
-              f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 1p"]
+              SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 1p"]
     waves, _ = spice.run_waves("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder)
     return frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=SETTLE_TIME)
 
@@ -307,7 +311,7 @@ def full_loop(codes, vctrl, node, first_reference, folder):
     """Every block on transistors, 500 ns with the reference step."""
     reference = reference_source(first_reference, STEP_TIME, STEP_SIZE)
     body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=first_reference - T_REF / 2)
-    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
     waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
     return waves, reference, feedback, edge_times(waves, "v(clk0)")
@@ -322,7 +326,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
     levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
     levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     pump_on = first_reference - T_REF / 2
-    lines = [f'.include "{ROOT / "benches" / "behavioural_blocks.spice"}"'] + supplies(levels) + [
+    lines = [f'.include "{STAND_IN_FILE}"'] + supplies(levels) + [
         f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}",
         "Ven_vco en_vco 0 {vdd}",
         reference_source(first_reference, STEP_TIME, STEP_SIZE),
@@ -330,6 +334,8 @@ def settling_loop(codes, fit, vctrl, node, folder):
         "xrefbuf  vdd 0 ref ref_sq pll_refbuf",
         "xpfd     vdd 0 ref_sq fb en_pump up upb dn dnb pll_pfd",
         "xcp      vdd 0 up upb dn dnb en_pump t0 t1 t2 t3 t4 ibn_cp vctrl pll_cp",
+        "xmon_up  vdd 0 up up_mon pll_refbuf",
+        "xmon_dn  vdd 0 dn dn_mon pll_refbuf",
         "xlf      vctrl 0 pll_lf",
         "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi vctrl pll_preset",
         f"xosc     vdd 0 en_vco vctrl fb phase beh_ring_counter f0={fit['f0']:.9e} k1={fit['k1']:.6e}"
@@ -337,8 +343,10 @@ def settling_loop(codes, fit, vctrl, node, folder):
     ]
     for net in ("ref_sq", "fb", "up", "upb", "dn", "dnb", "vctrl", "ibn_cp", "ibn_pre"):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
+    for net in ("up_mon", "dn_mon"):
+        lines.append(f"Cload_{net} {net} 0 {{{MONITOR_LOAD}*cap_scale + 0.15f*wire_scale}}")
     lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {MAX_STEP:.3e}"]
-    signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)"]
+    signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)", f"v(xlf.{node})"]
     waves = spice.run_waves("\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
     return waves, edge_times(waves, "v(ref_sq)"), edge_times(waves, "v(fb)")
 
@@ -366,10 +374,27 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, of
     start_index = np.searchsorted(time_axis, first_reference)
     window = time_axis >= stop - 5 * T_REF
     power = -np.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+    change = vctrl_wave[-1] - vctrl_wave[start_index]
+    check_cycles(counted, N_LOOP, pairs[0, 1], pairs[-1, 1], change)
     return {"count_min": min(counted), "count_max": max(counted),
             "error_first_ps": pairs[0, 1] * 1e12, "error_last_ps": pairs[-1, 1] * 1e12,
-            "vctrl_change_mv": (vctrl_wave[-1] - vctrl_wave[start_index]) * 1e3,
-            "power_mw": power * vdd_now() * 1e3}
+            "vctrl_change_mv": change * 1e3, "power_mw": power * vdd_now() * 1e3}
+
+
+def check_cycles(counted, divide, error_first, error_last, vctrl_change):
+    """The transistor cycles must count exactly divide CLK0 edges in every FB period and correct the right way.
+
+    An FB edge that leads its REF edge (negative error) must pull VCTRL down, and
+    the error must shrink.
+    """
+    wrong = [count for count in counted if count != divide]
+    if not counted or wrong:
+        raise LoopError(f"the transistor cycles count {sorted(set(counted))} CLK0 edges an FB period, not {divide}")
+    if error_first == 0 or vctrl_change * error_first <= 0:
+        raise LoopError(f"VCTRL moved {vctrl_change * 1e3:+.3f} mV with the phase error at {error_first * 1e12:+.1f} ps:"
+                        " the correction has the wrong sign")
+    if abs(error_last) >= abs(error_first):
+        raise LoopError(f"the phase error grew from {error_first * 1e12:+.1f} to {error_last * 1e12:+.1f} ps")
 
 
 def settled_figures(reference, feedback):
@@ -378,6 +403,65 @@ def settled_figures(reference, feedback):
     worst_last, worst_previous, offset = lock_figures(after[:, 1])
     return {"lock_error_ps": worst_last * 1e12, "previous_error_ps": worst_previous * 1e12,
             "static_offset_ps": offset * 1e12}, pairs
+
+
+# ------------------------------------------------------------------------------
+# Model against the loop run
+# ------------------------------------------------------------------------------
+
+def stand_in_frequency(fit, vctrl):
+    offset = vctrl - fit["v0"]
+    return fit["f0"] + fit["k1"] * offset + fit["k2"] * offset * offset
+
+
+def model_parameters(folder, fit, corner):
+    """Measured pump, PFD, presets and filter, with the ring of the loop run in every band.
+
+    The loop runs in one band, so only that row of the ring table is used.
+    """
+    analog = blocks.analog_parameters(folder)
+    levels = blocks.ring_levels(analog["vdd"])
+    curve = [stand_in_frequency(fit, volts) for volts in levels]
+    return Parameters(corner=corner, ring_volts=levels, ring_hz=[curve] * BANDS, fb_delay_s=fit["fb_delay"], **analog)
+
+
+def model_after_step(parameters, band, code, waves, vctrl_name, inner_name, reference, feedback):
+    """The model started half a period before the step, from the loop run's VCTRL, filter node and FB phase."""
+    before = reference[reference < STEP_TIME]
+    if before.size < 4:
+        raise LoopError("too few REF edges before the step to start the model")
+    index = np.round((before - before[0]) / T_REF)
+    _, first = np.polyfit(index, before, 1)
+    start = before[-1] + T_REF / 2
+    v2 = float(np.interp(start, waves["time"], waves[vctrl_name]))
+    v1 = float(np.interp(start, waves["time"], waves[inner_name]))
+    following = feedback[feedback > start]
+    if following.size == 0:
+        raise LoopError("no FB edge after the step")
+    rate = float(parameters.frequency(band, v2))
+    to_count = rate * (following[0] - parameters.fb_delay_s - start)
+    model = Loop(parameters, v2, band=band, code=code, divide=N_LOOP, start=start, first_reference=first,
+                 to_count=to_count, pump_on=True, v1=v1)
+    model.reference_step(start, STEP_SIZE)
+    model.advance(waves["time"][-1])
+    return phase_errors(np.array(model.reference_edges), np.array(model.feedback_edges), T_REF), start
+
+
+def step_agreement(run_pairs, model_pairs, start, step_size=STEP_SIZE):
+    """Largest difference of the phase error at each REF edge after start, model against run, in % of the step."""
+    run_pairs, model_pairs = np.asarray(run_pairs, float), np.asarray(model_pairs, float)
+    if run_pairs.ndim != 2 or model_pairs.ndim != 2 or step_size <= 0:
+        raise MeasureError("the agreement needs (edge, error) pairs and a positive step")
+    after = run_pairs[run_pairs[:, 0] > start]
+    if after.shape[0] < 10:
+        raise MeasureError(f"{after.shape[0]} REF edges after the step; 10 are needed")
+    differences = []
+    for edge, error in after:
+        nearest = int(np.argmin(np.abs(model_pairs[:, 0] - edge)))
+        if abs(model_pairs[nearest, 0] - edge) > T_REF / 4:
+            raise MeasureError(f"the model has no REF edge near {edge * 1e9:.3f} ns")
+        differences.append(model_pairs[nearest, 1] - error)
+    return float(np.max(np.abs(differences)) / step_size * 100)
 
 
 # ------------------------------------------------------------------------------
@@ -469,14 +553,24 @@ def main(argv=None):
         waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
         figures, pairs = settled_figures(reference, feedback)
         figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)
-        vctrl_wave = waves["v(xcore.vctrl)"]
+        vctrl_name, inner_name = "v(xcore.vctrl)", f"v(xcore.xlf.{node})"
     else:
         # settling run, then ten cycles on transistors
         waves, reference, feedback = settling_loop(codes, fit, second, node, folder)
         figures, pairs = settled_figures(reference, feedback)
         window = waves["time"] >= RUN_TIME - 10 * T_REF
         figures["spur_dbc"] = spur_from_phase(waves["time"][window], waves["v(phase)"][window], F_REF)
-        vctrl_wave = waves["v(vctrl)"]
+        vctrl_name, inner_name = "v(vctrl)", f"v(xlf.{node})"
+    vctrl_wave = waves[vctrl_name]
+
+    # the model from the same state, through the same step
+    parameters = model_parameters(folder, fit, os.environ.get("SIGNOFF_CORNER", "tt"))
+    parameters.to_json(folder / "model_parameters.json")
+    model_pairs, start = model_after_step(parameters, band, code, waves, vctrl_name, inner_name, reference, feedback)
+    figures["step_agreement_pct"] = step_agreement(pairs, model_pairs, start)
+    np.savetxt(folder / "model_phase_error.txt", model_pairs, header="reference_edge_s phase_error_s")
+
+    if not (arguments.full or os.environ.get("LOOP_FULL") == "1"):
         cycles = transistor_cycles(codes, second, node, first_reference, folder)
         figures |= {f"cycles_{name}": value for name, value in cycles.items() if name != "power_mw"}
         figures["power_mw"] = cycles["power_mw"]
@@ -494,5 +588,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, MeasureError, LoopError) as error:
+    except (spice.SimulationError, MeasureError, LoopError, blocks.BlockError, ParameterError) as error:
         sys.exit(f"loop: {error}")

@@ -228,10 +228,10 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
     return "\n".join(lines)
 
 
-def simulate(band, levels, vdd, folder, speed, leakage=False, name=None):
+def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options=""):
     segments, stop, step = plan(band, levels, speed)
     name = name or f"band{band:02d}"
-    text = spice.run(deck(name, band, segments, stop, step, vdd, leakage), name, folder)
+    text = spice.run(deck(name, band, segments, stop, step, vdd, leakage) + (f"\n{options}" if options else ""), name, folder)
     data = folder / f"{name}.dat"
     if not data.is_file():
         raise spice.SimulationError(f"{name}: ngspice wrote no waveforms")
@@ -249,6 +249,28 @@ def leakage_amps(text):
 # Bench
 # ------------------------------------------------------------------------------
 
+def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options=""):
+    """Frequencies of one band at each control level, in the order run, with the run's waves and log."""
+    level = vdd / 2
+    waves, segments, text = simulate(band, levels, vdd, folder, speed, leakage=leakage, name=name, options=options)
+    time, clock = waves["time"], waves["v(ck0)"]
+    try:
+        delay = start_delay(time, clock, level, EN_START, segments[0][2])
+    except MeasureError:
+        raise BenchError(f"band {band} does not start from the equal-output state with VCTRL at {levels[0]:.3f} V")
+
+    # The first window opens a settling time after the first edge, wherever the plan put it.
+    volts, start, end = segments[0]
+    segments[0] = (volts, max(start, EN_START + delay + SETTLE_CYCLES * slow_period(band, speed)), end)
+    found = {}
+    for volts, start, end in segments:
+        try:
+            found[round(volts, 4)] = window_frequency(time, clock, level, start, end)
+        except MeasureError as error:
+            raise BenchError(f"band {band} with VCTRL at {volts:.3f} V: {error}")
+    return found, delay, waves, segments, text
+
+
 def sweep(vdd, folder, speed):
     low, high, mid = WINDOW_MARGIN, vdd - WINDOW_MARGIN, vdd / 2
     level = vdd / 2
@@ -256,25 +278,11 @@ def sweep(vdd, folder, speed):
     for band in range(BANDS):
         # Alternate bands start at the two window ends, so that start-up is shown at both.
         levels = (low, mid, high) if band % 2 == 0 else (high, mid, low)
-        waves, segments, text = simulate(band, levels, vdd, folder, speed, leakage=band == 1)
+        found, delay, waves, segments, text = band_frequencies(band, levels, vdd, folder, speed, leakage=band == 1)
         if band == 1:
             leakage = abs(leakage_amps(text))
-        time, clock = waves["time"], waves["v(ck0)"]
-        try:
-            delay = start_delay(time, clock, level, EN_START, segments[0][2])
-        except MeasureError:
-            raise BenchError(f"band {band} does not start from the equal-output state with VCTRL at {levels[0]:.3f} V")
         starts.append(delay)
-
-        # The first window opens a settling time after the first edge, wherever the plan put it.
-        volts, start, end = segments[0]
-        segments[0] = (volts, max(start, EN_START + delay + SETTLE_CYCLES * slow_period(band, speed)), end)
-        found = {}
-        for volts, start, end in segments:
-            try:
-                found[round(volts, 4)] = window_frequency(time, clock, level, start, end)
-            except MeasureError as error:
-                raise BenchError(f"band {band} with VCTRL at {volts:.3f} V: {error}")
+        time, clock = waves["time"], waves["v(ck0)"]
         volts, start, end = segments[1]
         lag = phase_lag(time, clock, waves["v(ck90)"], level, start, end)
         if not 0.15 < lag < 0.35:

@@ -15,6 +15,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Every deck of the loop and model benches carries the same options. The shunt of
+# 10 GOhm on every node adds 35 pA at mid-rail, far under the pump's own leakage.
+OPTIONS = ".option rshunt=1e10"
+
+
 # Lines of an ngspice log that make its results worthless. ASAP7 runs can abort
 # with exit code 0, so the log is read as well as the exit code.
 FATAL = re.compile(

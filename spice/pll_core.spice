@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * Codes and enables are ports, driven by the controller. The four phases are
 * buffered alike. CLK0 clocks the counter, and the three other phases carry a
-* dummy of the counter's clock input so that all four see the same load.
+* dummy of the counter's clock input so that all four see the same load. UP and
+* DN leave buffered for the controller's phase check on the falling REF edge.
 
 * counter clock input dummy: the counter's two input clock inverters
 .subckt pll_div_clock_dummy VDD VSS CLK
@@ -20,7 +21,7 @@ Cwire_third  third  VSS {0.15f*wire_scale}
 
 .subckt pll_core VDD VSS REF EN_BIAS EN_VCO EN_PUMP EN_PRESET SEL_LO SEL_HI
 + B0 B1 B2 B3 T0 T1 T2 T3 T4 N0 N1 N2 N3 N4
-+ CLK0 CLK90 CLK180 CLK270 FB
++ CLK0 CLK90 CLK180 CLK270 FB UP_MON DN_MON
 
 * bias and reference
 xbias    VDD VSS EN_BIAS ibn_cp ibn_pre                         pll_bias
@@ -38,6 +39,10 @@ xbuf0    VDD VSS ph0   CLK0                                     pll_buf
 xbuf90   VDD VSS ph90  CLK90                                    pll_buf
 xbuf180  VDD VSS ph180 CLK180                                   pll_buf
 xbuf270  VDD VSS ph270 CLK270                                   pll_buf
+
+* phase check monitors
+xmon_up  VDD VSS up    UP_MON                                   pll_refbuf
+xmon_dn  VDD VSS dn    DN_MON                                   pll_refbuf
 
 * feedback counter
 xdiv     VDD VSS CLK0 N0 N1 N2 N3 N4 FB                         pll_div
@@ -66,4 +71,6 @@ Cwire_clk0   CLK0   VSS {0.15f*wire_scale}
 Cwire_clk90  CLK90  VSS {0.15f*wire_scale}
 Cwire_clk180 CLK180 VSS {0.15f*wire_scale}
 Cwire_clk270 CLK270 VSS {0.15f*wire_scale}
+Cwire_up_mon UP_MON VSS {0.15f*wire_scale}
+Cwire_dn_mon DN_MON VSS {0.15f*wire_scale}
 .ends pll_core

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from pllbench import loop
-from pllbench.measure import crossings
+from pllbench.edges import phase_errors
+from pllbench.measure import MeasureError, crossings
 
 
 def test_count_of_a_known_frequency():
@@ -129,3 +130,90 @@ def test_lock_voltage_needs_a_positive_gain():
 
 def test_reference_lands_with_the_feedback_edge():
     assert loop.aligned_reference(4.37e-9, 60e-12) == pytest.approx(4.31e-9)
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles on transistors
+# ------------------------------------------------------------------------------
+
+def test_cycles_that_count_and_correct_pass():
+    loop.check_cycles([16] * 9, 16, -60e-12, -11e-12, -0.7e-3)
+    loop.check_cycles([16] * 9, 16, 60e-12, 11e-12, 0.7e-3)
+
+
+@pytest.mark.parametrize("counted", [[16, 16, 15, 16], [17] * 9, [16, 32], []])
+def test_a_wrong_count_fails(counted):
+    with pytest.raises(loop.LoopError, match="CLK0 edges"):
+        loop.check_cycles(counted, 16, -60e-12, -11e-12, -0.7e-3)
+
+
+@pytest.mark.parametrize("first, change", [(-60e-12, 0.7e-3), (60e-12, -0.7e-3), (-60e-12, 0.0)])
+def test_a_reversed_correction_fails(first, change):
+    with pytest.raises(loop.LoopError, match="wrong sign"):
+        loop.check_cycles([16] * 9, 16, first, first / 5, change)
+
+
+@pytest.mark.parametrize("first, last", [(-60e-12, -61e-12), (60e-12, 60e-12), (-60e-12, 70e-12)])
+def test_a_growing_error_fails(first, last):
+    with pytest.raises(loop.LoopError, match="grew"):
+        loop.check_cycles([16] * 9, 16, first, last, 0.7e-3 if first > 0 else -0.7e-3)
+
+
+# ------------------------------------------------------------------------------
+# Model against the loop run
+# ------------------------------------------------------------------------------
+
+def pairs_with(errors, start=0.0):
+    edges = start + 4e-9 * np.arange(len(errors))
+    return np.column_stack([edges, errors])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_agreement_is_the_largest_difference(order):
+    run = pairs_with(np.linspace(-100e-12, 0, 40))
+    model = run.copy()
+    model[5, 1] += 10e-12 * order
+    model[20, 1] -= 4e-12 * order
+    assert loop.step_agreement(run, model, 0.0) == pytest.approx(10.0)
+    assert loop.step_agreement(model, run, 0.0) == pytest.approx(10.0)
+
+
+def test_step_agreement_reads_only_edges_after_the_start():
+    run = pairs_with(np.zeros(40))
+    model = run.copy()
+    model[2, 1] = 50e-12
+    assert loop.step_agreement(run, model, 10e-9) == 0.0
+
+
+def test_step_agreement_needs_the_model_at_every_edge():
+    run = pairs_with(np.zeros(40))
+    with pytest.raises(MeasureError):
+        loop.step_agreement(run, run[:20], 0.0)
+    with pytest.raises(MeasureError):
+        loop.step_agreement(run[:5], run, 0.0)
+
+
+def model_run(parameters, band=12, code=9):
+    """A loop run made by the model itself, recorded as waves every 0.5 ns."""
+    from scipy.optimize import brentq
+    from pllmodel.loop import Loop
+    volts = brentq(lambda v: float(parameters.frequency(band, v)) - 4e9, 0.0, 0.7)
+    run = Loop(parameters, volts, band=band, code=code, divide=16, pump_on=True, first_reference=4e-9 + parameters.fb_delay_s)
+    run.reference_step(loop.STEP_TIME, loop.STEP_SIZE)
+    times, vctrl, inner = [], [], []
+    for time in np.arange(0.5e-9, 300e-9, 0.5e-9):
+        run.advance(time)
+        times.append(time), vctrl.append(run.v2), inner.append(run.v1)
+    waves = {"time": np.array(times), "v(vctrl)": np.array(vctrl), "v(inner)": np.array(inner)}
+    return waves, np.array(run.reference_edges), np.array(run.feedback_edges)
+
+
+def test_the_model_agrees_with_itself_and_not_with_another_pump():
+    from model_sets import linear_set
+    parameters = linear_set()
+    waves, reference, feedback = model_run(parameters)
+    pairs = phase_errors(reference, feedback, 4e-9)
+    same, start = loop.model_after_step(parameters, 12, 9, waves, "v(vctrl)", "v(inner)", reference, feedback)
+    assert loop.step_agreement(pairs, same, start) < 0.5
+    other, start = loop.model_after_step(linear_set(unit=5e-6), 12, 9, waves, "v(vctrl)", "v(inner)", reference, feedback)
+    assert loop.step_agreement(pairs, other, start) > 5

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# model.py: loop model bench, from block runs to closed-loop figures
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pllmodel.parameters import Parameters, ParameterError
+from pllmodel.transfer import TransferError, bandwidth_and_peaking
+
+from . import blocks, spice
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RATIOS           = range(8, 17)
+LOCK_BAND        = 10e-12      # phase error that counts as locked
+SETTLED_CYCLES   = 50          # cycles inside the band that close a lock time
+AFTER_RELEASE_US = 4.0
+WINDOW_GAP       = 0.20        # control window from each rail
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def edge_errors(reference, feedback):
+    """FB minus REF for each REF edge, to the nearest FB edge."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no reference or no feedback edges")
+    index = np.clip(np.searchsorted(feedback, reference), 1, max(feedback.size - 1, 1))
+    before = feedback[np.maximum(index - 1, 0)] - reference
+    after = feedback[np.minimum(index, feedback.size - 1)] - reference
+    return np.where(np.abs(before) <= np.abs(after), before, after)
+
+
+def lock_time(reference, feedback, release, band=LOCK_BAND, settled=SETTLED_CYCLES):
+    """Time from release until the phase error stays within band, or None when it never does in the run.
+
+    The error must then stay within band to the end of the run, for settled REF
+    edges at least.
+    """
+    reference = np.asarray(reference, float)
+    after = reference >= release
+    if np.count_nonzero(after) < settled:
+        raise MeasureError(f"{np.count_nonzero(after)} REF edges after release; {settled} are needed")
+    errors = edge_errors(reference[after], feedback)
+    outside = np.flatnonzero(np.abs(errors) > band)
+    if outside.size == 0:
+        return 0.0
+    first_inside = outside[-1] + 1
+    if errors.size - first_inside < settled:
+        return None
+    return float(reference[after][first_inside] - release)
+
+
+def secant_over_slope(parameters, band, v_lock):
+    """Gain between the trim's presets over the gain at the lock point."""
+    low, high = parameters.preset_volts["lo"], parameters.preset_volts["hi"]
+    secant = float(parameters.frequency(band, high) - parameters.frequency(band, low)) / (high - low)
+    slope = parameters.gain(band, v_lock)
+    if not slope > 0:
+        raise MeasureError(f"the ring's gain at {v_lock:.3f} V in band {band} is {slope:.3g} Hz/V")
+    return secant / slope
+
+
+def loop_figures(parameters, result):
+    """Bandwidth, peaking, lock time and trim figures of one calibrated ratio."""
+    divide, band, code, v_lock = result["divide"], result["band"], result["trim"], result["v_lock"]
+    up, down = parameters.pump_currents(code, v_lock)
+    kvco = parameters.gain(band, v_lock)
+    bandwidth, peaking = bandwidth_and_peaking(0.5 * (up + down), kvco, divide, parameters.r_ohm,
+                                               parameters.c1_f, parameters.c2_f, delay=0.5 / parameters.f_ref)
+    settle = lock_time(result["reference_edges"], result["feedback_edges"], result["release_s"])
+    detect = result.get("lock_detect_s")
+    return {"divide": divide, "band": band, "code": code, "delta": result["delta"], "v_lock": v_lock,
+            "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
+            "lock_time_us": None if settle is None else settle * 1e6,
+            "detect_us": None if detect is None else (detect - result["release_s"]) * 1e6,
+            "secant_over_slope": secant_over_slope(parameters, band, v_lock)}
+
+
+def worst_figures(rows, vdd, run_us):
+    """Worst over the ratios. A ratio that never settles counts as the whole run after release."""
+    if not rows:
+        raise MeasureError("no ratio was calibrated")
+    lock_times = [run_us if row["lock_time_us"] is None else row["lock_time_us"] for row in rows]
+    return {
+        "bandwidth_min_mhz": min(row["bandwidth_mhz"] for row in rows),
+        "bandwidth_max_mhz": max(row["bandwidth_mhz"] for row in rows),
+        "peaking_db": max(row["peaking_db"] for row in rows),
+        "lock_time_us": max(lock_times),
+        "secant_error_max_pct": max(abs(row["secant_over_slope"] - 1) * 100 for row in rows),
+        "lock_vctrl_min_v": min(row["v_lock"] for row in rows),
+        "lock_vctrl_max_v": max(row["v_lock"] for row in rows),
+        "window_margin_mv": min(min(row["v_lock"] - WINDOW_GAP, vdd - WINDOW_GAP - row["v_lock"]) for row in rows) * 1e3,
+        "trim_code_min": min(row["code"] for row in rows),
+        "trim_code_max": max(row["code"] for row in rows),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Calibration around the model
+# ------------------------------------------------------------------------------
+
+def calibrate(parameter_file, divide, folder):
+    """The controller in Icarus calibrates the model at one ratio; returns the run's result."""
+    from logic.run import run_cocotb
+
+    result_file = folder / f"calibration_n{divide}.json"
+    result_file.unlink(missing_ok=True)
+    environment = {"PLL_PARAMETERS": str(parameter_file), "PLL_DIVIDE": str(divide),
+                   "PLL_RESULT": str(result_file), "PLL_AFTER_RELEASE_US": f"{AFTER_RELEASE_US}"}
+    run_cocotb("calibration", folder / "cocotb", environment, testcase="calibrate")
+    if not result_file.is_file():
+        raise ModelBenchError(f"N = {divide}: the calibration run wrote no result")
+    try:
+        result = json.loads(result_file.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelBenchError(f"N = {divide}: unreadable result ({error})")
+    status = result.get("status", {})
+    if not status.get("cal_done") or status.get("cal_fail"):
+        raise ModelBenchError(f"N = {divide}: calibration did not complete (status {status})")
+    return result
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    folder = spice.work_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    parameters, figures = blocks.measure(folder, corner)
+    parameter_file = folder / "model_parameters.json"
+    parameters.to_json(parameter_file)
+    print(f"# parameters written to {parameter_file}")
+
+    rows = []
+    for divide in RATIOS:
+        rows.append(loop_figures(parameters, calibrate(parameter_file, divide, folder)))
+        row = rows[-1]
+        print(f"# N = {divide:2d}  band {row['band']:2d}  code {row['code']:2d}  delta {row['delta']:4d}"
+              f"  v_lock {row['v_lock']:.4f} V  bandwidth {row['bandwidth_mhz']:.3f} MHz"
+              f"  peaking {row['peaking_db']:.3f} dB  lock {row['lock_time_us']} us  detect {row['detect_us']} us"
+              f"  secant/slope {row['secant_over_slope']:.4f}", flush=True)
+
+    for name, value in worst_figures(rows, parameters.vdd, AFTER_RELEASE_US).items():
+        say(name, value)
+    detected = [row["detect_us"] for row in rows]
+    if any(value is None for value in detected):
+        print(f"# the lock detector did not assert at N = {[row['divide'] for row in rows if row['detect_us'] is None]}")
+    else:
+        say("lock_detect_max_us", max(detected))
+    for name, value in figures.items():
+        say(name, value)
+    spice.print_cpu_time()
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasureError, ModelBenchError, blocks.BlockError, ParameterError,
+            TransferError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# parameters.py: block parameters of the loop model
+# ------------------------------------------------------------------------------
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+
+class ParameterError(ValueError):
+    pass
+
+
+class Curve:
+    """A cubic spline through measured points, continued by straight lines past its ends.
+
+    Evaluated by hand, because the loop model calls it some ten thousand times a
+    reference microsecond and scipy's own call costs more than the arithmetic.
+    """
+
+    def __init__(self, volts, values):
+        spline = CubicSpline(np.asarray(volts, float), np.asarray(values, float))
+        self.knots = spline.x
+        self.coefficients = spline.c
+        self.ends = (self.knots[0], self.knots[-1])
+        self.end_values = (float(spline(self.knots[0])), float(spline(self.knots[-1])))
+        self.end_slopes = (float(spline(self.knots[0], 1)), float(spline(self.knots[-1], 1)))
+
+    def __call__(self, volts):
+        volts = np.asarray(volts, float)
+        low, high = self.ends
+        inside = np.minimum(np.maximum(volts, low), high)
+        index = np.minimum(np.searchsorted(self.knots, inside, "right") - 1, self.knots.size - 2)
+        offset = inside - self.knots[index]
+        c = self.coefficients[:, index]
+        value = ((c[0] * offset + c[1]) * offset + c[2]) * offset + c[3]
+        if volts.min() < low:
+            value = value + np.minimum(volts - low, 0.0) * self.end_slopes[0]
+        if volts.max() > high:
+            value = value + np.maximum(volts - high, 0.0) * self.end_slopes[1]
+        return value
+
+    def slope(self, volts):
+        low, high = self.ends
+        inside = min(max(float(volts), low), high)
+        index = min(max(int(np.searchsorted(self.knots, inside)) - 1, 0), self.knots.size - 2)
+        offset = inside - self.knots[index]
+        c = self.coefficients[:, index]
+        return float((3 * c[0] * offset + 2 * c[1]) * offset + c[2])
+
+
+BANDS = 16
+BITS  = 5
+
+
+@dataclass
+class Parameters:
+    """What the loop model needs of each block, as measured at one corner.
+
+    Currents are magnitudes in A on a grid of VCTRL in V; leakage is the signed
+    current into VCTRL. Ring frequencies are in Hz, one row a band.
+    """
+
+    corner:          str
+    vdd:             float
+    f_ref:           float
+    r_ohm:           float
+    c1_f:            float
+    c2_f:            float
+    pump_volts:      list
+    up_amps:         list            # [bit][point]
+    down_amps:       list            # [bit][point]
+    leak_on_amps:    list            # pump enabled and idle
+    leak_off_amps:   list            # pump disabled
+    pfd_reset_s:     float
+    pfd_skew_s:      float           # FB path minus REF path inside the PFD
+    ring_volts:      list
+    ring_hz:         list            # [band][point]
+    fb_delay_s:      float           # CLK0 edge to the FB pin
+    preset_volts:    dict            # mid, lo, hi
+    preset_ohm:      float
+    source:          dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+        self._pump_volts = np.asarray(self.pump_volts, float)
+        self._up = np.asarray(self.up_amps, float)
+        self._down = np.asarray(self.down_amps, float)
+        self._leak_on = np.asarray(self.leak_on_amps, float)
+        self._leak_off = np.asarray(self.leak_off_amps, float)
+        self._codes = {}
+        self._ring = [Curve(self.ring_volts, row) for row in self.ring_hz]
+
+    # ------------------------------------------------------------------------------
+    # Checks
+    # ------------------------------------------------------------------------------
+
+    def check(self):
+        for name in ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "preset_ohm", "pfd_reset_s"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+                raise ParameterError(f"{name} must be a positive number, not {value!r}")
+        for name in ("pfd_skew_s", "fb_delay_s"):
+            if not isinstance(getattr(self, name), (int, float)) or not np.isfinite(getattr(self, name)):
+                raise ParameterError(f"{name} must be a finite number")
+        pump_volts = np.asarray(self.pump_volts, float)
+        ring_volts = np.asarray(self.ring_volts, float)
+        for name, volts in (("pump_volts", pump_volts), ("ring_volts", ring_volts)):
+            if volts.ndim != 1 or volts.size < 4 or np.any(np.diff(volts) <= 0):
+                raise ParameterError(f"{name} must rise through four points or more")
+        for name in ("up_amps", "down_amps"):
+            table = np.asarray(getattr(self, name), float)
+            if table.shape != (BITS, pump_volts.size) or not np.all(np.isfinite(table)):
+                raise ParameterError(f"{name} must hold {BITS} rows of {pump_volts.size} finite currents")
+        for name in ("leak_on_amps", "leak_off_amps"):
+            table = np.asarray(getattr(self, name), float)
+            if table.shape != pump_volts.shape or not np.all(np.isfinite(table)):
+                raise ParameterError(f"{name} must hold {pump_volts.size} finite currents")
+        ring = np.asarray(self.ring_hz, float)
+        if ring.shape != (BANDS, ring_volts.size) or not np.all(ring > 0):
+            raise ParameterError(f"ring_hz must hold {BANDS} rows of {ring_volts.size} positive frequencies")
+        if set(self.preset_volts) != {"mid", "lo", "hi"}:
+            raise ParameterError("preset_volts must give mid, lo and hi")
+        if not self.preset_volts["lo"] < self.preset_volts["mid"] < self.preset_volts["hi"]:
+            raise ParameterError("the presets must rise from lo through mid to hi")
+
+    # ------------------------------------------------------------------------------
+    # Block responses
+    # ------------------------------------------------------------------------------
+
+    def pump_currents(self, code, vctrl):
+        """(UP, DN) current magnitudes of a trim code at a control voltage, held flat past the sweep."""
+        if code not in self._codes:
+            if not 0 <= code < 1 << BITS:
+                raise ParameterError(f"code {code} is outside 0 to 31")
+            weights = np.array([(code >> bit) & 1 for bit in range(BITS)], float)
+            self._codes[code] = (weights @ self._up, weights @ self._down)
+        up, down = self._codes[code]
+        return float(np.interp(vctrl, self._pump_volts, up)), float(np.interp(vctrl, self._pump_volts, down))
+
+    def leakage(self, vctrl, pump_on):
+        return float(np.interp(vctrl, self._pump_volts, self._leak_on if pump_on else self._leak_off))
+
+    def frequency(self, band, vctrl):
+        """Ring frequency of a band; straight lines continue the curve past the measured points."""
+        return np.maximum(self._ring[band](vctrl), 1e6)
+
+    def gain(self, band, vctrl):
+        """Ring gain df/dV in Hz per V."""
+        return self._ring[band].slope(vctrl)
+
+    # ------------------------------------------------------------------------------
+    # Files
+    # ------------------------------------------------------------------------------
+
+    def to_json(self, path, **extra):
+        data = asdict(self) | extra
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ParameterError(f"{path}: {error}")
+        known = {name for name in cls.__dataclass_fields__}
+        missing = known - set(data) - {"source"}
+        if missing:
+            raise ParameterError(f"{path} lacks {', '.join(sorted(missing))}")
+        return cls(**{name: value for name, value in data.items() if name in known})

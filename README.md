@@ -93,9 +93,8 @@ of `requirements.txt` are installed into `build/venv` by the Makefile.
 | Folder | Holds |
 |---|---|
 | `sch/` | xschem schematics of the leaf cells |
-| `spice/` | `pll_core.spice`, the analog core above the leaf cells |
+| `spice/` | `pll_core.spice`, the analog core above the leaf cells, and `pll_standin.spice`, its behavioural stand-ins |
 | `pllbench/` | the benches and their measurements (Python, run by signoff) |
-| `benches/` | behavioural stand-ins for the development loop bench |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review table, counter note, failures and attempts |
 | `tools/` | netlister and plot generator |

@@ -7,7 +7,7 @@ CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_vco pll_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop loop-full ring counter pump preset test signoff clean
+.PHONY: all venv netlist loop loop-full ring counter pump preset model drift logic crossings model-cases test signoff clean
 
 all: netlist
 
@@ -26,12 +26,33 @@ build/netlist/%.spice: sch/%.sch tools/netlist.py $(wildcard sch/sym/*.sym) $(wi
 	$(PYTHON) tools/netlist.py $< $@
 
 # Benches at one corner
-loop ring counter pump preset: netlist
-	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+ring counter pump preset model drift logic: netlist
+	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
+
+# Main job: the transistor loop at one corner. The summary judges the lock,
+# because signoff sim also fails on rows of the bench that are still open.
+loop: netlist
+	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop_$(CORNER) || true
+	$(PYTHON) tools/loop_summary.py build/signoff/loop_$(CORNER)/spec/loop/$(CORNER)/command.log --corner $(CORNER)
 
 # Whole loop on transistors, about 80 CPU minutes at tt
 loop-full: netlist
 	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop_full
+
+# Each block's shortest bench at the crossings of the specification's ranges;
+# a crossing that fails is kept in its log, so every crossing runs
+CROSSING_BENCHES := ring counter pump preset model
+
+crossings: netlist
+	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 --out build/signoff/crossings/ss_cold
+	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=0.665 --out build/signoff/crossings/ff_hot_low
+	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/crossings/ss_passives_low
+	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/crossings/ff_passives_high
+
+# Model parameter sets of the logic bench, from the model bench at tt, ss and ff
+model-cases: netlist
+	signoff sim signoff/pll.toml model --corner tt,ss,ff --out build/signoff/model_cases
+	$(PYTHON) tools/model_cases.py build/signoff/model_cases tests/cases
 
 # Tests and sign-off
 test: netlist

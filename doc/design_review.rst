@@ -10,8 +10,10 @@ locked limits, before any circuit was drawn. Each fault below was shown with a
 failing case, and the plan was changed to remove it. No limit was eased. A
 second reading of the plan added the cases R2-1 to R2-4, which were then run on
 the blocks where the blocks exist. The block benches then showed the cases
-B-1 to B-5, where the drawn blocks differ from the plan. The last column names the test, bench or
-run that covers each case, or the key under which it waits in
+B-1 to B-5, where the drawn blocks differ from the plan. A reading of the built
+bias and trim chain and of the loop bench, with short ngspice runs where
+reading gave no number, added R3-1 to R3-6. The last column names the test,
+bench or run that covers each case, or the key under which it waits in
 ``signoff/pending``.
 
 2. Faults and fixes

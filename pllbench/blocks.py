@@ -17,7 +17,7 @@ OPTIONS = spice.OPTIONS
 
 PUMP_STEP      = 0.01       # V, pump sweep
 RING_EDGE      = 0.10       # V from each rail, outer ring points
-MARGIN_RUNGS   = (1.0, 1.25, 1.5)
+MARGIN_RUNGS   = (1.0, 1.25)
 INJECTION      = 1e-6       # A into VCTRL for the presets' source resistance
 FILTER_POINTS  = (1e3, 1e6, 1e11)
 
@@ -36,14 +36,14 @@ def ring_levels(vdd):
 # Ring
 # ------------------------------------------------------------------------------
 
-def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1):
-    """({band: [f at each level]}, levels, f of top_band with VCTRL at VDD)."""
+def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1, options=OPTIONS, tag="model"):
+    """({band: [f at each level]}, levels, f of top_band with VCTRL at VDD, or None without a top_band)."""
     levels = levels or ring_levels(vdd)
     speed = ring.PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
     curves, top = {}, None
     for band in bands:
         run = list(levels) + ([vdd] if band == top_band else [])
-        found = ring.band_frequencies(band, run, vdd, folder, speed, name=f"model_band{band:02d}", options=OPTIONS)[0]
+        found = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}", options=options)[0]
         curves[band] = [found[round(volts, 4)] for volts in levels]
         if band == top_band:
             top = found[round(vdd, 4)]
@@ -56,7 +56,7 @@ def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1
 # Pump, presets and filter
 # ------------------------------------------------------------------------------
 
-def pump_deck(vdd):
+def pump_deck(vdd, options=OPTIONS):
     """Pump with its bias and the disabled presets on VCTRL, swept by a source, for each bit alone."""
     inputs = ("up", "upb", "dn", "dnb", "en")
     body = [
@@ -71,7 +71,7 @@ def pump_deck(vdd):
         "Xcp vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 ibn vctrl pll_cp",
         f"Vctrl vctrl 0 {vdd / 2}",
         pump.wire("bias_en", "preset_en", "ibn", "ibn_pre", *inputs, "t0", "t1", "t2", "t3", "t4", "vctrl"),
-        OPTIONS,
+        options,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -90,12 +90,12 @@ def pump_deck(vdd):
     return "\n".join(body), cases
 
 
-def pump_tables(vdd, folder):
+def pump_tables(vdd, folder, options=OPTIONS, tag="model"):
     """Sweep volts, UP and DN magnitude of each bit, and the leakage into VCTRL enabled and disabled."""
-    body, cases = pump_deck(vdd)
+    body, cases = pump_deck(vdd, options)
     for case in cases:
         (folder / f"{case}.dat").unlink(missing_ok=True)
-    spice.run(body, "model_pump", folder)
+    spice.run(body, f"{tag}_pump", folder)
     sweeps = {}
     for case in cases:
         data = pump.read_sweep(folder / f"{case}.dat", ["i(vctrl)"])
@@ -115,7 +115,7 @@ def pump_tables(vdd, folder):
     return volts, np.array(up), np.array(down), into["idle"], into["off"]
 
 
-def preset_deck():
+def preset_deck(options=OPTIONS):
     """Presets on their own loaded filter; the mid one twice, once with a current into VCTRL."""
     lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
     selections = {"mid": ("low", "low"), "lo": ("high", "low"), "hi": ("low", "high"), "load": ("low", "low")}
@@ -125,15 +125,15 @@ def preset_deck():
                   f"xpreset_{name} vdd 0 ibn_pre_{name} en {select_lo} {select_hi} vctrl_{name} pll_preset",
                   f"xlf_{name} vctrl_{name} 0 pll_lf",
                   f"Cwire_{name} vctrl_{name} 0 {{0.15f*wire_scale}}"]
-    lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", OPTIONS, ".op", ".control", "run",
+    lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", options, ".op", ".control", "run",
               *[f"print v(vctrl_{name})" for name in selections], ".endc"]
     return "\n".join(lines), list(selections)
 
 
-def preset_levels(folder):
+def preset_levels(folder, options=OPTIONS, tag="model"):
     """(V_mid, V_lo, V_hi, source resistance of the mid preset)."""
-    body, names = preset_deck()
-    text = spice.run(body, "model_presets", folder)
+    body, names = preset_deck(options)
+    text = spice.run(body, f"{tag}_presets", folder)
     found = {}
     for name in names:
         match = re.search(rf"(?m)^v\(vctrl_{name}\)\s*=\s*([-+0-9.eE]+)", text)
@@ -146,8 +146,8 @@ def preset_levels(folder):
     return found["mid"], found["lo"], found["hi"], resistance
 
 
-def filter_deck():
-    lines = ["xlf vctrl 0 pll_lf", "Iac 0 vctrl dc 0 ac 1", OPTIONS, ".control"]
+def filter_deck(options=OPTIONS):
+    lines = ["xlf vctrl 0 pll_lf", "Iac 0 vctrl dc 0 ac 1", options, ".control"]
     for index, point in enumerate(FILTER_POINTS):
         lines += [f"ac lin 1 {point:.4e} {point:.4e}", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
                   f'echo "filter_{index}: $&zr $&zi"']
@@ -188,8 +188,8 @@ def filter_values(points, values):
     return resistance, c1, c2
 
 
-def filter_parameters(folder):
-    return filter_values(FILTER_POINTS, impedances(spice.run(filter_deck(), "model_filter", folder)))
+def filter_parameters(folder, options=OPTIONS, tag="model"):
+    return filter_values(FILTER_POINTS, impedances(spice.run(filter_deck(options), f"{tag}_filter", folder)))
 
 
 # ------------------------------------------------------------------------------

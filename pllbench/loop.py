@@ -103,10 +103,10 @@ def band_search(count_of_band, target=M_BAND):
 
 
 def trim_code(delta_count):
-    """(pump code, fault): K over delta count, clamped to the code range."""
+    """(pump code, fault): K over delta count rounded half up, as the controller does, clamped to the code range."""
     if delta_count <= 0:
         return CODE_LIMITS[0], "no tuning"
-    code = round(K_TRIM / delta_count)
+    code = (2 * K_TRIM + delta_count) // (2 * delta_count)
     if code < CODE_LIMITS[0] or code > CODE_LIMITS[1]:
         return min(max(code, CODE_LIMITS[0]), CODE_LIMITS[1]), "trim range"
     return code, ""

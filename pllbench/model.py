@@ -2,6 +2,7 @@
 # model.py: loop model bench, from block runs to closed-loop figures
 # ------------------------------------------------------------------------------
 
+import argparse
 import json
 import math
 import os
@@ -9,11 +10,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
-from pllmodel.parameters import Parameters, ParameterError
+from pllmodel.parameters import BANDS, Parameters, ParameterError
 from pllmodel.transfer import TransferError, bandwidth_and_peaking
 
 from . import blocks, spice
+from .loop import M_BAND, M_TRIM, band_search, count, trim_code
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +26,7 @@ LOCK_BAND        = 10e-12      # phase error that counts as locked
 SETTLED_CYCLES   = 50          # cycles inside the band that close a lock time
 AFTER_RELEASE_US = 4.0
 WINDOW_GAP       = 0.20        # control window from each rail
+DRIFT_TEMPS      = (-40.0, 125.0)
 
 
 class ModelBenchError(RuntimeError):
@@ -134,13 +138,117 @@ def calibrate(parameter_file, divide, folder):
     return result
 
 
+# ------------------------------------------------------------------------------
+# Trimmed at one temperature end, run at the other
+# ------------------------------------------------------------------------------
+
+def counted_calibration(parameters, divide):
+    """(band, code, fault) as the controller finds them, from whole-window counts of the model's curves."""
+    presets = parameters.preset_volts
+
+    def band_count(band):
+        return count(float(parameters.frequency(band, presets["mid"])), divide, M_BAND)
+
+    band, _ = band_search(band_count)
+    low = count(float(parameters.frequency(band, presets["lo"])), divide, M_TRIM)
+    high = count(float(parameters.frequency(band, presets["hi"])), divide, M_TRIM)
+    code, fault = trim_code(high - low)
+    return band, code, fault
+
+
+def lock_point(parameters, band, target):
+    """VCTRL at which the band reaches target, or None when no voltage between the rails does."""
+    def miss(volts):
+        return float(parameters.frequency(band, volts)) - target
+    if miss(0.0) > 0 or miss(parameters.vdd) < 0:
+        return None
+    return brentq(miss, 0.0, parameters.vdd, xtol=1e-7)
+
+
+def drift_case(calibrated, running, divide):
+    """Calibrated with one set of blocks, locked with another: lock point, bandwidth and peaking."""
+    band, code, fault = counted_calibration(calibrated, divide)
+    target = divide * running.f_ref
+    v_lock = lock_point(running, band, target)
+    case = {"divide": divide, "band": band, "code": code, "fault": fault, "v_lock": v_lock}
+    if v_lock is None:
+        # the lock point lies at or past a rail, which is the gap outside the window
+        case["window_margin_mv"] = -WINDOW_GAP * 1e3
+        return case
+    up, down = running.pump_currents(code, v_lock)
+    kvco = running.gain(band, v_lock)
+    if kvco <= 0:
+        raise MeasureError(f"band {band} has no gain at {v_lock:.3f} V")
+    bandwidth, peaking = bandwidth_and_peaking(0.5 * (up + down), kvco, divide, running.r_ohm, running.c1_f,
+                                               running.c2_f, delay=0.5 / running.f_ref)
+    case |= {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
+             "window_margin_mv": min(v_lock - WINDOW_GAP, running.vdd - WINDOW_GAP - v_lock) * 1e3}
+    return case
+
+
+def drift_figures(cases):
+    """Worst over every case; a case that cannot lock sets the window margin and has no bandwidth."""
+    if not cases:
+        raise MeasureError("no drift case was run")
+    locked = [case for case in cases if case["v_lock"] is not None]
+    figures = {"window_margin_mv": min(case["window_margin_mv"] for case in cases),
+               "unlocked_cases": len(cases) - len(locked)}
+    if locked:
+        figures |= {"bandwidth_min_mhz": min(case["bandwidth_mhz"] for case in locked),
+                    "bandwidth_max_mhz": max(case["bandwidth_mhz"] for case in locked),
+                    "peaking_db": max(case["peaking_db"] for case in locked)}
+    return figures
+
+
+def static_parameters(folder, temperature, corner):
+    """Ring, pump, presets and filter at one temperature, for the static analysis."""
+    vdd = spice.corner_parameter("vdd")
+    options = f"{blocks.OPTIONS}\n.temp {temperature:g}"
+    tag = f"drift_{'cold' if temperature < 0 else 'hot'}"
+    volts, up, down, leak_on, leak_off = blocks.pump_tables(vdd, folder, options=options, tag=tag)
+    v_mid, v_lo, v_hi, preset_ohm = blocks.preset_levels(folder, options=options, tag=tag)
+    r, c1, c2 = blocks.filter_parameters(folder, options=options, tag=tag)
+    # The window's five points: a lock point past them is a failure whatever its place.
+    window = [level for level in blocks.ring_levels(vdd) if WINDOW_GAP - 1e-9 <= level <= vdd - WINDOW_GAP + 1e-9]
+    curves, levels, _ = blocks.ring_curves(vdd, folder, levels=window, options=options, tag=tag, top_band=None)
+    return Parameters(corner=corner, vdd=vdd, f_ref=250e6, r_ohm=r, c1_f=c1, c2_f=c2,
+                      pump_volts=volts.tolist(), up_amps=up.tolist(), down_amps=down.tolist(),
+                      leak_on_amps=leak_on.tolist(), leak_off_amps=leak_off.tolist(),
+                      pfd_reset_s=None, pfd_skew_s=None, fb_delay_s=None,
+                      ring_volts=levels, ring_hz=[curves[band] for band in range(BANDS)],
+                      preset_volts={"mid": v_mid, "lo": v_lo, "hi": v_hi}, preset_ohm=preset_ohm,
+                      source={"corner": corner, "vdd": vdd, "temp": temperature})
+
+
+def drift_main(folder, corner):
+    sets = {temperature: static_parameters(folder, temperature, corner) for temperature in DRIFT_TEMPS}
+    cases = []
+    for calibrated, running in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]):
+        for divide in RATIOS:
+            case = drift_case(sets[calibrated], sets[running], divide)
+            cases.append(case)
+            locked = "no lock point" if case["v_lock"] is None else \
+                f"v_lock {case['v_lock']:.4f} V  bandwidth {case['bandwidth_mhz']:.3f} MHz  peaking {case['peaking_db']:.3f} dB"
+            print(f"# trimmed at {calibrated:g} C, run at {running:g} C, N = {divide:2d}: band {case['band']:2d}"
+                  f"  code {case['code']:2d} {case['fault'] or ''}  {locked}", flush=True)
+    for name, value in drift_figures(cases).items():
+        say(name, value)
+    spice.print_cpu_time()
+    return 0
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench: block runs, calibration around the model, loop figures")
+    parser.add_argument("--drift", action="store_true", help="trim at one temperature end and run at the other")
+    arguments = parser.parse_args(argv)
     folder = spice.work_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if arguments.drift:
+        return drift_main(folder, corner)
     parameters, figures = blocks.measure(folder, corner)
     parameter_file = folder / "model_parameters.json"
     parameters.to_json(parameter_file)

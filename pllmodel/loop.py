@@ -32,6 +32,8 @@ class Loop:
 
     def __init__(self, parameters, vctrl, band=0, code=1, divide=16, *, start=0.0, first_reference=0.0,
                  to_count=None, pump_on=False, vco_on=True, bias_on=True, preset=None, v1=None):
+        if parameters.pfd_reset_s is None or parameters.fb_delay_s is None:
+            raise ModelError("the parameter set has no PFD or counter timing, so it serves the static analysis only")
         self.parameters = parameters
         self.period = 1 / parameters.f_ref
         self.time = start

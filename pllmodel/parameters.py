@@ -75,11 +75,11 @@ class Parameters:
     down_amps:       list            # [bit][point]
     leak_on_amps:    list            # pump enabled and idle
     leak_off_amps:   list            # pump disabled
-    pfd_reset_s:     float
-    pfd_skew_s:      float           # FB path minus REF path inside the PFD
+    pfd_reset_s:     float | None
+    pfd_skew_s:      float | None    # FB path minus REF path inside the PFD
     ring_volts:      list
     ring_hz:         list            # [band][point]
-    fb_delay_s:      float           # CLK0 edge to the FB pin
+    fb_delay_s:      float | None    # CLK0 edge to the FB pin
     preset_volts:    dict            # mid, lo, hi
     preset_ohm:      float
     source:          dict = field(default_factory=dict)
@@ -99,13 +99,17 @@ class Parameters:
     # ------------------------------------------------------------------------------
 
     def check(self):
-        for name in ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "preset_ohm", "pfd_reset_s"):
+        for name in ("vdd", "f_ref", "r_ohm", "c1_f", "c2_f", "preset_ohm"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
                 raise ParameterError(f"{name} must be a positive number, not {value!r}")
-        for name in ("pfd_skew_s", "fb_delay_s"):
-            if not isinstance(getattr(self, name), (int, float)) or not np.isfinite(getattr(self, name)):
-                raise ParameterError(f"{name} must be a finite number")
+        # A set for the static analysis alone leaves the edge timing out.
+        timing = [self.pfd_reset_s, self.pfd_skew_s, self.fb_delay_s]
+        if any(value is not None for value in timing):
+            if any(not isinstance(value, (int, float)) or not np.isfinite(value) for value in timing):
+                raise ParameterError("pfd_reset_s, pfd_skew_s and fb_delay_s must be finite numbers, or all None")
+            if self.pfd_reset_s <= 0:
+                raise ParameterError(f"pfd_reset_s must be positive, not {self.pfd_reset_s!r}")
         pump_volts = np.asarray(self.pump_volts, float)
         ring_volts = np.asarray(self.ring_volts, float)
         for name, volts in (("pump_volts", pump_volts), ("ring_volts", ring_volts)):

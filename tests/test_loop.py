@@ -22,6 +22,12 @@ def test_trim_constant_gives_the_nominal_code():
     assert loop.trim_code(292) == (7, "")
 
 
+@pytest.mark.parametrize("delta, code", [(124, 17), (132, 16), (372, 6), (297, 7), (296, 7), (273, 7), (272, 8)])
+def test_trim_code_rounds_half_up(delta, code):
+    # 2046 / 124 = 16.5 and 2046 / 132 = 15.5 are ties; 2046 / 273 = 7.49 and 2046 / 272 = 7.52
+    assert loop.trim_code(delta) == (code, "")
+
+
 @pytest.mark.parametrize("delta, fault", [(0, "no tuning"), (-3, "no tuning"), (40, "trim range"), (5000, "trim range")])
 def test_trim_faults(delta, fault):
     code, found = loop.trim_code(delta)

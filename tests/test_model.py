@@ -154,3 +154,50 @@ def test_ring_levels_span_the_window_and_the_presets():
     assert levels[0] == pytest.approx(0.10) and levels[-1] == pytest.approx(0.60)
     assert 0.275 in [round(value, 4) for value in levels] and 0.35 in [round(value, 4) for value in levels]
     assert np.all(np.diff(levels) > 0)
+
+
+# ------------------------------------------------------------------------------
+# Trimmed at one temperature end, run at the other
+# ------------------------------------------------------------------------------
+
+def test_counted_calibration_finds_the_nearest_band_and_code():
+    parameters = linear_set()
+    band, code, fault = model.counted_calibration(parameters, 16)
+    at_mid = [float(parameters.frequency(b, 0.35)) for b in range(16)]
+    assert band == int(np.argmin([abs(f - 4e9) for f in at_mid]))
+    delta = (math.floor(float(parameters.frequency(band, 0.425)) / 16 * 1024 * 4e-9)
+             - math.floor(float(parameters.frequency(band, 0.275)) / 16 * 1024 * 4e-9))
+    assert code == (2 * 2046 + delta) // (2 * delta) and fault == ""
+
+
+def test_the_same_blocks_lock_inside_the_window():
+    parameters = linear_set()
+    case = model.drift_case(parameters, parameters, 16)
+    assert 0.2 < case["v_lock"] < 0.5
+    assert float(parameters.frequency(case["band"], case["v_lock"])) == pytest.approx(4e9, rel=1e-6)
+    assert 3 < case["bandwidth_mhz"] < 20
+
+
+def test_a_ring_slower_when_run_moves_the_lock_point_up():
+    cold, hot = linear_set(), linear_set(band_step=0.055)
+    same = model.drift_case(cold, cold, 16)
+    moved = model.drift_case(cold, hot, 16)
+    assert moved["band"] == same["band"] and moved["v_lock"] > same["v_lock"]
+
+
+def test_a_ring_that_cannot_reach_has_no_lock_point():
+    cold = linear_set()
+    hot = linear_set(band_step=0.02)
+    case = model.drift_case(cold, hot, 16)
+    assert case["v_lock"] is None and case["window_margin_mv"] == -200.0
+    figures = model.drift_figures([case, model.drift_case(cold, cold, 16)])
+    assert figures["unlocked_cases"] == 1 and figures["window_margin_mv"] == -200.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_figures_in_both_orders(order):
+    cases = [{"v_lock": 0.3, "bandwidth_mhz": 6.0, "peaking_db": 1.2, "window_margin_mv": 100.0},
+             {"v_lock": 0.45, "bandwidth_mhz": 9.0, "peaking_db": 0.8, "window_margin_mv": 50.0}][::order]
+    figures = model.drift_figures(cases)
+    assert (figures["bandwidth_min_mhz"], figures["bandwidth_max_mhz"]) == (6.0, 9.0)
+    assert figures["peaking_db"] == 1.2 and figures["window_margin_mv"] == 50.0

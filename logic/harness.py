@@ -1,0 +1,353 @@
+# ------------------------------------------------------------------------------
+# harness.py: controller in Icarus around the loop model
+# ------------------------------------------------------------------------------
+
+import heapq
+import random
+import time
+from collections import namedtuple
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+
+from pllmodel.loop import Loop
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+PERIOD_PS    = 4000         # REF, 250 MHz
+PERIOD_S     = PERIOD_PS * 1e-12
+FB_HIGH_PS   = 1000         # longest FB pulse
+FLAG_HOLD_PS = 1000         # UP and DN held either side of the falling REF edge
+RELEASE_CYCLES = 4          # rst_n release to the first bus write
+
+# ------------------------------------------------------------------------------
+# Register map
+# ------------------------------------------------------------------------------
+
+CTRL     = 0x0
+NDIV     = 0x1
+BAND_OVR = 0x2
+TRIM_OVR = 0x3
+STATUS   = 0x4
+BAND     = 0x5
+TRIM     = 0x6
+DELTA    = 0x7
+DELTA_HI = 0x8
+
+CTRL_ENABLE     = 0x01
+CTRL_RESTART    = 0x02
+CTRL_AUTO_RECAL = 0x04
+CTRL_OVERRIDE   = 0x08
+
+STATUS_LOSS = 0x40
+STATUS_BAD  = 0x80
+
+CAUSE_NONE        = 0
+CAUSE_ABOVE_RANGE = 1
+CAUSE_BELOW_RANGE = 2
+CAUSE_NO_LOCK     = 3
+CAUSE_NO_TUNING   = 4
+CAUSE_TRIM_RANGE  = 5
+
+# ------------------------------------------------------------------------------
+# Controller constants
+# ------------------------------------------------------------------------------
+
+SETTLE_CYCLES = 1024
+BAND_SETTLE   = 64
+M_BAND        = 256
+M_TRIM        = 1024
+K_TRIM        = 2046
+WINDOW        = 64
+LOCK_WINDOWS  = 4
+LOSS_WINDOWS  = 2
+LOCK_TIMEOUT  = 1000
+COUNT_LIMIT   = 4095        # largest 12-bit count
+
+# Longest band search (four bits, the base band and a neighbour) and calibration, with a margin
+SEARCH_CYCLES      = SETTLE_CYCLES + 6 * (BAND_SETTLE + M_BAND) + 16
+CALIBRATION_CYCLES = SEARCH_CYCLES + 5 * SETTLE_CYCLES + 16
+
+OUTPUTS = ("band", "trim", "ndiv", "en_bias", "en_vco", "en_pump", "en_preset", "sel_lo", "sel_hi",
+           "lock", "cal_done", "cal_fail")
+
+Cycle  = namedtuple("Cycle", ("time", "vctrl") + OUTPUTS)
+Status = namedtuple("Status", "lock cal_done cal_fail cause loss bad_write")
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def rounded_code(delta):
+    """(quotient rounded half up, code after the clamp to 1..31) for a delta count; None for no tuning."""
+    if delta <= 0:
+        return None, None
+    code = (2 * K_TRIM + delta) // (2 * delta)
+    return code, min(max(code, 1), 31)
+
+
+def decode_status(value):
+    return Status(value & 1, value >> 1 & 1, value >> 2 & 1, value >> 3 & 7, value >> 6 & 1, value >> 7 & 1)
+
+
+def preset_of(cycle):
+    """Preset named by the controller's outputs in a trace entry."""
+    if not cycle.en_preset:
+        return None
+    return "lo" if cycle.sel_lo else "hi" if cycle.sel_hi else "mid"
+
+
+class Harness:
+    """pll_ctrl on the simulator's REF clock, driving the loop model edge by edge."""
+
+    def __init__(self, dut, parameters, vctrl=0.0):
+        if abs(1 / parameters.f_ref - PERIOD_S) > 1e-15:
+            raise HarnessError(f"the parameter set's reference is {parameters.f_ref / 1e6:.3f} MHz, "
+                               f"the testbench clock {1e-6 / PERIOD_S:.3f} MHz")
+        self.dut = dut
+        self.parameters = parameters
+        self.start_vctrl = vctrl
+        self.loop = None
+        self.trace = []
+        self.cycle = 0
+        self.forced_band = None
+        self.on_cycle = None
+        self.controls = None
+        self.events = []
+        self.pending_edge = None
+        self.feedback_seen = 0
+        self.flags_seen = 0
+        self.waiter = None
+        self.task = None
+        self.reset_index = None     # trace index of the first edge after rst_n release
+        self.cpu_started = None
+        self.fb_jitter_ps = 0
+        self.random = random.Random(1)
+        self.first_edge_ps = None
+        self.driven_edges = []      # FB rises as driven, ps
+        self.flagged_falls = []     # falling REF edges with UP or DN driven high, ps
+
+        # Raw simulator handles are read every cycle, since the typed values cost ten times more.
+        self.handles = tuple(getattr(dut, name)._handle for name in OUTPUTS)
+
+    # ------------------------------------------------------------------------------
+    # Start and reset
+    # ------------------------------------------------------------------------------
+
+    async def start(self, reset_cycles=4):
+        """Inputs idle and reset asserted, REF started, reset released after some cycles."""
+        dut = self.dut
+        self.cpu_started = time.process_time()
+        if cocotb.simulator.get_precision() != -12:
+            raise HarnessError("the simulation must run at 1 ps precision")
+        dut.rst_n.value = 0
+        dut.fb.value = 0
+        dut.up_mon.value = 0
+        dut.dn_mon.value = 0
+        dut.reg_write.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        await Timer(1, "ns")
+        Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
+        self.task = cocotb.start_soon(self._cycles())
+        await self.reset(reset_cycles)
+
+    async def reset(self, cycles=4):
+        """rst_n low for some REF cycles, released at a falling edge; returns past the release synchroniser."""
+        clock = self.dut.ref_clk
+        await FallingEdge(clock)
+        self.dut.rst_n.value = 0
+        for _ in range(cycles):
+            await RisingEdge(clock)
+        await FallingEdge(clock)
+        self.dut.rst_n.value = 1
+        self.reset_index = len(self.trace)
+        for _ in range(RELEASE_CYCLES):
+            await RisingEdge(clock)
+
+    # ------------------------------------------------------------------------------
+    # Bus
+    # ------------------------------------------------------------------------------
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        await Timer(100, "ps")
+        return int(dut.reg_rdata.value)
+
+    async def status(self):
+        return decode_status(await self.read(STATUS))
+
+    async def results(self):
+        """(band, trim, delta) of the last calibration, from the registers."""
+        band = await self.read(BAND)
+        trim = await self.read(TRIM)
+        delta = await self.read(DELTA) | (await self.read(DELTA_HI) & 0xF) << 8
+        return band, trim, delta
+
+    # ------------------------------------------------------------------------------
+    # Waiting
+    # ------------------------------------------------------------------------------
+
+    async def until(self, condition, limit):
+        """REF cycles until condition(last trace entry) holds, checked at every edge; None past limit."""
+        if self.waiter is not None:
+            raise HarnessError("only one wait at a time")
+        event = Event()
+        first = self.cycle
+        self.waiter = (condition, first + limit, event)
+        await event.wait()
+        self.waiter = None
+        return self.cycle - first if condition(self.trace[-1]) else None
+
+    async def run(self, cycles):
+        await self.until(lambda cycle: False, cycles)
+
+    @property
+    def last(self):
+        return self.trace[-1]
+
+    # ------------------------------------------------------------------------------
+    # Disturbances
+    # ------------------------------------------------------------------------------
+
+    def force_band(self, band):
+        """Run the model's ring on band whatever the controller drives; None gives the band back."""
+        self.forced_band = band
+        if self.loop is not None:
+            self.loop.set_controls(band=self.controls[0] if band is None else band)
+
+    def set_parameters(self, parameters):
+        """Swap the model's block parameters from the present time on."""
+        self.parameters = parameters
+        if self.loop is not None:
+            self.loop.parameters = parameters
+
+    # ------------------------------------------------------------------------------
+    # Cycle loop
+    # ------------------------------------------------------------------------------
+
+    async def _cycles(self):
+        """REF edges and the pins driven from the model, in one task so that no event waits behind a timer."""
+        clock = self.dut.ref_clk
+        await RisingEdge(clock)
+        edge = get_sim_time("step")
+        self.first_edge_ps = edge
+        while True:
+            await ReadOnly()
+            self._edge(edge)
+            edge += PERIOD_PS
+            while self.events and self.events[0][0] <= edge:
+                due = self.events[0][0]
+                now = get_sim_time("step")
+                if due > now:
+                    await Timer(due - now, "step")
+                while self.events and self.events[0][0] == due:
+                    self._apply(heapq.heappop(self.events))
+            now = get_sim_time("step")
+            if edge > now:
+                await Timer(edge - now, "step")
+
+    def _apply(self, event):
+        _, kind, first, second = event
+        if kind == "fb":
+            self.dut.fb.value = first
+        else:
+            self.dut.up_mon.value = first
+            self.dut.dn_mon.value = second
+
+    def _edge(self, now):
+        try:
+            values = tuple(int(handle.get_signal_val_binstr(), 2) for handle in self.handles)
+        except ValueError:
+            raise HarnessError(f"cycle {self.cycle}: an output of pll_ctrl is unknown")
+        band, trim, ndiv, en_bias, en_vco, en_pump, en_preset, sel_lo, sel_hi = values[:9]
+        if en_preset and sel_lo and sel_hi:
+            raise HarnessError(f"cycle {self.cycle}: sel_lo and sel_hi are both asserted")
+        preset = None if not en_preset else "lo" if sel_lo else "hi" if sel_hi else "mid"
+        controls = (band, trim, ndiv, bool(en_pump), bool(en_vco), bool(en_bias), preset)
+        model_band = band if self.forced_band is None else self.forced_band
+
+        if self.loop is None:
+            start = now * 1e-12
+            self.loop = Loop(self.parameters, self.start_vctrl, model_band, trim, ndiv, start=start,
+                             first_reference=start, pump_on=bool(en_pump), vco_on=bool(en_vco),
+                             bias_on=bool(en_bias), preset=preset)
+        elif controls != self.controls:
+            names = ("band", "code", "divide", "pump_on", "vco_on", "bias_on", "preset")
+            changed = {name: new for name, new, old in zip(names, controls, self.controls) if new != old}
+            if "band" in changed:
+                changed["band"] = model_band
+            self.loop.set_controls(**changed)
+        self.controls = controls
+
+        self.trace.append(Cycle(now * 1e-12, self.loop.v2, *values))
+        self.cycle += 1
+        if self.on_cycle is not None:
+            self.on_cycle(self)
+        if self.waiter is not None:
+            condition, deadline, event = self.waiter
+            if self.cycle >= deadline or condition(self.trace[-1]):
+                event.set()
+
+        # The model's cycle k can only run once the controller's outputs at edge k are
+        # known, so every event it records is driven one REF period late.
+        self._advance(now)
+
+    def _advance(self, now):
+        loop = self.loop
+        monitor = None
+        if loop.pump_on and loop.bias_on:
+            loop.advance((now + PERIOD_PS // 2) * 1e-12)
+            monitor = (int(loop.up), int(loop.down))
+        loop.advance((now + PERIOD_PS) * 1e-12)
+
+        # FB pulses, each ended once the next edge is known or far enough away
+        edges = loop.feedback_edges
+        for index in range(self.feedback_seen, len(edges)):
+            rise = round(edges[index] * 1e12) + PERIOD_PS
+            if self.fb_jitter_ps:
+                rise += self.random.randint(-self.fb_jitter_ps, self.fb_jitter_ps)
+            self.driven_edges.append(rise)
+            if self.pending_edge is not None:
+                self._fb_pulse(self.pending_edge, rise)
+            self.pending_edge = rise
+        self.feedback_seen = len(edges)
+        if self.pending_edge is not None and now + 2 * PERIOD_PS - self.pending_edge >= 2 * FB_HIGH_PS:
+            self._fb_pulse(self.pending_edge, None)
+            self.pending_edge = None
+
+        # UP and DN as the PFD held them at the falling edge
+        flags = loop.flags
+        for index in range(self.flags_seen, len(flags)):
+            moment, high = flags[index]
+            if high:
+                if monitor is None:
+                    raise HarnessError(f"cycle {self.cycle}: the model flags UP or DN with the pump off")
+                up, down = monitor
+                fall = round(moment * 1e12) + PERIOD_PS
+                self.flagged_falls.append(fall)
+                heapq.heappush(self.events, (fall - FLAG_HOLD_PS, "pfd", up, down))
+                heapq.heappush(self.events, (fall + FLAG_HOLD_PS, "pfd", 0, 0))
+        self.flags_seen = len(flags)
+
+    def _fb_pulse(self, rise, next_rise):
+        width = FB_HIGH_PS if next_rise is None else min(FB_HIGH_PS, (next_rise - rise) // 2)
+        heapq.heappush(self.events, (rise, "fb", 1, 0))
+        heapq.heappush(self.events, (rise + width, "fb", 0, 0))

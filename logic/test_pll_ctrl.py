@@ -1,0 +1,817 @@
+# ------------------------------------------------------------------------------
+# test_pll_ctrl.py: self-checking cases of pll_ctrl around the model
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import logging
+import time
+from collections import namedtuple
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from logic.harness import (BAND, BAND_OVR, BAND_SETTLE, CALIBRATION_CYCLES, CAUSE_ABOVE_RANGE, CAUSE_BELOW_RANGE,
+                           CAUSE_NO_LOCK, CAUSE_NO_TUNING, CAUSE_NONE, CAUSE_TRIM_RANGE, COUNT_LIMIT, CTRL,
+                           CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, DELTA, DELTA_HI, LOCK_TIMEOUT,
+                           LOCK_WINDOWS, LOSS_WINDOWS, M_BAND, M_TRIM, NDIV, PERIOD_PS, SEARCH_CYCLES, SETTLE_CYCLES,
+                           STATUS, STATUS_BAD, STATUS_LOSS, TRIM, TRIM_OVR, WINDOW, Harness, decode_status,
+                           preset_of, rounded_code)
+from pllmodel.parameters import BANDS, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Parameter sets
+# ------------------------------------------------------------------------------
+
+# Loop model sets, one a corner
+PARAMETER_SETS = "/tmp/m/synthetic_{corner}.json"
+
+CONTROL_MARGIN    = 0.20    # control window, V inside each rail
+COUNT_TOLERANCE   = 2       # band counts this close to the best are taken as equal
+DELTA_TOLERANCE   = 3       # measured against expected delta count
+SEARCH_LIMIT      = SEARCH_CYCLES
+CALIBRATION_LIMIT = CALIBRATION_CYCLES
+OVERRIDE_LIMIT    = 2 * SETTLE_CYCLES + 16
+LOCK_LIMIT        = LOCK_TIMEOUT + WINDOW
+PUMP_RAIL_SHARE   = 0.05    # pump current left at its rail, of its value at V_mid
+
+log = logging.getLogger("cocotb.pll_ctrl")
+
+Window = namedtuple("Window", "end count flagged unsure")
+
+
+def load(corner):
+    return Parameters.from_json(ROOT / PARAMETER_SETS.format(corner=corner))
+
+
+class Ring:
+    """A parameter set whose ring is tabulated every 0.5 mV and may be reshaped.
+
+    The model calls the ring several times for every FB edge, and the table costs
+    a tenth of the set's spline. It holds its end values outside its span, which
+    stands for rails that the filter voltage cannot pass.
+    """
+
+    STEP = 0.5e-3
+
+    def __init__(self, parameters, scale=1.0, gain=1.0, mirror=False, span=None, curve=None):
+        self.parameters = parameters
+        for field in dataclasses.fields(parameters):
+            setattr(self, field.name, getattr(parameters, field.name))
+        self.pump_currents = parameters.pump_currents
+        self.leakage = parameters.leakage
+        self.factor = 1.0
+        low, high = span if span is not None else (0.0, parameters.vdd)
+        self.span = (low, high)
+        self.volts = np.linspace(low, high, int(round((high - low) / self.STEP)) + 1)
+        middle = parameters.preset_volts["mid"]
+        scales = np.broadcast_to(np.asarray(scale, float), (BANDS,))
+        rows = []
+        for band in range(BANDS):
+            if curve is not None:
+                row = curve(band, self.volts)
+            else:
+                row = parameters.frequency(band, 2 * middle - self.volts if mirror else self.volts)
+                centre = float(parameters.frequency(band, middle))
+                row = centre + gain * (row - centre)
+            rows.append(np.maximum(scales[band] * row, 1e6))
+        self.table = np.array(rows)
+
+    def frequency(self, band, vctrl):
+        return self.factor * np.interp(vctrl, self.volts, self.table[band])
+
+
+# ------------------------------------------------------------------------------
+# Expected figures
+# ------------------------------------------------------------------------------
+
+def middle(ring):
+    return ring.preset_volts["mid"]
+
+
+def band_counts(ring, divide):
+    """FB count of every band over M_BAND cycles at V_mid."""
+    return np.array([M_BAND * float(ring.frequency(band, middle(ring))) / (divide * ring.f_ref)
+                     for band in range(BANDS)])
+
+
+def nearest_bands(ring, divide):
+    errors = np.abs(band_counts(ring, divide) - M_BAND)
+    return {band for band in range(BANDS) if errors[band] <= errors.min() + COUNT_TOLERANCE}
+
+
+def expected_delta(ring, band, divide):
+    volts = ring.preset_volts
+    high, low = (float(ring.frequency(band, volts[name])) for name in ("hi", "lo"))
+    return M_TRIM * (high - low) / (divide * ring.f_ref)
+
+
+def lock_vctrl(ring, band, divide):
+    """VCTRL at which the band meets N f_ref, the crossing nearest V_mid; None out of reach."""
+    error = ring.factor * ring.table[band] - divide * ring.f_ref
+    crossings = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
+    if crossings.size == 0:
+        return None
+    volts = ring.volts
+    index = crossings[np.argmin(np.abs(volts[crossings] - middle(ring)))]
+    share = error[index] / (error[index] - error[index + 1])
+    return float(volts[index] + share * (volts[index + 1] - volts[index]))
+
+
+def pump_rails(parameters, code):
+    """Lowest and highest VCTRL the pump drives at a code: where DN or UP falls under a small share of
+    its value at V_mid, or else the supply rails."""
+    volts = np.asarray(parameters.pump_volts, float)
+    centre = middle(parameters)
+    weights = np.array([(code >> bit) & 1 for bit in range(5)], float)
+    down = weights @ np.asarray(parameters.down_amps, float)
+    up = weights @ np.asarray(parameters.up_amps, float)
+    weak_low = volts[(volts <= centre) & (down < PUMP_RAIL_SHARE * np.interp(centre, volts, down))]
+    weak_high = volts[(volts >= centre) & (up < PUMP_RAIL_SHARE * np.interp(centre, volts, up))]
+    low = max(float(weak_low.max()), 0.0) if weak_low.size else 0.0
+    high = min(float(weak_high.min()), parameters.vdd) if weak_high.size else parameters.vdd
+    return low, high
+
+
+def control_window(ring):
+    return CONTROL_MARGIN, ring.vdd - CONTROL_MARGIN
+
+
+# ------------------------------------------------------------------------------
+# Lock detection as the controller must see it
+# ------------------------------------------------------------------------------
+
+def windows(harness, release, last):
+    """Verdict of every window after release, from the pins the testbench drove.
+
+    Window j is judged at edge release + 64 j. Its count holds the FB edges between
+    the falling edges three cycles before the previous judging edge and before its
+    own (two sampling stages and the count register), and its flag the falling-edge
+    samples two cycles before them. An FB edge on a sampling edge makes it unsure.
+    """
+    first = harness.first_edge_ps
+    edges = np.array(harness.driven_edges, np.int64)
+    flagged = set(harness.flagged_falls)
+
+    def fall(cycle):
+        return first + cycle * PERIOD_PS + PERIOD_PS // 2
+
+    result = []
+    end = release + WINDOW
+    while end <= last:
+        start = end - WINDOW
+        low, high = fall(start - 3), fall(end - 3)
+        count = int(np.count_nonzero((edges >= low) & (edges < high)))
+        unsure = bool(np.any(edges == low) or np.any(edges == high))
+        flag = any(fall(cycle) in flagged for cycle in range(start - 2, end - 2))
+        result.append(Window(end, count, flag, unsure))
+        end += WINDOW
+    return result
+
+
+def good(window, flip=False):
+    """Verdict of a window, turned over for an unsure count when flip is set."""
+    verdict = window.count == WINDOW and not window.flagged
+    return not verdict if flip and window.unsure and not window.flagged else verdict
+
+
+def lock_edges(verdicts):
+    """Judging edges at which lock may first assert, as counted and with unsure counts turned over."""
+    edges = set()
+    for flip in (False, True):
+        run = 0
+        for window in verdicts:
+            run = run + 1 if good(window, flip) else 0
+            if run == LOCK_WINDOWS:
+                edges.add(window.end)
+                break
+    return edges
+
+
+def loss_edges(verdicts, after):
+    """Judging edges after a lock at which it may first be lost."""
+    edges = set()
+    for flip in (False, True):
+        run = 0
+        for window in (window for window in verdicts if window.end > after):
+            run = 0 if good(window, flip) else run + 1
+            if run == LOSS_WINDOWS:
+                edges.add(window.end)
+                break
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+async def started(dut, ring):
+    harness = Harness(dut, ring)
+    await harness.start()
+    return harness
+
+
+async def set_override(harness, band, code, extra=0):
+    await harness.write(BAND_OVR, band)
+    await harness.write(TRIM_OVR, code)
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_OVERRIDE | extra)
+
+
+def check_schedule(trace, begin, release):
+    """Step lengths of one calibration, from its start at begin to its release."""
+    low = next(index for index in range(begin, release) if preset_of(trace[index]) == "lo")
+    high = next(index for index in range(low, release) if preset_of(trace[index]) == "hi")
+    back = next(index for index in range(high, release + 1) if preset_of(trace[index]) != "hi")
+    search = low - begin - SETTLE_CYCLES
+    counts, rest = divmod(search, BAND_SETTLE + M_BAND)
+    assert 4 <= counts <= 6 and rest <= 4, \
+        f"band search took {search} cycles, not 4 to 6 counts of {BAND_SETTLE + M_BAND}"
+    assert all(preset_of(trace[index]) == "mid" and not trace[index].en_pump
+               for index in range(begin + 4, begin + SETTLE_CYCLES)), "start step is not at V_mid with the pump off"
+    assert high - low == 2 * SETTLE_CYCLES, f"V_lo held {high - low} cycles, not {2 * SETTLE_CYCLES}"
+    assert back - high == 2 * SETTLE_CYCLES, f"V_hi held {back - high} cycles, not {2 * SETTLE_CYCLES}"
+    assert release - back == SETTLE_CYCLES, f"release came {release - back} cycles after V_hi, not {SETTLE_CYCLES}"
+    before, after = trace[release - 1], trace[release]
+    assert preset_of(before) == "mid" and not before.en_pump and not before.cal_done, \
+        "the cycle before release is not at V_mid with the pump off"
+    assert after.cal_done and after.en_pump and not after.en_preset, \
+        "preset off, pump on and cal_done do not come in the same cycle"
+    return counts
+
+
+async def calibrate(harness, ring, divide, begin, name):
+    """Wait for release and check band, code and delta; return (release index, band, code, delta)."""
+    cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
+    assert cycles is not None, f"{name}: no release within {CALIBRATION_LIMIT} cycles"
+    release = len(harness.trace) - 1
+    status = await harness.status()
+    band, trim, delta = await harness.results()
+    assert status.cal_done and not status.cal_fail and status.cause == CAUSE_NONE, f"{name}: status {status}"
+    counts = check_schedule(harness.trace, begin, release)
+
+    nearest = nearest_bands(ring, divide)
+    expected = expected_delta(ring, band, divide)
+    code, clamped = rounded_code(delta)
+    assert band in nearest and harness.trace[release].band == band, \
+        f"{name}: band {band}, nearest to {M_BAND} is {sorted(nearest)}"
+    assert trim == clamped and harness.trace[release].trim == trim, \
+        f"{name}: code {trim} for delta {delta}, rounded quotient {clamped}"
+    assert abs(delta - expected) <= DELTA_TOLERANCE, f"{name}: delta {delta}, model gives {expected:.1f}"
+    assert harness.trace[release].ndiv == divide, f"{name}: ndiv {harness.trace[release].ndiv}"
+    log.info("%s: band %d (counts %s), delta %d (model %.1f), code %d, %d band counts", name, band,
+             " ".join(f"{value:.0f}" for value in band_counts(ring, divide)[max(band - 1, 0):band + 2]),
+             delta, expected, trim, counts)
+    return release, band, trim, delta
+
+
+async def locked(harness, ring, divide, release, name):
+    """Wait for lock after release and check its edge against the driven pins; return the lock index."""
+    cycles = await harness.until(lambda cycle: cycle.lock or cycle.cal_fail, LOCK_LIMIT)
+    assert cycles is not None and harness.last.lock, f"{name}: no lock within {LOCK_LIMIT} cycles of release"
+    lock = len(harness.trace) - 1
+    verdicts = windows(harness, release, lock)
+    expected = lock_edges(verdicts)
+    assert lock in expected, f"{name}: lock at {lock - release} cycles, the windows give {sorted(expected)}"
+    band = harness.last.band
+    estimate = lock_vctrl(ring, band, divide)
+    frequency = float(ring.frequency(band, harness.loop.v2))
+    log.info("%s: lock %.2f us after release, VCTRL %.4f V (curves give %.4f V), ring %.4f GHz", name,
+             (lock - release) * PERIOD_PS * 1e-6, harness.loop.v2, estimate, frequency / 1e9)
+    return lock
+
+
+def report_time(harness, name):
+    log.info("%s: %d REF cycles, %.1f s CPU", name, harness.cycle, time.process_time() - harness.cpu_started)
+
+
+# ------------------------------------------------------------------------------
+# Calibration and lock
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def lock_n16_then_n12_written_in_lock(dut):
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    release, *_ = await calibrate(harness, ring, 16, harness.reset_index, "N = 16")
+    await locked(harness, ring, 16, release, "N = 16")
+
+    # New N in lock
+    await harness.write(NDIV, 12)
+    written = len(harness.trace) - 1
+    after = harness.trace[written]
+    assert after.ndiv == 12 and not after.lock and not after.cal_done and not after.en_pump \
+        and preset_of(after) == "mid", f"N written in lock: the sequence did not restart ({after})"
+    assert await harness.read(NDIV) == 12, "NDIV does not read 12"
+    release, *_ = await calibrate(harness, ring, 12, written, "N = 12")
+    await locked(harness, ring, 12, release, "N = 12")
+    assert harness.loop.divide == 12, f"the counter divides by {harness.loop.divide}"
+    report_time(harness, "lock_n16_then_n12_written_in_lock")
+
+
+@cocotb.test()
+async def lock_n8_written_during_search(dut):
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    await harness.run(SETTLE_CYCLES + 2 * (BAND_SETTLE + M_BAND))
+    searched = sorted({cycle.band for cycle in harness.trace[-2 * (BAND_SETTLE + M_BAND):]})
+
+    # New N during the band search
+    await harness.write(NDIV, 8)
+    written = len(harness.trace) - 1
+    assert harness.trace[written].ndiv == 8 and preset_of(harness.trace[written]) == "mid", \
+        "N written during the search did not restart the sequence"
+    log.info("N = 8 written in the band search, after bands %s", searched)
+
+    # Rejected writes during the gain trim
+    await harness.until(lambda cycle: preset_of(cycle) == "lo", SEARCH_LIMIT)
+    await harness.run(SETTLE_CYCLES + 100)
+    for address, value in ((NDIV, 7), (NDIV, 17), (BAND, 3), (0xC, 1)):
+        await harness.write(address, value)
+        status = await harness.status()
+        assert status.bad_write, f"write of {value} to {address:#x} did not set bad_write"
+        assert await harness.read(NDIV) == 8 and harness.last.ndiv == 8, f"write of {value} changed N"
+        await harness.write(STATUS, STATUS_BAD)
+        assert not (await harness.status()).bad_write, "bad_write did not clear"
+    await harness.write(NDIV, 7)
+    await harness.run(8)
+    assert (await harness.status()).bad_write, "bad_write is not sticky"
+    log.info("writes of 7 and 17 to NDIV, to BAND and to 0xC rejected, N stays 8")
+
+    release, *_ = await calibrate(harness, ring, 8, written, "N = 8")
+    await locked(harness, ring, 8, release, "N = 8")
+    report_time(harness, "lock_n8_written_during_search")
+
+
+@cocotb.test()
+async def reset_during_gain_trim(dut):
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    await harness.write(NDIV, 12)
+    await harness.until(lambda cycle: preset_of(cycle) == "lo", SEARCH_LIMIT)
+    await harness.run(SETTLE_CYCLES + 300)
+    before = len(harness.trace)
+
+    await harness.reset(8)
+    begin = harness.reset_index
+    during = harness.trace[before + 2:begin]
+    assert during, "no cycle seen in reset"
+    for cycle in during:
+        values = (cycle.en_bias, cycle.en_vco, cycle.en_pump, cycle.en_preset, cycle.sel_lo, cycle.sel_hi,
+                  cycle.lock, cycle.cal_done, cycle.cal_fail)
+        assert not any(values) and cycle.ndiv == 16, f"outputs in reset: {cycle}"
+    registers = {name: await harness.read(address) for name, address in
+                 (("CTRL", CTRL), ("NDIV", NDIV), ("BAND_OVR", BAND_OVR), ("TRIM_OVR", TRIM_OVR),
+                  ("STATUS", STATUS))}
+    assert registers == {"CTRL": CTRL_ENABLE, "NDIV": 16, "BAND_OVR": 8, "TRIM_OVR": 9, "STATUS": 0}, \
+        f"registers after reset: {registers}"
+    log.info("outputs in reset: band %d, trim %d, ndiv 16, enables and flags low", during[-1].band, during[-1].trim)
+
+    await harness.until(lambda cycle: preset_of(cycle) == "lo", SEARCH_LIMIT)
+    low = len(harness.trace) - 1
+    trace = harness.trace
+    assert all(preset_of(trace[index]) == "mid" and not trace[index].en_pump
+               for index in range(begin + 4, begin + SETTLE_CYCLES)), "start step is not at V_mid with the pump off"
+    counts, rest = divmod(low - begin - SETTLE_CYCLES, BAND_SETTLE + M_BAND)
+    first = trace[begin + SETTLE_CYCLES + rest + 1].band
+    band = trace[low].band
+    assert 4 <= counts <= 6 and rest <= 4 and first == 8, \
+        f"search after reset: {low - begin - SETTLE_CYCLES} cycles from band {first}"
+    assert band in nearest_bands(ring, 16), f"band {band} after reset, nearest is {sorted(nearest_bands(ring, 16))}"
+    log.info("after reset: search of %d counts from band 8, band %d kept at N = 16", counts, band)
+    report_time(harness, "reset_during_gain_trim")
+
+
+# ------------------------------------------------------------------------------
+# Calibrations that cannot succeed
+# ------------------------------------------------------------------------------
+
+async def out_of_range(dut, divide, end_band, shortfall, cause, name):
+    base = load("tt")
+    window = control_window(base)
+    edge = window[1] if end_band == 15 else window[0]
+    scale = (1 - shortfall) * divide * base.f_ref / float(Ring(base, span=window).frequency(end_band, edge))
+    ring = Ring(base, scale=scale, span=window)
+    harness = await started(dut, ring)
+    if divide != 16:
+        await harness.write(NDIV, divide)
+    cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
+    assert cycles is not None and harness.last.cal_done, f"{name}: no release"
+    release = len(harness.trace) - 1
+    band, trim, delta = await harness.results()
+    assert band == end_band, f"{name}: band {band} kept, not {end_band}"
+
+    cycles = await harness.until(lambda cycle: cycle.lock or cycle.cal_fail, LOCK_LIMIT)
+    fail = len(harness.trace) - 1
+    status = await harness.status()
+    assert cycles is not None and status.cal_fail and not status.lock, f"{name}: status {status}"
+    assert not any(cycle.lock for cycle in harness.trace[release:]), f"{name}: lock asserted"
+    assert LOCK_TIMEOUT <= fail - release <= LOCK_TIMEOUT + 2, f"{name}: cal_fail {fail - release} cycles after release"
+    assert status.cause == cause, f"{name}: cause {status.cause}, not {cause}"
+    vctrl_at_fail = harness.loop.v2
+
+    await harness.run(SETTLE_CYCLES)
+    tail = harness.trace[fail + 1:]
+    assert all(not cycle.en_pump and preset_of(cycle) == "mid" for cycle in tail), \
+        f"{name}: pump not off or preset not at V_mid after cal_fail"
+    assert abs(harness.loop.v2 - middle(ring)) < 5e-3, f"{name}: VCTRL {harness.loop.v2:.4f} V, not near V_mid"
+    log.info("%s: band %d, delta %d, code %d, cause %d at %d cycles after release, VCTRL %.3f V then %.4f V",
+             name, band, delta, trim, status.cause, fail - release, vctrl_at_fail, harness.loop.v2)
+    report_time(harness, name)
+
+
+@cocotb.test()
+async def above_range(dut):
+    await out_of_range(dut, 16, 15, 0.03, CAUSE_ABOVE_RANGE, "above_range")
+
+
+@cocotb.test()
+async def below_range(dut):
+    await out_of_range(dut, 8, 0, -0.03, CAUSE_BELOW_RANGE, "below_range")
+
+
+@cocotb.test()
+async def no_tuning(dut):
+    ring = Ring(load("tt"), mirror=True)
+    harness = await started(dut, ring)
+    begin = harness.reset_index
+    cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
+    assert cycles is not None, "no_tuning: the calibration did not end"
+    fail = len(harness.trace) - 1
+    status = await harness.status()
+    band, trim, delta = await harness.results()
+    assert status.cal_fail and not status.cal_done and status.cause == CAUSE_NO_TUNING, f"no_tuning: status {status}"
+    await harness.run(2 * WINDOW)
+    assert not any(cycle.en_pump or cycle.cal_done for cycle in harness.trace[begin:]), "no_tuning: loop released"
+    assert all(preset_of(cycle) == "mid" for cycle in harness.trace[fail + 1:]), "no_tuning: preset not at V_mid"
+    log.info("no_tuning: band %d, model delta %.1f, DELTA reads %d, cause %d, pump off", band,
+             expected_delta(ring, band, 16), delta, status.cause)
+    report_time(harness, "no_tuning")
+
+
+# ------------------------------------------------------------------------------
+# Trim range
+# ------------------------------------------------------------------------------
+
+SHALLOW_DELTA = 40          # delta count of the shallow ring, code 51 before the clamp
+
+
+async def trim_end(dut, ring, divide, end_code, name):
+    harness = await started(dut, ring)
+    if divide != 16:
+        await harness.write(NDIV, divide)
+    cycles = await harness.until(lambda cycle: cycle.cal_done, CALIBRATION_LIMIT)
+    assert cycles is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    status = await harness.status()
+    band, trim, delta = await harness.results()
+    code, clamped = rounded_code(delta)
+    after = harness.trace[release]
+    assert code is not None and clamped == end_code and code != end_code, \
+        f"{name}: delta {delta} gives quotient {code}, the case needs a clamp to {end_code}"
+    assert trim == end_code and after.trim == end_code, f"{name}: code {trim}, not {end_code}"
+    assert status.cal_fail and status.cause == CAUSE_TRIM_RANGE, f"{name}: status {status}"
+    assert after.en_pump and not after.en_preset, f"{name}: loop not released"
+
+    cycles = await harness.until(lambda cycle: cycle.lock or (cycle.cal_fail and not cycle.en_pump), LOCK_LIMIT)
+    status = await harness.status()
+    log.info("%s: band %d, delta %d (model %.1f), quotient %d, code %d, cause %d, released, lock %d", name, band,
+             delta, expected_delta(ring, band, divide), code, trim, status.cause, status.lock)
+    report_time(harness, name)
+
+
+@cocotb.test()
+async def trim_range_high(dut):
+    base = load("tt")
+    nominal = Ring(base)
+    band = min(nearest_bands(nominal, 16))
+    gain = SHALLOW_DELTA / expected_delta(nominal, band, 16)
+    await trim_end(dut, Ring(base, gain=gain), 16, 31, "trim_range_high")
+
+
+@cocotb.test()
+async def trim_range_low(dut):
+    base = load("tt")
+    divide = 8
+    volts = base.preset_volts
+    target = divide * base.f_ref
+
+    # Delta above 2 K needs the V_hi count within two of the 12-bit limit, so the
+    # ring is held flat around both presets and keeps a plain slope at V_mid.
+    top = (COUNT_LIMIT - 0.5) * divide * base.f_ref / M_TRIM
+    points = ([0.0, volts["lo"] + 0.015, volts["mid"] - 0.02, volts["mid"] + 0.02, volts["hi"] - 0.015, base.vdd],
+              [1e6, 1e6, target * (1 - 0.034), target * (1 + 0.034), top, top])
+    ratios = band_counts(Ring(base), divide) / band_counts(Ring(base), divide)[8]
+
+    def curve(band, grid):
+        return ratios[band] * np.interp(grid, *points)
+
+    await trim_end(dut, Ring(base, curve=curve), divide, 1, "trim_range_low")
+
+
+@cocotb.test()
+async def trim_code_every_delta(dut):
+    """Every delta count from 1 to 4095 through the controller's divider.
+
+    The counts are set in the count registers at the end of the V_hi count, since
+    a calibration for each of 4095 deltas would take hours.
+    """
+    names = ("state", "timer", "count_start", "low_count", "fb_count", "cal_fail", "fail_cause")
+    missing = [name for name in names if not hasattr(dut, name)]
+    assert not missing, f"pll_ctrl has no {', '.join(missing)}, which this case sets"
+    high_count = 7      # state_t encoding of HIGH_COUNT
+
+    dut.rst_n.value = 0
+    dut.fb.value = 0
+    dut.up_mon.value = 0
+    dut.dn_mon.value = 0
+    dut.reg_write.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_addr.value = TRIM
+    cpu = time.process_time()
+    Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
+    for _ in range(4):
+        await RisingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await RisingEdge(dut.ref_clk)
+
+    async def divide(high, low):
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = TRIM
+        count = int(dut.fb_count.value)
+        dut.state.value = high_count
+        dut.timer.value = 0
+        dut.count_start.value = (count - high) % (COUNT_LIMIT + 1)
+        dut.low_count.value = low
+        dut.cal_fail.value = 0
+        dut.fail_cause.value = CAUSE_NONE
+        await Timer(8 * PERIOD_PS, "ps")
+        figures = [int(dut.trim.value)]
+        for address in (TRIM, DELTA, DELTA_HI, STATUS):
+            dut.reg_addr.value = address
+            await Timer(1, "ps")
+            figures.append(int(dut.reg_rdata.value))
+        return figures
+
+    misses = []
+    for delta in range(1, COUNT_LIMIT + 1):
+        port, register, low, high, status = await divide(COUNT_LIMIT, COUNT_LIMIT - delta)
+        code, clamped = rounded_code(delta)
+        status = decode_status(status)
+        cause = CAUSE_TRIM_RANGE if code != clamped else CAUSE_NONE
+        if (port, register, low | (high & 0xF) << 8, status.cause, status.cal_fail) != \
+                (clamped, clamped, delta, cause, int(cause != CAUSE_NONE)):
+            misses.append((delta, port, register, low | (high & 0xF) << 8, status.cause, clamped))
+    for delta in (0, -1, -COUNT_LIMIT):
+        *_, status = await divide(max(delta, 0), max(-delta, 0))
+        status = decode_status(status)
+        if status.cause != CAUSE_NO_TUNING or not status.cal_fail:
+            misses.append((delta, None, None, None, status.cause, None))
+
+    log.info("trim_code_every_delta: deltas 1 to %d and three without tuning, %d misses, %.1f s CPU",
+             COUNT_LIMIT, len(misses), time.process_time() - cpu)
+    assert not misses, f"(delta, trim port, TRIM, DELTA, cause, rounded) misses: {misses[:12]}"
+
+
+# ------------------------------------------------------------------------------
+# Short of frequency at the pump's rail
+# ------------------------------------------------------------------------------
+
+RAIL_BAND    = 15
+RAIL_DIVIDE  = 16
+RAIL_BACKOFF = 0.03         # lock point below the rail before the push, V
+RAIL_RAMP    = 400          # cycles of the push
+
+
+def rail_ring(base, shortfall=None, backoff=None):
+    """Ring held at the pump's rail, scaled to fall shortfall short of N f_ref there or to reach
+    N f_ref backoff below it; returns the ring, its trim code and the rails."""
+    target = RAIL_DIVIDE * base.f_ref
+    code = rounded_code(round(expected_delta(Ring(base), RAIL_BAND, RAIL_DIVIDE)))[1]
+    rails = pump_rails(base, code)
+    held = Ring(base, span=rails)
+    if backoff is None:
+        scale = (1 - shortfall) * target / float(held.frequency(RAIL_BAND, rails[1]))
+    else:
+        scale = target / float(held.frequency(RAIL_BAND, rails[1] - backoff))
+    ring = Ring(base, scale=scale, span=rails)
+    code = rounded_code(round(expected_delta(ring, RAIL_BAND, RAIL_DIVIDE)))[1]
+    return ring, code, rails
+
+
+@cocotb.test()
+@cocotb.parametrize(shortfall=[0.003, 0.005])
+async def rail_short_no_lock(dut, shortfall):
+    name = f"rail_short_no_lock {shortfall:.1%}"
+    ring, code, rails = rail_ring(load("tt"), shortfall=shortfall)
+    target = RAIL_DIVIDE * ring.f_ref
+    harness = await started(dut, ring)
+    await set_override(harness, RAIL_BAND, code)
+    cycles = await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT)
+    assert cycles is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    cycles = await harness.until(lambda cycle: cycle.lock or cycle.cal_fail, LOCK_LIMIT)
+    fail = len(harness.trace) - 1
+    status = await harness.status()
+    assert not any(cycle.lock for cycle in harness.trace[release:]), f"{name}: lock asserted"
+    assert cycles is not None and status.cal_fail and status.cause in (CAUSE_ABOVE_RANGE, CAUSE_NO_LOCK), \
+        f"{name}: status {status}"
+
+    error = float(ring.frequency(RAIL_BAND, harness.trace[fail].vctrl)) / target - 1
+    verdicts = windows(harness, release, fail)[-6:]
+    log.info("%s: rail %.3f V, VCTRL %.3f V, frequency error %.2f%%, code %d, cause %d; last windows %s", name,
+             rails[1], harness.trace[fail].vctrl, 100 * error, code, status.cause,
+             ", ".join(f"{window.count}{'F' if window.flagged else ''}" for window in verdicts))
+    report_time(harness, name)
+
+
+@cocotb.test()
+@cocotb.parametrize(shortfall=[0.003, 0.005])
+async def rail_short_loss_of_lock(dut, shortfall):
+    name = f"rail_short_loss_of_lock {shortfall:.1%}"
+    ring, code, rails = rail_ring(load("tt"), backoff=RAIL_BACKOFF)
+    target = RAIL_DIVIDE * ring.f_ref
+    harness = await started(dut, ring)
+    await set_override(harness, RAIL_BAND, code)
+    cycles = await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT)
+    assert cycles is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    lock = await locked(harness, ring, RAIL_DIVIDE, release, name)
+
+    # Ring pushed slowly down until the rail leaves it short
+    final = (1 - shortfall) * target / float(ring.table[RAIL_BAND][-1])
+    push = len(harness.trace)
+
+    def ramp(harness):
+        share = min(1.0, (len(harness.trace) - push) / RAIL_RAMP)
+        ring.factor = 1 + (final - 1) * share
+
+    harness.on_cycle = ramp
+    cycles = await harness.until(lambda cycle: not cycle.lock, RAIL_RAMP + 12 * WINDOW)
+    harness.on_cycle = None
+    assert cycles is not None, f"{name}: lock held {RAIL_RAMP + 12 * WINDOW} cycles after the push"
+    loss = len(harness.trace) - 1
+    status = await harness.status()
+    assert status.loss, f"{name}: loss of lock not flagged in STATUS"
+
+    verdicts = windows(harness, release, loss)
+    expected = loss_edges(verdicts, lock)
+    assert loss in expected, \
+        f"{name}: lock lost at window edge {loss - release}, the windows give {[edge - release for edge in expected]}"
+    first_bad = next(window for window in verdicts if window.end > lock and not good(window))
+    last_two = [window.count for window in verdicts if window.end <= loss][-LOSS_WINDOWS:]
+    assert WINDOW in last_two, f"{name}: counts {last_two} alone catch the loss, the case does not test the flag"
+    log.info("%s: push from %.3f V to the rail at %.3f V, first bad window %.2f us after the push, loss %.2f us "
+             "after it, counts of the last windows %s", name, harness.trace[push].vctrl, rails[1],
+             (first_bad.end - push) * PERIOD_PS * 1e-6, (loss - first_bad.end) * PERIOD_PS * 1e-6,
+             ", ".join(f"{window.count}{'F' if window.flagged else ''}" for window in verdicts[-5:]))
+    report_time(harness, name)
+
+
+# ------------------------------------------------------------------------------
+# Band gaps
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+@cocotb.parametrize(corner=["ss", "ff"])
+async def band_gap_sweep(dut, corner):
+    """Target placed midway between the counts of each pair of adjacent bands, band search only."""
+    base = load(corner)
+    centre = middle(base)
+    low, high = control_window(base)
+    harness = await started(dut, Ring(base))
+    rows = []
+    for gap in range(BANDS - 1):
+        slow, fast = (float(base.frequency(band, centre)) for band in (gap, gap + 1))
+        divide = int(min(max(round((slow + fast) / 2 / base.f_ref), 8), 16))
+        ring = Ring(base, scale=2 * divide * base.f_ref / (slow + fast))
+        harness.set_parameters(ring)
+        await harness.write(NDIV, divide)
+        cycles = await harness.until(lambda cycle: preset_of(cycle) == "lo", SEARCH_LIMIT)
+        assert cycles is not None, f"{corner} gap {gap}: no band kept"
+        band = harness.last.band
+        nearest = nearest_bands(ring, divide)
+        assert band in nearest, f"{corner} gap {gap}: band {band}, nearest {sorted(nearest)}"
+        rows.append((gap, divide, band, lock_vctrl(ring, band, divide)))
+
+    for gap, divide, band, vctrl in rows:
+        log.info("%s gap %2d-%-2d N = %2d: band %2d kept, lock at %s", corner, gap, gap + 1, divide, band,
+                 "no crossing" if vctrl is None else f"{vctrl:.3f} V")
+    reached = [row for row in rows if row[3] is not None]
+    assert len(reached) == len(rows), f"{corner}: no lock voltage for gaps {[row[0] for row in rows if row[3] is None]}"
+    worst = min(reached, key=lambda row: min(row[3] - low, high - row[3]))
+    log.info("%s: worst lock VCTRL %.3f V at gap %d-%d, window %.2f to %.2f V", corner, worst[3], worst[0],
+             worst[0] + 1, low, high)
+    outside = [row for row in rows if not low <= row[3] <= high]
+    assert not outside, f"{corner}: lock outside the control window at {outside}"
+    report_time(harness, f"band_gap_sweep {corner}")
+
+
+# ------------------------------------------------------------------------------
+# Override, restart and recalibration
+# ------------------------------------------------------------------------------
+
+OVERRIDE_BAND = 12
+OVERRIDE_CODE = 10
+JITTER_PS     = 50
+
+
+@cocotb.test()
+async def override(dut):
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    begin = harness.reset_index
+    await set_override(harness, OVERRIDE_BAND, OVERRIDE_CODE)
+    cycles = await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT)
+    assert cycles is not None, "override: no release"
+    release = len(harness.trace) - 1
+    trace = harness.trace[begin:release + 1]
+    assert not any(cycle.sel_lo or cycle.sel_hi for cycle in trace), "override: a trim preset was used"
+    bands = [cycle.band for cycle in harness.trace[begin + SETTLE_CYCLES + 4:release + 1]]
+    assert set(bands) == {OVERRIDE_BAND}, f"override: bands {sorted(set(bands))} driven, not {OVERRIDE_BAND}"
+    assert harness.last.trim == OVERRIDE_CODE, f"override: code {harness.last.trim}"
+    assert 2 * SETTLE_CYCLES <= release - begin <= 2 * SETTLE_CYCLES + 4, \
+        f"override: release {release - begin} cycles after reset"
+    lock = await locked(harness, ring, 16, release, "override")
+
+    # Lock held through FB jitter
+    harness.fb_jitter_ps = JITTER_PS
+    await harness.run(8 * WINDOW)
+    status = await harness.status()
+    assert all(cycle.lock for cycle in harness.trace[lock:]) and not status.loss, \
+        f"override: lock not held with {JITTER_PS} ps of FB jitter"
+    log.info("override: band %d, code %d, release after %d cycles, lock held over 8 windows with +-%d ps on FB",
+             OVERRIDE_BAND, OVERRIDE_CODE, release - begin, JITTER_PS)
+    report_time(harness, "override")
+
+
+@cocotb.test()
+async def restart(dut):
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    await set_override(harness, OVERRIDE_BAND, OVERRIDE_CODE)
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "restart: no release"
+    await locked(harness, ring, 16, len(harness.trace) - 1, "restart, first lock")
+
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_OVERRIDE | CTRL_RESTART)
+    written = len(harness.trace) - 1
+    after = harness.trace[written]
+    assert not after.lock and not after.cal_done and not after.en_pump and preset_of(after) == "mid", \
+        f"restart: the sequence did not start again ({after})"
+    control = await harness.read(CTRL)
+    assert control == CTRL_ENABLE | CTRL_OVERRIDE, f"restart: CTRL reads {control:#x}"
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "restart: no release"
+    release = len(harness.trace) - 1
+    assert release - written == 2 * SETTLE_CYCLES, f"restart: release {release - written} cycles after the write"
+    await locked(harness, ring, 16, release, "restart, second lock")
+
+    # Enable cleared and set again
+    await harness.write(CTRL, CTRL_OVERRIDE)
+    after = harness.last
+    assert not (after.en_bias or after.en_vco or after.en_pump or after.en_preset or after.lock or after.cal_done), \
+        f"restart: blocks still on with enable cleared ({after})"
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
+    written = len(harness.trace) - 1
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "restart: no release"
+    assert 2 * SETTLE_CYCLES <= len(harness.trace) - 1 - written <= 2 * SETTLE_CYCLES + 2, \
+        "restart: enable set again did not run the sequence"
+    log.info("restart: sequence again from the restart bit and from enable, release %d cycles after each",
+             2 * SETTLE_CYCLES)
+    report_time(harness, "restart")
+
+
+@cocotb.test()
+async def auto_recalibration(dut):
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    await set_override(harness, OVERRIDE_BAND, OVERRIDE_CODE)
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "auto_recal: no release"
+    await locked(harness, ring, 16, len(harness.trace) - 1, "auto_recal, first lock")
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_OVERRIDE | CTRL_AUTO_RECAL)
+
+    # Ring forced three bands up until lock is lost
+    harness.force_band(OVERRIDE_BAND + 3)
+    forced = len(harness.trace)
+    cycles = await harness.until(lambda cycle: not cycle.lock, (LOSS_WINDOWS + 2) * WINDOW)
+    harness.force_band(None)
+    assert cycles is not None, "auto_recal: lock held with the ring three bands up"
+    loss = len(harness.trace) - 1
+    after = harness.trace[loss]
+    assert not after.cal_done and preset_of(after) == "mid" and not after.en_pump, \
+        f"auto_recal: the sequence did not restart on the loss ({after})"
+
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "auto_recal: no release"
+    release = len(harness.trace) - 1
+    assert release - loss == 2 * SETTLE_CYCLES, f"auto_recal: release {release - loss} cycles after the loss"
+    await locked(harness, ring, 16, release, "auto_recal, second lock")
+    status = await harness.status()
+    assert status.loss, "auto_recal: loss of lock not sticky"
+    await harness.write(STATUS, STATUS_LOSS)
+    assert not (await harness.status()).loss, "auto_recal: loss of lock did not clear"
+    log.info("auto_recal: loss %d cycles after the ring was forced three bands up, lock again %d cycles later",
+             loss - forced, len(harness.trace) - 1 - loss)
+    report_time(harness, "auto_recalibration")

@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------------------
+# test_logic.py: results and reset-line parsing of the logic bench
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from pllbench.logic import LogicBenchError, failures, read_cases, reset_unknowns
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# results.xml
+# ------------------------------------------------------------------------------
+
+def test_two_pass_one_fail():
+    cases = read_cases(CASES / "results_two_pass_one_fail.xml")
+    assert [name for name, _, _ in cases] == ["lock_n16_then_n12_written_in_lock", "above_range",
+                                              "rail_short_no_lock/shortfall=0.003"]
+    assert [passed for _, passed, _ in cases] == [True, False, True]
+    assert len(cases) == 3 and failures(cases) == 1
+    assert cases[0][2] == pytest.approx(12.5)
+
+
+def test_error_and_skip_count_as_failures(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite name="t">'
+                    '<testcase name="a" time="1"><error message="x" /></testcase>'
+                    '<testcase name="b" time="1"><skipped /></testcase>'
+                    '<testcase name="c" time="1" /></testsuite></testsuites>')
+    assert failures(read_cases(path)) == 2
+
+
+def test_garbled_results_fail():
+    with pytest.raises(LogicBenchError, match="not readable"):
+        read_cases(CASES / "results_garbled.xml")
+
+
+def test_results_without_cases_fail():
+    with pytest.raises(LogicBenchError, match="no test case"):
+        read_cases(CASES / "results_no_cases.xml")
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(LogicBenchError, match="missing"):
+        read_cases(tmp_path / "results.xml")
+
+
+def test_empty_results_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("")
+    with pytest.raises(LogicBenchError, match="empty"):
+        read_cases(path)
+
+
+def test_other_xml_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<report><testcase name='a' /></report>")
+    with pytest.raises(LogicBenchError, match="not cocotb results"):
+        read_cases(path)
+
+
+# ------------------------------------------------------------------------------
+# Reset test line
+# ------------------------------------------------------------------------------
+
+def test_reset_line():
+    text = "VCD info: none\nunknown: band[2]\nreset_unknowns = 1\nreset_test.sv:133: $finish called\n"
+    assert reset_unknowns(text) == 1
+    assert reset_unknowns("reset_unknowns = 0") == 0
+
+
+@pytest.mark.parametrize("text", ["reset_unknowns = x", "reset_unknowns = -1", "reset_unknowns =", "reset_unknowns = 2.5"])
+def test_garbled_reset_line_fails(text):
+    with pytest.raises(LogicBenchError, match="not a count"):
+        reset_unknowns(text)
+
+
+def test_absent_reset_line_fails():
+    with pytest.raises(LogicBenchError, match="no reset_unknowns"):
+        reset_unknowns("unknown: lock\n$finish called\n")
+
+
+def test_repeated_reset_line_fails():
+    with pytest.raises(LogicBenchError, match="2 reset_unknowns lines"):
+        reset_unknowns("reset_unknowns = 0\nreset_unknowns = 0\n")

@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# test_loop_summary.py: lock verdict of the main job
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import loop_summary  # noqa: E402
+
+LOG = "v_mid = 0.35\nband = 13\ntrim_code = 9\nlock_error_ps = {error}\npower_mw = 2.301\nbench_cpu_s = 1076\n"
+
+
+def test_the_locked_limit_is_read():
+    assert loop_summary.lock_limit(loop_summary.LIMITS.read_text()) == 10
+
+
+@pytest.mark.parametrize("error, locked", [(1.25, True), (9.99, True), (10.01, False), (53.0, False)])
+def test_verdict_against_the_limit(error, locked):
+    line, verdict = loop_summary.summary(loop_summary.figures(LOG.format(error=error)), 10.0, "tt")
+    assert verdict is locked
+    assert "band 13, code 9" in line and f"{error:.2f} ps" in line
+
+
+def test_a_run_that_stopped_early_fails(tmp_path):
+    with pytest.raises(loop_summary.SummaryError, match="lock_error_ps, power_mw"):
+        loop_summary.summary(loop_summary.figures("band = 13\ntrim_code = 9\n"), 10.0, "tt")
+    assert loop_summary.main([str(tmp_path / "missing.log")]) == 1
+    (tmp_path / "garbled.log").write_text("lock_error_ps = 1..2\nband = x\n")
+    assert loop_summary.main([str(tmp_path / "garbled.log")]) == 1
+
+
+def test_exit_codes(tmp_path, capsys):
+    (tmp_path / "good.log").write_text(LOG.format(error=1.25))
+    (tmp_path / "bad.log").write_text(LOG.format(error=12.0))
+    assert loop_summary.main([str(tmp_path / "good.log")]) == 0
+    assert "locked" in capsys.readouterr().out
+    assert loop_summary.main([str(tmp_path / "bad.log")]) == 1

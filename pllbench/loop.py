@@ -553,14 +553,14 @@ def main(argv=None):
         waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
         figures, pairs = settled_figures(reference, feedback)
         figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)
-        vctrl_name, inner_name = "v(xcore.vctrl)", f"v(xcore.xlf.{node})"
+        vctrl_name, inner_name = "v(xcore.vctrl)", f"v(xcore.xlf.{node})".lower()
     else:
         # settling run, then ten cycles on transistors
         waves, reference, feedback = settling_loop(codes, fit, second, node, folder)
         figures, pairs = settled_figures(reference, feedback)
         window = waves["time"] >= RUN_TIME - 10 * T_REF
         figures["spur_dbc"] = spur_from_phase(waves["time"][window], waves["v(phase)"][window], F_REF)
-        vctrl_name, inner_name = "v(vctrl)", f"v(xlf.{node})"
+        vctrl_name, inner_name = "v(vctrl)", f"v(xlf.{node})".lower()
     vctrl_wave = waves[vctrl_name]
 
     # the model from the same state, through the same step

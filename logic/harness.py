@@ -131,6 +131,7 @@ class Harness:
         self.first_edge_ps = None
         self.driven_edges = []      # FB rises as driven, ps
         self.flagged_falls = []     # falling REF edges with UP or DN driven high, ps
+        self.monitors_stuck = False # UP_MON and DN_MON held low whatever the PFD does
 
         # Raw simulator handles are read every cycle, since the typed values cost ten times more.
         self.handles = tuple(getattr(dut, name)._handle for name in OUTPUTS)
@@ -337,7 +338,7 @@ class Harness:
         flags = loop.flags
         for index in range(self.flags_seen, len(flags)):
             moment, high = flags[index]
-            if high:
+            if high and not self.monitors_stuck:
                 if monitor is None:
                     raise HarnessError(f"cycle {self.cycle}: the model flags UP or DN with the pump off")
                 up, down = monitor

@@ -20,7 +20,7 @@ SINGLE_CORE = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS",
 # Icarus applies a write at once, so cocotb need not queue each one for a later phase.
 SIMULATOR = {"COCOTB_TRUST_INERTIAL_WRITES": "1"}
 
-_built = set()
+_built = {}
 
 
 class RunError(RuntimeError):
@@ -63,9 +63,9 @@ def _runner():
 def build(build_dir):
     """Compile the controller into build_dir once for this process."""
     build_dir = Path(build_dir).resolve()
-    runner = _runner()
     if build_dir in _built:
-        return runner
+        return _built[build_dir]
+    runner = _runner()
     build_dir.mkdir(parents=True, exist_ok=True)
     log = build_dir / "build.log"
     try:
@@ -76,7 +76,7 @@ def build(build_dir):
         raise RunError(f"the build of {TOPLEVEL} failed ({error}):\n{_tail(log)}")
     if not (build_dir / "sim.vvp").is_file():
         raise RunError(f"the build left no {build_dir / 'sim.vvp'}")
-    _built.add(build_dir)
+    _built[build_dir] = runner
     return runner
 
 

@@ -672,6 +672,33 @@ async def rail_short_loss_of_lock(dut, shortfall):
     report_time(harness, name)
 
 
+@cocotb.test()
+async def count_alone_blocks_lock(dut):
+    """With UP_MON and DN_MON held low, only the count keeps a loop one FB edge a window short from lock."""
+    name = "count_alone_blocks_lock"
+    shortfall = 1 / WINDOW
+    ring, code, rails = rail_ring(load("tt"), shortfall=shortfall)
+    harness = await started(dut, ring)
+    harness.monitors_stuck = True
+    await set_override(harness, RAIL_BAND, code)
+    cycles = await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT)
+    assert cycles is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    cycles = await harness.until(lambda cycle: cycle.lock or cycle.cal_fail, LOCK_LIMIT)
+    fail = len(harness.trace) - 1
+    status = await harness.status()
+    verdicts = windows(harness, release, fail)
+    late = [window.count for window in verdicts if window.end > release + LOCK_TIMEOUT // 2]
+    assert late and all(count == WINDOW - 1 for count in late) and not any(window.flagged for window in verdicts), \
+        f"{name}: the late windows counted {late}, so the case does not hold the count one short with quiet monitors"
+    assert not any(cycle.lock for cycle in harness.trace[release:]), f"{name}: lock asserted on windows of {late}"
+    assert cycles is not None and status.cal_fail and status.cause in (CAUSE_ABOVE_RANGE, CAUSE_NO_LOCK), \
+        f"{name}: status {status}"
+    log.info("%s: rail %.3f V, windows after the first half of the timeout counted %s, cause %d", name, rails[1],
+             sorted(set(late)), status.cause)
+    report_time(harness, name)
+
+
 # ------------------------------------------------------------------------------
 # Band gaps
 # ------------------------------------------------------------------------------

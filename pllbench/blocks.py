@@ -18,6 +18,7 @@ OPTIONS = spice.OPTIONS
 PUMP_STEP      = 0.01       # V, pump sweep
 RING_EDGE      = 0.10       # V from each rail, outer ring points
 MARGIN_RUNGS   = (1.0, 1.25)
+MARGIN_RATIOS  = (8, 12, 16)  # the counter bench runs every N; these span the reload patterns
 INJECTION      = 1e-6       # A into VCTRL for the presets' source resistance
 FILTER_POINTS  = (1e3, 1e6, 1e11)
 
@@ -212,13 +213,13 @@ def margin_run(ratio, top_hz):
 
 
 def counter_margin(top_hz):
-    """(share, ratio, delay): the highest rung over top_hz divided right at every N, as a multiple of top_hz,
-    the N that sets it, and the CLK0-to-FB delay of the counter at N = 16.
+    """(share, ratio, delay): the highest rung over top_hz divided right at each of MARGIN_RATIOS, as a
+    multiple of top_hz, the N that sets it, and the CLK0-to-FB delay of the counter at N = 16.
 
     The share is a lower bound of f_max / top_hz, at the resolution of MARGIN_RUNGS.
     """
     worst, ratio_of_worst, delay = math.inf, None, None
-    for ratio in counter.RATIOS:
+    for ratio in MARGIN_RATIOS:
         best, latency = margin_run(ratio, top_hz)
         share = 0.0 if best is None else best / top_hz
         if share < worst:

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -125,6 +126,7 @@ def main():
     print(f"failures = {failures(cases)}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

@@ -237,6 +237,10 @@ def drift_main(folder, corner):
     return 0
 
 
+def microseconds(value):
+    return "never" if value is None else f"{value:.3f} us"
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -260,7 +264,8 @@ def main(argv=None):
         row = rows[-1]
         print(f"# N = {divide:2d}  band {row['band']:2d}  code {row['code']:2d}  delta {row['delta']:4d}"
               f"  v_lock {row['v_lock']:.4f} V  bandwidth {row['bandwidth_mhz']:.3f} MHz"
-              f"  peaking {row['peaking_db']:.3f} dB  lock {row['lock_time_us']} us  detect {row['detect_us']} us"
+              f"  peaking {row['peaking_db']:.3f} dB  lock {microseconds(row['lock_time_us'])}"
+              f"  detect {microseconds(row['detect_us'])}"
               f"  secant/slope {row['secant_over_slope']:.4f}", flush=True)
 
     for name, value in worst_figures(rows, parameters.vdd, AFTER_RELEASE_US).items():

@@ -46,3 +46,17 @@ def test_printed_figures_skip_other_lines(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("v_mid = 0.35\n# note = x\nband  f_bottom\nlock_error_ps = 1.29e0\nloop: failed = \n")
     assert results.printed(log) == {"v_mid": 0.35, "lock_error_ps": 1.29}
+
+
+def test_model_table_reads_each_corner_and_marks_a_missing_one(tmp_path):
+    for corner, value in (("tt", 7.91), ("ss", 6.02)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"bandwidth_min_mhz = {value}", "peaking_db = 0.8"]
+        if corner == "tt":
+            lines.insert(0, "# N = 16  band 13  code  9")
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    text = results.model_table(tmp_path)
+    row = next(line for line in text.splitlines() if line.startswith("| bandwidth_min_mhz"))
+    assert row.split(" | ")[1:4] == ["7.91", "6.02", "not printed"]
+    assert "N = 16  band 13  code  9" in text

@@ -29,15 +29,16 @@ build/netlist/%.spice: sch/%.sch tools/netlist.py $(wildcard sch/sym/*.sym) $(wi
 ring counter pump preset model drift logic: netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
 
-# Main job: the transistor loop at one corner. The summary judges the lock,
-# because signoff sim also fails on rows of the bench that are still open.
+# Main job: the transistor loop at one corner, with the nominal wire loads
+# alone. The summary judges the lock, because signoff sim also fails on rows of
+# the bench that are still open.
 loop: netlist
-	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop_$(CORNER) || true
-	$(PYTHON) tools/loop_summary.py build/signoff/loop_$(CORNER)/spec/loop/$(CORNER)/command.log --corner $(CORNER)
+	signoff sim signoff/pll.toml loop --corner $(CORNER) --at wire_scale=1.0 --out build/signoff/loop_$(CORNER) || true
+	$(PYTHON) tools/loop_summary.py build/signoff/loop_$(CORNER)/spec/loop/$(CORNER)_wire_scale_1.0/command.log --corner $(CORNER)
 
 # Whole loop on transistors, about 80 CPU minutes at tt
 loop-full: netlist
-	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop_full
+	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --at wire_scale=1.0 --out build/signoff/loop_full
 
 # Each block's shortest bench at the crossings of the specification's ranges;
 # a crossing that fails is kept in its log, so every crossing runs

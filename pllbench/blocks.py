@@ -16,7 +16,7 @@ from .measure import MeasureError
 OPTIONS = spice.OPTIONS
 
 PUMP_STEP      = 0.01       # V, pump sweep
-RING_EDGE      = 0.10       # V from each rail, outer ring points
+WINDOW_GAP     = 0.20       # V from each rail, the control window
 MARGIN_RUNGS   = (1.0, 1.25)
 MARGIN_RATIOS  = (8, 12, 16)  # the counter bench runs every N; these span the reload patterns
 INJECTION      = 1e-6       # A into VCTRL for the presets' source resistance
@@ -28,9 +28,9 @@ class BlockError(RuntimeError):
 
 
 def ring_levels(vdd):
-    """Control voltages of the ring curves: the rails' neighbourhood, the window ends, the presets' span and V_mid."""
-    low, high, mid = 0.20, vdd - 0.20, vdd / 2
-    return [RING_EDGE, low, (low + mid) / 2, mid, (mid + high) / 2, high, vdd - RING_EDGE]
+    """Control voltages of the ring curves: the window's ends, its quarter points, which the presets lie near, and V_mid."""
+    low, high, mid = WINDOW_GAP, vdd - WINDOW_GAP, vdd / 2
+    return [low, (low + mid) / 2, mid, (mid + high) / 2, high]
 
 
 # ------------------------------------------------------------------------------

@@ -208,9 +208,7 @@ def static_parameters(folder, temperature, corner):
     volts, up, down, leak_on, leak_off = blocks.pump_tables(vdd, folder, options=options, tag=tag)
     v_mid, v_lo, v_hi, preset_ohm = blocks.preset_levels(folder, options=options, tag=tag)
     r, c1, c2 = blocks.filter_parameters(folder, options=options, tag=tag)
-    # The window's five points: a lock point past them is a failure whatever its place.
-    window = [level for level in blocks.ring_levels(vdd) if WINDOW_GAP - 1e-9 <= level <= vdd - WINDOW_GAP + 1e-9]
-    curves, levels, _ = blocks.ring_curves(vdd, folder, levels=window, options=options, tag=tag, top_band=None)
+    curves, levels, _ = blocks.ring_curves(vdd, folder, options=options, tag=tag, top_band=None)
     return Parameters(corner=corner, vdd=vdd, f_ref=250e6, r_ohm=r, c1_f=c1, c2_f=c2,
                       pump_volts=volts.tolist(), up_amps=up.tolist(), down_amps=down.tolist(),
                       leak_on_amps=leak_on.tolist(), leak_off_amps=leak_off.tolist(),

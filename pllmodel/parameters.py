@@ -52,8 +52,9 @@ class Curve:
         return float((3 * c[0] * offset + 2 * c[1]) * offset + c[2])
 
 
-BANDS = 16
-BITS  = 5
+BANDS      = 16
+BITS       = 5
+TABLE_STEP = 0.5e-3
 
 
 @dataclass
@@ -93,6 +94,12 @@ class Parameters:
         self._leak_off = np.asarray(self.leak_off_amps, float)
         self._codes = {}
         self._ring = [Curve(self.ring_volts, row) for row in self.ring_hz]
+
+        # The loop model asks for f(VCTRL) some ten times an FB edge, so each curve is also
+        # tabulated every 0.5 mV from 0.1 V below ground to 0.1 V above VDD; between those
+        # points the straight line is within a few hertz of the spline.
+        self._table_volts = np.arange(-0.1, self.vdd + 0.1 + TABLE_STEP / 2, TABLE_STEP)
+        self._table = np.array([curve(self._table_volts) for curve in self._ring])
 
     # ------------------------------------------------------------------------------
     # Checks
@@ -149,8 +156,11 @@ class Parameters:
         return float(np.interp(vctrl, self._pump_volts, self._leak_on if pump_on else self._leak_off))
 
     def frequency(self, band, vctrl):
-        """Ring frequency of a band; straight lines continue the curve past the measured points."""
-        return np.maximum(self._ring[band](vctrl), 1e6)
+        """Ring frequency of a band; straight lines continue the curve past the measured points.
+
+        VCTRL beyond 0.1 V outside the rails is held at that edge of the table.
+        """
+        return np.maximum(np.interp(vctrl, self._table_volts, self._table[band]), 1e6)
 
     def gain(self, band, vctrl):
         """Ring gain df/dV in Hz per V."""

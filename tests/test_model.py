@@ -151,7 +151,7 @@ def test_pfd_skew_sign():
 
 def test_ring_levels_span_the_window_and_the_presets():
     levels = blocks.ring_levels(0.7)
-    assert levels[0] == pytest.approx(0.10) and levels[-1] == pytest.approx(0.60)
+    assert levels[0] == pytest.approx(0.20) and levels[-1] == pytest.approx(0.50)
     assert 0.275 in [round(value, 4) for value in levels] and 0.35 in [round(value, 4) for value in levels]
     assert np.all(np.diff(levels) > 0)
 

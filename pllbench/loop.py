@@ -42,6 +42,7 @@ STEP_TIME    = 100e-9
 STEP_SIZE    = 100e-12
 RUN_TIME     = 500e-9
 MAX_STEP     = 2e-12
+STANDIN_STEP = 3e-12        # stand-in ring: 0.3 ps from the 2 ps run over the step, 4 ps loses the step at ff
 EDGE_TIME    = 25e-12       # reference source edges
 PHASE_LOAD   = 20e-15       # external load on each clock output
 MONITOR_LOAD = 1e-15        # controller input on UP_MON and DN_MON
@@ -267,7 +268,7 @@ def ring_frequency(band, vctrl, folder, tag):
                   f"Cload{phase} clk{phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}",
                   f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
     lines += [f"xdiv vdd 0 clk0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
-              SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 1p"]
+              SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 {MAX_STEP:.3e}"]
     waves, _ = spice.run_waves("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder)
     return frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=SETTLE_TIME)
 
@@ -345,7 +346,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
     for net in ("up_mon", "dn_mon"):
         lines.append(f"Cload_{net} {net} 0 {{{MONITOR_LOAD}*cap_scale + 0.15f*wire_scale}}")
-    lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {MAX_STEP:.3e}"]
+    lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {STANDIN_STEP:.3e}"]
     signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)", f"v(xlf.{node})"]
     waves = spice.run_waves("\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
     return waves, edge_times(waves, "v(ref_sq)"), edge_times(waves, "v(fb)")

@@ -13,3 +13,13 @@ A PWL or PULSE breakpoint that falls within rounding of a regular time point lea
 ## 3. Fix
 
 Every stimulus of the loop bench is a smooth B-source expression of time with no breakpoints. The reference expression drives two kit inverters in the bench, whose output is the source impedance. The settling run with the fitted stand-in stopped the same way at 5 ps once the pump was enabled from the operating point, so every loop run caps the step at 2 ps, as the pump bench does.
+
+## 4. Step of the settling run
+
+The settling run, whose ring and counter are the smooth stand-in, was later run
+over its first 160 ns, through the 100 ps step, with the cap at 2, 3 and 4 ps.
+At 4 ps it lost the time step at ff at 2.9 ns (trouble with node ref_mid). At
+3 ps it ran at tt, ss and ff, and its phase errors lay within 0.33 ps of the
+2 ps run at tt, for 29% less CPU time. The settling run therefore caps the step
+at 3 ps, and every run with the ring on transistors keeps 2 ps.
+

@@ -34,22 +34,22 @@ The table lists each failing case with its severity and fix.
      - A filter of 8 kΩ, 16 pF and 0.52 pF with a 6.75 MHz crossover closes at 9.36 MHz because the C2 pole lifts the response, and a +15% trim error then passes 10.8 MHz.
      - high
      - Crossover 5.3 MHz, zero at fc/10, pole at 4·fc: 4 kΩ, 72 pF, 1.8 pF, 35 µA. Trim error held to ±22%, 5.7 to 10.5 MHz.
-     - Rows bandwidth_low and bandwidth_high (pending: ``model``).
+     - Rows bandwidth_low and bandwidth_high (model bench, every corner and N); pytest of the bandwidth measurement on the first filter, which reads 9.38 MHz against 9.36 MHz.
    * - DR-02
      - At ff, R and C at 0.8 move the zero to fc/3.6 while the trim holds fc, giving 1.54 dB of peaking, 2.0 dB with a -32% trim.
      - high
      - Zero at fc/10 and pole at 4·fc keep peaking at or below 1.21 dB over R and C ±20% and trim ±22%.
-     - Row peaking (pending: ``model``).
+     - Row peaking (model bench, every corner and N); the passives-against-transistors crossings of ``make crossings``.
    * - DR-03
      - A four-step binary band search can stop a full band step from the target; at ss, N = 15, lock then needs VCTRL = 0.183 V, outside the window.
      - high
      - A fifth count on the neighbouring band keeps the band whose count is nearer M, so lock lies within half a band step of V_mid.
-     - ``pllbench.loop.band_search`` and its tests; the ring bench prints band_step_max_pct against half_window_reach_pct. Logic-bench sweep across band gaps pending (``logic-bench``).
+     - The controller's band search; logic-bench cases band_gap_sweep with the ss and ff sets, which print the worst lock VCTRL; the model bench prints window_margin_mv; the ring bench prints band_step_max_pct against half_window_reach_pct.
    * - DR-04
      - End bands were judged at V_mid, so an ss ring with f_max between 4.0 and 4.4 GHz passes range_high but fails calibration, and band 0 was never counted.
      - high
      - The neighbouring count measures band 0, and an end band fails only when lock is not detected within 4 µs of release.
-     - Pending: ``controller``, ``logic-bench``.
+     - Logic-bench cases above_range and below_range (cal_fail with cause 1 and 2, pump off, VCTRL back at V_mid). In the drawn ring band 15 is the fastest, so above range is judged on band 15 and below range on band 0.
    * - DR-05
      - The bank capacitors follow cap_scale and the device capacitance does not, so at ss the top band step grows to 15% while the window shrinks, and overlap falls to 2.2%.
      - high
@@ -69,17 +69,17 @@ The table lists each failing case with its severity and fix.
      - At 100 time points a period, the 400 ns transistor loop takes 27 to 56 minutes a corner.
      - medium
      - 5 ps maximum step and a 40 minute bench limit, timed at tt first; the two-run form where a corner passes 30 minutes.
-     - Loop bench prints loop_cpu_s; bench times are recorded in the datasheet.
+     - Loop bench prints bench_cpu_s; bench times are recorded in the datasheet.
    * - DR-09
      - A code K/Δcount above 31 was clamped and counted as success; cold with R +20% needs code 35.
      - medium
      - Weak-inversion bias keeps the code range 7 to 23, and a code outside 1 to 31 sets cal_fail (trim range) while the loop is still released.
-     - ``pllbench.loop.trim_code`` and its tests; controller cases pending (``controller``).
+     - Logic-bench cases trim_range_high and trim_range_low (code clamped to 31 and 1, cause 5, loop released and locked).
    * - DR-10
      - A lock detector that accepts ±1 count a window reports lock 1.6% off frequency and never flags loss of lock.
      - medium
      - Lock after 4 windows of exactly 64, loss of lock after 2 windows that are not.
-     - Pending: ``controller``, ``logic-bench``.
+     - The controller's lock detector; logic-bench cases rail_short_no_lock and rail_short_loss_of_lock at 0.3% and 0.5%, count_alone_blocks_lock, and override with ±50 ps of FB jitter (lock held); the planted fault ``lock_window_tolerance``.
    * - DR-11
      - A ring at -96 dBc/Hz at 6 MHz gives 3.8 ps in total against 4 ps.
      - medium
@@ -94,7 +94,7 @@ The table lists each failing case with its severity and fix.
      - Released on band 0 with the target out of reach, VCTRL runs to the rail, and a counter that miscounts there makes the loop run away.
      - medium
      - The counter divides correctly up to the ring's band-0 frequency with VCTRL at the pump's upper rail, at every corner.
-     - Counter bench prints f_max_ghz at every corner; the margin against the ring's top is pending (``model``).
+     - Model bench prints counter_margin over band 15 with VCTRL at VDD at every corner; the counter bench prints f_max_ghz for every N.
    * - R2-1
      - Four pseudo-differential stages have a static state with equal outputs in each stage, which only the latches oppose, and a ring bench started differentially would never show it.
      - high
@@ -104,12 +104,12 @@ The table lists each failing case with its severity and fix.
      - A loop 0.3% slow slips a reference cycle every 5.2 windows, so four windows of exactly 64 still occur and lock is reported.
      - high
      - Add a phase check to the lock detector: each reference cycle whose UP or DN pulse exceeds a set width is flagged, and flagged cycles block lock and, repeated, signal loss of lock.
-     - Pending: ``lock-detect-phase`` (cases 0.3% and 0.5% off).
+     - The controller flags a REF cycle whose UP or DN is still high at the falling REF edge; logic-bench cases rail_short_no_lock and rail_short_loss_of_lock at 0.3% and 0.5%, where the flag catches windows that count exactly 64.
    * - R2-3
      - Trimmed at -40 °C and heated to 125 °C, a bias with I·R proportional to U_T raises pump current times R by 1.71, and the bandwidth leaves 10.8 MHz.
      - high
      - A threshold-difference beta multiplier whose I·R moves by under 3% from -40 to 125 °C, with the replica trim kept.
-     - Preset bench prints ibias_ir_drift_pct at every corner, held to ±10% by a goal of the configuration; model cases trimmed at one temperature end and measured at the other pending (``temperature-trim``).
+     - Preset bench prints ibias_ir_drift_pct at every corner; drift bench rows drift_bandwidth_low, drift_bandwidth_high, drift_peaking and drift_window at ss and ff and both supply ends (pending: the ring drifts, R3-1).
    * - R2-4
      - Threshold mismatch of 20 mV for one fin gives about 11% sigma on the ratio of pump and preset currents with 16-fin mirrors, against a ±3% budget.
      - high
@@ -124,12 +124,12 @@ The table lists each failing case with its severity and fix.
      - The preset settles VCTRL through R_th, the switch and the filter's own 4 kΩ, about 0.68 µs, so 512 reference cycles leave 2.1 mV at tt and 5.3 mV at ss against 1 mV.
      - medium
      - The sequencer gives each preset 1024 reference cycles to settle, which leaves under 1 mV at every corner.
-     - Preset bench prints preset_settle_mv; the sequencer length pending (``controller``).
+     - Preset bench prints preset_settle_mv; the controller settles each preset for 1024 cycles, which the logic bench checks in every calibration.
    * - B-3
      - The drawn ring has an oscillator gain near 1.7·f per volt (6.9 GHz/V at 4.07 GHz at tt) against 1.0·f per volt in the plan, so the trim code sits near 9 at tt and lower at ff, against 14 in the plan.
      - medium
      - The trim constant K follows from ratios and counts alone, so the crossover stays as planned; the code quantisation step grows to about ±6% at code 8. A smaller pump unit current would restore the code range.
-     - Loop bench prints trim_code and kvco_ghz_per_v; bandwidth rows pending (``model``).
+     - Loop bench prints trim_code and kvco_ghz_per_v; model bench prints trim_code_min and trim_code_max and rows bandwidth_low and bandwidth_high.
    * - B-4
      - The pump's unit sources give a ratio sigma of about 7% (UP) and 10% (DN) against the preset's I_t at code 14, computed from 20 mV for one fin, against the ±3% of the bandwidth budget.
      - high
@@ -140,3 +140,34 @@ The table lists each failing case with its severity and fix.
      - medium
      - The two-run form: a settling run with the ring and counter as a stand-in fitted at the corner, and ten reference cycles on transistors started in lock.
      - Loop bench; the whole-transistor run is the make target ``loop-full``, whose result is recorded in the datasheet.
+   * - R3-1
+     - Calibrated cold and run hot at ss, 0.665 V, N = 16, band 14 reaches only 3.59 GHz at VDD - 0.2 V, so lock is lost; calibrated hot at ff and cooled, lock moves to 0.196 V where the loop gain is a fifth of its target. The ring moves 15 to 17% over temperature at a fixed VCTRL, against a half-window reach of 12%.
+     - high
+     - The ring's frequency at fixed VCTRL must move over the temperature range by less than what the fine range leaves after half a band step, and the top band steps must stay within the half-window reach.
+     - Drift bench rows of the project's configuration at ss and ff, both supply ends: still failing (no lock point for two or three ratios at ss); pending with the figures.
+   * - R3-2
+     - The trim measures a secant over V_mid ± 75 mV of an S-shaped tuning curve: +11.7% against the slope at lock at tt, N = 16, and 20% under it on the foot of band 0 at ff, N = 8.
+     - high
+     - Halve the preset step with a longer count, and lower band 0 at ff.
+     - Model bench prints secant_error_max_pct at every corner and each ratio's secant over slope; not fixed yet (``secant-trim``).
+   * - R3-3
+     - A successive approximation that truncates K/Δcount loses up to 12.9% of the loop gain (6.89 becomes 6 at ff, N = 8).
+     - medium
+     - Round half up, comparing 2·code·Δcount with 2K + Δcount.
+     - Logic-bench case trim_code_every_delta checks every Δcount from 1 to 4095 against the rounded quotient.
+   * - R3-4
+     - The loop bench cannot trim at ff: its preset and ring decks lack the shunt option of its other decks, so the preset operating point fails at the pump's dummy gate node, and the ring deck at the ring's enable.
+     - high
+     - Every deck of the loop and model benches carries the same options, and the nodes that float when the pump or ring is off are held in the circuit.
+     - Rows lock_corners and reference_spur at ff.
+   * - R3-5
+     - The pump-to-I_t ratio is not matched: 7.4% and 11% sigma at code 9, about 8% on the loop gain.
+     - high
+     - Enlarge and degenerate the DC devices, or take the preset step from the pump's own sources.
+     - Not fixed yet (``mismatch-trim``).
+   * - R3-6
+     - The ten transistor cycles printed their count and correction sign, but a wrong count or a reversed correction still let the lock rows pass.
+     - high
+     - The loop bench fails unless every FB period of the ten cycles holds exactly N CLK0 edges, the correction has the right sign and the error shrinks.
+     - ``pllbench.loop.check_cycles`` and its pytest cases with a wrong count, a reversed correction and a growing error.
+

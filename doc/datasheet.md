@@ -8,10 +8,12 @@ four quadrature phases (CLK0, CLK90, CLK180, CLK270) from a 0.70 V ±5% supply
 over -40 to 125 °C. A four-stage pseudo-differential ring with a 4-bit band bank
 covers the range, and a replica-referenced gain trim sets the pump current to
 hold the loop bandwidth at 8 MHz whatever the band, N, the bias and the passive
-spread. The bandwidth itself is measured by the model, which is not built yet.
-The design is pre-layout: every figure below comes from the schematic
-(transistor netlists with estimated wire loads) or, where marked, from a
-behavioural stand-in fitted to the schematic.
+spread. A reference-clocked controller runs the start-up, band search, trim and
+lock detection. The design is pre-layout: every figure below comes from the
+schematic (transistor netlists with estimated wire loads), from a behavioural
+stand-in fitted to the schematic, or from the edge-by-edge loop model whose
+parameters are simulated from the schematic at the same corner, and each says
+which.
 
 ## 2. Blocks
 
@@ -32,7 +34,8 @@ leaf is an xschem schematic under `sch/`.
 
 The counter is clocked by CLK0. CLK90, CLK180 and CLK270 each carry a dummy of
 the counter's clock input (two 2-fin inverters), so the four phases see equal
-loads. The counter is written up in the counter note (`doc/counter.md`).
+loads. UP and DN leave the core through two pll_refbuf cells as UP_MON and
+DN_MON for the controller's phase check. The counter is written up in the counter note (`doc/counter.md`).
 
 ## 3. Loop
 
@@ -53,7 +56,128 @@ through a resistor of the filter's type, the count difference is proportional to
 Kvco·I_unit·R/N, and the code K/Δcount gives a crossover of
 K·(I_unit/I_t)·(R/R_th)/(2·M·T_ref) whatever Kvco, N, the bias current and R.
 
-## 4. Results
+## 4. Controller
+
+The controller `rtl/pll_ctrl.sv` runs on REF. Its reset is asserted
+asynchronously by RST_N and released through two flip-flops on REF. FB is
+counted by a 12-bit Gray counter in its own domain, whose reset release is
+synchronised to FB. The Gray count and the buffered UP and DN monitors are
+sampled on the falling REF edge through two flip-flops, because in lock the FB
+edges sit near the rising edge. A count over a window is the difference of two
+samples.
+
+### 4.1 Sequence
+
+After reset, and after a restart, a valid write to NDIV or a loss of lock with
+auto-recalibration set, the controller runs the steps below. Times are in
+reference cycles of 4 ns.
+
+| Step | Action | Cycles |
+|---|---|---|
+| Start | Bias and ring on, pump off, preset at V_mid | 1024 |
+| Band search | Binary over four bits at V_mid, each band settled for 64 cycles and counted over 256; a bit is kept when the count is at most 256. Band 0 is counted if no bit was kept, then the neighbour (band + 1 below 256, band - 1 otherwise), which is kept only when its count is strictly nearer 256 | 5 or 6 × (64 + 256) |
+| Gain trim | Preset at V_lo for 1024, count over 1024; the same at V_hi. Δcount = c_hi - c_lo, code = ⌊(2K + Δcount) / (2·Δcount)⌋ with K = 2046, by successive approximation | 4096 |
+| Release | Preset at V_mid for 1024 cycles, then preset off, pump on and CAL_DONE set in the same cycle | 1024 |
+| Lock detection | Windows of 64 cycles. A window is good when its count is exactly 64 and no cycle in it had UP or DN high at the falling REF edge. LOCK after 4 good windows in a row, loss of lock after 2 that are not | 64 a window |
+
+Calibration takes about 8,300 cycles (33 µs). With override set the band search
+and trim are skipped and BAND_OVR and TRIM_OVR are used.
+
+The fail causes are given below. A failing calibration holds the ring on, so a
+clock is still available.
+
+| Cause | Code | Condition | Then |
+|---|---|---|---|
+| above range | 1 | no lock 1000 cycles (4 µs) after release, band 15, last window short of 64 | pump off, preset at V_mid |
+| below range | 2 | the same with band 0 and the last window over 64 | pump off, preset at V_mid |
+| no lock | 3 | no lock 1000 cycles after release otherwise | pump off, preset at V_mid |
+| no tuning | 4 | Δcount ≤ 0 | no release, pump off, preset at V_mid |
+| trim range | 5 | the rounded code above 31 or below 1, clamped | the loop is still released |
+
+### 4.2 Ports
+
+The ports of pll_ctrl are listed below. Every output is a register in the REF domain.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock, 250 MHz |
+| rst_n | in | 1 | reset, asserted low asynchronously, released on REF |
+| fb | in | 1 | divided clock from the core |
+| up_mon, dn_mon | in | 1 | buffered PFD outputs (UP_MON, DN_MON of the core) |
+| reg_write, reg_addr, reg_wdata | in | 1, 4, 8 | synchronous register write on REF |
+| reg_rdata | out | 8 | register read of reg_addr |
+| en_bias, en_vco, en_pump, en_preset | out | 1 | block enables of the core |
+| sel_lo, sel_hi | out | 1 | preset selects (V_mid when both are low) |
+| band | out | 4 | band code B0..B3 |
+| trim | out | 5 | pump code T0..T4 |
+| ndiv | out | 5 | divide ratio N0..N4 |
+| lock, cal_done, cal_fail | out | 1 | status |
+
+### 4.3 Registers
+
+The register map is given below. Unused bits read 0.
+
+| Register | Address | Bits | Reset | Function |
+|---|---|---|---|---|
+| CTRL | 0x0 | [0] enable, [1] restart, [2] auto_recal, [3] override | 0x01 | restart is written as 1 and reads 0 |
+| NDIV | 0x1 | [4:0] N | 16 | a write outside 8 to 16 is rejected and sets bad write; a valid write restarts calibration |
+| BAND_OVR | 0x2 | [3:0] | 8 | band used with override |
+| TRIM_OVR | 0x3 | [4:0] | 9 | code used with override |
+| STATUS | 0x4 | [0] lock, [1] cal_done, [2] cal_fail, [5:3] cause, [6] loss of lock, [7] bad write | 0x00 | bits 6 and 7 are sticky and cleared by writing 1 |
+| BAND | 0x5 | [3:0] | 0 | band of the last calibration |
+| TRIM | 0x6 | [4:0] | 0 | code of the last calibration |
+| DELTA | 0x7 | [7:0] | 0 | Δcount of the last trim, low byte |
+| DELTA_HI | 0x8 | [3:0] | 0 | Δcount bits 11 to 8 |
+
+A write to a read-only or unmapped address is ignored and sets bad write.
+
+## 5. Loop model
+
+The loop model (`pllmodel/`) advances the loop from event to event: REF and FB
+edges at the PFD, the end of the PFD's reset pulse and the counter's end of
+count. Between events the pump current is constant, so the filter state has an
+exact solution. With no preset the charge on C1 + C2 grows by I·t, and the
+voltage across R relaxes towards I·R·C1/(C1 + C2) with the time constant
+R·C1·C2/(C1 + C2). With a preset on, the preset's Thevenin source joins VCTRL
+and the two filter voltages follow the exponential modes of that network. The
+ring's phase is the integral of its band's f(VCTRL) over that solution, taken
+by five-point Gauss-Legendre quadrature, and the counter fires every N ring
+cycles. The PFD is a tri-state detector whose second input edge starts its
+reset pulse. UP drives the sum of the UP currents of the code's bits, DN the
+sum of their DN currents, and the pump's leakage flows all the time.
+
+Every parameter comes from a block simulation at the corner, listed below.
+Nothing is typed in but the reference frequency.
+
+| Parameter | Simulation |
+|---|---|
+| R, C1, C2 | AC impedance of pll_lf at 1 kHz and 100 GHz, checked at 1 MHz |
+| UP and DN current of each bit against VCTRL, leakage enabled and disabled | DC sweeps of pll_cp with its bias and the disabled presets, 10 mV steps from 0 to VDD |
+| PFD reset pulse, PFD skew | the pump bench's pulse run; the skew makes the model's charge-zero delay equal to the measured static offset |
+| V_mid, V_lo, V_hi, preset source resistance | operating points of pll_preset on its own loaded filter, with and without 1 µA into VCTRL |
+| f(VCTRL) of each band | the loaded ring at VCTRL = 0.20 V, the quarter points, V_mid and VDD - 0.20 V |
+| counter delay | CLK0 edge to FB at N = 16 |
+
+The model bench (`pllbench/model.py`, bench `model`) makes these runs at its
+corner, writes the set to `model_parameters.json` in its run folder, and then
+runs the controller in Icarus around the model for every N from 8 to 16:
+calibration, release and 4 µs after release. The bandwidth and peaking are
+those of the linear loop at the trimmed code and the lock point, with the pump
+current at the lock point, the ring's slope there and half a reference period
+of delay for the sampling PFD. The lock time runs from release to the REF edge
+after which the phase error stays within 10 ps for at least 50 cycles. The
+bench also prints the trim secant over the slope at the lock point, the lock
+point's margin inside the control window and the counter margin over the
+ring's top frequency (band 15 with VCTRL at VDD). The counter margin is the
+highest multiple of the ring's top, among 1.0 and 1.25, that the counter
+divides correctly at N = 8, 12 and 16, so it is a lower bound; the counter
+bench itself runs every N to its own f_max.
+
+The logic bench takes the parameter sets `tests/cases/model_tt.json`,
+`model_ss.json` and `model_ff.json`, which `make model-cases` writes from the
+model bench at each corner.
+
+## 6. Results
 
 <!-- results: begin -->
 The table is generated by `tools/results.py` from `signoff run signoff/pll.toml`. Each figure is the worst over the corners and conditions that its row names.
@@ -94,7 +218,7 @@ The table is generated by `tools/results.py` from `signoff run signoff/pll.toml`
 | route_violations | ≤ 0 | | | flow bench, not built | not measured, pending: there is no [[bench]] named flow yet |
 <!-- results: end -->
 
-### 4.1 Oscillator
+### 6.1 Oscillator
 
 The ring's tuning curves at tt from the ring bench of the sign-off run are shown
 below (`doc/img/tuning_tt.png`, generated by `tools/plots.py`). Each band is
@@ -105,7 +229,7 @@ near 9 at tt.
 
 ![Ring tuning at tt](img/tuning_tt.png)
 
-### 4.2 Pump, presets and bias
+### 6.2 Pump, presets and bias
 
 No row of the specification reads the pump and preset benches, so they are not
 part of the sign-off run. The figures below come from
@@ -133,7 +257,56 @@ because the filter's own 4 kΩ adds to R_th. The sequencer must give each preset
 1024 cycles. The pump's leakage at ss uses 7.3 nA of the 15 nA that the whole
 loop may put on VCTRL.
 
-## 5. Transistor loop
+### 6.3 Loop model
+
+The loop's dynamics after calibration come from the model bench (section 5).
+The worst figure over N at each corner is given below.
+
+<!-- model: begin -->
+<!-- model: end -->
+
+The bandwidth and peaking rows are met at every corner. The lock_time row is
+missed at ss, where the slow tail that moves C1 from V_mid to the lock point
+takes up to 2.3 µs (see the attempts note `doc/attempts/lock-time-ss.md`). The
+secant of the trim differs from the slope at the lock point by up to 45% at
+ss (N = 14, lock point above V_hi on the flattening top of band 14), which is
+case R3-2 of the design review and is not fixed yet.
+
+### 6.4 Logic bench
+
+The logic bench (`pllbench/logic.py`, bench `logic`) runs the controller RTL in
+Icarus 13 under cocotb around the loop model, with the model's parameter sets
+of tests/cases, and the reset test in Icarus. Its cases are listed below with
+the figures they check. Every case is self-checking.
+
+| Case | Checks |
+|---|---|
+| lock_n16_then_n12_written_in_lock | calibration and lock at N = 16, the band nearest 256 counts, the code against the rounded quotient, then N written in lock, a new calibration and lock at N = 12 |
+| lock_n8_written_during_search | N written during the band search restarts calibration, lock at N = 8; bad writes of 7, 17, read-only and unmapped addresses flagged and ignored |
+| reset_during_gain_trim | reset in the middle of the trim, outputs at their reset values, a clean new calibration |
+| above_range, below_range | a ring that cannot reach the target: cal_fail with cause 1 (band 15) and 2 (band 0), pump off, VCTRL back at V_mid |
+| no_tuning | a ring that falls with VCTRL: cause 4, the pump never enabled |
+| trim_range_high, trim_range_low | quotients above 31 and below 1: code clamped to 31 and 1, cause 5, the loop released and locked |
+| trim_code_every_delta | the code against the rounded quotient for every Δcount from 1 to 4095 |
+| rail_short_no_lock, rail_short_loss_of_lock | the loop 0.3% and 0.5% short of the target at the pump's rail: no lock, and loss of lock flagged at the window that the phase flag gives |
+| count_alone_blocks_lock | UP_MON and DN_MON held low with the loop one FB edge a window short: the count alone keeps LOCK low |
+| band_gap_sweep (ss, ff) | the target placed in every gap between adjacent bands: the worst lock VCTRL inside the control window |
+| override | BAND_OVR and TRIM_OVR used, no search, lock held with ±50 ps of FB jitter |
+| restart | the restart bit and the enable restart calibration |
+| auto_recalibration | a loss of lock with auto-recalibration set restarts calibration and locks again |
+
+### 6.5 Trimmed at one temperature end
+
+The drift bench (`pllbench/model.py --drift`, bench `drift`, model) simulates
+the ring, pump, presets and filter at -40 °C and at 125 °C at the corner's
+process and supply, calibrates with the counts that the controller would take
+at one end, and finds the lock point, bandwidth and peaking with the blocks at
+the other end. Its rows belong to the project's configuration and are still
+failing, because the ring's frequency at a fixed VCTRL moves by 15 to 17% over
+the temperature range (design review R3-1, failure note
+`doc/failures/vco-temperature-drift.md`).
+
+## 7. Transistor loop
 
 The loop bench (`pllbench/loop.py`) calibrates on transistors and then closes
 the loop at N = 16. At its corner it takes V_mid, V_lo and V_hi from the
@@ -209,7 +382,7 @@ The lock transient of the settling run at tt is shown below (`doc/img/lock_tt.pn
 
 ![Lock transient at tt, settling run](img/lock_tt.png)
 
-## 6. Bench times
+## 8. Bench times
 
 The whole of `.ci/run` on a clean clone, with pytest and the sign-off run on 8
 cores, took 20 minutes 45 seconds of wall time and 81 CPU minutes.
@@ -243,7 +416,7 @@ The ngspice CPU time of each bench run is generated by `tools/results.py` from `
 | ring | tt_wire_scale_2.0 | 0.9 |
 <!-- times: end -->
 
-## 7. Open items
+## 9. Open items
 
 Every row and part not met or not built is listed with its reason in
 `signoff/pending`, which CI prints. The model, noise, quadrature, logic and flow

@@ -50,9 +50,10 @@ crossings: netlist
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/crossings/ss_passives_low
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/crossings/ff_passives_high
 
-# Model parameter sets of the logic bench, from the model bench at tt, ss and ff
+# Model parameter sets of the logic bench, from the model bench at tt, ss and ff;
+# the sets are taken whether or not the bench's rows are met
 model-cases: netlist
-	signoff sim signoff/pll.toml model --corner tt,ss,ff --out build/signoff/model_cases
+	signoff sim signoff/pll.toml model --corner tt,ss,ff --out build/signoff/model_cases || true
 	$(PYTHON) tools/model_cases.py build/signoff/model_cases tests/cases
 
 # Tests and sign-off

@@ -64,15 +64,22 @@ T {NMOS diode: 8 units, gm/Id 17 at tt} 1530 45 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1820 0 0 0 {name=NRN model=nmos_rvt l=40n nfin=8}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=NSWD}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=EN}
+C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VSS}
-T {switch replica} 1790 45 0 0 0.15 0.15 {}
+T {switch replica, always on as NRD, so NSWD is held when EN is low} 1790 45 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 0 200 0 0 {name=NBNOFF model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=BN}
 C {lab_pin.sym} 20 230 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l35 lab=ENB}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
 T {holds BN low when off} -30 245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 200 0 0 {name=NCSWOFF model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 280 170 0 0 {name=l461 lab=CSW}
+C {lab_pin.sym} 280 230 0 0 {name=l462 lab=VSS}
+C {lab_pin.sym} 240 200 0 0 {name=l463 lab=ENB}
+C {lab_pin.sym} 280 200 0 0 {name=l464 lab=VSS}
+T {holds CSW low when off, 1 fin} 230 245 0 0 0.15 0.15 {}
+T {Off levels: an off bit holds SPM and SNM on the far rails, which cuts its mirrors off from VCTRL, and its dummy source nodes on their own rails. An on bit's SPM and SNM float between pulses, because parking them on VCTRL made the static offset follow VCTRL.} 2060 305 0 0 0.2 0.2 {}
 T {Bit 0: weight 1} -20 305 0 0 0.22 0.22 {}
 C {sym/pfet.sym} 0 400 0 0 {name=NG0p0 model=pmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 370 0 0 {name=l37 lab=VDD}
@@ -187,6 +194,36 @@ C {lab_pin.sym} 800 830 0 0 {name=l114 lab=SND0}
 C {lab_pin.sym} 760 800 0 0 {name=l115 lab=GN0}
 C {lab_pin.sym} 800 800 0 0 {name=l116 lab=VSS}
 T {dummy} 750 845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2080 400 0 0 {name=NG0p2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2100 370 0 0 {name=l465 lab=VDD}
+C {lab_pin.sym} 2100 430 0 0 {name=l466 lab=G0_s0}
+C {lab_pin.sym} 2060 400 0 0 {name=l467 lab=EN}
+C {lab_pin.sym} 2100 400 0 0 {name=l468 lab=VDD}
+T {stack node held while EN is low, 1 fin} 2050 445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1040 800 0 0 {name=NOFFP0 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1060 770 0 0 {name=l469 lab=SPM0}
+C {lab_pin.sym} 1060 830 0 0 {name=l470 lab=VSS}
+C {lab_pin.sym} 1020 800 0 0 {name=l471 lab=EB0}
+C {lab_pin.sym} 1060 800 0 0 {name=l472 lab=VSS}
+T {SPM on VSS when off: 1 fin, 160n for 30 pA at ss when on} 1010 845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 800 0 0 {name=NOFFN0 model=pmos_rvt l=320n nfin=1}
+C {lab_pin.sym} 1320 770 0 0 {name=l473 lab=VDD}
+C {lab_pin.sym} 1320 830 0 0 {name=l474 lab=SNM0}
+C {lab_pin.sym} 1280 800 0 0 {name=l475 lab=E0}
+C {lab_pin.sym} 1320 800 0 0 {name=l476 lab=VDD}
+T {SNM on VDD when off: 320n for 55 pA at ss when on, near the 30 pA of NOFFP} 1270 845 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1560 800 0 0 {name=NOFFPD0 model=pmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1580 770 0 0 {name=l477 lab=VDD}
+C {lab_pin.sym} 1580 830 0 0 {name=l478 lab=SPD0}
+C {lab_pin.sym} 1540 800 0 0 {name=l479 lab=E0}
+C {lab_pin.sym} 1580 800 0 0 {name=l480 lab=VDD}
+T {SPD on VDD when off} 1530 845 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 800 0 0 {name=NOFFND0 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1840 770 0 0 {name=l481 lab=SND0}
+C {lab_pin.sym} 1840 830 0 0 {name=l482 lab=VSS}
+C {lab_pin.sym} 1800 800 0 0 {name=l483 lab=EB0}
+C {lab_pin.sym} 1840 800 0 0 {name=l484 lab=VSS}
+T {SND on VSS when off} 1790 845 0 0 0.15 0.15 {}
 T {Bit 1: weight 2} -20 905 0 0 0.22 0.22 {}
 C {sym/pfet.sym} 0 1000 0 0 {name=NG1p0 model=pmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 970 0 0 {name=l117 lab=VDD}
@@ -297,6 +334,36 @@ C {lab_pin.sym} 800 1430 0 0 {name=l194 lab=SND1}
 C {lab_pin.sym} 760 1400 0 0 {name=l195 lab=GN1}
 C {lab_pin.sym} 800 1400 0 0 {name=l196 lab=VSS}
 T {dummy} 750 1445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2080 1000 0 0 {name=NG1p2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2100 970 0 0 {name=l485 lab=VDD}
+C {lab_pin.sym} 2100 1030 0 0 {name=l486 lab=G1_s0}
+C {lab_pin.sym} 2060 1000 0 0 {name=l487 lab=EN}
+C {lab_pin.sym} 2100 1000 0 0 {name=l488 lab=VDD}
+T {stack node held while EN is low, 1 fin} 2050 1045 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1040 1400 0 0 {name=NOFFP1 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1060 1370 0 0 {name=l489 lab=SPM1}
+C {lab_pin.sym} 1060 1430 0 0 {name=l490 lab=VSS}
+C {lab_pin.sym} 1020 1400 0 0 {name=l491 lab=EB1}
+C {lab_pin.sym} 1060 1400 0 0 {name=l492 lab=VSS}
+T {SPM on VSS when off} 1010 1445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 1400 0 0 {name=NOFFN1 model=pmos_rvt l=320n nfin=1}
+C {lab_pin.sym} 1320 1370 0 0 {name=l493 lab=VDD}
+C {lab_pin.sym} 1320 1430 0 0 {name=l494 lab=SNM1}
+C {lab_pin.sym} 1280 1400 0 0 {name=l495 lab=E1}
+C {lab_pin.sym} 1320 1400 0 0 {name=l496 lab=VDD}
+T {SNM on VDD when off} 1270 1445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1560 1400 0 0 {name=NOFFPD1 model=pmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1580 1370 0 0 {name=l497 lab=VDD}
+C {lab_pin.sym} 1580 1430 0 0 {name=l498 lab=SPD1}
+C {lab_pin.sym} 1540 1400 0 0 {name=l499 lab=E1}
+C {lab_pin.sym} 1580 1400 0 0 {name=l500 lab=VDD}
+T {SPD on VDD when off} 1530 1445 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 1400 0 0 {name=NOFFND1 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1840 1370 0 0 {name=l501 lab=SND1}
+C {lab_pin.sym} 1840 1430 0 0 {name=l502 lab=VSS}
+C {lab_pin.sym} 1800 1400 0 0 {name=l503 lab=EB1}
+C {lab_pin.sym} 1840 1400 0 0 {name=l504 lab=VSS}
+T {SND on VSS when off} 1790 1445 0 0 0.15 0.15 {}
 T {Bit 2: weight 4} -20 1505 0 0 0.22 0.22 {}
 C {sym/pfet.sym} 0 1600 0 0 {name=NG2p0 model=pmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 1570 0 0 {name=l197 lab=VDD}
@@ -407,6 +474,36 @@ C {lab_pin.sym} 800 2030 0 0 {name=l274 lab=SND2}
 C {lab_pin.sym} 760 2000 0 0 {name=l275 lab=GN2}
 C {lab_pin.sym} 800 2000 0 0 {name=l276 lab=VSS}
 T {dummy} 750 2045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2080 1600 0 0 {name=NG2p2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2100 1570 0 0 {name=l505 lab=VDD}
+C {lab_pin.sym} 2100 1630 0 0 {name=l506 lab=G2_s0}
+C {lab_pin.sym} 2060 1600 0 0 {name=l507 lab=EN}
+C {lab_pin.sym} 2100 1600 0 0 {name=l508 lab=VDD}
+T {stack node held while EN is low, 1 fin} 2050 1645 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1040 2000 0 0 {name=NOFFP2 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1060 1970 0 0 {name=l509 lab=SPM2}
+C {lab_pin.sym} 1060 2030 0 0 {name=l510 lab=VSS}
+C {lab_pin.sym} 1020 2000 0 0 {name=l511 lab=EB2}
+C {lab_pin.sym} 1060 2000 0 0 {name=l512 lab=VSS}
+T {SPM on VSS when off} 1010 2045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 2000 0 0 {name=NOFFN2 model=pmos_rvt l=320n nfin=1}
+C {lab_pin.sym} 1320 1970 0 0 {name=l513 lab=VDD}
+C {lab_pin.sym} 1320 2030 0 0 {name=l514 lab=SNM2}
+C {lab_pin.sym} 1280 2000 0 0 {name=l515 lab=E2}
+C {lab_pin.sym} 1320 2000 0 0 {name=l516 lab=VDD}
+T {SNM on VDD when off} 1270 2045 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1560 2000 0 0 {name=NOFFPD2 model=pmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1580 1970 0 0 {name=l517 lab=VDD}
+C {lab_pin.sym} 1580 2030 0 0 {name=l518 lab=SPD2}
+C {lab_pin.sym} 1540 2000 0 0 {name=l519 lab=E2}
+C {lab_pin.sym} 1580 2000 0 0 {name=l520 lab=VDD}
+T {SPD on VDD when off} 1530 2045 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 2000 0 0 {name=NOFFND2 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1840 1970 0 0 {name=l521 lab=SND2}
+C {lab_pin.sym} 1840 2030 0 0 {name=l522 lab=VSS}
+C {lab_pin.sym} 1800 2000 0 0 {name=l523 lab=EB2}
+C {lab_pin.sym} 1840 2000 0 0 {name=l524 lab=VSS}
+T {SND on VSS when off} 1790 2045 0 0 0.15 0.15 {}
 T {Bit 3: weight 8} -20 2105 0 0 0.22 0.22 {}
 C {sym/pfet.sym} 0 2200 0 0 {name=NG3p0 model=pmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 2170 0 0 {name=l277 lab=VDD}
@@ -517,6 +614,36 @@ C {lab_pin.sym} 800 2630 0 0 {name=l354 lab=SND3}
 C {lab_pin.sym} 760 2600 0 0 {name=l355 lab=GN3}
 C {lab_pin.sym} 800 2600 0 0 {name=l356 lab=VSS}
 T {dummy} 750 2645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2080 2200 0 0 {name=NG3p2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2100 2170 0 0 {name=l525 lab=VDD}
+C {lab_pin.sym} 2100 2230 0 0 {name=l526 lab=G3_s0}
+C {lab_pin.sym} 2060 2200 0 0 {name=l527 lab=EN}
+C {lab_pin.sym} 2100 2200 0 0 {name=l528 lab=VDD}
+T {stack node held while EN is low, 1 fin} 2050 2245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1040 2600 0 0 {name=NOFFP3 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1060 2570 0 0 {name=l529 lab=SPM3}
+C {lab_pin.sym} 1060 2630 0 0 {name=l530 lab=VSS}
+C {lab_pin.sym} 1020 2600 0 0 {name=l531 lab=EB3}
+C {lab_pin.sym} 1060 2600 0 0 {name=l532 lab=VSS}
+T {SPM on VSS when off} 1010 2645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 2600 0 0 {name=NOFFN3 model=pmos_rvt l=320n nfin=1}
+C {lab_pin.sym} 1320 2570 0 0 {name=l533 lab=VDD}
+C {lab_pin.sym} 1320 2630 0 0 {name=l534 lab=SNM3}
+C {lab_pin.sym} 1280 2600 0 0 {name=l535 lab=E3}
+C {lab_pin.sym} 1320 2600 0 0 {name=l536 lab=VDD}
+T {SNM on VDD when off} 1270 2645 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1560 2600 0 0 {name=NOFFPD3 model=pmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1580 2570 0 0 {name=l537 lab=VDD}
+C {lab_pin.sym} 1580 2630 0 0 {name=l538 lab=SPD3}
+C {lab_pin.sym} 1540 2600 0 0 {name=l539 lab=E3}
+C {lab_pin.sym} 1580 2600 0 0 {name=l540 lab=VDD}
+T {SPD on VDD when off} 1530 2645 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 2600 0 0 {name=NOFFND3 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1840 2570 0 0 {name=l541 lab=SND3}
+C {lab_pin.sym} 1840 2630 0 0 {name=l542 lab=VSS}
+C {lab_pin.sym} 1800 2600 0 0 {name=l543 lab=EB3}
+C {lab_pin.sym} 1840 2600 0 0 {name=l544 lab=VSS}
+T {SND on VSS when off} 1790 2645 0 0 0.15 0.15 {}
 T {Bit 4: weight 16} -20 2705 0 0 0.22 0.22 {}
 C {sym/pfet.sym} 0 2800 0 0 {name=NG4p0 model=pmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 2770 0 0 {name=l357 lab=VDD}
@@ -627,6 +754,36 @@ C {lab_pin.sym} 800 3230 0 0 {name=l434 lab=SND4}
 C {lab_pin.sym} 760 3200 0 0 {name=l435 lab=GN4}
 C {lab_pin.sym} 800 3200 0 0 {name=l436 lab=VSS}
 T {dummy} 750 3245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2080 2800 0 0 {name=NG4p2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2100 2770 0 0 {name=l545 lab=VDD}
+C {lab_pin.sym} 2100 2830 0 0 {name=l546 lab=G4_s0}
+C {lab_pin.sym} 2060 2800 0 0 {name=l547 lab=EN}
+C {lab_pin.sym} 2100 2800 0 0 {name=l548 lab=VDD}
+T {stack node held while EN is low, 1 fin} 2050 2845 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1040 3200 0 0 {name=NOFFP4 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1060 3170 0 0 {name=l549 lab=SPM4}
+C {lab_pin.sym} 1060 3230 0 0 {name=l550 lab=VSS}
+C {lab_pin.sym} 1020 3200 0 0 {name=l551 lab=EB4}
+C {lab_pin.sym} 1060 3200 0 0 {name=l552 lab=VSS}
+T {SPM on VSS when off} 1010 3245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 3200 0 0 {name=NOFFN4 model=pmos_rvt l=320n nfin=1}
+C {lab_pin.sym} 1320 3170 0 0 {name=l553 lab=VDD}
+C {lab_pin.sym} 1320 3230 0 0 {name=l554 lab=SNM4}
+C {lab_pin.sym} 1280 3200 0 0 {name=l555 lab=E4}
+C {lab_pin.sym} 1320 3200 0 0 {name=l556 lab=VDD}
+T {SNM on VDD when off} 1270 3245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1560 3200 0 0 {name=NOFFPD4 model=pmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1580 3170 0 0 {name=l557 lab=VDD}
+C {lab_pin.sym} 1580 3230 0 0 {name=l558 lab=SPD4}
+C {lab_pin.sym} 1540 3200 0 0 {name=l559 lab=E4}
+C {lab_pin.sym} 1580 3200 0 0 {name=l560 lab=VDD}
+T {SPD on VDD when off} 1530 3245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 3200 0 0 {name=NOFFND4 model=nmos_rvt l=160n nfin=1}
+C {lab_pin.sym} 1840 3170 0 0 {name=l561 lab=SND4}
+C {lab_pin.sym} 1840 3230 0 0 {name=l562 lab=VSS}
+C {lab_pin.sym} 1800 3200 0 0 {name=l563 lab=EB4}
+C {lab_pin.sym} 1840 3200 0 0 {name=l564 lab=VSS}
+T {SND on VSS when off} 1790 3245 0 0 0.15 0.15 {}
 T {Dummy node follower: 5T amplifier in unity gain, 5 uA tail} -20 3305 0 0 0.22 0.22 {}
 C {sym/nfet.sym} 0 3400 0 0 {name=NFI1 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 20 3370 0 0 {name=l437 lab=FM}
@@ -662,3 +819,21 @@ C {lab_pin.sym} 1320 3370 0 0 {name=l458 lab=VSS}
 C {lab_pin.sym} 1320 3400 0 0 {name=l459 lab=VSS}
 C {lab_pin.sym} 1320 3430 0 0 {name=l460 lab=VSS}
 T {gate capacitor, about 1 pF at 0.35 V: holds VDUM while one dummy is off during a pulse} 1270 3445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1560 3400 0 0 {name=NFMOFF model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1580 3370 0 0 {name=l565 lab=VDD}
+C {lab_pin.sym} 1580 3430 0 0 {name=l566 lab=FM}
+C {lab_pin.sym} 1540 3400 0 0 {name=l567 lab=EN}
+C {lab_pin.sym} 1580 3400 0 0 {name=l568 lab=VDD}
+T {FM held at VDD when off, 1 fin} 1530 3445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1820 3400 0 0 {name=NFTOFF model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1840 3370 0 0 {name=l569 lab=VDD}
+C {lab_pin.sym} 1840 3430 0 0 {name=l570 lab=FT}
+C {lab_pin.sym} 1800 3400 0 0 {name=l571 lab=EN}
+C {lab_pin.sym} 1840 3400 0 0 {name=l572 lab=VDD}
+T {FT held at VDD when off} 1790 3445 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2080 3400 0 0 {name=NDUMOFF model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2100 3370 0 0 {name=l573 lab=VDD}
+C {lab_pin.sym} 2100 3430 0 0 {name=l574 lab=VDUM}
+C {lab_pin.sym} 2060 3400 0 0 {name=l575 lab=EN}
+C {lab_pin.sym} 2100 3400 0 0 {name=l576 lab=VDD}
+T {VDUM held at VDD when off} 2050 3445 0 0 0.15 0.15 {}

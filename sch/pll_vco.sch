@@ -103,6 +103,18 @@ C {lab_pin.sym} 780 100 0 0 {name=l62 lab=ENI}
 C {lab_pin.sym} 820 130 0 0 {name=l63 lab=VGM}
 C {lab_pin.sym} 820 100 0 0 {name=l64 lab=VSS}
 T {latch rail switches at four times the latch devices, so the latch keeps its strength} 870 90 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 100 0 0 {name=N86 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1620 70 0 0 {name=l421 lab=VDD}
+C {lab_pin.sym} 1580 100 0 0 {name=l422 lab=ENI}
+C {lab_pin.sym} 1620 130 0 0 {name=l423 lab=LN}
+C {lab_pin.sym} 1620 100 0 0 {name=l424 lab=VDD}
+T {EN low: LN held high, so no latch rail floats; 1 fin against the leakage of the latch devices} 1670 90 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1600 250 0 0 {name=N87 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 1620 220 0 0 {name=l425 lab=LP}
+C {lab_pin.sym} 1580 250 0 0 {name=l426 lab=ENB}
+C {lab_pin.sym} 1620 280 0 0 {name=l427 lab=VSS}
+C {lab_pin.sym} 1620 250 0 0 {name=l428 lab=VSS}
+T {LP held low, 1 fin} 1670 240 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 100 0 0 {name=N17 model=pmos_lvt l=40n nfin=640}
 C {lab_pin.sym} 1220 70 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1180 100 0 0 {name=l66 lab=ENB}

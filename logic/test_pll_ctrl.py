@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 
 # Loop model sets, one a corner
-PARAMETER_SETS = "/tmp/m/synthetic_{corner}.json"
+PARAMETER_SETS = "tests/cases/model_{corner}.json"
 
 CONTROL_MARGIN    = 0.20    # control window, V inside each rail
 COUNT_TOLERANCE   = 2       # band counts this close to the best are taken as equal
@@ -688,8 +688,14 @@ async def count_alone_blocks_lock(dut):
     fail = len(harness.trace) - 1
     status = await harness.status()
     verdicts = windows(harness, release, fail)
+    # The case holds only if a detector that took one edge short as good would have locked.
     late = [window.count for window in verdicts if window.end > release + LOCK_TIMEOUT // 2]
-    assert late and all(count == WINDOW - 1 for count in late) and not any(window.flagged for window in verdicts), \
+    run, longest = 0, 0
+    for count in late:
+        run = run + 1 if count == WINDOW - 1 else 0
+        longest = max(longest, run)
+    assert late and all(count < WINDOW for count in late) and longest >= LOCK_WINDOWS \
+        and not any(window.flagged for window in verdicts), \
         f"{name}: the late windows counted {late}, so the case does not hold the count one short with quiet monitors"
     assert not any(cycle.lock for cycle in harness.trace[release:]), f"{name}: lock asserted on windows of {late}"
     assert cycles is not None and status.cal_fail and status.cause in (CAUSE_ABOVE_RANGE, CAUSE_NO_LOCK), \

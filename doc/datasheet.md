@@ -238,17 +238,19 @@ near 9 at tt.
 No row of the specification reads the pump and preset benches, so they are not
 part of the sign-off run. The figures below come from
 `signoff sim signoff/pll.toml pump` and `signoff sim signoff/pll.toml preset`
-at each corner (schematic).
+at each corner (schematic). The pump figures were taken after the pump's nodes
+that float when it is off were held (`doc/failures/cp-cold-floating-nodes.md`),
+with the UP and DN monitors on the PFD outputs.
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Pump current UP / DN at code 14 (µA) | 35.40 / 35.59 | 29.43 / 29.32 | 44.70 / 45.21 | |
+| Pump current UP / DN at code 14 (µA) | 35.40 / 35.59 | 29.40 / 29.32 | 44.70 / 45.21 | |
 | Current change over V_mid ± 60 mV (%) | 1.34 | 1.44 | 1.30 | 5 |
 | Current change over the window (%) | 3.99 | 4.13 | 4.32 | 10 |
-| UP/DN mismatch at V_mid (%) | 0.54 | 0.38 | 1.13 | 5 |
-| Pump leakage onto VCTRL (nA) | 1.54 | 7.26 | 1.66 | 8 |
-| PFD reset pulse at zero error (ps) | 40.1 | 56.2 | 29.4 | |
-| Static offset of PFD and pump (ps) | 2.87 | -3.25 | 4.62 | |
+| UP/DN mismatch at V_mid (%) | 0.54 | 0.28 | 1.13 | 5 |
+| Pump leakage onto VCTRL (nA) | 1.73 | 3.32 | 1.90 | 8 |
+| PFD reset pulse at zero error (ps) | 40.2 | 56.3 | 29.5 | |
+| Static offset of PFD and pump (ps) | 3.17 | 1.76 | 3.66 | |
 | V_lo / V_mid / V_hi (V) | 0.2750 / 0.3500 / 0.4241 | 0.2581 / 0.3325 / 0.4055 | 0.2915 / 0.3675 / 0.4424 | |
 | Preset step (mV) | 74.51 | 73.68 | 75.46 | 75 |
 | Preset residue after 512 cycles (mV) | 2.07 | 5.30 | 0.37 | 1 |
@@ -258,8 +260,9 @@ at each corner (schematic).
 
 The preset does not settle to 1 mV in 512 reference cycles at tt and ss,
 because the filter's own 4 kΩ adds to R_th. The sequencer must give each preset
-1024 cycles. The pump's leakage at ss uses 7.3 nA of the 15 nA that the whole
-loop may put on VCTRL.
+1024 cycles, which the controller does. The pump bench's leakage carries the
+bench's 10 GΩ shunt on every inner node; without it the pump leaks 4.1 nA at ss
+of the 15 nA that the whole loop may put on VCTRL.
 
 ### 6.3 Loop model
 

@@ -222,10 +222,10 @@ async def set_override(harness, band, code, extra=0):
 
 
 def check_schedule(trace, begin, release):
-    """Step lengths of one calibration, from its start at begin to its release."""
+    """Step lengths of one calibration, from its start at begin to its release; returns (counts, release level)."""
     low = next(index for index in range(begin, release) if preset_of(trace[index]) == "lo")
     high = next(index for index in range(low, release) if preset_of(trace[index]) == "hi")
-    back = next(index for index in range(high, release + 1) if preset_of(trace[index]) != "hi")
+    step = high + 2 * SETTLE_CYCLES
     search = low - begin - SETTLE_CYCLES
     counts, rest = divmod(search, BAND_SETTLE + M_BAND)
     assert 4 <= counts <= 6 and rest <= 4, \
@@ -233,14 +233,33 @@ def check_schedule(trace, begin, release):
     assert all(preset_of(trace[index]) == "mid" and not trace[index].en_pump
                for index in range(begin + 4, begin + SETTLE_CYCLES)), "start step is not at V_mid with the pump off"
     assert high - low == 2 * SETTLE_CYCLES, f"V_lo held {high - low} cycles, not {2 * SETTLE_CYCLES}"
-    assert back - high == 2 * SETTLE_CYCLES, f"V_hi held {back - high} cycles, not {2 * SETTLE_CYCLES}"
-    assert release - back == SETTLE_CYCLES, f"release came {release - back} cycles after V_hi, not {SETTLE_CYCLES}"
-    before, after = trace[release - 1], trace[release]
-    assert preset_of(before) == "mid" and not before.en_pump and not before.cal_done, \
-        "the cycle before release is not at V_mid with the pump off"
+    assert all(preset_of(trace[index]) == "hi" for index in range(high, step)), \
+        f"V_hi not held for {2 * SETTLE_CYCLES} cycles"
+    assert release - step == SETTLE_CYCLES, f"release came {release - step} cycles after V_hi, not {SETTLE_CYCLES}"
+    level = preset_of(trace[step])
+    assert all(preset_of(trace[index]) == level and not trace[index].en_pump and not trace[index].cal_done
+               for index in range(step, release)), "the release step does not hold one preset with the pump off"
+    after = trace[release]
     assert after.cal_done and after.en_pump and not after.en_preset, \
         "preset off, pump on and cal_done do not come in the same cycle"
-    return counts
+    return counts, level
+
+
+def release_levels(ring, band, divide):
+    """Presets that the release may take: the nearest to where the line through the two trim counts meets M_TRIM.
+
+    The lock lies at the fraction (M_TRIM - c_lo)/delta of the way from V_lo to
+    V_hi; V_lo is nearest below a quarter, V_hi above three quarters. Within
+    DELTA_TOLERANCE counts of a boundary either side is taken.
+    """
+    volts = ring.preset_volts
+    low, high = (M_TRIM * float(ring.frequency(band, volts[name])) / (divide * ring.f_ref) for name in ("lo", "hi"))
+    delta = high - low
+    levels = set()
+    for shift in (-DELTA_TOLERANCE, 0, DELTA_TOLERANCE):
+        quarters = 4 * (M_TRIM - low + shift)
+        levels.add("lo" if quarters < delta else "hi" if quarters > 3 * delta else "mid")
+    return levels
 
 
 async def calibrate(harness, ring, divide, begin, name):
@@ -251,7 +270,7 @@ async def calibrate(harness, ring, divide, begin, name):
     status = await harness.status()
     band, trim, delta = await harness.results()
     assert status.cal_done and not status.cal_fail and status.cause == CAUSE_NONE, f"{name}: status {status}"
-    counts = check_schedule(harness.trace, begin, release)
+    counts, level = check_schedule(harness.trace, begin, release)
 
     nearest = nearest_bands(ring, divide)
     expected = expected_delta(ring, band, divide)
@@ -262,9 +281,11 @@ async def calibrate(harness, ring, divide, begin, name):
         f"{name}: code {trim} for delta {delta}, rounded quotient {clamped}"
     assert abs(delta - expected) <= DELTA_TOLERANCE, f"{name}: delta {delta}, model gives {expected:.1f}"
     assert harness.trace[release].ndiv == divide, f"{name}: ndiv {harness.trace[release].ndiv}"
-    log.info("%s: band %d (counts %s), delta %d (model %.1f), code %d, %d band counts", name, band,
-             " ".join(f"{value:.0f}" for value in band_counts(ring, divide)[max(band - 1, 0):band + 2]),
-             delta, expected, trim, counts)
+    levels = release_levels(ring, band, divide)
+    assert level in levels, f"{name}: released from V_{level}, the trim counts give {sorted(levels)}"
+    log.info("%s: band %d (counts %s), delta %d (model %.1f), code %d, %d band counts, released from V_%s", name,
+             band, " ".join(f"{value:.0f}" for value in band_counts(ring, divide)[max(band - 1, 0):band + 2]),
+             delta, expected, trim, counts, level)
     return release, band, trim, delta
 
 
@@ -383,6 +404,38 @@ async def reset_during_gain_trim(dut):
     assert band in nearest_bands(ring, 16), f"band {band} after reset, nearest is {sorted(nearest_bands(ring, 16))}"
     log.info("after reset: search of %d counts from band 8, band %d kept at N = 16", counts, band)
     report_time(harness, "reset_during_gain_trim")
+
+
+async def release_near(dut, offset, level, name):
+    """A straight ring whose lock point lies offset from V_mid: the release must come from the nearest preset."""
+    base = load("tt")
+    divide, target, step, gain = 16, 16 * base.f_ref, 0.20, 1.0    # band step 20%, 100%/V
+
+    def curve(band, volts):
+        return target * (1 + step * (band - 8) + gain * (volts - (middle(base) + offset)))
+
+    ring = Ring(base, curve=curve)
+    harness = await started(dut, ring)
+    release, band, trim, delta = await calibrate(harness, ring, divide, harness.reset_index, name)
+    step_level = preset_of(harness.trace[release - 1])
+    assert band == 8 and step_level == level, f"{name}: band {band}, released from V_{step_level}, not V_{level}"
+    at_release = harness.trace[release - 1].vctrl
+    assert abs(at_release - ring.preset_volts[level]) < 2e-3, \
+        f"{name}: VCTRL {at_release:.4f} V at release, V_{level} is {ring.preset_volts[level]:.4f} V"
+    await locked(harness, ring, divide, release, name)
+    log.info("%s: lock point %+.0f mV from V_mid, released from V_%s at %.4f V", name, offset * 1e3, level,
+             at_release)
+    report_time(harness, name)
+
+
+@cocotb.test()
+async def release_from_v_hi(dut):
+    await release_near(dut, 0.070, "hi", "release_from_v_hi")
+
+
+@cocotb.test()
+async def release_from_v_lo(dut):
+    await release_near(dut, -0.070, "lo", "release_from_v_lo")
 
 
 # ------------------------------------------------------------------------------

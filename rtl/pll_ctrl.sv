@@ -108,6 +108,12 @@ module pll_ctrl #(
     SEARCH_NEIGHBOUR
   } search_t;
 
+  typedef enum logic [1:0] {
+    RELEASE_MID,
+    RELEASE_LO,
+    RELEASE_HI
+  } release_t;
+
   // ------------------------------------------------------------------------------
   // Reset synchronisers
   // ------------------------------------------------------------------------------
@@ -294,6 +300,7 @@ module pll_ctrl #(
   logic [3:0]               search_band,    search_band_next;
   logic [COUNT_WIDTH-1:0]   search_count,   search_count_next;
   logic [COUNT_WIDTH-1:0]   low_count,      low_count_next;
+  release_t                 release_level,  release_level_next;
 
   logic                     divider_busy,   divider_busy_next;
   logic [2:0]               divider_bit,    divider_bit_next;
@@ -326,12 +333,29 @@ module pll_ctrl #(
   logic sel_lo_next;
   logic sel_hi_next;
 
-  logic signed [COUNT_WIDTH:0] trim_delta;
-  logic [COUNT_WIDTH-1:0]      trim_magnitude;
+  logic signed [COUNT_WIDTH:0]   trim_delta;
+  logic [COUNT_WIDTH-1:0]        trim_magnitude;
+  logic signed [COUNT_WIDTH+3:0] lock_quarters;   // 4·(M_TRIM - c_lo), compared with Δcount and 3·Δcount
+  logic signed [COUNT_WIDTH+3:0] delta_wide;
 
   assign count_value    = fb_count - count_start;
   assign trim_delta     = $signed({1'b0, count_value}) - $signed({1'b0, low_count});
   assign trim_magnitude = trim_delta[COUNT_WIDTH-1:0];
+  assign lock_quarters  = ($signed((COUNT_WIDTH+4)'(M_TRIM)) - $signed({4'b0, low_count})) <<< 2;
+  assign delta_wide     = (COUNT_WIDTH+4)'(trim_delta);
+
+  // The release preset is the level nearest to the lock point that the two trim
+  // counts give by a straight line: the lock lies at the fraction
+  // (M_TRIM - c_lo)/Δcount of the way from V_lo to V_hi, and V_mid sits at one half.
+  function automatic release_t nearest_level(input logic signed [COUNT_WIDTH+3:0] quarters,
+                                             input logic signed [COUNT_WIDTH+3:0] delta);
+    if (quarters < delta)
+      return RELEASE_LO;
+    else if (quarters > 3 * delta)
+      return RELEASE_HI;
+    else
+      return RELEASE_MID;
+  endfunction
 
   function automatic logic [COUNT_WIDTH-1:0] band_error(input logic [COUNT_WIDTH-1:0] count);
     return (count >= BAND_TARGET) ? count - BAND_TARGET : BAND_TARGET - count;
@@ -360,6 +384,7 @@ module pll_ctrl #(
     search_band_next    = search_band;
     search_count_next   = search_count;
     low_count_next      = low_count;
+    release_level_next  = release_level;
     divider_busy_next   = divider_busy;
     divider_bit_next    = divider_bit;
     divider_code_next   = divider_code;
@@ -396,6 +421,7 @@ module pll_ctrl #(
     case (state)
       START:
         if (timer_done) begin
+          release_level_next = RELEASE_MID;
           if (override) begin
             band_next  = band_override;
             trim_next  = trim_override;
@@ -511,6 +537,7 @@ module pll_ctrl #(
             state_next        = HALT;
           end else begin
             delta_result_next   = 12'(trim_magnitude);
+            release_level_next  = nearest_level(lock_quarters, delta_wide);
             divider_busy_next   = 1'b1;
             divider_bit_next    = 3'(CODE_BITS - 1);
             divider_code_next   = '0;
@@ -640,6 +667,10 @@ module pll_ctrl #(
       end
       LOW_SETTLE, LOW_COUNT:   sel_lo_next = 1'b1;
       HIGH_SETTLE, HIGH_COUNT: sel_hi_next = 1'b1;
+      RELEASE: begin
+        sel_lo_next = (release_level_next == RELEASE_LO);
+        sel_hi_next = (release_level_next == RELEASE_HI);
+      end
       TRACK: begin
         en_pump_next   = 1'b1;
         en_preset_next = 1'b0;
@@ -658,6 +689,7 @@ module pll_ctrl #(
       search_band    <= 4'd0;
       search_count   <= '0;
       low_count      <= '0;
+      release_level  <= RELEASE_MID;
       divider_busy   <= 1'b0;
       divider_bit    <= '0;
       divider_code   <= '0;
@@ -694,6 +726,7 @@ module pll_ctrl #(
       search_band    <= search_band_next;
       search_count   <= search_count_next;
       low_count      <= low_count_next;
+      release_level  <= release_level_next;
       divider_busy   <= divider_busy_next;
       divider_bit    <= divider_bit_next;
       divider_code   <= divider_code_next;

@@ -112,12 +112,12 @@ C {sym/res.sym} 200 980 0 0 {name=RSC value="\{5k*res_scale\}"}
 C {lab_pin.sym} 200 950 0 0 {name=l69 lab=NSC}
 C {lab_pin.sym} 200 1010 0 0 {name=l70 lab=VSS}
 T {degeneration, 50 mV at 10 uA} 240 1020 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 620 980 0 0 {name=NWC model=nmos_rvt l=40n nfin=4}
+C {sym/nfet.sym} 620 980 0 0 {name=NWC model=nmos_rvt l=80n nfin=6}
 C {lab_pin.sym} 640 950 0 0 {name=l71 lab=IBN_CP}
 C {lab_pin.sym} 600 980 0 0 {name=l72 lab=EN}
 C {lab_pin.sym} 640 1010 0 0 {name=l73 lab=XC}
 C {lab_pin.sym} 640 980 0 0 {name=l74 lab=VSS}
-T {rvt series switch: under 0.5 nA with EN low at ss 125 C; drops 50 to 70 mV at 10 uA, which the sink tolerates above 0.25 V} 660 1020 0 0 0.2 0.2 {}
+T {rvt series switch, 6 fins at 80n: 0.85 nA with EN low at ff, 125 C, 0.665 V, where 4 fins at 40n gave 1.02 nA; drops 90 to 125 mV at 10 uA, which moves the sink current under 0.2%} 660 1020 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1040 980 0 0 {name=NNP model=nmos_lvt l=2u nfin=256}
 C {lab_pin.sym} 1060 950 0 0 {name=l75 lab=XP}
 C {lab_pin.sym} 1020 980 0 0 {name=l76 lab=NO}
@@ -128,7 +128,7 @@ C {sym/res.sym} 1460 980 0 0 {name=RSP value="\{5k*res_scale\}"}
 C {lab_pin.sym} 1460 950 0 0 {name=l79 lab=NSP}
 C {lab_pin.sym} 1460 1010 0 0 {name=l80 lab=VSS}
 T {degeneration, 50 mV at 10 uA} 1500 1020 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1880 980 0 0 {name=NWP model=nmos_rvt l=40n nfin=4}
+C {sym/nfet.sym} 1880 980 0 0 {name=NWP model=nmos_rvt l=80n nfin=6}
 C {lab_pin.sym} 1900 950 0 0 {name=l81 lab=IBN_PRE}
 C {lab_pin.sym} 1860 980 0 0 {name=l82 lab=EN}
 C {lab_pin.sym} 1900 1010 0 0 {name=l83 lab=XP}

@@ -77,7 +77,7 @@ reference cycles of 4 ns.
 | Start | Bias and ring on, pump off, preset at V_mid | 1024 |
 | Band search | Binary over four bits at V_mid, each band settled for 64 cycles and counted over 256; a bit is kept when the count is at most 256. Band 0 is counted if no bit was kept, then the neighbour (band + 1 below 256, band - 1 otherwise), which is kept only when its count is strictly nearer 256 | 5 or 6 × (64 + 256) |
 | Gain trim | Preset at V_lo for 1024, count over 1024; the same at V_hi. Δcount = c_hi - c_lo, code = ⌊(2K + Δcount) / (2·Δcount)⌋ with K = 2046, by successive approximation | 4096 |
-| Release | Preset at V_mid for 1024 cycles, then preset off, pump on and CAL_DONE set in the same cycle | 1024 |
+| Release | Preset at the level nearest the lock estimate for 1024 cycles, then preset off, pump on and CAL_DONE set in the same cycle. The estimate is where the straight line through the two trim counts reaches 1024: V_lo when 4·(1024 - c_lo) < Δcount, V_hi when 4·(1024 - c_lo) > 3·Δcount, V_mid otherwise. With override set the release is from V_mid | 1024 |
 | Lock detection | Windows of 64 cycles. A window is good when its count is exactly 64 and no cycle in it had UP or DN high at the falling REF edge. LOCK after 4 good windows in a row, loss of lock after 2 that are not | 64 a window |
 
 Calibration takes about 8,300 cycles (33 µs). With override set the band search
@@ -302,10 +302,12 @@ N = 16  band 13  code  9  delta  233  v_lock 0.3399 V  bandwidth 9.009 MHz  peak
 ```
 <!-- model: end -->
 
-The bandwidth and peaking rows are met at every corner. The lock_time row is
-missed at ss, where the slow tail that moves C1 from V_mid to the lock point
-takes up to 2.4 µs (see the attempts note `doc/attempts/lock-time-ss.md`). The
-secant of the trim differs from the slope at the lock point by up to 41% at
+The bandwidth, peaking and lock_time rows are met at every corner. The lock
+time is set by the slow tail that moves C1 from the release preset to the lock
+point, so the release is made from the preset level nearest the lock estimate
+of the two trim counts (section 4.1). The worst case, at ss, meets the 2 µs row
+with under 2% to spare (see the attempts note `doc/attempts/lock-time-ss.md`).
+The secant of the trim differs from the slope at the lock point by up to 41% at
 ss (N = 14, lock point above V_hi on the flattening top of band 14), which is
 case R3-2 of the design review and is not fixed yet.
 
@@ -314,13 +316,14 @@ case R3-2 of the design review and is not fixed yet.
 The logic bench (`pllbench/logic.py`, bench `logic`) runs the controller RTL in
 Icarus 13 under cocotb around the loop model, with the model's parameter sets
 of tests/cases, and the reset test in Icarus. Its cases are listed below with
-the figures they check. Every case is self-checking.
+the figures they check. Every case is self-checking, and every calibration checks the step lengths and the release preset against the one that the trim counts give.
 
 | Case | Checks |
 |---|---|
 | lock_n16_then_n12_written_in_lock | calibration and lock at N = 16, the band nearest 256 counts, the code against the rounded quotient, then N written in lock, a new calibration and lock at N = 12 |
 | lock_n8_written_during_search | N written during the band search restarts calibration, lock at N = 8; bad writes of 7, 17, read-only and unmapped addresses flagged and ignored |
 | reset_during_gain_trim | reset in the middle of the trim, outputs at their reset values, a clean new calibration |
+| release_from_v_hi, release_from_v_lo | a straight ring with its lock point 70 mV above and below V_mid: the release step holds V_hi and V_lo, VCTRL is within 2 mV of it at release, and the loop locks |
 | above_range, below_range | a ring that cannot reach the target: cal_fail with cause 1 (band 15) and 2 (band 0), pump off, VCTRL back at V_mid |
 | no_tuning | a ring that falls with VCTRL: cause 4, the pump never enabled |
 | trim_range_high, trim_range_low | quotients above 31 and below 1: code clamped to 31 and 1, cause 5, the loop released and locked |
@@ -365,8 +368,11 @@ with R and C at 1.2 is 2.24 µs, for the same reason as at ss (section 6.3). The
 ring bench stopped at ff with R and C at 1.2, 125 °C and 0.665 V, because band 0
 runs at 1.0 GHz at 0.2 V there, below the slowest period that the bench's
 window is sized for. The ring oscillates, and the bench's window is listed in
-`signoff/pending`. The preset bench's disabled bias leaks 1.015 nA at ff,
-125 °C, 0.665 V against its 1 nA budget, which is also listed.
+`signoff/pending`. The preset bench's disabled bias leaked 1.015 nA at ff,
+125 °C, 0.665 V against its 1 nA budget through the two rvt series switches
+NWC and NWP of pll_bias at 4 fins and 40 nm. Drawn at 6 fins and 80 nm they
+leak 0.847 nA there (`signoff sim signoff/pll.toml preset --corner ff --at
+temp=125 --at vdd=0.665`, schematic), and the sink current moves by under 0.2%.
 
 ## 7. Transistor loop
 
@@ -506,8 +512,7 @@ The ngspice CPU time of each bench run is generated by `tools/results.py` from `
 ## 9. Open items
 
 Every row and part not met or not built is listed with its reason in
-`signoff/pending`, which CI prints. The lock time is missed at ss
-(`doc/attempts/lock-time-ss.md`), the rows trimmed at one temperature end fail
+`signoff/pending`, which CI prints. The rows trimmed at one temperature end fail
 because the ring drifts over temperature (design review R3-1), and the noise,
 quadrature and flow benches are not built. The whole-transistor run
 (`make loop-full`) was stopped by the bench's 80 minute limit before it ended,

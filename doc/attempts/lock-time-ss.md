@@ -33,3 +33,51 @@ dynamics, which meet the bandwidth and peaking rows at every corner. The next
 attempts are a release preset nearer the lock point, estimated from the two
 trim counts (the preset can be held at V_lo or V_hi for a time that the counts
 give before the release), and a finer band step at ss.
+
+## Attempt 2: release from the preset nearest the lock estimate
+
+The controller now picks the release preset from the two trim counts. The lock
+point lies where the straight line through (V_lo, c_lo) and (V_hi, c_hi) reaches
+the target count 1024, at the fraction x = (1024 - c_lo)/Δcount of the way from
+V_lo to V_hi. The release holds V_lo when x < 1/4, V_hi when x > 3/4 and V_mid
+otherwise, so the charge that C1 still needs after the release comes from at
+most about 38 mV inside the trim span, where it came from up to 93 mV. This is
+the "lock estimate" of the plan's release step, built with the three levels
+that the preset already has. Two logic cases (release_from_v_hi and
+release_from_v_lo) check the choice with a straight ring whose lock point lies
+70 mV above and below V_mid, and every calibration case checks the level held
+in the release step against the counts.
+
+Before the change, runs of the model alone (the static parameter sets of the
+logic bench, started at each preset with three FB phases) gave the lock time's
+two parts at ss: with VCTRL started at the lock point itself the initial phase
+error alone takes 1.34 to 1.52 µs, and every 10 mV of distance adds about
+0.15 µs near the lock point (0.38 µs for each factor of e of distance further
+out). The nearest of the three levels gave at most 2.00 µs in that run.
+
+Run: the model bench at ss alone (`signoff sim signoff/pll.toml model --corner ss`),
+model with parameters from block simulations of the schematic, controller RTL
+in the loop.
+
+| N | Band | Lock point | Release from | Lock time |
+|---|---|---|---|---|
+| 8 | 11 | 0.370 V | V_mid | 1.896 µs |
+| 9 | 12 | 0.350 V | V_mid | 1.796 µs |
+| 10 | 13 | 0.311 V | V_mid | 1.744 µs |
+| 11 | 13 | 0.376 V | V_mid | 1.796 µs |
+| 12 | 14 | 0.304 V | V_mid | 1.900 µs |
+| 13 | 14 | 0.359 V | V_mid | 1.964 µs |
+| 14 | 14 | 0.426 V | V_hi | 1.904 µs |
+| 15 | 15 | 0.307 V | V_mid | 1.816 µs |
+| 16 | 15 | 0.357 V | V_mid | 1.872 µs |
+
+(The release level of each row follows from the line through its counts;
+N = 14, whose lock point lies beyond V_hi, is the only one at ss that leaves
+V_mid.) The worst is 1.964 µs at N = 13, which meets the 2 µs row with 36 ns to
+spare. Bandwidth and peaking do not change (5.51 to 9.41 MHz, 0.72 dB at ss).
+
+The margin is thin. The next lever, held back, is C1: the model alone at
+0.9 × C1 (65 pF) gives 1.80 µs at ss with the nearest preset, and raises the
+worst peaking at ff from 1.13 to 1.24 dB (0.85 × C1: 1.70 µs and 1.31 dB). It
+spends peaking margin that the mismatch rows of the trim will need, so it waits
+until those rows are built.

@@ -81,3 +81,11 @@ The margin is thin. The next lever, held back, is C1: the model alone at
 worst peaking at ff from 1.13 to 1.24 dB (0.85 × C1: 1.70 µs and 1.31 dB). It
 spends peaking margin that the mismatch rows of the trim will need, so it waits
 until those rows are built.
+
+At the crossing of ff with R and C at 1.2 (`signoff sim signoff/pll.toml model
+--corner ff --at res_scale=1.2 --at cap_scale=1.2`, model) the release from the
+nearest preset takes the worst lock time from 2.24 to 2.17 µs (N = 11, lock point
+24 mV above V_mid, released from V_mid). R·C1 is 1.44 times typical there, as at
+ss, and the lock points of six of the nine ratios lie 13 to 35 mV above V_mid,
+inside the middle half of the trim span. The crossing is not a row of CI and is
+listed in `signoff/pending`.

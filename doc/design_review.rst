@@ -109,12 +109,12 @@ The table lists each failing case with its severity and fix.
      - Trimmed at -40 °C and heated to 125 °C, a bias with I·R proportional to U_T raises pump current times R by 1.71, and the bandwidth leaves 10.8 MHz.
      - high
      - A threshold-difference beta multiplier whose I·R moves by under 3% from -40 to 125 °C, with the replica trim kept.
-     - Preset bench prints ibias_ir_drift_pct at every corner; drift bench rows drift_bandwidth_low, drift_bandwidth_high, drift_peaking and drift_window at ss and ff and both supply ends (pending: the ring drifts, R3-1).
+     - Preset bench prints ibias_ir_drift_pct at every corner; drift bench rows drift_bandwidth_low, drift_bandwidth_high, drift_peaking and drift_window at ss and ff and both supply ends (window and peaking met; bandwidth rows pending, R3-1).
    * - R2-4
      - Threshold mismatch of 20 mV for one fin gives about 11% sigma on the ratio of pump and preset currents with 16-fin mirrors, against a ±3% budget.
      - high
      - Mirror devices sized from the ratio budget, and pump, preset and bias benches run with fixed-seed offsets into the model's bandwidth rows.
-     - The bias outputs and preset mirrors use 256 to 384 fins (1.5% ratio sigma between the two bias outputs); the pump's unit sources still give 7 to 10%. The mismatch runs are pending (``mismatch-trim``).
+     - Mismatch bench (32 fixed seeds of ``delvtrand`` on bias, pump and presets) and its rows mismatch_bandwidth_low, mismatch_bandwidth_high and mismatch_peaking at tt and ss, all met; ratio sigma 3.22% at tt and 2.60% at ss (``mismatch-ratio``).
    * - B-1
      - The bias was drawn as a threshold-difference beta multiplier (an rvt diode against an slvt device) in place of the weak-inversion one, to meet R2-3. Its I·R drifts by under 3% from -40 to 125 °C.
      - medium
@@ -134,7 +134,7 @@ The table lists each failing case with its severity and fix.
      - The pump's unit sources give a ratio sigma of about 7% (UP) and 10% (DN) against the preset's I_t at code 14, computed from 20 mV for one fin, against the ±3% of the bandwidth budget.
      - high
      - Larger mirrors halve the sigma but double the static offset; the trade is still open.
-     - Pending: ``mismatch-trim``.
+     - Mismatch bench and rows as for R2-4; the pump's input chain was rebuilt and the bit sources alone give 2.4% (``mismatch-ratio``).
    * - B-5
      - The loop run with every block on transistors takes about 80 minutes a corner (6 ns of simulated time a minute), well past 30 minutes.
      - medium
@@ -144,12 +144,12 @@ The table lists each failing case with its severity and fix.
      - Calibrated cold and run hot at ss, 0.665 V, N = 16, band 14 reaches only 3.59 GHz at VDD - 0.2 V, so lock is lost; calibrated hot at ff and cooled, lock moves to 0.196 V where the loop gain is a fifth of its target. The ring moves 15 to 17% over temperature at a fixed VCTRL, against a half-window reach of 12%.
      - high
      - The ring's frequency at fixed VCTRL must move over the temperature range by less than what the fine range leaves after half a band step, and the top band steps must stay within the half-window reach.
-     - Drift bench rows of the project's configuration at ss and ff, both supply ends: still failing (no lock point for two or three ratios at ss); pending with the figures.
+     - Ring bench prints drift_pct, band_step_max_pct and half_window_reach_pct at every corner and crossing (3.3 to 3.9% drift; steps within the reach). Drift bench rows at ss and ff, both supply ends: window and peaking met, bandwidth rows missed because the ring's gain still falls 1.6 to 1.7 times when hot; pending after four recorded attempts (doc/attempts/ring-temperature.md).
    * - R3-2
      - The trim measures a secant over V_mid ± 75 mV of an S-shaped tuning curve: +11.7% against the slope at lock at tt, N = 16, and 20% under it on the foot of band 0 at ff, N = 8.
      - high
      - Halve the preset step with a longer count, and lower band 0 at ff.
-     - Model bench prints secant_error_max_pct at every corner and each ratio's secant over slope; not fixed yet (``secant-trim``).
+     - Model bench prints secant_error_max_pct at every corner and each ratio's secant over slope: 3.97% at tt and 4.89% at ss with the compensated ring, 29.5% at ff, N = 8 in band 0 (``secant-trim``).
    * - R3-3
      - A successive approximation that truncates K/Δcount loses up to 12.9% of the loop gain (6.89 becomes 6 at ff, N = 8).
      - medium
@@ -164,7 +164,7 @@ The table lists each failing case with its severity and fix.
      - The pump-to-I_t ratio is not matched: 7.4% and 11% sigma at code 9, about 8% on the loop gain.
      - high
      - Enlarge and degenerate the DC devices, or take the preset step from the pump's own sources.
-     - Not fixed yet (``mismatch-trim``).
+     - Pump input chain rebuilt (NDIN degenerated, separate UP and DN references); mismatch bench rows met at tt and ss; ratio sigma 3.22% at tt (``mismatch-ratio``).
    * - R3-6
      - The ten transistor cycles printed their count and correction sign, but a wrong count or a reversed correction still let the lock rows pass.
      - high

@@ -200,11 +200,9 @@ def drift_figures(cases):
     return figures
 
 
-def static_parameters(folder, temperature, corner):
-    """Ring, pump, presets and filter at one temperature, for the static analysis."""
+def block_parameters(folder, corner, tag, options=blocks.OPTIONS, **source):
+    """Ring, pump, presets and filter for the static analysis, with no PFD or counter timing."""
     vdd = spice.corner_parameter("vdd")
-    options = f"{blocks.OPTIONS}\n.temp {temperature:g}"
-    tag = f"drift_{'cold' if temperature < 0 else 'hot'}"
     volts, up, down, leak_on, leak_off = blocks.pump_tables(vdd, folder, options=options, tag=tag)
     v_mid, v_lo, v_hi, preset_ohm = blocks.preset_levels(folder, options=options, tag=tag)
     r, c1, c2 = blocks.filter_parameters(folder, options=options, tag=tag)
@@ -215,7 +213,14 @@ def static_parameters(folder, temperature, corner):
                       pfd_reset_s=None, pfd_skew_s=None, fb_delay_s=None,
                       ring_volts=levels, ring_hz=[curves[band] for band in range(BANDS)],
                       preset_volts={"mid": v_mid, "lo": v_lo, "hi": v_hi}, preset_ohm=preset_ohm,
-                      source={"corner": corner, "vdd": vdd, "temp": temperature})
+                      source={"corner": corner, "vdd": vdd, **source})
+
+
+def static_parameters(folder, temperature, corner):
+    """Ring, pump, presets and filter at one temperature."""
+    tag = f"drift_{'cold' if temperature < 0 else 'hot'}"
+    return block_parameters(folder, corner, tag, options=f"{blocks.OPTIONS}\n.temp {temperature:g}",
+                            temp=temperature)
 
 
 def drift_main(folder, corner):

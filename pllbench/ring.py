@@ -15,6 +15,7 @@ BANDS          = 16
 WINDOW_MARGIN  = 0.20       # V from each rail
 KVCO_STEP      = 0.025      # V either side of VDD/2
 TARGET_HZ      = 4.0e9
+DRIFT_TEMPS    = (-40, 125) # degC, where the drift at VDD/2 is read
 PHASE_LOAD     = "20f"      # next stage of each phase
 CLOCK_LOAD     = "1f"       # counter clock input, or its dummy on the other phases
 EN_START       = 50e-12
@@ -22,8 +23,9 @@ EN_EDGE        = 20e-12
 CTRL_EDGE      = 20e-12
 
 # Each run is sized from the slowest band frequencies expected at a process over
-# its supply, temperature and wire crossings. A run that ends with too few cycles
-# fails rather than report a figure.
+# its supply, temperature and wire crossings. A run whose windows hold too few
+# cycles is run once more, sized from the slowest cycle it showed, and fails only
+# if that run also falls short.
 SLOW_BAND15_HZ = 2.6e9      # at ss
 SLOW_STEP      = 0.267      # added period a band, relative to band 15
 PROCESS_SPEED  = {"ss": 1.0, "tt": 1.4, "ff": 1.8}
@@ -31,6 +33,8 @@ START_CYCLES   = 2.0        # growth from the equal-output state, longest in ban
 SETTLE_CYCLES  = 1.0
 MEASURE_CYCLES = 2.6
 POINTS_A_CYCLE = 120        # of the expected slowest cycle
+MAX_STEP       = 15e-12     # s; at 27 ps a slow band at ss, -40 C lost its time step
+STRETCH        = 0.8        # a second run plans for a cycle 1/STRETCH times the slowest one seen
 
 
 class BenchError(RuntimeError):
@@ -142,6 +146,31 @@ def kvco_ghz_per_v(f_low, f_high, step):
     return (f_high - f_low) / step / 1e9
 
 
+def drift_pct(cold, hot):
+    """Largest move of the frequency at VDD/2 between the temperature ends, in % of the lower of the two.
+
+    cold and hot map each band to its frequency at the cold and at the hot end.
+    """
+    if not cold or set(cold) != set(hot):
+        raise MeasureError("need the frequencies of the same bands at both temperature ends")
+    moves = []
+    for band in cold:
+        low, high = sorted((float(cold[band]), float(hot[band])))
+        if not low > 0:
+            raise MeasureError(f"band {band} has no frequency at one temperature end")
+        moves.append((high - low) / low * 100)
+    return max(moves)
+
+
+def slowest_cycle(time, volts, level, after):
+    """Longest interval between rising crossings after a time, or None with fewer than two of them."""
+    edges = crossings(time, volts, level, "rise")
+    edges = edges[edges > after]
+    if edges.size < 2:
+        return None
+    return float(np.max(np.diff(edges)))
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -158,15 +187,26 @@ def plan(band, levels, speed=1.0):
     for volts in levels:
         segments.append((volts, start + settle, start + length))
         start += length + CTRL_EDGE
-    return segments, start, period / POINTS_A_CYCLE
+    return segments, start, min(period / POINTS_A_CYCLE, MAX_STEP)
 
 
-def control_pwl(segments):
-    points = [(0.0, segments[0][0])]
-    for (volts, _, end), following in zip(segments, segments[1:] + [None]):
-        if following is not None:
-            points += [(end, volts), (end + CTRL_EDGE, following[0])]
-    return " ".join(f"{time:.4e} {volts:.4f}" for time, volts in points)
+def stretched_speed(band, speed, slowest):
+    """Speed of a second run, whose windows fit 1/STRETCH times the slowest cycle seen, or twice the first plan."""
+    if slowest is None:
+        return speed / 2
+    return speed * min(1.0, slow_period(band, speed) / slowest) * STRETCH
+
+
+def control_source(segments):
+    """Control voltage as a sum of tanh steps between the windows.
+
+    A PWL corner that lands within rounding of a time point stops ngspice with a
+    vanishing step while the ring runs, so the steps are smooth.
+    """
+    terms = [f"{segments[0][0]:.4f}"]
+    for (volts, _, end), (following, _, _) in zip(segments, segments[1:]):
+        terms.append(f"{following - volts:+.4f}*0.5*(1+tanh((time-{end + CTRL_EDGE / 2:.4e})/{CTRL_EDGE / 4:.3e}))")
+    return " ".join(terms)
 
 
 def deck(name, band, segments, stop, step, vdd, leakage=False):
@@ -179,7 +219,8 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         "Vbuf vddb 0 {vdd}",
         "",
         "* control voltage through the filter's series resistance",
-        f"Vctrl vcs 0 PWL({control_pwl(segments)})",
+        f"Bctrl vcb 0 V = {control_source(segments)}",
+        "Vctrl vcs vcb 0",
         "Rctrl vcs VCTRL 1k",
         "",
         "* enable edge through two kit inverters",
@@ -249,10 +290,9 @@ def leakage_amps(text):
 # Bench
 # ------------------------------------------------------------------------------
 
-def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options=""):
-    """Frequencies of one band at each control level, in the order run, with the run's waves and log."""
+def read_band(band, levels, vdd, waves, segments, speed):
+    """Frequency at each control level and the start delay of one run; BenchError where a window falls short."""
     level = vdd / 2
-    waves, segments, text = simulate(band, levels, vdd, folder, speed, leakage=leakage, name=name, options=options)
     time, clock = waves["time"], waves["v(ck0)"]
     try:
         delay = start_delay(time, clock, level, EN_START, segments[0][2])
@@ -268,7 +308,30 @@ def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None,
             found[round(volts, 4)] = window_frequency(time, clock, level, start, end)
         except MeasureError as error:
             raise BenchError(f"band {band} with VCTRL at {volts:.3f} V: {error}")
-    return found, delay, waves, segments, text
+    return found, delay
+
+
+def measure_band(band, levels, vdd, speed, run):
+    """(frequencies, start delay, waves, windows, log) of one band, from run(speed), which simulates it.
+
+    A band slower than the windows planned for it is run once more, with windows
+    sized from the slowest cycle that the first run showed.
+    """
+    waves, segments, text = run(speed)
+    try:
+        return (*read_band(band, levels, vdd, waves, segments, speed), waves, segments, text)
+    except BenchError as error:
+        slower = stretched_speed(band, speed, slowest_cycle(waves["time"], waves["v(ck0)"], vdd / 2, EN_START))
+        print(f"# {error}; run again with windows for {1 / slow_period(band, slower) / 1e9:.3f} GHz", flush=True)
+    waves, segments, text = run(slower)
+    return (*read_band(band, levels, vdd, waves, segments, slower), waves, segments, text)
+
+
+def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options=""):
+    """Frequencies of one band at each control level, in the order run, with the run's waves and log."""
+    def run(pace):
+        return simulate(band, levels, vdd, folder, pace, leakage=leakage, name=name, options=options)
+    return measure_band(band, levels, vdd, speed, run)
 
 
 def sweep(vdd, folder, speed):
@@ -292,6 +355,21 @@ def sweep(vdd, folder, speed):
     return table, max(starts), leakage
 
 
+def drift_frequencies(bands, vdd, folder, speed, f_mid, temperature):
+    """{end: {band: f at VDD/2}} at both temperature ends; the end that the corner runs at comes from its table."""
+    found = {}
+    for end in DRIFT_TEMPS:
+        found[end] = {}
+        for band in bands:
+            if abs(end - temperature) < 0.5:
+                found[end][band] = f_mid[band]
+                continue
+            name = f"drift_{'cold' if end < 0 else 'hot'}_band{band:02d}"
+            frequencies = band_frequencies(band, (vdd / 2,), vdd, folder, speed, name=name, options=f".temp {end:g}")[0]
+            found[end][band] = frequencies[round(vdd / 2, 4)]
+    return found
+
+
 def main():
     vdd = spice.corner_parameter("vdd")
     folder = spice.work_folder()
@@ -304,9 +382,13 @@ def main():
     chosen = nearest_band(f_mid)
 
     mid = vdd / 2
-    waves, segments, _ = simulate(chosen, (mid - KVCO_STEP, mid + KVCO_STEP), vdd, folder, speed, name="kvco")
-    f_low, f_high = (window_frequency(waves["time"], waves["v(ck0)"], vdd / 2, start, end)
-                     for _, start, end in segments)
+    found = band_frequencies(chosen, (mid - KVCO_STEP, mid + KVCO_STEP), vdd, folder, speed, name="kvco")[0]
+    f_low, f_high = found[round(mid - KVCO_STEP, 4)], found[round(mid + KVCO_STEP, 4)]
+
+    # Drift at VDD/2 between the temperature ends
+    drift_bands = sorted({0, chosen, BANDS - 1})
+    ends = drift_frequencies(drift_bands, vdd, folder, speed, f_mid, spice.corner_parameter("temp", 25))
+    cold, hot = (ends[end] for end in DRIFT_TEMPS)
 
     print("band  f_bottom  f_mid  f_top (GHz)")
     for band in range(BANDS):
@@ -321,6 +403,9 @@ def main():
     print(f"ring_power_mw = {table[chosen][3] * 1e3:.4f}")
     print(f"start_ns_max = {start_max * 1e9:.4f}")
     print(f"vctrl_leakage_na = {leakage * 1e9:.4f}")
+    for band in drift_bands:
+        print(f"# band {band:2d} at VDD/2: {cold[band] / 1e9:.4f} GHz at {DRIFT_TEMPS[0]} C, {hot[band] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
+    print(f"drift_pct = {drift_pct(cold, hot):.3f}")
     spice.print_cpu_time()
     return 0
 

@@ -16,8 +16,9 @@ class SimulationError(RuntimeError):
 
 
 # Every deck of the loop and model benches carries the same options. The shunt of
-# 10 GOhm on every node adds 35 pA at mid-rail, far under the pump's own leakage.
-OPTIONS = ".option rshunt=1e10"
+# 2 GOhm on every node adds 0.18 nA at mid-rail, under a tenth of the pump's own
+# leakage. At 10 GOhm the ring and counter found no operating point together at ff.
+OPTIONS = ".option rshunt=2e9"
 
 
 # Lines of an ngspice log that make its results worthless. ASAP7 runs can abort

@@ -61,7 +61,7 @@ C {lab_pin.sym} 1480 430 0 0 {name=l35 lab=NO}
 C {lab_pin.sym} 1440 460 0 0 {name=l36 lab=ENB}
 C {lab_pin.sym} 1480 490 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 1480 460 0 0 {name=l38 lab=VSS}
-T {EN low: output gates to VSS, 4 fins for the 3.8 pF of the sink gates} 1500 500 0 0 0.2 0.2 {}
+T {EN low: output gates to VSS, 4 fins for the 15 pF of the sink gates} 1500 500 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1880 460 0 0 {name=NPS model=pmos_rvt l=200n nfin=1}
 C {lab_pin.sym} 1900 430 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1860 460 0 0 {name=l40 lab=ENB}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1020 720 0 0 {name=l56 lab=PB}
 C {lab_pin.sym} 1060 750 0 0 {name=l57 lab=NO}
 C {lab_pin.sym} 1060 720 0 0 {name=l58 lab=VDD}
 T {copy of the core current into the output diode} 1080 760 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1460 720 0 0 {name=NNO model=nmos_lvt l=2u nfin=256}
+C {sym/nfet.sym} 1460 720 0 0 {name=NNO model=nmos_lvt l=2u nfin=1024}
 C {lab_pin.sym} 1480 690 0 0 {name=l59 lab=NO}
 C {lab_pin.sym} 1440 720 0 0 {name=l60 lab=NO}
 C {lab_pin.sym} 1480 750 0 0 {name=l61 lab=NSO}
@@ -102,12 +102,12 @@ C {sym/res.sym} 1880 720 0 0 {name=RSO value="\{5k*res_scale\}"}
 C {lab_pin.sym} 1880 690 0 0 {name=l63 lab=NSO}
 C {lab_pin.sym} 1880 750 0 0 {name=l64 lab=VSS}
 T {degeneration, 50 mV at 10 uA} 1920 760 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2300 720 0 0 {name=NNC model=nmos_lvt l=2u nfin=256}
+C {sym/nfet.sym} 2300 720 0 0 {name=NNC model=nmos_lvt l=2u nfin=1024}
 C {lab_pin.sym} 2320 690 0 0 {name=l65 lab=XC}
 C {lab_pin.sym} 2280 720 0 0 {name=l66 lab=NO}
 C {lab_pin.sym} 2320 750 0 0 {name=l67 lab=NSC}
 C {lab_pin.sym} 2320 720 0 0 {name=l68 lab=VSS}
-T {IBN_CP sink: 256 fins, 2u and 50 mV degeneration give gm/I near 9 /V, 1.1% sigma} 2340 760 0 0 0.2 0.2 {}
+T {IBN_CP sink: 1024 fins at 2u and 50 mV degeneration give 0.7% sigma, which the pump-to-I_t ratio needs; degeneration beyond 50 mV would leave under 0.14 V across NNC at ss} 2340 760 0 0 0.2 0.2 {}
 C {sym/res.sym} 200 980 0 0 {name=RSC value="\{5k*res_scale\}"}
 C {lab_pin.sym} 200 950 0 0 {name=l69 lab=NSC}
 C {lab_pin.sym} 200 1010 0 0 {name=l70 lab=VSS}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 600 980 0 0 {name=l72 lab=EN}
 C {lab_pin.sym} 640 1010 0 0 {name=l73 lab=XC}
 C {lab_pin.sym} 640 980 0 0 {name=l74 lab=VSS}
 T {rvt series switch, 6 fins at 80n: 0.85 nA with EN low at ff, 125 C, 0.665 V, where 4 fins at 40n gave 1.02 nA; drops 90 to 125 mV at 10 uA, which moves the sink current under 0.2%} 660 1020 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1040 980 0 0 {name=NNP model=nmos_lvt l=2u nfin=256}
+C {sym/nfet.sym} 1040 980 0 0 {name=NNP model=nmos_lvt l=2u nfin=1024}
 C {lab_pin.sym} 1060 950 0 0 {name=l75 lab=XP}
 C {lab_pin.sym} 1020 980 0 0 {name=l76 lab=NO}
 C {lab_pin.sym} 1060 1010 0 0 {name=l77 lab=NSP}
@@ -141,4 +141,4 @@ C {opin.sym} -300 -140 0 0 {name=p4 lab=IBN_CP}
 C {opin.sym} -300 -120 0 0 {name=p5 lab=IBN_PRE}
 T {Threshold-difference beta multiplier: I*RB = Vgs(NN1, rvt) - Vgs(NN2, slvt), a work-function step, so the output current times RB moves under 3% over -40 to 125 C} -300 60 0 0 0.25 0.25 {}
 T {IBN_CP and IBN_PRE each sink 10 uA into a diode-connected PMOS of the receiving block} -300 100 0 0 0.25 0.25 {}
-T {Expected ratio sigma of IBN_CP to IBN_PRE: 1.5% (20 mV/sqrt(nfin) threshold offsets, 40 fixed seeds)} -300 140 0 0 0.25 0.25 {}
+T {Ratio sigma of IBN_CP to IBN_PRE: 1.0% from NNC and NNP at 1024 fins, where 256 fins gave 1.8% (20 mV/sqrt(nfin) threshold offsets, first-order sensitivities at tt)} -300 140 0 0 0.25 0.25 {}

@@ -19,65 +19,129 @@ C {ipin.sym} -400 -100 0 0 {name=p11 lab=T3}
 C {ipin.sym} -400 -80 0 0 {name=p12 lab=T4}
 C {iopin.sym} -400 -60 0 0 {name=p13 lab=IBN}
 C {iopin.sym} -400 -40 0 0 {name=p14 lab=VCTRL}
-T {Bias: PMOS diode on IBN (4 units), NMOS branch of 8 units} -20 -95 0 0 0.22 0.22 {}
-T {Ratio sigma at tt, 20 mV for one fin over sqrt(nfin): UP at code 14 is 7%, DN is 10%. Larger mirrors (l=320n, 20 fins a unit: 5% and 7%) doubled the source-node charge and the static offset.} -20 -160 0 0 0.2 0.2 {}
+T {Bias: IBN into a long degenerated diode, copied 8 times into the UP reference (NDIO) and the DN reference (NNDIO), 32 units each} -20 -455 0 0 0.22 0.22 {}
+T {Sigma of the code-9 current against the preset step, 20 mV for one fin over sqrt(nfin): 3.2% at tt and 2.6% at ss over 32 fixed seeds. With IBN on a 40-fin diode shared by UP and DN it was 4.9% at tt, 65% of the variance in NDIO, NCPY and NNDIO; the chain now holds a quarter and the bit sources half.} -20 -420 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 -200 0 0 {name=NRDI model=pmos_rvt l=40n nfin=16}
+C {lab_pin.sym} 20 -230 0 0 {name=l578 lab=VDD}
+C {lab_pin.sym} 20 -170 0 0 {name=l579 lab=DSI}
+C {lab_pin.sym} -20 -200 0 0 {name=l580 lab=VSS}
+C {lab_pin.sym} 20 -200 0 0 {name=l581 lab=VDD}
+T {replica of NRC at an eighth of its current, 10 mV} -30 -155 0 0 0.15 0.15 {}
+C {sym/res.sym} 260 -200 0 0 {name=RDIN value="\{5k*res_scale\}"}
+C {lab_pin.sym} 260 -230 0 0 {name=l582 lab=DSI}
+C {lab_pin.sym} 260 -170 0 0 {name=l583 lab=SDI}
+T {degeneration, 50 mV at 10 uA} 280 -155 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 -200 0 0 {name=NDIN model=pmos_lvt l=2u nfin=512}
+C {lab_pin.sym} 540 -230 0 0 {name=l584 lab=SDI}
+C {lab_pin.sym} 540 -170 0 0 {name=l585 lab=IBN}
+C {lab_pin.sym} 500 -200 0 0 {name=l586 lab=IBN}
+C {lab_pin.sym} 540 -200 0 0 {name=l587 lab=VDD}
+T {input diode: its offset reaches UP and DN alike, so 512 fins at 2u} 490 -155 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 780 -200 0 0 {name=NRU model=pmos_rvt l=40n nfin=16}
+C {lab_pin.sym} 800 -230 0 0 {name=l588 lab=VDD}
+C {lab_pin.sym} 800 -170 0 0 {name=l589 lab=DSU}
+C {lab_pin.sym} 760 -200 0 0 {name=l590 lab=VSS}
+C {lab_pin.sym} 800 -200 0 0 {name=l591 lab=VDD}
+T {replica of NRC, as NRDI} 750 -155 0 0 0.15 0.15 {}
+C {sym/res.sym} 1040 -200 0 0 {name=RCU value="\{5k*res_scale\}"}
+C {lab_pin.sym} 1040 -230 0 0 {name=l592 lab=DSU}
+C {lab_pin.sym} 1040 -170 0 0 {name=l593 lab=SCU}
+T {degeneration, as RDIN} 1060 -155 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 -200 0 0 {name=NCU model=pmos_lvt l=2u nfin=512}
+C {lab_pin.sym} 1320 -230 0 0 {name=l594 lab=SCU}
+C {lab_pin.sym} 1320 -170 0 0 {name=l595 lab=NB}
+C {lab_pin.sym} 1280 -200 0 0 {name=l596 lab=IBN}
+C {lab_pin.sym} 1320 -200 0 0 {name=l597 lab=VDD}
+T {UP feed: NDIN copied once} 1270 -155 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 -200 0 0 {name=NNB model=nmos_lvt l=2u nfin=256}
+C {lab_pin.sym} 1580 -230 0 0 {name=l598 lab=NB}
+C {lab_pin.sym} 1580 -170 0 0 {name=l599 lab=SNB}
+C {lab_pin.sym} 1540 -200 0 0 {name=l600 lab=NB}
+C {lab_pin.sym} 1580 -200 0 0 {name=l601 lab=VSS}
+T {UP feed diode, 256 fins at 2u} 1530 -155 0 0 0.15 0.15 {}
+C {sym/res.sym} 1820 -200 0 0 {name=RNB value="\{10k*res_scale\}"}
+C {lab_pin.sym} 1820 -230 0 0 {name=l602 lab=SNB}
+C {lab_pin.sym} 1820 -170 0 0 {name=l603 lab=VSS}
+T {degeneration, 100 mV at 10 uA} 1840 -155 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 0 0 0 {name=NENIp model=pmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ENB}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=EN}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l604 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l605 lab=ENB}
+C {lab_pin.sym} -20 0 0 0 {name=l606 lab=EN}
+C {lab_pin.sym} 20 0 0 0 {name=l607 lab=VDD}
 T {enable complement} -30 45 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 260 0 0 0 {name=NENIn model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=ENB}
-C {lab_pin.sym} 280 30 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=EN}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
-C {sym/pfet.sym} 520 0 0 0 {name=NRD model=pmos_rvt l=40n nfin=4}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 540 30 0 0 {name=l10 lab=DSW}
-C {lab_pin.sym} 500 0 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VDD}
-T {switch replica: 1 fin a unit, as in every bit} 490 45 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 780 0 0 0 {name=NDIO model=pmos_lvt l=160n nfin=40}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=DSW}
-C {lab_pin.sym} 800 30 0 0 {name=l14 lab=IBN}
-C {lab_pin.sym} 760 0 0 0 {name=l15 lab=IBN}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
-T {diode: 4 units, 250 nA a fin, gm/Id 20 at tt} 750 45 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 1040 0 0 0 {name=NRC model=pmos_rvt l=40n nfin=8}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 1060 30 0 0 {name=l18 lab=CSW}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=ENB}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VDD}
-C {sym/pfet.sym} 1300 0 0 0 {name=NCPY model=pmos_lvt l=160n nfin=81}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=CSW}
-C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=BN}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=IBN}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
-T {copy: 8 units plus 1 fin, which cancels a 1% DN deficit} 1270 45 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1560 0 0 0 {name=NNDIO model=nmos_lvt l=320n nfin=40}
-C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=BN}
-C {lab_pin.sym} 1580 30 0 0 {name=l26 lab=NSWD}
-C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=BN}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
-T {NMOS diode: 8 units, gm/Id 17 at tt} 1530 45 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1820 0 0 0 {name=NRN model=nmos_rvt l=40n nfin=8}
-C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=NSWD}
-C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VSS}
-T {switch replica, always on as NRD, so NSWD is held when EN is low} 1790 45 0 0 0.15 0.15 {}
+C {lab_pin.sym} 280 -30 0 0 {name=l608 lab=ENB}
+C {lab_pin.sym} 280 30 0 0 {name=l609 lab=VSS}
+C {lab_pin.sym} 240 0 0 0 {name=l610 lab=EN}
+C {lab_pin.sym} 280 0 0 0 {name=l611 lab=VSS}
+T {enable complement} 230 45 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 0 0 0 {name=NRC model=pmos_rvt l=40n nfin=128}
+C {lab_pin.sym} 540 -30 0 0 {name=l612 lab=VDD}
+C {lab_pin.sym} 540 30 0 0 {name=l613 lab=CSW}
+C {lab_pin.sym} 500 0 0 0 {name=l614 lab=ENB}
+C {lab_pin.sym} 540 0 0 0 {name=l615 lab=VDD}
+T {enable switch: 128 fins drop 10 mV at 80 uA} 490 45 0 0 0.15 0.15 {}
+C {sym/res.sym} 780 0 0 0 {name=RCD value="\{611*res_scale\}"}
+C {lab_pin.sym} 780 -30 0 0 {name=l616 lab=CSW}
+C {lab_pin.sym} 780 30 0 0 {name=l617 lab=SCD}
+T {degeneration, 50 mV, scaled with NCD} 800 45 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 0 0 0 {name=NCD model=pmos_lvt l=2u nfin=4190}
+C {lab_pin.sym} 1060 -30 0 0 {name=l618 lab=SCD}
+C {lab_pin.sym} 1060 30 0 0 {name=l619 lab=BN}
+C {lab_pin.sym} 1020 0 0 0 {name=l620 lab=IBN}
+C {lab_pin.sym} 1060 0 0 0 {name=l621 lab=VDD}
+T {DN feed: 4190 fins with 611 ohm, 8.18 x NDIN, 82 uA into NNDIO; the extra 2.3% holds the ratio as NNS does and keeps DN within 1% of UP} 1010 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1300 0 0 0 {name=NNDIO model=nmos_lvt l=320n nfin=160}
+C {lab_pin.sym} 1320 -30 0 0 {name=l622 lab=BN}
+C {lab_pin.sym} 1320 30 0 0 {name=l623 lab=NSWD}
+C {lab_pin.sym} 1280 0 0 0 {name=l624 lab=BN}
+C {lab_pin.sym} 1320 0 0 0 {name=l625 lab=VSS}
+T {DN reference: 32 units at 500 nA a fin} 1270 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1560 0 0 0 {name=NRN model=nmos_rvt l=40n nfin=32}
+C {lab_pin.sym} 1580 -30 0 0 {name=l626 lab=NSWD}
+C {lab_pin.sym} 1580 30 0 0 {name=l627 lab=VSS}
+C {lab_pin.sym} 1540 0 0 0 {name=l628 lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l629 lab=VSS}
+T {switch replica, 1 fin a unit, always on} 1530 45 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1820 0 0 0 {name=NNS model=nmos_lvt l=2u nfin=2085}
+C {lab_pin.sym} 1840 -30 0 0 {name=l630 lab=BP}
+C {lab_pin.sym} 1840 30 0 0 {name=l631 lab=SNS}
+C {lab_pin.sym} 1800 0 0 0 {name=l632 lab=NB}
+C {lab_pin.sym} 1840 0 0 0 {name=l633 lab=VSS}
+T {UP feed: 2085 fins against 256 with 1.228k against 10k, 8.14 x NNB, 81 uA out of NDIO; the extra 1.8% holds the pump-to-I_t ratio of the earlier chain, which the drain voltages of NCU and of the preset copies lower by 2%} 1790 45 0 0 0.15 0.15 {}
+C {sym/res.sym} 2080 0 0 0 {name=RNS value="\{1.228k*res_scale\}"}
+C {lab_pin.sym} 2080 -30 0 0 {name=l634 lab=SNS}
+C {lab_pin.sym} 2080 30 0 0 {name=l635 lab=VSS}
+T {degeneration, 100 mV, scaled with NNS} 2100 45 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 200 0 0 {name=NRD model=pmos_rvt l=40n nfin=32}
+C {lab_pin.sym} 540 170 0 0 {name=l636 lab=VDD}
+C {lab_pin.sym} 540 230 0 0 {name=l637 lab=DSW}
+C {lab_pin.sym} 500 200 0 0 {name=l638 lab=VSS}
+C {lab_pin.sym} 540 200 0 0 {name=l639 lab=VDD}
+T {switch replica: 1 fin a unit, as in every bit} 490 245 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 780 200 0 0 {name=NDIO model=pmos_lvt l=160n nfin=320}
+C {lab_pin.sym} 800 170 0 0 {name=l640 lab=DSW}
+C {lab_pin.sym} 800 230 0 0 {name=l641 lab=BP}
+C {lab_pin.sym} 760 200 0 0 {name=l642 lab=BP}
+C {lab_pin.sym} 800 200 0 0 {name=l643 lab=VDD}
+T {UP reference: 32 units at 250 nA a fin} 750 245 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1040 200 0 0 {name=NCBP model=nmos_lvt l=1u nfin=340}
+C {lab_pin.sym} 1060 170 0 0 {name=l644 lab=VSS}
+C {lab_pin.sym} 1060 230 0 0 {name=l645 lab=VSS}
+C {lab_pin.sym} 1020 200 0 0 {name=l646 lab=BP}
+C {lab_pin.sym} 1060 200 0 0 {name=l647 lab=VSS}
+T {gate capacitor on the UP reference, about 0.5 pF: the stiffer references moved the static offset up by 0.9 ps, and this brings it back to 3.3 ps at tt} 1010 245 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 0 200 0 0 {name=NBNOFF model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 20 170 0 0 {name=l33 lab=BN}
-C {lab_pin.sym} 20 230 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} -20 200 0 0 {name=l35 lab=ENB}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 20 170 0 0 {name=l648 lab=BN}
+C {lab_pin.sym} 20 230 0 0 {name=l649 lab=VSS}
+C {lab_pin.sym} -20 200 0 0 {name=l650 lab=ENB}
+C {lab_pin.sym} 20 200 0 0 {name=l651 lab=VSS}
 T {holds BN low when off} -30 245 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 260 200 0 0 {name=NCSWOFF model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 280 170 0 0 {name=l461 lab=CSW}
-C {lab_pin.sym} 280 230 0 0 {name=l462 lab=VSS}
-C {lab_pin.sym} 240 200 0 0 {name=l463 lab=ENB}
-C {lab_pin.sym} 280 200 0 0 {name=l464 lab=VSS}
+C {lab_pin.sym} 280 170 0 0 {name=l652 lab=CSW}
+C {lab_pin.sym} 280 230 0 0 {name=l653 lab=VSS}
+C {lab_pin.sym} 240 200 0 0 {name=l654 lab=ENB}
+C {lab_pin.sym} 280 200 0 0 {name=l655 lab=VSS}
 T {holds CSW low when off, 1 fin} 230 245 0 0 0.15 0.15 {}
 T {Off levels: an off bit holds SPM and SNM on the far rails, which cuts its mirrors off from VCTRL, and its dummy source nodes on their own rails. An on bit's SPM and SNM float between pulses, because parking them on VCTRL made the static offset follow VCTRL.} 2060 305 0 0 0.2 0.2 {}
 T {Bit 0: weight 1} -20 305 0 0 0.22 0.22 {}
@@ -114,12 +178,12 @@ C {lab_pin.sym} 1280 400 0 0 {name=l59 lab=EB0}
 C {lab_pin.sym} 1320 400 0 0 {name=l60 lab=VSS}
 C {sym/nfet.sym} 1560 400 0 0 {name=NTP0n model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1580 370 0 0 {name=l61 lab=GP0}
-C {lab_pin.sym} 1580 430 0 0 {name=l62 lab=IBN}
+C {lab_pin.sym} 1580 430 0 0 {name=l62 lab=BP}
 C {lab_pin.sym} 1540 400 0 0 {name=l63 lab=E0}
 C {lab_pin.sym} 1580 400 0 0 {name=l64 lab=VSS}
 T {gate to BP} 1530 445 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1820 400 0 0 {name=NTP0p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1840 370 0 0 {name=l65 lab=IBN}
+C {lab_pin.sym} 1840 370 0 0 {name=l65 lab=BP}
 C {lab_pin.sym} 1840 430 0 0 {name=l66 lab=GP0}
 C {lab_pin.sym} 1800 400 0 0 {name=l67 lab=EB0}
 C {lab_pin.sym} 1840 400 0 0 {name=l68 lab=VDD}
@@ -258,12 +322,12 @@ C {lab_pin.sym} 1280 1000 0 0 {name=l139 lab=EB1}
 C {lab_pin.sym} 1320 1000 0 0 {name=l140 lab=VSS}
 C {sym/nfet.sym} 1560 1000 0 0 {name=NTP1n model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1580 970 0 0 {name=l141 lab=GP1}
-C {lab_pin.sym} 1580 1030 0 0 {name=l142 lab=IBN}
+C {lab_pin.sym} 1580 1030 0 0 {name=l142 lab=BP}
 C {lab_pin.sym} 1540 1000 0 0 {name=l143 lab=E1}
 C {lab_pin.sym} 1580 1000 0 0 {name=l144 lab=VSS}
 T {gate to BP} 1530 1045 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1820 1000 0 0 {name=NTP1p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1840 970 0 0 {name=l145 lab=IBN}
+C {lab_pin.sym} 1840 970 0 0 {name=l145 lab=BP}
 C {lab_pin.sym} 1840 1030 0 0 {name=l146 lab=GP1}
 C {lab_pin.sym} 1800 1000 0 0 {name=l147 lab=EB1}
 C {lab_pin.sym} 1840 1000 0 0 {name=l148 lab=VDD}
@@ -398,12 +462,12 @@ C {lab_pin.sym} 1280 1600 0 0 {name=l219 lab=EB2}
 C {lab_pin.sym} 1320 1600 0 0 {name=l220 lab=VSS}
 C {sym/nfet.sym} 1560 1600 0 0 {name=NTP2n model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1580 1570 0 0 {name=l221 lab=GP2}
-C {lab_pin.sym} 1580 1630 0 0 {name=l222 lab=IBN}
+C {lab_pin.sym} 1580 1630 0 0 {name=l222 lab=BP}
 C {lab_pin.sym} 1540 1600 0 0 {name=l223 lab=E2}
 C {lab_pin.sym} 1580 1600 0 0 {name=l224 lab=VSS}
 T {gate to BP} 1530 1645 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1820 1600 0 0 {name=NTP2p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1840 1570 0 0 {name=l225 lab=IBN}
+C {lab_pin.sym} 1840 1570 0 0 {name=l225 lab=BP}
 C {lab_pin.sym} 1840 1630 0 0 {name=l226 lab=GP2}
 C {lab_pin.sym} 1800 1600 0 0 {name=l227 lab=EB2}
 C {lab_pin.sym} 1840 1600 0 0 {name=l228 lab=VDD}
@@ -538,12 +602,12 @@ C {lab_pin.sym} 1280 2200 0 0 {name=l299 lab=EB3}
 C {lab_pin.sym} 1320 2200 0 0 {name=l300 lab=VSS}
 C {sym/nfet.sym} 1560 2200 0 0 {name=NTP3n model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1580 2170 0 0 {name=l301 lab=GP3}
-C {lab_pin.sym} 1580 2230 0 0 {name=l302 lab=IBN}
+C {lab_pin.sym} 1580 2230 0 0 {name=l302 lab=BP}
 C {lab_pin.sym} 1540 2200 0 0 {name=l303 lab=E3}
 C {lab_pin.sym} 1580 2200 0 0 {name=l304 lab=VSS}
 T {gate to BP} 1530 2245 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1820 2200 0 0 {name=NTP3p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1840 2170 0 0 {name=l305 lab=IBN}
+C {lab_pin.sym} 1840 2170 0 0 {name=l305 lab=BP}
 C {lab_pin.sym} 1840 2230 0 0 {name=l306 lab=GP3}
 C {lab_pin.sym} 1800 2200 0 0 {name=l307 lab=EB3}
 C {lab_pin.sym} 1840 2200 0 0 {name=l308 lab=VDD}
@@ -678,12 +742,12 @@ C {lab_pin.sym} 1280 2800 0 0 {name=l379 lab=EB4}
 C {lab_pin.sym} 1320 2800 0 0 {name=l380 lab=VSS}
 C {sym/nfet.sym} 1560 2800 0 0 {name=NTP4n model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1580 2770 0 0 {name=l381 lab=GP4}
-C {lab_pin.sym} 1580 2830 0 0 {name=l382 lab=IBN}
+C {lab_pin.sym} 1580 2830 0 0 {name=l382 lab=BP}
 C {lab_pin.sym} 1540 2800 0 0 {name=l383 lab=E4}
 C {lab_pin.sym} 1580 2800 0 0 {name=l384 lab=VSS}
 T {gate to BP} 1530 2845 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1820 2800 0 0 {name=NTP4p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1840 2770 0 0 {name=l385 lab=IBN}
+C {lab_pin.sym} 1840 2770 0 0 {name=l385 lab=BP}
 C {lab_pin.sym} 1840 2830 0 0 {name=l386 lab=GP4}
 C {lab_pin.sym} 1800 2800 0 0 {name=l387 lab=EB4}
 C {lab_pin.sym} 1840 2800 0 0 {name=l388 lab=VDD}

@@ -44,43 +44,43 @@ C {sym/res.sym} 200 460 0 0 {name=RPM value="\{3k*res_scale\}"}
 C {lab_pin.sym} 200 430 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 200 490 0 0 {name=l26 lab=SPM}
 T {degeneration, 30 mV at 10 uA} 240 500 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 620 460 0 0 {name=NPM model=pmos_lvt l=2u nfin=256}
+C {sym/pfet.sym} 620 460 0 0 {name=NPM model=pmos_lvt l=4u nfin=1024}
 C {lab_pin.sym} 640 430 0 0 {name=l27 lab=SPM}
 C {lab_pin.sym} 600 460 0 0 {name=l28 lab=IBN}
 C {lab_pin.sym} 640 490 0 0 {name=l29 lab=IBN}
 C {lab_pin.sym} 640 460 0 0 {name=l30 lab=VDD}
-T {diode on IBN: 256 fins, 2u, 30 mV degeneration; fins rather than degeneration keep the mirror matched with 0.2 V of drain headroom} 660 500 0 0 0.2 0.2 {}
+T {diode on IBN: 1024 fins at 4u, 30 mV degeneration; its offset is the whole step's, and fins rather than degeneration keep the mirror matched with 0.2 V of drain headroom; at 2u the copies' drain voltages added 2% to the step} 660 500 0 0 0.2 0.2 {}
 C {sym/res.sym} 1040 460 0 0 {name=RPT value="\{2k*res_scale\}"}
 C {lab_pin.sym} 1040 430 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1040 490 0 0 {name=l32 lab=SPT}
 T {degeneration, 30 mV at 15 uA} 1080 500 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1460 460 0 0 {name=NPT model=pmos_lvt l=2u nfin=384}
+C {sym/pfet.sym} 1460 460 0 0 {name=NPT model=pmos_lvt l=4u nfin=1536}
 C {lab_pin.sym} 1480 430 0 0 {name=l33 lab=SPT}
 C {lab_pin.sym} 1440 460 0 0 {name=l34 lab=IBN}
 C {lab_pin.sym} 1480 490 0 0 {name=l35 lab=TP}
 C {lab_pin.sym} 1480 460 0 0 {name=l36 lab=VDD}
-T {push source: 3/2 of NPM, 15 uA} 1500 500 0 0 0.2 0.2 {}
+T {push source: 3/2 of NPM, 15 uA, 1536 fins at 4u for matching} 1500 500 0 0 0.2 0.2 {}
 C {sym/res.sym} 1880 460 0 0 {name=RPC value="\{2k*res_scale\}"}
 C {lab_pin.sym} 1880 430 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1880 490 0 0 {name=l38 lab=SPC}
 T {degeneration, 30 mV at 15 uA} 1920 500 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2300 460 0 0 {name=NPC model=pmos_lvt l=2u nfin=384}
+C {sym/pfet.sym} 2300 460 0 0 {name=NPC model=pmos_lvt l=4u nfin=1536}
 C {lab_pin.sym} 2320 430 0 0 {name=l39 lab=SPC}
 C {lab_pin.sym} 2280 460 0 0 {name=l40 lab=IBN}
 C {lab_pin.sym} 2320 490 0 0 {name=l41 lab=NM}
 C {lab_pin.sym} 2320 460 0 0 {name=l42 lab=VDD}
-T {copy for the pull path: 3/2 of NPM, 15 uA} 2340 500 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 200 720 0 0 {name=NNM model=nmos_lvt l=2u nfin=384}
+T {copy for the pull path: 3/2 of NPM, 15 uA, 1536 fins at 4u for matching} 2340 500 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 200 720 0 0 {name=NNM model=nmos_lvt l=4u nfin=1536}
 C {lab_pin.sym} 220 690 0 0 {name=l43 lab=NM}
 C {lab_pin.sym} 180 720 0 0 {name=l44 lab=NM}
 C {lab_pin.sym} 220 750 0 0 {name=l45 lab=SNM}
 C {lab_pin.sym} 220 720 0 0 {name=l46 lab=VSS}
-T {pull mirror diode, 15 uA} 240 760 0 0 0.2 0.2 {}
+T {pull mirror diode, 15 uA, 1536 fins at 4u for matching} 240 760 0 0 0.2 0.2 {}
 C {sym/res.sym} 620 720 0 0 {name=RNM value="\{2k*res_scale\}"}
 C {lab_pin.sym} 620 690 0 0 {name=l47 lab=SNM}
 C {lab_pin.sym} 620 750 0 0 {name=l48 lab=VSS}
 T {degeneration, 30 mV at 15 uA} 660 760 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1040 720 0 0 {name=NNT model=nmos_lvt l=2u nfin=384}
+C {sym/nfet.sym} 1040 720 0 0 {name=NNT model=nmos_lvt l=4u nfin=1536}
 C {lab_pin.sym} 1060 690 0 0 {name=l49 lab=TN}
 C {lab_pin.sym} 1020 720 0 0 {name=l50 lab=NM}
 C {lab_pin.sym} 1060 750 0 0 {name=l51 lab=SNT}
@@ -143,4 +143,4 @@ C {ipin.sym} -300 -100 0 0 {name=p6 lab=SEL_HI}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=VCTRL}
 T {V_mid = VDD/2 through 5k (RT parallel RD); SEL_HI pushes and SEL_LO pulls I_t = 1.5 x IBN = 15 uA, giving V_mid +/- 75 mV} -300 60 0 0 0.25 0.25 {}
 T {The divider stays on with EN low, so the open switch sees at most 0.13 V across it and leaks little into VCTRL} -300 100 0 0 0.25 0.25 {}
-T {Expected sigma of the preset step against the IBN current: 1.3% from the push path and 0.9% from the pull path (40 fixed seeds)} -300 140 0 0 0.25 0.25 {}
+T {Sigma of the preset step against the IBN current: 1.0% with the mirrors at 4u and four times the fins, where they gave 1.8% (20 mV/sqrt(nfin) threshold offsets, first-order sensitivities at tt)} -300 140 0 0 0.25 0.25 {}

@@ -16,24 +16,133 @@ C {opin.sym} -800 -540 0 0 {name=p9 lab=PH0}
 C {opin.sym} -800 -520 0 0 {name=p10 lab=PH90}
 C {opin.sym} -800 -500 0 0 {name=p11 lab=PH180}
 C {opin.sym} -800 -480 0 0 {name=p12 lab=PH270}
+T {Tail current: a threshold-difference reference and a follower V-to-I, summed in one diode and mirrored into the tail} 0 -1480 0 0 0.3 0.3 {}
+T {At a fixed tail current the ring slows by 8 to 17% from -40 to 125 C, because its devices run above their zero-temperature-coefficient point. The follower's Vgs falls by about 50 mV over that range, which adds the tail current that cancels it.} 0 -1440 0 0 0.2 0.2 {}
+T {Both parts are set by resistors and threshold differences, so the tail current does not follow VDD; the frequency moves with VDD only through VDD/2, where the loop is trimmed.} 0 -1410 0 0 0.2 0.2 {}
+T {The reference and the follower stay on with EN low (about 35 uA), so that the tail is up within a nanosecond of EN. EN only closes NSW and releases ND.} 0 -1380 0 0 0.2 0.2 {}
+T {Flicker noise: every always-on device of the reference and the V-to-I is 80n to 500n long; the tail and its diode stay at 40n, twice the minimum, since at 80n the tail would hang 1040 fins on VGM.} 0 -1350 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 -1200 0 0 {name=NBP1 model=pmos_lvt l=500n nfin=32}
+C {lab_pin.sym} 420 -1230 0 0 {name=lt1 lab=VDD}
+C {lab_pin.sym} 380 -1200 0 0 {name=lt2 lab=PB}
+C {lab_pin.sym} 420 -1170 0 0 {name=lt3 lab=NA}
+C {lab_pin.sym} 420 -1200 0 0 {name=lt4 lab=VDD}
+T {reference mirror, equal to NBP2} 470 -1210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 -1200 0 0 {name=NBP2 model=pmos_lvt l=500n nfin=32}
+C {lab_pin.sym} 20 -1230 0 0 {name=lt5 lab=VDD}
+C {lab_pin.sym} -20 -1200 0 0 {name=lt6 lab=PB}
+C {lab_pin.sym} 20 -1170 0 0 {name=lt7 lab=PB}
+C {lab_pin.sym} 20 -1200 0 0 {name=lt8 lab=VDD}
+T {reference mirror diode, 32 fins at 500n as in the bias cell} 70 -1210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 -1200 0 0 {name=NBP3 model=pmos_lvt l=500n nfin=64}
+C {lab_pin.sym} 820 -1230 0 0 {name=lt9 lab=VDD}
+C {lab_pin.sym} 780 -1200 0 0 {name=lt10 lab=PB}
+C {lab_pin.sym} 820 -1170 0 0 {name=lt11 lab=NDS}
+C {lab_pin.sym} 820 -1200 0 0 {name=lt12 lab=VDD}
+T {fixed part: twice the reference, 20 uA} 870 -1210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 -950 0 0 {name=NC1 model=nmos_slvt l=80n nfin=16}
+C {lab_pin.sym} 1220 -980 0 0 {name=lt13 lab=PD}
+C {lab_pin.sym} 1180 -950 0 0 {name=lt14 lab=VCTRL}
+C {lab_pin.sym} 1220 -920 0 0 {name=lt15 lab=XC}
+C {lab_pin.sym} 1220 -950 0 0 {name=lt16 lab=VSS}
+T {follower: (VCTRL - Vgs)/RC, VCTRL sees one gate; 16 fins put Vgs near 0.2 V, whose fall when hot sets the compensation} 1270 -960 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 -1200 0 0 {name=NCP1 model=pmos_slvt l=80n nfin=96}
+C {lab_pin.sym} 1220 -1230 0 0 {name=lt17 lab=VDD}
+C {lab_pin.sym} 1180 -1200 0 0 {name=lt18 lab=PD}
+C {lab_pin.sym} 1220 -1170 0 0 {name=lt19 lab=PD}
+C {lab_pin.sym} 1220 -1200 0 0 {name=lt20 lab=VDD}
+T {V-to-I diode: slvt at 96 fins holds PD within 0.2 V of VDD, so NC1 stays saturated at the top of the window at 0.665 V} 1270 -1210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 -1200 0 0 {name=NCP2 model=pmos_slvt l=80n nfin=96}
+C {lab_pin.sym} 1620 -1230 0 0 {name=lt21 lab=VDD}
+C {lab_pin.sym} 1580 -1200 0 0 {name=lt22 lab=PD}
+C {lab_pin.sym} 1620 -1170 0 0 {name=lt23 lab=NDS}
+C {lab_pin.sym} 1620 -1200 0 0 {name=lt24 lab=VDD}
+T {copy of the V-to-I current, 1:1} 1670 -1210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 -1200 0 0 {name=NSW model=pmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 2020 -1230 0 0 {name=lt25 lab=NDS}
+C {lab_pin.sym} 1980 -1200 0 0 {name=lt26 lab=ENB}
+C {lab_pin.sym} 2020 -1170 0 0 {name=lt27 lab=ND}
+C {lab_pin.sym} 2020 -1200 0 0 {name=lt28 lab=VDD}
+T {EN low: opens the sum, and the two mirror outputs rest at VDD with no current} 2070 -1210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2400 -1200 0 0 {name=NBS1 model=pmos_rvt l=200n nfin=1}
+C {lab_pin.sym} 2420 -1230 0 0 {name=lt29 lab=VDD}
+C {lab_pin.sym} 2380 -1200 0 0 {name=lt30 lab=VSS}
+C {lab_pin.sym} 2420 -1170 0 0 {name=lt31 lab=SU}
+C {lab_pin.sym} 2420 -1200 0 0 {name=lt32 lab=VDD}
+T {start-up pull-up, under 0.5 uA, loses to NBS2 once NA passes about 0.2 V} 2470 -1210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 -950 0 0 {name=NBN1 model=nmos_rvt l=100n nfin=20}
+C {lab_pin.sym} 20 -980 0 0 {name=lt33 lab=NA}
+C {lab_pin.sym} -20 -950 0 0 {name=lt34 lab=NA}
+C {lab_pin.sym} 20 -920 0 0 {name=lt35 lab=VSS}
+C {lab_pin.sym} 20 -950 0 0 {name=lt36 lab=VSS}
+T {rvt diode; 20 against 16 fins as in the bias cell} 70 -960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 -950 0 0 {name=NBN2 model=nmos_slvt l=100n nfin=16}
+C {lab_pin.sym} 420 -980 0 0 {name=lt37 lab=PB}
+C {lab_pin.sym} 380 -950 0 0 {name=lt38 lab=NA}
+C {lab_pin.sym} 420 -920 0 0 {name=lt39 lab=NR}
+C {lab_pin.sym} 420 -950 0 0 {name=lt40 lab=VSS}
+T {slvt: I*RB = Vgs(rvt) - Vgs(slvt), 10 uA and flat in temperature} 470 -960 0 0 0.2 0.2 {}
+C {sym/res.sym} 800 -950 0 0 {name=RB value="\{11.9k*res_scale\}"}
+C {lab_pin.sym} 800 -980 0 0 {name=lt41 lab=NR}
+C {lab_pin.sym} 800 -920 0 0 {name=lt42 lab=VSS}
+T {sets 10 uA from the rvt-slvt threshold step} 840 -910 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 -950 0 0 {name=RC value="\{8.5k*res_scale\}"}
+C {lab_pin.sym} 1600 -980 0 0 {name=lt43 lab=XC}
+C {lab_pin.sym} 1600 -920 0 0 {name=lt44 lab=VSS}
+T {V-to-I gain: 2.2 /V on the tail current at VDD/2, with NDIR} 1640 -910 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 -950 0 0 {name=NBS2 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2020 -980 0 0 {name=lt45 lab=SU}
+C {lab_pin.sym} 1980 -950 0 0 {name=lt46 lab=NA}
+C {lab_pin.sym} 2020 -920 0 0 {name=lt47 lab=VSS}
+C {lab_pin.sym} 2020 -950 0 0 {name=lt48 lab=VSS}
+T {start-up sense on NA} 2070 -960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2400 -950 0 0 {name=NBK model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 -980 0 0 {name=lt49 lab=PB}
+C {lab_pin.sym} 2380 -950 0 0 {name=lt50 lab=SU}
+C {lab_pin.sym} 2420 -920 0 0 {name=lt51 lab=NA}
+C {lab_pin.sym} 2420 -950 0 0 {name=lt52 lab=VSS}
+T {kick: PB down, NA up while SU is high} 2470 -960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 -700 0 0 {name=NTD model=nmos_lvt l=40n nfin=10}
+C {lab_pin.sym} 20 -730 0 0 {name=lt53 lab=ND}
+C {lab_pin.sym} -20 -700 0 0 {name=lt54 lab=ND}
+C {lab_pin.sym} 20 -670 0 0 {name=lt55 lab=VSS}
+C {lab_pin.sym} 20 -700 0 0 {name=lt56 lab=VSS}
+T {tail diode, 1:65 to NT} 70 -710 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 -700 0 0 {name=NTK model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 420 -730 0 0 {name=lt57 lab=ND}
+C {lab_pin.sym} 380 -700 0 0 {name=lt58 lab=ENB}
+C {lab_pin.sym} 420 -670 0 0 {name=lt59 lab=VSS}
+C {lab_pin.sym} 420 -700 0 0 {name=lt60 lab=VSS}
+T {EN low: ND to VSS, so the tail is off} 470 -710 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 -700 0 0 {name=NT model=nmos_lvt l=40n nfin=650}
+C {lab_pin.sym} 820 -730 0 0 {name=lt61 lab=VGM}
+C {lab_pin.sym} 780 -700 0 0 {name=lt62 lab=ND}
+C {lab_pin.sym} 820 -670 0 0 {name=lt63 lab=VSS}
+C {lab_pin.sym} 820 -700 0 0 {name=lt64 lab=VSS}
+T {tail, 650 fins: about 1.8 mA at VDD/2 at ss, 125 C, where VGM keeps 0.19 V for the top of the window} 870 -710 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 -700 0 0 {name=NDIR model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 1220 -730 0 0 {name=lt65 lab=VGM}
+C {lab_pin.sym} 1180 -700 0 0 {name=lt66 lab=VCTRL}
+C {lab_pin.sym} 1220 -670 0 0 {name=lt67 lab=VSS}
+C {lab_pin.sym} 1220 -700 0 0 {name=lt68 lab=VSS}
+T {direct control part, 40 fins: its square-law rise keeps the top of the window as wide as the bottom at 125 C} 1270 -710 0 0 0.2 0.2 {}
 T {Control and enable} 0 -420 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 -300 0 0 {name=N1 model=pmos_lvt l=40n nfin=10}
+C {sym/pfet.sym} 0 -300 0 0 {name=N1 model=pmos_lvt l=40n nfin=12}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
 T {enable buffer: EN stays a light input while ENB and ENI drive the latch rail switches} 70 -310 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt l=40n nfin=8}
+C {sym/nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt l=40n nfin=10}
 C {lab_pin.sym} 20 -210 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -180 0 0 {name=l8 lab=VSS}
-C {sym/pfet.sym} 400 -300 0 0 {name=N3 model=pmos_lvt l=40n nfin=10}
+C {sym/pfet.sym} 400 -300 0 0 {name=N3 model=pmos_lvt l=40n nfin=12}
 C {lab_pin.sym} 420 -330 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 420 -270 0 0 {name=l11 lab=ENI}
 C {lab_pin.sym} 420 -300 0 0 {name=l12 lab=VDD}
-C {sym/nfet.sym} 400 -180 0 0 {name=N4 model=nmos_lvt l=40n nfin=8}
+C {sym/nfet.sym} 400 -180 0 0 {name=N4 model=nmos_lvt l=40n nfin=10}
 C {lab_pin.sym} 420 -210 0 0 {name=l13 lab=ENI}
 C {lab_pin.sym} 380 -180 0 0 {name=l14 lab=ENB}
 C {lab_pin.sym} 420 -150 0 0 {name=l15 lab=VSS}
@@ -79,25 +188,7 @@ C {lab_pin.sym} 1720 -210 0 0 {name=l45 lab=SW3}
 C {lab_pin.sym} 1680 -180 0 0 {name=l46 lab=B3}
 C {lab_pin.sym} 1720 -150 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1720 -180 0 0 {name=l48 lab=VSS}
-C {sym/nfet.sym} 0 100 0 0 {name=N13 model=nmos_lvt l=40n nfin=84}
-C {lab_pin.sym} 20 70 0 0 {name=l49 lab=VGM}
-C {lab_pin.sym} -20 100 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 20 130 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 20 100 0 0 {name=l52 lab=VSS}
-T {fixed tail, 84 fins: sets the bottom of the fine range} 70 90 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 100 0 0 {name=N14 model=nmos_lvt l=40n nfin=128}
-C {lab_pin.sym} 420 70 0 0 {name=l53 lab=VGM}
-C {lab_pin.sym} 380 100 0 0 {name=l54 lab=VCTRL}
-C {lab_pin.sym} 420 130 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 420 100 0 0 {name=l56 lab=VSS}
-T {control tail, lvt 128 fins and slvt 96 fins: about 35 % over the window, VCTRL sees gates only} 470 90 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 250 0 0 {name=N15 model=nmos_slvt l=40n nfin=96}
-C {lab_pin.sym} 420 220 0 0 {name=l57 lab=VGM}
-C {lab_pin.sym} 380 250 0 0 {name=l58 lab=VCTRL}
-C {lab_pin.sym} 420 280 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 420 250 0 0 {name=l60 lab=VSS}
-T {slvt part conducts from 0.2 V and keeps the gain even over the window} 470 240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 800 100 0 0 {name=N16 model=nmos_lvt l=40n nfin=512}
+C {sym/nfet.sym} 800 100 0 0 {name=N16 model=nmos_lvt l=40n nfin=640}
 C {lab_pin.sym} 820 70 0 0 {name=l61 lab=LN}
 C {lab_pin.sym} 780 100 0 0 {name=l62 lab=ENI}
 C {lab_pin.sym} 820 130 0 0 {name=l63 lab=VGM}
@@ -115,479 +206,479 @@ C {lab_pin.sym} 1580 250 0 0 {name=l426 lab=ENB}
 C {lab_pin.sym} 1620 280 0 0 {name=l427 lab=VSS}
 C {lab_pin.sym} 1620 250 0 0 {name=l428 lab=VSS}
 T {LP held low, 1 fin} 1670 240 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 100 0 0 {name=N17 model=pmos_lvt l=40n nfin=640}
+C {sym/pfet.sym} 1200 100 0 0 {name=N17 model=pmos_lvt l=40n nfin=800}
 C {lab_pin.sym} 1220 70 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1180 100 0 0 {name=l66 lab=ENB}
 C {lab_pin.sym} 1220 130 0 0 {name=l67 lab=LP}
 C {lab_pin.sym} 1220 100 0 0 {name=l68 lab=VDD}
-C {sym/pfet.sym} 0 350 0 0 {name=N18 model=pmos_lvt l=40n nfin=192}
+C {sym/pfet.sym} 0 350 0 0 {name=N18 model=pmos_lvt l=40n nfin=240}
 C {lab_pin.sym} 20 320 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} -20 350 0 0 {name=l70 lab=ENI}
 C {lab_pin.sym} 20 380 0 0 {name=l71 lab=PH0}
 C {lab_pin.sym} 20 350 0 0 {name=l72 lab=VDD}
-T {EN low: latches off and PH0 pulled high over its 128-fin pull-down, so the ring stops in (1,1),(0,0),(1,1),(0,0) with no current; 32 fins did not stop it} 70 340 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 350 0 0 {name=N19 model=pmos_lvt l=40n nfin=192}
+T {EN low: latches off and PH0 pulled high over its 160-fin pull-down, so the ring stops in (1,1),(0,0),(1,1),(0,0) with no current; a quarter of this did not stop it} 70 340 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 350 0 0 {name=N19 model=pmos_lvt l=40n nfin=240}
 C {lab_pin.sym} 420 320 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 380 350 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 420 380 0 0 {name=l75 lab=PH180}
 C {lab_pin.sym} 420 350 0 0 {name=l76 lab=VDD}
 T {dummies, always off: the same drain load on every phase output} 470 340 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 350 0 0 {name=N20 model=pmos_lvt l=40n nfin=192}
+C {sym/pfet.sym} 800 350 0 0 {name=N20 model=pmos_lvt l=40n nfin=240}
 C {lab_pin.sym} 820 320 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 780 350 0 0 {name=l78 lab=VDD}
 C {lab_pin.sym} 820 380 0 0 {name=l79 lab=PH90}
 C {lab_pin.sym} 820 350 0 0 {name=l80 lab=VDD}
-C {sym/pfet.sym} 1200 350 0 0 {name=N21 model=pmos_lvt l=40n nfin=192}
+C {sym/pfet.sym} 1200 350 0 0 {name=N21 model=pmos_lvt l=40n nfin=240}
 C {lab_pin.sym} 1220 320 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1180 350 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 1220 380 0 0 {name=l83 lab=PH270}
 C {lab_pin.sym} 1220 350 0 0 {name=l84 lab=VDD}
 T {Stage 0: inputs crossed to close the ring} 0 580 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 700 0 0 {name=N22 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 700 0 0 {name=N22 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 670 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} -20 700 0 0 {name=l86 lab=S3N}
 C {lab_pin.sym} 20 730 0 0 {name=l87 lab=PH180}
 C {lab_pin.sym} 20 700 0 0 {name=l88 lab=VDD}
-T {main inverter, 1.25 times the NMOS for equal edges; size set by 2 mW at 4 GHz} 70 690 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 820 0 0 {name=N23 model=nmos_lvt l=40n nfin=128}
+T {main inverter, 1.25 times the NMOS for equal edges; 200 and 160 fins set the ring at 1.6 mW at 4 GHz at tt, whose current goes mostly to the latch fight} 70 690 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 820 0 0 {name=N23 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 790 0 0 {name=l89 lab=PH180}
 C {lab_pin.sym} -20 820 0 0 {name=l90 lab=S3N}
 C {lab_pin.sym} 20 850 0 0 {name=l91 lab=VGM}
 C {lab_pin.sym} 20 820 0 0 {name=l92 lab=VSS}
 T {source on the starved rail VGM} 70 810 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 500 700 0 0 {name=N24 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 700 0 0 {name=N24 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 670 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 480 700 0 0 {name=l94 lab=S3P}
 C {lab_pin.sym} 520 730 0 0 {name=l95 lab=PH0}
 C {lab_pin.sym} 520 700 0 0 {name=l96 lab=VDD}
-C {sym/nfet.sym} 500 820 0 0 {name=N25 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 820 0 0 {name=N25 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 790 0 0 {name=l97 lab=PH0}
 C {lab_pin.sym} 480 820 0 0 {name=l98 lab=S3P}
 C {lab_pin.sym} 520 850 0 0 {name=l99 lab=VGM}
 C {lab_pin.sym} 520 820 0 0 {name=l100 lab=VSS}
-C {sym/pfet.sym} 0 1020 0 0 {name=N26 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 1020 0 0 {name=N26 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 990 0 0 {name=l101 lab=LP}
 C {lab_pin.sym} -20 1020 0 0 {name=l102 lab=PH180}
 C {lab_pin.sym} 20 1050 0 0 {name=l103 lab=PH0}
 C {lab_pin.sym} 20 1020 0 0 {name=l104 lab=VDD}
 T {latch equal to the main inverter: at 0.75 the equal-output state stays stable at ss, 125 C} 70 1010 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1140 0 0 {name=N27 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 1140 0 0 {name=N27 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 1110 0 0 {name=l105 lab=PH0}
 C {lab_pin.sym} -20 1140 0 0 {name=l106 lab=PH180}
 C {lab_pin.sym} 20 1170 0 0 {name=l107 lab=LN}
 C {lab_pin.sym} 20 1140 0 0 {name=l108 lab=VSS}
-C {sym/pfet.sym} 500 1020 0 0 {name=N28 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 1020 0 0 {name=N28 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 990 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} 480 1020 0 0 {name=l110 lab=PH0}
 C {lab_pin.sym} 520 1050 0 0 {name=l111 lab=PH180}
 C {lab_pin.sym} 520 1020 0 0 {name=l112 lab=VDD}
-C {sym/nfet.sym} 500 1140 0 0 {name=N29 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 1140 0 0 {name=N29 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 1110 0 0 {name=l113 lab=PH180}
 C {lab_pin.sym} 480 1140 0 0 {name=l114 lab=PH0}
 C {lab_pin.sym} 520 1170 0 0 {name=l115 lab=LN}
 C {lab_pin.sym} 520 1140 0 0 {name=l116 lab=VSS}
-C {sym/cap.sym} 1000 700 0 0 {name=C1 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 1000 700 0 0 {name=C1 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 1000 670 0 0 {name=l117 lab=PH0}
 C {lab_pin.sym} 1000 730 0 0 {name=l118 lab=VSS}
-T {fixed load: band 15 near 6.6 GHz at tt, so that ss still reaches 4 GHz} 1070 690 0 0 0.2 0.2 {}
-C {sym/cap.sym} 1200 900 0 0 {name=C2 value="\{21f*cap_scale\}"}
+T {fixed load, 27.5 fF: band 15 reaches 4.3 GHz at the top of the window at ss, 125 C, 0.665 V} 1070 690 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1200 900 0 0 {name=C2 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 1200 870 0 0 {name=l119 lab=PH0}
 C {lab_pin.sym} 1200 930 0 0 {name=l120 lab=PH0_C0}
-T {band bank, binary from 21 fF} 1270 890 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 1060 0 0 {name=N30 model=nmos_lvt l=20n nfin=16}
+T {band bank of 11.5, 24.5, 51.3 and 107.5 fF: 2.13, 4.46 and 9.35 times the unit, above binary, give steps of about 13% from band 7 up at ss, where a binary bank puts 16% at the top} 1270 890 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 1060 0 0 {name=N30 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 1220 1030 0 0 {name=l121 lab=PH0_C0}
 C {lab_pin.sym} 1180 1060 0 0 {name=l122 lab=SW0}
 C {lab_pin.sym} 1220 1090 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1220 1060 0 0 {name=l124 lab=VSS}
-T {16 fins a unit at minimum length: 330 ohm, so R on times C is 7 ps against stage delays of 20 ps or more} 1270 1050 0 0 0.2 0.2 {}
-C {sym/cap.sym} 1400 900 0 0 {name=C3 value="\{42f*cap_scale\}"}
+T {0.76 fin a fF at minimum length, so R on times C stays 7 ps against stage delays of 20 ps or more} 1270 1050 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1400 900 0 0 {name=C3 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 1400 870 0 0 {name=l125 lab=PH0}
 C {lab_pin.sym} 1400 930 0 0 {name=l126 lab=PH0_C1}
-C {sym/nfet.sym} 1400 1060 0 0 {name=N31 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 1400 1060 0 0 {name=N31 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 1420 1030 0 0 {name=l127 lab=PH0_C1}
 C {lab_pin.sym} 1380 1060 0 0 {name=l128 lab=SW1}
 C {lab_pin.sym} 1420 1090 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 1420 1060 0 0 {name=l130 lab=VSS}
-C {sym/cap.sym} 1600 900 0 0 {name=C4 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 1600 900 0 0 {name=C4 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 1600 870 0 0 {name=l131 lab=PH0}
 C {lab_pin.sym} 1600 930 0 0 {name=l132 lab=PH0_C2}
-C {sym/nfet.sym} 1600 1060 0 0 {name=N32 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 1600 1060 0 0 {name=N32 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 1620 1030 0 0 {name=l133 lab=PH0_C2}
 C {lab_pin.sym} 1580 1060 0 0 {name=l134 lab=SW2}
 C {lab_pin.sym} 1620 1090 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1620 1060 0 0 {name=l136 lab=VSS}
-C {sym/cap.sym} 1800 900 0 0 {name=C5 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 1800 900 0 0 {name=C5 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 1800 870 0 0 {name=l137 lab=PH0}
 C {lab_pin.sym} 1800 930 0 0 {name=l138 lab=PH0_C3}
-C {sym/nfet.sym} 1800 1060 0 0 {name=N33 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 1800 1060 0 0 {name=N33 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 1820 1030 0 0 {name=l139 lab=PH0_C3}
 C {lab_pin.sym} 1780 1060 0 0 {name=l140 lab=SW3}
 C {lab_pin.sym} 1820 1090 0 0 {name=l141 lab=VSS}
 C {lab_pin.sym} 1820 1060 0 0 {name=l142 lab=VSS}
-C {sym/cap.sym} 2100 700 0 0 {name=C6 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 2100 700 0 0 {name=C6 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 2100 670 0 0 {name=l143 lab=PH180}
 C {lab_pin.sym} 2100 730 0 0 {name=l144 lab=VSS}
-C {sym/cap.sym} 2300 900 0 0 {name=C7 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 2300 900 0 0 {name=C7 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 2300 870 0 0 {name=l145 lab=PH180}
 C {lab_pin.sym} 2300 930 0 0 {name=l146 lab=PH180_C0}
-C {sym/nfet.sym} 2300 1060 0 0 {name=N34 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 2300 1060 0 0 {name=N34 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 2320 1030 0 0 {name=l147 lab=PH180_C0}
 C {lab_pin.sym} 2280 1060 0 0 {name=l148 lab=SW0}
 C {lab_pin.sym} 2320 1090 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 2320 1060 0 0 {name=l150 lab=VSS}
-C {sym/cap.sym} 2500 900 0 0 {name=C8 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 2500 900 0 0 {name=C8 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 2500 870 0 0 {name=l151 lab=PH180}
 C {lab_pin.sym} 2500 930 0 0 {name=l152 lab=PH180_C1}
-C {sym/nfet.sym} 2500 1060 0 0 {name=N35 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 2500 1060 0 0 {name=N35 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 2520 1030 0 0 {name=l153 lab=PH180_C1}
 C {lab_pin.sym} 2480 1060 0 0 {name=l154 lab=SW1}
 C {lab_pin.sym} 2520 1090 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 2520 1060 0 0 {name=l156 lab=VSS}
-C {sym/cap.sym} 2700 900 0 0 {name=C9 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 2700 900 0 0 {name=C9 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 2700 870 0 0 {name=l157 lab=PH180}
 C {lab_pin.sym} 2700 930 0 0 {name=l158 lab=PH180_C2}
-C {sym/nfet.sym} 2700 1060 0 0 {name=N36 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 2700 1060 0 0 {name=N36 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 2720 1030 0 0 {name=l159 lab=PH180_C2}
 C {lab_pin.sym} 2680 1060 0 0 {name=l160 lab=SW2}
 C {lab_pin.sym} 2720 1090 0 0 {name=l161 lab=VSS}
 C {lab_pin.sym} 2720 1060 0 0 {name=l162 lab=VSS}
-C {sym/cap.sym} 2900 900 0 0 {name=C10 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 2900 900 0 0 {name=C10 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 2900 870 0 0 {name=l163 lab=PH180}
 C {lab_pin.sym} 2900 930 0 0 {name=l164 lab=PH180_C3}
-C {sym/nfet.sym} 2900 1060 0 0 {name=N37 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 2900 1060 0 0 {name=N37 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 2920 1030 0 0 {name=l165 lab=PH180_C3}
 C {lab_pin.sym} 2880 1060 0 0 {name=l166 lab=SW3}
 C {lab_pin.sym} 2920 1090 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 2920 1060 0 0 {name=l168 lab=VSS}
 T {Stage 1, sized as stage 0} 0 1480 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 1600 0 0 {name=N38 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 1600 0 0 {name=N38 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 1570 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} -20 1600 0 0 {name=l170 lab=PH0}
 C {lab_pin.sym} 20 1630 0 0 {name=l171 lab=S1N}
 C {lab_pin.sym} 20 1600 0 0 {name=l172 lab=VDD}
-C {sym/nfet.sym} 0 1720 0 0 {name=N39 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 1720 0 0 {name=N39 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 1690 0 0 {name=l173 lab=S1N}
 C {lab_pin.sym} -20 1720 0 0 {name=l174 lab=PH0}
 C {lab_pin.sym} 20 1750 0 0 {name=l175 lab=VGM}
 C {lab_pin.sym} 20 1720 0 0 {name=l176 lab=VSS}
-C {sym/pfet.sym} 500 1600 0 0 {name=N40 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 1600 0 0 {name=N40 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 1570 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 480 1600 0 0 {name=l178 lab=PH180}
 C {lab_pin.sym} 520 1630 0 0 {name=l179 lab=S1P}
 C {lab_pin.sym} 520 1600 0 0 {name=l180 lab=VDD}
-C {sym/nfet.sym} 500 1720 0 0 {name=N41 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 1720 0 0 {name=N41 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 1690 0 0 {name=l181 lab=S1P}
 C {lab_pin.sym} 480 1720 0 0 {name=l182 lab=PH180}
 C {lab_pin.sym} 520 1750 0 0 {name=l183 lab=VGM}
 C {lab_pin.sym} 520 1720 0 0 {name=l184 lab=VSS}
-C {sym/pfet.sym} 0 1920 0 0 {name=N42 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 1920 0 0 {name=N42 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 1890 0 0 {name=l185 lab=LP}
 C {lab_pin.sym} -20 1920 0 0 {name=l186 lab=S1N}
 C {lab_pin.sym} 20 1950 0 0 {name=l187 lab=S1P}
 C {lab_pin.sym} 20 1920 0 0 {name=l188 lab=VDD}
-C {sym/nfet.sym} 0 2040 0 0 {name=N43 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 2040 0 0 {name=N43 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 2010 0 0 {name=l189 lab=S1P}
 C {lab_pin.sym} -20 2040 0 0 {name=l190 lab=S1N}
 C {lab_pin.sym} 20 2070 0 0 {name=l191 lab=LN}
 C {lab_pin.sym} 20 2040 0 0 {name=l192 lab=VSS}
-C {sym/pfet.sym} 500 1920 0 0 {name=N44 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 1920 0 0 {name=N44 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 1890 0 0 {name=l193 lab=LP}
 C {lab_pin.sym} 480 1920 0 0 {name=l194 lab=S1P}
 C {lab_pin.sym} 520 1950 0 0 {name=l195 lab=S1N}
 C {lab_pin.sym} 520 1920 0 0 {name=l196 lab=VDD}
-C {sym/nfet.sym} 500 2040 0 0 {name=N45 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 2040 0 0 {name=N45 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 2010 0 0 {name=l197 lab=S1N}
 C {lab_pin.sym} 480 2040 0 0 {name=l198 lab=S1P}
 C {lab_pin.sym} 520 2070 0 0 {name=l199 lab=LN}
 C {lab_pin.sym} 520 2040 0 0 {name=l200 lab=VSS}
-C {sym/cap.sym} 1000 1600 0 0 {name=C11 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 1000 1600 0 0 {name=C11 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 1000 1570 0 0 {name=l201 lab=S1P}
 C {lab_pin.sym} 1000 1630 0 0 {name=l202 lab=VSS}
-C {sym/cap.sym} 1200 1800 0 0 {name=C12 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 1200 1800 0 0 {name=C12 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 1200 1770 0 0 {name=l203 lab=S1P}
 C {lab_pin.sym} 1200 1830 0 0 {name=l204 lab=S1P_C0}
-C {sym/nfet.sym} 1200 1960 0 0 {name=N46 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 1200 1960 0 0 {name=N46 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 1220 1930 0 0 {name=l205 lab=S1P_C0}
 C {lab_pin.sym} 1180 1960 0 0 {name=l206 lab=SW0}
 C {lab_pin.sym} 1220 1990 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 1220 1960 0 0 {name=l208 lab=VSS}
-C {sym/cap.sym} 1400 1800 0 0 {name=C13 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 1400 1800 0 0 {name=C13 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 1400 1770 0 0 {name=l209 lab=S1P}
 C {lab_pin.sym} 1400 1830 0 0 {name=l210 lab=S1P_C1}
-C {sym/nfet.sym} 1400 1960 0 0 {name=N47 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 1400 1960 0 0 {name=N47 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 1420 1930 0 0 {name=l211 lab=S1P_C1}
 C {lab_pin.sym} 1380 1960 0 0 {name=l212 lab=SW1}
 C {lab_pin.sym} 1420 1990 0 0 {name=l213 lab=VSS}
 C {lab_pin.sym} 1420 1960 0 0 {name=l214 lab=VSS}
-C {sym/cap.sym} 1600 1800 0 0 {name=C14 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 1600 1800 0 0 {name=C14 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 1600 1770 0 0 {name=l215 lab=S1P}
 C {lab_pin.sym} 1600 1830 0 0 {name=l216 lab=S1P_C2}
-C {sym/nfet.sym} 1600 1960 0 0 {name=N48 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 1600 1960 0 0 {name=N48 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 1620 1930 0 0 {name=l217 lab=S1P_C2}
 C {lab_pin.sym} 1580 1960 0 0 {name=l218 lab=SW2}
 C {lab_pin.sym} 1620 1990 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 1620 1960 0 0 {name=l220 lab=VSS}
-C {sym/cap.sym} 1800 1800 0 0 {name=C15 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 1800 1800 0 0 {name=C15 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 1800 1770 0 0 {name=l221 lab=S1P}
 C {lab_pin.sym} 1800 1830 0 0 {name=l222 lab=S1P_C3}
-C {sym/nfet.sym} 1800 1960 0 0 {name=N49 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 1800 1960 0 0 {name=N49 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 1820 1930 0 0 {name=l223 lab=S1P_C3}
 C {lab_pin.sym} 1780 1960 0 0 {name=l224 lab=SW3}
 C {lab_pin.sym} 1820 1990 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 1820 1960 0 0 {name=l226 lab=VSS}
-C {sym/cap.sym} 2100 1600 0 0 {name=C16 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 2100 1600 0 0 {name=C16 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 2100 1570 0 0 {name=l227 lab=S1N}
 C {lab_pin.sym} 2100 1630 0 0 {name=l228 lab=VSS}
-C {sym/cap.sym} 2300 1800 0 0 {name=C17 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 2300 1800 0 0 {name=C17 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 2300 1770 0 0 {name=l229 lab=S1N}
 C {lab_pin.sym} 2300 1830 0 0 {name=l230 lab=S1N_C0}
-C {sym/nfet.sym} 2300 1960 0 0 {name=N50 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 2300 1960 0 0 {name=N50 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 2320 1930 0 0 {name=l231 lab=S1N_C0}
 C {lab_pin.sym} 2280 1960 0 0 {name=l232 lab=SW0}
 C {lab_pin.sym} 2320 1990 0 0 {name=l233 lab=VSS}
 C {lab_pin.sym} 2320 1960 0 0 {name=l234 lab=VSS}
-C {sym/cap.sym} 2500 1800 0 0 {name=C18 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 2500 1800 0 0 {name=C18 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 2500 1770 0 0 {name=l235 lab=S1N}
 C {lab_pin.sym} 2500 1830 0 0 {name=l236 lab=S1N_C1}
-C {sym/nfet.sym} 2500 1960 0 0 {name=N51 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 2500 1960 0 0 {name=N51 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 2520 1930 0 0 {name=l237 lab=S1N_C1}
 C {lab_pin.sym} 2480 1960 0 0 {name=l238 lab=SW1}
 C {lab_pin.sym} 2520 1990 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 2520 1960 0 0 {name=l240 lab=VSS}
-C {sym/cap.sym} 2700 1800 0 0 {name=C19 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 2700 1800 0 0 {name=C19 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 2700 1770 0 0 {name=l241 lab=S1N}
 C {lab_pin.sym} 2700 1830 0 0 {name=l242 lab=S1N_C2}
-C {sym/nfet.sym} 2700 1960 0 0 {name=N52 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 2700 1960 0 0 {name=N52 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 2720 1930 0 0 {name=l243 lab=S1N_C2}
 C {lab_pin.sym} 2680 1960 0 0 {name=l244 lab=SW2}
 C {lab_pin.sym} 2720 1990 0 0 {name=l245 lab=VSS}
 C {lab_pin.sym} 2720 1960 0 0 {name=l246 lab=VSS}
-C {sym/cap.sym} 2900 1800 0 0 {name=C20 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 2900 1800 0 0 {name=C20 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 2900 1770 0 0 {name=l247 lab=S1N}
 C {lab_pin.sym} 2900 1830 0 0 {name=l248 lab=S1N_C3}
-C {sym/nfet.sym} 2900 1960 0 0 {name=N53 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 2900 1960 0 0 {name=N53 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 2920 1930 0 0 {name=l249 lab=S1N_C3}
 C {lab_pin.sym} 2880 1960 0 0 {name=l250 lab=SW3}
 C {lab_pin.sym} 2920 1990 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 2920 1960 0 0 {name=l252 lab=VSS}
 T {Stage 2, sized as stage 0} 0 2380 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 2500 0 0 {name=N54 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 2500 0 0 {name=N54 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 2470 0 0 {name=l253 lab=VDD}
 C {lab_pin.sym} -20 2500 0 0 {name=l254 lab=S1P}
 C {lab_pin.sym} 20 2530 0 0 {name=l255 lab=PH270}
 C {lab_pin.sym} 20 2500 0 0 {name=l256 lab=VDD}
-C {sym/nfet.sym} 0 2620 0 0 {name=N55 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 2620 0 0 {name=N55 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 2590 0 0 {name=l257 lab=PH270}
 C {lab_pin.sym} -20 2620 0 0 {name=l258 lab=S1P}
 C {lab_pin.sym} 20 2650 0 0 {name=l259 lab=VGM}
 C {lab_pin.sym} 20 2620 0 0 {name=l260 lab=VSS}
-C {sym/pfet.sym} 500 2500 0 0 {name=N56 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 2500 0 0 {name=N56 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 2470 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 480 2500 0 0 {name=l262 lab=S1N}
 C {lab_pin.sym} 520 2530 0 0 {name=l263 lab=PH90}
 C {lab_pin.sym} 520 2500 0 0 {name=l264 lab=VDD}
-C {sym/nfet.sym} 500 2620 0 0 {name=N57 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 2620 0 0 {name=N57 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 2590 0 0 {name=l265 lab=PH90}
 C {lab_pin.sym} 480 2620 0 0 {name=l266 lab=S1N}
 C {lab_pin.sym} 520 2650 0 0 {name=l267 lab=VGM}
 C {lab_pin.sym} 520 2620 0 0 {name=l268 lab=VSS}
-C {sym/pfet.sym} 0 2820 0 0 {name=N58 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 2820 0 0 {name=N58 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 2790 0 0 {name=l269 lab=LP}
 C {lab_pin.sym} -20 2820 0 0 {name=l270 lab=PH270}
 C {lab_pin.sym} 20 2850 0 0 {name=l271 lab=PH90}
 C {lab_pin.sym} 20 2820 0 0 {name=l272 lab=VDD}
-C {sym/nfet.sym} 0 2940 0 0 {name=N59 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 2940 0 0 {name=N59 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 2910 0 0 {name=l273 lab=PH90}
 C {lab_pin.sym} -20 2940 0 0 {name=l274 lab=PH270}
 C {lab_pin.sym} 20 2970 0 0 {name=l275 lab=LN}
 C {lab_pin.sym} 20 2940 0 0 {name=l276 lab=VSS}
-C {sym/pfet.sym} 500 2820 0 0 {name=N60 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 2820 0 0 {name=N60 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 2790 0 0 {name=l277 lab=LP}
 C {lab_pin.sym} 480 2820 0 0 {name=l278 lab=PH90}
 C {lab_pin.sym} 520 2850 0 0 {name=l279 lab=PH270}
 C {lab_pin.sym} 520 2820 0 0 {name=l280 lab=VDD}
-C {sym/nfet.sym} 500 2940 0 0 {name=N61 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 2940 0 0 {name=N61 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 2910 0 0 {name=l281 lab=PH270}
 C {lab_pin.sym} 480 2940 0 0 {name=l282 lab=PH90}
 C {lab_pin.sym} 520 2970 0 0 {name=l283 lab=LN}
 C {lab_pin.sym} 520 2940 0 0 {name=l284 lab=VSS}
-C {sym/cap.sym} 1000 2500 0 0 {name=C21 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 1000 2500 0 0 {name=C21 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 1000 2470 0 0 {name=l285 lab=PH90}
 C {lab_pin.sym} 1000 2530 0 0 {name=l286 lab=VSS}
-C {sym/cap.sym} 1200 2700 0 0 {name=C22 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 1200 2700 0 0 {name=C22 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 1200 2670 0 0 {name=l287 lab=PH90}
 C {lab_pin.sym} 1200 2730 0 0 {name=l288 lab=PH90_C0}
-C {sym/nfet.sym} 1200 2860 0 0 {name=N62 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 1200 2860 0 0 {name=N62 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 1220 2830 0 0 {name=l289 lab=PH90_C0}
 C {lab_pin.sym} 1180 2860 0 0 {name=l290 lab=SW0}
 C {lab_pin.sym} 1220 2890 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 1220 2860 0 0 {name=l292 lab=VSS}
-C {sym/cap.sym} 1400 2700 0 0 {name=C23 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 1400 2700 0 0 {name=C23 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 1400 2670 0 0 {name=l293 lab=PH90}
 C {lab_pin.sym} 1400 2730 0 0 {name=l294 lab=PH90_C1}
-C {sym/nfet.sym} 1400 2860 0 0 {name=N63 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 1400 2860 0 0 {name=N63 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 1420 2830 0 0 {name=l295 lab=PH90_C1}
 C {lab_pin.sym} 1380 2860 0 0 {name=l296 lab=SW1}
 C {lab_pin.sym} 1420 2890 0 0 {name=l297 lab=VSS}
 C {lab_pin.sym} 1420 2860 0 0 {name=l298 lab=VSS}
-C {sym/cap.sym} 1600 2700 0 0 {name=C24 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 1600 2700 0 0 {name=C24 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 1600 2670 0 0 {name=l299 lab=PH90}
 C {lab_pin.sym} 1600 2730 0 0 {name=l300 lab=PH90_C2}
-C {sym/nfet.sym} 1600 2860 0 0 {name=N64 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 1600 2860 0 0 {name=N64 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 1620 2830 0 0 {name=l301 lab=PH90_C2}
 C {lab_pin.sym} 1580 2860 0 0 {name=l302 lab=SW2}
 C {lab_pin.sym} 1620 2890 0 0 {name=l303 lab=VSS}
 C {lab_pin.sym} 1620 2860 0 0 {name=l304 lab=VSS}
-C {sym/cap.sym} 1800 2700 0 0 {name=C25 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 1800 2700 0 0 {name=C25 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 1800 2670 0 0 {name=l305 lab=PH90}
 C {lab_pin.sym} 1800 2730 0 0 {name=l306 lab=PH90_C3}
-C {sym/nfet.sym} 1800 2860 0 0 {name=N65 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 1800 2860 0 0 {name=N65 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 1820 2830 0 0 {name=l307 lab=PH90_C3}
 C {lab_pin.sym} 1780 2860 0 0 {name=l308 lab=SW3}
 C {lab_pin.sym} 1820 2890 0 0 {name=l309 lab=VSS}
 C {lab_pin.sym} 1820 2860 0 0 {name=l310 lab=VSS}
-C {sym/cap.sym} 2100 2500 0 0 {name=C26 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 2100 2500 0 0 {name=C26 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 2100 2470 0 0 {name=l311 lab=PH270}
 C {lab_pin.sym} 2100 2530 0 0 {name=l312 lab=VSS}
-C {sym/cap.sym} 2300 2700 0 0 {name=C27 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 2300 2700 0 0 {name=C27 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 2300 2670 0 0 {name=l313 lab=PH270}
 C {lab_pin.sym} 2300 2730 0 0 {name=l314 lab=PH270_C0}
-C {sym/nfet.sym} 2300 2860 0 0 {name=N66 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 2300 2860 0 0 {name=N66 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 2320 2830 0 0 {name=l315 lab=PH270_C0}
 C {lab_pin.sym} 2280 2860 0 0 {name=l316 lab=SW0}
 C {lab_pin.sym} 2320 2890 0 0 {name=l317 lab=VSS}
 C {lab_pin.sym} 2320 2860 0 0 {name=l318 lab=VSS}
-C {sym/cap.sym} 2500 2700 0 0 {name=C28 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 2500 2700 0 0 {name=C28 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 2500 2670 0 0 {name=l319 lab=PH270}
 C {lab_pin.sym} 2500 2730 0 0 {name=l320 lab=PH270_C1}
-C {sym/nfet.sym} 2500 2860 0 0 {name=N67 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 2500 2860 0 0 {name=N67 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 2520 2830 0 0 {name=l321 lab=PH270_C1}
 C {lab_pin.sym} 2480 2860 0 0 {name=l322 lab=SW1}
 C {lab_pin.sym} 2520 2890 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 2520 2860 0 0 {name=l324 lab=VSS}
-C {sym/cap.sym} 2700 2700 0 0 {name=C29 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 2700 2700 0 0 {name=C29 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 2700 2670 0 0 {name=l325 lab=PH270}
 C {lab_pin.sym} 2700 2730 0 0 {name=l326 lab=PH270_C2}
-C {sym/nfet.sym} 2700 2860 0 0 {name=N68 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 2700 2860 0 0 {name=N68 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 2720 2830 0 0 {name=l327 lab=PH270_C2}
 C {lab_pin.sym} 2680 2860 0 0 {name=l328 lab=SW2}
 C {lab_pin.sym} 2720 2890 0 0 {name=l329 lab=VSS}
 C {lab_pin.sym} 2720 2860 0 0 {name=l330 lab=VSS}
-C {sym/cap.sym} 2900 2700 0 0 {name=C30 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 2900 2700 0 0 {name=C30 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 2900 2670 0 0 {name=l331 lab=PH270}
 C {lab_pin.sym} 2900 2730 0 0 {name=l332 lab=PH270_C3}
-C {sym/nfet.sym} 2900 2860 0 0 {name=N69 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 2900 2860 0 0 {name=N69 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 2920 2830 0 0 {name=l333 lab=PH270_C3}
 C {lab_pin.sym} 2880 2860 0 0 {name=l334 lab=SW3}
 C {lab_pin.sym} 2920 2890 0 0 {name=l335 lab=VSS}
 C {lab_pin.sym} 2920 2860 0 0 {name=l336 lab=VSS}
 T {Stage 3, sized as stage 0} 0 3280 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 3400 0 0 {name=N70 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 3400 0 0 {name=N70 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 3370 0 0 {name=l337 lab=VDD}
 C {lab_pin.sym} -20 3400 0 0 {name=l338 lab=PH90}
 C {lab_pin.sym} 20 3430 0 0 {name=l339 lab=S3N}
 C {lab_pin.sym} 20 3400 0 0 {name=l340 lab=VDD}
-C {sym/nfet.sym} 0 3520 0 0 {name=N71 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 3520 0 0 {name=N71 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 3490 0 0 {name=l341 lab=S3N}
 C {lab_pin.sym} -20 3520 0 0 {name=l342 lab=PH90}
 C {lab_pin.sym} 20 3550 0 0 {name=l343 lab=VGM}
 C {lab_pin.sym} 20 3520 0 0 {name=l344 lab=VSS}
-C {sym/pfet.sym} 500 3400 0 0 {name=N72 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 3400 0 0 {name=N72 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 3370 0 0 {name=l345 lab=VDD}
 C {lab_pin.sym} 480 3400 0 0 {name=l346 lab=PH270}
 C {lab_pin.sym} 520 3430 0 0 {name=l347 lab=S3P}
 C {lab_pin.sym} 520 3400 0 0 {name=l348 lab=VDD}
-C {sym/nfet.sym} 500 3520 0 0 {name=N73 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 3520 0 0 {name=N73 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 3490 0 0 {name=l349 lab=S3P}
 C {lab_pin.sym} 480 3520 0 0 {name=l350 lab=PH270}
 C {lab_pin.sym} 520 3550 0 0 {name=l351 lab=VGM}
 C {lab_pin.sym} 520 3520 0 0 {name=l352 lab=VSS}
-C {sym/pfet.sym} 0 3720 0 0 {name=N74 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 0 3720 0 0 {name=N74 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 20 3690 0 0 {name=l353 lab=LP}
 C {lab_pin.sym} -20 3720 0 0 {name=l354 lab=S3N}
 C {lab_pin.sym} 20 3750 0 0 {name=l355 lab=S3P}
 C {lab_pin.sym} 20 3720 0 0 {name=l356 lab=VDD}
-C {sym/nfet.sym} 0 3840 0 0 {name=N75 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 0 3840 0 0 {name=N75 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 20 3810 0 0 {name=l357 lab=S3P}
 C {lab_pin.sym} -20 3840 0 0 {name=l358 lab=S3N}
 C {lab_pin.sym} 20 3870 0 0 {name=l359 lab=LN}
 C {lab_pin.sym} 20 3840 0 0 {name=l360 lab=VSS}
-C {sym/pfet.sym} 500 3720 0 0 {name=N76 model=pmos_lvt l=40n nfin=160}
+C {sym/pfet.sym} 500 3720 0 0 {name=N76 model=pmos_lvt l=40n nfin=200}
 C {lab_pin.sym} 520 3690 0 0 {name=l361 lab=LP}
 C {lab_pin.sym} 480 3720 0 0 {name=l362 lab=S3P}
 C {lab_pin.sym} 520 3750 0 0 {name=l363 lab=S3N}
 C {lab_pin.sym} 520 3720 0 0 {name=l364 lab=VDD}
-C {sym/nfet.sym} 500 3840 0 0 {name=N77 model=nmos_lvt l=40n nfin=128}
+C {sym/nfet.sym} 500 3840 0 0 {name=N77 model=nmos_lvt l=40n nfin=160}
 C {lab_pin.sym} 520 3810 0 0 {name=l365 lab=S3N}
 C {lab_pin.sym} 480 3840 0 0 {name=l366 lab=S3P}
 C {lab_pin.sym} 520 3870 0 0 {name=l367 lab=LN}
 C {lab_pin.sym} 520 3840 0 0 {name=l368 lab=VSS}
-C {sym/cap.sym} 1000 3400 0 0 {name=C31 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 1000 3400 0 0 {name=C31 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 1000 3370 0 0 {name=l369 lab=S3P}
 C {lab_pin.sym} 1000 3430 0 0 {name=l370 lab=VSS}
-C {sym/cap.sym} 1200 3600 0 0 {name=C32 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 1200 3600 0 0 {name=C32 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 1200 3570 0 0 {name=l371 lab=S3P}
 C {lab_pin.sym} 1200 3630 0 0 {name=l372 lab=S3P_C0}
-C {sym/nfet.sym} 1200 3760 0 0 {name=N78 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 1200 3760 0 0 {name=N78 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 1220 3730 0 0 {name=l373 lab=S3P_C0}
 C {lab_pin.sym} 1180 3760 0 0 {name=l374 lab=SW0}
 C {lab_pin.sym} 1220 3790 0 0 {name=l375 lab=VSS}
 C {lab_pin.sym} 1220 3760 0 0 {name=l376 lab=VSS}
-C {sym/cap.sym} 1400 3600 0 0 {name=C33 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 1400 3600 0 0 {name=C33 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 1400 3570 0 0 {name=l377 lab=S3P}
 C {lab_pin.sym} 1400 3630 0 0 {name=l378 lab=S3P_C1}
-C {sym/nfet.sym} 1400 3760 0 0 {name=N79 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 1400 3760 0 0 {name=N79 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 1420 3730 0 0 {name=l379 lab=S3P_C1}
 C {lab_pin.sym} 1380 3760 0 0 {name=l380 lab=SW1}
 C {lab_pin.sym} 1420 3790 0 0 {name=l381 lab=VSS}
 C {lab_pin.sym} 1420 3760 0 0 {name=l382 lab=VSS}
-C {sym/cap.sym} 1600 3600 0 0 {name=C34 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 1600 3600 0 0 {name=C34 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 1600 3570 0 0 {name=l383 lab=S3P}
 C {lab_pin.sym} 1600 3630 0 0 {name=l384 lab=S3P_C2}
-C {sym/nfet.sym} 1600 3760 0 0 {name=N80 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 1600 3760 0 0 {name=N80 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 1620 3730 0 0 {name=l385 lab=S3P_C2}
 C {lab_pin.sym} 1580 3760 0 0 {name=l386 lab=SW2}
 C {lab_pin.sym} 1620 3790 0 0 {name=l387 lab=VSS}
 C {lab_pin.sym} 1620 3760 0 0 {name=l388 lab=VSS}
-C {sym/cap.sym} 1800 3600 0 0 {name=C35 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 1800 3600 0 0 {name=C35 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 1800 3570 0 0 {name=l389 lab=S3P}
 C {lab_pin.sym} 1800 3630 0 0 {name=l390 lab=S3P_C3}
-C {sym/nfet.sym} 1800 3760 0 0 {name=N81 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 1800 3760 0 0 {name=N81 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 1820 3730 0 0 {name=l391 lab=S3P_C3}
 C {lab_pin.sym} 1780 3760 0 0 {name=l392 lab=SW3}
 C {lab_pin.sym} 1820 3790 0 0 {name=l393 lab=VSS}
 C {lab_pin.sym} 1820 3760 0 0 {name=l394 lab=VSS}
-C {sym/cap.sym} 2100 3400 0 0 {name=C36 value="\{28f*cap_scale\}"}
+C {sym/cap.sym} 2100 3400 0 0 {name=C36 value="\{27.5f*cap_scale\}"}
 C {lab_pin.sym} 2100 3370 0 0 {name=l395 lab=S3N}
 C {lab_pin.sym} 2100 3430 0 0 {name=l396 lab=VSS}
-C {sym/cap.sym} 2300 3600 0 0 {name=C37 value="\{21f*cap_scale\}"}
+C {sym/cap.sym} 2300 3600 0 0 {name=C37 value="\{11.5f*cap_scale\}"}
 C {lab_pin.sym} 2300 3570 0 0 {name=l397 lab=S3N}
 C {lab_pin.sym} 2300 3630 0 0 {name=l398 lab=S3N_C0}
-C {sym/nfet.sym} 2300 3760 0 0 {name=N82 model=nmos_lvt l=20n nfin=16}
+C {sym/nfet.sym} 2300 3760 0 0 {name=N82 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 2320 3730 0 0 {name=l399 lab=S3N_C0}
 C {lab_pin.sym} 2280 3760 0 0 {name=l400 lab=SW0}
 C {lab_pin.sym} 2320 3790 0 0 {name=l401 lab=VSS}
 C {lab_pin.sym} 2320 3760 0 0 {name=l402 lab=VSS}
-C {sym/cap.sym} 2500 3600 0 0 {name=C38 value="\{42f*cap_scale\}"}
+C {sym/cap.sym} 2500 3600 0 0 {name=C38 value="\{24.5f*cap_scale\}"}
 C {lab_pin.sym} 2500 3570 0 0 {name=l403 lab=S3N}
 C {lab_pin.sym} 2500 3630 0 0 {name=l404 lab=S3N_C1}
-C {sym/nfet.sym} 2500 3760 0 0 {name=N83 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 2500 3760 0 0 {name=N83 model=nmos_lvt l=20n nfin=19}
 C {lab_pin.sym} 2520 3730 0 0 {name=l405 lab=S3N_C1}
 C {lab_pin.sym} 2480 3760 0 0 {name=l406 lab=SW1}
 C {lab_pin.sym} 2520 3790 0 0 {name=l407 lab=VSS}
 C {lab_pin.sym} 2520 3760 0 0 {name=l408 lab=VSS}
-C {sym/cap.sym} 2700 3600 0 0 {name=C39 value="\{84f*cap_scale\}"}
+C {sym/cap.sym} 2700 3600 0 0 {name=C39 value="\{51.3f*cap_scale\}"}
 C {lab_pin.sym} 2700 3570 0 0 {name=l409 lab=S3N}
 C {lab_pin.sym} 2700 3630 0 0 {name=l410 lab=S3N_C2}
-C {sym/nfet.sym} 2700 3760 0 0 {name=N84 model=nmos_lvt l=20n nfin=64}
+C {sym/nfet.sym} 2700 3760 0 0 {name=N84 model=nmos_lvt l=20n nfin=39}
 C {lab_pin.sym} 2720 3730 0 0 {name=l411 lab=S3N_C2}
 C {lab_pin.sym} 2680 3760 0 0 {name=l412 lab=SW2}
 C {lab_pin.sym} 2720 3790 0 0 {name=l413 lab=VSS}
 C {lab_pin.sym} 2720 3760 0 0 {name=l414 lab=VSS}
-C {sym/cap.sym} 2900 3600 0 0 {name=C40 value="\{168f*cap_scale\}"}
+C {sym/cap.sym} 2900 3600 0 0 {name=C40 value="\{107.5f*cap_scale\}"}
 C {lab_pin.sym} 2900 3570 0 0 {name=l415 lab=S3N}
 C {lab_pin.sym} 2900 3630 0 0 {name=l416 lab=S3N_C3}
-C {sym/nfet.sym} 2900 3760 0 0 {name=N85 model=nmos_lvt l=20n nfin=128}
+C {sym/nfet.sym} 2900 3760 0 0 {name=N85 model=nmos_lvt l=20n nfin=81}
 C {lab_pin.sym} 2920 3730 0 0 {name=l417 lab=S3N_C3}
 C {lab_pin.sym} 2880 3760 0 0 {name=l418 lab=SW3}
 C {lab_pin.sym} 2920 3790 0 0 {name=l419 lab=VSS}

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_vco", "pll_buf", "pll_div"]
 KIT_MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("lvt", "rvt", "slvt")}
-RESISTORS_IN = {"pll_lf", "pll_preset", "pll_bias"}
+RESISTORS_IN = {"pll_lf", "pll_preset", "pll_bias", "pll_cp", "pll_vco"}
 CAPACITORS_IN = {"pll_lf", "pll_vco"}
 WIRE_LOAD = "{0.15f*wire_scale}"
 
@@ -79,7 +79,7 @@ def faults_of(parts):
                     faults.append(f"{where}: capacitor outside the filter and band bank, or without cap_scale")
             elif kind == "r":
                 if owner(name) not in RESISTORS_IN or "res_scale" not in words[3]:
-                    faults.append(f"{where}: resistor outside the filter, presets and bias, or without res_scale")
+                    faults.append(f"{where}: resistor outside the filter, presets, bias, pump and ring, or without res_scale")
             else:
                 faults.append(f"{where}: element kind {kind} is not allowed in the core")
     return faults

@@ -36,6 +36,11 @@ def test_inner_nets_are_loaded_once_in_each_subcircuit():
     assert text.count(".subckt") == 2 and text.count(".ends") == 2
 
 
+def test_a_diode_that_first_names_its_net_loads_it_once():
+    body = ["N1 pb pb VDD VDD pmos_lvt l=500n nfin=32", "N2 out pb VDD VDD pmos_lvt l=500n nfin=32"]
+    assert netlist.nets(body) == ["pb", "VDD", "out"]
+
+
 def test_top_goes_last():
     reordered = XSCHEM.replace(".subckt pll_stage_half", ".subckt pll_stage_first", 1)
     reordered = reordered.replace("pll_stage_half", "pll_stage_first")

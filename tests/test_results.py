@@ -60,3 +60,35 @@ def test_model_table_reads_each_corner_and_marks_a_missing_one(tmp_path):
     row = next(line for line in text.splitlines() if line.startswith("| bandwidth_min_mhz"))
     assert row.split(" | ")[1:4] == ["7.91", "6.02", "not printed"]
     assert "N = 16  band 13  code  9" in text
+
+
+def test_noise_table_reads_the_sources_and_fails_without_its_log(tmp_path):
+    folder = tmp_path / "spec" / "noise" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("# estimate\njitter_ring_ps = 0.9\njitter_ps = 1.67\n")
+    rows = {line.split(" | ")[0][2:]: line.split(" | ")[1] for line in results.noise_table(tmp_path).splitlines()
+            if line.startswith("| jitter")}
+    assert rows["jitter_ring_ps"] == "0.9 ps" and rows["jitter_ps"] == "1.67 ps"
+    assert rows["jitter_pump_ps"] == "not printed"
+    with pytest.raises(SystemExit):
+        results.noise_table(tmp_path, "ss")
+
+
+def test_wire_table_puts_each_figure_beside_its_doubled_value(tmp_path):
+    for condition, value in (("ss", 11.81), ("ss_wire_scale_2.0", 9.11)):
+        folder = tmp_path / "spec" / "counter" / condition
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"f_max_ghz = {value}\n")
+    row = next(line for line in results.wire_table(tmp_path).splitlines() if line.startswith("| f_max_ghz"))
+    assert row.split(" | ")[1:4] == ["counter, ss", "11.81 GHz", "9.11 GHz"]
+    spur = next(line for line in results.wire_table(tmp_path).splitlines() if line.startswith("| spur_dbc"))
+    assert spur.split(" | ")[2:4] == ["not printed", "not printed"]
+
+
+def test_mismatch_table_reads_tt_and_ss_and_marks_a_missing_corner(tmp_path):
+    folder = tmp_path / "spec" / "mismatch" / "ss"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("# seed   8  V_lo 0.2560\nbandwidth_min_mhz = 4.986\nbandwidth_min_seed = 8\n")
+    row = next(line for line in results.mismatch_table(tmp_path).splitlines()
+               if line.startswith("| bandwidth_min_mhz"))
+    assert row.split(" | ")[1:3] == ["not printed", "4.986"]

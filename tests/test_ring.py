@@ -171,15 +171,33 @@ def test_plan_orders_the_windows():
     assert ring.slow_period(0) > ring.slow_period(15)
 
 
-def test_control_pwl_steps_between_windows():
+def test_plan_caps_the_step_of_a_slow_band():
+    _, _, step = ring.plan(0, (0.35,), speed=0.1)
+    assert step == ring.MAX_STEP
+    _, _, step = ring.plan(15, (0.35,), speed=1.8)
+    assert step == pytest.approx(ring.slow_period(15, 1.8) / ring.POINTS_A_CYCLE)
+
+
+def control_at(expression, time):
+    return eval(expression.replace("tanh", "np.tanh").replace("time", repr(time)), {"np": np})
+
+
+def test_control_source_steps_between_windows():
     segments = [(0.2, 1e-9, 2e-9), (0.35, 3e-9, 4e-9), (0.5, 5e-9, 6e-9)]
-    words = [float(word) for word in ring.control_pwl(segments).split()]
-    times, volts = words[0::2], words[1::2]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert volts[0] == 0.2 and volts[-1] == 0.5
-    assert np.interp(1.5e-9, times, volts) == pytest.approx(0.2)
-    assert np.interp(3.5e-9, times, volts) == pytest.approx(0.35)
-    assert np.interp(5.5e-9, times, volts, right=volts[-1]) == pytest.approx(0.5)
+    expression = ring.control_source(segments)
+    assert control_at(expression, 0.0) == pytest.approx(0.2, abs=1e-6)
+    assert control_at(expression, 1.5e-9) == pytest.approx(0.2, abs=1e-6)
+    assert control_at(expression, 3.5e-9) == pytest.approx(0.35, abs=1e-6)
+    assert control_at(expression, 5.5e-9) == pytest.approx(0.5, abs=1e-6)
+    falling = [(0.5, 1e-9, 2e-9), (0.35, 3e-9, 4e-9), (0.2, 5e-9, 6e-9)]
+    expression = ring.control_source(falling)
+    assert control_at(expression, 1.5e-9) == pytest.approx(0.5, abs=1e-6)
+    assert control_at(expression, 3.5e-9) == pytest.approx(0.35, abs=1e-6)
+    assert control_at(expression, 5.5e-9) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_a_single_window_holds_one_level():
+    assert control_at(ring.control_source([(0.35, 1e-9, 2e-9)]), 1.5e-9) == pytest.approx(0.35)
 
 
 def test_deck_sets_the_band_code_and_the_latched_state():
@@ -192,9 +210,111 @@ def test_deck_sets_the_band_code_and_the_latched_state():
     assert "v(xvco.S1P)=0.0000" in initial and "v(xvco.S1N)=0.0000" in initial
     assert f"v(PH90)={VDD:.4f}" in initial and "v(xvco.S3N)=0.0000" in initial
     assert "{vdd}" in text and "wire_scale" in text
+    assert "Bctrl vcb 0 V = " in text and "Vctrl vcs vcb 0" in text and "PWL" not in text.split("Ven")[0]
 
 
 def test_leakage_is_read_or_refused():
     assert ring.leakage_amps("x\nvctrl_leak_amps: 1.5e-09\n") == pytest.approx(1.5e-9)
     with pytest.raises(SimulationError):
         ring.leakage_amps("no operating point here")
+
+
+# ------------------------------------------------------------------------------
+# Drift over temperature
+# ------------------------------------------------------------------------------
+
+def test_drift_takes_the_worst_band_in_either_direction():
+    # band 0 moves 10 %, band 15 moves 2.5 %
+    assert ring.drift_pct({0: 1.10e9, 15: 4.0e9}, {0: 1.00e9, 15: 4.1e9}) == pytest.approx(10.0)
+    assert ring.drift_pct({0: 1.00e9, 15: 4.1e9}, {0: 1.10e9, 15: 4.0e9}) == pytest.approx(10.0)
+    assert ring.drift_pct({0: 1.0e9, 9: 4.0e9}, {0: 1.02e9, 9: 4.4e9}) == pytest.approx(10.0)
+
+
+def test_drift_rejects_unmatched_or_missing_bands():
+    with pytest.raises(MeasureError):
+        ring.drift_pct({0: 1e9, 15: 4e9}, {0: 1e9})
+    with pytest.raises(MeasureError):
+        ring.drift_pct({}, {})
+    with pytest.raises(MeasureError):
+        ring.drift_pct({0: 0.0}, {0: 1e9})
+
+
+def test_drift_frequencies_read_the_corner_end_from_its_table(monkeypatch):
+    asked = []
+
+    def fake(band, levels, vdd, folder, speed, name=None, options=""):
+        asked.append((band, name, options))
+        return {round(vdd / 2, 4): 1e9 * (band + 1) * (1.05 if "-40" in options else 0.95)}, None, None, None, ""
+
+    monkeypatch.setattr(ring, "band_frequencies", fake)
+    f_mid = {0: 1.0e9, 9: 4.0e9, 15: 6.0e9}
+    found = ring.drift_frequencies([0, 9, 15], VDD, None, 1.0, f_mid, temperature=125)
+    assert found[125] == f_mid
+    assert found[-40] == {0: 1.05e9, 9: 10.5e9, 15: 16.8e9}
+    assert [options for _, _, options in asked] == [".temp -40"] * 3
+    assert len({name for _, name, _ in asked}) == 3
+    asked.clear()
+    found = ring.drift_frequencies([0, 15], VDD, None, 1.0, f_mid, temperature=25)
+    assert sorted(options for _, _, options in asked) == [".temp -40"] * 2 + [".temp 125"] * 2
+
+
+# ------------------------------------------------------------------------------
+# Windows of a slow band
+# ------------------------------------------------------------------------------
+
+def test_slowest_cycle_of_a_chirp():
+    time, volts = chirp(2.0e9, 1.0e9, 2.5e-9, stop=6e-9)
+    assert ring.slowest_cycle(time, volts, VDD / 2, 0.0) == pytest.approx(1.0e-9, rel=2e-3)
+    assert ring.slowest_cycle(time, volts, VDD / 2, 5.5e-9) is None
+
+
+def test_stretched_speed_fits_the_cycle_seen():
+    expected = ring.slow_period(0, 1.8)
+    assert ring.stretched_speed(0, 1.8, 2 * expected) == pytest.approx(1.8 / 2 * ring.STRETCH)
+    assert ring.stretched_speed(0, 1.8, expected / 2) == pytest.approx(1.8 * ring.STRETCH)
+    assert ring.stretched_speed(0, 1.8, None) == pytest.approx(0.9)
+
+
+def fake_ring(frequencies, started=True):
+    """run(speed) of a ring at the given frequency for each control level, laid on the plan of that speed."""
+    calls = []
+
+    def run(speed):
+        calls.append(speed)
+        levels = list(frequencies)
+        segments, stop, step = ring.plan(5, levels, speed)
+        time = np.arange(0.0, stop, step / 4)
+        rate = np.full_like(time, frequencies[levels[0]])
+        for (volts, _, end), following in zip(segments, segments[1:]):
+            rate[time > end] = frequencies[following[0]]
+        begin = ring.EN_START + 0.2e-9
+        phase = np.cumsum(np.where(time > begin, rate, 0.0)) * (step / 4)
+        clock = VDD / 2 * (1 + np.cos(2 * math.pi * phase)) if started else np.full_like(time, VDD)
+        return {"time": time, "v(ck0)": clock}, segments, "log"
+
+    return run, calls
+
+
+def test_a_band_inside_its_windows_is_run_once():
+    run, calls = fake_ring({0.2: 3.0e9, 0.35: 3.6e9, 0.5: 4.2e9})
+    found, delay, *_ = ring.measure_band(5, (0.2, 0.35, 0.5), VDD, 1.0, run)
+    assert calls == [1.0]
+    assert found == {0.2: pytest.approx(3.0e9, rel=2e-3), 0.35: pytest.approx(3.6e9, rel=2e-3),
+                     0.5: pytest.approx(4.2e9, rel=2e-3)}
+    assert 0 < delay < 0.5e-9
+
+
+def test_a_band_slower_than_its_windows_is_measured_on_a_second_run():
+    expected = 1 / ring.slow_period(5, 1.8)
+    levels = {0.5: 0.45 * expected, 0.35: 0.4 * expected, 0.2: 0.35 * expected}
+    run, calls = fake_ring(levels)
+    found, *_ = ring.measure_band(5, tuple(levels), VDD, 1.8, run)
+    assert len(calls) == 2 and calls[1] < calls[0] * 0.5
+    assert found == {volts: pytest.approx(frequency, rel=3e-3) for volts, frequency in levels.items()}
+
+
+def test_a_ring_that_never_starts_fails_after_two_runs():
+    run, calls = fake_ring({0.2: 3.0e9, 0.35: 3.6e9}, started=False)
+    with pytest.raises(ring.BenchError):
+        ring.measure_band(5, (0.2, 0.35), VDD, 1.0, run)
+    assert calls == [1.0, 0.5]

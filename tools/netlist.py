@@ -72,7 +72,9 @@ def nets(body):
             nodes = [word for word in words[1:] if "=" not in word][:-1]
         else:
             raise NetlistError(f"element {words[0]} is not a transistor, resistor, capacitor or subcircuit")
-        found += [node for node in nodes if node not in found]
+        for node in nodes:
+            if node not in found:
+                found.append(node)
     return found
 
 

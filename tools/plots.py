@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 # plots.py: datasheet figures from bench run folders
 # ------------------------------------------------------------------------------
-# Writes the PNG files under doc/img from the text files that the ring and loop
-# benches leave in their run folders. The figures are generated, so they are
+# Writes the PNG files under doc/img from the text files that the ring, loop and
+# noise benches leave in their run folders. The figures are generated, so they are
 # committed together with this script.
 
 import argparse
@@ -62,10 +62,35 @@ def tuning_curves(log, vdd, output, title):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise_by_source(folder, output, title):
+    """Phase noise at the output by source and in total against offset, with the free-running ring dashed."""
+    path = Path(folder) / "phase_noise.txt"
+    lines = path.read_text().splitlines()
+    names = lines[1].lstrip("# ").split() if len(lines) > 1 else []
+    table = np.loadtxt(path, ndmin=2)
+    if not names or names[0] != "offset_hz" or table.shape[1] != len(names):
+        raise SystemExit(f"{path}: no table of phase noise by source")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for index, name in enumerate(names[1:], start=1):
+        label = name.removesuffix("_dbc").replace("_", " ")
+        style = {"total": dict(color="black", linewidth=2),
+                 "ring free running": dict(color="grey", linestyle="--")}.get(label, {})
+        axis.semilogx(table[:, 0], table[:, index], label=label, **style)
+    axis.set_ylim(-160, -60)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet figures")
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
     parser.add_argument("--tuning", type=Path, help="command.log of a ring bench run, with its band table")
+    parser.add_argument("--noise", type=Path, help="run folder of the noise bench")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", default="")
     parser.add_argument("--output", type=Path, required=True)
@@ -74,8 +99,10 @@ def main(argv=None):
         lock_transient(arguments.loop, arguments.output, arguments.title)
     elif arguments.tuning:
         tuning_curves(arguments.tuning, arguments.vdd, arguments.output, arguments.title)
+    elif arguments.noise:
+        phase_noise_by_source(arguments.noise, arguments.output, arguments.title)
     else:
-        parser.error("give --loop or --tuning")
+        parser.error("give --loop, --tuning or --noise")
     return 0
 
 

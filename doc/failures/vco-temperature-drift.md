@@ -10,6 +10,9 @@ side of V_mid at ss, so the band kept at one end no longer reaches the target
 at the other.
 
 The fix lies in the ring: a frequency at fixed VCTRL that moves less than what
-the fine range leaves after half a band step, for example with a
-temperature-compensated tail current or a V-to-I control with a resistor. The
-drift rows stay pending until it is made.
+the fine range leaves after half a band step. The tail is now a
+threshold-difference reference and a follower V-to-I with a resistor, whose
+Vgs fall when hot adds the current that the ring needs, so the frequency at
+VDD/2 moves by 3.3 to 3.9% over the range and every lock point stays inside
+the window. The ring's gain still falls when hot, which is the subject of the
+failure note on the oscillator gain over temperature.

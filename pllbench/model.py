@@ -54,8 +54,12 @@ def lock_time(reference, feedback, release, band=LOCK_BAND, settled=SETTLED_CYCL
     The error must then stay within band to the end of the run, for settled REF
     edges at least.
     """
-    reference = np.asarray(reference, float)
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
     after = reference >= release
+
+    # A reference edge after the run's last feedback edge has no partner of its own
+    if reference.size > 1 and feedback.size:
+        after &= reference <= feedback.max() + 0.5 * float(np.median(np.diff(reference)))
     if np.count_nonzero(after) < settled:
         raise MeasureError(f"{np.count_nonzero(after)} REF edges after release; {settled} are needed")
     errors = edge_errors(reference[after], feedback)

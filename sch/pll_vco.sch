@@ -683,3 +683,166 @@ C {lab_pin.sym} 2920 3730 0 0 {name=l417 lab=S3N_C3}
 C {lab_pin.sym} 2880 3760 0 0 {name=l418 lab=SW3}
 C {lab_pin.sym} 2920 3790 0 0 {name=l419 lab=VSS}
 C {lab_pin.sym} 2920 3760 0 0 {name=l420 lab=VSS}
+T {Band bank plate holders} 3400 580 0 0 0.3 0.3 {}
+T {A plate whose switch is off is held at VDD by a 1-fin PMOS on the same SW line. Left floating, it drifted over 30 ns after the ring started and moved the frequency by 700 ppm, which the loop took for a phase error.} 3400 620 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3400 800 0 0 {name=NPH0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 770 0 0 {name=lh0 lab=VDD}
+C {lab_pin.sym} 3380 800 0 0 {name=lh1 lab=SW0}
+C {lab_pin.sym} 3420 830 0 0 {name=lh2 lab=PH0_C0}
+C {lab_pin.sym} 3420 800 0 0 {name=lh3 lab=VDD}
+T {1 fin: holds the plate within a nanosecond, far below the ring period in load} 3470 790 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3700 800 0 0 {name=NPH1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 770 0 0 {name=lh4 lab=VDD}
+C {lab_pin.sym} 3680 800 0 0 {name=lh5 lab=SW1}
+C {lab_pin.sym} 3720 830 0 0 {name=lh6 lab=PH0_C1}
+C {lab_pin.sym} 3720 800 0 0 {name=lh7 lab=VDD}
+C {sym/pfet.sym} 4000 800 0 0 {name=NPH2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 770 0 0 {name=lh8 lab=VDD}
+C {lab_pin.sym} 3980 800 0 0 {name=lh9 lab=SW2}
+C {lab_pin.sym} 4020 830 0 0 {name=lh10 lab=PH0_C2}
+C {lab_pin.sym} 4020 800 0 0 {name=lh11 lab=VDD}
+C {sym/pfet.sym} 4300 800 0 0 {name=NPH3 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 770 0 0 {name=lh12 lab=VDD}
+C {lab_pin.sym} 4280 800 0 0 {name=lh13 lab=SW3}
+C {lab_pin.sym} 4320 830 0 0 {name=lh14 lab=PH0_C3}
+C {lab_pin.sym} 4320 800 0 0 {name=lh15 lab=VDD}
+C {sym/pfet.sym} 3400 1050 0 0 {name=NPH4 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 1020 0 0 {name=lh16 lab=VDD}
+C {lab_pin.sym} 3380 1050 0 0 {name=lh17 lab=SW0}
+C {lab_pin.sym} 3420 1080 0 0 {name=lh18 lab=PH180_C0}
+C {lab_pin.sym} 3420 1050 0 0 {name=lh19 lab=VDD}
+C {sym/pfet.sym} 3700 1050 0 0 {name=NPH5 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 1020 0 0 {name=lh20 lab=VDD}
+C {lab_pin.sym} 3680 1050 0 0 {name=lh21 lab=SW1}
+C {lab_pin.sym} 3720 1080 0 0 {name=lh22 lab=PH180_C1}
+C {lab_pin.sym} 3720 1050 0 0 {name=lh23 lab=VDD}
+C {sym/pfet.sym} 4000 1050 0 0 {name=NPH6 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 1020 0 0 {name=lh24 lab=VDD}
+C {lab_pin.sym} 3980 1050 0 0 {name=lh25 lab=SW2}
+C {lab_pin.sym} 4020 1080 0 0 {name=lh26 lab=PH180_C2}
+C {lab_pin.sym} 4020 1050 0 0 {name=lh27 lab=VDD}
+C {sym/pfet.sym} 4300 1050 0 0 {name=NPH7 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 1020 0 0 {name=lh28 lab=VDD}
+C {lab_pin.sym} 4280 1050 0 0 {name=lh29 lab=SW3}
+C {lab_pin.sym} 4320 1080 0 0 {name=lh30 lab=PH180_C3}
+C {lab_pin.sym} 4320 1050 0 0 {name=lh31 lab=VDD}
+C {sym/pfet.sym} 3400 1300 0 0 {name=NPH8 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 1270 0 0 {name=lh32 lab=VDD}
+C {lab_pin.sym} 3380 1300 0 0 {name=lh33 lab=SW0}
+C {lab_pin.sym} 3420 1330 0 0 {name=lh34 lab=PH90_C0}
+C {lab_pin.sym} 3420 1300 0 0 {name=lh35 lab=VDD}
+C {sym/pfet.sym} 3700 1300 0 0 {name=NPH9 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 1270 0 0 {name=lh36 lab=VDD}
+C {lab_pin.sym} 3680 1300 0 0 {name=lh37 lab=SW1}
+C {lab_pin.sym} 3720 1330 0 0 {name=lh38 lab=PH90_C1}
+C {lab_pin.sym} 3720 1300 0 0 {name=lh39 lab=VDD}
+C {sym/pfet.sym} 4000 1300 0 0 {name=NPH10 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 1270 0 0 {name=lh40 lab=VDD}
+C {lab_pin.sym} 3980 1300 0 0 {name=lh41 lab=SW2}
+C {lab_pin.sym} 4020 1330 0 0 {name=lh42 lab=PH90_C2}
+C {lab_pin.sym} 4020 1300 0 0 {name=lh43 lab=VDD}
+C {sym/pfet.sym} 4300 1300 0 0 {name=NPH11 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 1270 0 0 {name=lh44 lab=VDD}
+C {lab_pin.sym} 4280 1300 0 0 {name=lh45 lab=SW3}
+C {lab_pin.sym} 4320 1330 0 0 {name=lh46 lab=PH90_C3}
+C {lab_pin.sym} 4320 1300 0 0 {name=lh47 lab=VDD}
+C {sym/pfet.sym} 3400 1550 0 0 {name=NPH12 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 1520 0 0 {name=lh48 lab=VDD}
+C {lab_pin.sym} 3380 1550 0 0 {name=lh49 lab=SW0}
+C {lab_pin.sym} 3420 1580 0 0 {name=lh50 lab=PH270_C0}
+C {lab_pin.sym} 3420 1550 0 0 {name=lh51 lab=VDD}
+C {sym/pfet.sym} 3700 1550 0 0 {name=NPH13 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 1520 0 0 {name=lh52 lab=VDD}
+C {lab_pin.sym} 3680 1550 0 0 {name=lh53 lab=SW1}
+C {lab_pin.sym} 3720 1580 0 0 {name=lh54 lab=PH270_C1}
+C {lab_pin.sym} 3720 1550 0 0 {name=lh55 lab=VDD}
+C {sym/pfet.sym} 4000 1550 0 0 {name=NPH14 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 1520 0 0 {name=lh56 lab=VDD}
+C {lab_pin.sym} 3980 1550 0 0 {name=lh57 lab=SW2}
+C {lab_pin.sym} 4020 1580 0 0 {name=lh58 lab=PH270_C2}
+C {lab_pin.sym} 4020 1550 0 0 {name=lh59 lab=VDD}
+C {sym/pfet.sym} 4300 1550 0 0 {name=NPH15 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 1520 0 0 {name=lh60 lab=VDD}
+C {lab_pin.sym} 4280 1550 0 0 {name=lh61 lab=SW3}
+C {lab_pin.sym} 4320 1580 0 0 {name=lh62 lab=PH270_C3}
+C {lab_pin.sym} 4320 1550 0 0 {name=lh63 lab=VDD}
+C {sym/pfet.sym} 3400 1800 0 0 {name=NPH16 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 1770 0 0 {name=lh64 lab=VDD}
+C {lab_pin.sym} 3380 1800 0 0 {name=lh65 lab=SW0}
+C {lab_pin.sym} 3420 1830 0 0 {name=lh66 lab=S1N_C0}
+C {lab_pin.sym} 3420 1800 0 0 {name=lh67 lab=VDD}
+C {sym/pfet.sym} 3700 1800 0 0 {name=NPH17 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 1770 0 0 {name=lh68 lab=VDD}
+C {lab_pin.sym} 3680 1800 0 0 {name=lh69 lab=SW1}
+C {lab_pin.sym} 3720 1830 0 0 {name=lh70 lab=S1N_C1}
+C {lab_pin.sym} 3720 1800 0 0 {name=lh71 lab=VDD}
+C {sym/pfet.sym} 4000 1800 0 0 {name=NPH18 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 1770 0 0 {name=lh72 lab=VDD}
+C {lab_pin.sym} 3980 1800 0 0 {name=lh73 lab=SW2}
+C {lab_pin.sym} 4020 1830 0 0 {name=lh74 lab=S1N_C2}
+C {lab_pin.sym} 4020 1800 0 0 {name=lh75 lab=VDD}
+C {sym/pfet.sym} 4300 1800 0 0 {name=NPH19 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 1770 0 0 {name=lh76 lab=VDD}
+C {lab_pin.sym} 4280 1800 0 0 {name=lh77 lab=SW3}
+C {lab_pin.sym} 4320 1830 0 0 {name=lh78 lab=S1N_C3}
+C {lab_pin.sym} 4320 1800 0 0 {name=lh79 lab=VDD}
+C {sym/pfet.sym} 3400 2050 0 0 {name=NPH20 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 2020 0 0 {name=lh80 lab=VDD}
+C {lab_pin.sym} 3380 2050 0 0 {name=lh81 lab=SW0}
+C {lab_pin.sym} 3420 2080 0 0 {name=lh82 lab=S1P_C0}
+C {lab_pin.sym} 3420 2050 0 0 {name=lh83 lab=VDD}
+C {sym/pfet.sym} 3700 2050 0 0 {name=NPH21 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 2020 0 0 {name=lh84 lab=VDD}
+C {lab_pin.sym} 3680 2050 0 0 {name=lh85 lab=SW1}
+C {lab_pin.sym} 3720 2080 0 0 {name=lh86 lab=S1P_C1}
+C {lab_pin.sym} 3720 2050 0 0 {name=lh87 lab=VDD}
+C {sym/pfet.sym} 4000 2050 0 0 {name=NPH22 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 2020 0 0 {name=lh88 lab=VDD}
+C {lab_pin.sym} 3980 2050 0 0 {name=lh89 lab=SW2}
+C {lab_pin.sym} 4020 2080 0 0 {name=lh90 lab=S1P_C2}
+C {lab_pin.sym} 4020 2050 0 0 {name=lh91 lab=VDD}
+C {sym/pfet.sym} 4300 2050 0 0 {name=NPH23 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 2020 0 0 {name=lh92 lab=VDD}
+C {lab_pin.sym} 4280 2050 0 0 {name=lh93 lab=SW3}
+C {lab_pin.sym} 4320 2080 0 0 {name=lh94 lab=S1P_C3}
+C {lab_pin.sym} 4320 2050 0 0 {name=lh95 lab=VDD}
+C {sym/pfet.sym} 3400 2300 0 0 {name=NPH24 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 2270 0 0 {name=lh96 lab=VDD}
+C {lab_pin.sym} 3380 2300 0 0 {name=lh97 lab=SW0}
+C {lab_pin.sym} 3420 2330 0 0 {name=lh98 lab=S3N_C0}
+C {lab_pin.sym} 3420 2300 0 0 {name=lh99 lab=VDD}
+C {sym/pfet.sym} 3700 2300 0 0 {name=NPH25 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 2270 0 0 {name=lh100 lab=VDD}
+C {lab_pin.sym} 3680 2300 0 0 {name=lh101 lab=SW1}
+C {lab_pin.sym} 3720 2330 0 0 {name=lh102 lab=S3N_C1}
+C {lab_pin.sym} 3720 2300 0 0 {name=lh103 lab=VDD}
+C {sym/pfet.sym} 4000 2300 0 0 {name=NPH26 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 2270 0 0 {name=lh104 lab=VDD}
+C {lab_pin.sym} 3980 2300 0 0 {name=lh105 lab=SW2}
+C {lab_pin.sym} 4020 2330 0 0 {name=lh106 lab=S3N_C2}
+C {lab_pin.sym} 4020 2300 0 0 {name=lh107 lab=VDD}
+C {sym/pfet.sym} 4300 2300 0 0 {name=NPH27 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 2270 0 0 {name=lh108 lab=VDD}
+C {lab_pin.sym} 4280 2300 0 0 {name=lh109 lab=SW3}
+C {lab_pin.sym} 4320 2330 0 0 {name=lh110 lab=S3N_C3}
+C {lab_pin.sym} 4320 2300 0 0 {name=lh111 lab=VDD}
+C {sym/pfet.sym} 3400 2550 0 0 {name=NPH28 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3420 2520 0 0 {name=lh112 lab=VDD}
+C {lab_pin.sym} 3380 2550 0 0 {name=lh113 lab=SW0}
+C {lab_pin.sym} 3420 2580 0 0 {name=lh114 lab=S3P_C0}
+C {lab_pin.sym} 3420 2550 0 0 {name=lh115 lab=VDD}
+C {sym/pfet.sym} 3700 2550 0 0 {name=NPH29 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3720 2520 0 0 {name=lh116 lab=VDD}
+C {lab_pin.sym} 3680 2550 0 0 {name=lh117 lab=SW1}
+C {lab_pin.sym} 3720 2580 0 0 {name=lh118 lab=S3P_C1}
+C {lab_pin.sym} 3720 2550 0 0 {name=lh119 lab=VDD}
+C {sym/pfet.sym} 4000 2550 0 0 {name=NPH30 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4020 2520 0 0 {name=lh120 lab=VDD}
+C {lab_pin.sym} 3980 2550 0 0 {name=lh121 lab=SW2}
+C {lab_pin.sym} 4020 2580 0 0 {name=lh122 lab=S3P_C2}
+C {lab_pin.sym} 4020 2550 0 0 {name=lh123 lab=VDD}
+C {sym/pfet.sym} 4300 2550 0 0 {name=NPH31 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4320 2520 0 0 {name=lh124 lab=VDD}
+C {lab_pin.sym} 4280 2550 0 0 {name=lh125 lab=SW3}
+C {lab_pin.sym} 4320 2580 0 0 {name=lh126 lab=S3P_C3}
+C {lab_pin.sym} 4320 2550 0 0 {name=lh127 lab=VDD}

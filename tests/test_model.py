@@ -47,6 +47,11 @@ def test_a_late_excursion_restarts_the_lock_time():
     assert model.lock_time(reference, feedback, 1e-6) == pytest.approx(301 * PERIOD, rel=1e-9)
 
 
+def test_reference_edges_past_the_last_feedback_edge_are_left_out():
+    reference, feedback = decaying_edges(100e-12, 20)
+    assert model.lock_time(reference, feedback[:-2], 1e-6) == pytest.approx(47 * PERIOD, rel=1e-9)
+
+
 def test_too_few_edges_fail():
     reference, feedback = decaying_edges(100e-12, 20, cycles=10)
     with pytest.raises(MeasureError):

@@ -255,13 +255,21 @@ corner).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| f at VDD/2, band 0 / band 15 (GHz) | 1.65 / 4.99 | 1.12 / 3.78 | 2.56 / 6.56 |
-| Largest band step (%) | 12.4 | 13.6 | 9.6 |
-| Half-window reach (%) | 20.1 | 14.5 | 23.9 |
-| Frequency drift at VDD/2, -40 to 125 °C (%) | 3.89 | 3.26 | 3.86 |
-| Ring gain at VDD/2 in the band nearest 4 GHz (GHz/V) | 6.39 (band 13) | 4.05 (band 15) | 8.46 (band 9) |
-| Ring power in that band (mW) | 1.64 | 1.26 | 2.27 |
-| Start from the equal-output state (ns) | 0.78 | 1.17 | 0.54 |
+| f at VDD/2, band 0 / band 15 (GHz) | 1.65 / 4.79 | 1.12 / 3.72 | 2.56 / 6.30 |
+| Largest band step (%) | 15.0 | 14.6 | 14.7 |
+| Half-window reach (%) | 21.2 | 15.2 | 25.9 |
+| Frequency drift at VDD/2, -40 to 125 °C (%) | 2.42 | 3.26 | 0.45 |
+| Ring gain at VDD/2 in the band nearest 4 GHz (GHz/V) | 6.29 (band 13) | 3.31 (band 15) | 8.55 (band 9) |
+| Ring power in that band (mW) | 1.64 | 1.27 | 2.27 |
+| Start from the equal-output state (ns) | 0.74 | 1.47 | 0.50 |
+
+Over the crossed supply and temperature runs of the same bench the drift at
+VDD/2 reaches 6.4% (ff, 125 °C, 0.735 V) and the tightest step against its
+reach is 11.7% against 12.2% (ff, 125 °C, 0.665 V). The bottom plate of each
+bank capacitor whose switch is off is held at VDD by a 1-fin PMOS on the same
+switch line. Left floating, the plates charged over some 30 ns after the ring
+started and moved its frequency by 700 ppm, which the loop bench's transistor
+cycles took for a phase error (failure note on the floating plates).
 
 ### 6.2 Pump, presets and bias
 

@@ -208,3 +208,13 @@ of the window, so the trim's secant differs from the slope at the lock point by
 7.2% at ss and 8.7% at ff (limit 5%), and at ss the lock time grows to
 2.06 µs (limit 2.0 µs). The failure notes
 vco-gain-temperature.md and vco-slope-copy-band0-drift.md hold the causes.
+
+## 5. Plate holders
+
+After these attempts the bank's off plates were given 1-fin PMOS holders to
+VDD (failure note on the floating plates). The ring bench at tt, ss and ff
+(`signoff sim signoff/pll.toml ring --corner tt,ss,ff`, schematic) then gave a
+drift at VDD/2 of 0.45 to 3.3% at the nominal corners and up to 6.4% over the
+crossings, every step inside its half-window reach, and a gain in band 15 at
+ss, 125 °C of 3.31 GHz/V against 6.51 GHz/V at -40 °C. The drift bench of the
+sign-off run gives the drift rows of this schematic.

@@ -89,3 +89,16 @@ nearest preset takes the worst lock time from 2.24 to 2.17 µs (N = 11, lock poi
 ss, and the lock points of six of the nine ratios lie 13 to 35 mV above V_mid,
 inside the middle half of the trim span. The crossing is not a row of CI and is
 listed in `signoff/pending`.
+
+## Attempt 3 input: the ring with plate holders
+
+With the compensated ring tail, the model bench at ss gave 1.92 µs
+(`signoff sim signoff/pll.toml model --corner ss`, model). Holding the off
+plates of the band bank at VDD lowered band 15 at ss and its gain at VDD/2
+(4.05 to 3.31 GHz/V), and the model bench then gave 2.00 µs at N = 10 and
+2.10 µs at N = 14, whose lock points lie 37 and 34 mV below V_mid
+(`signoff sim signoff/pll.toml model --corner tt,ss,ff`, model, with the lock
+time kept to reference edges that have a feedback partner). The row is missed
+again and listed in `signoff/pending`. The loop bench's lock error at ss rose
+from 9.56 to 14.3 ps for the same slow tail. The C1 lever above was not run on
+this ring.

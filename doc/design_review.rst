@@ -144,7 +144,7 @@ The table lists each failing case with its severity and fix.
      - Calibrated cold and run hot at ss, 0.665 V, N = 16, band 14 reaches only 3.59 GHz at VDD - 0.2 V, so lock is lost; calibrated hot at ff and cooled, lock moves to 0.196 V where the loop gain is a fifth of its target. The ring moves 15 to 17% over temperature at a fixed VCTRL, against a half-window reach of 12%.
      - high
      - The ring's frequency at fixed VCTRL must move over the temperature range by less than what the fine range leaves after half a band step, and the top band steps must stay within the half-window reach.
-     - Ring bench prints drift_pct, band_step_max_pct and half_window_reach_pct at every corner and crossing (3.3 to 3.9% drift; steps within the reach). Drift bench rows at ss and ff, both supply ends: window and peaking met, bandwidth rows missed because the ring's gain still falls 1.6 to 1.7 times when hot; pending after four recorded attempts (doc/attempts/ring-temperature.md).
+     - Ring bench prints drift_pct, band_step_max_pct and half_window_reach_pct at every corner and crossing (3.3 to 3.9% drift; steps within the reach). Drift bench rows at ss and ff, both supply ends: window and peaking met, bandwidth rows missed because the ring's gain still falls 1.6 to 2 times when hot; pending after four recorded attempts (doc/attempts/ring-temperature.md).
    * - R3-2
      - The trim measures a secant over V_mid ± 75 mV of an S-shaped tuning curve: +11.7% against the slope at lock at tt, N = 16, and 20% under it on the foot of band 0 at ff, N = 8.
      - high

@@ -12,9 +12,10 @@ second reading of the plan added the cases R2-1 to R2-4, which were then run on
 the blocks where the blocks exist. The block benches then showed the cases
 B-1 to B-5, where the drawn blocks differ from the plan. A reading of the built
 bias and trim chain and of the loop bench, with short ngspice runs where
-reading gave no number, added R3-1 to R3-6. The last column names the test,
-bench or run that covers each case, or the key under which it waits in
-``signoff/pending``.
+reading gave no number, added R3-1 to R3-6. A reading of the sign-off logs and
+waveforms of the calibrated loop over corners added R4-1 to R4-19. The last
+column names the test, bench or run that covers each case, or the key under
+which it waits in ``signoff/pending``.
 
 2. Faults and fixes
 ===================
@@ -170,4 +171,99 @@ The table lists each failing case with its severity and fix.
      - high
      - The loop bench fails unless every FB period of the ten cycles holds exactly N CLK0 edges, the correction has the right sign and the error shrinks.
      - ``pllbench.loop.check_cycles`` and its pytest cases with a wrong count, a reversed correction and a growing error.
+   * - R4-1
+     - The loop bench's settling run starts far from alignment (-95 ps at tt, -258 ps at ss, -285 ps at ss with doubled wires), and the slow R·C1 tail of that start adds to the step's, so lock_corners reads 14.3 ps at ss.
+     - high
+     - Start the settling run with the reference aligned to the stand-in's first FB edge at the PFD within 10 ps, and print the start error.
+     - Rows lock_typical and lock_corners; the loop bench's start_error_ps at every corner; pytest of the alignment in tests/test_loop.py.
+   * - R4-2
+     - The ten transistor cycles start 2.5 ns after the ring's enable, while the ring still runs 1.6% fast, and VCTRL rises by 0.35 mV after the pump's enable, the wrong way. The gate compares only the end points and passes.
+     - high
+     - Enable the ring at least 10 ns before the first counted REF edge with the counter aligned, start the model from the state after the pump's enable, and fail when the two differ by more than 20% of the 60 ps start at any REF edge.
+     - Loop bench figure cycles_agreement_pct at every corner; pytest of the agreement.
+   * - R4-3
+     - Bandwidth and peaking come from a continuous loop with half a reference period of delay, which reads 6 to 9% above the edge model's own small-step response.
+     - high
+     - Compute the rows from the loop as a sampled system, one charge packet a reference edge into the exact filter response.
+     - pytest of the sampled transfer against the edge model's small-step response within 1% and against a loop known in closed form; model, drift, mismatch and noise benches use it.
+   * - R4-4
+     - Lock time at ss is 2.04 to 2.10 µs, because the release preset's distance from the lock point and the start phase decay on the same slow pole.
+     - high
+     - Release from the lock estimate of the two trim counts through a signed current DAC on the preset's injection, with the counter held through the release.
+     - Model bench prints release_distance_mv beside the lock time for every N; row lock_time at tt, ss and ff; logic cases on the DAC code; preset bench prints the DAC's steps, headroom and settling.
+   * - R4-5
+     - With the counter held, a pump enabled on the rising REF edge that releases HOLD can take that edge, and UP then stays high for a whole period (about 55 mV on C2 at ss).
+     - medium
+     - Release HOLD and the preset on the rising edge and enable the pump on the following falling edge.
+     - Logic case on the order of the three changes.
+   * - R4-6
+     - With the counter held, the first 64-cycle lock window after release counts 61 FB edges, so LOCK needs five windows.
+     - low
+     - Start the first window three reference cycles after the release.
+     - Logic case with the loop released at its lock point: LOCK after exactly four windows.
+   * - R4-7
+     - A preset step that follows a pump current rising 1.6 to 2 times over temperature reaches 98 to 108 mV at 125 °C, where the preset sources lose headroom and the secant error grows to 10 to 13%.
+     - medium
+     - Size the step at the hot end, rescale K and lengthen the trim count to M = 2048.
+     - Open: waits for the pump's temperature share (``secant-trim``).
+   * - R4-8
+     - The bandwidth stack has no temperature term; with ±15% for it the sampled loop spans 4.88 to 10.99 MHz, and codes at the temperature ends run as low as 5.
+     - high
+     - Halve I_unit and double K, take the smaller step of R4-7, and hold the temperature term within about ±10%.
+     - Open: drift rows (``pll:spec:drift_bandwidth_low``, ``pll:spec:drift_bandwidth_high``).
+   * - R4-9
+     - The binary band search cannot return to a band that it counted: with bands 14 and 15 swapped at ss, N = 16 locks 46 mV above the control window after 3.69 µs.
+     - low
+     - After the trim, a lock estimate outside the trim span by more than a quarter of it moves one band towards it and trims again, once.
+     - Open: logic case with a non-monotonic bank (``trim-span-guard``).
+   * - R4-10
+     - The planted end-of-count fault makes the counter divide by N - 1, and the counter bench stops with an error instead of a figure, so the fault is not counted as caught.
+     - medium
+     - A counter that divides wrongly at every tried frequency is a measured result, printed as an f_max of zero with the ratio and count that failed.
+     - Planted fault eoc_bit0_polarity caught by counter_speed; pytest of the zero figure in tests/test_counter.py.
+   * - R4-11
+     - The lock detector's phase check samples UP and DN at the falling REF edge, so it flags only errors beyond half a period; LOCK stayed high for 224 cycles with the FB edge up to 1.44 ns from REF.
+     - medium
+     - Flag a reference cycle whose UP or DN is still high a short, fixed delay after the REF edge, by a sampler next to the PFD.
+     - Open: lock flag sampler and its logic case (``lock-flag``).
+   * - R4-12
+     - TRIM_OVR = 0 reaches the pump as code 0 with no fail cause, an override calibration leaves the result registers at the last automatic values, and the register read port is combinational.
+     - low
+     - Clamp an override code of 0 to 1 with cause 5, state in the map what the result registers hold after an override, and make the port table true.
+     - Open: override logic cases (``override-codes``).
+   * - R4-13
+     - The compensated tail mirrors its reference and follower (about 36 µA) 1:65 into the tail through an unfiltered node that the VCTRL path shares; the locked loop gets about 8.7 ps of jitter from them.
+     - high
+     - Split the tail: a slow part filtered below the loop bandwidth and a fast V-to-I path without a high-ratio mirror.
+     - Open: ring tail redesign (``ring-tail-split``); row jitter with every device counted.
+   * - R4-14
+     - The noise bench left 90 devices out as band switches, among them the tail's reference, follower and mirror, so it printed 1.69 ps where the tail's bias alone gives about 8.7 ps.
+     - high
+     - Count every device of every cell that the bench names; bound anything left out from its own sensitivity and fail when the bounds pass a tenth of the total.
+     - Open: noise bench device accounting (``pll:spec:jitter`` and ``noise-accounting``).
+   * - R4-15
+     - A fast path that is a plain lvt device on VCTRL bends the tuning curve (-28% to +21% against the secant at tt, band 13) and cuts the lower half-window reach below the band step.
+     - high
+     - Set the fast path's slope with a resistor over the whole window, with an input that conducts down to 0.2 V at ss and -40 °C, copied into the tail at 1:4 or less.
+     - Open: ring tail redesign (``ring-tail-split``).
+   * - R4-16
+     - A 100 kHz filter on the tail's slow part built of 1 MΩ and 1.6 pF puts 12.9 nV/√Hz on the tail's gate at 1 MHz, about 5.2 ps locked.
+     - high
+     - At 100 kHz, R at most 30 kΩ and C at least 53 pF, returned to VSS.
+     - Open: ring tail redesign (``ring-tail-split``).
+   * - R4-17
+     - With the slow part's filter uncharged the ring does not start, and the filter charges with a time constant of 1.6 to 2.3 µs.
+     - high
+     - A switch across the filter's resistor, closed while EN is low and through the start step; every ring deck starts from an operating point with EN high.
+     - Open: ring tail redesign and its start bench (``ring-tail-split``).
+   * - R4-18
+     - Today 65 to 82% of the ring's gain comes through the follower behind the tail's mirror; filtered, the trim would count slow gain that the loop's crossover does not see.
+     - high
+     - The slow part takes no VCTRL; its temperature slope comes from a source that VCTRL does not drive.
+     - Open: ring tail redesign (``ring-tail-split``).
+   * - R4-19
+     - A plain fast device's temperature drift depends on VCTRL, so a slow part that holds the frequency at V_mid leaves -8.6% at 0.5 V, and the gain falls 1.15 to 2.0 times depending on the lock point.
+     - high
+     - Use the resistor-set fast path of R4-15 with the slow part's relative temperature slope, and size the pump's temperature share to the new ring's gain ratio.
+     - Open: ring tail redesign (``ring-tail-split``) and the drift rows.
 

@@ -5,6 +5,8 @@
 * buffered alike. CLK0 clocks the counter, and the three other phases carry a
 * dummy of the counter's clock input so that all four see the same load. UP and
 * DN leave buffered for the controller's phase check on the falling REF edge.
+* The release DAC code (D0 to D4, DNEG) sets the preset between the trim levels,
+* and HOLD keeps the counter loaded through the release.
 
 * counter clock input dummy: the counter's two input clock inverters
 .subckt pll_div_clock_dummy VDD VSS CLK
@@ -20,6 +22,7 @@ Cwire_third  third  VSS {0.15f*wire_scale}
 .ends pll_div_clock_dummy
 
 .subckt pll_core VDD VSS REF EN_BIAS EN_VCO EN_PUMP EN_PRESET SEL_LO SEL_HI
++ D0 D1 D2 D3 D4 DNEG HOLD
 + B0 B1 B2 B3 T0 T1 T2 T3 T4 N0 N1 N2 N3 N4
 + CLK0 CLK90 CLK180 CLK270 FB UP_MON DN_MON
 
@@ -31,7 +34,7 @@ xrefbuf  VDD VSS REF ref_sq                                     pll_refbuf
 xpfd     VDD VSS ref_sq FB EN_PUMP up upb dn dnb                 pll_pfd
 xcp      VDD VSS up upb dn dnb EN_PUMP T0 T1 T2 T3 T4 ibn_cp vctrl pll_cp
 xlf      vctrl VSS                                              pll_lf
-xpreset  VDD VSS ibn_pre EN_PRESET SEL_LO SEL_HI vctrl          pll_preset
+xpreset  VDD VSS ibn_pre EN_PRESET SEL_LO SEL_HI D0 D1 D2 D3 D4 DNEG vctrl pll_preset
 
 * oscillator and phase buffers
 xvco     VDD VSS EN_VCO vctrl B0 B1 B2 B3 ph0 ph90 ph180 ph270  pll_vco
@@ -45,7 +48,7 @@ xmon_up  VDD VSS up    UP_MON                                   pll_refbuf
 xmon_dn  VDD VSS dn    DN_MON                                   pll_refbuf
 
 * feedback counter
-xdiv     VDD VSS CLK0 N0 N1 N2 N3 N4 FB                         pll_div
+xdiv     VDD VSS CLK0 HOLD N0 N1 N2 N3 N4 FB                    pll_div
 
 * counter clock dummies
 xdummy90  VDD VSS CLK90  pll_div_clock_dummy
@@ -67,6 +70,7 @@ Cwire_ph180  ph180  VSS {0.15f*wire_scale}
 Cwire_ph270  ph270  VSS {0.15f*wire_scale}
 Cwire_ref    REF    VSS {0.15f*wire_scale}
 Cwire_fb     FB     VSS {0.15f*wire_scale}
+Cwire_hold   HOLD   VSS {0.15f*wire_scale}
 Cwire_clk0   CLK0   VSS {0.15f*wire_scale}
 Cwire_clk90  CLK90  VSS {0.15f*wire_scale}
 Cwire_clk180 CLK180 VSS {0.15f*wire_scale}

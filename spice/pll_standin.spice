@@ -17,13 +17,13 @@ B270  PH270 VSS V = v(VDD)*(0.5 - 0.5*tanh(8*sin(2*pi*(v(phase) - 0.25))))
 .ends beh_pll_vco
 
 * counter: divide by 16 as four toggle stages
-.subckt beh_pll_div VDD VSS CLK N0 N1 N2 N3 N4 FB
-Aclock [CLK] [clock] clock_in
+.subckt beh_pll_div VDD VSS CLK HOLD N0 N1 N2 N3 N4 FB
+Aclock [CLK HOLD] [clock hold] clock_in
 Ahigh  high high_source
-Astage1 high clock    null null q1 q1b toggle
-Astage2 high q1b      null null q2 q2b toggle
-Astage3 high q2b      null null q3 q3b toggle
-Astage4 high q3b      null null q4 q4b toggle
+Astage1 high clock    null hold q1 q1b toggle
+Astage2 high q1b      null hold q2 q2b toggle
+Astage3 high q2b      null hold q3 q3b toggle
+Astage4 high q3b      null hold q4 q4b toggle
 Aout   [q4] [FB] fb_out
 .model clock_in     adc_bridge (in_low=0.3 in_high=0.4 rise_delay=1e-13 fall_delay=1e-13)
 .model high_source  d_pullup
@@ -64,9 +64,11 @@ Ipre IBN_PRE VSS 10u
 .ends beh_pll_bias
 
 * presets: ideal divider behind a switch
-.subckt beh_pll_preset VDD VSS IBN EN SEL_LO SEL_HI VCTRL
+.subckt beh_pll_preset VDD VSS IBN EN SEL_LO SEL_HI D0 D1 D2 D3 D4 DNEG VCTRL
 Rload IBN VDD 10k
-Bmid VCTRL VSS I = (v(EN) > 0.35) * (v(VCTRL) - 0.5*v(VDD) - 0.075*((v(SEL_HI) > 0.35) - (v(SEL_LO) > 0.35))) / 5k
+Bmid VCTRL VSS I = (v(EN) > 0.35) * (v(VCTRL) - 0.5*v(VDD) - 0.075*((v(SEL_HI) > 0.35) - (v(SEL_LO) > 0.35))
++ - 0.075/16*(1 - 2*(v(DNEG) > 0.35))*((v(D0) > 0.35) + 2*(v(D1) > 0.35) + 4*(v(D2) > 0.35) + 8*(v(D3) > 0.35)
++ + 16*(v(D4) > 0.35))) / 5k
 .ends beh_pll_preset
 
 * buffers

@@ -20,6 +20,8 @@ WINDOW_GAP     = 0.20       # V from each rail, the control window
 MARGIN_RUNGS   = (1.0, 1.25)
 MARGIN_RATIOS  = (8, 12, 16)  # the counter bench runs every N; these span the reload patterns
 INJECTION      = 1e-6       # A into VCTRL for the presets' source resistance
+DAC_CODES      = (-31, -16, -8, 0, 8, 16, 31)
+DAC_BITS       = 5
 FILTER_POINTS  = (1e3, 1e6, 1e11)
 
 
@@ -66,7 +68,7 @@ def pump_deck(vdd, options=OPTIONS):
         "Vbias_en bias_en 0 {vdd}",
         "Vpreset_en preset_en 0 0",
         "Xbias vdd 0 bias_en ibn ibn_pre pll_bias",
-        "Xpreset vdd 0 ibn_pre preset_en 0 0 vctrl pll_preset",
+        "Xpreset vdd 0 ibn_pre preset_en 0 0 0 0 0 0 0 0 vctrl pll_preset",
         *(f"V{name} {name}_src 0 0\nX{name} vdd 0 {name}_src {name} bench_drive" for name in inputs),
         pump.code_lines(0, vdd),
         "Xcp vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 ibn vctrl pll_cp",
@@ -121,30 +123,78 @@ def preset_deck(options=OPTIONS):
     lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
     selections = {"mid": ("low", "low"), "lo": ("high", "low"), "hi": ("low", "high"), "load": ("low", "low")}
     for name, (select_lo, select_hi) in selections.items():
-        lines += [f"xbias_{name} vdd 0 en ibn_cp_{name} ibn_pre_{name} pll_bias",
-                  f"xcp_{name} vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 ibn_cp_{name} vctrl_{name} pll_cp",
-                  f"xpreset_{name} vdd 0 ibn_pre_{name} en {select_lo} {select_hi} vctrl_{name} pll_preset",
-                  f"xlf_{name} vctrl_{name} 0 pll_lf",
-                  f"Cwire_{name} vctrl_{name} 0 {{0.15f*wire_scale}}"]
+        lines += preset_copy(name, f"{select_lo} {select_hi} 0 0 0 0 0 0")
     lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", options, ".op", ".control", "run",
               *[f"print v(vctrl_{name})" for name in selections], ".endc"]
     return "\n".join(lines), list(selections)
 
 
+def preset_copy(name, inputs):
+    """Bias, disabled pump, preset with the given select and DAC inputs, and filter, as one copy."""
+    return [f"xbias_{name} vdd 0 en ibn_cp_{name} ibn_pre_{name} pll_bias",
+            f"xcp_{name} vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 ibn_cp_{name} vctrl_{name} pll_cp",
+            f"xpreset_{name} vdd 0 ibn_pre_{name} en {inputs} vctrl_{name} pll_preset",
+            f"xlf_{name} vctrl_{name} 0 pll_lf",
+            f"Cwire_{name} vctrl_{name} 0 {{0.15f*wire_scale}}"]
+
+
+def read_vctrl(text, names):
+    """{name: V} of the 'v(vctrl_name) = value' lines of an operating-point log."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^v\(vctrl_{name}\)\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not match:
+            raise BlockError(f"no operating point for the {name} preset")
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise BlockError(f"the {name} preset reads {match[1][:30]!r}")
+        if not math.isfinite(found[name]):
+            raise BlockError(f"the {name} preset is not finite")
+    return found
+
+
 def preset_levels(folder, options=OPTIONS, tag="model"):
     """(V_mid, V_lo, V_hi, source resistance of the mid preset)."""
     body, names = preset_deck(options)
-    text = spice.run(body, f"{tag}_presets", folder)
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^v\(vctrl_{name}\)\s*=\s*([-+0-9.eE]+)", text)
-        if not match:
-            raise BlockError(f"no operating point for the {name} preset")
-        found[name] = float(match[1])
+    found = read_vctrl(spice.run(body, f"{tag}_presets", folder), names)
     resistance = (found["load"] - found["mid"]) / INJECTION
     if not resistance > 0:
         raise BlockError(f"the preset's source resistance reads {resistance:.4g} ohm")
     return found["mid"], found["lo"], found["hi"], resistance
+
+
+def dac_name(code):
+    return f"{'m' if code < 0 else 'p'}{abs(code):02d}"
+
+
+def preset_dac_deck(options=OPTIONS, codes=DAC_CODES):
+    """The release DAC at each code, one copy of preset and loaded filter a code, both selects low."""
+    if len(set(codes)) != len(codes):
+        raise BlockError(f"a DAC code is named twice: {codes}")
+    lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int) or not -(1 << DAC_BITS) < code < 1 << DAC_BITS:
+            raise BlockError(f"a DAC code is a whole number from -31 to 31, not {code!r}")
+        bits = ["high" if abs(code) >> bit & 1 else "low" for bit in range(DAC_BITS)]
+        lines += preset_copy(dac_name(code), f"low low {' '.join(bits)} {'high' if code < 0 else 'low'}")
+    lines += [options, ".op", ".control", "run", *[f"print v(vctrl_{dac_name(code)})" for code in codes], ".endc"]
+    return "\n".join(lines)
+
+
+def dac_volts(text, codes=DAC_CODES):
+    """{code: V} from the DAC deck's log; the levels must rise with the code."""
+    found = read_vctrl(text, [dac_name(code) for code in codes])
+    levels = {code: found[dac_name(code)] for code in sorted(codes)}
+    volts = list(levels.values())
+    if any(high <= low for low, high in zip(volts, volts[1:])):
+        raise BlockError(f"the DAC levels do not rise with the code: {levels}")
+    return levels
+
+
+def preset_dac_levels(folder, options=OPTIONS, tag="model", codes=DAC_CODES):
+    """{code: V} of the release DAC on the loaded filter at this corner, for each of codes."""
+    return dac_volts(spice.run(preset_dac_deck(options, codes), f"{tag}_preset_dac", folder), codes)
 
 
 def filter_deck(options=OPTIONS):

@@ -29,8 +29,10 @@ NDIN IBN IBN SDI VDD pmos_lvt l=2u nfin=512
 NN3 VCTRL GN3 SNM3 VSS nmos_lvt l=320n nfin=40
 .ends pll_cp
 
-.subckt pll_preset VDD VSS IBN EN SEL_LO SEL_HI VCTRL
+.subckt pll_preset VDD VSS IBN EN SEL_LO SEL_HI D0 D1 D2 D3 D4 DNEG VCTRL
 NPM IBN IBN SPM VDD pmos_lvt l=4u nfin=1
+NPD3 TPD3 IBN SPD3 VDD pmos_lvt l=1u nfin=192
+NSND3 TND3 D3B VDD VSS nmos_lvt l=40n nfin=48
 .ends pll_preset
 """
 
@@ -58,7 +60,7 @@ def test_too_few_repeated_or_garbled_seeds_fail(seeds):
 def test_transistors_and_fins_of_the_named_cells():
     devices = mismatch.cell_devices(NETLIST)
     assert devices == {"pll_bias": [("NPE", 2), ("NNO", 1024)], "pll_cp": [("NDIN", 512), ("NN3", 40)],
-                       "pll_preset": [("NPM", 1)]}
+                       "pll_preset": [("NPM", 1), ("NPD3", 192), ("NSND3", 48)]}
 
 
 def test_a_missing_cell_fails():
@@ -113,7 +115,7 @@ def test_offset_netlist_renames_the_cells_and_offsets_only_transistors():
     assert "pll_lf" not in text
     assert f"NN3 VCTRL GN3 SNM3 VSS nmos_lvt l=320n nfin=40 delvtrand={offsets[('pll_cp', 'NN3')]:.6e}" in text
     assert "RB NR VSS {11.9k*res_scale}\n" in text
-    assert text.count("delvtrand=") == 5
+    assert text.count("delvtrand=") == 7
 
 
 def test_offset_netlist_fails_on_a_device_without_an_offset_or_an_offset_without_a_device():

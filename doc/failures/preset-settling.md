@@ -17,3 +17,16 @@ C1 charges through the Thevenin resistance of the divider, the switch and the se
 ## 3. Status
 
 The preset cannot settle faster with I_t = 15 µA and R_th = 5 kΩ, because a lower R_th needs a larger I_t for the same 75 mV, and the 4 kΩ of the filter stays in the path whatever R_th is. The miss remains open. A settling step of 1024 reference cycles meets 1 mV at every corner (0.6 mV at ss for the step from V_mid).
+
+## 4. Release DAC
+
+The release step is also 1024 reference cycles (4.096 µs), and its levels reach farther than the trim's. The preset testbench (`signoff sim signoff/pll.toml preset --corner tt,ss,ff`, schematic) steps the DAC from code 0 to each extreme code on the same loaded filter and prints the time until VCTRL stays within 1 mV of the code's operating point. A trial deck on the same testbench started the step where the trim ends, at V_hi, and went to the code nearest the bottom of the control window. It gives the longest step that the controller can make.
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| V_mid to code +31 (dac_settle_up_ns) | 2959 ns | 4201 ns | 1888 ns |
+| V_mid to code -31 (dac_settle_down_ns) | 2951 ns | 4217 ns | 1888 ns |
+| V_hi to the window's bottom (code -31 at tt, -28 at ss) | 3227 ns | 4594 ns | |
+| Residue after 1024 cycles of the step from V_hi | 0.27 mV | 1.68 mV | |
+
+At ss the release level is not within 1 mV after 1024 cycles for the far codes. The switch is not what limits it. Worked by hand with R_th and the filter's R at 1.2 times and C1 at 1.2 times, the time constant without any switch is 0.93 µs, and 1 mV of a 140 mV step then takes 4.07 µs. The miss remains open in the preset. The step from V_hi to the bottom of the window needs 1149 reference cycles at ss and 807 at tt, so the release step must be lengthened to settle within 1 mV at ss.

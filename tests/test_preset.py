@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_preset.py: measurements of the preset testbench
+# test_preset.py: measurements of the preset and release DAC testbench
 # ------------------------------------------------------------------------------
-
-import numpy as np
-import pytest
 
 import re
 from pathlib import Path
+
+import numpy as np
+import pytest
 
 from pllbench import blocks, preset
 from pllbench.measure import MeasureError

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import cocotb
 
-from logic.harness import CALIBRATION_CYCLES, NDIV, PERIOD_S, SETTLE_CYCLES, STATUS, Harness, HarnessError, decode_status
+from logic.harness import (CALIBRATION_CYCLES, NDIV, PERIOD_S, SETTLE_CYCLES, STATUS, Harness, HarnessError, dac_code,
+                           decode_status)
 from pllmodel.parameters import Parameters
 
 AFTER_RELEASE_US = 4.0
@@ -69,6 +70,8 @@ async def calibrate(dut):
                    "cause": status.cause},
         "release_s": release_s,
         "lock_detect_s": locks[0] if locks else None,
+        "release_code": None if release is None else dac_code(harness.trace[release - 1]),
+        "v_release": None if release is None else harness.trace[release].vctrl,
         "reference_edges": since(loop.reference_edges, start),
         "feedback_edges": since(loop.feedback_edges, start),
         "samples": [list(sample) for sample in since(loop.samples, start)],

@@ -18,10 +18,11 @@ from pllmodel.loop import Loop
 # Timing
 # ------------------------------------------------------------------------------
 
-PERIOD_PS    = 4000         # REF, 250 MHz
-PERIOD_S     = PERIOD_PS * 1e-12
-FB_HIGH_PS   = 1000         # longest FB pulse
-FLAG_HOLD_PS = 1000         # UP and DN held either side of the falling REF edge
+PERIOD_PS      = 4000       # REF, 250 MHz
+PERIOD_S       = PERIOD_PS * 1e-12
+HALF_PS        = PERIOD_PS // 2
+FB_HIGH_PS     = 200        # FB pulse, under half the shortest FB period
+FLAG_HOLD_PS   = 1000       # UP and DN held either side of the falling REF edge
 RELEASE_CYCLES = 4          # rst_n release to the first bus write
 
 # ------------------------------------------------------------------------------
@@ -66,6 +67,8 @@ WINDOW        = 64
 LOCK_WINDOWS  = 4
 LOSS_WINDOWS  = 2
 LOCK_TIMEOUT  = 1000
+LEAD_CYCLES   = 3           # release to the first lock window
+DAC_LIMIT     = 19          # largest release DAC magnitude
 COUNT_LIMIT   = 4095        # largest 12-bit count
 
 # Longest band search (four bits, the base band and a neighbour) and calibration, with a margin
@@ -73,7 +76,7 @@ SEARCH_CYCLES      = SETTLE_CYCLES + 6 * (BAND_SETTLE + M_BAND) + 16
 CALIBRATION_CYCLES = SEARCH_CYCLES + 5 * SETTLE_CYCLES + 16
 
 OUTPUTS = ("band", "trim", "ndiv", "en_bias", "en_vco", "en_pump", "en_preset", "sel_lo", "sel_hi",
-           "lock", "cal_done", "cal_fail")
+           "dac_mag", "dac_neg", "hold", "lock", "cal_done", "cal_fail")
 
 Cycle  = namedtuple("Cycle", ("time", "vctrl") + OUTPUTS)
 Status = namedtuple("Status", "lock cal_done cal_fail cause loss bad_write")
@@ -95,11 +98,25 @@ def decode_status(value):
     return Status(value & 1, value >> 1 & 1, value >> 2 & 1, value >> 3 & 7, value >> 6 & 1, value >> 7 & 1)
 
 
+def release_code(low, delta):
+    """DAC code of the release for the trim counts c_lo and delta: 16·(2x - 1) with x = (M_TRIM - c_lo)/delta,
+    rounded half away from zero and clamped to DAC_LIMIT; 0 for no tuning."""
+    if delta <= 0:
+        return 0
+    offset = 32 * (M_TRIM - low) - 16 * delta
+    magnitude = min((2 * abs(offset) + delta) // (2 * delta), DAC_LIMIT)
+    return -magnitude if offset < 0 else magnitude
+
+
+def dac_code(cycle):
+    return -cycle.dac_mag if cycle.dac_neg else cycle.dac_mag
+
+
 def preset_of(cycle):
-    """Preset named by the controller's outputs in a trace entry."""
+    """Preset named by the controller's outputs in a trace entry: None, lo, hi, or a DAC code (0 is V_mid)."""
     if not cycle.en_preset:
         return None
-    return "lo" if cycle.sel_lo else "hi" if cycle.sel_hi else "mid"
+    return "lo" if cycle.sel_lo else "hi" if cycle.sel_hi else dac_code(cycle)
 
 
 class Harness:
@@ -119,7 +136,6 @@ class Harness:
         self.on_cycle = None
         self.controls = None
         self.events = []
-        self.pending_edge = None
         self.feedback_seen = 0
         self.flags_seen = 0
         self.waiter = None
@@ -131,10 +147,13 @@ class Harness:
         self.first_edge_ps = None
         self.driven_edges = []      # FB rises as driven, ps
         self.flagged_falls = []     # falling REF edges with UP or DN driven high, ps
+        self.pump_changes = []      # (falling REF edge, ps; en_pump after it)
+        self.monitor = None
         self.monitors_stuck = False # UP_MON and DN_MON held low whatever the PFD does
 
         # Raw simulator handles are read every cycle, since the typed values cost ten times more.
         self.handles = tuple(getattr(dut, name)._handle for name in OUTPUTS)
+        self.pump_handle = dut.en_pump._handle
 
     # ------------------------------------------------------------------------------
     # Start and reset
@@ -245,7 +264,12 @@ class Harness:
     # ------------------------------------------------------------------------------
 
     async def _cycles(self):
-        """REF edges and the pins driven from the model, in one task so that no event waits behind a timer."""
+        """REF edges and the pins driven from the model, in one task so that no event waits behind a timer.
+
+        The outputs are read at each rising edge and en_pump again at each falling
+        edge, where the controller changes it. The model then runs to the next edge,
+        and its FB and monitor edges are driven at their own times.
+        """
         clock = self.dut.ref_clk
         await RisingEdge(clock)
         edge = get_sim_time("step")
@@ -253,17 +277,24 @@ class Harness:
         while True:
             await ReadOnly()
             self._edge(edge)
+            await self._drive(edge + HALF_PS)
+            await ReadOnly()
+            self._fall(edge + HALF_PS)
             edge += PERIOD_PS
-            while self.events and self.events[0][0] <= edge:
-                due = self.events[0][0]
-                now = get_sim_time("step")
-                if due > now:
-                    await Timer(due - now, "step")
-                while self.events and self.events[0][0] == due:
-                    self._apply(heapq.heappop(self.events))
+            await self._drive(edge)
+
+    async def _drive(self, until):
+        """Drive every event due up to until, then wait for until."""
+        while self.events and self.events[0][0] <= until:
+            due = self.events[0][0]
             now = get_sim_time("step")
-            if edge > now:
-                await Timer(edge - now, "step")
+            if due > now:
+                await Timer(due - now, "step")
+            while self.events and self.events[0][0] == due:
+                self._apply(heapq.heappop(self.events))
+        now = get_sim_time("step")
+        if until > now:
+            await Timer(until - now, "step")
 
     def _apply(self, event):
         _, kind, first, second = event
@@ -278,27 +309,31 @@ class Harness:
             values = tuple(int(handle.get_signal_val_binstr(), 2) for handle in self.handles)
         except ValueError:
             raise HarnessError(f"cycle {self.cycle}: an output of pll_ctrl is unknown")
-        band, trim, ndiv, en_bias, en_vco, en_pump, en_preset, sel_lo, sel_hi = values[:9]
-        if en_preset and sel_lo and sel_hi:
+        cycle = Cycle(now * 1e-12, 0.0 if self.loop is None else self.loop.v2, *values)
+        if cycle.en_preset and cycle.sel_lo and cycle.sel_hi:
             raise HarnessError(f"cycle {self.cycle}: sel_lo and sel_hi are both asserted")
-        preset = None if not en_preset else "lo" if sel_lo else "hi" if sel_hi else "mid"
-        controls = (band, trim, ndiv, bool(en_pump), bool(en_vco), bool(en_bias), preset)
-        model_band = band if self.forced_band is None else self.forced_band
+        if (cycle.sel_lo or cycle.sel_hi) and (cycle.dac_mag or cycle.dac_neg):
+            raise HarnessError(f"cycle {self.cycle}: a DAC bit is asserted with a preset select")
+        preset = preset_of(cycle)
+        controls = (cycle.band, cycle.trim, cycle.ndiv, bool(cycle.en_vco), bool(cycle.en_bias), preset,
+                    bool(cycle.hold))
+        model_band = cycle.band if self.forced_band is None else self.forced_band
 
         if self.loop is None:
             start = now * 1e-12
-            self.loop = Loop(self.parameters, self.start_vctrl, model_band, trim, ndiv, start=start,
-                             first_reference=start, pump_on=bool(en_pump), vco_on=bool(en_vco),
-                             bias_on=bool(en_bias), preset=preset)
+            self.loop = Loop(self.parameters, self.start_vctrl, model_band, cycle.trim, cycle.ndiv, start=start,
+                             first_reference=start, pump_on=bool(cycle.en_pump), vco_on=bool(cycle.en_vco),
+                             bias_on=bool(cycle.en_bias), preset=preset, hold=bool(cycle.hold))
+            cycle = cycle._replace(vctrl=self.loop.v2)
         elif controls != self.controls:
-            names = ("band", "code", "divide", "pump_on", "vco_on", "bias_on", "preset")
+            names = ("band", "code", "divide", "vco_on", "bias_on", "preset", "hold")
             changed = {name: new for name, new, old in zip(names, controls, self.controls) if new != old}
             if "band" in changed:
                 changed["band"] = model_band
             self.loop.set_controls(**changed)
         self.controls = controls
 
-        self.trace.append(Cycle(now * 1e-12, self.loop.v2, *values))
+        self.trace.append(cycle)
         self.cycle += 1
         if self.on_cycle is not None:
             self.on_cycle(self)
@@ -307,48 +342,52 @@ class Harness:
             if self.cycle >= deadline or condition(self.trace[-1]):
                 event.set()
 
-        # The model's cycle k can only run once the controller's outputs at edge k are
-        # known, so every event it records is driven one REF period late.
-        self._advance(now)
-
-    def _advance(self, now):
+        # First half: up to the model's own falling edge, where the monitors are sampled.
+        # Its time can differ from the simulator's in the last bit, so it is taken as it is.
         loop = self.loop
-        monitor = None
-        if loop.pump_on and loop.bias_on:
-            loop.advance((now + PERIOD_PS // 2) * 1e-12)
-            monitor = (int(loop.up), int(loop.down))
-        loop.advance((now + PERIOD_PS) * 1e-12)
+        fall = loop.reference_time(loop.fall_index) + loop.period / 2
+        half = (now + HALF_PS) * 1e-12
+        loop.advance(fall if abs(fall - half) < 0.5e-12 else min(fall, half))
+        self.monitor = (int(loop.up), int(loop.down)) if loop.pump_on and loop.bias_on else None
+        self._emit(now)
 
-        # FB pulses, each ended once the next edge is known or far enough away
+    def _fall(self, now):
+        try:
+            pump = bool(int(self.pump_handle.get_signal_val_binstr(), 2))
+        except ValueError:
+            raise HarnessError(f"cycle {self.cycle}: en_pump is unknown")
+        if pump != self.loop.pump_on:
+            self.loop.set_controls(pump_on=pump)
+            self.pump_changes.append((now, pump))
+        self.loop.advance((now + HALF_PS) * 1e-12)
+        self._emit(now)
+
+    def _emit(self, now):
+        """FB pulses and monitor levels that the model added, driven no earlier than a step after now."""
+        loop = self.loop
         edges = loop.feedback_edges
         for index in range(self.feedback_seen, len(edges)):
-            rise = round(edges[index] * 1e12) + PERIOD_PS
+            rise = round(edges[index] * 1e12)
             if self.fb_jitter_ps:
                 rise += self.random.randint(-self.fb_jitter_ps, self.fb_jitter_ps)
+            rise = max(rise, now + 1)
             self.driven_edges.append(rise)
-            if self.pending_edge is not None:
-                self._fb_pulse(self.pending_edge, rise)
-            self.pending_edge = rise
+            heapq.heappush(self.events, (rise, "fb", 1, 0))
+            heapq.heappush(self.events, (rise + FB_HIGH_PS, "fb", 0, 0))
         self.feedback_seen = len(edges)
-        if self.pending_edge is not None and now + 2 * PERIOD_PS - self.pending_edge >= 2 * FB_HIGH_PS:
-            self._fb_pulse(self.pending_edge, None)
-            self.pending_edge = None
 
         # UP and DN as the PFD held them at the falling edge
         flags = loop.flags
         for index in range(self.flags_seen, len(flags)):
             moment, high = flags[index]
             if high and not self.monitors_stuck:
-                if monitor is None:
+                if self.monitor is None:
                     raise HarnessError(f"cycle {self.cycle}: the model flags UP or DN with the pump off")
-                up, down = monitor
-                fall = round(moment * 1e12) + PERIOD_PS
+                up, down = self.monitor
+                fall = round(moment * 1e12)
+                if fall - FLAG_HOLD_PS <= now:
+                    raise HarnessError(f"cycle {self.cycle}: the model's falling edge at {fall} ps came too late to drive")
                 self.flagged_falls.append(fall)
                 heapq.heappush(self.events, (fall - FLAG_HOLD_PS, "pfd", up, down))
                 heapq.heappush(self.events, (fall + FLAG_HOLD_PS, "pfd", 0, 0))
         self.flags_seen = len(flags)
-
-    def _fb_pulse(self, rise, next_rise):
-        width = FB_HIGH_PS if next_rise is None else min(FB_HIGH_PS, (next_rise - rise) // 2)
-        heapq.heappush(self.events, (rise, "fb", 1, 0))
-        heapq.heappush(self.events, (rise + width, "fb", 0, 0))

@@ -22,6 +22,9 @@ module reset_test;
   logic       en_preset;
   logic       sel_lo;
   logic       sel_hi;
+  logic [4:0] dac_mag;
+  logic       dac_neg;
+  logic       hold;
   logic [3:0] band;
   logic [4:0] trim;
   logic [4:0] ndiv;
@@ -48,6 +51,9 @@ module reset_test;
     .en_preset (en_preset),
     .sel_lo    (sel_lo),
     .sel_hi    (sel_hi),
+    .dac_mag   (dac_mag),
+    .dac_neg   (dac_neg),
+    .hold      (hold),
     .band      (band),
     .trim      (trim),
     .ndiv      (ndiv),
@@ -122,6 +128,9 @@ module reset_test;
     check("en_preset", {7'b0, en_preset}, 1);
     check("sel_lo",    {7'b0, sel_lo},    1);
     check("sel_hi",    {7'b0, sel_hi},    1);
+    check("dac_mag",   {3'b0, dac_mag},   5);
+    check("dac_neg",   {7'b0, dac_neg},   1);
+    check("hold",      {7'b0, hold},      1);
     check("band",      {4'b0, band},      4);
     check("trim",      {3'b0, trim},      5);
     check("ndiv",      {3'b0, ndiv},      5);

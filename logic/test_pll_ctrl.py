@@ -15,11 +15,11 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic.harness import (BAND, BAND_OVR, BAND_SETTLE, CALIBRATION_CYCLES, CAUSE_ABOVE_RANGE, CAUSE_BELOW_RANGE,
                            CAUSE_NO_LOCK, CAUSE_NO_TUNING, CAUSE_NONE, CAUSE_TRIM_RANGE, COUNT_LIMIT, CTRL,
-                           CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, DELTA, DELTA_HI, LOCK_TIMEOUT,
-                           LOCK_WINDOWS, LOSS_WINDOWS, M_BAND, M_TRIM, NDIV, PERIOD_PS, SEARCH_CYCLES, SETTLE_CYCLES,
-                           STATUS, STATUS_BAD, STATUS_LOSS, TRIM, TRIM_OVR, WINDOW, Harness, decode_status,
-                           preset_of, rounded_code)
-from pllmodel.parameters import BANDS, Parameters
+                           CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, DAC_LIMIT, DELTA, DELTA_HI,
+                           HALF_PS, LEAD_CYCLES, LOCK_TIMEOUT, LOCK_WINDOWS, LOSS_WINDOWS, M_BAND, M_TRIM, NDIV,
+                           PERIOD_PS, SEARCH_CYCLES, SETTLE_CYCLES, STATUS, STATUS_BAD, STATUS_LOSS, TRIM, TRIM_OVR,
+                           WINDOW, Harness, dac_code, decode_status, preset_of, release_code, rounded_code)
+from pllmodel.parameters import BANDS, Parameters, preset_level
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,6 +38,8 @@ CALIBRATION_LIMIT = CALIBRATION_CYCLES
 OVERRIDE_LIMIT    = 2 * SETTLE_CYCLES + 16
 LOCK_LIMIT        = LOCK_TIMEOUT + WINDOW
 PUMP_RAIL_SHARE   = 0.05    # pump current left at its rail, of its value at V_mid
+V_MID             = 0       # DAC code of V_mid
+DIVIDE_CYCLES     = 6       # release step cycles before the DAC code is set
 
 log = logging.getLogger("cocotb.pll_ctrl")
 
@@ -148,7 +150,7 @@ def control_window(ring):
 def windows(harness, release, last):
     """Verdict of every window after release, from the pins the testbench drove.
 
-    Window j is judged at edge release + 64 j. Its count holds the FB edges between
+    Window j is judged at edge release + 3 + 64 j. Its count holds the FB edges between
     the falling edges three cycles before the previous judging edge and before its
     own (two sampling stages and the count register), and its flag the falling-edge
     samples two cycles before them. An FB edge on a sampling edge makes it unsure.
@@ -161,7 +163,7 @@ def windows(harness, release, last):
         return first + cycle * PERIOD_PS + PERIOD_PS // 2
 
     result = []
-    end = release + WINDOW
+    end = release + LEAD_CYCLES + WINDOW
     while end <= last:
         start = end - WINDOW
         low, high = fall(start - 3), fall(end - 3)
@@ -222,7 +224,7 @@ async def set_override(harness, band, code, extra=0):
 
 
 def check_schedule(trace, begin, release):
-    """Step lengths of one calibration, from its start at begin to its release; returns (counts, release level)."""
+    """Step lengths of one calibration, from its start at begin to its release; returns (counts, release code)."""
     low = next(index for index in range(begin, release) if preset_of(trace[index]) == "lo")
     high = next(index for index in range(low, release) if preset_of(trace[index]) == "hi")
     step = high + 2 * SETTLE_CYCLES
@@ -230,40 +232,60 @@ def check_schedule(trace, begin, release):
     counts, rest = divmod(search, BAND_SETTLE + M_BAND)
     assert 4 <= counts <= 6 and rest <= 4, \
         f"band search took {search} cycles, not 4 to 6 counts of {BAND_SETTLE + M_BAND}"
-    assert all(preset_of(trace[index]) == "mid" and not trace[index].en_pump
+    assert all(preset_of(trace[index]) == V_MID and not trace[index].en_pump
                for index in range(begin + 4, begin + SETTLE_CYCLES)), "start step is not at V_mid with the pump off"
     assert high - low == 2 * SETTLE_CYCLES, f"V_lo held {high - low} cycles, not {2 * SETTLE_CYCLES}"
     assert all(preset_of(trace[index]) == "hi" for index in range(high, step)), \
         f"V_hi not held for {2 * SETTLE_CYCLES} cycles"
     assert release - step == SETTLE_CYCLES, f"release came {release - step} cycles after V_hi, not {SETTLE_CYCLES}"
-    level = preset_of(trace[step])
-    assert all(preset_of(trace[index]) == level and not trace[index].en_pump and not trace[index].cal_done
-               for index in range(step, release)), "the release step does not hold one preset with the pump off"
-    after = trace[release]
-    assert after.cal_done and after.en_pump and not after.en_preset, \
-        "preset off, pump on and cal_done do not come in the same cycle"
-    return counts, level
+    assert not any(cycle.hold for cycle in trace[begin:step]), "HOLD high before the release step"
+    assert all(cycle.en_preset and not (cycle.sel_lo or cycle.sel_hi) and cycle.hold and not cycle.en_pump
+               and not cycle.cal_done for cycle in trace[step:release]), \
+        "the release step does not hold the DAC preset and the counter with the pump off"
+    code = dac_code(trace[step + DIVIDE_CYCLES])
+    assert all(dac_code(cycle) == V_MID for cycle in trace[step:step + DIVIDE_CYCLES]) \
+        and all(dac_code(cycle) == code for cycle in trace[step + DIVIDE_CYCLES:release]), \
+        f"the DAC code is not V_mid for the first {DIVIDE_CYCLES} cycles and then one code until the release"
+    check_release(trace, release)
+    return counts, code
 
 
-def release_levels(ring, band, divide):
-    """Presets that the release may take: the nearest to where the line through the two trim counts meets M_TRIM.
+def check_release(trace, release):
+    """Preset off, HOLD low and cal_done on the release edge, with the pump still off."""
+    before, after = trace[release - 1], trace[release]
+    assert before.hold and before.en_preset and not before.en_pump and not before.cal_done, \
+        f"the cycle before the release is not held at the preset ({before})"
+    assert after.cal_done and not after.hold and not after.en_preset and not after.en_pump \
+        and after.dac_mag == 0 and not after.dac_neg, \
+        f"preset off, HOLD low and cal_done do not come on one rising edge with the pump off ({after})"
 
-    The lock lies at the fraction (M_TRIM - c_lo)/delta of the way from V_lo to
-    V_hi; V_lo is nearest below a quarter, V_hi above three quarters. Within
-    DELTA_TOLERANCE counts of a boundary either side is taken.
-    """
+
+async def following(harness, index):
+    """Trace entry after index, which shows en_pump as the falling edge after index left it."""
+    while len(harness.trace) <= index + 1:
+        await harness.run(1)
+    return harness.trace[index + 1]
+
+
+async def check_pump_enable(harness, release, name):
+    """The pump comes on at the falling edge after the release edge, not before."""
+    after = await following(harness, release)
+    edge = round(harness.trace[release].time * 1e12)
+    changes = [(moment, on) for moment, on in harness.pump_changes if moment >= edge - PERIOD_PS]
+    assert after.en_pump and changes[:1] == [(edge + HALF_PS, True)], \
+        f"{name}: en_pump changes {changes[:2]}, the release edge is at {edge} ps"
+
+
+def ideal_code(ring, band, divide):
+    """DAC code from the fractional trim counts of the model's curves, clamped."""
     volts = ring.preset_volts
     low, high = (M_TRIM * float(ring.frequency(band, volts[name])) / (divide * ring.f_ref) for name in ("lo", "hi"))
-    delta = high - low
-    levels = set()
-    for shift in (-DELTA_TOLERANCE, 0, DELTA_TOLERANCE):
-        quarters = 4 * (M_TRIM - low + shift)
-        levels.add("lo" if quarters < delta else "hi" if quarters > 3 * delta else "mid")
-    return levels
+    code = 16 * (2 * (M_TRIM - low) / (high - low) - 1)
+    return max(min(code, DAC_LIMIT), -DAC_LIMIT), low
 
 
 async def calibrate(harness, ring, divide, begin, name):
-    """Wait for release and check band, code and delta; return (release index, band, code, delta)."""
+    """Wait for release and check band, code, delta and the release; return (release index, band, code, delta)."""
     cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
     assert cycles is not None, f"{name}: no release within {CALIBRATION_LIMIT} cycles"
     release = len(harness.trace) - 1
@@ -271,6 +293,7 @@ async def calibrate(harness, ring, divide, begin, name):
     band, trim, delta = await harness.results()
     assert status.cal_done and not status.cal_fail and status.cause == CAUSE_NONE, f"{name}: status {status}"
     counts, level = check_schedule(harness.trace, begin, release)
+    low = int(harness.dut.low_count.value)
 
     nearest = nearest_bands(ring, divide)
     expected = expected_delta(ring, band, divide)
@@ -281,11 +304,16 @@ async def calibrate(harness, ring, divide, begin, name):
         f"{name}: code {trim} for delta {delta}, rounded quotient {clamped}"
     assert abs(delta - expected) <= DELTA_TOLERANCE, f"{name}: delta {delta}, model gives {expected:.1f}"
     assert harness.trace[release].ndiv == divide, f"{name}: ndiv {harness.trace[release].ndiv}"
-    levels = release_levels(ring, band, divide)
-    assert level in levels, f"{name}: released from V_{level}, the trim counts give {sorted(levels)}"
-    log.info("%s: band %d (counts %s), delta %d (model %.1f), code %d, %d band counts, released from V_%s", name,
-             band, " ".join(f"{value:.0f}" for value in band_counts(ring, divide)[max(band - 1, 0):band + 2]),
-             delta, expected, trim, counts, level)
+    ideal, model_low = ideal_code(ring, band, divide)
+    assert level == release_code(low, delta), \
+        f"{name}: DAC code {level}, the counts c_lo = {low} and delta = {delta} give {release_code(low, delta)}"
+    assert abs(low - model_low) <= DELTA_TOLERANCE and abs(level - ideal) <= 1, \
+        f"{name}: c_lo {low} and DAC code {level}, the model gives {model_low:.1f} and {ideal:.2f}"
+    await check_pump_enable(harness, release, name)
+    log.info("%s: band %d (counts %s), delta %d (model %.1f), code %d, %d band counts, released from DAC code %d "
+             "(model %.2f) at %.4f V", name, band,
+             " ".join(f"{value:.0f}" for value in band_counts(ring, divide)[max(band - 1, 0):band + 2]),
+             delta, expected, trim, counts, level, ideal, harness.trace[release].vctrl)
     return release, band, trim, delta
 
 
@@ -324,8 +352,9 @@ async def lock_n16_then_n12_written_in_lock(dut):
     await harness.write(NDIV, 12)
     written = len(harness.trace) - 1
     after = harness.trace[written]
-    assert after.ndiv == 12 and not after.lock and not after.cal_done and not after.en_pump \
-        and preset_of(after) == "mid", f"N written in lock: the sequence did not restart ({after})"
+    pump = (await following(harness, written)).en_pump
+    assert after.ndiv == 12 and not after.lock and not after.cal_done and not after.hold and not pump \
+        and preset_of(after) == V_MID, f"N written in lock: the sequence did not restart ({after})"
     assert await harness.read(NDIV) == 12, "NDIV does not read 12"
     release, *_ = await calibrate(harness, ring, 12, written, "N = 12")
     await locked(harness, ring, 12, release, "N = 12")
@@ -343,7 +372,7 @@ async def lock_n8_written_during_search(dut):
     # New N during the band search
     await harness.write(NDIV, 8)
     written = len(harness.trace) - 1
-    assert harness.trace[written].ndiv == 8 and preset_of(harness.trace[written]) == "mid", \
+    assert harness.trace[written].ndiv == 8 and preset_of(harness.trace[written]) == V_MID, \
         "N written during the search did not restart the sequence"
     log.info("N = 8 written in the band search, after bands %s", searched)
 
@@ -382,7 +411,7 @@ async def reset_during_gain_trim(dut):
     assert during, "no cycle seen in reset"
     for cycle in during:
         values = (cycle.en_bias, cycle.en_vco, cycle.en_pump, cycle.en_preset, cycle.sel_lo, cycle.sel_hi,
-                  cycle.lock, cycle.cal_done, cycle.cal_fail)
+                  cycle.dac_mag, cycle.dac_neg, cycle.hold, cycle.lock, cycle.cal_done, cycle.cal_fail)
         assert not any(values) and cycle.ndiv == 16, f"outputs in reset: {cycle}"
     registers = {name: await harness.read(address) for name, address in
                  (("CTRL", CTRL), ("NDIV", NDIV), ("BAND_OVR", BAND_OVR), ("TRIM_OVR", TRIM_OVR),
@@ -394,7 +423,7 @@ async def reset_during_gain_trim(dut):
     await harness.until(lambda cycle: preset_of(cycle) == "lo", SEARCH_LIMIT)
     low = len(harness.trace) - 1
     trace = harness.trace
-    assert all(preset_of(trace[index]) == "mid" and not trace[index].en_pump
+    assert all(preset_of(trace[index]) == V_MID and not trace[index].en_pump
                for index in range(begin + 4, begin + SETTLE_CYCLES)), "start step is not at V_mid with the pump off"
     counts, rest = divmod(low - begin - SETTLE_CYCLES, BAND_SETTLE + M_BAND)
     first = trace[begin + SETTLE_CYCLES + rest + 1].band
@@ -406,36 +435,111 @@ async def reset_during_gain_trim(dut):
     report_time(harness, "reset_during_gain_trim")
 
 
-async def release_near(dut, offset, level, name):
-    """A straight ring whose lock point lies offset from V_mid: the release must come from the nearest preset."""
-    base = load("tt")
-    divide, target, step, gain = 16, 16 * base.f_ref, 0.20, 1.0    # band step 20%, 100%/V
+def straight_ring(base, offset, divide=16):
+    """A ring straight in VCTRL whose lock point in band 8 lies offset from V_mid: bands 30% apart, 100%/V."""
+    target, step, gain = divide * base.f_ref, 0.30, 1.0
 
     def curve(band, volts):
         return target * (1 + step * (band - 8) + gain * (volts - (middle(base) + offset)))
 
-    ring = Ring(base, curve=curve)
+    return Ring(base, curve=curve)
+
+
+async def release_near(dut, offset, name):
+    """The release DAC code for a lock point offset from V_mid: the line through the presets, rounded and clamped."""
+    base = load("tt")
+    ring = straight_ring(base, offset)
+    volts = ring.preset_volts
     harness = await started(dut, ring)
-    release, band, trim, delta = await calibrate(harness, ring, divide, harness.reset_index, name)
-    step_level = preset_of(harness.trace[release - 1])
-    assert band == 8 and step_level == level, f"{name}: band {band}, released from V_{step_level}, not V_{level}"
-    at_release = harness.trace[release - 1].vctrl
-    assert abs(at_release - ring.preset_volts[level]) < 2e-3, \
-        f"{name}: VCTRL {at_release:.4f} V at release, V_{level} is {ring.preset_volts[level]:.4f} V"
-    await locked(harness, ring, divide, release, name)
-    log.info("%s: lock point %+.0f mV from V_mid, released from V_%s at %.4f V", name, offset * 1e3, level,
-             at_release)
+    release, band, trim, delta = await calibrate(harness, ring, 16, harness.reset_index, name)
+    code = dac_code(harness.trace[release - 1])
+    exact = 32 * (offset + volts["mid"] - volts["lo"]) / (volts["hi"] - volts["lo"]) - 16
+    expected = max(min(round(exact), DAC_LIMIT), -DAC_LIMIT)
+    assert band == 8 and code == expected, f"{name}: band {band}, DAC code {code}, the line gives {exact:.2f}"
+    at_release = harness.trace[release].vctrl
+    level = preset_level(ring, code)
+    assert abs(at_release - level) < 2e-3, f"{name}: VCTRL {at_release:.4f} V at release, code {code} is {level:.4f} V"
+    lock_point = middle(ring) + offset
+    step = (volts["hi"] - volts["lo"]) / 32
+    if abs(exact) < DAC_LIMIT:
+        assert abs(at_release - lock_point) < step / 2 + 2e-3, \
+            f"{name}: released {1e3 * (at_release - lock_point):+.1f} mV from the lock point"
+    await locked(harness, ring, 16, release, name)
+    log.info("%s: lock point %+.0f mV from V_mid, DAC code %d (line %.2f), released at %.4f V, %+.1f mV from the "
+             "lock point", name, offset * 1e3, code, exact, at_release, 1e3 * (at_release - lock_point))
     report_time(harness, name)
 
 
 @cocotb.test()
-async def release_from_v_hi(dut):
-    await release_near(dut, 0.070, "hi", "release_from_v_hi")
+async def release_dac_inside_span(dut):
+    await release_near(dut, 0.040, "release_dac_inside_span")
 
 
 @cocotb.test()
-async def release_from_v_lo(dut):
-    await release_near(dut, -0.070, "lo", "release_from_v_lo")
+async def release_dac_above_span(dut):
+    await release_near(dut, 0.085, "release_dac_above_span")
+
+
+@cocotb.test()
+async def release_dac_below_span(dut):
+    await release_near(dut, -0.085, "release_dac_below_span")
+
+
+@cocotb.test()
+async def release_dac_clamp(dut):
+    await release_near(dut, 0.120, "release_dac_clamp")
+
+
+@cocotb.test()
+async def release_order(dut):
+    """HOLD through the release step, preset and HOLD released on one rising edge, the pump on the next falling edge."""
+    name = "release_order"
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    begin = harness.reset_index
+    await set_override(harness, OVERRIDE_BAND, OVERRIDE_CODE)
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    trace = harness.trace
+    held = [index for index in range(begin, release) if trace[index].hold]
+    assert held == list(range(release - SETTLE_CYCLES, release)), \
+        f"{name}: HOLD high over {len(held)} cycles, not the {SETTLE_CYCLES} before the release"
+    assert all(preset_of(cycle) == V_MID for cycle in trace[release - SETTLE_CYCLES:release]), \
+        f"{name}: the release with override is not from V_mid"
+    check_release(trace, release)
+    await check_pump_enable(harness, release, name)
+
+    # FB stays low while held and starts within a period and a CLK0 cycle of the release
+    edge = round(trace[release].time * 1e12)
+    held_start = round(trace[release - SETTLE_CYCLES].time * 1e12)
+    edges = np.array(harness.driven_edges)
+    late = edges[(edges > held_start + PERIOD_PS) & (edges <= edge)]
+    first = edges[edges > edge][0] - edge
+    assert late.size == 0, f"{name}: {late.size} FB edges while held"
+    assert PERIOD_PS * 0.9 < first < PERIOD_PS * 1.2, f"{name}: first FB edge {first} ps after the release"
+    await locked(harness, ring, 16, release, name)
+    log.info("%s: HOLD over the %d cycles before the release, pump on %d ps after it, first FB edge %d ps after it",
+             name, SETTLE_CYCLES, HALF_PS, first)
+    report_time(harness, name)
+
+
+@cocotb.test()
+async def lock_after_four_windows(dut):
+    """Released at its lock point, the loop locks after exactly four windows, the first of them counting 64."""
+    name = "lock_after_four_windows"
+    ring = straight_ring(load("tt"), 0.0)
+    harness = await started(dut, ring)
+    release, band, *_ = await calibrate(harness, ring, 16, harness.reset_index, name)
+    code = dac_code(harness.trace[release - 1])
+    assert band == 8 and code == V_MID, f"{name}: band {band}, DAC code {code}; the lock point is V_mid in band 8"
+    lock = await locked(harness, ring, 16, release, name)
+    verdicts = windows(harness, release, lock)
+    assert lock - release == LEAD_CYCLES + LOCK_WINDOWS * WINDOW, \
+        f"{name}: LOCK {lock - release} cycles after the release, windows {[window.count for window in verdicts]}"
+    assert all(window.count == WINDOW and not window.flagged for window in verdicts), f"{name}: windows {verdicts}"
+    log.info("%s: VCTRL %.4f V at release, LOCK %d cycles after it, windows %s", name, harness.trace[release].vctrl,
+             lock - release, [window.count for window in verdicts])
+    report_time(harness, name)
 
 
 # ------------------------------------------------------------------------------
@@ -468,7 +572,7 @@ async def out_of_range(dut, divide, end_band, shortfall, cause, name):
 
     await harness.run(SETTLE_CYCLES)
     tail = harness.trace[fail + 1:]
-    assert all(not cycle.en_pump and preset_of(cycle) == "mid" for cycle in tail), \
+    assert all(not cycle.en_pump and preset_of(cycle) == V_MID for cycle in tail), \
         f"{name}: pump not off or preset not at V_mid after cal_fail"
     assert abs(harness.loop.v2 - middle(ring)) < 5e-3, f"{name}: VCTRL {harness.loop.v2:.4f} V, not near V_mid"
     log.info("%s: band %d, delta %d, code %d, cause %d at %d cycles after release, VCTRL %.3f V then %.4f V",
@@ -499,7 +603,8 @@ async def no_tuning(dut):
     assert status.cal_fail and not status.cal_done and status.cause == CAUSE_NO_TUNING, f"no_tuning: status {status}"
     await harness.run(2 * WINDOW)
     assert not any(cycle.en_pump or cycle.cal_done for cycle in harness.trace[begin:]), "no_tuning: loop released"
-    assert all(preset_of(cycle) == "mid" for cycle in harness.trace[fail + 1:]), "no_tuning: preset not at V_mid"
+    assert all(preset_of(cycle) == V_MID and not cycle.hold for cycle in harness.trace[fail + 1:]), \
+        "no_tuning: preset not at V_mid or the counter held"
     log.info("no_tuning: band %d, model delta %.1f, DELTA reads %d, cause %d, pump off", band,
              expected_delta(ring, band, 16), delta, status.cause)
     report_time(harness, "no_tuning")
@@ -527,7 +632,7 @@ async def trim_end(dut, ring, divide, end_code, name):
         f"{name}: delta {delta} gives quotient {code}, the case needs a clamp to {end_code}"
     assert trim == end_code and after.trim == end_code, f"{name}: code {trim}, not {end_code}"
     assert status.cal_fail and status.cause == CAUSE_TRIM_RANGE, f"{name}: status {status}"
-    assert after.en_pump and not after.en_preset, f"{name}: loop not released"
+    assert (await following(harness, release)).en_pump and not after.en_preset, f"{name}: loop not released"
 
     cycles = await harness.until(lambda cycle: cycle.lock or (cycle.cal_fail and not cycle.en_pump), LOCK_LIMIT)
     status = await harness.status()
@@ -846,7 +951,8 @@ async def restart(dut):
     await harness.write(CTRL, CTRL_ENABLE | CTRL_OVERRIDE | CTRL_RESTART)
     written = len(harness.trace) - 1
     after = harness.trace[written]
-    assert not after.lock and not after.cal_done and not after.en_pump and preset_of(after) == "mid", \
+    pump = (await following(harness, written)).en_pump
+    assert not after.lock and not after.cal_done and not pump and preset_of(after) == V_MID, \
         f"restart: the sequence did not start again ({after})"
     control = await harness.read(CTRL)
     assert control == CTRL_ENABLE | CTRL_OVERRIDE, f"restart: CTRL reads {control:#x}"
@@ -857,8 +963,10 @@ async def restart(dut):
 
     # Enable cleared and set again
     await harness.write(CTRL, CTRL_OVERRIDE)
-    after = harness.last
-    assert not (after.en_bias or after.en_vco or after.en_pump or after.en_preset or after.lock or after.cal_done), \
+    cleared = len(harness.trace) - 1
+    after = harness.trace[cleared]
+    pump = (await following(harness, cleared)).en_pump
+    assert not (after.en_bias or after.en_vco or pump or after.en_preset or after.lock or after.cal_done), \
         f"restart: blocks still on with enable cleared ({after})"
     await harness.write(CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
     written = len(harness.trace) - 1
@@ -887,7 +995,8 @@ async def auto_recalibration(dut):
     assert cycles is not None, "auto_recal: lock held with the ring three bands up"
     loss = len(harness.trace) - 1
     after = harness.trace[loss]
-    assert not after.cal_done and preset_of(after) == "mid" and not after.en_pump, \
+    pump = (await following(harness, loss)).en_pump
+    assert not after.cal_done and preset_of(after) == V_MID and not pump, \
         f"auto_recal: the sequence did not restart on the loss ({after})"
 
     assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "auto_recal: no release"

@@ -98,6 +98,21 @@ def loop_figures(parameters, result):
             "secant_over_slope": secant_over_slope(parameters, band, v_lock)}
 
 
+def release_figures(result):
+    """DAC code of the release and VCTRL at the release edge less the lock point, in mV."""
+    levels = [result.get("v_release"), result.get("v_lock")]
+    if any(not isinstance(level, (int, float)) or not math.isfinite(level) for level in levels):
+        raise MeasureError(f"N = {result.get('divide')}: the calibration gives no release level or lock point")
+    return {"release_code": result.get("release_code"), "release_distance_mv": (levels[0] - levels[1]) * 1e3}
+
+
+def worst_release_distance(rows):
+    """Release level's largest distance from the lock point over the ratios, in mV."""
+    if not rows:
+        raise MeasureError("no ratio was calibrated")
+    return max(abs(row["release_distance_mv"]) for row in rows)
+
+
 def worst_figures(rows, vdd, run_us):
     """Worst over the ratios. A ratio that never settles counts as the whole run after release."""
     if not rows:
@@ -267,16 +282,19 @@ def main(argv=None):
 
     rows = []
     for divide in RATIOS:
-        rows.append(loop_figures(parameters, calibrate(parameter_file, divide, folder)))
+        result = calibrate(parameter_file, divide, folder)
+        rows.append(loop_figures(parameters, result) | release_figures(result))
         row = rows[-1]
         print(f"# N = {divide:2d}  band {row['band']:2d}  code {row['code']:2d}  delta {row['delta']:4d}"
               f"  v_lock {row['v_lock']:.4f} V  bandwidth {row['bandwidth_mhz']:.3f} MHz"
               f"  peaking {row['peaking_db']:.3f} dB  lock {microseconds(row['lock_time_us'])}"
+              f"  release DAC {row['release_code']:+3d} at {row['release_distance_mv']:+6.1f} mV from v_lock"
               f"  detect {microseconds(row['detect_us'])}"
               f"  secant/slope {row['secant_over_slope']:.4f}", flush=True)
 
     for name, value in worst_figures(rows, parameters.vdd, AFTER_RELEASE_US).items():
         say(name, value)
+    say("release_distance_mv", worst_release_distance(rows))
     detected = [row["detect_us"] for row in rows]
     if any(value is None for value in detected):
         print(f"# the lock detector did not assert at N = {[row['divide'] for row in rows if row['detect_us'] is None]}")

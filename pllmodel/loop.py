@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from .parameters import ParameterError, is_dac_code, preset_level
+
 # Gauss-Legendre nodes and weights on [0, 1]
 _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(5)
 GAUSS_NODES   = 0.5 * (_NODES + 1)
@@ -27,11 +29,17 @@ class Loop:
     band's f(VCTRL) over that solution, and the counter fires every N cycles.
     Times are in seconds. REF and FB edges are recorded as they reach the PFD's
     input pins (ref_sq and FB of the core). to_count is the number of ring cycles
-    left until the counter's next end of count, N unless given.
+    left until the counter's next end of count, N unless given; the ring's CLK0
+    edges fall where its phase is a whole number of cycles from that end of count.
+
+    preset is None (off), mid, lo, hi or a release DAC code from -31 to 31. While
+    hold is set the counter stays loaded and FB low; once it falls the count
+    starts at the next CLK0 edge, so the first FB edge follows it by N ring cycles
+    and the counter's delay.
     """
 
     def __init__(self, parameters, vctrl, band=0, code=1, divide=16, *, start=0.0, first_reference=0.0,
-                 to_count=None, pump_on=False, vco_on=True, bias_on=True, preset=None, v1=None):
+                 to_count=None, pump_on=False, vco_on=True, bias_on=True, preset=None, hold=False, v1=None):
         if parameters.pfd_reset_s is None or parameters.fb_delay_s is None:
             raise ModelError("the parameter set has no PFD or counter timing, so it serves the static analysis only")
         self.parameters = parameters
@@ -42,6 +50,8 @@ class Loop:
         self.theta = 0.0
         self.band, self.code, self.divide = band, code, divide
         self.pump_on, self.vco_on, self.bias_on, self.preset = pump_on, vco_on, bias_on, preset
+        self.hold = bool(hold)
+        self._source_key, self._source = None, None
         self.next_count = divide if to_count is None else float(to_count)
         self.up = self.down = False
         self.reset_at = None
@@ -70,11 +80,13 @@ class Loop:
     # ------------------------------------------------------------------------------
 
     def set_controls(self, **controls):
-        """Change band, code, divide, pump_on, vco_on, bias_on or preset from the present time on."""
+        """Change band, code, divide, pump_on, vco_on, bias_on, preset or hold from the present time on."""
         for name, value in controls.items():
-            if name not in ("band", "code", "divide", "pump_on", "vco_on", "bias_on", "preset"):
+            if name not in ("band", "code", "divide", "pump_on", "vco_on", "bias_on", "preset", "hold"):
                 raise ModelError(f"no control named {name}")
             if name == "divide":
+                continue
+            if name == "hold":
                 continue
             if name == "vco_on" and value and not self.vco_on:
                 self.next_count = self.theta + self.divide
@@ -82,6 +94,8 @@ class Loop:
         if "divide" in controls:
             # the counter takes a new ratio at its next reload
             self.pending_divide = controls["divide"]
+        if "hold" in controls:
+            self._hold(bool(controls["hold"]))
         if not self.pump_on or not self.bias_on:
             self.up = self.down = False
             self.reset_at = None
@@ -90,8 +104,21 @@ class Loop:
     def _check_controls(self):
         if not 0 <= self.band < 16 or not 0 <= self.code < 32 or not 2 <= self.divide <= 31:
             raise ModelError(f"band {self.band}, code {self.code} or ratio {self.divide} out of range")
-        if self.preset not in PRESETS:
-            raise ModelError(f"preset is one of {PRESETS}, not {self.preset!r}")
+        if self.preset not in PRESETS and not is_dac_code(self.preset):
+            raise ModelError(f"preset is one of {PRESETS} or a DAC code from -31 to 31, not {self.preset!r}")
+
+    def _hold(self, held):
+        if held == self.hold:
+            return
+        self.hold = held
+        if held:
+            # FB is forced low, so an edge still inside the counter never reaches the pin
+            self.arrivals = [arrival for arrival in self.arrivals if arrival[0] <= self.time]
+            return
+        if self.pending_divide is not None:
+            self.divide, self.pending_divide = self.pending_divide, None
+        first_edge = self.next_count + math.floor(self.theta - self.next_count) + 1
+        self.next_count = first_edge + self.divide
 
     def reference_step(self, at, size):
         """Every REF edge from time at on moves by size."""
@@ -124,7 +151,7 @@ class Loop:
             difference = settled + (self.v2 - self.v1 - settled) * np.exp(-elapsed / self._tau)
             v2 = (charge + c1 * difference) / (c1 + c2)
             return v2, v2 - difference
-        source = p.preset_volts[self.preset]
+        source = self._preset_source()
         drive = (current + source / p.preset_ohm) / p.c2_f
         settled = -self._preset_inverse[:, 0] * drive
         values, vectors, inverse = self._preset_modes
@@ -133,6 +160,16 @@ class Loop:
         second = weights[1] * np.exp(elapsed * values[1])
         return (settled[0] + vectors[0, 0] * first + vectors[0, 1] * second,
                 settled[1] + vectors[1, 0] * first + vectors[1, 1] * second)
+
+    def _preset_source(self):
+        key = (id(self.parameters), self.preset)
+        if key != self._source_key:
+            try:
+                self._source = preset_level(self.parameters, self.preset)
+            except ParameterError as error:
+                raise ModelError(str(error))
+            self._source_key = key
+        return self._source
 
     def _phase_gain(self, elapsed, current):
         """Ring cycles gained over elapsed seconds."""
@@ -144,7 +181,7 @@ class Loop:
 
     def _count_time(self, horizon, current):
         """Elapsed time at which the ring reaches the counter's end of count, or None before horizon."""
-        if not self.vco_on:
+        if not self.vco_on or self.hold:
             return None
         needed = self.next_count - self.theta
         span = horizon - self.time

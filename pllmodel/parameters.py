@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import json
+import numbers
+import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -54,6 +56,7 @@ class Curve:
 
 BANDS      = 16
 BITS       = 5
+DAC_CODES  = 31             # release DAC codes run -31 to 31
 TABLE_STEP = 0.5e-3
 
 
@@ -83,6 +86,7 @@ class Parameters:
     fb_delay_s:      float | None    # CLK0 edge to the FB pin
     preset_volts:    dict            # mid, lo, hi
     preset_ohm:      float
+    preset_dac_volts: dict | None = None    # release DAC level of each measured code, keys "-31" to "31"
     source:          dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -137,6 +141,8 @@ class Parameters:
             raise ParameterError("preset_volts must give mid, lo and hi")
         if not self.preset_volts["lo"] < self.preset_volts["mid"] < self.preset_volts["hi"]:
             raise ParameterError("the presets must rise from lo through mid to hi")
+        if self.preset_dac_volts is not None:
+            dac_table(self.preset_dac_volts)
 
     # ------------------------------------------------------------------------------
     # Block responses
@@ -151,6 +157,9 @@ class Parameters:
             self._codes[code] = (weights @ self._up, weights @ self._down)
         up, down = self._codes[code]
         return float(np.interp(vctrl, self._pump_volts, up)), float(np.interp(vctrl, self._pump_volts, down))
+
+    def preset_level(self, preset):
+        return preset_level(self, preset)
 
     def leakage(self, vctrl, pump_on):
         return float(np.interp(vctrl, self._pump_volts, self._leak_on if pump_on else self._leak_off))
@@ -182,7 +191,56 @@ class Parameters:
         except (OSError, json.JSONDecodeError) as error:
             raise ParameterError(f"{path}: {error}")
         known = {name for name in cls.__dataclass_fields__}
-        missing = known - set(data) - {"source"}
+        missing = known - set(data) - {"source", "preset_dac_volts"}
         if missing:
             raise ParameterError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{name: value for name, value in data.items() if name in known})
+
+
+# ------------------------------------------------------------------------------
+# Release DAC
+# ------------------------------------------------------------------------------
+
+def is_dac_code(value):
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool) and -DAC_CODES <= value <= DAC_CODES
+
+
+def dac_table(table):
+    """(codes, volts) of a measured DAC table, checked: two codes or more, levels rising with the code."""
+    if not isinstance(table, dict) or len(table) < 2:
+        raise ParameterError("preset_dac_volts must map two or more DAC codes to volts")
+    pairs = []
+    for key, value in table.items():
+        if not isinstance(key, str) or not re.fullmatch(r"-?\d+", key) or not is_dac_code(int(key)):
+            raise ParameterError(f"preset_dac_volts has the key {key!r}, not a code from -{DAC_CODES} to {DAC_CODES}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ParameterError(f"preset_dac_volts gives {value!r} for code {key}, not a finite level")
+        pairs.append((int(key), float(value)))
+    pairs.sort()
+    codes = np.array([code for code, _ in pairs], float)
+    volts = np.array([level for _, level in pairs])
+    if np.any(np.diff(codes) == 0):
+        raise ParameterError("preset_dac_volts gives one code twice")
+    if np.any(np.diff(volts) <= 0):
+        raise ParameterError("the levels of preset_dac_volts must rise with the code")
+    return codes, volts
+
+
+def preset_level(parameters, preset):
+    """Source level of a preset: mid, lo, hi, or a release DAC code.
+
+    A code takes the measured table when there is one, straight between its codes
+    and along its end segments past them, and otherwise V_mid + d·(V_hi - V_lo)/32.
+    """
+    volts = parameters.preset_volts
+    if isinstance(preset, str):
+        return volts[preset]
+    if not is_dac_code(preset):
+        raise ParameterError(f"the preset {preset!r} is neither mid, lo, hi nor a DAC code")
+    table = getattr(parameters, "preset_dac_volts", None)
+    if table is None:
+        return volts["mid"] + preset * (volts["hi"] - volts["lo"]) / 32
+    codes, levels = dac_table(table)
+    index = min(max(int(np.searchsorted(codes, preset)) - 1, 0), codes.size - 2)
+    share = (preset - codes[index]) / (codes[index + 1] - codes[index])
+    return float(levels[index] + share * (levels[index + 1] - levels[index]))

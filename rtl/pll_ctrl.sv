@@ -28,6 +28,9 @@ module pll_ctrl #(
   output logic       en_preset,
   output logic       sel_lo,
   output logic       sel_hi,
+  output logic [4:0] dac_mag,
+  output logic       dac_neg,
+  output logic       hold,
   output logic [3:0] band,
   output logic [4:0] trim,
   output logic [4:0] ndiv,
@@ -53,6 +56,14 @@ module pll_ctrl #(
   localparam int BAD_WIDTH     = $clog2(LOSS_WINDOWS + 1);
   localparam int CODE_BITS     = 6;
   localparam int DIVIDER_WIDTH = larger($clog2(2 * K_TRIM + 1), COUNT_WIDTH) + CODE_BITS + 2;
+  localparam int RELEASE_WIDTH = COUNT_WIDTH + CODE_BITS + 4;
+  localparam int LEAD_CYCLES   = 3;
+
+  // Release DAC limit, in steps of I_t·R_th/16 about V_mid. The trim step
+  // I_t·R_th reaches up to 108 mV at 125 °C, and at VDD = 0.665 V the control
+  // window leaves 132 mV either side of V_mid, so 19 steps (128 mV) is the most
+  // that stays inside it. A smaller trim step allows up to the DAC's own 31.
+  localparam int DAC_LIMIT     = 19;
 
   localparam logic [3:0] ADDR_CTRL     = 4'h0;
   localparam logic [3:0] ADDR_NDIV     = 4'h1;
@@ -85,6 +96,8 @@ module pll_ctrl #(
   localparam logic [TIMER_WIDTH-1:0]  TRIM_COUNT_LOAD  = TIMER_WIDTH'(M_TRIM - 1);
   localparam logic [TIMER_WIDTH-1:0]  TIMEOUT_LOAD     = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
   localparam logic [WINDOW_WIDTH-1:0] WINDOW_LOAD      = WINDOW_WIDTH'(WINDOW - 1);
+  localparam logic [WINDOW_WIDTH-1:0] LEAD_LOAD        = WINDOW_WIDTH'(LEAD_CYCLES - 1);
+  localparam logic [CODE_BITS-1:0]    DAC_CLAMP        = CODE_BITS'(DAC_LIMIT);
   localparam logic [GOOD_WIDTH-1:0]   GOOD_NEEDED      = GOOD_WIDTH'(LOCK_WINDOWS);
   localparam logic [BAD_WIDTH-1:0]    BAD_NEEDED       = BAD_WIDTH'(LOSS_WINDOWS);
 
@@ -107,12 +120,6 @@ module pll_ctrl #(
     SEARCH_BASE,
     SEARCH_NEIGHBOUR
   } search_t;
-
-  typedef enum logic [1:0] {
-    RELEASE_MID,
-    RELEASE_LO,
-    RELEASE_HI
-  } release_t;
 
   // ------------------------------------------------------------------------------
   // Reset synchronisers
@@ -300,7 +307,6 @@ module pll_ctrl #(
   logic [3:0]               search_band,    search_band_next;
   logic [COUNT_WIDTH-1:0]   search_count,   search_count_next;
   logic [COUNT_WIDTH-1:0]   low_count,      low_count_next;
-  release_t                 release_level,  release_level_next;
 
   logic                     divider_busy,   divider_busy_next;
   logic [2:0]               divider_bit,    divider_bit_next;
@@ -308,8 +314,16 @@ module pll_ctrl #(
   logic [DIVIDER_WIDTH-1:0] divider_sum,    divider_sum_next;
   logic [DIVIDER_WIDTH-1:0] divider_step,   divider_step_next;
   logic [DIVIDER_WIDTH-1:0] divider_target, divider_target_next;
+  logic [CODE_BITS-1:0]     release_code,   release_code_next;
+  logic [RELEASE_WIDTH-1:0] release_sum,    release_sum_next;
+  logic [RELEASE_WIDTH-1:0] release_step,   release_step_next;
+  logic [RELEASE_WIDTH-1:0] release_target, release_target_next;
+  logic                     release_below,  release_below_next;
+  logic [4:0]               release_mag,    release_mag_next;
+  logic                     release_neg,    release_neg_next;
 
   logic [WINDOW_WIDTH-1:0]  window_timer,   window_timer_next;
+  logic                     window_open,    window_open_next;
   logic                     window_flagged, window_flagged_next;
   logic [GOOD_WIDTH-1:0]    good_windows,   good_windows_next;
   logic [BAD_WIDTH-1:0]     bad_windows,    bad_windows_next;
@@ -326,36 +340,31 @@ module pll_ctrl #(
   logic [4:0]               trim_result_next;
   logic [11:0]              delta_result_next;
 
-  logic en_bias_next;
-  logic en_vco_next;
-  logic en_pump_next;
-  logic en_preset_next;
-  logic sel_lo_next;
-  logic sel_hi_next;
+  logic       en_bias_next;
+  logic       en_vco_next;
+  logic       pump_request, pump_request_next;
+  logic       en_preset_next;
+  logic       sel_lo_next;
+  logic       sel_hi_next;
+  logic [4:0] dac_mag_next;
+  logic       dac_neg_next;
+  logic       hold_next;
 
-  logic signed [COUNT_WIDTH:0]   trim_delta;
-  logic [COUNT_WIDTH-1:0]        trim_magnitude;
-  logic signed [COUNT_WIDTH+3:0] lock_quarters;   // 4·(M_TRIM - c_lo), compared with Δcount and 3·Δcount
-  logic signed [COUNT_WIDTH+3:0] delta_wide;
+  logic signed [COUNT_WIDTH:0]     trim_delta;
+  logic [COUNT_WIDTH-1:0]          trim_magnitude;
+  logic signed [RELEASE_WIDTH-1:0] lock_offset;
+  logic [RELEASE_WIDTH-1:0]        offset_magnitude;
 
   assign count_value    = fb_count - count_start;
   assign trim_delta     = $signed({1'b0, count_value}) - $signed({1'b0, low_count});
   assign trim_magnitude = trim_delta[COUNT_WIDTH-1:0];
-  assign lock_quarters  = ($signed((COUNT_WIDTH+4)'(M_TRIM)) - $signed({4'b0, low_count})) <<< 2;
-  assign delta_wide     = (COUNT_WIDTH+4)'(trim_delta);
 
-  // The release preset is the level nearest to the lock point that the two trim
-  // counts give by a straight line: the lock lies at the fraction
-  // (M_TRIM - c_lo)/Δcount of the way from V_lo to V_hi, and V_mid sits at one half.
-  function automatic release_t nearest_level(input logic signed [COUNT_WIDTH+3:0] quarters,
-                                             input logic signed [COUNT_WIDTH+3:0] delta);
-    if (quarters < delta)
-      return RELEASE_LO;
-    else if (quarters > 3 * delta)
-      return RELEASE_HI;
-    else
-      return RELEASE_MID;
-  endfunction
+  // Lock estimate: the line through (V_lo, c_lo) and (V_hi, c_hi) reaches M_TRIM
+  // at x = (M_TRIM - c_lo)/Δcount, and the DAC code is 16·(2x - 1), so the
+  // offset 32·(M_TRIM - c_lo) - 16·Δcount is divided by Δcount.
+  assign lock_offset      = (($signed(RELEASE_WIDTH'(M_TRIM)) - $signed(RELEASE_WIDTH'(low_count))) <<< 5)
+                            - $signed(RELEASE_WIDTH'(trim_delta) <<< 4);
+  assign offset_magnitude = (lock_offset < 0) ? RELEASE_WIDTH'(-lock_offset) : RELEASE_WIDTH'(lock_offset);
 
   function automatic logic [COUNT_WIDTH-1:0] band_error(input logic [COUNT_WIDTH-1:0] count);
     return (count >= BAND_TARGET) ? count - BAND_TARGET : BAND_TARGET - count;
@@ -373,7 +382,9 @@ module pll_ctrl #(
     logic                     search_finished;
     logic [3:0]               final_band;
     logic [DIVIDER_WIDTH-1:0] trial_sum;
+    logic [RELEASE_WIDTH-1:0] release_trial;
     logic [CODE_BITS-1:0]     code;
+    logic [CODE_BITS-1:0]     offset_code;
     logic                     window_good;
 
     state_next          = state;
@@ -384,14 +395,21 @@ module pll_ctrl #(
     search_band_next    = search_band;
     search_count_next   = search_count;
     low_count_next      = low_count;
-    release_level_next  = release_level;
     divider_busy_next   = divider_busy;
     divider_bit_next    = divider_bit;
     divider_code_next   = divider_code;
     divider_sum_next    = divider_sum;
     divider_step_next   = divider_step;
     divider_target_next = divider_target;
+    release_code_next   = release_code;
+    release_sum_next    = release_sum;
+    release_step_next   = release_step;
+    release_target_next = release_target;
+    release_below_next  = release_below;
+    release_mag_next    = release_mag;
+    release_neg_next    = release_neg;
     window_timer_next   = window_timer;
+    window_open_next    = window_open;
     window_flagged_next = window_flagged;
     good_windows_next   = good_windows;
     bad_windows_next    = bad_windows;
@@ -415,13 +433,16 @@ module pll_ctrl #(
     search_finished  = 1'b0;
     final_band       = search_band;
     trial_sum        = divider_sum + divider_step;
+    release_trial    = release_sum + release_step;
     code             = divider_code;
+    offset_code      = release_code;
     window_good      = 1'b0;
 
     case (state)
       START:
         if (timer_done) begin
-          release_level_next = RELEASE_MID;
+          release_mag_next = 5'd0;
+          release_neg_next = 1'b0;
           if (override) begin
             band_next  = band_override;
             trim_next  = trim_override;
@@ -525,8 +546,8 @@ module pll_ctrl #(
           timer_next       = TRIM_COUNT_LOAD;
         end
 
-      // The divider runs during the release settling, so the release step keeps
-      // its length of SETTLE_CYCLES.
+      // Both dividers run in the first cycles of the release step, which keeps
+      // its length of SETTLE_CYCLES. The DAC stays at V_mid until its code is ready.
       HIGH_COUNT:
         if (timer_done) begin
           if (trim_delta <= 0) begin
@@ -537,23 +558,31 @@ module pll_ctrl #(
             state_next        = HALT;
           end else begin
             delta_result_next   = 12'(trim_magnitude);
-            release_level_next  = nearest_level(lock_quarters, delta_wide);
             divider_busy_next   = 1'b1;
             divider_bit_next    = 3'(CODE_BITS - 1);
             divider_code_next   = '0;
             divider_sum_next    = '0;
             divider_step_next   = DIVIDER_WIDTH'(trim_magnitude) << CODE_BITS;
             divider_target_next = TRIM_NUMERATOR + DIVIDER_WIDTH'(trim_magnitude);
+            release_code_next   = '0;
+            release_sum_next    = '0;
+            release_step_next   = RELEASE_WIDTH'(trim_magnitude) << CODE_BITS;
+            release_target_next = (offset_magnitude << 1) + RELEASE_WIDTH'(trim_magnitude);
+            release_below_next  = (lock_offset < 0);
+            release_mag_next    = 5'd0;
+            release_neg_next    = 1'b0;
             state_next          = RELEASE;
             timer_next          = SETTLE_LOAD;
           end
         end
 
+      // Preset, HOLD and the pump are released on this edge; the pump comes on at
+      // the next falling edge, and the first window opens LEAD_CYCLES later.
       RELEASE:
         if (timer_done && !divider_busy) begin
           cal_done_next       = 1'b1;
-          count_start_next    = fb_count;
-          window_timer_next   = WINDOW_LOAD;
+          window_open_next    = 1'b0;
+          window_timer_next   = LEAD_LOAD;
           window_flagged_next = 1'b0;
           good_windows_next   = '0;
           bad_windows_next    = '0;
@@ -566,7 +595,12 @@ module pll_ctrl #(
       // Lock detection over windows, with the timeout until the first lock
       TRACK: begin
         window_flagged_next = window_flagged | pfd_flag;
-        if (window_timer == '0) begin
+        if ((window_timer == '0) && !window_open) begin
+          window_open_next    = 1'b1;
+          count_start_next    = fb_count;
+          window_flagged_next = 1'b0;
+          window_timer_next   = WINDOW_LOAD;
+        end else if (window_timer == '0) begin
           window_good         = (count_value == WINDOW_TARGET) && !(window_flagged | pfd_flag);
           last_window_next    = count_value;
           count_start_next    = fb_count;
@@ -608,16 +642,25 @@ module pll_ctrl #(
       default: ;
     endcase
 
-    // Divider: code = floor((2 K + delta) / (2 delta)), one bit a cycle
+    // Dividers, one bit a cycle: code = floor((2 K + delta) / (2 delta)) and
+    // DAC magnitude = floor((2 |offset| + delta) / (2 delta)), which saturates at 63
     if (divider_busy) begin
       if (trial_sum <= divider_target) begin
         divider_sum_next               = trial_sum;
         divider_code_next[divider_bit] = 1'b1;
       end
+      if (release_trial <= release_target) begin
+        release_sum_next               = release_trial;
+        release_code_next[divider_bit] = 1'b1;
+      end
       divider_step_next = divider_step >> 1;
+      release_step_next = release_step >> 1;
       divider_bit_next  = divider_bit - 1'b1;
       if (divider_bit == 3'd0) begin
         divider_busy_next = 1'b0;
+        offset_code       = release_code_next;
+        release_mag_next  = (offset_code > DAC_CLAMP) ? 5'(DAC_CLAMP) : 5'(offset_code);
+        release_neg_next  = release_below && (offset_code != '0);
         code              = divider_code_next;
         if (code > CODE_BITS'(31)) begin
           trim_next       = 5'd31;
@@ -653,12 +696,15 @@ module pll_ctrl #(
     end
 
     // Analog controls follow the next state, so that each is a plain register
-    en_bias_next   = 1'b1;
-    en_vco_next    = 1'b1;
-    en_pump_next   = 1'b0;
-    en_preset_next = 1'b1;
-    sel_lo_next    = 1'b0;
-    sel_hi_next    = 1'b0;
+    en_bias_next      = 1'b1;
+    en_vco_next       = 1'b1;
+    pump_request_next = 1'b0;
+    en_preset_next    = 1'b1;
+    sel_lo_next       = 1'b0;
+    sel_hi_next       = 1'b0;
+    dac_mag_next      = 5'd0;
+    dac_neg_next      = 1'b0;
+    hold_next         = 1'b0;
     case (state_next)
       IDLE: begin
         en_bias_next   = 1'b0;
@@ -668,12 +714,13 @@ module pll_ctrl #(
       LOW_SETTLE, LOW_COUNT:   sel_lo_next = 1'b1;
       HIGH_SETTLE, HIGH_COUNT: sel_hi_next = 1'b1;
       RELEASE: begin
-        sel_lo_next = (release_level_next == RELEASE_LO);
-        sel_hi_next = (release_level_next == RELEASE_HI);
+        dac_mag_next = release_mag_next;
+        dac_neg_next = release_neg_next;
+        hold_next    = 1'b1;
       end
       TRACK: begin
-        en_pump_next   = 1'b1;
-        en_preset_next = 1'b0;
+        pump_request_next = 1'b1;
+        en_preset_next    = 1'b0;
       end
       default: ;
     endcase
@@ -689,14 +736,21 @@ module pll_ctrl #(
       search_band    <= 4'd0;
       search_count   <= '0;
       low_count      <= '0;
-      release_level  <= RELEASE_MID;
       divider_busy   <= 1'b0;
       divider_bit    <= '0;
       divider_code   <= '0;
       divider_sum    <= '0;
       divider_step   <= '0;
       divider_target <= '0;
+      release_code   <= '0;
+      release_sum    <= '0;
+      release_step   <= '0;
+      release_target <= '0;
+      release_below  <= 1'b0;
+      release_mag    <= 5'd0;
+      release_neg    <= 1'b0;
       window_timer   <= '0;
+      window_open    <= 1'b0;
       window_flagged <= 1'b0;
       good_windows   <= '0;
       bad_windows    <= '0;
@@ -713,10 +767,13 @@ module pll_ctrl #(
       delta_result   <= 12'd0;
       en_bias        <= 1'b0;
       en_vco         <= 1'b0;
-      en_pump        <= 1'b0;
+      pump_request   <= 1'b0;
       en_preset      <= 1'b0;
       sel_lo         <= 1'b0;
       sel_hi         <= 1'b0;
+      dac_mag        <= 5'd0;
+      dac_neg        <= 1'b0;
+      hold           <= 1'b0;
     end else begin
       state          <= state_next;
       timer          <= timer_next;
@@ -726,14 +783,21 @@ module pll_ctrl #(
       search_band    <= search_band_next;
       search_count   <= search_count_next;
       low_count      <= low_count_next;
-      release_level  <= release_level_next;
       divider_busy   <= divider_busy_next;
       divider_bit    <= divider_bit_next;
       divider_code   <= divider_code_next;
       divider_sum    <= divider_sum_next;
       divider_step   <= divider_step_next;
       divider_target <= divider_target_next;
+      release_code   <= release_code_next;
+      release_sum    <= release_sum_next;
+      release_step   <= release_step_next;
+      release_target <= release_target_next;
+      release_below  <= release_below_next;
+      release_mag    <= release_mag_next;
+      release_neg    <= release_neg_next;
       window_timer   <= window_timer_next;
+      window_open    <= window_open_next;
       window_flagged <= window_flagged_next;
       good_windows   <= good_windows_next;
       bad_windows    <= bad_windows_next;
@@ -750,10 +814,21 @@ module pll_ctrl #(
       delta_result   <= delta_result_next;
       en_bias        <= en_bias_next;
       en_vco         <= en_vco_next;
-      en_pump        <= en_pump_next;
+      pump_request   <= pump_request_next;
       en_preset      <= en_preset_next;
       sel_lo         <= sel_lo_next;
       sel_hi         <= sel_hi_next;
+      dac_mag        <= dac_mag_next;
+      dac_neg        <= dac_neg_next;
+      hold           <= hold_next;
     end
+
+  // Pump enable on the falling edge. Enabled on the rising edge that releases
+  // HOLD, the pump could reach the PFD before that REF edge passes the reference
+  // buffer and hold UP for a whole period. pump_request to en_pump is a
+  // half-cycle path.
+  always_ff @(negedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) en_pump <= 1'b0;
+    else              en_pump <= pump_request;
 
 endmodule

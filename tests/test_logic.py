@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from logic.harness import release_code
 from pllbench.logic import LogicBenchError, failures, read_cases, reset_unknowns
 
 CASES = Path(__file__).parent / "cases"
@@ -86,3 +87,27 @@ def test_absent_reset_line_fails():
 def test_repeated_reset_line_fails():
     with pytest.raises(LogicBenchError, match="2 reset_unknowns lines"):
         reset_unknowns("reset_unknowns = 0\nreset_unknowns = 0\n")
+
+
+# ------------------------------------------------------------------------------
+# Release DAC code expected of the controller
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, delta, code", [(1024 - 120, 240, 0), (1024 - 240, 240, 16), (1024, 240, -16),
+                                              (1024 - 135, 240, 2), (1024 - 105, 240, -2),
+                                              (1024 - 60, 240, -8), (1024 - 180, 240, 8),
+                                              (1024 - 320, 240, 19), (1024 + 100, 240, -19)])
+def test_release_code_of_known_counts(low, delta, code):
+    assert release_code(low, delta) == code
+
+
+def test_release_code_rounds_halves_away_from_zero():
+    # 32 (M - c_lo) - 16 delta = ±160 with delta = 64, so ±2.5 steps
+    assert release_code(1024 - 37, 64) == 3
+    assert release_code(1024 - 27, 64) == -3
+    assert release_code(1024 - 130, 240) == 1
+
+
+@pytest.mark.parametrize("delta", [0, -5])
+def test_release_code_without_tuning_is_v_mid(delta):
+    assert release_code(900, delta) == 0

@@ -206,3 +206,31 @@ def test_drift_figures_in_both_orders(order):
     figures = model.drift_figures(cases)
     assert (figures["bandwidth_min_mhz"], figures["bandwidth_max_mhz"]) == (6.0, 9.0)
     assert figures["peaking_db"] == 1.2 and figures["window_margin_mv"] == 50.0
+
+
+# ------------------------------------------------------------------------------
+# Release level
+# ------------------------------------------------------------------------------
+
+def test_release_distance_of_a_known_release():
+    figures = model.release_figures({"divide": 14, "release_code": -7, "v_release": 0.3012, "v_lock": 0.3105})
+    assert figures == {"release_code": -7, "release_distance_mv": pytest.approx(-9.3, abs=1e-9)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_release_distance_in_both_orders(order):
+    rows = [{"release_distance_mv": 4.5}, {"release_distance_mv": -12.0}, {"release_distance_mv": 7.0}][::order]
+    assert model.worst_release_distance(rows) == 12.0
+
+
+@pytest.mark.parametrize("result", [{"divide": 8, "v_lock": 0.35}, {"divide": 8, "v_release": None, "v_lock": 0.35},
+                                    {"divide": 8, "v_release": float("nan"), "v_lock": 0.35},
+                                    {"divide": 8, "v_release": "0.3", "v_lock": 0.35}])
+def test_a_missing_release_level_fails(result):
+    with pytest.raises(MeasureError):
+        model.release_figures(result)
+
+
+def test_no_release_fails():
+    with pytest.raises(MeasureError):
+        model.worst_release_distance([])

@@ -190,3 +190,94 @@ def test_a_new_ratio_waits_for_the_reload():
     ring = 1 / float(parameters.frequency(12, 0.35))
     assert period[0] == pytest.approx(16 * ring, rel=1e-9)
     assert period[-1] == pytest.approx(8 * ring, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Hold and release DAC
+# ------------------------------------------------------------------------------
+
+def held_loop(to_count=None):
+    parameters = linear_set()
+    loop = Loop(parameters, 0.35, band=12, code=9, divide=16, hold=True, to_count=to_count)
+    return parameters, loop, float(parameters.frequency(12, 0.35))
+
+
+@pytest.mark.parametrize("to_count, phase", [(None, 0.0), (10.3, 0.3)])
+def test_the_first_fb_edge_after_hold_comes_n_cycles_after_the_next_clk0_edge(to_count, phase):
+    parameters, loop, frequency = held_loop(to_count)
+    loop.advance(100.13e-9)
+    assert loop.feedback_edges == []
+    loop.set_controls(hold=False)
+    loop.advance(120e-9)
+
+    # CLK0 edges fall where the phase is the end of count's fraction
+    first_clk = math.floor(frequency * 100.13e-9 - phase) + 1 + phase
+    expected = (first_clk + 16) / frequency + parameters.fb_delay_s
+    assert loop.feedback_edges[0] == pytest.approx(expected, abs=1e-14)
+    assert np.diff(loop.feedback_edges) == pytest.approx(16 / frequency, rel=1e-9)
+
+
+def test_a_new_ratio_is_loaded_while_held():
+    parameters, loop, frequency = held_loop()
+    loop.advance(50e-9)
+    loop.set_controls(divide=8)
+    loop.advance(60.05e-9)
+    loop.set_controls(hold=False)
+    loop.advance(80e-9)
+    first_clk = math.floor(frequency * 60.05e-9) + 1
+    assert loop.feedback_edges[0] == pytest.approx((first_clk + 8) / frequency + parameters.fb_delay_s, abs=1e-14)
+    assert np.diff(loop.feedback_edges) == pytest.approx(8 / frequency, rel=1e-9)
+
+
+def test_hold_stops_fb_until_it_falls():
+    parameters = linear_set()
+    loop = Loop(parameters, 0.35, band=12, code=9, divide=16)
+    loop.advance(40e-9)
+    count = len(loop.feedback_edges)
+    loop.set_controls(hold=True)
+    loop.advance(200e-9)
+    assert count > 5 and len(loop.feedback_edges) == count and loop.feedback_edges[-1] <= 40e-9
+
+
+@pytest.mark.parametrize("code, volts", [(8, 0.3875), (-31, 0.2046875), (0, 0.35)])
+def test_a_dac_code_without_a_table_sets_v_mid_plus_code_times_a_32nd_of_the_span(code, volts):
+    parameters = linear_set()
+    assert parameters.preset_level(code) == pytest.approx(volts, abs=1e-12)
+    loop = Loop(parameters, 0.0, band=0, code=1, divide=16, preset=code)
+    loop.advance(6e-6)
+    assert loop.v2 == pytest.approx(volts, abs=1e-3)
+
+
+def dac_set(table):
+    parameters = linear_set()
+    return Parameters(**{**{name: getattr(parameters, name) for name in parameters.__dataclass_fields__},
+                         "preset_dac_volts": table})
+
+
+@pytest.mark.parametrize("code, volts", [(8, 0.395), (-16, 0.27), (24, 0.485), (-20, 0.25)])
+def test_a_measured_dac_table_is_followed_straight_between_and_past_its_codes(code, volts):
+    parameters = dac_set({"16": 0.44, "-16": 0.27, "0": 0.35})
+    assert parameters.preset_level(code) == pytest.approx(volts, abs=1e-12)
+
+
+def test_the_dac_table_survives_json(tmp_path):
+    dac_set({"-16": 0.27, "0": 0.35, "16": 0.44}).to_json(tmp_path / "set.json")
+    again = Parameters.from_json(tmp_path / "set.json")
+    assert again.preset_level(-8) == pytest.approx(0.31, abs=1e-12)
+    loop = Loop(again, 0.0, band=0, code=1, divide=16, preset=-8)
+    loop.advance(6e-6)
+    assert loop.v2 == pytest.approx(0.31, abs=1e-3)
+
+
+@pytest.mark.parametrize("table", [{"0": 0.35}, {"0": 0.35, "32": 0.5}, {"0": 0.35, "x": 0.4},
+                                   {0: 0.35, 16: 0.44}, {"0": 0.35, "16": 0.30}, {"0": 0.35, "16": float("nan")},
+                                   {"0": 0.35, "+0": 0.36}, [0.35, 0.44]])
+def test_a_bad_dac_table_fails(table):
+    with pytest.raises(ParameterError):
+        dac_set(table)
+
+
+@pytest.mark.parametrize("preset", [32, -32, 2.0, True, "top"])
+def test_a_preset_that_is_no_level_fails(preset):
+    with pytest.raises(ModelError):
+        Loop(linear_set(), 0.35, preset=preset)

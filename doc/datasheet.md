@@ -77,11 +77,29 @@ reference cycles of 4 ns.
 | Start | Bias and ring on, pump off, preset at V_mid | 1024 |
 | Band search | Binary over four bits at V_mid, each band settled for 64 cycles and counted over 256; a bit is kept when the count is at most 256. Band 0 is counted if no bit was kept, then the neighbour (band + 1 below 256, band - 1 otherwise), which is kept only when its count is strictly nearer 256 | 5 or 6 × (64 + 256) |
 | Gain trim | Preset at V_lo for 1024, count over 1024; the same at V_hi. Δcount = c_hi - c_lo, code = ⌊(2K + Δcount) / (2·Δcount)⌋ with K = 2046, by successive approximation | 4096 |
-| Release | Preset at the level nearest the lock estimate for 1024 cycles, then preset off, pump on and CAL_DONE set in the same cycle. The estimate is where the straight line through the two trim counts reaches 1024: V_lo when 4·(1024 - c_lo) < Δcount, V_hi when 4·(1024 - c_lo) > 3·Δcount, V_mid otherwise. With override set the release is from V_mid | 1024 |
-| Lock detection | Windows of 64 cycles. A window is good when its count is exactly 64 and no cycle in it had UP or DN high at the falling REF edge. LOCK after 4 good windows in a row, loss of lock after 2 that are not | 64 a window |
+| Release | Preset to the lock estimate through the release DAC, with the counter held (HOLD high). Then, on one rising REF edge, the preset is released, HOLD falls and CAL_DONE is set, and the pump is enabled on the falling edge that follows | 1024 |
+| Lock detection | Windows of 64 cycles, the first opened 3 cycles after the release. A window is good when its count is exactly 64 and no cycle in it had UP or DN high at the falling REF edge. LOCK after 4 good windows in a row, loss of lock after 2 that are not | 64 a window |
 
 Calibration takes about 8,300 cycles (33 µs). With override set the band search
 and trim are skipped and BAND_OVR and TRIM_OVR are used.
+
+The lock estimate is where the straight line through (V_lo, c_lo) and
+(V_hi, c_hi) reaches 1024, at the fraction x = (1024 - c_lo)/Δcount of the way
+from V_lo to V_hi. The release DAC sets V_mid + d·I_t·R_th/16 with
+d = 16·(2x - 1), rounded half away from zero by successive approximation over
+the first 6 cycles of the release step, during which the DAC stays at code 0.
+The code is clamped to ±19. The trim step I_t·R_th reaches up to 108 mV at
+125 °C, and at VDD = 0.665 V the control window leaves 132 mV either side of
+V_mid, so 19 steps (128 mV) is the most that stays inside it. With override
+set the release is from code 0 (V_mid).
+
+The counter is held through the release step, so the loop closes with an FB
+phase under one CLK0 cycle. The pump is enabled half a period after the REF
+edge that releases HOLD, because a pump enabled on that edge could reach the
+PFD before the edge itself and hold UP for a whole period. The first FB edge
+then comes one period after the release, and the Gray count reaches the REF
+domain 2.5 cycles after an edge, so the first window opens 3 cycles after the
+release and counts 64 in lock. The 4 µs timeout runs from the release.
 
 The fail causes are given below. A failing calibration holds the ring on, so a
 clock is still available.
@@ -96,7 +114,9 @@ clock is still available.
 
 ### 4.2 Ports
 
-The ports of pll_ctrl are listed below. Every output is a register in the REF domain.
+The ports of pll_ctrl are listed below. Every output but reg_rdata is a
+register in the REF domain, en_pump on the falling edge and the others on the
+rising edge. The controller never sets a DAC bit together with sel_lo or sel_hi.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -105,9 +125,13 @@ The ports of pll_ctrl are listed below. Every output is a register in the REF do
 | fb | in | 1 | divided clock from the core |
 | up_mon, dn_mon | in | 1 | buffered PFD outputs (UP_MON, DN_MON of the core) |
 | reg_write, reg_addr, reg_wdata | in | 1, 4, 8 | synchronous register write on REF |
-| reg_rdata | out | 8 | register read of reg_addr |
-| en_bias, en_vco, en_pump, en_preset | out | 1 | block enables of the core |
-| sel_lo, sel_hi | out | 1 | preset selects (V_mid when both are low) |
+| reg_rdata | out | 8 | register read of reg_addr, combinational from reg_addr |
+| en_bias, en_vco, en_preset | out | 1 | block enables of the core |
+| en_pump | out | 1 | pump enable, from the falling REF edge |
+| sel_lo, sel_hi | out | 1 | trim preset selects V_lo and V_hi (the release DAC when both are low) |
+| dac_mag | out | 5 | release DAC magnitude m, D0..D4 (0 outside the release step) |
+| dac_neg | out | 1 | release DAC sign, DNEG (level V_mid - m·I_t·R_th/16 when high) |
+| hold | out | 1 | counter hold, HOLD (high through the release step only) |
 | band | out | 4 | band code B0..B3 |
 | trim | out | 5 | pump code T0..T4 |
 | ndiv | out | 5 | divide ratio N0..N4 |
@@ -140,6 +164,11 @@ exact solution. With no preset the charge on C1 + C2 grows by I·t, and the
 voltage across R relaxes towards I·R·C1/(C1 + C2) with the time constant
 R·C1·C2/(C1 + C2). With a preset on, the preset's Thevenin source joins VCTRL
 and the two filter voltages follow the exponential modes of that network. The
+preset is V_mid, V_lo, V_hi or a release DAC code d, whose level is taken
+straight between the codes measured when the parameter set gives them
+(preset_dac_volts) and is V_mid + d·(V_hi - V_lo)/32 otherwise. While HOLD is
+high the counter gives no end of count; after it falls the count starts at the
+ring's next CLK0 edge. The
 ring's phase is the integral of its band's f(VCTRL) over that solution, taken
 by five-point Gauss-Legendre quadrature, and the counter fires every N ring
 cycles. The PFD is a tri-state detector whose second input edge starts its
@@ -168,7 +197,9 @@ of delay for the sampling PFD. The lock time runs from release to the REF edge
 after which the phase error stays within 10 ps for at least 50 cycles. The
 bench also prints the trim secant over the slope at the lock point, the lock
 point's margin inside the control window and the counter margin over the
-ring's top frequency (band 15 with VCTRL at VDD). The counter margin is the
+ring's top frequency (band 15 with VCTRL at VDD), and for every N the release
+DAC code and the distance of VCTRL at the release edge from the lock point,
+whose worst is release_distance_mv. The counter margin is the
 highest multiple of the ring's top, among 1.0 and 1.25, that the counter
 divides correctly at N = 8, 12 and 16, so it is a lower bound; the counter
 bench itself runs every N to its own f_max.
@@ -374,10 +405,15 @@ N = 16  band 13  code  9  delta  233  v_lock 0.3399 V  bandwidth 9.002 MHz  peak
 <!-- model: end -->
 
 The bandwidth, peaking and lock_time rows are met at every corner. The lock
-time is set by the slow tail that moves C1 from the release preset to the lock
-point, so the release is made from the preset level nearest the lock estimate
-of the two trim counts (section 4.1). The worst case, at ss, meets the 2 µs row
-with under 2% to spare (see the attempts note `doc/attempts/lock-time-ss.md`).
+time is set by the slow tail that moves C1 from the release level to the lock
+point, so the release is made through the DAC at the lock estimate of the two
+trim counts, with the counter held (section 4.1). With the release DAC the
+model bench gave a worst lock time of 0.948 µs at tt, 1.120 µs at ss and
+0.724 µs at ff, and a worst release distance from the lock point of 3.5, 3.7
+and 17.5 mV, the last at ff, N = 8, where the code is clamped
+(`signoff sim signoff/pll.toml model` at each corner, model with parameters
+from block simulations of the schematic, controller RTL in the loop). The
+attempts are recorded in the note on lock time at ss.
 The secant of the trim lies within 5% of the slope at the lock point at tt and
 ss with the compensated ring. At ff it is 29.5% above it at N = 8, where
 2.0 GHz locks in band 0 at 0.26 V, below V_lo, on the foot of the curve (case
@@ -390,14 +426,20 @@ every step inside the half-window reach.
 The logic bench (`pllbench/logic.py`, bench `logic`) runs the controller RTL in
 Icarus 13 under cocotb around the loop model, with the model's parameter sets
 of tests/cases, and the reset test in Icarus. Its cases are listed below with
-the figures they check. Every case is self-checking, and every calibration checks the step lengths and the release preset against the one that the trim counts give.
+the figures they check. Every case is self-checking. Every calibration checks the step lengths, the
+release DAC code against the one that the trim counts c_lo and Δcount give,
+HOLD through the release step, and the order of the release: preset off, HOLD
+low and CAL_DONE on one rising edge, the pump on the next falling edge.
 
 | Case | Checks |
 |---|---|
 | lock_n16_then_n12_written_in_lock | calibration and lock at N = 16, the band nearest 256 counts, the code against the rounded quotient, then N written in lock, a new calibration and lock at N = 12 |
 | lock_n8_written_during_search | N written during the band search restarts calibration, lock at N = 8; bad writes of 7, 17, read-only and unmapped addresses flagged and ignored |
 | reset_during_gain_trim | reset in the middle of the trim, outputs at their reset values, a clean new calibration |
-| release_from_v_hi, release_from_v_lo | a straight ring with its lock point 70 mV above and below V_mid: the release step holds V_hi and V_lo, VCTRL is within 2 mV of it at release, and the loop locks |
+| release_dac_inside_span, release_dac_above_span, release_dac_below_span | a straight ring with its lock point 40 mV above, 85 mV above and 85 mV below V_mid: the DAC code of the line through the trim presets (9, 18 and -18), VCTRL at release within 2 mV of the code's level and within half a step and 2 mV of the lock point, and lock |
+| release_dac_clamp | the lock point 120 mV above V_mid (a code of 25 before the clamp): code 19, and lock |
+| release_order | HOLD high over exactly the 1024 cycles before the release, no FB edge while held, the first FB edge about a period after the release, the pump on 2 ns after it |
+| lock_after_four_windows | a ring released at its lock point (code 0 at V_mid): LOCK exactly 3 + 4 × 64 cycles after the release, every window counting 64 |
 | above_range, below_range | a ring that cannot reach the target: cal_fail with cause 1 (band 15) and 2 (band 0), pump off, VCTRL back at V_mid |
 | no_tuning | a ring that falls with VCTRL: cause 4, the pump never enabled |
 | trim_range_high, trim_range_low | quotients above 31 and below 1: code clamped to 31 and 1, cause 5, the loop released and locked |

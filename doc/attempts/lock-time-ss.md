@@ -102,3 +102,62 @@ time kept to reference edges that have a feedback partner). The row is missed
 again and listed in `signoff/pending`. The loop bench's lock error at ss rose
 from 9.56 to 14.3 ps for the same slow tail. The C1 lever above was not run on
 this ring.
+
+## Attempt 4: release DAC at the lock estimate, counter held
+
+The release now comes from a signed DAC on the preset's I_t injection, set to
+the lock estimate of the two trim counts, V_lo + x·(V_hi - V_lo) with
+x = (1024 - c_lo)/Δcount. The code is d = 16·(2x - 1) in steps of I_t·R_th/16
+about V_mid, clamped to ±19 to keep the level inside the control window at
+0.665 V. The counter is held through the release step. HOLD and the preset are
+released on one rising REF edge and the pump is enabled on the following
+falling edge, and the first lock window opens three cycles after the release
+(design review, rows R4-4 to R4-6). The DAC levels in the model are
+V_mid + d·(V_hi - V_lo)/32, because the preset's DAC is not yet measured by a
+block simulation.
+
+Runs: the model bench at each corner (`signoff sim signoff/pll.toml model
+--corner tt`, `ss` and `ff`), model with parameters from block simulations of
+the schematic at the corner and the controller RTL in Icarus in the loop. The
+distance is VCTRL at the release edge less the lock point.
+
+| Corner | Worst lock time | N | Worst release distance | N | Bandwidth | Peaking |
+|---|---|---|---|---|---|---|
+| tt | 0.948 µs | 15 | 3.5 mV | 15 | 7.76 to 8.76 MHz | 0.75 dB |
+| ss | 1.120 µs | 8 | 3.7 mV | 8 | 7.91 to 9.29 MHz | 0.58 dB |
+| ff | 0.724 µs | 8 | 17.5 mV | 8 | 6.17 to 8.50 MHz | 1.21 dB |
+
+Each ratio at ss is listed below.
+
+| N | Band | Lock point | DAC code | Release distance | Lock time |
+|---|---|---|---|---|---|
+| 8 | 9 | 0.3435 V | +3 | +3.7 mV | 1.120 µs |
+| 9 | 11 | 0.3141 V | -4 | +0.3 mV | 0.692 µs |
+| 10 | 12 | 0.2954 V | -8 | +0.3 mV | 0.676 µs |
+| 11 | 12 | 0.3579 V | +6 | +3.3 mV | 1.084 µs |
+| 12 | 13 | 0.3548 V | +5 | +1.7 mV | 0.932 µs |
+| 13 | 14 | 0.3240 V | -2 | -0.2 mV | 0.380 µs |
+| 14 | 15 | 0.2984 V | -8 | -2.6 mV | 0.816 µs |
+| 15 | 15 | 0.3480 V | +3 | -0.8 mV | 0.076 µs |
+| 16 | 15 | 0.3991 V | +14 | -0.4 mV | 0.088 µs |
+
+The lock_time row is met at every corner with at least 0.88 µs to spare, and
+the 1.5 µs aim is met. The worst release distance inside the trim span is a few
+millivolts, the rounding of the code and the straight line's error, and the
+remaining lock time of up to about 1.1 µs follows it. At ff, N = 8 locks in
+band 0 at 0.259 V on the foot of the curve, where the line asks for more than
+19 steps below V_mid, so the code is clamped and the release lies 17.5 mV above
+the lock point. That ratio still locks in 0.72 µs. The same runs at doubled
+wire loads gave 0.99, 1.08 and 0.72 µs.
+
+The crossing of ff with R and C at 1.2 (`signoff sim signoff/pll.toml model
+--corner ff --at res_scale=1.2 --at cap_scale=1.2`) gave no figure. Its ring
+run stopped because band 15 did not oscillate with VCTRL at 0.20 V, a block
+simulation of the ring that precedes the loop model. In its place the ff
+parameter set of the run above was taken with R, C1 and C2 of the filter
+multiplied by 1.2 and the rest unchanged (model, from block simulations of the
+schematic at ff, filter scaled by hand, controller RTL in Icarus in the loop).
+Its worst lock time is 1.104 µs at N = 8 (the clamped release, 17.6 mV above
+the lock point), and the other ratios take 0.06 to 0.84 µs. Its bandwidth
+figures do not stand for the crossing, since the presets were not measured
+with the scaled resistors, and the crossing stays listed in `signoff/pending`.

@@ -312,6 +312,7 @@ def analog_parameters(folder):
             "leak_on_amps": leak_on.tolist(), "leak_off_amps": leak_off.tolist(),
             "pfd_reset_s": reset_s, "pfd_skew_s": pfd_skew(reset_s, offset_s, up_code, down_code),
             "preset_volts": {"mid": v_mid, "lo": v_lo, "hi": v_hi}, "preset_ohm": preset_ohm,
+            "preset_dac_volts": {str(code): level for code, level in preset_dac_levels(folder).items()},
             "source": {"corner": os.environ.get("SIGNOFF_CORNER", ""), "process": os.environ.get("SIGNOFF_PROCESS", ""),
                        "vdd": vdd, "temp": spice.corner_parameter("temp", 25),
                        "res_scale": spice.corner_parameter("res_scale", 1),

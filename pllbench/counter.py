@@ -32,6 +32,14 @@ MAX_STEP        = 5e-12
 MAX_STEP_COLD   = 2.5e-12       # below 0 degC
 TAIL            = 2             # cycles after the last rung
 SOURCE_DELAY    = 50e-12        # first source edge
+HOLD_N          = 16
+HOLD_SETTLE     = 3             # FB stays low from this CLK edge after HOLD rises
+HOLD_FIRST      = 6             # source edge before the early release
+HOLD_AGAIN      = 3             # cycles after the first FB edge, HOLD rises again
+HOLD_LENGTH     = 8             # cycles held the second time
+HOLD_PHASES     = {"early": 0.35, "late": 0.85}      # HOLD's fall in the CLK cycle at the pins
+HOLD_WINDOWS    = {"early": (0.2, 0.5), "late": (0.7, 0.97)}
+CLOCK_DELAY     = 40e-12        # source edge to CLK at the counter, about
 
 # ------------------------------------------------------------------------------
 # Clock schedule
@@ -100,21 +108,24 @@ def period_verdicts(clock_edges, fb_edges, ratio, first_cause, periods):
     """Pass or fail of each FB period, from the clock edge that each FB edge should follow.
 
     FB edge m (from zero) must follow clock edge first_cause + m * ratio by the
-    latency of the first FB edge, within half a local clock period. The first
-    latency must be shorter than the clock period before its edge. A missing
-    or extra FB edge, or a count off by one, fails that period and the ones after.
+    latency of the first FB edge, within half a local clock period. The first FB
+    edge must lie within the clock period after its own edge, or every period
+    fails. A missing or extra FB edge, or a count off by one, fails that period
+    and the ones after.
     """
     clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
     if ratio < 2 or periods < 1:
         raise MeasureError("period_verdicts needs a ratio of 2 or more and a period to check")
-    if clock_edges.size < 2 or fb_edges.size < 1:
-        raise MeasureError("no clock or no FB edges")
+    if clock_edges.size < 2:
+        raise MeasureError("no clock edges")
     if not 1 <= first_cause < clock_edges.size - 1:
         raise MeasureError(f"clock edge {first_cause} is not in the run")
-    latency = fb_edges[0] - clock_edges[first_cause]
-    if not 0 < latency < clock_edges[first_cause] - clock_edges[first_cause - 1]:
-        raise MeasureError(f"the first FB edge lies {latency * 1e12:.0f} ps from its clock edge")
     verdicts = np.zeros(periods, bool)
+    if fb_edges.size < 1:
+        return verdicts
+    latency = fb_edges[0] - clock_edges[first_cause]
+    if not 0 < latency < clock_edges[first_cause + 1] - clock_edges[first_cause]:
+        return verdicts
     for period in range(periods):
         cause, index = first_cause + (period + 1) * ratio, period + 1
         if index >= fb_edges.size or cause + 1 >= clock_edges.size:
@@ -124,6 +135,31 @@ def period_verdicts(clock_edges, fb_edges, ratio, first_cause, periods):
             break
         verdicts[period] = True
     return verdicts
+
+
+def causes(clock_edges, fb_edges):
+    """Index of the last clock edge before each FB edge, -1 before the first."""
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if clock_edges.size < 2:
+        raise MeasureError("no clock edges")
+    return np.searchsorted(clock_edges, fb_edges) - 1
+
+
+def failed_count(clock_edges, fb_edges, ratio, first_cause, verdicts):
+    """Clock cycles of the first FB period that failed, or None when no FB edge closes it.
+
+    Period -1 runs from the start in reload, which counts as an FB edge on clock
+    edge first_cause - ratio.
+    """
+    verdicts = np.asarray(verdicts, bool)
+    if verdicts.all():
+        raise MeasureError("no period failed")
+    edges = np.concatenate(([first_cause - ratio], causes(clock_edges, fb_edges)))
+    counts = np.diff(edges)
+    if counts.size and counts[0] != ratio:
+        return int(counts[0])
+    period = int(np.argmin(verdicts)) + 1
+    return int(counts[period]) if period < counts.size else None
 
 
 def highest_pass(frequencies, verdicts):
@@ -199,7 +235,8 @@ def worst(results):
 # ------------------------------------------------------------------------------
 
 
-def deck(ratio, periods, reload_start=True):
+def deck(ratio, periods, reload_start=True, hold=None):
+    """Counter deck; hold is the PWL of HOLD, or None to tie HOLD to VSS."""
     bits = " ".join("vdd_div" if ratio >> bit & 1 else "0" for bit in range(5))
     pwl, stop = source_pwl(periods, SOURCE_DELAY, SOURCE_EDGE)
 
@@ -207,10 +244,18 @@ def deck(ratio, periods, reload_start=True):
     # the operating point (uic) and starts from zero on every node. Trap integration stalls
     # on the drive inverters with a 10 ps step, and at -40 degC with 5 ps, so the step is
     # held to 5 ps and to 2.5 ps below 0 degC.
-    # The reload start holds the register at LDB = 0.
+    # The reload start holds the register at LDB = 0. The slaves of the HOLD flip-flops are
+    # bistable at the operating point, so they start in the state that HOLD sets.
     cold = spice.corner_parameter("temp", 25) < 0
-    start = ".ic v(xdut.rc)={vdd} v(xdut.ldb)=0" if reload_start else ""
+    held = "{vdd}" if hold else "0"
+    start = []
+    if reload_start:
+        start += ["v(xdut.rc)={vdd}", "v(xdut.ldb)=0"]
+    if reload_start or hold:
+        start += [f"v(xdut.hc1)={held}", f"v(xdut.hc2)={held}"]
+    initial = ".ic " + " ".join(start) if start else ""
     step, skip = (MAX_STEP_COLD, "uic") if cold else (MAX_STEP, "")
+    hold_source = f"Vhold hold 0 pwl({hold})" if hold else ""
     return f"""
 .subckt bench_inv a y vdd vss fins=2
 N1 y a vdd vdd pmos_lvt l=20n nfin=fins
@@ -231,15 +276,17 @@ Cdrive2 drive2 0 {{0.15f*wire_scale}}
 Cphase clk 0 {{{PHASE_LOAD:.3e}+0.15f*wire_scale}}
 
 * counter and PFD input load
-Xdut vdd_div 0 clk {bits} fb pll_div
+{hold_source}
+Xdut vdd_div 0 clk {"hold" if hold else "0"} {bits} fb pll_div
 Cfb fb 0 {{{FB_LOAD:.3e}+0.15f*wire_scale}}
-{start}
+{initial}
 .tran 1p {stop:.6e} 0 {step:.3e} {skip}
 """
 
 
-def simulate(ratio, periods, name, reload_start=True):
-    waves, _ = spice.run_waves(deck(ratio, periods, reload_start), name, ["v(clk)", "v(fb)", "i(vdiv)"])
+def simulate(ratio, periods, name, reload_start=True, hold=None):
+    signals = ["v(clk)", "v(fb)", "i(vdiv)"] + (["v(hold)"] if hold else [])
+    waves, _ = spice.run_waves(deck(ratio, periods, reload_start, hold), name, signals)
     vdd = spice.corner_parameter("vdd")
     clock = crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
     fb = crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
@@ -256,7 +303,7 @@ def simulate(ratio, periods, name, reload_start=True):
 
 
 def try_rungs(ratio, frequencies, name):
-    """Highest passing rung of one run, or None when its first rung fails."""
+    """(highest passing rung or None, (frequency, count) of the first failing period or None)."""
     periods, rungs = schedule(ratio, frequencies, min(F_SETTLE, frequencies[0]))
     _, clock, fb = simulate(ratio, periods, name)
     verdicts = period_verdicts(clock, fb, ratio, ratio - 1, PERIODS * len(frequencies))
@@ -267,14 +314,18 @@ def try_rungs(ratio, frequencies, name):
         if delivered < last + 2:
             verdicts[rung * PERIODS:] = False
             break
-    return highest_pass(frequencies, verdicts)
+    best = highest_pass(frequencies, verdicts)
+    if verdicts.all():
+        return best, None
+    failing = frequencies[int(np.argmin(verdicts)) // PERIODS]
+    return best, (failing, failed_count(clock, fb, ratio, ratio - 1, verdicts))
 
 
 def next_rungs(passed, failed):
     """Rungs of the next run from the bracket so far, or None when the search is done."""
     if passed is None:
         if failed <= F_FLOOR * 1.0001:
-            raise MeasureError(f"the counter fails at {F_FLOOR / 1e9:.1f} GHz, the bottom of the search")
+            return None
         low = max(F_FLOOR, failed / RESOLUTION ** FINE_RUNGS)
         return ladder(low, failed / RESOLUTION, FINE_RUNGS) if low < failed / RESOLUTION else [F_FLOOR]
     if failed is None:
@@ -289,23 +340,116 @@ def next_rungs(passed, failed):
 
 
 def search(ratio, guess=None):
-    """Highest input frequency divided right at this ratio, within RESOLUTION of the lowest failing one."""
+    """(f_max, failure) at this ratio. f_max is the highest input frequency divided right, within
+    RESOLUTION of the lowest failing one, and 0 when the lowest tried frequency fails too.
+    failure is (frequency, count) of the lowest failing rung, count None when FB stopped."""
     if guess is None:
         frequencies = ladder(F_FLOOR, F_CEILING, COARSE_RUNGS)
     else:
         frequencies = [guess] + ([min(guess * RESOLUTION, F_CEILING)] if guess < F_CEILING / 1.0001 else [])
-    passed = failed = None
+    passed = failure = None
     for run in range(1, 12):
-        best = try_rungs(ratio, frequencies, f"n{ratio}_run{run}")
+        best, failing = try_rungs(ratio, frequencies, f"n{ratio}_run{run}")
         if best is not None:
             passed = best if passed is None else max(passed, best)
-        above = [frequency for frequency in frequencies if best is None or frequency > best]
-        if above:
-            failed = above[0] if failed is None else min(failed, above[0])
-        frequencies = next_rungs(passed, failed)
+        if failing is not None and (failure is None or failing[0] < failure[0]):
+            failure = failing
+        frequencies = next_rungs(passed, None if failure is None else failure[0])
         if frequencies is None:
-            return passed
+            return (0.0 if passed is None else passed), failure
     raise MeasureError(f"N = {ratio}: the search did not close")
+
+
+# ------------------------------------------------------------------------------
+# HOLD
+# ------------------------------------------------------------------------------
+
+
+def hold_plan(ratio, frequency):
+    """(source periods, HOLD PWL, [(name, fall time)]) of the HOLD run.
+
+    HOLD is high from the start and falls early in a cycle. It rises again a few
+    cycles after the first FB edge, is held, and falls late in a cycle. The fall
+    times aim at HOLD_PHASES of the cycle at the counter's pins.
+    """
+    if ratio < 2 or not frequency > 0:
+        raise MeasureError("a HOLD run needs a ratio of 2 or more and a positive frequency")
+    period = 1 / frequency
+    early = HOLD_FIRST
+    again = early + 1 + ratio + HOLD_AGAIN
+    late = again + HOLD_LENGTH
+    cycles = late + 1 + ratio + 2
+
+    def at_pins(index, phase):
+        return SOURCE_DELAY + SOURCE_EDGE / 2 + CLOCK_DELAY + (index + phase) * period
+
+    falls = [("early", at_pins(early, HOLD_PHASES["early"])), ("late", at_pins(late, HOLD_PHASES["late"]))]
+    rise = at_pins(again, 0.5)
+    high, low, half = "{vdd}", "0", SOURCE_EDGE / 2
+    points = [f"0 {high}"]
+    for before, after, at in ((high, low, falls[0][1]), (low, high, rise), (high, low, falls[1][1])):
+        points += [f"{at - half:.6e} {before}", f"{at + half:.6e} {after}"]
+    return np.full(cycles, period), " ".join(points), falls
+
+
+def hold_counts(clock_edges, fb_edges, hold_falls, hold_rises):
+    """({release: (phase in the CLK cycle, clock cycles from the first CLK edge after the fall to the
+    next FB edge)}, FB edges while HOLD had taken).
+
+    HOLD has taken from the HOLD_SETTLE-th CLK edge after it rose (the start counts as a rise)
+    until it falls. A count is None when no FB edge follows the release.
+    """
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if clock_edges.size < 2:
+        raise MeasureError("no clock edges")
+    if len(hold_falls) != len(hold_rises):
+        raise MeasureError("every release needs the rise of HOLD before it")
+    counts, held = {}, 0
+    for (name, fall), rise in zip(hold_falls, hold_rises):
+        first = int(np.searchsorted(clock_edges, fall))
+        if not 1 <= first < clock_edges.size:
+            raise MeasureError(f"HOLD falls outside the clock edges ({name})")
+        taken = int(np.searchsorted(clock_edges, rise)) + HOLD_SETTLE - 1
+        if not taken < first - 1:
+            raise MeasureError(f"HOLD is not held for {HOLD_SETTLE} CLK edges before it falls ({name})")
+        held += int(np.sum((fb_edges > clock_edges[taken]) & (fb_edges < fall)))
+        phase = (fall - clock_edges[first - 1]) / (clock_edges[first] - clock_edges[first - 1])
+        after = fb_edges[fb_edges > fall]
+        count = int(causes(clock_edges, after[:1])[0]) - first if after.size else None
+        counts[name] = (float(phase), count)
+    return counts, held
+
+
+def hold_check(ratio, frequency, name="hold"):
+    """HOLD run at one ratio and frequency: ({release: (phase, count)}, FB edges while held)."""
+    periods, pwl, falls = hold_plan(ratio, frequency)
+    waves, clock, fb = simulate(ratio, periods, name, reload_start=False, hold=pwl)
+    vdd = spice.corner_parameter("vdd")
+    hold_falls = crossings(waves["time"], waves["v(hold)"], vdd / 2, "fall")
+    hold_rises = crossings(waves["time"], waves["v(hold)"], vdd / 2, "rise")
+    if hold_falls.size != len(falls) or hold_rises.size != len(falls) - 1:
+        raise MeasureError(f"HOLD has {hold_falls.size} falls and {hold_rises.size} rises in the run")
+    counts, held = hold_counts(clock, fb, [(release, at) for (release, _), at in zip(falls, hold_falls)],
+                               [0.0, *hold_rises])
+    for release, (phase, _) in counts.items():
+        low, high = HOLD_WINDOWS[release]
+        if not low <= phase <= high:
+            raise MeasureError(f"the {release} release falls at {phase:.2f} of the CLK cycle, "
+                               f"outside {low} to {high}")
+    return counts, held
+
+
+def hold_wrong(counts, held, ratio):
+    """Reasons that the HOLD run is wrong, empty when it is right."""
+    wrong = [f"FB rose {held} times while HOLD had taken"] if held else []
+    wrong += [f"the {release} release gave a first count of {count}, not {ratio}"
+              for release, (_, count) in counts.items() if count != ratio]
+    return wrong
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
 
 
 def power(name="power"):
@@ -326,20 +470,47 @@ def power(name="power"):
 
 
 def main():
-    results, guess = {}, None
+    results, failures, guess = {}, {}, None
     for ratio in RATIOS:
-        results[ratio] = guess = search(ratio, guess)
+        results[ratio], failures[ratio] = search(ratio, guess)
+        guess = results[ratio]
         print(f"# N = {ratio}: {guess / 1e9:.2f} GHz", file=sys.stderr)
+        if guess == 0:
+            break
     lowest, ratio = worst(results)
+
+    # A counter that divides wrongly at every tried frequency is a result, not a broken run.
+    if lowest == 0:
+        frequency, count = failures[ratio]
+        print(f"# N = {ratio} divides wrongly down to {frequency / 1e9:.2f} GHz, the bottom of the search; "
+              f"ratios above it were not searched", file=sys.stderr)
+        print("f_max_ghz = 0")
+        print(f"n_worst = {ratio}")
+        print(f"fail_ghz = {frequency / 1e9:.3f}")
+        print(f"fail_count = {count}" if count is not None else "# no FB edge closed the failing period")
+        spice.print_cpu_time()
+        return 0
     if lowest >= F_CEILING / 1.0001:
         print(f"# every ratio divides right at the top of the search, {F_CEILING / 1e9:.0f} GHz", file=sys.stderr)
+
+    frequency = min(F_SETTLE, results[HOLD_N] / RESOLUTION)
+    counts, held = hold_check(HOLD_N, frequency)
     watts = power()
     print(f"f_max_ghz = {lowest / 1e9:.3f}")
     print(f"f_max_n8_ghz = {results[8] / 1e9:.3f}")
     print(f"f_max_n16_ghz = {results[16] / 1e9:.3f}")
     print(f"n_worst = {ratio}")
     print(f"power_uw = {watts * 1e6:.1f}")
+    print(f"hold_ghz = {frequency / 1e9:.3f}")
+    for release, (phase, count) in counts.items():
+        print(f"hold_phase_{release} = {phase:.3f}")
+        print(f"hold_first_count_{release} = {-1 if count is None else count}")
+    print(f"hold_fb_edges = {held}")
     spice.print_cpu_time()
+    wrong = hold_wrong(counts, held, HOLD_N)
+    if wrong:
+        print(f"counter: HOLD at N = {HOLD_N}: {'; '.join(wrong)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -838,11 +838,11 @@ def counter_deck(cells, vdd, period, cycles, step):
     """Counter at COUNTER_RATIO clocked through the PH0 buffer, started in reload where the cell has its nodes."""
     from .counter import FB_LOAD, source_pwl
 
-    line, nets = place(cells, "pll_div", "xdiv", {"VDD": "vdd", "VSS": "0", "CLK": "clk", "FB": "fb",
+    line, nets = place(cells, "pll_div", "xdiv", {"VDD": "vdd", "VSS": "0", "CLK": "clk", "HOLD": "0", "FB": "fb",
                                                    **{f"N{bit}": "vdd" if COUNTER_RATIO >> bit & 1 else "0"
                                                       for bit in range(5)}}, "d_")
     pwl, stop = source_pwl([period] * cycles, 50e-12, SOURCE_EDGE)
-    reload = {"RC": "{vdd}", "LDB": "0"}
+    reload = {"RC": "{vdd}", "LDB": "0", "HC1": "0", "HC2": "0"}
     start = " ".join(f"v({nets[node]})={value}" for node, value in reload.items() if node in nets)
     lines = [".subckt noise_inv a y vdd vss fins=2",
              "N1 y a vdd vdd pmos_lvt l=20n nfin=fins",

@@ -101,19 +101,57 @@ def test_missing_fb_edges_fail():
     assert counter.period_verdicts(clock, fb, 8, 7, 5).tolist() == [True, True, False, False, False]
 
 
-def test_fb_before_its_clock_edge_raises():
+def test_a_first_fb_edge_off_its_clock_edge_fails_every_period():
     clock = clock_of([200e-12] * 60)
-    with pytest.raises(MeasureError):
-        counter.period_verdicts(clock, fb_of(clock, 8, 4, latency=-20e-12), 8, 7, 3)
-    with pytest.raises(MeasureError):
-        counter.period_verdicts(clock, fb_of(clock, 8, 4, latency=230e-12), 8, 7, 3)
+    early = fb_of(clock, 8, 4, first=6)
+    late = fb_of(clock, 8, 4, first=8)
+    assert not counter.period_verdicts(clock, early, 8, 7, 3).any()
+    assert not counter.period_verdicts(clock, late, 8, 7, 3).any()
+    assert not counter.period_verdicts(clock, fb_of(clock, 8, 4, latency=-20e-12), 8, 7, 3).any()
+    assert not counter.period_verdicts(clock, fb_of(clock, 8, 4, latency=230e-12), 8, 7, 3).any()
 
 
-def test_empty_inputs_raise():
+def test_no_fb_edge_fails_and_no_clock_raises():
+    assert not counter.period_verdicts(clock_of([200e-12] * 20), [], 8, 7, 3).any()
     with pytest.raises(MeasureError):
         counter.period_verdicts([], [1e-9], 8, 7, 3)
     with pytest.raises(MeasureError):
-        counter.period_verdicts(clock_of([200e-12] * 20), [], 8, 7, 3)
+        counter.period_verdicts(clock_of([200e-12] * 5), [1e-9], 8, 7, 3)
+
+
+# ------------------------------------------------------------------------------
+# Count that failed
+# ------------------------------------------------------------------------------
+
+
+def test_failed_count_of_a_counter_short_by_one():
+    clock = clock_of([200e-12] * 60)
+    fb = fb_of(clock, 7, 6, first=6)
+    verdicts = counter.period_verdicts(clock, fb, 8, 7, 3)
+    assert counter.failed_count(clock, fb, 8, 7, verdicts) == 7
+    assert counter.failed_count(clock, fb_of(clock, 9, 5, first=8), 8, 7, verdicts) == 9
+
+
+def test_failed_count_of_a_later_period_in_both_directions():
+    clock = clock_of([200e-12] * 60)
+    long = fb_of(clock, 8, 6)
+    long[3:] += 200e-12
+    verdicts = counter.period_verdicts(clock, long, 8, 7, 5)
+    assert verdicts.tolist() == [True, True, False, False, False]
+    assert counter.failed_count(clock, long, 8, 7, verdicts) == 9
+    short = fb_of(clock, 8, 6)
+    short[2:] -= 200e-12
+    verdicts = counter.period_verdicts(clock, short, 8, 7, 5)
+    assert counter.failed_count(clock, short, 8, 7, verdicts) == 7
+
+
+def test_failed_count_without_an_fb_edge_and_without_a_failure():
+    clock = clock_of([200e-12] * 60)
+    assert counter.failed_count(clock, [], 8, 7, [False] * 3) is None
+    fb = fb_of(clock, 8, 2)
+    assert counter.failed_count(clock, fb, 8, 7, [True, False, False]) is None
+    with pytest.raises(MeasureError):
+        counter.failed_count(clock, fb_of(clock, 8, 4), 8, 7, [True] * 3)
 
 
 # ------------------------------------------------------------------------------
@@ -175,5 +213,185 @@ def test_next_rungs():
     assert len(rungs) == counter.FINE_RUNGS and 4e9 < min(rungs) and max(rungs) < 8e9
     assert min(counter.next_rungs(6e9, None)) > 6e9
     assert max(counter.next_rungs(None, 6e9)) < 6e9
+    assert counter.next_rungs(None, counter.F_FLOOR) is None
+
+
+# ------------------------------------------------------------------------------
+# Search over a stand-in counter
+# ------------------------------------------------------------------------------
+
+
+def standin(divide, latency=50e-12, top=None):
+    """simulate() of a counter that divides by divide(ratio) and loses every FB edge above top."""
+    def simulate(ratio, periods, name, reload_start=True, hold=None):
+        clock = counter.SOURCE_DELAY + 30e-12 + np.concatenate(([0.0], np.cumsum(periods)[:-1]))
+        step = divide(ratio)
+        first = ratio - 1 - (ratio - step)
+        fb = np.array([clock[index] + latency for index in range(first, clock.size, step)])
+        if top is not None:
+            fb = fb[np.concatenate(([0.0], 1 / np.diff(clock)))[np.arange(first, clock.size, step)] <= top]
+        return None, clock, fb
+    return simulate
+
+
+def test_search_of_a_right_counter_closes_under_its_top(monkeypatch):
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio, top=9.3e9))
+    f_max, failure = counter.search(8)
+    assert 9.3e9 / counter.RESOLUTION < f_max <= 9.3e9
+    assert f_max < failure[0] <= f_max * counter.RESOLUTION * 1.0001
+
+
+def test_search_of_a_counter_short_by_one_measures_zero(monkeypatch):
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio - 1))
+    f_max, failure = counter.search(8)
+    assert f_max == 0
+    assert failure == (pytest.approx(counter.F_FLOOR), 7)
+    f_max, failure = counter.search(12, guess=6e9)
+    assert f_max == 0 and failure[1] == 11
+
+
+def test_search_of_a_counter_long_by_one_measures_zero(monkeypatch):
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio + 1))
+    assert counter.search(16) == (0.0, (pytest.approx(counter.F_FLOOR), 17))
+
+
+def test_main_prints_zero_for_a_wrong_counter_and_exits_zero(monkeypatch, capsys):
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio - 1))
+    monkeypatch.setattr(counter.spice, "print_cpu_time", lambda: None)
+    assert counter.main() == 0
+    printed = capsys.readouterr().out
+    assert "f_max_ghz = 0\n" in printed
+    assert "n_worst = 8\n" in printed
+    assert "fail_count = 7\n" in printed
+    assert "hold_first_count" not in printed
+
+
+def test_main_passes_a_failed_simulation_on(monkeypatch):
+    def broken(*args, **kwargs):
+        raise counter.spice.SimulationError("ngspice exit code 1")
+    monkeypatch.setattr(counter, "simulate", broken)
+    with pytest.raises(counter.spice.SimulationError):
+        counter.main()
+
+
+# ------------------------------------------------------------------------------
+# HOLD
+# ------------------------------------------------------------------------------
+
+
+def test_hold_plan_places_the_falls_at_their_phases():
+    periods, pwl, falls = counter.hold_plan(16, 4e9)
+    assert periods == pytest.approx(250e-12)
+    times = [float(word) for word in pwl.split()[::2]]
+    levels = pwl.split()[1::2]
+    assert levels == ["{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
+    assert times == sorted(times)
+    for (name, at), fall in zip(falls, (times[1:3], times[5:7])):
+        assert sum(fall) / 2 == pytest.approx(at)
+        source = at - counter.SOURCE_DELAY - counter.SOURCE_EDGE / 2 - counter.CLOCK_DELAY
+        assert (source / 250e-12) % 1 == pytest.approx(counter.HOLD_PHASES[name])
+    assert falls[1][1] + (16 + 1) * 250e-12 < counter.SOURCE_DELAY + periods.sum()
     with pytest.raises(MeasureError):
-        counter.next_rungs(None, counter.F_FLOOR)
+        counter.hold_plan(16, 0)
+
+
+def hold_run(count_early=16, count_late=16, extra=()):
+    clock = clock_of([250e-12] * 60)
+    falls = [("early", clock[6] + 0.35 * 250e-12), ("late", clock[34] + 0.85 * 250e-12)]
+    rises = [0.0, clock[26] + 125e-12]
+    fb = [clock[7 + count_early] + 50e-12, clock[35 + count_late] + 50e-12, *extra]
+    return clock, np.sort(fb), falls, rises
+
+
+def test_hold_counts_of_a_right_release():
+    clock, fb, falls, rises = hold_run()
+    counts, held = counter.hold_counts(clock, fb, falls, rises)
+    assert counts["early"] == (pytest.approx(0.35), 16)
+    assert counts["late"] == (pytest.approx(0.85), 16)
+    assert held == 0
+    assert counter.hold_wrong(counts, held, 16) == []
+
+
+def test_hold_counts_off_by_one_in_either_release():
+    for early, late in ((15, 16), (16, 17)):
+        clock, fb, falls, rises = hold_run(early, late)
+        counts, held = counter.hold_counts(clock, fb, falls, rises)
+        assert (counts["early"][1], counts["late"][1]) == (early, late)
+        assert len(counter.hold_wrong(counts, held, 16)) == 1
+
+
+def test_hold_counts_an_fb_edge_while_held():
+    clock, fb, falls, rises = hold_run(extra=[clock_of([250e-12] * 60)[4] + 50e-12])
+    counts, held = counter.hold_counts(clock, fb, falls, rises)
+    assert held == 1 and counts["early"][1] == 16
+    clock, fb, falls, rises = hold_run(extra=[clock_of([250e-12] * 60)[30] + 50e-12])
+    counts, held = counter.hold_counts(clock, fb, falls, rises)
+    assert held == 1
+    clock, fb, falls, rises = hold_run(extra=[clock_of([250e-12] * 60)[index] + 50e-12 for index in (1, 28)])
+    assert counter.hold_counts(clock, fb, falls, rises)[1] == 0
+
+
+def test_hold_counts_without_fb_or_with_a_garbled_run():
+    clock, fb, falls, rises = hold_run()
+    counts, held = counter.hold_counts(clock, fb[:1], falls, rises)
+    assert counts["late"][1] is None
+    assert counter.hold_wrong(counts, held, 16) == ["the late release gave a first count of None, not 16"]
+    with pytest.raises(MeasureError):
+        counter.hold_counts([], fb, falls, rises)
+    with pytest.raises(MeasureError):
+        counter.hold_counts(clock, fb, falls, rises[:1])
+    with pytest.raises(MeasureError):
+        counter.hold_counts(clock, fb, [("early", clock[-1] + 1e-9)], [0.0])
+    with pytest.raises(MeasureError):
+        counter.hold_counts(clock, fb, [("early", clock[2] + 60e-12)], [0.0])
+
+
+def right_search(ratio, guess=None):
+    return 11e9, (11.5e9, ratio + 1)
+
+
+def test_main_fails_on_a_wrong_hold_count(monkeypatch, capsys):
+    monkeypatch.setattr(counter, "search", right_search)
+    monkeypatch.setattr(counter, "power", lambda: 14e-6)
+    monkeypatch.setattr(counter.spice, "print_cpu_time", lambda: None)
+    monkeypatch.setattr(counter, "hold_check", lambda ratio, frequency: ({"early": (0.35, 16), "late": (0.85, 16)}, 0))
+    assert counter.main() == 0
+    assert "hold_first_count_late = 16\n" in capsys.readouterr().out
+    monkeypatch.setattr(counter, "hold_check", lambda ratio, frequency: ({"early": (0.35, 16), "late": (0.85, 15)}, 0))
+    assert counter.main() == 1
+    assert "hold_first_count_late = 15\n" in capsys.readouterr().out
+    monkeypatch.setattr(counter, "hold_check", lambda ratio, frequency: ({"early": (0.35, 16), "late": (0.85, 16)}, 2))
+    assert counter.main() == 1
+
+
+def hold_standin(delay, count=16):
+    """simulate() of a HOLD run: the clock lags the source by delay, FB follows edge e0 + count."""
+    def simulate(ratio, periods, name, reload_start=True, hold=None):
+        words = hold.replace("{vdd}", "0.7").split()
+        time = np.array([float(word) for word in words[::2]] + [counter.SOURCE_DELAY + periods.sum()])
+        volts = np.array([float(word) for word in words[1::2]] + [0.0])
+        clock = counter.SOURCE_DELAY + counter.SOURCE_EDGE / 2 + delay + np.concatenate(([0.0], np.cumsum(periods)))
+        falls = counter.crossings(time, volts, 0.35, "fall")
+        fb = np.array([clock[np.searchsorted(clock, fall) + count] + 50e-12 for fall in falls])
+        return {"time": time, "v(hold)": volts}, clock, fb
+    return simulate
+
+
+def test_hold_check_of_a_stand_in(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(counter, "simulate", hold_standin(counter.CLOCK_DELAY))
+    counts, held = counter.hold_check(16, 4e9)
+    assert counts == {"early": (pytest.approx(0.35), 16), "late": (pytest.approx(0.85), 16)}
+    assert held == 0
+    monkeypatch.setattr(counter, "simulate", hold_standin(counter.CLOCK_DELAY, count=15))
+    assert [count for _, count in counter.hold_check(16, 4e9)[0].values()] == [15, 15]
+
+
+def test_hold_check_stops_on_a_fall_outside_its_window(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(counter, "simulate", hold_standin(counter.CLOCK_DELAY + 50e-12))
+    with pytest.raises(MeasureError):
+        counter.hold_check(16, 4e9)
+    monkeypatch.setattr(counter, "simulate", hold_standin(counter.CLOCK_DELAY - 50e-12))
+    with pytest.raises(MeasureError):
+        counter.hold_check(16, 4e9)

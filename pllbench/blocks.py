@@ -208,7 +208,7 @@ def margin_run(ratio, top_hz):
         if delivered < last + 2:
             verdicts[rung * counter.PERIODS:] = False
             break
-    latency = float(fb[0] - clock[ratio - 1])
+    latency = float(fb[0] - clock[ratio - 1]) if fb.size else None
     return counter.highest_pass(frequencies, verdicts), latency
 
 

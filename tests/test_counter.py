@@ -395,3 +395,27 @@ def test_hold_check_stops_on_a_fall_outside_its_window(monkeypatch):
     monkeypatch.setattr(counter, "simulate", hold_standin(counter.CLOCK_DELAY - 50e-12))
     with pytest.raises(MeasureError):
         counter.hold_check(16, 4e9)
+
+
+# ------------------------------------------------------------------------------
+# Counter margin of the model bench
+# ------------------------------------------------------------------------------
+
+
+def test_counter_margin_of_right_short_and_silent_counters(monkeypatch):
+    from pllbench import blocks
+
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio, latency=40e-12))
+    share, ratio, delay = blocks.counter_margin(4.4e9)
+    assert (share, ratio, delay) == (pytest.approx(1.25), 8, pytest.approx(40e-12))
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio, latency=40e-12, top=5e9))
+    assert blocks.counter_margin(4.4e9)[0] == pytest.approx(1.0)
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio - 1))
+    with pytest.raises(blocks.BlockError):
+        blocks.counter_margin(4.4e9)
+
+    def silent(ratio, periods, name, reload_start=True, hold=None):
+        return None, counter.SOURCE_DELAY + 30e-12 + np.concatenate(([0.0], np.cumsum(periods)[:-1])), np.array([])
+    monkeypatch.setattr(counter, "simulate", silent)
+    with pytest.raises(blocks.BlockError):
+        blocks.counter_margin(4.4e9)

@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from pllmodel.parameters import BANDS, Parameters, ParameterError
-from pllmodel.transfer import TransferError, bandwidth_and_peaking
+from pllmodel.transfer import SampledLoop, TransferError
 
 from . import blocks, spice
 from .loop import M_BAND, M_TRIM, band_search, count, trim_code
@@ -82,13 +82,20 @@ def secant_over_slope(parameters, band, v_lock):
     return secant / slope
 
 
+def sampled_loop(parameters, divide, band, code, v_lock):
+    """The loop at its lock point, sampled at the reference edges."""
+    up, down = parameters.pump_currents(code, v_lock)
+    kvco = parameters.gain(band, v_lock)
+    if not kvco > 0:
+        raise MeasureError(f"band {band} has no gain at {v_lock:.3f} V")
+    return SampledLoop(0.5 * (up + down), kvco, divide, parameters.r_ohm, parameters.c1_f, parameters.c2_f,
+                       parameters.f_ref)
+
+
 def loop_figures(parameters, result):
     """Bandwidth, peaking, lock time and trim figures of one calibrated ratio."""
     divide, band, code, v_lock = result["divide"], result["band"], result["trim"], result["v_lock"]
-    up, down = parameters.pump_currents(code, v_lock)
-    kvco = parameters.gain(band, v_lock)
-    bandwidth, peaking = bandwidth_and_peaking(0.5 * (up + down), kvco, divide, parameters.r_ohm,
-                                               parameters.c1_f, parameters.c2_f, delay=0.5 / parameters.f_ref)
+    bandwidth, peaking = sampled_loop(parameters, divide, band, code, v_lock).bandwidth_and_peaking()
     settle = lock_time(result["reference_edges"], result["feedback_edges"], result["release_s"])
     detect = result.get("lock_detect_s")
     return {"divide": divide, "band": band, "code": code, "delta": result["delta"], "v_lock": v_lock,
@@ -179,12 +186,7 @@ def drift_case(calibrated, running, divide):
         # the lock point lies at or past a rail, which is the gap outside the window
         case["window_margin_mv"] = -WINDOW_GAP * 1e3
         return case
-    up, down = running.pump_currents(code, v_lock)
-    kvco = running.gain(band, v_lock)
-    if kvco <= 0:
-        raise MeasureError(f"band {band} has no gain at {v_lock:.3f} V")
-    bandwidth, peaking = bandwidth_and_peaking(0.5 * (up + down), kvco, divide, running.r_ohm, running.c1_f,
-                                               running.c2_f, delay=0.5 / running.f_ref)
+    bandwidth, peaking = sampled_loop(running, divide, band, code, v_lock).bandwidth_and_peaking()
     case |= {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
              "window_margin_mv": min(v_lock - WINDOW_GAP, running.vdd - WINDOW_GAP - v_lock) * 1e3}
     return case

@@ -35,9 +35,10 @@ the lock point), the filter resistor, the PFD, the reference buffer and the
 counter (the timing noise of each switching node from its noise current over
 its charging current, at the instant it crosses mid-supply) and the output
 buffer of a phase outside the loop. They are shaped by the closed-loop transfer
-of the loop model at the band and code that the controller's search finds,
-from the ring curves of the bands it visits, and integrated from 10 kHz to
-125 MHz at the output frequency.
+of the loop sampled at the reference edges, at the band and code that the
+controller's search finds, from the ring curves of the bands it visits, and
+integrated from 10 kHz to 125 MHz (half the reference rate) at the output
+frequency.
 """
 
 import json
@@ -51,7 +52,7 @@ from pathlib import Path
 import numpy as np
 
 from pllmodel.parameters import BITS, Curve
-from pllmodel.transfer import TransferError, bandwidth_and_peaking, open_loop
+from pllmodel.transfer import SampledLoop, TransferError
 
 from . import blocks, ring, spice
 from .loop import LoopError
@@ -369,10 +370,9 @@ def phase_noise_from_timing(timing_density, carrier):
     return 10 * np.log10(timing_density * (2 * math.pi * carrier) ** 2 / 2)
 
 
-def loop_shapes(frequency, icp, kvco, divide, r, c1, c2, delay):
-    """|H|^2 of the reference path and |1 - H|^2 of the oscillator path, from the loop model's open loop."""
-    gain = open_loop(frequency, icp, kvco, divide, r, c1, c2, delay=delay)
-    return np.abs(gain / (1 + gain)) ** 2, np.abs(1 / (1 + gain)) ** 2
+def loop_shapes(frequency, loop):
+    """|H|^2 of the reference path and |1 - H|^2 of the oscillator path of the sampled loop."""
+    return np.abs(loop.closed_loop(frequency)) ** 2, np.abs(loop.error(frequency)) ** 2
 
 
 def gated_current(white, flicker, duty):
@@ -1255,16 +1255,15 @@ def main():
 
     # loop point and transfer
     point = loop_point(folder, vdd)
-    loop = (point["icp"], point["kvco"], DIVIDE, point["r"], point["c1"], point["c2"])
-    delay = 0.5 / F_REF
-    bandwidth, peaking = bandwidth_and_peaking(*loop, delay=delay)
+    loop = SampledLoop(point["icp"], point["kvco"], DIVIDE, point["r"], point["c1"], point["c2"], F_REF)
+    bandwidth, peaking = loop.bandwidth_and_peaking()
     fault = f" ({point['fault']})" if point["fault"] else ""
     print(f"# N = {DIVIDE}: band {point['band']}, code {point['code']}{fault}, v_lock {point['v_lock']:.4f} V, "
           f"Kvco {point['kvco'] / 1e9:.3f} GHz/V, Icp {point['icp'] * 1e6:.2f} uA, R {point['r']:.4g} ohm, "
           f"C1 {point['c1']:.4g} F, C2 {point['c2']:.4g} F, bandwidth {bandwidth / 1e6:.3f} MHz, "
           f"peaking {peaking:.3f} dB; bands simulated {point['bands_run']}", flush=True)
     grid = frequency_grid()
-    reference_shape, ring_shape = loop_shapes(grid, *loop, delay)
+    reference_shape, ring_shape = loop_shapes(grid, loop)
 
     # every simulation from here on goes through the pool, two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -10,6 +10,7 @@ import pytest
 from model_sets import linear_set
 from pllbench import blocks, model
 from pllbench.measure import MeasureError
+from pllmodel.transfer import SampledLoop
 
 PERIOD = 4e-9
 
@@ -110,8 +111,9 @@ def test_loop_figures_of_a_known_loop():
               "lock_detect_s": 41e-6, "reference_edges": reference.tolist(), "feedback_edges": feedback.tolist()}
     figures = model.loop_figures(parameters, result)
     kvco = 2.0e9 * 1.06 ** 12 * 1.6
-    expected, _ = model.bandwidth_and_peaking(22.5e-6, kvco, 16, 4e3, 72e-12, 1.8e-12, delay=2e-9)
+    expected, peaking = SampledLoop(22.5e-6, kvco, 16, 4e3, 72e-12, 1.8e-12, 250e6).bandwidth_and_peaking()
     assert figures["bandwidth_mhz"] == pytest.approx(expected / 1e6, rel=1e-6)
+    assert figures["peaking_db"] == pytest.approx(peaking, rel=1e-6)
     assert figures["lock_time_us"] == pytest.approx(47 * PERIOD * 1e6, rel=1e-9)
     assert figures["detect_us"] == pytest.approx(1.0)
 
@@ -180,7 +182,9 @@ def test_the_same_blocks_lock_inside_the_window():
     case = model.drift_case(parameters, parameters, 16)
     assert 0.2 < case["v_lock"] < 0.5
     assert float(parameters.frequency(case["band"], case["v_lock"])) == pytest.approx(4e9, rel=1e-6)
-    assert 3 < case["bandwidth_mhz"] < 20
+    kvco = 2.0e9 * 1.06 ** case["band"] * 1.6
+    loop = SampledLoop(case["code"] * 2.5e-6, kvco, 16, 4e3, 72e-12, 1.8e-12, 250e6)
+    assert (case["bandwidth_mhz"] * 1e6, case["peaking_db"]) == pytest.approx(loop.bandwidth_and_peaking(), rel=1e-6)
 
 
 def test_a_ring_slower_when_run_moves_the_lock_point_up():

@@ -10,6 +10,7 @@ import pytest
 from pllbench import noise
 from pllbench.measure import MeasureError, crossings
 from pllbench.waves import WaveError
+from pllmodel.transfer import SampledLoop, TransferError
 
 VDD = 0.7
 PERIOD = 250e-12
@@ -255,10 +256,15 @@ def test_integration_refuses_a_band_outside_its_grid_or_garbled_densities():
 
 
 def test_loop_shapes_pass_the_reference_below_and_the_ring_above_the_bandwidth():
-    frequency = np.array([1e4, 1e9])
-    reference, ring = noise.loop_shapes(frequency, 22.5e-6, 6.5e9, 16, 4e3, 72e-12, 1.8e-12, 2e-9)
-    assert reference[0] == pytest.approx(1.0, rel=1e-3) and reference[1] < 1e-3
-    assert ring[0] < 1e-3 and ring[1] == pytest.approx(1.0, rel=1e-2)
+    loop = SampledLoop(22.5e-6, 6.5e9, 16, 4e3, 72e-12, 1.8e-12, 250e6)
+    bandwidth, _ = loop.bandwidth_and_peaking()
+    frequency = np.array([1e4, bandwidth, 125e6])
+    reference, ring = noise.loop_shapes(frequency, loop)
+    assert reference[0] == pytest.approx(1.0, rel=1e-3) and reference[1] == pytest.approx(0.5, rel=1e-6)
+    assert reference[2] < 0.01
+    assert ring[0] < 1e-3 and ring[2] == pytest.approx(1.0, rel=0.05)
+    with pytest.raises(TransferError):
+        noise.loop_shapes(np.array([1e4, 250e6]), loop)
 
 
 def test_gated_current_keeps_duty_of_white_and_duty_squared_of_flicker():

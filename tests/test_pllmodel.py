@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_pllmodel.py: loop model and transfer against known answers
+# test_pllmodel.py: loop model and sampled transfer against known answers
 # ------------------------------------------------------------------------------
 
 import json
@@ -13,50 +13,134 @@ from model_sets import linear_set
 from pllbench.edges import phase_errors
 from pllmodel.loop import Loop, ModelError
 from pllmodel.parameters import ParameterError, Parameters
-from pllmodel.transfer import TransferError, bandwidth_and_peaking, crossover_hz, open_loop
+from pllmodel.transfer import SampledLoop, TransferError
 
 PERIOD = 4e-9
 
 
-def scale_for_crossover(fc, r, c1, c2):
-    return 1 / abs(open_loop(fc, 1, 1, 1, r, c1, c2))
-
-
 # ------------------------------------------------------------------------------
-# Transfer
+# Sampled transfer
 # ------------------------------------------------------------------------------
 
-def test_the_first_filter_of_the_plan_reads_9_36_mhz():
-    gain = scale_for_crossover(6.75e6, 8e3, 16e-12, 0.52e-12)
-    assert crossover_hz(gain, 1, 1, 8e3, 16e-12, 0.52e-12) == pytest.approx(6.75e6, rel=1e-6)
-    bandwidth, _ = bandwidth_and_peaking(gain, 1, 1, 8e3, 16e-12, 0.52e-12)
-    assert bandwidth == pytest.approx(9.36e6, rel=0.005)
+def edge_model_step(parameters, band, code, divide, step=1e-12, edges=200):
+    """Phase error at each REF edge from a small reference step on, over the first error."""
+    volts = lock_voltage(parameters, band, divide / PERIOD)
+    loop = Loop(parameters, volts, band=band, code=code, divide=divide, pump_on=True,
+                first_reference=PERIOD + parameters.fb_delay_s)
+    start = 100e-9
+    loop.reference_step(start, step)
+    loop.advance(start + edges * PERIOD)
+    pairs = phase_errors(loop.reference_edges, loop.feedback_edges, PERIOD)
+    assert np.max(np.abs(pairs[pairs[:, 0] < start - PERIOD / 2, 1])) < 1e-3 * step
+    after = pairs[pairs[:, 0] > start - PERIOD / 2, 1]
+    assert after[0] == pytest.approx(-step, rel=1e-6)
+    return after / after[0], volts
 
 
-def test_second_order_loop_matches_its_formula():
-    r, c1, c2 = 4e3, 72e-12, 1e-20
-    icp, kvco, divide = 30e-6, 6e9, 16
+@pytest.mark.parametrize("band, code, divide", [(12, 9, 16), (1, 9, 8), (12, 4, 16), (12, 18, 16)])
+def test_sampled_loop_follows_the_edge_model_step(band, code, divide):
+    parameters = linear_set()
+    error, volts = edge_model_step(parameters, band, code, divide)
+    icp = 0.5 * sum(parameters.pump_currents(code, volts))
+    loop = SampledLoop(icp, parameters.gain(band, volts), divide, parameters.r_ohm, parameters.c1_f,
+                       parameters.c2_f, parameters.f_ref)
+    assert np.max(np.abs(error - (1 - loop.step_response(error.size)))) < 0.01
+
+    # The same loop at twice the current, or with its charge half a period early, leaves the 1% band
+    double = SampledLoop(2 * icp, parameters.gain(band, volts), divide, parameters.r_ohm, parameters.c1_f,
+                         parameters.c2_f, parameters.f_ref)
+    assert np.max(np.abs(error - (1 - double.step_response(error.size)))) > 0.05
+
+
+def test_a_charge_half_a_period_early_misses_the_edge_model():
+    parameters = linear_set()
+    band, code, divide = 12, 9, 16
+    error, volts = edge_model_step(parameters, band, code, divide)
+    icp = 0.5 * sum(parameters.pump_currents(code, volts))
+    kvco, r, c1, c2 = parameters.gain(band, volts), parameters.r_ohm, parameters.c1_f, parameters.c2_f
+    total, tau = c1 + c2, r * c1 * c2 / (c1 + c2)
+
+    def advance(t):
+        return icp * kvco / (divide * parameters.f_ref) * (t / total + r * (c1 / total) ** 2 * (1 - np.exp(-t / tau)))
+
+    def response(kernel):
+        errors = np.zeros(error.size)
+        for n in range(error.size):
+            errors[n] = 1 - sum(kernel[n - k] * errors[k] for k in range(n))
+        return errors
+
+    edges = np.arange(error.size)
+    on_time = response(advance(edges * PERIOD))
+    early = response(np.where(edges > 0, advance((edges - 0.5) * PERIOD), 0.0))
+    loop = SampledLoop(icp, kvco, divide, r, c1, c2, parameters.f_ref)
+    assert 1 - loop.step_response(error.size) == pytest.approx(on_time, abs=1e-9)
+    assert np.max(np.abs(error - on_time)) < 0.01
+    assert np.max(np.abs(error - early)) > 0.02
+
+
+def test_a_loop_without_zero_or_c2_has_its_poles_on_the_unit_circle():
+    # L(z) = k z / (z - 1)^2, so the poles solve z^2 + (k - 2) z + 1 = 0
+    icp, kvco, divide, c1 = 12.5e-6, 5e9, 10, 0.1e-12
+    k = icp * kvco * PERIOD / (divide / PERIOD * c1)
+    assert k == pytest.approx(1.0)
+    poles = SampledLoop(icp, kvco, divide, 0.0, c1, 0.0, 1 / PERIOD).poles()
+    assert sorted(np.angle(poles)) == pytest.approx([-math.pi / 3, math.pi / 3], abs=1e-9)
+    assert np.abs(poles) == pytest.approx([1.0, 1.0], abs=1e-9)
+
+    doubled = SampledLoop(2 * icp, kvco, divide, 0.0, c1, 0.0, 1 / PERIOD).poles()
+    assert sorted(np.angle(doubled)) == pytest.approx([-math.pi / 2, math.pi / 2], abs=1e-9)
+    with pytest.raises(TransferError, match="unstable"):
+        SampledLoop(icp, kvco, divide, 0.0, c1, 0.0, 1 / PERIOD).bandwidth_and_peaking()
+
+
+@pytest.mark.parametrize("k", [0.25, 0.5])
+def test_a_proportional_loop_has_the_first_order_bandwidth(k):
+    # C2 = 0 leaves L(z) = k / (z - 1) and H = k / (z - 1 + k); a C1 of 10 uF keeps its integral path below 2 Hz
+    icp, kvco, divide, f_ref = 10e-6, 5e9, 10, 250e6
+    r = k * divide * f_ref / (icp * kvco)
+    bandwidth, peaking = SampledLoop(icp, kvco, divide, r, 10e-6, 0.0, f_ref).bandwidth_and_peaking()
+    angle = math.acos((1 + (1 - k) ** 2 - 2 * k ** 2) / (2 * (1 - k)))
+    assert bandwidth == pytest.approx(angle * f_ref / (2 * math.pi), rel=1e-6)
+    assert peaking == pytest.approx(0.0, abs=1e-4)
+
+
+def test_a_slow_loop_approaches_the_continuous_second_order_formula():
+    r, c1, icp, kvco, divide = 88e3, 72e-12, 1e-6, 1.137e8, 16
     omega = math.sqrt(icp * kvco / (divide * c1))
     zeta = r * c1 * omega / 2
     expected = omega * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1)) / (2 * math.pi)
-    bandwidth, peaking = bandwidth_and_peaking(icp, kvco, divide, r, c1, c2)
-    assert bandwidth == pytest.approx(expected, rel=1e-4)
-    grid = np.logspace(4, 9, 200001)
-    gain = open_loop(grid, icp, kvco, divide, r, c1, c2)
-    assert peaking == pytest.approx(20 * math.log10(np.max(np.abs(gain / (1 + gain)))), abs=1e-3)
+    bandwidth, peaking = SampledLoop(icp, kvco, divide, r, c1, 0.0, 250e6).bandwidth_and_peaking()
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    ratio = (2 * zeta * omega) ** 2
+    grid = 2 * math.pi * np.logspace(3, 7, 40001)
+    continuous = np.sqrt((omega ** 4 + ratio * grid ** 2) / ((omega ** 2 - grid ** 2) ** 2 + ratio * grid ** 2))
+    assert peaking == pytest.approx(20 * math.log10(np.max(continuous)), abs=0.01)
 
 
-def test_more_current_widens_the_loop_and_a_delay_adds_peaking():
-    base = bandwidth_and_peaking(30e-6, 6e9, 16, 4e3, 72e-12, 1.8e-12)
-    double = bandwidth_and_peaking(60e-6, 6e9, 16, 4e3, 72e-12, 1.8e-12)
-    delayed = bandwidth_and_peaking(30e-6, 6e9, 16, 4e3, 72e-12, 1.8e-12, delay=2e-9)
-    assert 1.6 < double[0] / base[0] < 2.2
-    assert delayed[1] > base[1]
-
-
-def test_a_negative_gain_fails():
+def test_the_reference_and_ring_transfers_add_to_one():
+    loop = SampledLoop(22.5e-6, 6.5e9, 16, 4e3, 72e-12, 1.8e-12, 250e6)
+    frequency = np.geomspace(1e4, 125e6, 50)
+    assert loop.closed_loop(frequency) + loop.error(frequency) == pytest.approx(np.ones(frequency.size))
     with pytest.raises(TransferError):
-        bandwidth_and_peaking(30e-6, -6e9, 16, 4e3, 72e-12, 1.8e-12)
+        loop.closed_loop([0.0, 1e6])
+
+
+@pytest.mark.parametrize("change", [{"icp": 0.0}, {"kvco": -6e9}, {"divide": math.nan}, {"r": -1.0},
+                                    {"c1": "72p"}, {"c2": math.inf}, {"f_ref": 0.0}, {"divide": True}])
+def test_garbled_loop_values_fail(change):
+    values = {"icp": 22.5e-6, "kvco": 6.5e9, "divide": 16, "r": 4e3, "c1": 72e-12, "c2": 1.8e-12, "f_ref": 250e6}
+    with pytest.raises(TransferError):
+        SampledLoop(**(values | change))
+
+
+def test_a_loop_too_fast_for_its_reference_or_a_frequency_past_half_the_rate_fails():
+    with pytest.raises(TransferError, match="unstable"):
+        SampledLoop(2e-3, 6.5e9, 16, 4e3, 72e-12, 1.8e-12, 250e6).bandwidth_and_peaking()
+    loop = SampledLoop(22.5e-6, 6.5e9, 16, 4e3, 72e-12, 1.8e-12, 250e6)
+    with pytest.raises(TransferError):
+        loop.closed_loop([1e6, 130e6])
+    with pytest.raises(TransferError):
+        loop.error([math.nan])
 
 
 # ------------------------------------------------------------------------------

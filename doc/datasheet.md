@@ -162,10 +162,14 @@ The model bench (`pllbench/model.py`, bench `model`) makes these runs at its
 corner, writes the set to `model_parameters.json` in its run folder, and then
 runs the controller in Icarus around the model for every N from 8 to 16:
 calibration, release and 4 µs after release. The bandwidth and peaking are
-those of the linear loop at the trimmed code and the lock point, with the pump
-current at the lock point, the ring's slope there and half a reference period
-of delay for the sampling PFD. The lock time runs from release to the REF edge
-after which the phase error stays within 10 ps for at least 50 cycles. The
+those of the loop sampled at the reference edges, at the trimmed code and the
+lock point. Each REF edge puts one charge packet, the pump current at the lock
+point times the phase error, into the exact response of the filter, and the
+ring turns it into phase at its slope there. The closed loop from reference
+phase to output phase is evaluated up to half the reference rate, and it
+follows the edge model's own small-step response within 1%. The lock time runs
+from release to the REF edge after which the phase error stays within 10 ps for
+at least 50 cycles. The
 bench also prints the trim secant over the slope at the lock point, the lock
 point's margin inside the control window and the counter margin over the
 ring's top frequency (band 15 with VCTRL at VDD). The counter margin is the

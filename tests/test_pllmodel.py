@@ -46,13 +46,13 @@ def test_sampled_loop_follows_the_edge_model_step(band, code, divide):
                        parameters.c2_f, parameters.f_ref)
     assert np.max(np.abs(error - (1 - loop.step_response(error.size)))) < 0.01
 
-    # The same loop at twice the current, or with its charge half a period early, leaves the 1% band
+    # twice the pump current leaves the 1% band
     double = SampledLoop(2 * icp, parameters.gain(band, volts), divide, parameters.r_ohm, parameters.c1_f,
                          parameters.c2_f, parameters.f_ref)
     assert np.max(np.abs(error - (1 - double.step_response(error.size)))) > 0.05
 
 
-def test_a_charge_half_a_period_early_misses_the_edge_model():
+def test_a_charge_half_a_period_late_misses_the_edge_model():
     parameters = linear_set()
     band, code, divide = 12, 9, 16
     error, volts = edge_model_step(parameters, band, code, divide)
@@ -71,11 +71,11 @@ def test_a_charge_half_a_period_early_misses_the_edge_model():
 
     edges = np.arange(error.size)
     on_time = response(advance(edges * PERIOD))
-    early = response(np.where(edges > 0, advance((edges - 0.5) * PERIOD), 0.0))
+    late = response(np.where(edges > 0, advance((edges - 0.5) * PERIOD), 0.0))
     loop = SampledLoop(icp, kvco, divide, r, c1, c2, parameters.f_ref)
     assert 1 - loop.step_response(error.size) == pytest.approx(on_time, abs=1e-9)
     assert np.max(np.abs(error - on_time)) < 0.01
-    assert np.max(np.abs(error - early)) > 0.02
+    assert np.max(np.abs(error - late)) > 0.02
 
 
 def test_a_loop_without_zero_or_c2_has_its_poles_on_the_unit_circle():

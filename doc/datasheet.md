@@ -506,8 +506,9 @@ with every node held at its value there. The two are combined for each device
 by the time-variant model of Hajimiri and Lee (white noise through the rms of
 the sensitivity, flicker noise through its mean). The pump, filter resistor,
 PFD, reference buffer and counter are carried to the output phase by the
-closed-loop transfer of the loop model at the band and code that the
-controller's search finds at N = 16 (4 GHz), and the output buffer of one phase
+closed-loop transfer of the loop sampled at the reference edges (section 5),
+at the band and code that the controller's search finds at N = 16 (4 GHz), and
+the output buffer of one phase
 adds its own timing noise. Each is integrated from 10 kHz to 125 MHz.
 
 The ASAP7 model cards have an empty noise section, so every device's thermal

@@ -240,7 +240,7 @@ The table lists each failing case with its severity and fix.
      - The noise bench left 90 devices out as band switches, among them the tail's reference, follower and mirror, so it printed 1.69 ps where the tail's bias alone gives about 8.7 ps.
      - high
      - Count every device of every cell that the bench names; bound anything left out from its own sensitivity and fail when the bounds pass a tenth of the total.
-     - Open: noise bench device accounting (``pll:spec:jitter`` and ``noise-accounting``).
+     - Open: noise bench device accounting (``noise-accounting``); row jitter reads a figure that leaves the tail's bias out.
    * - R4-15
      - A fast path that is a plain lvt device on VCTRL bends the tuning curve (-28% to +21% against the secant at tt, band 13) and cuts the lower half-window reach below the band step.
      - high

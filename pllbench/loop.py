@@ -48,6 +48,16 @@ PHASE_LOAD   = 20e-15       # external load on each clock output
 MONITOR_LOAD = 1e-15        # controller input on UP_MON and DN_MON
 SETTLE_TIME  = 2e-9         # ring start before a count
 COUNT_TIME   = 4e-9         # ring edges counted after it
+START_LIMIT  = 10e-12       # phase error at a loop run's first REF edge
+RING_ON      = 60e-12       # ring enable in the core decks
+RING_LEAD    = 10e-9        # ring enable ahead of the first counted REF edge
+OPEN_STOP    = 15e-9        # open-loop runs
+OPEN_SETTLED = 8e-9         # ring frequency and counter delay read after this
+ALIGN_STOP   = 6e-9         # run that finds the first FB edge
+START_PHASE  = 4.5          # stand-in's ring cycles past its FB fall at time zero
+CYCLES       = 10
+CYCLE_OFFSET = 60e-12       # reference step that starts the counted cycles
+AGREEMENT_LIMIT = 20.0      # % of CYCLE_OFFSET, model against the transistor cycles
 
 SHUNT = spice.OPTIONS
 
@@ -181,24 +191,22 @@ def reference_source(first_edge, step_time, step_size):
     ])
 
 
-def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=None, max_step=MAX_STEP):
+def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_step=MAX_STEP):
     """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
 
-    The PFD and pump are off at the operating point, so the counter starts from
-    the same state as in the open-loop runs, and they are enabled at pump_on
-    (never, if None), half a reference period before the first feedback edge.
-    A feedback edge with no reference edge before it would hold DN for a whole
-    period, and a counter state taken from another operating point moved the
-    first feedback edge by 1.75 ns.
+    The PFD and pump are either off throughout (open-loop runs) or on from the
+    operating point. The pump's enable grounds its DN bias, which then needs
+    over 100 ns to come back, so a pump enabled in the run gives too little DN
+    charge for its first tens of cycles. The counter's state at the operating
+    point depends on the pump's enable, so a run that closes the loop takes its
+    first FB edge from a run of the same deck (first_feedback).
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}
-    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump_on), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     lines = [core_text(), stand_in_include()] + supplies(levels)
-    pump = "Ven_pump en_pump 0 0" if pump_on is None else f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}"
     lines += [
-        pump,
-        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
+        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi b0 b1 b2 b3 t0 t1 t2 t3 t4"
         " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb up_mon dn_mon pll_core",
@@ -259,7 +267,7 @@ def ring_frequency(band, vctrl, folder, tag):
     """Frequency of the loaded ring (ring, buffers, counter) at a band and control voltage."""
     codes = bits(band, 4, "B") | bits(N_LOOP, 5, "N")
     lines = [stand_in_include()] + supplies(codes) + [
-        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(60e-12)}",
+        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         f"Vctrl vctrl 0 {vctrl:.6f}",
         f"xvco vdd 0 en_vco vctrl b0 b1 b2 b3 ph0 ph90 ph180 ph270 {cell('pll_vco')}",
     ]
@@ -285,16 +293,16 @@ def edge_times(waves, name):
     return crossings(waves["time"], waves[name], 0.5 * vdd_now(), "rise")
 
 
-def open_loop(codes, vctrl, node, folder, tag, stop=14e-9):
-    """Pump off: the ring's frequency, the counter's edges and the delays at a preset control voltage."""
+def open_loop(codes, vctrl, node, folder, tag, stop=OPEN_STOP):
+    """Pump off: the settled ring's frequency, the counter's edges and the delays at a preset control voltage."""
     reference = reference_source(4e-9, 1.0, 0.0)
     body = core_deck(codes, reference, vctrl, node, stop)
     waves, _ = spice.run_waves(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
-    rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=stop / 3)
-    late = feedback[feedback > stop / 3]
+    rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=OPEN_SETTLED)
+    late = feedback[feedback > OPEN_SETTLED]
     if late.size < 2:
-        raise LoopError(f"open_{tag}: the counter gave {late.size} edges after {stop / 3 * 1e9:.1f} ns")
+        raise LoopError(f"open_{tag}: the counter gave {late.size} edges after {OPEN_SETTLED * 1e9:.1f} ns")
     periods = np.round(np.diff(late) * rate).astype(int)
     if np.any(periods != N_LOOP):
         raise LoopError(f"open_{tag}: the counter divides by {sorted(set(periods))}, not {N_LOOP}")
@@ -308,27 +316,68 @@ def aligned_reference(feedback_edge, ref_delay):
     return feedback_edge - ref_delay
 
 
+def first_feedback(codes, vctrl, node, folder):
+    """First FB edge of the core with the pump on from the operating point and no reference."""
+    body = core_deck(codes, reference_source(1.0, 1.0, 0.0), vctrl, node, ALIGN_STOP, pump_on=True)
+    waves, _ = spice.run_waves(body, "align", ["v(fb)"], folder)
+    feedback = edge_times(waves, "v(fb)")
+    if feedback.size == 0:
+        raise LoopError(f"the counter gave no FB edge in {ALIGN_STOP * 1e9:.0f} ns")
+    return float(feedback[0])
+
+
+def counted_start(first_reference, lead=RING_LEAD):
+    """The first reference edge at least lead after the ring's enable."""
+    return first_reference + max(0, math.ceil((RING_ON + lead - first_reference) / T_REF - 1e-9)) * T_REF
+
+
 def full_loop(codes, vctrl, node, first_reference, folder):
     """Every block on transistors, 500 ns with the reference step."""
     reference = reference_source(first_reference, STEP_TIME, STEP_SIZE)
-    body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=first_reference - T_REF / 2)
+    body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=True)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
     waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
     return waves, reference, feedback, edge_times(waves, "v(clk0)")
 
 
+def stand_in_start(fit, vctrl, divide=N_LOOP, start_phase=START_PHASE):
+    """(first FB edge, lag, phase at time zero) of the stand-in held at vctrl.
+
+    The stand-in's FB falls when its phase reaches divide/4 plus the lag and
+    rises at 3/4 of the division. Its phase is set start_phase ring cycles past
+    the fall at the operating point, so the PFD sees FB low there. The rate is
+    the fitted curve at vctrl, not f0, which belongs to v0.
+    """
+    if not 0 < start_phase < divide / 2:
+        raise LoopError(f"the stand-in's start phase {start_phase} does not leave FB low")
+    rate = stand_in_frequency(fit, vctrl)
+    if rate <= 0:
+        raise LoopError(f"the fitted ring gives {rate:.4g} Hz at {vctrl:.4f} V")
+    lag = fit["fb_delay"] * rate
+    return (0.5 * divide - start_phase) / rate, lag, 0.25 * divide + lag + start_phase
+
+
+def start_error(reference, pairs, limit=START_LIMIT):
+    """Phase error at the first REF edge; a start off by more than limit, or with no FB edge near it, raises."""
+    reference, pairs = np.asarray(reference, float), np.asarray(pairs, float)
+    if reference.size == 0 or pairs.ndim != 2 or pairs.shape[0] == 0:
+        raise MeasureError("no REF edges or phase errors to find the start")
+    if abs(pairs[0, 0] - reference[0]) > 1e-15:
+        raise LoopError(f"the first REF edge at {reference[0] * 1e9:.3f} ns has no FB edge within half a period")
+    error = float(pairs[0, 1])
+    if abs(error) > limit:
+        raise LoopError(f"the run starts {error * 1e12:+.1f} ps from alignment, more than {limit * 1e12:.0f} ps")
+    return error
+
+
 def settling_loop(codes, fit, vctrl, node, folder):
     """Ring and counter as the fitted stand-in, every other block on transistors, 500 ns with the reference step."""
-    frequency_hz = fit["f0"]
-    lag = fit["fb_delay"] * frequency_hz
-    first_feedback = (0.75 * N_LOOP + lag) / frequency_hz
-    first_reference = aligned_reference(first_feedback, fit["ref_delay"])
+    feedback_edge, lag, phase = stand_in_start(fit, vctrl)
+    first_reference = aligned_reference(feedback_edge, fit["ref_delay"])
     levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
-    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
-    pump_on = first_reference - T_REF / 2
+    levels |= {"EN_BIAS": 1, "EN_PUMP": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     lines = [f'.include "{STAND_IN_FILE}"'] + supplies(levels) + [
-        f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(pump_on)}",
         "Ven_vco en_vco 0 {vdd}",
         reference_source(first_reference, STEP_TIME, STEP_SIZE),
         "xbias    vdd 0 en_bias ibn_cp ibn_pre pll_bias",
@@ -346,40 +395,55 @@ def settling_loop(codes, fit, vctrl, node, folder):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
     for net in ("up_mon", "dn_mon"):
         lines.append(f"Cload_{net} {net} 0 {{{MONITOR_LOAD}*cap_scale + 0.15f*wire_scale}}")
-    lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}", f".tran 1p {RUN_TIME:.4e} 0 {STANDIN_STEP:.3e}"]
+    lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f} v(phase)={phase:.6f}",
+              f".tran 1p {RUN_TIME:.4e} 0 {STANDIN_STEP:.3e}"]
     signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)", f"v(xlf.{node})"]
     waves = spice.run_waves("\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
     return waves, edge_times(waves, "v(ref_sq)"), edge_times(waves, "v(fb)")
 
 
-def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=10, offset=60e-12):
-    """Every block on transistors, started in lock with the reference a little late, for a few reference cycles.
+def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES, offset=CYCLE_OFFSET):
+    """Every block on transistors, locked from the first FB edge, then a few cycles after a late reference step.
 
-    The late reference makes the feedback lead, so the pump must pull VCTRL down
-    and the phase error must shrink: the correction of the right sign.
+    The reference is aligned to the first FB edge and steps late by offset at
+    the first edge that comes RING_LEAD after the ring's enable, once the ring
+    has left its start. The FB edge then leads, so the pump must pull VCTRL down
+    and the phase error must shrink.
+    Returns (figures, run) with the edges and waves that the model comparison reads.
     """
-    stop = first_reference + (cycles + 0.25) * T_REF
-    reference = reference_source(first_reference + offset, 1.0, 0.0)
-    body = core_deck(codes, reference, vctrl, node, stop, pump_on=first_reference - T_REF / 2)
-    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", "i(vdd)"]
+    counted = counted_start(first_reference)
+    stop = counted + (cycles + 0.25) * T_REF
+    reference = reference_source(first_reference, counted - T_REF / 2, offset)
+    body = core_deck(codes, reference, vctrl, node, stop, pump_on=True)
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
     waves = spice.run_waves(body, "cycles", signals, folder, timeout_s=60 * 60)[0]
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
-    pairs = phase_errors(edge_times(waves, "v(xcore.ref_sq)"), feedback, T_REF)
-    pairs = pairs[pairs[:, 0] > first_reference]
-    if pairs.shape[0] < cycles - 1:
+    reference_edges = edge_times(waves, "v(xcore.ref_sq)")
+    every = phase_errors(reference_edges, feedback, T_REF)
+    align = start_error(reference_edges, every, math.inf)
+
+    first = reference_edges[reference_edges > counted - T_REF / 2]
+    if first.size == 0:
+        raise LoopError("the transistor run has no REF edge after the reference step")
+    pairs = every[every[:, 0] >= first[0]]
+    if pairs.shape[0] < cycles:
         raise LoopError(f"the transistor run gave {pairs.shape[0]} phase errors in {cycles} cycles")
-    counted = [int(np.count_nonzero((clock > start) & (clock <= end))) for start, end in zip(feedback[:-1], feedback[1:])]
-    if len(counted) < cycles - 1:
-        raise LoopError(f"the transistor run gave {len(counted) + 1} feedback edges in {cycles} cycles")
+    window_edges = feedback[feedback > first[0] - T_REF / 2]
+    counts = [int(np.count_nonzero((clock > start) & (clock <= end))) for start, end in zip(window_edges[:-1], window_edges[1:])]
+    if len(counts) < cycles - 1:
+        raise LoopError(f"the transistor run gave {len(counts) + 1} feedback edges in {cycles} cycles")
+
     time_axis, vctrl_wave = waves["time"], waves["v(xcore.vctrl)"]
-    start_index = np.searchsorted(time_axis, first_reference)
+    change = vctrl_wave[-1] - float(np.interp(first[0], time_axis, vctrl_wave))
     window = time_axis >= stop - 5 * T_REF
     power = -np.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
-    change = vctrl_wave[-1] - vctrl_wave[start_index]
-    check_cycles(counted, N_LOOP, pairs[0, 1], pairs[-1, 1], change)
-    return {"count_min": min(counted), "count_max": max(counted),
-            "error_first_ps": pairs[0, 1] * 1e12, "error_last_ps": pairs[-1, 1] * 1e12,
-            "vctrl_change_mv": change * 1e3, "power_mw": power * vdd_now() * 1e3}
+    figures = {"align_error_ps": align * 1e12, "count_min": min(counts) if counts else 0,
+               "count_max": max(counts) if counts else 0, "error_first_ps": pairs[0, 1] * 1e12,
+               "error_last_ps": pairs[-1, 1] * 1e12, "vctrl_change_mv": change * 1e3,
+               "power_mw": power * vdd_now() * 1e3}
+    run = {"waves": waves, "reference": reference_edges, "feedback": feedback, "pairs": pairs, "counts": counts,
+           "first": float(first[0]), "change": change}
+    return figures, run
 
 
 def check_cycles(counted, divide, error_first, error_last, vctrl_change):
@@ -426,6 +490,30 @@ def model_parameters(folder, fit, corner):
     return Parameters(corner=corner, ring_volts=levels, ring_hz=[curve] * BANDS, fb_delay_s=fit["fb_delay"], **analog)
 
 
+def model_from_state(parameters, band, code, waves, vctrl_name, inner_name, feedback, start, first_reference):
+    """The model started at start from the run's VCTRL, filter node and FB phase, with pump on; returns the Loop.
+
+    first_reference is the model's REF edge at or after start, at the PFD.
+    """
+    time_axis = np.asarray(waves["time"], float)
+    if time_axis.size < 2 or not time_axis[0] <= start < time_axis[-1]:
+        raise LoopError(f"the run's waves do not cover the model's start at {start * 1e9:.3f} ns")
+    v2 = float(np.interp(start, time_axis, waves[vctrl_name]))
+    v1 = float(np.interp(start, time_axis, waves[inner_name]))
+    if not (math.isfinite(v2) and math.isfinite(v1)):
+        raise LoopError("the run's VCTRL or filter node is not a number at the model's start")
+    following = np.asarray(feedback, float)
+    following = following[following > start]
+    if following.size == 0:
+        raise LoopError(f"no FB edge after {start * 1e9:.3f} ns to start the model")
+    rate = float(parameters.frequency(band, v2))
+    to_count = rate * (following[0] - parameters.fb_delay_s - start)
+    if not 0 < to_count <= N_LOOP:
+        raise LoopError(f"the FB edge after the model's start is {to_count:.2f} ring cycles away")
+    return Loop(parameters, v2, band=band, code=code, divide=N_LOOP, start=start, first_reference=first_reference,
+                to_count=to_count, pump_on=True, v1=v1)
+
+
 def model_after_step(parameters, band, code, waves, vctrl_name, inner_name, reference, feedback):
     """The model started half a period before the step, from the loop run's VCTRL, filter node and FB phase."""
     before = reference[reference < STEP_TIME]
@@ -434,18 +522,24 @@ def model_after_step(parameters, band, code, waves, vctrl_name, inner_name, refe
     index = np.round((before - before[0]) / T_REF)
     _, first = np.polyfit(index, before, 1)
     start = before[-1] + T_REF / 2
-    v2 = float(np.interp(start, waves["time"], waves[vctrl_name]))
-    v1 = float(np.interp(start, waves["time"], waves[inner_name]))
-    following = feedback[feedback > start]
-    if following.size == 0:
-        raise LoopError("no FB edge after the step")
-    rate = float(parameters.frequency(band, v2))
-    to_count = rate * (following[0] - parameters.fb_delay_s - start)
-    model = Loop(parameters, v2, band=band, code=code, divide=N_LOOP, start=start, first_reference=first,
-                 to_count=to_count, pump_on=True, v1=v1)
+    model = model_from_state(parameters, band, code, waves, vctrl_name, inner_name, feedback, start, first)
     model.reference_step(start, STEP_SIZE)
     model.advance(waves["time"][-1])
     return phase_errors(np.array(model.reference_edges), np.array(model.feedback_edges), T_REF), start
+
+
+def model_over_cycles(parameters, band, code, run, vctrl_name, inner_name):
+    """The model over the counted cycles, started half a period before their first REF edge."""
+    start = run["first"] - T_REF / 2
+    model = model_from_state(parameters, band, code, run["waves"], vctrl_name, inner_name, run["feedback"], start,
+                             run["first"])
+    model.advance(run["waves"]["time"][-1])
+    return phase_errors(np.array(model.reference_edges), np.array(model.feedback_edges), T_REF), start
+
+
+def check_agreement(agreement, limit=AGREEMENT_LIMIT):
+    if not math.isfinite(agreement) or agreement > limit:
+        raise LoopError(f"the model and the transistor cycles differ by {agreement:.1f}% of the start, more than {limit:g}%")
 
 
 def step_agreement(run_pairs, model_pairs, start, step_size=STEP_SIZE):
@@ -548,9 +642,10 @@ def main(argv=None):
     fit = fit | {"f0": run_two["frequency"] + fit["k1"] * (fit["v0"] - second), "ref_delay": run_two["ref_delay"],
                  "fb_delay": run_two["fb_delay"]}
     fit["f0"] -= fit["k2"] * (second - fit["v0"]) ** 2
-    first_reference = aligned_reference(run_two["fb"][0], run_two["ref_delay"])
+    full = arguments.full or os.environ.get("LOOP_FULL") == "1"
 
-    if arguments.full or os.environ.get("LOOP_FULL") == "1":
+    if full:
+        first_reference = aligned_reference(first_feedback(codes, second, node, folder), run_two["ref_delay"])
         waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
         figures, pairs = settled_figures(reference, feedback)
         figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)
@@ -562,6 +657,7 @@ def main(argv=None):
         window = waves["time"] >= RUN_TIME - 10 * T_REF
         figures["spur_dbc"] = spur_from_phase(waves["time"][window], waves["v(phase)"][window], F_REF)
         vctrl_name, inner_name = "v(vctrl)", f"v(xlf.{node})".lower()
+    figures["start_error_ps"] = start_error(reference, pairs, math.inf) * 1e12
     vctrl_wave = waves[vctrl_name]
 
     # the model from the same state, through the same step
@@ -571,10 +667,18 @@ def main(argv=None):
     figures["step_agreement_pct"] = step_agreement(pairs, model_pairs, start)
     np.savetxt(folder / "model_phase_error.txt", model_pairs, header="reference_edge_s phase_error_s")
 
-    if not (arguments.full or os.environ.get("LOOP_FULL") == "1"):
-        cycles = transistor_cycles(codes, second, node, first_reference, folder)
-        figures |= {f"cycles_{name}": value for name, value in cycles.items() if name != "power_mw"}
-        figures["power_mw"] = cycles["power_mw"]
+    # ten cycles on transistors, and the model from their start
+    cycles = None
+    if not full:
+        first_reference = aligned_reference(first_feedback(codes, second, node, folder), run_two["ref_delay"])
+        cycle_figures, cycles = transistor_cycles(codes, second, node, first_reference, folder)
+        cycle_model, cycle_start = model_over_cycles(parameters, band, code, cycles, "v(xcore.vctrl)",
+                                                     f"v(xcore.xlf.{node})".lower())
+        cycle_figures["agreement_pct"] = step_agreement(cycles["pairs"], cycle_model, cycle_start, CYCLE_OFFSET)
+        figures |= {f"cycles_{name}": value for name, value in cycle_figures.items() if name != "power_mw"}
+        figures["power_mw"] = cycle_figures["power_mw"]
+        np.savetxt(folder / "cycles_phase_error.txt", cycles["pairs"], header="reference_edge_s phase_error_s")
+        np.savetxt(folder / "cycles_model_phase_error.txt", cycle_model, header="reference_edge_s phase_error_s")
     for name, value in figures.items():
         say(name, value)
 
@@ -583,6 +687,12 @@ def main(argv=None):
     np.savetxt(folder / "vctrl.txt", np.column_stack([grid, np.interp(grid, waves["time"], vctrl_wave)]),
                header="time_s vctrl_v")
     spice.print_cpu_time()
+
+    # the verdicts of the bench's own checks, after every figure is out
+    start_error(reference, pairs)
+    if cycles is not None:
+        check_cycles(cycles["counts"], N_LOOP, cycles["pairs"][0, 1], cycles["pairs"][-1, 1], cycles["change"])
+        check_agreement(figures["cycles_agreement_pct"])
     return 0
 
 

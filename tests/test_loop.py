@@ -2,6 +2,8 @@
 # test_loop.py: calibration arithmetic and the loop bench's reference
 # ------------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -139,6 +141,83 @@ def test_reference_lands_with_the_feedback_edge():
 
 
 # ------------------------------------------------------------------------------
+# Start of the settling run
+# ------------------------------------------------------------------------------
+
+# Fitted about V_mid = 0.35 V at 3.9 GHz; the lock voltage runs it at 4.0 GHz.
+FIT = {"v0": 0.35, "f0": 3.9e9, "k1": 6e9, "k2": -4e9, "fb_delay": 40e-12}
+
+
+def stand_in_feedback(time, phase, lag, divide=16, vdd=0.7):
+    """FB of beh_ring_counter, evaluated from its own line in the stand-in deck."""
+    text = loop.STAND_IN_FILE.read_text()
+    body = text[text.index(".subckt beh_ring_counter"):]
+    line = next(line for line in body.splitlines() if line.startswith("Bfb"))
+    expression = line.split("V =", 1)[1].replace("v(VDD)", "vdd").replace("v(PHASE)", "phase")
+    names = {"vdd": vdd, "phase": phase, "lag": lag, "divide": divide, "tanh": np.tanh, "sin": np.sin, "pi": np.pi}
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def test_stand_in_start_uses_the_rate_at_the_lock_voltage():
+    vctrl = loop.lock_voltage(FIT, 4.0e9)
+    edge, lag, phase = loop.stand_in_start(FIT, vctrl)
+    assert edge == pytest.approx(3.5 / 4.0e9)
+    assert lag == pytest.approx(0.16)
+    assert phase == pytest.approx(4 + 0.16 + 4.5)
+    # timed at f0, the edge would be placed 22 ps late
+    assert 3.5 / FIT["f0"] - edge == pytest.approx(22.4e-12, abs=0.1e-12)
+
+
+def test_stand_in_edge_where_its_deck_puts_it():
+    vctrl = loop.lock_voltage(FIT, 4.0e9)
+    edge, lag, phase = loop.stand_in_start(FIT, vctrl)
+    time = np.linspace(0, 8e-9, 800001)
+    level = stand_in_feedback(time, phase + 4.0e9 * time, lag)
+    assert level[0] < 0.01
+    rises = crossings(time, level, 0.35, "rise")
+    assert rises[0] == pytest.approx(edge, abs=0.05e-12)
+    assert rises[1] - rises[0] == pytest.approx(4e-9, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("start_phase", [0.0, 8.0, 9.5])
+def test_stand_in_start_must_leave_feedback_low(start_phase):
+    with pytest.raises(loop.LoopError):
+        loop.stand_in_start(FIT, 0.36, start_phase=start_phase)
+
+
+@pytest.mark.parametrize("offset", [4e-12, -9.9e-12])
+def test_start_error_of_a_known_offset(offset):
+    reference = 1.9e-9 + 4e-9 * np.arange(20)
+    feedback = reference + offset
+    feedback[5:] += 30e-12
+    pairs = phase_errors(reference, feedback, 4e-9)
+    assert loop.start_error(reference, pairs) == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("offset", [10.5e-12, -95e-12, -258e-12])
+def test_a_start_off_alignment_fails(offset):
+    reference = 1.9e-9 + 4e-9 * np.arange(20)
+    pairs = phase_errors(reference, reference + offset, 4e-9)
+    with pytest.raises(loop.LoopError, match="from alignment"):
+        loop.start_error(reference, pairs)
+    assert loop.start_error(reference, pairs, math.inf) == pytest.approx(offset)
+
+
+def test_a_first_reference_edge_without_feedback_fails():
+    reference = 1.9e-9 + 4e-9 * np.arange(20)
+    pairs = phase_errors(reference, reference[1:] + 2e-12, 4e-9)
+    with pytest.raises(loop.LoopError, match="no FB edge"):
+        loop.start_error(reference, pairs)
+    with pytest.raises(MeasureError):
+        loop.start_error([], pairs)
+
+
+@pytest.mark.parametrize("first, counted", [(2.5e-9, 10.5e-9), (10.1e-9, 10.1e-9), (10.0e-9, 14.0e-9), (1.0e-9, 13.0e-9)])
+def test_counted_cycles_start_after_the_ring_has_run(first, counted):
+    assert loop.counted_start(first) == pytest.approx(counted)
+
+
+# ------------------------------------------------------------------------------
 # Ten cycles on transistors
 # ------------------------------------------------------------------------------
 
@@ -223,3 +302,82 @@ def test_the_model_agrees_with_itself_and_not_with_another_pump():
     assert loop.step_agreement(pairs, same, start) < 0.5
     other, start = loop.model_after_step(linear_set(unit=5e-6), 12, 9, waves, "v(vctrl)", "v(inner)", reference, feedback)
     assert loop.step_agreement(pairs, other, start) > 5
+
+
+# ------------------------------------------------------------------------------
+# Model against the ten transistor cycles
+# ------------------------------------------------------------------------------
+
+def cycles_run(parameters, band=12, code=9, offset=60e-12):
+    """Ten cycles made by the model itself: in lock, then the reference steps late by offset."""
+    from scipy.optimize import brentq
+    from pllmodel.loop import Loop
+    volts = brentq(lambda v: float(parameters.frequency(band, v)) - 4e9, 0.0, 0.7)
+    first = 4e-9 + parameters.fb_delay_s
+    run = Loop(parameters, volts, band=band, code=code, divide=16, pump_on=True, first_reference=first)
+    counted = loop.counted_start(first)
+    run.reference_step(counted - 2e-9, offset)
+    stop = counted + 10.25 * 4e-9
+    grid = np.union1d(np.arange(0.25e-9, stop, 0.25e-9), [counted - 2e-9 + offset])
+    times, vctrl, inner = [], [], []
+    for time in grid:
+        run.advance(time)
+        times.append(time), vctrl.append(run.v2), inner.append(run.v1)
+    waves = {"time": np.array(times), "v(vctrl)": np.array(vctrl), "v(inner)": np.array(inner)}
+    reference, feedback = np.array(run.reference_edges), np.array(run.feedback_edges)
+    pairs = phase_errors(reference, feedback, 4e-9)
+    start = reference[reference > counted - 2e-9][0]
+    return {"waves": waves, "feedback": feedback, "pairs": pairs[pairs[:, 0] >= start], "first": start}
+
+
+def cycles_agreement(parameters, run):
+    model, start = loop.model_over_cycles(parameters, 12, 9, run, "v(vctrl)", "v(inner)")
+    return loop.step_agreement(run["pairs"], model, start, loop.CYCLE_OFFSET)
+
+
+def test_cycles_model_agrees_with_itself():
+    from model_sets import linear_set
+    run = cycles_run(linear_set())
+    assert run["pairs"][0, 1] == pytest.approx(-60e-12, abs=1e-12)
+    assert run["pairs"][-1, 1] > -45e-12
+    assert cycles_agreement(linear_set(), run) < 0.5
+    loop.check_agreement(cycles_agreement(linear_set(), run))
+
+
+def test_cycles_model_with_half_the_pump_disagrees():
+    from model_sets import linear_set
+    run = cycles_run(linear_set())
+    agreement = cycles_agreement(linear_set(unit=1.25e-6), run)
+    assert agreement > 20
+    with pytest.raises(loop.LoopError, match="differ"):
+        loop.check_agreement(agreement)
+
+
+def test_cycles_with_a_creeping_ring_disagree():
+    from model_sets import linear_set
+    run = cycles_run(linear_set())
+    late = run["pairs"].copy()
+    late[:, 1] += np.arange(late.shape[0]) * 1.6e-12
+    assert cycles_agreement(linear_set(), run | {"pairs": late}) == pytest.approx(10 * 1.6 / 60 * 100, rel=0.01)
+
+
+@pytest.mark.parametrize("agreement", [20.01, 45.0, math.nan])
+def test_agreement_over_the_limit_fails(agreement):
+    with pytest.raises(loop.LoopError):
+        loop.check_agreement(agreement)
+
+
+def test_cycles_model_needs_the_run():
+    from model_sets import linear_set
+    parameters = linear_set()
+    run = cycles_run(parameters)
+    with pytest.raises(loop.LoopError, match="no FB edge"):
+        cycles_agreement(parameters, run | {"feedback": run["feedback"][run["feedback"] < run["first"] - 3e-9]})
+    short = {name: values[:20] for name, values in run["waves"].items()}
+    with pytest.raises(loop.LoopError, match="do not cover"):
+        cycles_agreement(parameters, run | {"waves": short})
+    garbled = run["waves"] | {"v(vctrl)": np.full(run["waves"]["time"].size, np.nan)}
+    with pytest.raises(loop.LoopError, match="not a number"):
+        cycles_agreement(parameters, run | {"waves": garbled})
+    with pytest.raises(MeasureError):
+        cycles_agreement(parameters, run | {"pairs": run["pairs"][:6]})

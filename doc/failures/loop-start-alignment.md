@@ -13,3 +13,12 @@ In the first case the counter's first edge came with no reference edge before it
 ## 3. Fix
 
 The PFD and pump are off at the operating point, as in the open-loop runs, so the counter starts from the same state, and they are enabled half a reference period before the first feedback edge. The reference is placed so that its first edge reaches the PFD with that feedback edge. In the settling run of the sign-off at tt the enable leaves 50 ps of phase error, which the loop brings within 10 ps of zero in 45 ns, well before the reference step at 100 ns.
+
+## 4. Later
+
+Enabling the pump in the run was itself found to disturb the first cycles, and
+the settling run's first FB edge was timed at the wrong rate. The PFD and pump
+are now on from the operating point, and the reference is aligned to the first
+FB edge of a run of the same deck (see "Loop bench: pump enabled in the run
+gives too little DN charge" and "Loop bench: settling run started off
+alignment").

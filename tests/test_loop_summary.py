@@ -10,7 +10,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import loop_summary  # noqa: E402
 
-LOG = "v_mid = 0.35\nband = 13\ntrim_code = 9\nlock_error_ps = {error}\npower_mw = 2.301\nbench_cpu_s = 1076\n"
+LOG = ("v_mid = 0.35\nband = 13\ntrim_code = 9\nlock_error_ps = {error}\nstart_error_ps = {start}\n"
+       "cycles_agreement_pct = {agreement}\npower_mw = 2.301\nbench_cpu_s = 1076\n")
+
+
+def log(error=1.25, start=0.13, agreement=7.2):
+    return LOG.format(error=error, start=start, agreement=agreement)
 
 
 def test_the_locked_limit_is_read():
@@ -19,13 +24,21 @@ def test_the_locked_limit_is_read():
 
 @pytest.mark.parametrize("error, locked", [(1.25, True), (9.99, True), (10.01, False), (53.0, False)])
 def test_verdict_against_the_limit(error, locked):
-    line, verdict = loop_summary.summary(loop_summary.figures(LOG.format(error=error)), 10.0, "tt")
+    line, verdict = loop_summary.summary(loop_summary.figures(log(error)), 10.0, "tt")
     assert verdict is locked
     assert "band 13, code 9" in line and f"{error:.2f} ps" in line
 
 
+@pytest.mark.parametrize("start, agreement, locked", [(9.9, 19.9, True), (-9.9, 7.2, True), (10.2, 7.2, False),
+                                                      (-95.0, 7.2, False), (0.13, 20.5, False)])
+def test_verdict_needs_the_bench_checks(start, agreement, locked):
+    line, verdict = loop_summary.summary(loop_summary.figures(log(1.25, start, agreement)), 10.0, "tt")
+    assert verdict is locked
+    assert f"start {start:+.2f} ps" in line and f"{agreement:.1f}% of the model" in line
+
+
 def test_a_run_that_stopped_early_fails(tmp_path):
-    with pytest.raises(loop_summary.SummaryError, match="lock_error_ps, power_mw"):
+    with pytest.raises(loop_summary.SummaryError, match="lock_error_ps, start_error_ps, cycles_agreement_pct, power_mw"):
         loop_summary.summary(loop_summary.figures("band = 13\ntrim_code = 9\n"), 10.0, "tt")
     assert loop_summary.main([str(tmp_path / "missing.log")]) == 1
     (tmp_path / "garbled.log").write_text("lock_error_ps = 1..2\nband = x\n")
@@ -33,8 +46,8 @@ def test_a_run_that_stopped_early_fails(tmp_path):
 
 
 def test_exit_codes(tmp_path, capsys):
-    (tmp_path / "good.log").write_text(LOG.format(error=1.25))
-    (tmp_path / "bad.log").write_text(LOG.format(error=12.0))
+    (tmp_path / "good.log").write_text(log(1.25))
+    (tmp_path / "bad.log").write_text(log(12.0))
     assert loop_summary.main([str(tmp_path / "good.log")]) == 0
     assert "locked" in capsys.readouterr().out
     assert loop_summary.main([str(tmp_path / "bad.log")]) == 1

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 # Reads the figures that the loop bench printed (command.log in its run folder)
 # and the lock limit of the locked specification. Exits 0 only when the loop
-# locked within that limit.
+# locked within that limit and the bench's own start and model checks held.
 
 import argparse
 import re
@@ -13,8 +13,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pllbench.loop import AGREEMENT_LIMIT, START_LIMIT  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
-NEEDED = ("band", "trim_code", "lock_error_ps", "power_mw")
+NEEDED = ("band", "trim_code", "lock_error_ps", "start_error_ps", "cycles_agreement_pct", "power_mw")
 
 
 class SummaryError(ValueError):
@@ -44,10 +47,17 @@ def summary(values, limit, corner):
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise SummaryError(f"the loop run printed no {', '.join(missing)}, so it did not complete")
-    locked = values["lock_error_ps"] <= limit
+    start, agreement = values["start_error_ps"], values["cycles_agreement_pct"]
+    faults = []
+    if abs(start) > START_LIMIT * 1e12:
+        faults.append(f"settling run started {start:+.1f} ps from alignment")
+    if agreement > AGREEMENT_LIMIT:
+        faults.append(f"ten cycles {agreement:.1f}% from the model")
+    locked = values["lock_error_ps"] <= limit and not faults
     line = (f"loop at {corner}: band {values['band']:.0f}, code {values['trim_code']:.0f}, "
-            f"lock error {values['lock_error_ps']:.2f} ps (limit {limit:g} ps), power {values['power_mw']:.2f} mW: "
-            + ("locked" if locked else "NOT locked"))
+            f"start {start:+.2f} ps, lock error {values['lock_error_ps']:.2f} ps (limit {limit:g} ps), "
+            f"ten cycles within {agreement:.1f}% of the model, power {values['power_mw']:.2f} mW: "
+            + ("locked" if locked else "NOT locked") + "".join(f", {fault}" for fault in faults))
     return line, locked
 
 

@@ -37,15 +37,29 @@ The PFD and pump are on from the operating point in every closed-loop deck,
 so neither the enable edge nor the bias recovery reaches the loop. Because the
 counter's state at the operating point depends on the pump's enable, a 6 ns
 run of the same deck without a reference gives the first FB edge, and the
-reference is aligned to it at the PFD (0.03 ps apart at tt). The reference
-steps 60 ps late at the first REF edge that comes 10 ns or more after the
-ring's enable, and the ten counted cycles start there. The open-loop runs read
+reference is aligned to it at the PFD. The reference steps 60 ps late at the
+first REF edge that comes 10 ns or more after the ring's enable, and the ten
+counted cycles start there. The open-loop runs read
 the ring's frequency and the counter's delay after 8 ns.
 
 The model is started half a period before the first counted REF edge from the
 run's VCTRL, filter node, FB phase and REF edge. `cycles_agreement_pct` is the
 largest difference of the phase error at each counted REF edge, model against
 transistors, as a share of the 60 ps step, and the bench fails above 20%.
+
+The table gives the ten cycles of loop bench runs (schematic) after the fix.
+VCTRL now falls from the first counted cycle, by 0.60 mV over two cycles at
+tt.
+
+| Corner | cycles_align_error_ps | cycles_error_first_ps | cycles_error_last_ps | cycles_vctrl_change_mv | cycles_agreement_pct |
+|---|---|---|---|---|---|
+| tt | -0.001 | -65.40 | -5.22 | -0.319 | 7.17 |
+| ss | 0.036 | -67.69 | -3.76 | -0.578 | 3.61 |
+| ff | -0.067 | -51.65 | 1.23 | -0.048 | 5.61 |
+| ss, doubled wire loads | 0.016 | -66.77 | -0.51 | -0.528 | 2.85 |
+
+The first counted error differs from -60 ps by what the loop has not yet
+corrected of the ring's start in the two cycles before the step.
 
 In the loop itself the pump is enabled at the release, so the slow recovery of
 BN is a property of pll_cp that the loop bench no longer shows. Keeping the DN

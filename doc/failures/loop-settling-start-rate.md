@@ -33,9 +33,21 @@ rises 3.5 ring cycles into the run. The PFD and pump are on from the operating
 point. The bench prints `start_error_ps`, the phase error at the first REF
 edge, and fails when it exceeds 10 ps.
 
-| Run (schematic, loop bench) | start_error_ps | lock_error_ps |
-|---|---|---|
-| tt, before | -95 | 6.9 |
-| ss, before | -258 | 14.3 |
-| tt, rate at the lock voltage, pump enabled in the run | 0.52 | 4.52 |
-| tt, rate at the lock voltage, pump on from the operating point | 0.13 | 4.46 |
+The table gives the start and the lock error of loop bench runs (schematic)
+before and after the fix.
+
+| Run (loop bench, schematic) | start_error_ps | lock_error_ps | static_offset_ps |
+|---|---|---|---|
+| tt, sign-off run before the fix | -95 | 6.91 | |
+| ss, sign-off run before the fix | -258 | 14.33 | |
+| tt, rate at the lock voltage, pump enabled in the run | 0.52 | 4.52 | 4.27 |
+| tt, rate at the lock voltage, pump on from the operating point | 0.13 | 4.46 | 4.23 |
+| ss, the same | 0.49 | 6.69 | 6.32 |
+| ff, the same | -0.09 | 4.40 | 4.02 |
+| ss with doubled wire loads, the same | 0.99 | 10.02 | 9.73 |
+
+At tt the last ten cycles hold what is left of the step's tail, since the
+error before the step stays within 0.7 ps of zero. At ss the loop settles to
++6.7 ps within 80 ns of the start, before the step, and to +11.3 ps with
+doubled wire loads, so there the lock error is mostly the loop's static phase
+offset at that corner. No row gates the lock error with doubled wire loads.

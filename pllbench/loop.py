@@ -195,11 +195,11 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
 
     The PFD and pump are either off throughout (open-loop runs) or on from the
-    operating point. The pump's enable grounds its DN bias, which then needs
-    over 100 ns to come back, so a pump enabled in the run gives too little DN
-    charge for its first tens of cycles. The counter's state at the operating
-    point depends on the pump's enable, so a run that closes the loop takes its
-    first FB edge from a run of the same deck (first_feedback).
+    operating point. A pump enabled in the run gives too little DN charge for
+    tens of cycles, because its DN bias, grounded while EN is low, is still
+    short of its value 50 ns after the enable. The counter's state at the
+    operating point depends on the pump's enable, so a run that closes the
+    loop takes its first FB edge from a run of the same deck (first_feedback).
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}

@@ -61,6 +61,9 @@ AGREEMENT_LIMIT = 20.0      # % of CYCLE_OFFSET, model against the transistor cy
 
 SHUNT = spice.OPTIONS
 
+# The loop bench runs the preset only off or at its trim levels, so the release DAC stays at code 0.
+RELEASE_DAC_OFF = {name: 0 for name in ("D0", "D1", "D2", "D3", "D4", "DNEG")}
+
 CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_vco", "pll_buf", "pll_div"]
 
 
@@ -203,12 +206,14 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}
-    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump_on), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump_on), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0, "HOLD": 0}
+    levels |= RELEASE_DAC_OFF
     lines = [core_text(), stand_in_include()] + supplies(levels)
     lines += [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         reference,
-        "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi b0 b1 b2 b3 t0 t1 t2 t3 t4"
+        "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold"
+        " b0 b1 b2 b3 t0 t1 t2 t3 t4"
         " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb up_mon dn_mon pll_core",
     ]
     for phase in ("clk0", "clk90", "clk180", "clk270"):
@@ -250,7 +255,8 @@ def preset_voltages(folder):
     for name, (select_lo, select_hi) in selections.items():
         lines += [f"xbias_{name} vdd 0 en ibn_cp_{name} ibn_pre_{name} {cell('pll_bias')}",
                   f"xcp_{name} vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 ibn_cp_{name} vctrl_{name} {cell('pll_cp')}",
-                  f"xpreset_{name} vdd 0 ibn_pre_{name} en {select_lo} {select_hi} vctrl_{name} {cell('pll_preset')}",
+                  f"xpreset_{name} vdd 0 ibn_pre_{name} en {select_lo} {select_hi} low low low low low low"
+                  f" vctrl_{name} {cell('pll_preset')}",
                   f"xlf_{name} vctrl_{name} 0 {cell('pll_lf')}"]
     lines += [SHUNT, ".op", ".control", "run", *[f"print v(vctrl_{name})" for name in selections], ".endc"]
     text = spice.run("\n".join(lines), "presets", folder)
@@ -275,7 +281,7 @@ def ring_frequency(band, vctrl, folder, tag):
         lines += [f"xbuf{phase} vdd 0 ph{phase} clk{phase} {cell('pll_buf')}",
                   f"Cload{phase} clk{phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}",
                   f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
-    lines += [f"xdiv vdd 0 clk0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
+    lines += [f"xdiv vdd 0 clk0 0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
               SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 {MAX_STEP:.3e}"]
     waves, _ = spice.run_waves("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder)
     return frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=SETTLE_TIME)
@@ -376,7 +382,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
     feedback_edge, lag, phase = stand_in_start(fit, vctrl)
     first_reference = aligned_reference(feedback_edge, fit["ref_delay"])
     levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
-    levels |= {"EN_BIAS": 1, "EN_PUMP": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
+    levels |= {"EN_BIAS": 1, "EN_PUMP": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0} | RELEASE_DAC_OFF
     lines = [f'.include "{STAND_IN_FILE}"'] + supplies(levels) + [
         "Ven_vco en_vco 0 {vdd}",
         reference_source(first_reference, STEP_TIME, STEP_SIZE),
@@ -387,7 +393,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
         "xmon_up  vdd 0 up up_mon pll_refbuf",
         "xmon_dn  vdd 0 dn dn_mon pll_refbuf",
         "xlf      vctrl 0 pll_lf",
-        "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi vctrl pll_preset",
+        "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg vctrl pll_preset",
         f"xosc     vdd 0 en_vco vctrl fb phase beh_ring_counter f0={fit['f0']:.9e} k1={fit['k1']:.6e}"
         f" k2={fit['k2']:.6e} v0={fit['v0']:.6f} divide={N_LOOP} lag={lag:.6f}",
     ]

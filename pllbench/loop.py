@@ -54,6 +54,7 @@ RING_LEAD    = 10e-9        # ring enable ahead of the first counted REF edge
 OPEN_STOP    = 15e-9        # open-loop runs
 OPEN_SETTLED = 8e-9         # ring frequency and counter delay read after this
 ALIGN_STOP   = 6e-9         # run that finds the first FB edge
+HOLD_RELEASE = 1e-9         # counter held from the operating point until then
 START_PHASE  = 4.5          # stand-in's ring cycles past its FB fall at time zero
 CYCLES       = 10
 CYCLE_OFFSET = 60e-12       # reference step that starts the counted cycles
@@ -200,17 +201,20 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     The PFD and pump are either off throughout (open-loop runs) or on from the
     operating point. A pump enabled in the run gives too little DN charge for
     tens of cycles, because its DN bias, grounded while EN is low, is still
-    short of its value 50 ns after the enable. The counter's state at the
-    operating point depends on the pump's enable, so a run that closes the
-    loop takes its first FB edge from a run of the same deck (first_feedback).
+    short of its value 50 ns after the enable. The counter is held from the
+    operating point until HOLD_RELEASE: with HOLD low its latches can solve
+    with FB high, and the PFD then starts with DN half on, which took 5 mV off
+    VCTRL at tt. A run that closes the loop takes its first FB edge from a run
+    of the same deck (first_feedback).
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}
-    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump_on), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0, "HOLD": 0}
+    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump_on), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
     levels |= RELEASE_DAC_OFF
     lines = [core_text(), stand_in_include()] + supplies(levels)
     lines += [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
+        f"Bhold hold 0 V = v(vdd)*(1 - {smooth_step(HOLD_RELEASE)})",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold"
         " b0 b1 b2 b3 t0 t1 t2 t3 t4"

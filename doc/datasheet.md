@@ -598,8 +598,10 @@ controller would over 256 reference cycles, and keeps the band whose count is
 nearer 256 after a binary search and one neighbouring band. Two more runs at
 V_lo and V_hi in that band give Δcount over 1024 cycles and the pump code
 K/Δcount. A quadratic through the three frequencies in the band gives a first
-lock voltage, and two open-loop runs of the whole core (pump off, 14 ns) refine
-it and give the counter's clock-to-FB delay and the reference path delay.
+lock voltage, and two open-loop runs of the whole core (pump off) refine it,
+reading the ring's frequency after 8 ns, once its start has passed, and give
+the counter's clock-to-FB delay and the reference path delay. The release DAC
+stays at code 0 and HOLD stays low in every deck of this bench.
 
 A loop of the whole core on transistors runs at about 6 ns of simulated time a
 minute at tt, so 500 ns would take about 80 minutes, well over the 30 minutes a
@@ -610,15 +612,28 @@ corner allowed. The bench therefore uses the two-run form:
   stand-in (`beh_ring_counter`) whose frequency is the quadratic fitted to the
   loaded ring at this corner, moved onto the measured open-loop point, and
   whose divided clock lags by the measured counter delay. It starts from the
-  lock voltage with the reference aligned to the first divided edge, takes a
-  100 ps reference phase step at 100 ns and runs to 500 ns. Lock error, static
-  offset and the reference spur come from this run.
-- Ten reference cycles then run with every block on transistors, started at the
-  lock voltage with the reference 60 ps late. They show the count (CLK0 edges
-  in each FB period), the sign of the correction (VCTRL falls while FB leads)
-  and the supply power of the whole core with four buffered phases. The bench
-  fails unless every FB period of these cycles holds exactly 16 CLK0 edges,
-  VCTRL moves the way that shrinks the error, and the error shrinks.
+  lock voltage with the PFD and pump on from the operating point and the
+  reference aligned to the stand-in's first divided edge, timed with the fitted
+  curve at the lock voltage. The bench prints that start error
+  (start_error_ps) and fails when it passes 10 ps. The run takes a 100 ps
+  reference phase step at 100 ns and runs to 500 ns. Lock error, static offset
+  and the reference spur come from this run.
+- Ten reference cycles then run with every block on transistors, with the
+  PFD and pump on from the operating point. A 6 ns run of the same deck gives
+  the first FB edge, the reference is aligned to it at the PFD, and the
+  reference steps 60 ps late at the first REF edge at least 10 ns after the
+  ring's enable, once the ring's start has passed. The cycles show the count
+  (CLK0 edges in each FB period), the sign of the correction (VCTRL falls while
+  FB leads) and the supply power of the whole core with four buffered phases.
+  The bench fails unless every FB period of these cycles holds exactly 16 CLK0
+  edges, VCTRL moves the way that shrinks the error, and the error shrinks.
+  The model is started half a period before the first counted edge from the
+  run's VCTRL, filter node, FB phase and REF edge, and cycles_agreement_pct is
+  the largest difference of the phase error at each REF edge, model against
+  transistors, as a share of the 60 ps start. The bench fails above 20%.
+  A pump enabled in the run gives too little DN charge for tens of cycles,
+  because its DN bias is grounded while EN is low, so no deck enables it in
+  the run (`doc/failures/loop-pump-enable.md`).
 - After the settling run the model (section 5) is started from the run's
   state half a reference period before the step: the same band and code, the
   run's VCTRL and filter node, the stand-in's tuning curve and the FB phase of

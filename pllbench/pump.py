@@ -17,6 +17,11 @@ MID_SPAN   = 0.06
 SWEEP_STEP = 2.5e-3
 SKEW_STEP  = 20e-12
 
+# Enable run: FB leads REF by a fixed step, so each cycle gives net DN charge.
+ENABLE_LEAD   = 100e-12
+ENABLE_CYCLES = 10
+ENABLE_SHOWN  = (1, 2, 5)
+
 # ASAP7 devices lose the time step at the first PFD edge at ff with a 5 ps cap on the step.
 MAX_STEP   = 2e-12
 
@@ -124,6 +129,38 @@ def zero_charge_delay(delays, charges):
     if slope <= 0:
         raise MeasureError(f"charge falls as FB lags REF (slope {slope:.3g} A): the PFD or pump is reversed")
     return float(-offset / slope), float(slope)
+
+
+def cycle_charges(time, amps, ref_edges):
+    """Charge of each reference cycle, from a quarter period before its REF edge."""
+    return np.array([charge(time, amps, edge - REF_PERIOD / 4, edge + 3 * REF_PERIOD / 4)
+                     for edge in ref_edges])
+
+
+def share_of_settled(charges, settled):
+    """Each cycle's charge in % of the settled charge, which must carry the same sign."""
+    charges = np.asarray(charges, float)
+    if charges.ndim != 1 or charges.size == 0 or not np.all(np.isfinite(charges)):
+        raise MeasureError("need one finite charge a cycle")
+    if not np.isfinite(settled) or abs(settled) < 1e-18:
+        raise MeasureError(f"the settled charge {settled:.3g} C is not a usable reference")
+    return charges / settled * 100
+
+
+def worst_departure(shares):
+    """Largest |share - 100| of the cycles, in %."""
+    shares = np.asarray(shares, float)
+    if shares.size == 0 or not np.all(np.isfinite(shares)):
+        raise MeasureError("no finite share to compare")
+    return float(np.max(np.abs(shares - 100)))
+
+
+def kick(enabled, reference, start, stop):
+    """Charge of the enable edge: the enable run less the reference run over start..stop.
+
+    Each run is a (time, amps) pair, and the window must hold no PFD pulse.
+    """
+    return charge(*enabled, start, stop) - charge(*reference, start, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -251,6 +288,53 @@ def pulse_deck(vdd):
     return body, delays, measured
 
 
+def enable_schedule():
+    """Time of the EN edge, of the first REF edge after it, and the window of its kick."""
+    enable = 1.5e-9
+    first = enable + REF_PERIOD / 2
+    return enable, first, (enable - 0.1e-9, first - ENABLE_LEAD - 0.1e-9)
+
+
+def enable_deck(vdd, from_start):
+    """PFD, pump and filter with EN rising half a period before the first REF edge.
+
+    With from_start the pump and PFD are enabled from the operating point instead,
+    which gives the settled charge with the same edges.
+    """
+    enable, first, _ = enable_schedule()
+    stop = first + ENABLE_CYCLES * REF_PERIOD - REF_PERIOD / 8
+    if from_start:
+        en = f"Ven en_src 0 {vdd}"
+    else:
+        en = f"Ven en_src 0 PWL(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {vdd})"
+    return "\n".join([
+        DRIVER,
+        "Vdd vdd 0 {vdd}",
+        bias_lines(),
+        edge_source("ref", "ref_src", vdd, [0.0] * ENABLE_CYCLES, first),
+        edge_source("fb", "fb_src", vdd, [-ENABLE_LEAD] * ENABLE_CYCLES, first),
+        "Xrd vdd 0 ref_src ref_drv bench_drive",
+        "Xfd vdd 0 fb_src fb_drv bench_drive",
+        "Xrb vdd 0 ref_drv ref pll_refbuf",
+        "Xfb vdd 0 fb_drv fb pll_refbuf",
+        en,
+        "Xen vdd 0 en_src en bench_drive",
+        "Xpfd vdd 0 ref fb en up upb dn dnb pll_pfd",
+        "Xmon_up vdd 0 up up_mon pll_refbuf",
+        "Xmon_dn vdd 0 dn dn_mon pll_refbuf",
+        "Cmon_up up_mon 0 {1f*cap_scale + 0.15f*wire_scale}",
+        "Cmon_dn dn_mon 0 {1f*cap_scale + 0.15f*wire_scale}",
+        code_lines(CODE, vdd),
+        "Xcp vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 ibn vctrl pll_cp",
+        "Xlf vctrl 0 pll_lf",
+        f"Vctrl vctrl 0 {vdd / 2}",
+        wire("ref_drv", "fb_drv", "ref", "fb", "en", "up", "upb", "dn", "dnb",
+             "t0", "t1", "t2", "t3", "t4", "vctrl"),
+        SHUNT,
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
+    ])
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -310,10 +394,33 @@ def pulse_figures(vdd):
     }
 
 
+def enable_figures(vdd):
+    runs = {}
+    for name, from_start in (("enabled", False), ("reference", True)):
+        waves, _ = spice.run_waves(enable_deck(vdd, from_start), f"pump_{name}", ["v(ref)", "i(vctrl)"])
+        edges = crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
+        if edges.size != ENABLE_CYCLES:
+            raise MeasureError(f"{name} run: expected {ENABLE_CYCLES} REF edges at the PFD, found {edges.size}")
+        runs[name] = (waves["time"], waves["i(vctrl)"], edges)
+
+    time, amps, edges = runs["enabled"]
+    settled = cycle_charges(*runs["reference"])[-1]
+    if settled >= 0:
+        raise MeasureError(f"FB leads REF, yet the settled cycle gives {settled * 1e15:.3g} fC of net UP charge")
+    shares = share_of_settled(cycle_charges(time, amps, edges), settled)
+    _, _, window = enable_schedule()
+    figures = {f"enable_cycle{cycle}_pct": shares[cycle - 1] for cycle in ENABLE_SHOWN}
+    figures["enable_worst_pct"] = worst_departure(shares[:max(ENABLE_SHOWN)])
+    figures["enable_settled_fc"] = settled * 1e15
+    figures["enable_kick_fc"] = kick(runs["enabled"][:2], runs["reference"][:2], *window) * 1e15
+    return figures
+
+
 def main():
     vdd = spice.corner_parameter("vdd")
     figures = static_figures(vdd)
     figures.update(pulse_figures(vdd))
+    figures.update(enable_figures(vdd))
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

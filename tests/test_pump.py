@@ -147,3 +147,77 @@ def test_read_sweep_refuses_missing_or_garbled_files(tmp_path):
     path.write_text(" v-sweep i(other)\n 2.0e-01 1\n 2.5e-01 2\n")
     with pytest.raises(WaveError):
         pump.read_sweep(path, ["i(vctrl)"])
+
+
+# ------------------------------------------------------------------------------
+# Enable
+# ------------------------------------------------------------------------------
+
+def cycle_currents(charges, period=4e-9, first=3.5e-9, width=100e-12):
+    """Rectangular current pulses that carry the given charge just after each REF edge."""
+    time = np.arange(0, first + len(charges) * period, 1e-12)
+    amps = np.zeros_like(time)
+    edges = first + period * np.arange(len(charges))
+    for edge, amount in zip(edges, charges):
+        amps[(time >= edge) & (time < edge + width)] = amount / width
+    return time, amps, edges
+
+
+def test_cycle_charges_read_each_cycle():
+    charges = [-1.7e-15, -3.9e-15, -4.2e-15]
+    time, amps, edges = cycle_currents(charges)
+    assert pump.cycle_charges(time, amps, edges) == pytest.approx(charges, rel=0.02)
+
+
+def test_cycle_charges_refuse_an_edge_past_the_run():
+    time, amps, edges = cycle_currents([-3.9e-15, -3.9e-15])
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(time, amps, np.append(edges, edges[-1] + 4e-9))
+
+
+def test_share_of_settled_keeps_the_sign():
+    shares = pump.share_of_settled([-1.95e-15, 0.78e-15, -3.9e-15], -3.9e-15)
+    assert shares == pytest.approx([50.0, -20.0, 100.0])
+
+
+def test_share_of_settled_refuses_a_garbled_reference():
+    with pytest.raises(MeasureError):
+        pump.share_of_settled([-3.9e-15], 0.0)
+    with pytest.raises(MeasureError):
+        pump.share_of_settled([-3.9e-15], float("nan"))
+    with pytest.raises(MeasureError):
+        pump.share_of_settled([], -3.9e-15)
+    with pytest.raises(MeasureError):
+        pump.share_of_settled([np.nan, -3.9e-15], -3.9e-15)
+
+
+def test_worst_departure_in_both_orders():
+    assert pump.worst_departure([97.0, 104.0, 100.0]) == pytest.approx(4.0)
+    assert pump.worst_departure([104.0, 97.0, 100.0]) == pytest.approx(4.0)
+    assert pump.worst_departure([-44.0, 100.0]) == pytest.approx(144.0)
+    with pytest.raises(MeasureError):
+        pump.worst_departure([])
+
+
+def test_kick_is_the_difference_of_the_two_runs():
+    time = np.linspace(0, 4e-9, 4001)
+    reference = np.full_like(time, 1e-9)
+    enabled = reference + np.where((time > 1.5e-9) & (time <= 1.6e-9), -5e-6, 0.0)
+    assert pump.kick((time, enabled), (time, reference), 1.4e-9, 3.3e-9) == pytest.approx(-0.5e-15, rel=0.02)
+    assert pump.kick((time, reference), (time, enabled), 1.4e-9, 3.3e-9) == pytest.approx(0.5e-15, rel=0.02)
+    with pytest.raises(MeasureError):
+        pump.kick((time, enabled), (time, reference), 1.4e-9, 5e-9)
+
+
+def test_enable_schedule_keeps_the_kick_before_the_first_pulse():
+    enable, first, (start, stop) = pump.enable_schedule()
+    assert start < enable < stop < first - pump.ENABLE_LEAD
+    assert first - enable == pytest.approx(pump.REF_PERIOD / 2)
+
+
+def test_enable_deck_differs_only_in_the_enable():
+    enabled = pump.enable_deck(0.7, from_start=False).splitlines()
+    reference = pump.enable_deck(0.7, from_start=True).splitlines()
+    changed = [(a, b) for a, b in zip(enabled, reference) if a != b]
+    assert len(enabled) == len(reference) and len(changed) == 1
+    assert changed[0][0].startswith("Ven en_src 0 PWL(") and changed[0][1] == "Ven en_src 0 0.7"

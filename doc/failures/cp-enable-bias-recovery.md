@@ -85,6 +85,13 @@ code 9, VCTRL at 0.35 V). An operating point of the disabled pump alone at ff
 and -40 °C, with 10 µA drawn from IBN and no shunt, solves at codes 0, 9, 14
 and 31.
 
+The pump draws the same supply current with EN low as with EN high, because
+the bias chain, the follower and the bit currents stay on. In an operating
+point of pll_bias and the pump at tt and code 9, the supply current is
+260.5 µA in both states, against 149.0 µA with EN low before. The enabled
+pump's power is unchanged, and the bias is on with the pump disabled only
+through the calibration.
+
 The disabled pump's leakage onto VCTRL is now that of the idle pump, the off
 current of the UP and DN switches through the biased mirrors. Without the
 bench's shunt the worst over the window is 0.21 nA at tt and 4.30 nA at ss,

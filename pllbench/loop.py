@@ -199,9 +199,8 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
 
     The PFD and pump are either off throughout (open-loop runs) or on from the
-    operating point. A pump enabled in the run gives too little DN charge for
-    tens of cycles, because its DN bias, grounded while EN is low, is still
-    short of its value 50 ns after the enable. The counter is held from the
+    operating point, so no run depends on the enable, which the pump bench
+    measures on its own (enable_cycle1_pct). The counter is held from the
     operating point until HOLD_RELEASE: with HOLD low its latches can solve
     with FB high, and the PFD then starts with DN half on, which took 5 mV off
     VCTRL at tt. A run that closes the loop takes its first FB edge from a run

@@ -631,9 +631,9 @@ corner allowed. The bench therefore uses the two-run form:
   run's VCTRL, filter node, FB phase and REF edge, and cycles_agreement_pct is
   the largest difference of the phase error at each REF edge, model against
   transistors, as a share of the 60 ps start. The bench fails above 20%.
-  A pump enabled in the run gives too little DN charge for tens of cycles,
-  because its DN bias is grounded while EN is low, so no deck enables it in
-  the run (`doc/failures/loop-pump-enable.md`).
+  The counter is held from the operating point until 1 ns, because with
+  HOLD low its latches can solve with FB high and the PFD then starts with DN
+  half on. The pump's own enable is measured by the pump bench.
 - After the settling run the model (section 5) is started from the run's
   state half a reference period before the step: the same band and code, the
   run's VCTRL and filter node, the stand-in's tuning curve and the FB phase of

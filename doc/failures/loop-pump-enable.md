@@ -62,5 +62,13 @@ The first counted error differs from -60 ps by what the loop has not yet
 corrected of the ring's start in the two cycles before the step.
 
 In the loop itself the pump is enabled at the release, so the slow recovery of
-BN is a property of pll_cp that the loop bench no longer shows. Keeping the DN
-bias up while EN is low, and gating only the bit switches, would remove it.
+BN was a property of pll_cp that the loop bench no longer showed. pll_cp now
+keeps its bias and dummy branch on while EN is low and gates only the bit
+switches (`cp-enable-bias-recovery.md`), and the pump bench prints the charge
+of the first cycles after the enable.
+
+With the counter's HOLD synchronizer the counter's latches solved at the
+operating point with FB high when HOLD was low, and the PFD started with DN
+half on: VCTRL fell 5 mV in the first 0.7 ns, the ring ran 0.4% slow, and the
+first counted error read -31 ps (loop bench at tt, schematic). Every core deck
+now holds the counter from the operating point until 1 ns.

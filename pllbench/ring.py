@@ -162,6 +162,17 @@ def drift_pct(cold, hot):
     return max(moves)
 
 
+def window_span(time, volts, start, end):
+    """Lowest and highest sample between start and end."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape:
+        raise MeasureError("time and volts differ in length")
+    inside = (time >= start) & (time <= end)
+    if end <= start or not np.any(inside):
+        raise MeasureError(f"no samples between {start:.3g} and {end:.3g} s")
+    return float(np.min(volts[inside])), float(np.max(volts[inside]))
+
+
 def slowest_cycle(time, volts, level, after):
     """Longest interval between rising crossings after a time, or None with fewer than two of them."""
     edges = crossings(time, volts, level, "rise")
@@ -263,7 +274,7 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         lines += ["op", "let leak = -i(vctrl)", "echo \"vctrl_leak_amps: $&leak\""]
     lines += [
         f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}",
-        f"wrdata {name}.dat v(CK0) v(CK90) i(Vring)",
+        f"wrdata {name}.dat v(CK0) v(CK90) i(Vring) v(PH0)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -297,7 +308,8 @@ def read_band(band, levels, vdd, waves, segments, speed):
     try:
         delay = start_delay(time, clock, level, EN_START, segments[0][2])
     except MeasureError:
-        raise BenchError(f"band {band} does not start from the equal-output state with VCTRL at {levels[0]:.3f} V")
+        raise BenchError(f"band {band} does not start from the equal-output state with VCTRL at {levels[0]:.3f} V"
+                         f"{node_span(waves, EN_START, segments[0][2])}")
 
     # The first window opens a settling time after the first edge, wherever the plan put it.
     volts, start, end = segments[0]
@@ -307,8 +319,17 @@ def read_band(band, levels, vdd, waves, segments, speed):
         try:
             found[round(volts, 4)] = window_frequency(time, clock, level, start, end)
         except MeasureError as error:
-            raise BenchError(f"band {band} with VCTRL at {volts:.3f} V: {error}")
+            raise BenchError(f"band {band} with VCTRL at {volts:.3f} V: {error}{node_span(waves, start, end)}")
     return found, delay
+
+
+def node_span(waves, start, end):
+    """The ring node's span in a window, which tells a stopped ring from a buffer that no longer switches."""
+    try:
+        low, high = window_span(waves["time"], waves["v(ph0)"], start, end)
+    except (KeyError, MeasureError):
+        return ""
+    return f" (PH0 spans {low:.3f} to {high:.3f} V)"
 
 
 def measure_band(band, levels, vdd, speed, run):

@@ -313,6 +313,38 @@ def test_a_band_slower_than_its_windows_is_measured_on_a_second_run():
     assert found == {volts: pytest.approx(frequency, rel=3e-3) for volts, frequency in levels.items()}
 
 
+def test_window_span_of_a_clock():
+    time, volts = clock(2.0e9)
+    low, high = ring.window_span(time, volts, 1e-9, 3e-9)
+    assert low == pytest.approx(0.0, abs=1e-4) and high == pytest.approx(VDD, abs=1e-4)
+    assert ring.window_span(time, np.where(time < 2e-9, volts, 0.5), 2.1e-9, 4e-9) == (0.5, 0.5)
+
+
+def test_window_span_refuses_empty_or_garbled_input():
+    time, volts = clock(2.0e9)
+    with pytest.raises(MeasureError):
+        ring.window_span(time, volts, 3e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        ring.window_span(time, volts, 6e-9, 7e-9)
+    with pytest.raises(MeasureError):
+        ring.window_span(time[:-1], volts, 0.0, 5e-9)
+
+
+def test_a_short_window_names_the_ring_node_span():
+    run, calls = fake_ring({0.2: 3.0e9, 0.35: 3.6e9})
+    waves, segments, _ = run(1.0)
+    waves["v(ph0)"] = 0.357 + (waves["v(ck0)"] / VDD) * (0.731 - 0.357)
+    waves["v(ck0)"] = np.where(waves["time"] > segments[0][1], VDD, waves["v(ck0)"])
+    with pytest.raises(ring.BenchError, match=r"VCTRL at 0\.200 V.*PH0 spans 0\.357 to 0\.731 V"):
+        ring.read_band(5, (0.2, 0.35), VDD, waves, segments, 1.0)
+
+
+def test_deck_records_the_ring_node():
+    segments, stop, step = ring.plan(5, (0.2, 0.35))
+    record = next(line for line in ring.deck("band05", 5, segments, stop, step, VDD).splitlines() if line.startswith("wrdata"))
+    assert record.split()[2:] == ["v(CK0)", "v(CK90)", "i(Vring)", "v(PH0)"]
+
+
 def test_a_ring_that_never_starts_fails_after_two_runs():
     run, calls = fake_ring({0.2: 3.0e9, 0.35: 3.6e9}, started=False)
     with pytest.raises(ring.BenchError):

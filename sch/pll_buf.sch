@@ -13,8 +13,8 @@ C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=MID}
 C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
-T {6/8 fins: about 1 fF on the ring node} 70 -70 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt l=20n nfin=6}
+T {3/8 fins: threshold 0.385 V at ff, -40 C, above the ring's low level, which is its tail rail VGM and reaches 0.357 V with R at 1.2; about 1 fF on the ring node} 70 -70 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 30 0 0 {name=l5 lab=MID}
 C {lab_pin.sym} -20 60 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 90 0 0 {name=l7 lab=VSS}

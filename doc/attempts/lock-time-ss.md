@@ -160,4 +160,16 @@ schematic at ff, filter scaled by hand, controller RTL in Icarus in the loop).
 Its worst lock time is 1.104 µs at N = 8 (the clamped release, 17.6 mV above
 the lock point), and the other ratios take 0.06 to 0.84 µs. Its bandwidth
 figures do not stand for the crossing, since the presets were not measured
-with the scaled resistors, and the crossing stays listed in `signoff/pending`.
+with the scaled resistors.
+
+The ring's buffer then stopped switching at that crossing, not the ring: the
+ring's low level there reached the buffer's threshold, and the buffer's first
+inverter was redrawn (`doc/failures/vco-crossing-band15-start.md`). With it the
+crossing runs to its end: lock_time 1.764 µs, release distance 5.5 mV,
+bandwidth 7.93 to 8.70 MHz, peaking 0.53 dB (`signoff sim signoff/pll.toml model
+--corner ff --at res_scale=1.2 --at cap_scale=1.2`, model, from block
+simulations of the schematic, controller RTL in the loop). The row's limit is
+met there, but not the 1.5 µs aim, because R·C1 is 1.44 times typical. The
+same buffer gave 1.176 µs at ss. The measured DAC levels replaced the straight
+line in the model after the runs in the tables above; the model bench at ss
+with them gave 1.128 µs before the buffer change.

@@ -255,21 +255,19 @@ def edge_source(name, node, vdd, delays, start, slope=20e-12):
     return f"V{name} {node} 0 PWL({' '.join(points)})"
 
 
-def pulse_deck(vdd):
-    delays, measured = fb_schedule()
-    start = 1e-9
-    stop = start + len(delays) * REF_PERIOD
-    body = "\n".join([
+def pfd_pump_deck(vdd, reference_delays, feedback_delays, start, enable, stop):
+    """Reference and feedback edges through their buffers into PFD, pump and filter, with VCTRL held at VDD/2."""
+    return "\n".join([
         DRIVER,
         "Vdd vdd 0 {vdd}",
         bias_lines(),
-        edge_source("ref", "ref_src", vdd, [0.0] * len(delays), start),
-        edge_source("fb", "fb_src", vdd, delays, start),
+        edge_source("ref", "ref_src", vdd, reference_delays, start),
+        edge_source("fb", "fb_src", vdd, feedback_delays, start),
         "Xrd vdd 0 ref_src ref_drv bench_drive",
         "Xfd vdd 0 fb_src fb_drv bench_drive",
         "Xrb vdd 0 ref_drv ref pll_refbuf",
         "Xfb vdd 0 fb_drv fb pll_refbuf",
-        f"Ven en_src 0 {vdd}",
+        enable,
         "Xen vdd 0 en_src en bench_drive",
         "Xpfd vdd 0 ref fb en up upb dn dnb pll_pfd",
         "Xmon_up vdd 0 up up_mon pll_refbuf",
@@ -285,6 +283,13 @@ def pulse_deck(vdd):
         SHUNT,
         f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
     ])
+
+
+def pulse_deck(vdd):
+    delays, measured = fb_schedule()
+    start = 1e-9
+    stop = start + len(delays) * REF_PERIOD
+    body = pfd_pump_deck(vdd, [0.0] * len(delays), delays, start, f"Ven en_src 0 {vdd}", stop)
     return body, delays, measured
 
 
@@ -307,32 +312,7 @@ def enable_deck(vdd, from_start):
         en = f"Ven en_src 0 {vdd}"
     else:
         en = f"Ven en_src 0 PWL(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {vdd})"
-    return "\n".join([
-        DRIVER,
-        "Vdd vdd 0 {vdd}",
-        bias_lines(),
-        edge_source("ref", "ref_src", vdd, [0.0] * ENABLE_CYCLES, first),
-        edge_source("fb", "fb_src", vdd, [-ENABLE_LEAD] * ENABLE_CYCLES, first),
-        "Xrd vdd 0 ref_src ref_drv bench_drive",
-        "Xfd vdd 0 fb_src fb_drv bench_drive",
-        "Xrb vdd 0 ref_drv ref pll_refbuf",
-        "Xfb vdd 0 fb_drv fb pll_refbuf",
-        en,
-        "Xen vdd 0 en_src en bench_drive",
-        "Xpfd vdd 0 ref fb en up upb dn dnb pll_pfd",
-        "Xmon_up vdd 0 up up_mon pll_refbuf",
-        "Xmon_dn vdd 0 dn dn_mon pll_refbuf",
-        "Cmon_up up_mon 0 {1f*cap_scale + 0.15f*wire_scale}",
-        "Cmon_dn dn_mon 0 {1f*cap_scale + 0.15f*wire_scale}",
-        code_lines(CODE, vdd),
-        "Xcp vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 ibn vctrl pll_cp",
-        "Xlf vctrl 0 pll_lf",
-        f"Vctrl vctrl 0 {vdd / 2}",
-        wire("ref_drv", "fb_drv", "ref", "fb", "en", "up", "upb", "dn", "dnb",
-             "t0", "t1", "t2", "t3", "t4", "vctrl"),
-        SHUNT,
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
-    ])
+    return pfd_pump_deck(vdd, [0.0] * ENABLE_CYCLES, [-ENABLE_LEAD] * ENABLE_CYCLES, first, en, stop)
 
 
 # ------------------------------------------------------------------------------

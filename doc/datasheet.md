@@ -25,12 +25,12 @@ leaf is an xschem schematic under `sch/`.
 | pll_bias | VDD VSS EN IBN_CP IBN_PRE | threshold-difference beta multiplier, 10 µA sinks with I·R flat over temperature |
 | pll_refbuf | VDD VSS IN OUT | two inverters that square the reference |
 | pll_pfd | VDD VSS REF FB EN UP UPB DN DNB | NAND-latch tri-state PFD, reset delay about 40 ps at tt |
-| pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references |
+| pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references, bias kept on while EN is low so that the first cycle after the enable gives its full charge |
 | pll_lf | VCTRL VSS | 4 kΩ in series with 72 pF, and 1.8 pF in shunt |
-| pll_preset | VDD VSS IBN EN SEL_LO SEL_HI VCTRL | V_mid ± I_t·R_th with R_th = 5 kΩ and I_t = 15 µA, switched onto VCTRL |
+| pll_preset | VDD VSS IBN EN SEL_LO SEL_HI D0..D4 DNEG VCTRL | V_mid ± I_t·R_th with R_th = 5 kΩ and I_t = 15 µA for the trim, and a signed release DAC of 31 steps of I_t/16 either side of V_mid (D0..D4 the magnitude, DNEG the sign), switched onto VCTRL |
 | pll_vco | VDD VSS EN VCTRL B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches, 16 bands, quadrature from stages 0 and 2, tail from a threshold-difference reference and a follower V-to-I that hold the frequency over temperature |
 | pll_buf | VDD VSS IN OUT | inverter chain, one for each phase, 20 fF load |
-| pll_div | VDD VSS CLK N0..N4 FB | Chang-Wu 5-bit down-counter, end of count on 00010, one-bit reload register |
+| pll_div | VDD VSS CLK HOLD N0..N4 FB | Chang-Wu 5-bit down-counter, end of count on 00010, one-bit reload register; HOLD high keeps it loaded with FB low, through a two-stage synchronizer on CLK, and the first FB edge after HOLD falls comes N CLK edges after the first CLK edge that follows the fall |
 
 The counter is clocked by CLK0. CLK90, CLK180 and CLK270 each carry a dummy of
 the counter's clock input (two 2-fin inverters), so the four phases see equal
@@ -46,7 +46,7 @@ The loop parameters are given below at the typical corner and N = 16.
 | Reference, N, output | 250 MHz, 8 to 16, 2.0 to 4.0 GHz in 250 MHz steps |
 | Filter | R = 4 kΩ, C1 = 72 pF, C2 = 1.8 pF, each ±20% over corners |
 | Pump | code × 2.5 µA, code 1 to 31 |
-| Presets | V_mid = VDD/2, ± I_t·R_th = ± 75 mV |
+| Presets | V_mid = VDD/2, ± I_t·R_th = ± 75 mV for the trim; release DAC V_mid + d·I_t·R_th/16, d clamped to ±19 |
 | Open-loop crossover, target | 5.3 MHz (closed-loop bandwidth 8 MHz) |
 | Trim constant K | 2046 = 2·M·T_ref·(I_t/I_unit)·(R_th/R)·ω_c with M = 1024 |
 
@@ -350,22 +350,40 @@ mismatch (section 6.7) and with the UP and DN monitors on the PFD outputs.
 | Current change over V_mid ± 60 mV (%) | 1.34 | 1.44 | 1.30 | 5 |
 | Current change over the window (%) | 3.99 | 4.15 | 4.31 | 10 |
 | UP/DN mismatch at V_mid (%) | 0.39 | 0.76 | 0.93 | 5 |
-| Pump leakage onto VCTRL (nA) | 1.73 | 3.33 | 1.90 | 8 |
+| Pump leakage onto VCTRL, bench with its shunt (nA) | 2.75 | 3.28 | 3.11 | 8 |
+| Net DN charge of the 1st / 2nd / 5th cycle after the enable (% of settled) | 100.8 / 100.1 / 100.0 | 100.3 / 100.1 / 100.0 | 100.7 / 100.0 / 100.0 | |
+| Charge of the enable edge onto VCTRL (fC) | 0.009 | 0.022 | 0.006 | |
 | PFD reset pulse at zero error (ps) | 40.2 | 56.3 | 29.5 | |
-| Static offset of PFD and pump (ps) | 3.33 | 1.72 | 3.75 | |
+| Static offset of PFD and pump (ps) | 3.38 | 1.77 | 3.79 | |
 | V_lo / V_mid / V_hi (V) | 0.2732 / 0.3500 / 0.4253 | 0.2560 / 0.3325 / 0.4071 | 0.2897 / 0.3675 / 0.4437 | |
 | Preset step (mV) | 76.08 | 75.57 | 76.96 | 75 |
 | Preset residue after 512 cycles (mV) | 2.13 | 5.47 | 0.38 | 1 |
 | Preset switch leakage (nA) | 0.06 | 0.23 | 0.10 | 2 |
+| Release DAC step, fitted (mV) | 4.72 | 4.66 | 4.78 | 4.69 |
+| Release DAC level at -31 / +31 (V) | 0.2026 / 0.4933 | 0.1872 / 0.4725 | 0.2178 / 0.5126 | |
+| Release DAC settling to 1 mV, V_mid to ±31 (ns) | 2959 | 4217 | 1888 | 4096 |
+| Release DAC source / sink V_DS at ±31 (mV) | 170.5 / 167.8 | 154.6 / 151.7 | 187.3 / 183.3 | |
 | Bias current (µA) | 10.20 | 8.47 | 12.86 | |
 | Bias I·R drift, -40 to 125 °C (%) | 3.19 | 2.76 | 3.33 | ±10 |
 | Disabled bias leakage (nA) | 0.05 | 0.39 | 0.05 | 1 |
 
+The release DAC is monotonic at every corner, and its largest single step
+(30 to 31) is 5.8 to 12.7% short of the ideal because its sources lose headroom
+near the top of the window. The controller clamps the code to ±19, so the
+extreme steps are not used. From V_mid to ±31 the DAC takes 4.2 µs at ss to
+settle to 1 mV, just over the 1024-cycle release step, and about 1.7 mV can
+remain from V_hi to the far end at ss. The model carries the preset's settling
+in its lock time. Before the pump's bias was kept on while EN is low, the first
+cycle after the enable gave -35 to -61% of its settled DN charge, because the
+DN bias had been grounded (failure note on the pump's enable). The leakage with
+the bench's shunt rose because the bit source nodes are now parked on VCTRL
+while the pump is off; without the shunt the pump leaks 0.21 nA at tt and
+4.30 nA at ss.
+
 The preset does not settle to 1 mV in 512 reference cycles at tt and ss,
 because the filter's own 4 kΩ adds to R_th. The sequencer must give each preset
 1024 cycles, which the controller does. The pump bench's leakage carries the
-bench's 10 GΩ shunt on every inner node; without it the pump leaks 4.1 nA at ss
-of the 15 nA that the whole loop may put on VCTRL. The bias's I·R moves by 2.8
+bench's 10 GΩ shunt on every inner node. The bias's I·R moves by 2.8
 to 3.3% over temperature, slightly more than the 3% that the plan gives it. It
 moved 2.2 to 2.9% before the bias sinks were drawn four times larger for
 mismatch. The drift rows of section 6.5 carry this drift with the ring's.

@@ -53,8 +53,9 @@ RING_ON      = 60e-12       # ring enable in the core decks
 RING_LEAD    = 10e-9        # ring enable ahead of the first counted REF edge
 OPEN_STOP    = 15e-9        # open-loop runs
 OPEN_SETTLED = 8e-9         # ring frequency and counter delay read after this
-ALIGN_STOP   = 6e-9         # run that finds the first FB edge
-HOLD_RELEASE = 1e-9         # counter held from the operating point until then
+ALIGN_STOP   = 10e-9        # run that finds the first FB edge
+PUMP_ON      = 3e-9         # PFD and pump enabled once the held counter has cleared FB
+HOLD_RELEASE = 3.5e-9       # counter held from the operating point until then
 START_PHASE  = 4.5          # stand-in's ring cycles past its FB fall at time zero
 CYCLES       = 10
 CYCLE_OFFSET = 60e-12       # reference step that starts the counted cycles
@@ -198,19 +199,23 @@ def reference_source(first_edge, step_time, step_size):
 def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_step=MAX_STEP):
     """The whole core in its bench: supply, codes, reference, clock loads, VCTRL preset.
 
-    The PFD and pump are either off throughout (open-loop runs) or on from the
-    operating point, so no run depends on the enable, which the pump bench
-    measures on its own (enable_cycle1_pct). The counter is held from the
-    operating point until HOLD_RELEASE: with HOLD low its latches can solve
-    with FB high, and the PFD then starts with DN half on, which took 5 mV off
-    VCTRL at tt. A run that closes the loop takes its first FB edge from a run
-    of the same deck (first_feedback).
+    The counter's latches can solve at the operating point with FB high, and a
+    PFD enabled there starts with DN on, which took 5 to 6 mV off VCTRL at tt
+    and ff. The counter is therefore held from the operating point until
+    HOLD_RELEASE, and the PFD and pump, off throughout in the open-loop runs,
+    are enabled at PUMP_ON, after the held counter has cleared FB and before
+    its first edge. The pump gives its full charge from the first cycle after
+    its enable (the pump bench's enable_cycle1_pct). A run that closes the loop
+    takes its first FB edge from a run of the same deck (first_feedback).
     """
     names = ["B0", "B1", "B2", "B3", "T0", "T1", "T2", "T3", "T4", "N0", "N1", "N2", "N3", "N4"]
     levels = {name: codes[name] for name in names}
-    levels |= {"EN_BIAS": 1, "EN_PUMP": int(pump_on), "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0}
-    levels |= RELEASE_DAC_OFF
+    levels |= {"EN_BIAS": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0} | RELEASE_DAC_OFF
+    if not pump_on:
+        levels["EN_PUMP"] = 0
     lines = [core_text(), stand_in_include()] + supplies(levels)
+    if pump_on:
+        lines.append(f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(PUMP_ON)}")
     lines += [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         f"Bhold hold 0 V = v(vdd)*(1 - {smooth_step(HOLD_RELEASE)})",
@@ -326,7 +331,7 @@ def aligned_reference(feedback_edge, ref_delay):
 
 
 def first_feedback(codes, vctrl, node, folder):
-    """First FB edge of the core with the pump on from the operating point and no reference."""
+    """First FB edge of the core with the pump enabled as in the closed-loop runs and no reference."""
     body = core_deck(codes, reference_source(1.0, 1.0, 0.0), vctrl, node, ALIGN_STOP, pump_on=True)
     waves, _ = spice.run_waves(body, "align", ["v(fb)"], folder)
     feedback = edge_times(waves, "v(fb)")

@@ -636,9 +636,11 @@ corner allowed. The bench therefore uses the two-run form:
   (start_error_ps) and fails when it passes 10 ps. The run takes a 100 ps
   reference phase step at 100 ns and runs to 500 ns. Lock error, static offset
   and the reference spur come from this run.
-- Ten reference cycles then run with every block on transistors, with the
-  PFD and pump on from the operating point. A 6 ns run of the same deck gives
-  the first FB edge, the reference is aligned to it at the PFD, and the
+- Ten reference cycles then run with every block on transistors. The counter
+  is held from the operating point until 3.5 ns and the PFD and pump are
+  enabled at 3 ns, once the held counter has cleared FB. A 10 ns run of the
+  same deck gives the first FB edge, the reference is aligned to it at the
+  PFD, and the
   reference steps 60 ps late at the first REF edge at least 10 ns after the
   ring's enable, once the ring's start has passed. The cycles show the count
   (CLK0 edges in each FB period), the sign of the correction (VCTRL falls while
@@ -649,9 +651,9 @@ corner allowed. The bench therefore uses the two-run form:
   run's VCTRL, filter node, FB phase and REF edge, and cycles_agreement_pct is
   the largest difference of the phase error at each REF edge, model against
   transistors, as a share of the 60 ps start. The bench fails above 20%.
-  The counter is held from the operating point until 1 ns, because with
-  HOLD low its latches can solve with FB high and the PFD then starts with DN
-  half on. The pump's own enable is measured by the pump bench.
+  The counter's latches can solve at the operating point with FB high, and a
+  PFD enabled there starts with DN on, so neither is allowed at the operating
+  point. The pump's own enable is measured by the pump bench.
 - After the settling run the model (section 5) is started from the run's
   state half a reference period before the step: the same band and code, the
   run's VCTRL and filter node, the stand-in's tuning curve and the FB phase of

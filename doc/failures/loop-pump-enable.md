@@ -70,5 +70,11 @@ of the first cycles after the enable.
 With the counter's HOLD synchronizer the counter's latches solved at the
 operating point with FB high when HOLD was low, and the PFD started with DN
 half on: VCTRL fell 5 mV in the first 0.7 ns, the ring ran 0.4% slow, and the
-first counted error read -31 ps (loop bench at tt, schematic). Every core deck
-now holds the counter from the operating point until 1 ns.
+first counted error read -31 ps (loop bench at tt, schematic). Holding the
+counter from the operating point mended tt, but at ff the held counter's latches
+still solved with FB high, and the clean-clone sign-off run's cycles at ff and
+at ss with doubled wires started at -35 and -48 ps with VCTRL 6 mV low, which
+failed the correction-sign check. Every core deck now holds the counter until
+3.5 ns and enables the PFD and pump at 3 ns, after the held counter has pulled
+FB low (by 1 ns at ss and ff) and before its first edge (about 7.6 ns). With the
+pump's bias kept on while disabled, the enable costs no charge.

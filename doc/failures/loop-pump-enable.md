@@ -78,3 +78,8 @@ failed the correction-sign check. Every core deck now holds the counter until
 3.5 ns and enables the PFD and pump at 3 ns, after the held counter has pulled
 FB low (by 1 ns at ss and ff) and before its first edge (about 7.6 ns). With the
 pump's bias kept on while disabled, the enable costs no charge.
+
+Holding the counter to 3.5 ns moved its first FB edge to about 7.8 ns, and the
+open-loop runs, which stopped at 15 ns and read the counter after 8 ns, then
+saw one FB edge instead of two and stopped the bench at tt (clean-clone run of
+fdb26e7). They now run to 19 ns.

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON   := build/venv/bin/python
-CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_vco pll_buf pll_div
+CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_tail pll_vco pll_buf pll_div
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 

@@ -66,7 +66,7 @@ SHUNT = spice.OPTIONS
 # The loop bench runs the preset only off or at its trim levels, so the release DAC stays at code 0.
 RELEASE_DAC_OFF = {name: 0 for name in ("D0", "D1", "D2", "D3", "D4", "DNEG")}
 
-CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_vco", "pll_buf", "pll_div"]
+CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_tail", "pll_vco", "pll_buf", "pll_div"]
 
 
 class LoopError(RuntimeError):
@@ -220,7 +220,7 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         f"Bhold hold 0 V = v(vdd)*(1 - {smooth_step(HOLD_RELEASE)})",
         reference,
-        "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold"
+        "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold 0"
         " b0 b1 b2 b3 t0 t1 t2 t3 t4"
         " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb up_mon dn_mon pll_core",
     ]
@@ -283,7 +283,9 @@ def ring_frequency(band, vctrl, folder, tag):
     lines = [stand_in_include()] + supplies(codes) + [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         f"Vctrl vctrl 0 {vctrl:.6f}",
-        f"xvco vdd 0 en_vco vctrl b0 b1 b2 b3 ph0 ph90 ph180 ph270 {cell('pll_vco')}",
+        f"xtail vdd 0 en_vco 0 vctrl vgm {cell('pll_tail')}",
+        f"xvco vdd 0 en_vco vgm b0 b1 b2 b3 ph0 ph90 ph180 ph270 {cell('pll_vco')}",
+        "Cwire_vgm vgm 0 {0.15f*wire_scale}",
     ]
     for phase in ("0", "90", "180", "270"):
         lines += [f"xbuf{phase} vdd 0 ph{phase} clk{phase} {cell('pll_buf')}",

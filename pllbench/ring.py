@@ -248,13 +248,14 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
     lines += [
         "",
         "* ring, buffers and their loads",
-        "xvco vddr 0 EN VCTRL B0 B1 B2 B3 PH0 PH90 PH180 PH270 pll_vco",
+        "xtail vddr 0 EN 0 VCTRL VGM pll_tail",
+        "xvco vddr 0 EN VGM B0 B1 B2 B3 PH0 PH90 PH180 PH270 pll_vco",
     ]
     for phase in ("0", "90", "180", "270"):
         lines += [f"xbuf{phase} vddb 0 PH{phase} CK{phase} pll_buf",
                   f"Cload{phase} CK{phase} 0 {{{PHASE_LOAD}+{CLOCK_LOAD}+0.15f*wire_scale}}"]
     lines += ["", "* wire loads of the nets placed here"]
-    for net in ("VCTRL", "vcs", "EN", "en1", "B0", "B1", "B2", "B3", "PH0", "PH90", "PH180", "PH270"):
+    for net in ("VCTRL", "VGM", "vcs", "EN", "en1", "B0", "B1", "B2", "B3", "PH0", "PH90", "PH180", "PH270"):
         lines.append(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}")
     state = " ".join(f"v({node})={volts:.4f}" for node, volts in latched.items())
     lines += [

@@ -6,7 +6,8 @@
 * dummy of the counter's clock input so that all four see the same load. UP and
 * DN leave buffered for the controller's phase check on the falling REF edge.
 * The release DAC code (D0 to D4, DNEG) sets the preset between the trim levels,
-* and HOLD keeps the counter loaded through the release.
+* and HOLD keeps the counter loaded through the release. BYP shorts the
+* resistor of the ring tail's slow filter through the start.
 
 * counter clock input dummy: the counter's two input clock inverters
 .subckt pll_div_clock_dummy VDD VSS CLK
@@ -22,7 +23,7 @@ Cwire_third  third  VSS {0.15f*wire_scale}
 .ends pll_div_clock_dummy
 
 .subckt pll_core VDD VSS REF EN_BIAS EN_VCO EN_PUMP EN_PRESET SEL_LO SEL_HI
-+ D0 D1 D2 D3 D4 DNEG HOLD
++ D0 D1 D2 D3 D4 DNEG HOLD BYP
 + B0 B1 B2 B3 T0 T1 T2 T3 T4 N0 N1 N2 N3 N4
 + CLK0 CLK90 CLK180 CLK270 FB UP_MON DN_MON
 
@@ -37,7 +38,8 @@ xlf      vctrl VSS                                              pll_lf
 xpreset  VDD VSS ibn_pre EN_PRESET SEL_LO SEL_HI D0 D1 D2 D3 D4 DNEG vctrl pll_preset
 
 * oscillator and phase buffers
-xvco     VDD VSS EN_VCO vctrl B0 B1 B2 B3 ph0 ph90 ph180 ph270  pll_vco
+xtail    VDD VSS EN_VCO BYP vctrl vgm                          pll_tail
+xvco     VDD VSS EN_VCO vgm B0 B1 B2 B3 ph0 ph90 ph180 ph270    pll_vco
 xbuf0    VDD VSS ph0   CLK0                                     pll_buf
 xbuf90   VDD VSS ph90  CLK90                                    pll_buf
 xbuf180  VDD VSS ph180 CLK180                                   pll_buf
@@ -62,6 +64,7 @@ Cwire_upb    upb    VSS {0.15f*wire_scale}
 Cwire_dn     dn     VSS {0.15f*wire_scale}
 Cwire_dnb    dnb    VSS {0.15f*wire_scale}
 Cwire_vctrl  vctrl  VSS {0.15f*wire_scale}
+Cwire_vgm    vgm    VSS {0.15f*wire_scale}
 Cwire_ibn_cp ibn_cp VSS {0.15f*wire_scale}
 Cwire_ibn_pr ibn_pre VSS {0.15f*wire_scale}
 Cwire_ph0    ph0    VSS {0.15f*wire_scale}

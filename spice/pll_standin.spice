@@ -4,12 +4,17 @@
 * Development bench only. Each stand-in has its cell's ports and the name
 * beh_CELL, so the loop deck swaps one block at a time by renaming instances.
 
-* ring: phase integrator, four square phases
-.subckt beh_pll_vco VDD VSS EN VCTRL B0 B1 B2 B3 PH0 PH90 PH180 PH270 f0=4e9 kvco=4e9 v0=0.35
+* tail: hands VCTRL on to the stand-in ring as its control
+.subckt beh_pll_tail VDD VSS EN BYP VCTRL VGM
+Vpass VGM VCTRL 0
+.ends beh_pll_tail
+
+* ring: phase integrator, four square phases, controlled through VGM
+.subckt beh_pll_vco VDD VSS EN VGM B0 B1 B2 B3 PH0 PH90 PH180 PH270 f0=4e9 kvco=4e9 v0=0.35
 Cphase phase VSS 1
 Rphase phase VSS 1e15
 * The phase integrates from zero because the source is off during the operating point.
-Bfreq VSS phase I = (v(EN) > 0.5*v(VDD) && time > 0) ? f0 + kvco*(v(VCTRL) - v0) : 0
+Bfreq VSS phase I = (v(EN) > 0.5*v(VDD) && time > 0) ? f0 + kvco*(v(VGM) - v0) : 0
 B0    PH0   VSS V = v(VDD)*(0.5 + 0.5*tanh(8*sin(2*pi*v(phase))))
 B90   PH90  VSS V = v(VDD)*(0.5 + 0.5*tanh(8*sin(2*pi*(v(phase) - 0.25))))
 B180  PH180 VSS V = v(VDD)*(0.5 - 0.5*tanh(8*sin(2*pi*v(phase))))

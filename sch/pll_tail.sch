@@ -10,123 +10,175 @@ C {ipin.sym} -800 -660 0 0 {name=p3 lab=EN}
 C {ipin.sym} -800 -640 0 0 {name=p4 lab=BYP}
 C {ipin.sym} -800 -620 0 0 {name=p5 lab=VCTRL}
 C {iopin.sym} -800 -600 0 0 {name=p6 lab=VGM}
-T {Tail current: a threshold-difference reference and a follower V-to-I, summed in one diode and mirrored into the tail} 0 -1480 0 0 0.3 0.3 {}
-T {At a fixed tail current the ring slows by 8 to 17% from -40 to 125 C, because its devices run above their zero-temperature-coefficient point. The follower's Vgs falls by about 50 mV over that range, which adds the tail current that cancels it.} 0 -1440 0 0 0.2 0.2 {}
-T {Both parts are set by resistors and threshold differences, so the tail current does not follow VDD; the frequency moves with VDD only through VDD/2, where the loop is trimmed.} 0 -1410 0 0 0.2 0.2 {}
-T {The reference and the follower stay on with EN low (about 35 uA), so that the tail is up within a nanosecond of EN. EN only closes NSW and releases ND.} 0 -1380 0 0 0.2 0.2 {}
-T {Flicker noise: every always-on device of the reference and the V-to-I is 80n to 500n long; the tail and its diode stay at 40n, twice the minimum, since at 80n the tail would hang 1040 fins on VGM.} 0 -1350 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 -1200 0 0 {name=NBP1 model=pmos_lvt l=500n nfin=32}
-C {lab_pin.sym} 420 -1230 0 0 {name=lt1 lab=VDD}
-C {lab_pin.sym} 380 -1200 0 0 {name=lt2 lab=PB}
-C {lab_pin.sym} 420 -1170 0 0 {name=lt3 lab=NA}
-C {lab_pin.sym} 420 -1200 0 0 {name=lt4 lab=VDD}
-T {reference mirror, equal to NBP2} 470 -1210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 -1200 0 0 {name=NBP2 model=pmos_lvt l=500n nfin=32}
-C {lab_pin.sym} 20 -1230 0 0 {name=lt5 lab=VDD}
-C {lab_pin.sym} -20 -1200 0 0 {name=lt6 lab=PB}
-C {lab_pin.sym} 20 -1170 0 0 {name=lt7 lab=PB}
-C {lab_pin.sym} 20 -1200 0 0 {name=lt8 lab=VDD}
-T {reference mirror diode, 32 fins at 500n as in the bias cell} 70 -1210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 -1200 0 0 {name=NBP3 model=pmos_lvt l=500n nfin=64}
-C {lab_pin.sym} 820 -1230 0 0 {name=lt9 lab=VDD}
-C {lab_pin.sym} 780 -1200 0 0 {name=lt10 lab=PB}
-C {lab_pin.sym} 820 -1170 0 0 {name=lt11 lab=NDS}
-C {lab_pin.sym} 820 -1200 0 0 {name=lt12 lab=VDD}
-T {fixed part: twice the reference, 20 uA} 870 -1210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 -950 0 0 {name=NC1 model=nmos_slvt l=80n nfin=16}
-C {lab_pin.sym} 1220 -980 0 0 {name=lt13 lab=PD}
-C {lab_pin.sym} 1180 -950 0 0 {name=lt14 lab=VCTRL}
-C {lab_pin.sym} 1220 -920 0 0 {name=lt15 lab=XC}
-C {lab_pin.sym} 1220 -950 0 0 {name=lt16 lab=VSS}
-T {follower: (VCTRL - Vgs)/RC, VCTRL sees one gate; 16 fins put Vgs near 0.2 V, whose fall when hot sets the compensation} 1270 -960 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 -1200 0 0 {name=NCP1 model=pmos_slvt l=80n nfin=96}
-C {lab_pin.sym} 1220 -1230 0 0 {name=lt17 lab=VDD}
-C {lab_pin.sym} 1180 -1200 0 0 {name=lt18 lab=PD}
-C {lab_pin.sym} 1220 -1170 0 0 {name=lt19 lab=PD}
-C {lab_pin.sym} 1220 -1200 0 0 {name=lt20 lab=VDD}
-T {V-to-I diode: slvt at 96 fins holds PD within 0.2 V of VDD, so NC1 stays saturated at the top of the window at 0.665 V} 1270 -1210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 -1200 0 0 {name=NCP2 model=pmos_slvt l=80n nfin=96}
-C {lab_pin.sym} 1620 -1230 0 0 {name=lt21 lab=VDD}
-C {lab_pin.sym} 1580 -1200 0 0 {name=lt22 lab=PD}
-C {lab_pin.sym} 1620 -1170 0 0 {name=lt23 lab=NDS}
-C {lab_pin.sym} 1620 -1200 0 0 {name=lt24 lab=VDD}
-T {copy of the V-to-I current, 1:1} 1670 -1210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2000 -1200 0 0 {name=NSW model=pmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 2020 -1230 0 0 {name=lt25 lab=NDS}
-C {lab_pin.sym} 1980 -1200 0 0 {name=lt26 lab=ENB}
-C {lab_pin.sym} 2020 -1170 0 0 {name=lt27 lab=ND}
-C {lab_pin.sym} 2020 -1200 0 0 {name=lt28 lab=VDD}
-T {EN low: opens the sum, and the two mirror outputs rest at VDD with no current} 2070 -1210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2400 -1200 0 0 {name=NBS1 model=pmos_rvt l=200n nfin=1}
-C {lab_pin.sym} 2420 -1230 0 0 {name=lt29 lab=VDD}
-C {lab_pin.sym} 2380 -1200 0 0 {name=lt30 lab=VSS}
-C {lab_pin.sym} 2420 -1170 0 0 {name=lt31 lab=SU}
-C {lab_pin.sym} 2420 -1200 0 0 {name=lt32 lab=VDD}
-T {start-up pull-up, under 0.5 uA, loses to NBS2 once NA passes about 0.2 V} 2470 -1210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 -950 0 0 {name=NBN1 model=nmos_rvt l=100n nfin=20}
-C {lab_pin.sym} 20 -980 0 0 {name=lt33 lab=NA}
-C {lab_pin.sym} -20 -950 0 0 {name=lt34 lab=NA}
-C {lab_pin.sym} 20 -920 0 0 {name=lt35 lab=VSS}
-C {lab_pin.sym} 20 -950 0 0 {name=lt36 lab=VSS}
-T {rvt diode; 20 against 16 fins as in the bias cell} 70 -960 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 -950 0 0 {name=NBN2 model=nmos_slvt l=100n nfin=16}
-C {lab_pin.sym} 420 -980 0 0 {name=lt37 lab=PB}
-C {lab_pin.sym} 380 -950 0 0 {name=lt38 lab=NA}
-C {lab_pin.sym} 420 -920 0 0 {name=lt39 lab=NR}
-C {lab_pin.sym} 420 -950 0 0 {name=lt40 lab=VSS}
-T {slvt: I*RB = Vgs(rvt) - Vgs(slvt), 10 uA and flat in temperature} 470 -960 0 0 0.2 0.2 {}
-C {sym/res.sym} 800 -950 0 0 {name=RB value="\{11.9k*res_scale\}"}
-C {lab_pin.sym} 800 -980 0 0 {name=lt41 lab=NR}
-C {lab_pin.sym} 800 -920 0 0 {name=lt42 lab=VSS}
-T {sets 10 uA from the rvt-slvt threshold step} 840 -910 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 -950 0 0 {name=RC value="\{8.5k*res_scale\}"}
-C {lab_pin.sym} 1600 -980 0 0 {name=lt43 lab=XC}
-C {lab_pin.sym} 1600 -920 0 0 {name=lt44 lab=VSS}
-T {V-to-I gain: 2.2 /V on the tail current at VDD/2, with NDIR} 1640 -910 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2000 -950 0 0 {name=NBS2 model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 2020 -980 0 0 {name=lt45 lab=SU}
-C {lab_pin.sym} 1980 -950 0 0 {name=lt46 lab=NA}
-C {lab_pin.sym} 2020 -920 0 0 {name=lt47 lab=VSS}
-C {lab_pin.sym} 2020 -950 0 0 {name=lt48 lab=VSS}
-T {start-up sense on NA} 2070 -960 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2400 -950 0 0 {name=NBK model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 2420 -980 0 0 {name=lt49 lab=PB}
-C {lab_pin.sym} 2380 -950 0 0 {name=lt50 lab=SU}
-C {lab_pin.sym} 2420 -920 0 0 {name=lt51 lab=NA}
-C {lab_pin.sym} 2420 -950 0 0 {name=lt52 lab=VSS}
-T {kick: PB down, NA up while SU is high} 2470 -960 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 -700 0 0 {name=NTD model=nmos_lvt l=40n nfin=10}
-C {lab_pin.sym} 20 -730 0 0 {name=lt53 lab=ND}
-C {lab_pin.sym} -20 -700 0 0 {name=lt54 lab=ND}
-C {lab_pin.sym} 20 -670 0 0 {name=lt55 lab=VSS}
-C {lab_pin.sym} 20 -700 0 0 {name=lt56 lab=VSS}
-T {tail diode, 1:65 to NT} 70 -710 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 -700 0 0 {name=NTK model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 420 -730 0 0 {name=lt57 lab=ND}
-C {lab_pin.sym} 380 -700 0 0 {name=lt58 lab=ENB}
-C {lab_pin.sym} 420 -670 0 0 {name=lt59 lab=VSS}
-C {lab_pin.sym} 420 -700 0 0 {name=lt60 lab=VSS}
-T {EN low: ND to VSS, so the tail is off} 470 -710 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 800 -700 0 0 {name=NT model=nmos_lvt l=40n nfin=650}
-C {lab_pin.sym} 820 -730 0 0 {name=lt61 lab=VGM}
-C {lab_pin.sym} 780 -700 0 0 {name=lt62 lab=ND}
-C {lab_pin.sym} 820 -670 0 0 {name=lt63 lab=VSS}
-C {lab_pin.sym} 820 -700 0 0 {name=lt64 lab=VSS}
-T {tail, 650 fins: about 1.8 mA at VDD/2 at ss, 125 C, where VGM keeps 0.19 V for the top of the window} 870 -710 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 -700 0 0 {name=NDIR model=nmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 1220 -730 0 0 {name=lt65 lab=VGM}
-C {lab_pin.sym} 1180 -700 0 0 {name=lt66 lab=VCTRL}
-C {lab_pin.sym} 1220 -670 0 0 {name=lt67 lab=VSS}
-C {lab_pin.sym} 1220 -700 0 0 {name=lt68 lab=VSS}
-T {direct control part, 40 fins: its square-law rise keeps the top of the window as wide as the bottom at 125 C} 1270 -710 0 0 0.2 0.2 {}
-T {Enable} 0 -420 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 -300 0 0 {name=NE1 model=pmos_lvt l=40n nfin=12}
-C {lab_pin.sym} 20 -330 0 0 {name=le1 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=le2 lab=EN}
-C {lab_pin.sym} 20 -270 0 0 {name=le3 lab=ENB}
-C {lab_pin.sym} 20 -300 0 0 {name=le4 lab=VDD}
-C {sym/nfet.sym} 0 -180 0 0 {name=NE2 model=nmos_lvt l=40n nfin=10}
-C {lab_pin.sym} 20 -210 0 0 {name=le5 lab=ENB}
-C {lab_pin.sym} -20 -180 0 0 {name=le6 lab=EN}
-C {lab_pin.sym} 20 -150 0 0 {name=le7 lab=VSS}
-C {lab_pin.sym} 20 -180 0 0 {name=le8 lab=VSS}
+T {Ring tail: a slow part filtered below 100 kHz and a fast resistor-set V-to-I, both sinking from VGM} 0 -1900 0 0 0.3 0.3 {}
+T {The slow part sets the frequency at VDD/2 and takes nothing from VCTRL. Its noise above the filter corner is that of RF and NT alone.} 0 -1860 0 0 0.2 0.2 {}
+T {The fast part copies (VCTRL - Vgs)/RV into VGM at 1:4 with no filter, so the loop sees all of the ring's gain. The fall of NV1's Vgs when hot raises its current by about as much as the ring needs at VDD/2, so the slow part is left nearly flat.} 0 -1830 0 0 0.2 0.2 {}
+T {Reference and slow mirror stay on with EN low, so CF is charged before EN rises; the ring itself draws no current in its stopped state.} 0 -1800 0 0 0.2 0.2 {}
+T {Reference: threshold difference over RR, 10 uA at tt} 0 -1700 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 0 -1600 0 0 {name=NR1 model=pmos_lvt l=500n nfin=32}
+C {lab_pin.sym} 20 -1630 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -1600 0 0 {name=l2 lab=PB}
+C {lab_pin.sym} 20 -1570 0 0 {name=l3 lab=NA}
+C {lab_pin.sym} 20 -1600 0 0 {name=l4 lab=VDD}
+T {reference mirror, equal to NR2} 70 -1610 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 -1600 0 0 {name=NR2 model=pmos_lvt l=500n nfin=32}
+C {lab_pin.sym} 420 -1630 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 380 -1600 0 0 {name=l6 lab=PB}
+C {lab_pin.sym} 420 -1570 0 0 {name=l7 lab=PB}
+C {lab_pin.sym} 420 -1600 0 0 {name=l8 lab=VDD}
+T {mirror diode, 32 fins at 500n for low flicker noise} 470 -1610 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 -1600 0 0 {name=NR3 model=nmos_rvt l=100n nfin=20}
+C {lab_pin.sym} 820 -1630 0 0 {name=l9 lab=NA}
+C {lab_pin.sym} 780 -1600 0 0 {name=l10 lab=NA}
+C {lab_pin.sym} 820 -1570 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 820 -1600 0 0 {name=l12 lab=VSS}
+T {rvt diode, 20 against 16 fins as in the bias cell} 870 -1610 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 -1600 0 0 {name=NR4 model=nmos_slvt l=100n nfin=5}
+C {lab_pin.sym} 1220 -1630 0 0 {name=l13 lab=PB}
+C {lab_pin.sym} 1180 -1600 0 0 {name=l14 lab=NA}
+C {lab_pin.sym} 1220 -1570 0 0 {name=l15 lab=NR}
+C {lab_pin.sym} 1220 -1600 0 0 {name=l16 lab=VSS}
+T {slvt at 5 fins against 20: the threshold step less a PTAT term, so the slow current falls by about a fifth from -40 to 125 C and offsets NV1's rise} 1270 -1610 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 -1600 0 0 {name=RR value="\{7.6k*res_scale\}"}
+C {lab_pin.sym} 1600 -1630 0 0 {name=l17 lab=NR}
+C {lab_pin.sym} 1600 -1570 0 0 {name=l18 lab=VSS}
+T {sets 10 uA at tt, 25 C} 1640 -1560 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 -1600 0 0 {name=NR5 model=pmos_rvt l=200n nfin=1}
+C {lab_pin.sym} 2020 -1630 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 1980 -1600 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 2020 -1570 0 0 {name=l21 lab=SU}
+C {lab_pin.sym} 2020 -1600 0 0 {name=l22 lab=VDD}
+T {start-up pull-up, under 0.5 uA} 2070 -1610 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2400 -1600 0 0 {name=NR6 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 -1630 0 0 {name=l23 lab=SU}
+C {lab_pin.sym} 2380 -1600 0 0 {name=l24 lab=NA}
+C {lab_pin.sym} 2420 -1570 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 2420 -1600 0 0 {name=l26 lab=VSS}
+T {start-up sense on NA} 2470 -1610 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2800 -1600 0 0 {name=NR7 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2820 -1630 0 0 {name=l27 lab=PB}
+C {lab_pin.sym} 2780 -1600 0 0 {name=l28 lab=SU}
+C {lab_pin.sym} 2820 -1570 0 0 {name=l29 lab=NA}
+C {lab_pin.sym} 2820 -1600 0 0 {name=l30 lab=VSS}
+T {kick: PB down, NA up while SU is high} 2870 -1610 0 0 0.2 0.2 {}
+T {Slow part: mirror, filter with its bypass, and NT} 0 -1400 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 0 -1300 0 0 {name=NS1 model=pmos_lvt l=500n nfin=52}
+C {lab_pin.sym} 20 -1330 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} -20 -1300 0 0 {name=l32 lab=PB}
+C {lab_pin.sym} 20 -1270 0 0 {name=l33 lab=ND}
+C {lab_pin.sym} 20 -1300 0 0 {name=l34 lab=VDD}
+T {52 fins: 1.6 times the reference into NS2, so NT carries about 1.05 mA at tt} 70 -1310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 -1300 0 0 {name=NS2 model=nmos_lvt l=40n nfin=10}
+C {lab_pin.sym} 420 -1330 0 0 {name=l35 lab=ND}
+C {lab_pin.sym} 380 -1300 0 0 {name=l36 lab=ND}
+C {lab_pin.sym} 420 -1270 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 420 -1300 0 0 {name=l38 lab=VSS}
+T {diode, 1:65 to NT at the same length} 470 -1310 0 0 0.2 0.2 {}
+C {sym/res.sym} 800 -1300 0 0 {name=RF value="\{25k*res_scale\}"}
+C {lab_pin.sym} 800 -1330 0 0 {name=l39 lab=ND}
+C {lab_pin.sym} 800 -1270 0 0 {name=l40 lab=NG}
+T {with CF a corner of 64 kHz, 100 kHz at R and C times 0.8; its noise on NG stays under 2 nV/rtHz at 1 MHz} 840 -1260 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1200 -1300 0 0 {name=CF value="\{100p*cap_scale\}"}
+C {lab_pin.sym} 1200 -1330 0 0 {name=l41 lab=NG}
+C {lab_pin.sym} 1200 -1270 0 0 {name=l42 lab=VSS}
+T {filter capacitor, returned to VSS beside NT} 1240 -1260 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1600 -1300 0 0 {name=NF1 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1620 -1330 0 0 {name=l43 lab=ND}
+C {lab_pin.sym} 1580 -1300 0 0 {name=l44 lab=BYP}
+C {lab_pin.sym} 1620 -1270 0 0 {name=l45 lab=NG}
+C {lab_pin.sym} 1620 -1300 0 0 {name=l46 lab=VSS}
+T {bypass while BYP is high, about 1 kOhm against RF} 1670 -1310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 -1300 0 0 {name=NF2 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2020 -1330 0 0 {name=l47 lab=NG}
+C {lab_pin.sym} 1980 -1300 0 0 {name=l48 lab=BYPB}
+C {lab_pin.sym} 2020 -1270 0 0 {name=l49 lab=ND}
+C {lab_pin.sym} 2020 -1300 0 0 {name=l50 lab=VDD}
+T {PMOS half of the same switch} 2070 -1310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2400 -1300 0 0 {name=NF3 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2420 -1330 0 0 {name=l51 lab=ND}
+C {lab_pin.sym} 2380 -1300 0 0 {name=l52 lab=ENB}
+C {lab_pin.sym} 2420 -1270 0 0 {name=l53 lab=NG}
+C {lab_pin.sym} 2420 -1300 0 0 {name=l54 lab=VSS}
+T {bypass while EN is low, in parallel, so no series node floats} 2470 -1310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2800 -1300 0 0 {name=NF4 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2820 -1330 0 0 {name=l55 lab=NG}
+C {lab_pin.sym} 2780 -1300 0 0 {name=l56 lab=EN}
+C {lab_pin.sym} 2820 -1270 0 0 {name=l57 lab=ND}
+C {lab_pin.sym} 2820 -1300 0 0 {name=l58 lab=VDD}
+T {PMOS half of the EN switch} 2870 -1310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3200 -1300 0 0 {name=NT model=nmos_lvt l=40n nfin=650}
+C {lab_pin.sym} 3220 -1330 0 0 {name=l59 lab=VGM}
+C {lab_pin.sym} 3180 -1300 0 0 {name=l60 lab=NG}
+C {lab_pin.sym} 3220 -1270 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 3220 -1300 0 0 {name=l62 lab=VSS}
+T {slow tail, 650 fins: saturated with VGM at 0.19 V at ss, 125 C} 3270 -1310 0 0 0.2 0.2 {}
+T {Fast part: (VCTRL - Vgs)/RV, copied 1:4 into VGM} 0 -1100 0 0 0.3 0.3 {}
+C {sym/nfet.sym} 0 -1000 0 0 {name=NV1 model=nmos_slvt l=40n nfin=512}
+C {lab_pin.sym} 20 -1030 0 0 {name=l63 lab=PV}
+C {lab_pin.sym} -20 -1000 0 0 {name=l64 lab=VCTRL}
+C {lab_pin.sym} 20 -970 0 0 {name=l65 lab=XS}
+C {lab_pin.sym} 20 -1000 0 0 {name=l66 lab=VSS}
+T {512 slvt fins keep Vgs near 0.2 V, so the input still conducts at 0.2 V at ss, -40 C, and 1/gm stays under a third of RV at VDD/2} 70 -1010 0 0 0.2 0.2 {}
+C {sym/res.sym} 400 -1000 0 0 {name=RV value="\{450*res_scale\}"}
+C {lab_pin.sym} 400 -1030 0 0 {name=l67 lab=XS}
+C {lab_pin.sym} 400 -970 0 0 {name=l68 lab=VSS}
+T {sets the slope: about 7 mA/V on the tail at VDD/2 with the 1:4 copy, for a half-window reach above the band step at ss} 440 -960 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 -1000 0 0 {name=NV2 model=pmos_lvt l=40n nfin=384}
+C {lab_pin.sym} 820 -1030 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 780 -1000 0 0 {name=l70 lab=ENB}
+C {lab_pin.sym} 820 -970 0 0 {name=l71 lab=PS}
+C {lab_pin.sym} 820 -1000 0 0 {name=l72 lab=VDD}
+T {enable: turns both mirror branches off with EN low; 384 fins at full gate drive drop about 5 mV} 870 -1010 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2800 -1000 0 0 {name=NV7 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2820 -1030 0 0 {name=l73 lab=PS}
+C {lab_pin.sym} 2780 -1000 0 0 {name=l74 lab=ENB}
+C {lab_pin.sym} 2820 -970 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 2820 -1000 0 0 {name=l76 lab=VSS}
+T {EN low: holds PS at VSS, which would float between the off switch and the mirror at -40 C} 2870 -1010 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 -1000 0 0 {name=NV3 model=pmos_slvt l=40n nfin=192}
+C {lab_pin.sym} 1220 -1030 0 0 {name=l77 lab=PS}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l78 lab=PV}
+C {lab_pin.sym} 1220 -970 0 0 {name=l79 lab=PV}
+C {lab_pin.sym} 1220 -1000 0 0 {name=l80 lab=VDD}
+T {diode: slvt at 192 fins holds PV high enough for NV1 at the top of the window} 1270 -1010 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 -1000 0 0 {name=NV4 model=pmos_slvt l=40n nfin=192}
+C {lab_pin.sym} 1620 -1030 0 0 {name=l81 lab=PS}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l82 lab=PV}
+C {lab_pin.sym} 1620 -970 0 0 {name=l83 lab=NN}
+C {lab_pin.sym} 1620 -1000 0 0 {name=l84 lab=VDD}
+T {copy, 1:1} 1670 -1010 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 -1000 0 0 {name=NV5 model=nmos_lvt l=40n nfin=160}
+C {lab_pin.sym} 2020 -1030 0 0 {name=l85 lab=NN}
+C {lab_pin.sym} 1980 -1000 0 0 {name=l86 lab=NN}
+C {lab_pin.sym} 2020 -970 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 2020 -1000 0 0 {name=l88 lab=VSS}
+T {diode, 1:4 to NV6} 2070 -1010 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2400 -1000 0 0 {name=NV6 model=nmos_lvt l=40n nfin=640}
+C {lab_pin.sym} 2420 -1030 0 0 {name=l89 lab=VGM}
+C {lab_pin.sym} 2380 -1000 0 0 {name=l90 lab=NN}
+C {lab_pin.sym} 2420 -970 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 2420 -1000 0 0 {name=l92 lab=VSS}
+T {fast tail, 640 fins: under 2 uA a fin, saturated with VGM at 0.19 V} 2470 -1010 0 0 0.2 0.2 {}
+T {Enable} 0 -800 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 0 -700 0 0 {name=NE1 model=pmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 20 -730 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} -20 -700 0 0 {name=l94 lab=EN}
+C {lab_pin.sym} 20 -670 0 0 {name=l95 lab=ENB}
+C {lab_pin.sym} 20 -700 0 0 {name=l96 lab=VDD}
+T {drives NV2 (384 fins) and the EN bypass} 70 -710 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 -700 0 0 {name=NE2 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 420 -730 0 0 {name=l97 lab=ENB}
+C {lab_pin.sym} 380 -700 0 0 {name=l98 lab=EN}
+C {lab_pin.sym} 420 -670 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 420 -700 0 0 {name=l100 lab=VSS}
+C {sym/pfet.sym} 800 -700 0 0 {name=NE3 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 820 -730 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 780 -700 0 0 {name=l102 lab=BYP}
+C {lab_pin.sym} 820 -670 0 0 {name=l103 lab=BYPB}
+C {lab_pin.sym} 820 -700 0 0 {name=l104 lab=VDD}
+T {BYP complement for NF2} 870 -710 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 -700 0 0 {name=NE4 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 1220 -730 0 0 {name=l105 lab=BYPB}
+C {lab_pin.sym} 1180 -700 0 0 {name=l106 lab=BYP}
+C {lab_pin.sym} 1220 -670 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1220 -700 0 0 {name=l108 lab=VSS}

@@ -35,6 +35,7 @@ MEASURE_CYCLES = 2.6
 POINTS_A_CYCLE = 120        # of the expected slowest cycle
 MAX_STEP       = 15e-12     # s; at 27 ps a slow band at ss, -40 C lost its time step
 STRETCH        = 0.8        # a second run plans for a cycle 1/STRETCH times the slowest one seen
+SHUNT_OHMS     = float(spice.OPTIONS.split("=")[1])
 
 
 class BenchError(RuntimeError):
@@ -264,6 +265,10 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         f".ic {state}",
         f".nodeset {state}",
         "",
+        "* With the slow tail on and EN low, some cold operating points found no",
+        "* solution without the shunt that the loop and model decks carry.",
+        spice.OPTIONS,
+        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -272,7 +277,8 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
     if leakage:
         # EN is low at the operating point, so the tail sits near ground and the
         # control gates see the largest gate-to-channel voltage.
-        lines += ["op", "let leak = -i(vctrl)", "echo \"vctrl_leak_amps: $&leak\""]
+        # The shunts on vcs and VCTRL take their share of the source current.
+        lines += ["op", f"let leak = -i(vctrl) - (v(vcs) + v(VCTRL))/{SHUNT_OHMS:g}", "echo \"vctrl_leak_amps: $&leak\""]
     lines += [
         f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}",
         f"wrdata {name}.dat v(CK0) v(CK90) i(Vring) v(PH0)",

@@ -60,6 +60,7 @@ CAUSE_TRIM_RANGE  = 5
 
 SETTLE_CYCLES = 1024
 BAND_SETTLE   = 64
+TAIL_SETTLE   = 64          # last start-step cycles with the tail filter's resistor in
 M_BAND        = 256
 M_TRIM        = 1024
 K_TRIM        = 2046
@@ -76,7 +77,11 @@ SEARCH_CYCLES      = SETTLE_CYCLES + 6 * (BAND_SETTLE + M_BAND) + 16
 CALIBRATION_CYCLES = SEARCH_CYCLES + 5 * SETTLE_CYCLES + 16
 
 OUTPUTS = ("band", "trim", "ndiv", "en_bias", "en_vco", "en_pump", "en_preset", "sel_lo", "sel_hi",
-           "dac_mag", "dac_neg", "hold", "lock", "cal_done", "cal_fail")
+           "dac_mag", "dac_neg", "hold", "tail_bypass", "lock", "cal_done", "cal_fail")
+
+# Sequencer states in the order of pll_ctrl's state_t
+STATES = ("IDLE", "START", "BAND_SETTLE_WAIT", "BAND_COUNT", "LOW_SETTLE", "LOW_COUNT", "HIGH_SETTLE",
+          "HIGH_COUNT", "RELEASE", "TRACK", "HALT")
 
 Cycle  = namedtuple("Cycle", ("time", "vctrl") + OUTPUTS)
 Status = namedtuple("Status", "lock cal_done cal_fail cause loss bad_write")
@@ -131,6 +136,7 @@ class Harness:
         self.start_vctrl = vctrl
         self.loop = None
         self.trace = []
+        self.states = []            # sequencer state beside each trace entry
         self.cycle = 0
         self.forced_band = None
         self.on_cycle = None
@@ -154,6 +160,7 @@ class Harness:
         # Raw simulator handles are read every cycle, since the typed values cost ten times more.
         self.handles = tuple(getattr(dut, name)._handle for name in OUTPUTS)
         self.pump_handle = dut.en_pump._handle
+        self.state_handle = dut.state._handle
 
     # ------------------------------------------------------------------------------
     # Start and reset
@@ -307,13 +314,18 @@ class Harness:
     def _edge(self, now):
         try:
             values = tuple(int(handle.get_signal_val_binstr(), 2) for handle in self.handles)
+            state = int(self.state_handle.get_signal_val_binstr(), 2)
         except ValueError:
-            raise HarnessError(f"cycle {self.cycle}: an output of pll_ctrl is unknown")
+            raise HarnessError(f"cycle {self.cycle}: an output or the state of pll_ctrl is unknown")
+        if state >= len(STATES):
+            raise HarnessError(f"cycle {self.cycle}: pll_ctrl is in state {state}, which state_t does not name")
         cycle = Cycle(now * 1e-12, 0.0 if self.loop is None else self.loop.v2, *values)
         if cycle.en_preset and cycle.sel_lo and cycle.sel_hi:
             raise HarnessError(f"cycle {self.cycle}: sel_lo and sel_hi are both asserted")
         if (cycle.sel_lo or cycle.sel_hi) and (cycle.dac_mag or cycle.dac_neg):
             raise HarnessError(f"cycle {self.cycle}: a DAC bit is asserted with a preset select")
+        if not cycle.en_vco and not cycle.tail_bypass:
+            raise HarnessError(f"cycle {self.cycle}: the tail filter's resistor is in with the ring disabled")
         preset = preset_of(cycle)
         controls = (cycle.band, cycle.trim, cycle.ndiv, bool(cycle.en_vco), bool(cycle.en_bias), preset,
                     bool(cycle.hold))
@@ -334,6 +346,7 @@ class Harness:
         self.controls = controls
 
         self.trace.append(cycle)
+        self.states.append(STATES[state])
         self.cycle += 1
         if self.on_cycle is not None:
             self.on_cycle(self)

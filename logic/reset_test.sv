@@ -25,6 +25,7 @@ module reset_test;
   logic [4:0] dac_mag;
   logic       dac_neg;
   logic       hold;
+  logic       tail_bypass;
   logic [3:0] band;
   logic [4:0] trim;
   logic [4:0] ndiv;
@@ -36,30 +37,31 @@ module reset_test;
   int         unknowns;
 
   pll_ctrl dut (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .fb        (fb),
-    .up_mon    (up_mon),
-    .dn_mon    (dn_mon),
-    .reg_write (reg_write),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_rdata (reg_rdata),
-    .en_bias   (en_bias),
-    .en_vco    (en_vco),
-    .en_pump   (en_pump),
-    .en_preset (en_preset),
-    .sel_lo    (sel_lo),
-    .sel_hi    (sel_hi),
-    .dac_mag   (dac_mag),
-    .dac_neg   (dac_neg),
-    .hold      (hold),
-    .band      (band),
-    .trim      (trim),
-    .ndiv      (ndiv),
-    .lock      (lock),
-    .cal_done  (cal_done),
-    .cal_fail  (cal_fail)
+    .ref_clk     (ref_clk),
+    .rst_n       (rst_n),
+    .fb          (fb),
+    .up_mon      (up_mon),
+    .dn_mon      (dn_mon),
+    .reg_write   (reg_write),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_rdata   (reg_rdata),
+    .en_bias     (en_bias),
+    .en_vco      (en_vco),
+    .en_pump     (en_pump),
+    .en_preset   (en_preset),
+    .sel_lo      (sel_lo),
+    .sel_hi      (sel_hi),
+    .dac_mag     (dac_mag),
+    .dac_neg     (dac_neg),
+    .hold        (hold),
+    .tail_bypass (tail_bypass),
+    .band        (band),
+    .trim        (trim),
+    .ndiv        (ndiv),
+    .lock        (lock),
+    .cal_done    (cal_done),
+    .cal_fail    (cal_fail)
   );
 
   // REF at 250 MHz, FB slightly slower and offset
@@ -122,21 +124,22 @@ module reset_test;
       end
 
     // Other output ports
-    check("en_bias",   {7'b0, en_bias},   1);
-    check("en_vco",    {7'b0, en_vco},    1);
-    check("en_pump",   {7'b0, en_pump},   1);
-    check("en_preset", {7'b0, en_preset}, 1);
-    check("sel_lo",    {7'b0, sel_lo},    1);
-    check("sel_hi",    {7'b0, sel_hi},    1);
-    check("dac_mag",   {3'b0, dac_mag},   5);
-    check("dac_neg",   {7'b0, dac_neg},   1);
-    check("hold",      {7'b0, hold},      1);
-    check("band",      {4'b0, band},      4);
-    check("trim",      {3'b0, trim},      5);
-    check("ndiv",      {3'b0, ndiv},      5);
-    check("lock",      {7'b0, lock},      1);
-    check("cal_done",  {7'b0, cal_done},  1);
-    check("cal_fail",  {7'b0, cal_fail},  1);
+    check("en_bias",     {7'b0, en_bias},     1);
+    check("en_vco",      {7'b0, en_vco},      1);
+    check("en_pump",     {7'b0, en_pump},     1);
+    check("en_preset",   {7'b0, en_preset},   1);
+    check("sel_lo",      {7'b0, sel_lo},      1);
+    check("sel_hi",      {7'b0, sel_hi},      1);
+    check("dac_mag",     {3'b0, dac_mag},     5);
+    check("dac_neg",     {7'b0, dac_neg},     1);
+    check("hold",        {7'b0, hold},        1);
+    check("tail_bypass", {7'b0, tail_bypass}, 1);
+    check("band",        {4'b0, band},        4);
+    check("trim",        {3'b0, trim},        5);
+    check("ndiv",        {3'b0, ndiv},        5);
+    check("lock",        {7'b0, lock},        1);
+    check("cal_done",    {7'b0, cal_done},    1);
+    check("cal_fail",    {7'b0, cal_fail},    1);
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -17,8 +17,8 @@ from logic.harness import (BAND, BAND_OVR, BAND_SETTLE, CALIBRATION_CYCLES, CAUS
                            CAUSE_NO_LOCK, CAUSE_NO_TUNING, CAUSE_NONE, CAUSE_TRIM_RANGE, COUNT_LIMIT, CTRL,
                            CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, DAC_LIMIT, DELTA, DELTA_HI,
                            HALF_PS, LEAD_CYCLES, LOCK_TIMEOUT, LOCK_WINDOWS, LOSS_WINDOWS, M_BAND, M_TRIM, NDIV,
-                           PERIOD_PS, SEARCH_CYCLES, SETTLE_CYCLES, STATUS, STATUS_BAD, STATUS_LOSS, TRIM, TRIM_OVR,
-                           WINDOW, Harness, dac_code, decode_status, preset_of, release_code, rounded_code)
+                           PERIOD_PS, SEARCH_CYCLES, SETTLE_CYCLES, STATUS, STATUS_BAD, STATUS_LOSS, TAIL_SETTLE, TRIM,
+                           TRIM_OVR, WINDOW, Harness, dac_code, decode_status, preset_of, release_code, rounded_code)
 from pllmodel.parameters import BANDS, Parameters, preset_level
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -260,6 +260,21 @@ def check_release(trace, release):
         f"preset off, HOLD low and cal_done do not come on one rising edge with the pump off ({after})"
 
 
+def check_bypass(harness, begin, end, name):
+    """The tail bypass high from begin, inside the start step or ahead of it, until TAIL_SETTLE cycles before
+    the start step ends, and low from there to end; returns the index of the start step's end."""
+    trace, states = harness.trace, harness.states
+    assert states[begin] in ("IDLE", "START"), f"{name}: cycle {begin} is in {states[begin]}, not before the start"
+    finish = next((index for index in range(begin, end) if states[index] not in ("IDLE", "START")), None)
+    assert finish is not None, f"{name}: the start step did not end within {end - begin} cycles"
+    bypassed = [index - begin for index in range(begin, end) if trace[index].tail_bypass]
+    expected = list(range(finish - TAIL_SETTLE - begin))
+    assert bypassed == expected, \
+        f"{name}: tail bypass high on {len(bypassed)} cycles from {bypassed[:1]} to {bypassed[-1:]}, not on the " \
+        f"{len(expected)} before the last {TAIL_SETTLE} of the start step, which ends at {finish - begin}"
+    return finish
+
+
 async def following(harness, index):
     """Trace entry after index, which shows en_pump as the falling edge after index left it."""
     while len(harness.trace) <= index + 1:
@@ -285,7 +300,8 @@ def ideal_code(ring, band, divide):
 
 
 async def calibrate(harness, ring, divide, begin, name):
-    """Wait for release and check band, code, delta and the release; return (release index, band, code, delta)."""
+    """Wait for release and check band, code, delta, the tail bypass and the release; return (release index, band,
+    code, delta)."""
     cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
     assert cycles is not None, f"{name}: no release within {CALIBRATION_LIMIT} cycles"
     release = len(harness.trace) - 1
@@ -293,6 +309,7 @@ async def calibrate(harness, ring, divide, begin, name):
     band, trim, delta = await harness.results()
     assert status.cal_done and not status.cal_fail and status.cause == CAUSE_NONE, f"{name}: status {status}"
     counts, level = check_schedule(harness.trace, begin, release)
+    check_bypass(harness, begin, release + 1, name)
     low = int(harness.dut.low_count.value)
 
     nearest = nearest_bands(ring, divide)
@@ -354,7 +371,8 @@ async def lock_n16_then_n12_written_in_lock(dut):
     after = harness.trace[written]
     pump = (await following(harness, written)).en_pump
     assert after.ndiv == 12 and not after.lock and not after.cal_done and not after.hold and not pump \
-        and preset_of(after) == V_MID, f"N written in lock: the sequence did not restart ({after})"
+        and preset_of(after) == V_MID and after.tail_bypass, \
+        f"N written in lock: the sequence did not restart ({after})"
     assert await harness.read(NDIV) == 12, "NDIV does not read 12"
     release, *_ = await calibrate(harness, ring, 12, written, "N = 12")
     await locked(harness, ring, 12, release, "N = 12")
@@ -412,13 +430,14 @@ async def reset_during_gain_trim(dut):
     for cycle in during:
         values = (cycle.en_bias, cycle.en_vco, cycle.en_pump, cycle.en_preset, cycle.sel_lo, cycle.sel_hi,
                   cycle.dac_mag, cycle.dac_neg, cycle.hold, cycle.lock, cycle.cal_done, cycle.cal_fail)
-        assert not any(values) and cycle.ndiv == 16, f"outputs in reset: {cycle}"
+        assert not any(values) and cycle.ndiv == 16 and cycle.tail_bypass, f"outputs in reset: {cycle}"
     registers = {name: await harness.read(address) for name, address in
                  (("CTRL", CTRL), ("NDIV", NDIV), ("BAND_OVR", BAND_OVR), ("TRIM_OVR", TRIM_OVR),
                   ("STATUS", STATUS))}
     assert registers == {"CTRL": CTRL_ENABLE, "NDIV": 16, "BAND_OVR": 8, "TRIM_OVR": 9, "STATUS": 0}, \
         f"registers after reset: {registers}"
-    log.info("outputs in reset: band %d, trim %d, ndiv 16, enables and flags low", during[-1].band, during[-1].trim)
+    log.info("outputs in reset: band %d, trim %d, ndiv 16, tail bypass high, enables and flags low", during[-1].band,
+             during[-1].trim)
 
     await harness.until(lambda cycle: preset_of(cycle) == "lo", SEARCH_LIMIT)
     low = len(harness.trace) - 1
@@ -539,6 +558,78 @@ async def lock_after_four_windows(dut):
     assert all(window.count == WINDOW and not window.flagged for window in verdicts), f"{name}: windows {verdicts}"
     log.info("%s: VCTRL %.4f V at release, LOCK %d cycles after it, windows %s", name, harness.trace[release].vctrl,
              lock - release, [window.count for window in verdicts])
+    report_time(harness, name)
+
+
+# ------------------------------------------------------------------------------
+# Tail filter bypass
+# ------------------------------------------------------------------------------
+
+CALIBRATION_STATES = {"BAND_SETTLE_WAIT", "BAND_COUNT", "LOW_SETTLE", "LOW_COUNT", "HIGH_SETTLE", "HIGH_COUNT",
+                      "RELEASE", "TRACK"}
+
+
+async def search_started(harness, begin, name):
+    """Wait for the first band count after begin and check the bypass up to it; return the search's start."""
+    limit = SETTLE_CYCLES + BAND_SETTLE + 4
+    cycles = await harness.until(lambda cycle: harness.states[-1] == "BAND_COUNT", limit)
+    assert cycles is not None, f"{name}: no band count within {limit} cycles"
+    search = check_bypass(harness, begin, len(harness.trace), name)
+    count = harness.states.index("BAND_COUNT", search)
+    assert harness.states[search] == "BAND_SETTLE_WAIT" and count - search == BAND_SETTLE, \
+        f"{name}: the band search starts in {harness.states[search]} and counts {count - search} cycles later"
+    return search
+
+
+@cocotb.test()
+async def tail_bypass(dut):
+    """Bypass high in reset, with the ring disabled and through the start step up to its last 64 cycles,
+    after reset, after the restart bit and after the enable set again; low through calibration and lock."""
+    name = "tail_bypass"
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    trace, states = harness.trace, harness.states
+    begin = harness.reset_index
+    assert begin and all(cycle.tail_bypass and not cycle.en_vco for cycle in trace[:begin]), \
+        f"{name}: tail bypass low or the ring enabled in reset"
+
+    # Reset to lock
+    release, *_ = await calibrate(harness, ring, 16, begin, name)
+    await locked(harness, ring, 16, release, name)
+    await harness.run(2 * WINDOW)
+    search = check_bypass(harness, begin, len(trace), f"{name}, reset")
+    fall = search - TAIL_SETTLE
+    count = states.index("BAND_COUNT", search)
+    passed = set(states[fall:])
+    assert states[search] == "BAND_SETTLE_WAIT" and count - fall == TAIL_SETTLE + BAND_SETTLE, \
+        f"{name}: bypass fell {search - fall} cycles before {states[search]} and {count - fall} before the first count"
+    assert CALIBRATION_STATES <= passed and trace[-1].lock, \
+        f"{name}: the run from the fall passed {sorted(passed)}, LOCK {trace[-1].lock} at its end"
+
+    # Restart bit in lock
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_RESTART)
+    written = len(trace) - 1
+    assert not trace[written - 1].tail_bypass and trace[written].tail_bypass, \
+        f"{name}: the restart bit did not raise the bypass on its own edge"
+    restarted = await search_started(harness, written, f"{name}, restart")
+    assert restarted - written == SETTLE_CYCLES, \
+        f"{name}: the band search starts {restarted - written} cycles after the restart"
+
+    # Enable cleared during the band search and set again
+    await harness.write(CTRL, 0)
+    cleared = len(trace) - 1
+    await harness.run(WINDOW)
+    disabled = trace[cleared:]
+    assert not trace[cleared - 1].tail_bypass and all(cycle.tail_bypass and not cycle.en_vco for cycle in disabled), \
+        f"{name}: the bypass does not rise with the ring's enable cleared"
+    await harness.write(CTRL, CTRL_ENABLE)
+    enabled = len(trace) - 1
+    again = await search_started(harness, cleared, f"{name}, enable")
+    assert again - enabled == SETTLE_CYCLES, \
+        f"{name}: the band search starts {again - enabled} cycles after the enable"
+    log.info("%s: bypass high in reset and over the %d ring-disabled cycles, falls %d cycles before the band search "
+             "(%d before its first count) after reset, the restart bit and the enable, low for the %d cycles from "
+             "the fall through lock", name, len(disabled), TAIL_SETTLE, TAIL_SETTLE + BAND_SETTLE, written - fall)
     report_time(harness, name)
 
 
@@ -959,6 +1050,7 @@ async def restart(dut):
     assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "restart: no release"
     release = len(harness.trace) - 1
     assert release - written == 2 * SETTLE_CYCLES, f"restart: release {release - written} cycles after the write"
+    check_bypass(harness, written, release + 1, "restart")
     await locked(harness, ring, 16, release, "restart, second lock")
 
     # Enable cleared and set again
@@ -973,6 +1065,7 @@ async def restart(dut):
     assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "restart: no release"
     assert 2 * SETTLE_CYCLES <= len(harness.trace) - 1 - written <= 2 * SETTLE_CYCLES + 2, \
         "restart: enable set again did not run the sequence"
+    check_bypass(harness, cleared, len(harness.trace), "restart, enable")
     log.info("restart: sequence again from the restart bit and from enable, release %d cycles after each",
              2 * SETTLE_CYCLES)
     report_time(harness, "restart")
@@ -1002,6 +1095,7 @@ async def auto_recalibration(dut):
     assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, "auto_recal: no release"
     release = len(harness.trace) - 1
     assert release - loss == 2 * SETTLE_CYCLES, f"auto_recal: release {release - loss} cycles after the loss"
+    check_bypass(harness, loss, release + 1, "auto_recal")
     await locked(harness, ring, 16, release, "auto_recal, second lock")
     status = await harness.status()
     assert status.loss, "auto_recal: loss of lock not sticky"

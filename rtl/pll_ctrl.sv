@@ -5,6 +5,7 @@
 module pll_ctrl #(
   parameter int SETTLE_CYCLES = 1024,
   parameter int BAND_SETTLE   = 64,
+  parameter int TAIL_SETTLE   = 64,
   parameter int M_BAND        = 256,
   parameter int M_TRIM        = 1024,
   parameter int K_TRIM        = 2046,
@@ -31,6 +32,7 @@ module pll_ctrl #(
   output logic [4:0] dac_mag,
   output logic       dac_neg,
   output logic       hold,
+  output logic       tail_bypass,
   output logic [3:0] band,
   output logic [4:0] trim,
   output logic [4:0] ndiv,
@@ -92,6 +94,7 @@ module pll_ctrl #(
 
   localparam logic [TIMER_WIDTH-1:0]  SETTLE_LOAD      = TIMER_WIDTH'(SETTLE_CYCLES - 1);
   localparam logic [TIMER_WIDTH-1:0]  BAND_SETTLE_LOAD = TIMER_WIDTH'(BAND_SETTLE - 1);
+  localparam logic [TIMER_WIDTH-1:0]  BYPASS_END_TIMER = TIMER_WIDTH'(TAIL_SETTLE);
   localparam logic [TIMER_WIDTH-1:0]  BAND_COUNT_LOAD  = TIMER_WIDTH'(M_BAND - 1);
   localparam logic [TIMER_WIDTH-1:0]  TRIM_COUNT_LOAD  = TIMER_WIDTH'(M_TRIM - 1);
   localparam logic [TIMER_WIDTH-1:0]  TIMEOUT_LOAD     = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
@@ -349,6 +352,7 @@ module pll_ctrl #(
   logic [4:0] dac_mag_next;
   logic       dac_neg_next;
   logic       hold_next;
+  logic       tail_bypass_next;
 
   logic signed [COUNT_WIDTH:0]     trim_delta;
   logic [COUNT_WIDTH-1:0]          trim_magnitude;
@@ -705,12 +709,16 @@ module pll_ctrl #(
     dac_mag_next      = 5'd0;
     dac_neg_next      = 1'b0;
     hold_next         = 1'b0;
+    tail_bypass_next  = 1'b0;
     case (state_next)
       IDLE: begin
-        en_bias_next   = 1'b0;
-        en_vco_next    = 1'b0;
-        en_preset_next = 1'b0;
+        en_bias_next     = 1'b0;
+        en_vco_next      = 1'b0;
+        en_preset_next   = 1'b0;
+        tail_bypass_next = 1'b1;
       end
+      // Tail filter resistor back in for the last TAIL_SETTLE cycles of the start
+      START:                   tail_bypass_next = (timer_next >= BYPASS_END_TIMER);
       LOW_SETTLE, LOW_COUNT:   sel_lo_next = 1'b1;
       HIGH_SETTLE, HIGH_COUNT: sel_hi_next = 1'b1;
       RELEASE: begin
@@ -774,6 +782,7 @@ module pll_ctrl #(
       dac_mag        <= 5'd0;
       dac_neg        <= 1'b0;
       hold           <= 1'b0;
+      tail_bypass    <= 1'b1;
     end else begin
       state          <= state_next;
       timer          <= timer_next;
@@ -821,6 +830,7 @@ module pll_ctrl #(
       dac_mag        <= dac_mag_next;
       dac_neg        <= dac_neg_next;
       hold           <= hold_next;
+      tail_bypass    <= tail_bypass_next;
     end
 
   // Pump enable on the falling edge. Enabled on the rising edge that releases

@@ -7,7 +7,8 @@
 * DN leave buffered for the controller's phase check on the falling REF edge.
 * The release DAC code (D0 to D4, DNEG) sets the preset between the trim levels,
 * and HOLD keeps the counter loaded through the release. BYP shorts the
-* resistor of the ring tail's slow filter through the start.
+* resistor of the ring tail's slow filter while EN_VCO is low and through the
+* start step but its last 64 reference cycles.
 
 * counter clock input dummy: the counter's two input clock inverters
 .subckt pll_div_clock_dummy VDD VSS CLK

@@ -74,7 +74,7 @@ reference cycles of 4 ns.
 
 | Step | Action | Cycles |
 |---|---|---|
-| Start | Bias and ring on, pump off, preset at V_mid | 1024 |
+| Start | Bias and ring on, pump off, preset at V_mid. The resistor of the ring tail's filter stays bypassed until the last 64 cycles, so it is back in 64 cycles before the band search starts and 128 before its first count | 1024 |
 | Band search | Binary over four bits at V_mid, each band settled for 64 cycles and counted over 256; a bit is kept when the count is at most 256. Band 0 is counted if no bit was kept, then the neighbour (band + 1 below 256, band - 1 otherwise), which is kept only when its count is strictly nearer 256 | 5 or 6 × (64 + 256) |
 | Gain trim | Preset at V_lo for 1024, count over 1024; the same at V_hi. Δcount = c_hi - c_lo, code = ⌊(2K + Δcount) / (2·Δcount)⌋ with K = 2046, by successive approximation | 4096 |
 | Release | Preset to the lock estimate through the release DAC, with the counter held (HOLD high). Then, on one rising REF edge, the preset is released, HOLD falls and CAL_DONE is set, and the pump is enabled on the falling edge that follows | 1024 |
@@ -132,6 +132,7 @@ rising edge. The controller never sets a DAC bit together with sel_lo or sel_hi.
 | dac_mag | out | 5 | release DAC magnitude m, D0..D4 (0 outside the release step) |
 | dac_neg | out | 1 | release DAC sign, DNEG (level V_mid - m·I_t·R_th/16 when high) |
 | hold | out | 1 | counter hold, HOLD (high through the release step only) |
+| tail_bypass | out | 1 | bypass of the ring tail filter's resistor, BYP (high in reset, while en_vco is low and through the start step but its last 64 cycles) |
 | band | out | 4 | band code B0..B3 |
 | trim | out | 5 | pump code T0..T4 |
 | ndiv | out | 5 | divide ratio N0..N4 |
@@ -433,8 +434,13 @@ Icarus 13 under cocotb around the loop model, with the model's parameter sets
 of tests/cases, and the reset test in Icarus. Its cases are listed below with
 the figures they check. Every case is self-checking. Every calibration checks the step lengths, the
 release DAC code against the one that the trim counts c_lo and Δcount give,
-HOLD through the release step, and the order of the release: preset off, HOLD
-low and CAL_DONE on one rising edge, the pump on the next falling edge.
+HOLD through the release step, the tail bypass from the start of the sequence
+to the last 64 cycles of the start step and low from there, and the order of
+the release: preset off, HOLD low and CAL_DONE on one rising edge, the pump on
+the next falling edge. The testbench reads the sequencer's state beside the
+outputs to find the start of the band search. The model has no tail filter,
+so tail_bypass does not reach it. The testbench stops with an error at any
+cycle where tail_bypass is low while en_vco is low.
 
 | Case | Checks |
 |---|---|
@@ -445,6 +451,7 @@ low and CAL_DONE on one rising edge, the pump on the next falling edge.
 | release_dac_clamp | the lock point 120 mV above V_mid (a code of 25 before the clamp): code 19, and lock |
 | release_order | HOLD high over exactly the 1024 cycles before the release, no FB edge while held, the first FB edge about a period after the release, the pump on 2 ns after it |
 | lock_after_four_windows | a ring released at its lock point (code 0 at V_mid): LOCK exactly 3 + 4 × 64 cycles after the release, every window counting 64 |
+| tail_bypass | the tail bypass high in reset and while the ring is disabled, falling exactly 64 cycles before the band search starts (128 before its first count) after reset, after the restart bit and after the enable is set again, and low through the band search, trim, release and lock |
 | above_range, below_range | a ring that cannot reach the target: cal_fail with cause 1 (band 15) and 2 (band 0), pump off, VCTRL back at V_mid |
 | no_tuning | a ring that falls with VCTRL: cause 4, the pump never enabled |
 | trim_range_high, trim_range_low | quotients above 31 and below 1: code clamped to 31 and 1, cause 5, the loop released and locked |
@@ -453,8 +460,8 @@ low and CAL_DONE on one rising edge, the pump on the next falling edge.
 | count_alone_blocks_lock | UP_MON and DN_MON held low with the loop one FB edge a window short: the count alone keeps LOCK low |
 | band_gap_sweep (ss, ff) | the target placed in every gap between adjacent bands: the worst lock VCTRL inside the control window |
 | override | BAND_OVR and TRIM_OVR used, no search, lock held with ±50 ps of FB jitter |
-| restart | the restart bit and the enable restart calibration |
-| auto_recalibration | a loss of lock with auto-recalibration set restarts calibration and locks again |
+| restart | the restart bit and the enable restart calibration, the tail bypass through each start step |
+| auto_recalibration | a loss of lock with auto-recalibration set restarts calibration, with the tail bypass through its start step, and locks again |
 
 ### 6.5 Trimmed at one temperature end
 

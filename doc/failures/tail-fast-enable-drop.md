@@ -1,0 +1,13 @@
+# pll_tail: enable switch in the fast V-to-I's drain
+
+## 1. Observation
+
+With a 96-fin lvt PMOS between the mirror diode NV3 and the follower NV1, gated by ENB, the tail current stopped rising above VCTRL = 0.45 V at tt, 25 °C (slope 0.3 mA/V at VDD - 0.2 V against 5.9 mA/V at VDD/2).
+
+## 2. Cause
+
+The switch's source sat on the diode node PV at about 0.44 V, so its gate drive was only 0.44 V. It dropped 170 mV at 0.35 V of VCTRL, and NV1 left saturation near the top of the window.
+
+## 3. Fix
+
+The switch NV2 (384 fins) now feeds the sources of both mirror PMOS devices from VDD with the full gate drive and drops about 5 mV. NV7 (1 fin) holds the shared source node at VSS while EN is low.

@@ -135,13 +135,13 @@ C {lab_pin.sym} 2780 -1000 0 0 {name=l74 lab=ENB}
 C {lab_pin.sym} 2820 -970 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 2820 -1000 0 0 {name=l76 lab=VSS}
 T {EN low: holds PS at VSS, which would float between the off switch and the mirror at -40 C} 2870 -1010 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 -1000 0 0 {name=NV3 model=pmos_slvt l=40n nfin=192}
+C {sym/pfet.sym} 1200 -1000 0 0 {name=NV3 model=pmos_slvt l=40n nfin=384}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l77 lab=PS}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l78 lab=PV}
 C {lab_pin.sym} 1220 -970 0 0 {name=l79 lab=PV}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l80 lab=VDD}
-T {diode: slvt at 192 fins holds PV high enough for NV1 at the top of the window} 1270 -1010 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 -1000 0 0 {name=NV4 model=pmos_slvt l=40n nfin=192}
+T {diode: slvt at 384 fins keeps 0.14 V across NV1 at the top of the window at ss, so the slope there stays within 10% of VDD/2} 1270 -1010 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 -1000 0 0 {name=NV4 model=pmos_slvt l=40n nfin=384}
 C {lab_pin.sym} 1620 -1030 0 0 {name=l81 lab=PS}
 C {lab_pin.sym} 1580 -1000 0 0 {name=l82 lab=PV}
 C {lab_pin.sym} 1620 -970 0 0 {name=l83 lab=NN}

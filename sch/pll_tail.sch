@@ -13,7 +13,7 @@ C {iopin.sym} -800 -600 0 0 {name=p6 lab=VGM}
 T {Ring tail: a slow part filtered below 100 kHz and a fast resistor-set V-to-I, both sinking from VGM} 0 -1900 0 0 0.3 0.3 {}
 T {The slow part sets the frequency at VDD/2 and takes nothing from VCTRL. Its noise above the filter corner is that of RF and NT alone.} 0 -1860 0 0 0.2 0.2 {}
 T {The fast part copies (VCTRL - Vgs)/RV into VGM at 1:4 with no filter, so the loop sees all of the ring's gain. The fall of NV1's Vgs when hot raises its current by about as much as the ring needs at VDD/2, so the slow part is left nearly flat.} 0 -1830 0 0 0.2 0.2 {}
-T {Reference and slow mirror stay on with EN low, so CF is charged before EN rises; the ring itself draws no current in its stopped state.} 0 -1800 0 0 0.2 0.2 {}
+T {Both parts stay on with EN low, so CF is charged before EN rises and the V-to-I's nodes do not move at the EN edge: switching NV1's drain and source there kicked VCTRL by 4.4 mV. The stopped ring draws no current from VGM.} 0 -1800 0 0 0.2 0.2 {}
 T {Reference: threshold difference over RR, 10 uA at tt} 0 -1700 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 -1600 0 0 {name=NR1 model=pmos_lvt l=500n nfin=32}
 C {lab_pin.sym} 20 -1630 0 0 {name=l1 lab=VDD}
@@ -123,62 +123,50 @@ C {sym/res.sym} 400 -1000 0 0 {name=RV value="\{450*res_scale\}"}
 C {lab_pin.sym} 400 -1030 0 0 {name=l67 lab=XS}
 C {lab_pin.sym} 400 -970 0 0 {name=l68 lab=VSS}
 T {sets the slope: about 7 mA/V on the tail at VDD/2 with the 1:4 copy, for a half-window reach above the band step at ss} 440 -960 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 -1000 0 0 {name=NV2 model=pmos_lvt l=40n nfin=384}
-C {lab_pin.sym} 820 -1030 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 780 -1000 0 0 {name=l70 lab=ENB}
-C {lab_pin.sym} 820 -970 0 0 {name=l71 lab=PS}
-C {lab_pin.sym} 820 -1000 0 0 {name=l72 lab=VDD}
-T {enable: turns both mirror branches off with EN low; 384 fins at full gate drive drop about 5 mV} 870 -1010 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2800 -1000 0 0 {name=NV7 model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2820 -1030 0 0 {name=l73 lab=PS}
-C {lab_pin.sym} 2780 -1000 0 0 {name=l74 lab=ENB}
-C {lab_pin.sym} 2820 -970 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 2820 -1000 0 0 {name=l76 lab=VSS}
-T {EN low: holds PS at VSS, which would float between the off switch and the mirror at -40 C} 2870 -1010 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 -1000 0 0 {name=NV3 model=pmos_slvt l=40n nfin=384}
-C {lab_pin.sym} 1220 -1030 0 0 {name=l77 lab=PS}
-C {lab_pin.sym} 1180 -1000 0 0 {name=l78 lab=PV}
-C {lab_pin.sym} 1220 -970 0 0 {name=l79 lab=PV}
-C {lab_pin.sym} 1220 -1000 0 0 {name=l80 lab=VDD}
+C {lab_pin.sym} 1220 -1030 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l70 lab=PV}
+C {lab_pin.sym} 1220 -970 0 0 {name=l71 lab=PV}
+C {lab_pin.sym} 1220 -1000 0 0 {name=l72 lab=VDD}
 T {diode: slvt at 384 fins keeps 0.14 V across NV1 at the top of the window at ss, so the slope there stays within 10% of VDD/2} 1270 -1010 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1600 -1000 0 0 {name=NV4 model=pmos_slvt l=40n nfin=384}
-C {lab_pin.sym} 1620 -1030 0 0 {name=l81 lab=PS}
-C {lab_pin.sym} 1580 -1000 0 0 {name=l82 lab=PV}
-C {lab_pin.sym} 1620 -970 0 0 {name=l83 lab=NN}
-C {lab_pin.sym} 1620 -1000 0 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 1620 -1030 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l74 lab=PV}
+C {lab_pin.sym} 1620 -970 0 0 {name=l75 lab=NN}
+C {lab_pin.sym} 1620 -1000 0 0 {name=l76 lab=VDD}
 T {copy, 1:1} 1670 -1010 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2000 -1000 0 0 {name=NV5 model=nmos_lvt l=40n nfin=160}
-C {lab_pin.sym} 2020 -1030 0 0 {name=l85 lab=NN}
-C {lab_pin.sym} 1980 -1000 0 0 {name=l86 lab=NN}
-C {lab_pin.sym} 2020 -970 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 2020 -1000 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 2020 -1030 0 0 {name=l77 lab=NN}
+C {lab_pin.sym} 1980 -1000 0 0 {name=l78 lab=NN}
+C {lab_pin.sym} 2020 -970 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 2020 -1000 0 0 {name=l80 lab=VSS}
 T {diode, 1:4 to NV6} 2070 -1010 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2400 -1000 0 0 {name=NV6 model=nmos_lvt l=40n nfin=640}
-C {lab_pin.sym} 2420 -1030 0 0 {name=l89 lab=VGM}
-C {lab_pin.sym} 2380 -1000 0 0 {name=l90 lab=NN}
-C {lab_pin.sym} 2420 -970 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 2420 -1000 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 2420 -1030 0 0 {name=l81 lab=VGM}
+C {lab_pin.sym} 2380 -1000 0 0 {name=l82 lab=NN}
+C {lab_pin.sym} 2420 -970 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 2420 -1000 0 0 {name=l84 lab=VSS}
 T {fast tail, 640 fins: under 2 uA a fin, saturated with VGM at 0.19 V} 2470 -1010 0 0 0.2 0.2 {}
 T {Enable} 0 -800 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 -700 0 0 {name=NE1 model=pmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 20 -730 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} -20 -700 0 0 {name=l94 lab=EN}
-C {lab_pin.sym} 20 -670 0 0 {name=l95 lab=ENB}
-C {lab_pin.sym} 20 -700 0 0 {name=l96 lab=VDD}
-T {drives NV2 (384 fins) and the EN bypass} 70 -710 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 -700 0 0 {name=NE2 model=nmos_lvt l=40n nfin=6}
-C {lab_pin.sym} 420 -730 0 0 {name=l97 lab=ENB}
-C {lab_pin.sym} 380 -700 0 0 {name=l98 lab=EN}
-C {lab_pin.sym} 420 -670 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 420 -700 0 0 {name=l100 lab=VSS}
+C {sym/pfet.sym} 0 -700 0 0 {name=NE1 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 20 -730 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} -20 -700 0 0 {name=l86 lab=EN}
+C {lab_pin.sym} 20 -670 0 0 {name=l87 lab=ENB}
+C {lab_pin.sym} 20 -700 0 0 {name=l88 lab=VDD}
+T {drives the EN bypass} 70 -710 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 -700 0 0 {name=NE2 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 420 -730 0 0 {name=l89 lab=ENB}
+C {lab_pin.sym} 380 -700 0 0 {name=l90 lab=EN}
+C {lab_pin.sym} 420 -670 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 420 -700 0 0 {name=l92 lab=VSS}
 C {sym/pfet.sym} 800 -700 0 0 {name=NE3 model=pmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 820 -730 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 780 -700 0 0 {name=l102 lab=BYP}
-C {lab_pin.sym} 820 -670 0 0 {name=l103 lab=BYPB}
-C {lab_pin.sym} 820 -700 0 0 {name=l104 lab=VDD}
+C {lab_pin.sym} 820 -730 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 780 -700 0 0 {name=l94 lab=BYP}
+C {lab_pin.sym} 820 -670 0 0 {name=l95 lab=BYPB}
+C {lab_pin.sym} 820 -700 0 0 {name=l96 lab=VDD}
 T {BYP complement for NF2} 870 -710 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1200 -700 0 0 {name=NE4 model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 1220 -730 0 0 {name=l105 lab=BYPB}
-C {lab_pin.sym} 1180 -700 0 0 {name=l106 lab=BYP}
-C {lab_pin.sym} 1220 -670 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 1220 -700 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 1220 -730 0 0 {name=l97 lab=BYPB}
+C {lab_pin.sym} 1180 -700 0 0 {name=l98 lab=BYP}
+C {lab_pin.sym} 1220 -670 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1220 -700 0 0 {name=l100 lab=VSS}

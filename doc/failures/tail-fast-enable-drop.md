@@ -10,4 +10,4 @@ The switch's source sat on the diode node PV at about 0.44 V, so its gate drive 
 
 ## 3. Fix
 
-The switch NV2 (384 fins) now feeds the sources of both mirror PMOS devices from VDD with the full gate drive and drops about 5 mV. NV7 (1 fin) holds the shared source node at VSS while EN is low.
+The switch was moved to the sources of both mirror PMOS devices, where it had the full gate drive and dropped about 5 mV, and then removed with the enable of the fast part (loop cycles: VCTRL kicked at the ring's enable). The V-to-I now has no switch.

@@ -28,7 +28,8 @@ leaf is an xschem schematic under `sch/`.
 | pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references, bias kept on while EN is low so that the first cycle after the enable gives its full charge |
 | pll_lf | VCTRL VSS | 4 kΩ in series with 72 pF, and 1.8 pF in shunt |
 | pll_preset | VDD VSS IBN EN SEL_LO SEL_HI D0..D4 DNEG VCTRL | V_mid ± I_t·R_th with R_th = 5 kΩ and I_t = 15 µA for the trim, and a signed release DAC of 31 steps of I_t/16 either side of V_mid (D0..D4 the magnitude, DNEG the sign), switched onto VCTRL |
-| pll_vco | VDD VSS EN VCTRL B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches, 16 bands, quadrature from stages 0 and 2, tail from a threshold-difference reference and a follower V-to-I that hold the frequency over temperature |
+| pll_tail | VDD VSS EN BYP VCTRL VGM | the ring's starved rail: a slow part from its own threshold-difference reference, filtered at 64 kHz (25 kΩ, 100 pF) with a bypass switch closed while BYP is high or EN is low, and a fast V-to-I, (VCTRL - Vgs)/450 Ω, copied 1:4 into VGM |
+| pll_vco | VDD VSS EN VGM B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches on the starved rail VGM, 16 bands, quadrature from stages 0 and 2 |
 | pll_buf | VDD VSS IN OUT | inverter chain, one for each phase, 20 fF load |
 | pll_div | VDD VSS CLK HOLD N0..N4 FB | Chang-Wu 5-bit down-counter, end of count on 00010, one-bit reload register; HOLD high keeps it loaded with FB low, through a two-stage synchronizer on CLK, and the first FB edge after HOLD falls comes N CLK edges after the first CLK edge that follows the fall |
 

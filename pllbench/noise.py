@@ -76,6 +76,7 @@ REPORT_OFFSETS   = (1e6, 6e6)
 # supplies that the sources of those devices sit on (starved tail, latch rails).
 SUPPLIES         = ("VDD", "VSS")
 RING_CELL        = "pll_vco"
+TAIL_CELL        = "pll_tail"
 BUFFER_CELL      = "pll_buf"
 
 KICKS            = {"stage": 40, "rail": 20}  # the stage outputs' sensitivity has the sharper peaks
@@ -748,15 +749,17 @@ def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked)
     source, so that the reference and the kicked run hold the same elements.
     Returns (deck body, {ring node: net}, {output port: {buffer node: net}}).
     """
-    connections = {"VDD": "vdd", "VSS": "0", "EN": "en", "VCTRL": "vctrl",
+    tail_line, tail_nets = place(cells, TAIL_CELL, "xtail", {"VDD": "vdd", "VSS": "0", "EN": "en", "BYP": "0",
+                                                             "VCTRL": "vctrl", "VGM": "vgm"}, "t_")
+    connections = {"VDD": "vdd", "VSS": "0", "EN": "en", "VGM": "vgm",
                    **{f"B{bit}": f"b{bit}" for bit in range(4)}, **{port: port.lower() for port in outputs}}
     ring_line, ring_nets = place(cells, RING_CELL, "xvco", connections, "r_")
-    lines = [opened(cells, RING_CELL), opened(cells, BUFFER_CELL), "",
+    lines = [opened(cells, TAIL_CELL), opened(cells, RING_CELL), opened(cells, BUFFER_CELL), "",
              "* supply, enable edge, band code and control",
              "Vdd vdd 0 {vdd}",
              f"Ven en 0 PWL(0 0 {EN_EDGE_START:.4e} 0 {EN_EDGE_START + EN_EDGE:.4e} {vdd:.4f})",
              *[f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(4)],
-             f"Vctrl vctrl 0 {vctrl:.6f}", "", "* ring, buffers and their loads", ring_line]
+             f"Vctrl vctrl 0 {vctrl:.6f}", "", "* tail, ring, buffers and their loads", tail_line, ring_line]
     buffers = {}
     for port in outputs:
         net = port.lower()
@@ -764,7 +767,7 @@ def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked)
                                     {"VDD": "vdd", "VSS": "0", "IN": net, "OUT": f"ck_{net}"}, f"b_{net}_")
         lines += [line, f"Cload_{net} ck_{net} 0 {{{PHASE_LOAD}+{CLOCK_LOAD}+0.15f*wire_scale}}"]
     lines += ["", "* wire loads of the nets placed here"]
-    lines += wire_loads(["en", "vctrl", "b0", "b1", "b2", "b3", *[port.lower() for port in outputs]])
+    lines += wire_loads(["en", "vctrl", "vgm", "b0", "b1", "b2", "b3", *[port.lower() for port in outputs]])
     lines += ["", "* charge kicks"]
     for index, (node, kicks) in enumerate(kicked):
         lines += [continued(f"Bkick{index} 0 kick{index} I = {kick_expression(kicks)}"),
@@ -773,7 +776,7 @@ def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked)
                      [f"v({ring_nets[node]})=0" for node in inner_stage])
     lines += ["", "* equal-output state, which EN low also holds", f".ic {state}", f".nodeset {state}",
               spice.OPTIONS, f".tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}"]
-    return "\n".join(lines), ring_nets, buffers
+    return "\n".join(lines), ring_nets, buffers, tail_nets
 
 
 def edge_source(name, node, vdd, edges, high_for, edge=SOURCE_EDGE):
@@ -981,18 +984,19 @@ def ring_runs(cells, outputs, vdd, band, vctrl, folder, pool):
     empty = [(node, []) for node, _ in plan]
     ports = [f"v({port.lower()})" for port in outputs]
 
-    body, ring_nets, buffers = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl,
-                                         START_TIME + STATE_CYCLES * period, step, empty)
+    body, ring_nets, buffers, tail_nets = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl,
+                                                    START_TIME + STATE_CYCLES * period, step, empty)
     nets = [net for net in dict.fromkeys(ring_nets.values()) if net != "0"]
-    nets += [net for names in buffers.values() for net in dict.fromkeys(names.values()) if net not in nets + ["0"]]
+    nets += [net for names in [tail_nets, *buffers.values()] for net in dict.fromkeys(names.values())
+             if net not in nets + ["0"]]
     futures = {"state": pool.submit(spice.run_waves, body, "ring_state", [f"v({net})" for net in nets], folder)}
-    body, _, _ = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, empty)
+    body = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, empty)[0]
     futures["reference"] = pool.submit(spice.run_waves, body, "ring_reference", ports, folder)
-    body, _, _ = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, plan)
+    body = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, plan)[0]
     currents = [f"i(vkick{index})" for index in range(len(plan))]
     futures["kicked"] = pool.submit(spice.run_waves, body, "ring_kicked", ports + currents, folder)
     return {"stage": stage, "rails": rails, "plan": plan, "ring_nets": ring_nets, "buffers": buffers,
-            "futures": futures}
+            "tail_nets": tail_nets, "futures": futures}
 
 
 def kick_sensitivities(reference, kicked, plan, outputs, vdd):
@@ -1076,14 +1080,25 @@ def node_sensitivity(node, kicked, mapping, at):
     return periodic_interpolate(phases, values, np.asarray(at) - shift)
 
 
-def ring_frozen(cells, state, ring_nets, level, folder):
-    """Device densities of the ring at INSTANTS points of the last whole cycle of the state run."""
+def ring_frozen(cells, state, ring_nets, tail_nets, level, folder):
+    """Device densities of the ring and its tail at INSTANTS points of the last whole cycle of the state run.
+
+    The tail's terminals keep the ring's node names where the two cells share a
+    net, and are named xtail.NODE elsewhere.
+    """
     rising = fine_crossings(state["time"], state[f"v({ring_nets[schematic_outputs(RING_CELL)[0]]})"], level, "rise")
     period = float(np.median(np.diff(rising[-4:])))
     instants = rising[-3] + np.arange(INSTANTS) * period / INSTANTS
     nets = [net for net in dict.fromkeys(ring_nets.values()) if net != "0"]
     held = [values_at(state, nets, when) for when in instants]
     densities, terminals, _ = frozen_noise(cells, RING_CELL, "xvco", ring_nets, held, "ring_frozen", folder)
+    tail_free = [net for net in dict.fromkeys(tail_nets.values()) if net != "0"]
+    held = [values_at(state, tail_free, when) for when in instants]
+    tail_densities, tail_terminals, _ = frozen_noise(cells, TAIL_CELL, "xtail", tail_nets, held, "tail_frozen", folder)
+    shared = {net: node for node, net in ring_nets.items()}
+    for device, (drain, source) in tail_terminals.items():
+        terminals[device] = tuple(shared.get(tail_nets[node], f"xtail.{node}") for node in (drain, source))
+    densities.update(tail_densities)
     return densities, terminals
 
 
@@ -1274,7 +1289,8 @@ def main():
         counter = pool.submit(counter_job, cells, vdd, folder)
         loop_noise = pool.submit(loop_noise_job, cells, vdd, point, folder)
         state, _ = ring_info["futures"]["state"].result()
-        frozen = pool.submit(ring_frozen, cells, state, ring_info["ring_nets"], vdd / 2, folder)
+        frozen = pool.submit(ring_frozen, cells, state, ring_info["ring_nets"], ring_info["tail_nets"], vdd / 2,
+                             folder)
         buffer = pool.submit(buffer_job, cells, state, ring_info["buffers"], outputs[1], vdd, folder)
         reference, _ = ring_info["futures"]["reference"].result()
         kicked_waves, _ = ring_info["futures"]["kicked"].result()

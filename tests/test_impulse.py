@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# test_impulse.py: edges, kicks and impulse sensitivity arithmetic
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from pllbench import impulse
+from pllbench.measure import MeasureError, crossings
+
+VDD = 0.7
+PERIOD = 250e-12
+
+
+
+def ring_wave(period=PERIOD, stop=5e-9, step=1.25e-12, delay=0.0):
+    """A skewed clock with sharp edges whose crossings of VDD/2 fall exactly at delay + k period / 2."""
+    time = np.arange(0, stop, step)
+    angle = 2 * math.pi * (time - delay) / period
+    return time, VDD / 2 * (1 + np.tanh(4 * np.sin(angle + 0.5 * np.sin(angle))))
+
+
+# ------------------------------------------------------------------------------
+# Edges and kicks
+# ------------------------------------------------------------------------------
+
+def test_fine_crossings_are_exact_to_a_femtosecond_at_200_points_a_cycle():
+    time, volts = ring_wave(delay=0.6e-12)
+    rising = impulse.fine_crossings(time, volts, VDD / 2, "rise")
+    falling = impulse.fine_crossings(time, volts, VDD / 2, "fall")
+    expected = 0.6e-12 + PERIOD * np.arange(rising.size)
+    error = np.max(np.abs(rising - expected)[1:])
+    assert error < 0.02e-15
+    assert np.max(np.abs(falling - (expected[:falling.size] + PERIOD / 2))) < 0.02e-15
+    # the first crossing has no sample before it and stays a straight-line one
+    assert np.max(np.abs(crossings(time, volts, VDD / 2, "rise") - expected)[1:]) > 10 * error
+
+
+def test_fine_crossings_refuse_garbled_samples():
+    time, volts = ring_wave()
+    with pytest.raises(MeasureError):
+        impulse.fine_crossings(time[:-1], volts, VDD / 2)
+    broken = volts.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        impulse.fine_crossings(time, broken, VDD / 2)
+    with pytest.raises(MeasureError):
+        impulse.fine_crossings(time, volts, VDD / 2, "both")
+
+
+def test_edge_departures_pair_edges_in_order():
+    reference = 1e-9 + PERIOD * np.arange(40)
+    kicked = reference + np.where(reference > 5e-9, 300e-15, 0.0)
+    times, departures = impulse.edge_departures(reference, kicked, 0.5e-9)
+    assert departures[times < 5e-9] == pytest.approx(0.0, abs=1e-20)
+    assert departures[times > 5.1e-9] == pytest.approx(300e-15, rel=1e-9)
+
+
+def test_edge_departures_fail_on_a_lost_edge_or_a_drift_past_half_a_period():
+    reference = 1e-9 + PERIOD * np.arange(40)
+    with pytest.raises(MeasureError):
+        impulse.edge_departures(reference, np.delete(reference, [10, 11]), 0.5e-9)
+    with pytest.raises(MeasureError):
+        impulse.edge_departures(reference, reference + 0.6 * PERIOD, 0.5e-9)
+
+
+def train_of_edges(kicks, shifts, decay=0.0, stop=12e-9):
+    """Eight edges a period; each kick moves later edges by its shift, plus a remainder that decays."""
+    times = np.arange(0.3e-9, stop, PERIOD / 8)
+    departures = np.zeros_like(times)
+    for kick, shift in zip(kicks, shifts):
+        later = times > kick
+        departures[later] += shift * (1 + decay * np.exp(-(times[later] - kick) / (0.5 * PERIOD)))
+    return times, departures
+
+
+def test_kick_shifts_recover_each_kick_in_both_signs():
+    kicks = 1e-9 + np.arange(8) * (2 + 1 / 8) * PERIOD
+    shifts = np.array([300, -200, 150, -400, 50, 0, -20, 700]) * 1e-15
+    times, departures = train_of_edges(kicks, shifts)
+    assert impulse.kick_shifts(times, departures, kicks, PERIOD) == pytest.approx(shifts, abs=1e-20)
+
+
+def test_kick_shifts_wait_for_the_remainder_to_settle():
+    kicks = 1e-9 + np.arange(8) * (2 + 1 / 8) * PERIOD
+    shifts = np.full(8, 500e-15)
+    times, departures = train_of_edges(kicks, shifts, decay=1.0)
+    measured = impulse.kick_shifts(times, departures, kicks, PERIOD)
+    assert measured == pytest.approx(shifts, rel=0.02)
+
+
+def test_kick_shifts_refuse_unordered_kicks_and_empty_windows():
+    kicks = 1e-9 + np.arange(4) * 2.1 * PERIOD
+    times, departures = train_of_edges(kicks, np.zeros(4))
+    with pytest.raises(MeasureError):
+        impulse.kick_shifts(times, departures, kicks[::-1], PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.kick_shifts(times, departures, 1e-9 + np.arange(4) * 1.1 * PERIOD, PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.kick_shifts(times[:10], departures[:10], kicks, PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.kick_shifts(times, departures[:-1], kicks, PERIOD)
+
+
+def test_kick_charges_integrate_each_gaussian():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    kicks = np.array([1e-9, 2e-9])
+    current = sum(charge / (2e-12 * math.sqrt(math.pi)) * np.exp(-((time - kick) / 2e-12) ** 2)
+                  for kick, charge in zip(kicks, (2e-15, 5e-15)))
+    assert impulse.kick_charges(time, current, kicks, PERIOD) == pytest.approx([2e-15, 5e-15], rel=1e-6)
+    with pytest.raises(MeasureError):
+        impulse.kick_charges(time, -current, kicks, PERIOD)
+
+
+def test_cycle_phases_count_from_the_rising_edge():
+    rising = 1e-9 + PERIOD * np.arange(5)
+    phases = impulse.cycle_phases(rising[1] + np.array([0.0, 0.25, 0.5]) * PERIOD, rising)
+    assert phases == pytest.approx([0.0, math.pi / 2, math.pi])
+    with pytest.raises(MeasureError):
+        impulse.cycle_phases([rising[-1] + 1e-12], rising)
+
+
+def test_sensitivity_is_negative_for_later_edges_and_sorted_by_phase():
+    phases = np.linspace(0, 2 * math.pi, 10, endpoint=False)[::-1]
+    shifts = np.full(10, 100e-15)
+    charges = np.full(10, 2e-15)
+    sorted_phases, values = impulse.sensitivity(phases, shifts, charges, PERIOD)
+    assert np.all(np.diff(sorted_phases) > 0)
+    assert values == pytest.approx(np.full(10, -2 * math.pi * 100e-15 / PERIOD / 2e-15))
+    with pytest.raises(MeasureError):
+        impulse.sensitivity(phases[:5], shifts[:5], charges[:5], PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.sensitivity(phases, shifts, -charges, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Sensitivity and phase noise
+# ------------------------------------------------------------------------------
+
+def test_a_sinusoidal_sensitivity_has_its_known_rms_and_mean():
+    phases = np.linspace(0, 2 * math.pi, 20, endpoint=False) + 0.05
+    values = 0.8 * np.sin(phases + 0.3) + 0.1
+    rms, mean = impulse.cycle_moments(phases, values)
+    assert rms == pytest.approx(math.sqrt(0.8 ** 2 / 2 + 0.1 ** 2), rel=1e-9)
+    assert mean == pytest.approx(0.1, abs=1e-12)
+
+
+def test_cycle_moments_refuse_a_gap_or_unsorted_phases():
+    phases = np.linspace(0, math.pi, 20, endpoint=False)
+    with pytest.raises(MeasureError):
+        impulse.cycle_moments(phases, np.ones(20))
+    with pytest.raises(MeasureError):
+        impulse.cycle_moments(np.linspace(0, 2 * math.pi, 20, endpoint=False)[::-1], np.ones(20))
+
+
+def test_periodic_interpolation_wraps_the_cycle():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    values = np.cos(phases)
+    assert impulse.periodic_interpolate(phases, values, [2 * math.pi, -2 * math.pi + phases[3]]) == \
+        pytest.approx([1.0, values[3]])
+
+
+def test_phase_noise_of_a_sinusoidal_sensitivity_matches_hajimiri_and_lee():
+    # Gamma = 0.8 cos x over q_max = 100 fC, white current 1e-22 A^2/Hz at every instant
+    q_max, density, amplitude = 100e-15, 1e-22, 0.8
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    sensitivities = amplitude * np.cos(phases) / q_max
+    white, flicker = impulse.device_terms(sensitivities, np.full(32, density), np.zeros(32))
+    offset = 1e6
+    expected = (amplitude ** 2 / 2) / q_max ** 2 * density / (2 * (2 * math.pi * offset) ** 2)
+    assert impulse.free_running_phase_noise([offset], white, flicker, 1e6)[0] == pytest.approx(expected, rel=1e-9)
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+
+
+def test_flicker_follows_the_mean_of_the_sensitivity():
+    q_max, density = 100e-15, 4e-22
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    sensitivities = (0.2 + 0.8 * np.cos(phases)) / q_max
+    _, flicker = impulse.device_terms(sensitivities, np.zeros(32), np.full(32, density))
+    assert flicker == pytest.approx((0.2 / q_max) ** 2 * density, rel=1e-9)
+    # a flicker density that is on only half the cycle keeps a quarter of the term
+    half = np.where(phases < math.pi, density, 0.0)
+    _, gated = impulse.device_terms(np.full(32, 0.2 / q_max), np.zeros(32), half)
+    assert gated == pytest.approx(flicker / 4, rel=1e-9)
+
+
+def test_phase_noise_terms_refuse_garbled_densities():
+    with pytest.raises(MeasureError):
+        impulse.device_terms(np.ones(8), -np.ones(8), np.ones(8))
+    with pytest.raises(MeasureError):
+        impulse.device_terms(np.ones(8), np.ones(7), np.ones(8))
+    with pytest.raises(MeasureError):
+        impulse.free_running_phase_noise([1e6], 1.0, 1.0, 1e6, exponent=2.0)
+
+
+def test_flicker_exponent_of_one_over_f():
+    assert impulse.flicker_exponent(1e5, 1e-20, 1e6, 1e-21) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        impulse.flicker_exponent(1e6, 1e-20, 1e5, 1e-21)

@@ -215,3 +215,45 @@ def flicker_exponent(low_hz, low_density, high_hz, high_density):
     if not 0 < low_hz < high_hz or not low_density > 0 or not high_density > 0:
         raise MeasureError("the flicker densities need two rising frequencies and positive values")
     return math.log(low_density / high_density) / math.log(high_hz / low_hz)
+
+
+# ------------------------------------------------------------------------------
+# Frequency modulation
+# ------------------------------------------------------------------------------
+
+def step_sensitivities(edge_times, departures, windows, frequency, least=8):
+    """Ring frequency change per amp of each DC current step, in Hz/A.
+
+    windows is [(start, end, amps)]: the edges between start and end, all with
+    the step applied and settled, have departures from the unstepped reference
+    that grow by -df/f a second, so a straight line through them gives df.
+    """
+    edge_times, departures = np.asarray(edge_times, float), np.asarray(departures, float)
+    if edge_times.shape != departures.shape or edge_times.ndim != 1:
+        raise MeasureError("edge times and departures must be equal arrays")
+    if not np.all(np.isfinite(departures)) or not frequency > 0:
+        raise MeasureError("the departures must be finite and the frequency positive")
+    found = []
+    for start, end, amps in windows:
+        inside = (edge_times > start) & (edge_times < end)
+        if np.count_nonzero(inside) < least:
+            raise MeasureError(f"fewer than {least} edges between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+        if amps == 0:
+            raise MeasureError("a step of zero amps measures nothing")
+        slope = np.polyfit(edge_times[inside] - start, departures[inside], 1)[0]
+        found.append(float(-slope * frequency / amps))
+    return found
+
+
+def fm_phase_noise(offsets, current_density, sensitivity):
+    """L(f) as a power ratio a hertz of a noise current that moves the frequency by sensitivity Hz/A.
+
+    A current density S (A^2/Hz, one-sided) makes a frequency density
+    sensitivity^2 S, and the phase integrates it: L = sensitivity^2 S / (2 f^2).
+    """
+    offsets, current_density = np.asarray(offsets, float), np.asarray(current_density, float)
+    if offsets.shape != current_density.shape or not np.all(offsets > 0):
+        raise MeasureError("offsets must be positive, one for each density")
+    if np.any(current_density < 0) or not np.all(np.isfinite(current_density)) or not math.isfinite(sensitivity):
+        raise MeasureError("the density must be finite and not negative")
+    return sensitivity ** 2 * current_density / (2 * offsets ** 2)

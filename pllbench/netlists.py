@@ -78,6 +78,29 @@ def transistors(cells, cell):
     return found
 
 
+def device_terminals(cells, cell):
+    """{device: {terminal: node}} of every transistor (d, g, s, b) and resistor (d, s) of a cell, in netlist order.
+
+    Capacitors are noiseless and are not listed; any other element raises, so
+    that no noisy element of a cell goes unlisted.
+    """
+    if cell.lower() not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    found = {}
+    for line in cells[cell.lower()][1]:
+        words = line.split()
+        if not words or line.startswith("."):
+            continue
+        kind = words[0][0].upper()
+        if kind in "NM":
+            found[words[0]] = dict(zip("dgsb", words[1:5]))
+        elif kind == "R":
+            found[words[0]] = dict(zip("ds", words[1:3]))
+        elif kind != "C":
+            raise NetlistError(f"{cell}: no noise rule for the element {words[0]}")
+    return found
+
+
 def schematic_outputs(cell, root=None):
     """Output pins of a cell's schematic, in the order drawn."""
     path = Path(root or Path(__file__).resolve().parent.parent) / "sch" / f"{cell}.sch"

@@ -14,6 +14,8 @@ TAIL_CELL        = "pll_tail"
 BUFFER_CELL      = "pll_buf"
 
 KICK_WIDTH       = 2e-12       # time constant of the Gaussian kick
+STEP_EDGE        = 5e-12       # time constant of the tanh edge of a current step
+TIE_RESISTANCE   = 1e6         # ohms from each free net of an edge deck to its value in the edge run
 FROZEN_POINTS    = (1e5, 1e6)  # .noise frequencies of the frozen decks
 
 PHASE_LOAD       = ring.PHASE_LOAD
@@ -49,6 +51,13 @@ def kick_expression(kicks):
     for time, charge in kicks:
         peak = charge / (KICK_WIDTH * math.sqrt(math.pi))
         terms.append(f"{peak:.6e}*exp(-(time-{time:.9e})*(time-{time:.9e})*{1 / KICK_WIDTH ** 2:.6e})")
+    return " + ".join(terms) if terms else "0"
+
+
+def step_expression(windows):
+    """Current of smooth steps [(on, off, amps)] as an expression of time; it is exactly zero well before each step."""
+    terms = [f"{amps:.6e}*0.5*(tanh((time-{on:.9e})*{1 / STEP_EDGE:.6e})-tanh((time-{off:.9e})*{1 / STEP_EDGE:.6e}))"
+             for on, off, amps in windows]
     return " + ".join(terms) if terms else "0"
 
 
@@ -89,24 +98,26 @@ def pump_lines(cells, code, vdd, up, down):
 # Ring
 # ------------------------------------------------------------------------------
 
-def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked):
-    """Ring and its four buffers at a fixed control voltage, with a train of kicks on each node of kicked.
+def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked, steps=()):
+    """Tail, ring and its four buffers at a fixed control voltage, with kicks and current steps on ring nodes.
 
-    kicked is [(node, [(time, charge)])]; a train without kicks still places its
-    source, so that the reference and the kicked run hold the same elements.
-    Returns (deck body, {ring node: net}, {output port: {buffer node: net}}).
+    kicked is [(node, [(time, charge)])] and steps is [(node, [(on, off, amps)])];
+    a train or a step list that is empty still places its source, so that the
+    reference and the kicked or stepped runs hold the same elements until the
+    first kick or step. Returns (deck body, {ring node: net}, {output port:
+    {buffer node: net}}).
     """
-    tail_line, tail_nets = place(cells, TAIL_CELL, "xtail", {"VDD": "vdd", "VSS": "0", "EN": "en", "BYP": "0",
-                                                             "VCTRL": "vctrl", "VGM": "vgm"}, "t_")
     connections = {"VDD": "vdd", "VSS": "0", "EN": "en", "VGM": "vgm",
                    **{f"B{bit}": f"b{bit}" for bit in range(4)}, **{port: port.lower() for port in outputs}}
     ring_line, ring_nets = place(cells, RING_CELL, "xvco", connections, "r_")
-    lines = [opened(cells, TAIL_CELL), opened(cells, RING_CELL), opened(cells, BUFFER_CELL), "",
+    lines = [opened(cells, RING_CELL), opened(cells, BUFFER_CELL), "",
              "* supply, enable edge, band code and control",
              "Vdd vdd 0 {vdd}",
              f"Ven en 0 PWL(0 0 {EN_EDGE_START:.4e} 0 {EN_EDGE_START + EN_EDGE:.4e} {vdd:.4f})",
              *[f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(4)],
-             f"Vctrl vctrl 0 {vctrl:.6f}", "", "* tail, ring, buffers and their loads", tail_line, ring_line]
+             f"Vctrl vctrl 0 {vctrl:.6f}", "", "* tail, ring, buffers and their loads",
+             instance(cells, TAIL_CELL, "xtail", {"VDD": "vdd", "VSS": "0", "EN": "en", "BYP": "0",
+                                                  "VCTRL": "vctrl", "VGM": "vgm"}), ring_line]
     buffers = {}
     for port in outputs:
         net = port.lower()
@@ -119,11 +130,14 @@ def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked)
     for index, (node, kicks) in enumerate(kicked):
         lines += [continued(f"Bkick{index} 0 kick{index} I = {kick_expression(kicks)}"),
                   f"Vkick{index} kick{index} {ring_nets[node]} 0"]
+    lines += ["", "* current steps"]
+    for index, (node, windows) in enumerate(steps):
+        lines.append(continued(f"Bstep{index} 0 {ring_nets[node]} I = {step_expression(windows)}"))
     state = " ".join([f"v({port.lower()})={vdd:.4f}" for port in outputs] +
                      [f"v({ring_nets[node]})=0" for node in inner_stage])
     lines += ["", "* equal-output state, which EN low also holds", f".ic {state}", f".nodeset {state}",
               spice.OPTIONS, f".tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}"]
-    return "\n".join(lines), ring_nets, buffers, tail_nets
+    return "\n".join(lines), ring_nets, buffers
 
 # ------------------------------------------------------------------------------
 # Edges of the gates
@@ -207,11 +221,10 @@ def filter_noise_deck(cells):
         f"noise v(vctrl) iin {LOOP_NOISE_SWEEP} 1", "setplot noise1", "write filter_noise.raw", ".endc"])
 
 
-def frozen_deck(definitions, instance_line, held, weights, stem, currents=False):
+def frozen_deck(definitions, instance_line, held, weights, stem):
     """Every net held at its value at each instant, and one noise analysis of the weighted holding currents.
 
-    held is a list of {net: volts}, one an instant. Each instant writes stem_NN.raw
-    and, with currents, prints the holding currents of its operating point.
+    held is a list of {net: volts}, one an instant. Each instant writes stem_NN.raw.
     """
     nets = list(held[0])
     lines = [definitions, instance_line, "", "* every net held"]
@@ -224,9 +237,54 @@ def frozen_deck(definitions, instance_line, held, weights, stem, currents=False)
     for index, values in enumerate(held):
         if index:
             lines += [f"alter vh_{net} = {values[net]:.9g}" for net in nets]
-        if currents:
-            lines += ["op", f"echo instant {index}", *[f"print i(vh_{net})" for net in nets]]
         lines += [f"noise v(sense) vnoise_in dec 1 {low:g} {high:g} 1", f"setplot noise{2 * index + 1}",
                   f"write {stem}_{index:02d}.raw"]
     lines.append(".endc")
+    return "\n".join(lines)
+
+
+def tail_noise_deck(cells, vctrl, vgm, gate, stem):
+    """Tail alone at the lock point with VGM held at the ring's level.
+
+    One analysis gives the noise of the current into the holding source, a
+    second the noise voltage of the slow gate, and an AC point at 1 kHz the
+    transconductance from VCTRL; the operating point gives the tail current.
+    """
+    return "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vctrl:.6f} ac 1",
+        instance(cells, TAIL_CELL, "xtail", {"VDD": "vdd", "VSS": "0", "EN": "en", "BYP": "0", "VCTRL": "vctrl",
+                                             "VGM": "vgm"}),
+        f"Vhold vgm 0 dc {vgm:.6f}", "Bsense sense 0 V = i(Vhold)",
+        "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k",
+        ".control", "set filetype=ascii",
+        f"noise v(sense) vnoise_in {LOOP_NOISE_SWEEP} 1", "setplot noise1", f"write {stem}.raw",
+        f"noise v(xtail.{gate.lower()}) vnoise_in {LOOP_NOISE_SWEEP} 1", "setplot noise3", f"write {stem}_gate.raw",
+        "ac lin 1 1e3 1e3", "let transconductance = real(i(vhold))",
+        "echo \"tail_transconductance: $&transconductance\"",
+        "op", "let current = i(vhold)", "echo \"tail_current: $&current\"",
+        ".endc"])
+
+
+def edge_frozen_deck(definitions, instance_line, held, free, crossing, stem):
+    """Nets held at their value at one crossing, the other nets tied loosely, and the noise of the crossing net's current.
+
+    held and free are {net: volts}. Each free net is tied to its value in the
+    edge run through TIE_RESISTANCE without noise, which picks the state of a
+    latch and gives a floating plate a DC path, and is far above the drive of
+    any net in the cells. The deck prints the holding currents and the free
+    nets' voltages of its operating point and writes stem.raw.
+    """
+    low, high = FROZEN_POINTS
+    lines = [definitions, instance_line, "", "* held nets"]
+    lines += [f"Vh_{net} {net} 0 dc {volts:.9g}" for net, volts in held.items()]
+    lines += ["", "* free nets, tied loosely"]
+    for net, volts in free.items():
+        lines += [f"Vt_{net} tie_{net} 0 dc {volts:.9g}", f"Rt_{net} {net} tie_{net} {TIE_RESISTANCE:g} noisy=0"]
+    lines += ["", "* current of the crossing net as a voltage", f"Hsense sense 0 Vh_{crossing} 1",
+              "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k"]
+    if free:
+        lines.append(continued(".nodeset " + " ".join(f"v({net})={volts:.6f}" for net, volts in free.items())))
+    lines += [".control", "set filetype=ascii", "op", "echo instant 0", *[f"print i(vh_{net})" for net in held],
+              *[f"print v({net})" for net in free],
+              f"noise v(sense) vnoise_in dec 1 {low:g} {high:g} 1", "setplot noise1", f"write {stem}.raw", ".endc"]
     return "\n".join(lines)

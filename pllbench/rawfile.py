@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rawfile.py: ngspice raw files, noise tables and printed currents
+# rawfile.py: ngspice raw files, noise tables and printed values
 # ------------------------------------------------------------------------------
 
 import re
@@ -10,8 +10,15 @@ import numpy as np
 from .measure import MeasureError
 from .waves import WaveError
 
-WHITE_SOURCES    = ("id", "rd", "rs")
+# Noise sources of a device by the terminals that they join. The channel
+# sources of a BSIM-CMG device join drain and source, its gate tunnelling shot
+# noise joins the gate to the drain, the source or the body, and a resistor's
+# two nodes are taken as d and s. Gate resistance and the correlated gate noise
+# are off in the kit's cards and must stay zero.
+SOURCE_TERMINALS = {"id": "ds", "rd": "ds", "rs": "ds", "1overf": "ds", "thermal": "ds",
+                    "igd": "gd", "igbd": "gd", "igs": "gs", "igbs": "gs", "igb": "gb"}
 FLICKER_SOURCES  = ("1overf",)
+ZERO_SOURCES     = ("rg", "corl")
 
 
 def read_raw(path):
@@ -60,48 +67,114 @@ def spectrum(folder, stem):
     return frequency, total, np.minimum(flicker, total)
 
 
-def device_densities(names, table, terminals, weights):
-    """{device: (white, flicker)} channel noise current densities in A^2/Hz at each frequency.
+# ------------------------------------------------------------------------------
+# Noise of each device
+# ------------------------------------------------------------------------------
 
-    The analysis output is the sum of the holding currents, each times its net's
-    weight, so a device's channel noise reaches it times the difference of the
-    weights of its drain and source. A device with equal weights is left out.
+def device_key(instance, name):
+    """The name that ngspice gives a device of a placed cell in its noise vectors (n.xvco.n12, r.xtail.rb)."""
+    return f"{name[0].lower()}.{instance.lower()}.{name.lower()}"
+
+
+def source_columns(names, device):
+    """(index of the device's total, {source: [indices]}) of its output noise vectors."""
+    lower = [name.lower() for name in names]
+    head = f"onoise_{device.lower()}"
+    total = lower.index(head) if head in lower else None
+    sources = {}
+    for index, name in enumerate(lower):
+        if name.startswith(head + "_") and re.fullmatch(r"\w+", name[len(head) + 1:]) \
+                and "_" not in name[len(head) + 1:]:
+            sources.setdefault(name[len(head) + 1:], []).append(index)
+    return total, sources
+
+
+def device_spectra(names, table, devices):
+    """{device: (total, flicker)} output noise densities of each device in units^2/Hz at each frequency.
+
+    Every device must have its vectors, and the devices must make up the whole
+    output noise, so that no element outside them adds to it unseen.
     """
     names = [name.lower() for name in names]
     table = np.asarray(table, float)
     if table.ndim != 2 or table.shape[1] != len(names):
         raise MeasureError("the noise table does not match its vector names")
-    columns = {}
-    for index, name in enumerate(names):
-        for source in WHITE_SOURCES + FLICKER_SOURCES:
-            if name.startswith("onoise_") and name.endswith(f"_{source}"):
-                columns.setdefault(name[7:-len(source) - 1], {}).setdefault(source, []).append(index)
+    if "onoise_spectrum" not in names:
+        raise MeasureError("the noise table holds no output spectrum")
     found = {}
-    for device, (drain, source) in terminals.items():
-        scale = (weights.get(drain, 0) - weights.get(source, 0)) ** 2
-        if scale == 0:
-            continue
-        sources = columns.get(device.lower())
-        if not sources or not any(name in sources for name in WHITE_SOURCES):
-            raise MeasureError(f"the noise analysis has no channel noise of {device}")
-        white = sum(table[:, index] ** 2 for name in WHITE_SOURCES for index in sources.get(name, []))
-        flicker = sum(table[:, index] ** 2 for name in FLICKER_SOURCES for index in sources.get(name, []))
-        found[device] = (np.asarray(white) / scale, np.asarray(flicker, float) / scale * np.ones(table.shape[0]))
+    for device in devices:
+        total, sources = source_columns(names, device)
+        if total is None:
+            raise MeasureError(f"the noise analysis has no noise of {device}")
+        flicker = sum((table[:, index] ** 2 for source in FLICKER_SOURCES for index in sources.get(source, [])),
+                      np.zeros(table.shape[0]))
+        found[device] = (table[:, total] ** 2, flicker)
+    whole = table[:, names.index("onoise_spectrum")] ** 2
+    summed = sum((total for total, _ in found.values()), np.zeros(table.shape[0]))
+    if np.any(np.abs(summed - whole) > 1e-3 * whole + 1e-300):
+        share = float(np.max(np.abs(summed - whole) / np.maximum(whole, 1e-300)))
+        raise MeasureError(f"the devices make up the output noise only within {share * 100:.3g}%")
     return found
 
 
-def holding_currents(text, instants):
-    """[{net: current into the holding source}] of each instant printed by a frozen deck."""
+def pair_densities(names, table, terminals, weights):
+    """{device: {pair: (white, flicker)}} noise current densities in A^2/Hz between terminal pairs.
+
+    terminals maps each device to its nets by terminal letter (d, g, s, b). The
+    analysis output is the sum of the holding currents, each times its net's
+    weight, so a source between two nets reaches it times the difference of
+    their weights. A pair on equal weights carries nothing out of the device
+    and is given as zero.
+    """
+    names = [name.lower() for name in names]
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise MeasureError("the noise table does not match its vector names")
+    found = {}
+    for device, nets in terminals.items():
+        total, sources = source_columns(names, device)
+        if total is None or not any(source in sources for source in ("id", "thermal")):
+            raise MeasureError(f"the noise analysis has no channel noise of {device}")
+        pairs = {}
+        for source, indices in sources.items():
+            density = sum(table[:, index] ** 2 for index in indices)
+            if source in ZERO_SOURCES:
+                if np.any(density > 0):
+                    raise MeasureError(f"{device} has {source} noise, which the bench does not place")
+                continue
+            if source not in SOURCE_TERMINALS:
+                raise MeasureError(f"no rule for the noise source {source} of {device}")
+            pair = SOURCE_TERMINALS[source]
+            scale = (weights.get(nets[pair[0]], 0) - weights.get(nets[pair[1]], 0)) ** 2
+            white, flicker = pairs.get(pair, (np.zeros(table.shape[0]), np.zeros(table.shape[0])))
+            share = density / scale if scale else np.zeros(table.shape[0])
+            if source in FLICKER_SOURCES:
+                flicker = flicker + share
+            else:
+                white = white + share
+            pairs[pair] = (white, flicker)
+        found[device] = pairs
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Printed values
+# ------------------------------------------------------------------------------
+
+def printed_values(text, instants):
+    """[{vector: value}] of each instant that a frozen deck announced with 'instant N' and then printed."""
     found, current = [], None
     for line in text.splitlines():
         match = re.match(r"\s*instant (\d+)\s*$", line)
         if match:
+            if int(match[1]) != len(found):
+                raise MeasureError(f"the frozen deck printed instant {match[1]} out of order")
             current = {}
             found.append(current)
             continue
-        match = re.match(r"\s*i\(vh_([\w.]+)\)\s*=\s*([-+0-9.eE]+)", line)
+        match = re.match(r"\s*([iv]\([\w.]+\))\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match and current is not None:
-            current[match[1]] = float(match[2])
+            current[match[1].lower()] = float(match[2])
     if len(found) != instants:
         raise MeasureError(f"the frozen deck printed {len(found)} operating points, not {instants}")
     return found

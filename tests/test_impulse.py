@@ -199,3 +199,53 @@ def test_flicker_exponent_of_one_over_f():
     assert impulse.flicker_exponent(1e5, 1e-20, 1e6, 1e-21) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         impulse.flicker_exponent(1e6, 1e-20, 1e5, 1e-21)
+
+
+# ------------------------------------------------------------------------------
+# Frequency modulation
+# ------------------------------------------------------------------------------
+
+def stepped_edges(windows, period=PERIOD, stop=12e-9):
+    """Eight edges a period whose departures grow at -amps * sensitivity / f while each step is on."""
+    times = np.arange(0.3e-9, stop, period / 8)
+    departures = np.zeros_like(times)
+    for on, off, amps, hertz_per_amp in windows:
+        inside = np.clip(times, on, off) - on
+        departures -= amps * hertz_per_amp * period * inside
+    return times, departures
+
+
+def test_step_sensitivities_give_each_steps_hertz_per_amp_in_both_signs():
+    steps = [(2e-9, 3.5e-9, 10e-6, -1.0e12), (3.5e-9, 5e-9, 10e-6, 0.3e12), (5e-9, 6.5e-9, 1e-6, 2.0e12)]
+    times, departures = stepped_edges(steps)
+    windows = [(on + 2 * PERIOD, off - 0.25 * PERIOD, amps) for on, off, amps, _ in steps]
+    found = impulse.step_sensitivities(times, departures, windows, 1 / PERIOD)
+    assert found == pytest.approx([-1.0e12, 0.3e12, 2.0e12], rel=1e-9)
+    reordered = impulse.step_sensitivities(times, departures, windows[::-1], 1 / PERIOD)
+    assert reordered == pytest.approx([2.0e12, 0.3e12, -1.0e12], rel=1e-9)
+
+
+def test_step_sensitivities_refuse_short_windows_zero_steps_and_garbled_edges():
+    times, departures = stepped_edges([(2e-9, 3.5e-9, 10e-6, 1e12)])
+    with pytest.raises(MeasureError):
+        impulse.step_sensitivities(times, departures, [(2.5e-9, 2.6e-9, 10e-6)], 1 / PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.step_sensitivities(times, departures, [(2.5e-9, 3.4e-9, 0.0)], 1 / PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.step_sensitivities(times[:-1], departures, [(2.5e-9, 3.4e-9, 10e-6)], 1 / PERIOD)
+    broken = departures.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        impulse.step_sensitivities(times, broken, [(2.5e-9, 3.4e-9, 10e-6)], 1 / PERIOD)
+
+
+def test_fm_phase_noise_of_a_white_current_falls_as_one_over_f_squared():
+    # 1 MHz/uA and 1e-19 A^2/Hz: 316 Hz/rtHz of frequency noise, L(1 MHz) = 1e24 * 1e-19 / 2e12
+    found = impulse.fm_phase_noise([1e6, 2e6], [1e-19, 1e-19], -1e12)
+    assert found == pytest.approx([5e-8, 1.25e-8], rel=1e-12)
+    with pytest.raises(MeasureError):
+        impulse.fm_phase_noise([1e6], [-1e-19], 1e12)
+    with pytest.raises(MeasureError):
+        impulse.fm_phase_noise([0.0], [1e-19], 1e12)
+    with pytest.raises(MeasureError):
+        impulse.fm_phase_noise([1e6, 2e6], [1e-19], 1e12)

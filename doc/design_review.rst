@@ -240,7 +240,7 @@ The table lists each failing case with its severity and fix.
      - The noise bench left 90 devices out as band switches, among them the tail's reference, follower and mirror, so it printed 1.69 ps where the tail's bias alone gives about 8.7 ps.
      - high
      - Count every device of every cell that the bench names; bound anything left out from its own sensitivity and fail when the bounds pass a tenth of the total.
-     - Open: noise bench device accounting (``noise-accounting``); row jitter reads a figure that leaves the tail's bias out.
+     - Noise bench: every transistor and resistor of its ten cells counted in one source or left out with a printed bound, the tail through .noise with VGM held and the ring's measured frequency change per amp of VGM, and the bench fails when the bounds pass a tenth of the jitter power; pytest of the groups, the ledger's fail path and a resistor-biased diode mirrored 1:50. Row jitter then reads 8.60 ps at tt with the present tail (``pll:spec:jitter``).
    * - R4-15
      - A fast path that is a plain lvt device on VCTRL bends the tuning curve (-28% to +21% against the secant at tt, band 13) and cuts the lower half-window reach below the band step.
      - high

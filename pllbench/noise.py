@@ -99,12 +99,9 @@ REPORT_OFFSETS   = (1e6, 6e6)
 # Devices of the tail by name: NAME* takes every name that starts with NAME,
 # NAME alone one device. A device of the tail that no row takes stops the bench.
 TAIL_GROUPS = {
-    "slow":   ("NBP*", "NBN*", "NBS*", "NBK", "RB",       # threshold-difference reference
-               "NSW", "NTD", "NTK",                       # mirror of the sum into ND
-               "NR*", "RR*", "NS*"),                      # filtered tail: reference, slow mirror and diode
-    "filter": ("RF", "NF*"),                              # filtered tail: resistor and its bypass switch
-    "fast":   ("NC1", "NCP*", "RC", "NDIR",               # follower V-to-I and the direct device
-               "NV*", "RV"),                              # filtered tail: resistor-set V-to-I
+    "slow":   ("NR*", "RR*", "NS*"),    # reference, slow mirror and diode
+    "filter": ("RF", "NF*"),            # filter resistor and its bypass switches
+    "fast":   ("NV*", "RV"),            # resistor-set V-to-I and its copy into VGM
     "nt":     ("NT",),
     "enable": ("NE*",),
 }

@@ -50,10 +50,10 @@ def test_the_present_tail_falls_into_its_groups():
     devices = netlists.device_terminals(netlists.subcircuits((ROOT / "build/netlist/pll_tail.spice").read_text()),
                                         "pll_tail")
     found = accounting.grouped(devices, noise.TAIL_GROUPS, "pll_tail")
-    assert sorted(found["slow"]) == sorted(["NBP1", "NBP2", "NBP3", "NBN1", "NBN2", "NBS1", "NBS2", "NBK", "RB",
-                                            "NSW", "NTD", "NTK"])
-    assert sorted(found["fast"]) == ["NC1", "NCP1", "NCP2", "NDIR", "RC"]
-    assert found["nt"] == ["NT"] and sorted(found["enable"]) == ["NE1", "NE2"] and found["filter"] == []
+    assert sorted(found["slow"]) == ["NR1", "NR2", "NR3", "NR4", "NR5", "NR6", "NR7", "NS1", "NS2", "RR"]
+    assert sorted(found["filter"]) == ["NF1", "NF2", "NF3", "NF4", "RF"]
+    assert sorted(found["fast"]) == ["NV1", "NV3", "NV4", "NV5", "NV6", "RV"]
+    assert found["nt"] == ["NT"] and sorted(found["enable"]) == ["NE1", "NE2", "NE3", "NE4"]
 
 
 def test_the_filtered_tail_falls_into_its_groups_and_an_unknown_device_stops_the_bench():

@@ -43,15 +43,19 @@ def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1
     """({band: [f at each level]}, levels, f of top_band with VCTRL at VDD, or None without a top_band)."""
     levels = levels or ring_levels(vdd)
     speed = ring.PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
-    curves, top = {}, None
+    curves, top, gates = {}, None, []
     for band in bands:
         run = list(levels) + ([vdd] if band == top_band else [])
-        found = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}", options=options)[0]
+        found, *_, text = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}",
+                                                options=options)
+        gates.append(spice.slow_gate_start_mv(text))
         curves[band] = [found[round(volts, 4)] for volts in levels]
         if band == top_band:
             top = found[round(vdd, 4)]
         if np.any(np.diff(curves[band]) <= 0):
             raise BlockError(f"band {band}: the ring's frequency does not rise with VCTRL: {np.round(curves[band], -6)}")
+    print(f"# {tag} ring runs: slow gate at the start {ring.largest_magnitude(gates):+.4f} mV from its DC value"
+          f" with EN high, largest of {len(gates)}", flush=True)
     return curves, list(levels), top
 
 

@@ -14,7 +14,7 @@ import numpy as np
 from pllmodel.loop import Loop
 from pllmodel.parameters import BANDS, ParameterError, Parameters
 
-from . import blocks, spice
+from . import blocks, ring, spice
 from .edges import lock_figures, phase_errors, spur_dbc, spur_from_phase
 from .measure import MeasureError, crossings, frequency
 
@@ -62,6 +62,7 @@ CYCLE_OFFSET = 60e-12       # reference step that starts the counted cycles
 AGREEMENT_LIMIT = 20.0      # % of CYCLE_OFFSET, model against the transistor cycles
 
 SHUNT = spice.OPTIONS
+CORE_SLOW_GATE = "xcore.xtail.ng"
 
 # The loop bench runs the preset only off or at its trim levels, so the release DAC stays at code 0.
 RELEASE_DAC_OFF = {name: 0 for name in ("D0", "D1", "D2", "D3", "D4", "DNEG")}
@@ -75,6 +76,9 @@ class LoopError(RuntimeError):
 
 # Cells swapped for their stand-ins on the development bench
 STAND_INS = set()
+
+# Slow gate of the ring's tail at the start of each ring run, in mV from its DC value with EN high
+SLOW_GATE_STARTS = {}
 
 
 def cell(name):
@@ -217,7 +221,7 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     if pump_on:
         lines.append(f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(PUMP_ON)}")
     lines += [
-        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
+        *ring_enable(),
         f"Bhold hold 0 V = v(vdd)*(1 - {smooth_step(HOLD_RELEASE)})",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold 0"
@@ -232,6 +236,32 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.{filter_node})={vctrl:.6f}")
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.3e}")
     return "\n".join(lines)
+
+
+def ring_enable():
+    """The core's ring enable edge, through a zero-volt source that is raised for an operating point with EN high.
+
+    The tail's enable is the ring's inside the core, so both are raised. That
+    operating point converged at tt, ss and ff. The other ring decks raise the
+    tail's enable alone, because with the ring it found none at ss, -40 C.
+    """
+    return [f"Ben_vco en_vco_edge 0 V = v(vdd)*{smooth_step(RING_ON)}", "Ven_op en_vco en_vco_edge 0"]
+
+
+def run_ring(body, name, signals, folder, node, source="ven_op", timeout_s=1800):
+    """run_waves of a deck with the ring's tail, which also records and prints the slow gate's start.
+
+    An operating point with the enable source raised, after the transient, gives
+    the slow gate's DC value. A tail stand-in has no slow gate.
+    """
+    if "pll_tail" in STAND_INS:
+        return spice.run_waves(body, name, signals, folder, timeout_s)
+    after, closing = spice.slow_gate_start(node), spice.slow_gate_op(source, vdd_now(), node)
+    waves, text = spice.run_waves(body, name, signals, folder, timeout_s, after=after, closing=closing)
+    SLOW_GATE_STARTS[name] = spice.slow_gate_start_mv(text)
+    print(f"# {name}: slow gate at the start {SLOW_GATE_STARTS[name]:+.4f} mV from its DC value with EN high",
+          flush=True)
+    return waves, text
 
 
 def filter_node():
@@ -282,8 +312,9 @@ def ring_frequency(band, vctrl, folder, tag):
     codes = bits(band, 4, "B") | bits(N_LOOP, 5, "N")
     lines = [stand_in_include()] + supplies(codes) + [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
+        "Ven_tail en_tail en_vco 0",
         f"Vctrl vctrl 0 {vctrl:.6f}",
-        f"xtail vdd 0 en_vco 0 vctrl vgm {cell('pll_tail')}",
+        f"xtail vdd 0 en_tail 0 vctrl vgm {cell('pll_tail')}",
         f"xvco vdd 0 en_vco vgm b0 b1 b2 b3 ph0 ph90 ph180 ph270 {cell('pll_vco')}",
         "Cwire_vgm vgm 0 {0.15f*wire_scale}",
     ]
@@ -293,7 +324,7 @@ def ring_frequency(band, vctrl, folder, tag):
                   f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
     lines += [f"xdiv vdd 0 clk0 0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
               SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 {MAX_STEP:.3e}"]
-    waves, _ = spice.run_waves("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder)
+    waves, _ = run_ring("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder, "xtail.ng", source="ven_tail")
     return frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=SETTLE_TIME)
 
 
@@ -313,7 +344,7 @@ def open_loop(codes, vctrl, node, folder, tag, stop=OPEN_STOP):
     """Pump off: the settled ring's frequency, the counter's edges and the delays at a preset control voltage."""
     reference = reference_source(4e-9, 1.0, 0.0)
     body = core_deck(codes, reference, vctrl, node, stop)
-    waves, _ = spice.run_waves(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
+    waves, _ = run_ring(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder, CORE_SLOW_GATE)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=OPEN_SETTLED)
     late = feedback[feedback > OPEN_SETTLED]
@@ -335,7 +366,7 @@ def aligned_reference(feedback_edge, ref_delay):
 def first_feedback(codes, vctrl, node, folder):
     """First FB edge of the core with the pump enabled as in the closed-loop runs and no reference."""
     body = core_deck(codes, reference_source(1.0, 1.0, 0.0), vctrl, node, ALIGN_STOP, pump_on=True)
-    waves, _ = spice.run_waves(body, "align", ["v(fb)"], folder)
+    waves, _ = run_ring(body, "align", ["v(fb)"], folder, CORE_SLOW_GATE)
     feedback = edge_times(waves, "v(fb)")
     if feedback.size == 0:
         raise LoopError(f"the counter gave no FB edge in {ALIGN_STOP * 1e9:.0f} ns")
@@ -352,7 +383,7 @@ def full_loop(codes, vctrl, node, first_reference, folder):
     reference = reference_source(first_reference, STEP_TIME, STEP_SIZE)
     body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=True)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
-    waves = spice.run_waves(body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
+    waves = run_ring(body, "full", signals, folder, CORE_SLOW_GATE, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
     return waves, reference, feedback, edge_times(waves, "v(clk0)")
 
@@ -432,7 +463,7 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES
     reference = reference_source(first_reference, counted - T_REF / 2, offset)
     body = core_deck(codes, reference, vctrl, node, stop, pump_on=True)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
-    waves = spice.run_waves(body, "cycles", signals, folder, timeout_s=60 * 60)[0]
+    waves = run_ring(body, "cycles", signals, folder, CORE_SLOW_GATE, timeout_s=60 * 60)[0]
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     reference_edges = edge_times(waves, "v(xcore.ref_sq)")
     every = phase_errors(reference_edges, feedback, T_REF)
@@ -695,6 +726,8 @@ def main(argv=None):
         figures["power_mw"] = cycle_figures["power_mw"]
         np.savetxt(folder / "cycles_phase_error.txt", cycles["pairs"], header="reference_edge_s phase_error_s")
         np.savetxt(folder / "cycles_model_phase_error.txt", cycle_model, header="reference_edge_s phase_error_s")
+    if SLOW_GATE_STARTS:
+        figures["slow_gate_start_mv"] = ring.largest_magnitude(SLOW_GATE_STARTS.values())
     for name, value in figures.items():
         say(name, value)
 

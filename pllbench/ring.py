@@ -14,8 +14,19 @@ from .waves import read_wrdata
 BANDS          = 16
 WINDOW_MARGIN  = 0.20       # V from each rail
 KVCO_STEP      = 0.025      # V either side of VDD/2
+SLOPE_OFFSET   = 0.050      # V either side of VDD/2, where the slope is read
+SECANT_STEP    = 0.075      # V either side of VDD/2, the trim presets
 TARGET_HZ      = 4.0e9
-DRIFT_TEMPS    = (-40, 125) # degC, where the drift at VDD/2 is read
+DRIFT_TEMPS    = (-40, 125) # degC, where the drift is read
+GAIN_TEMP      = 25         # degC, where the fixed frequency of the gain figures is taken
+SLOW_GATE      = "xtail.NG"
+
+# After the start the bank's off plates settle with a time constant of about
+# 1.5 ns at tt and 1.7 ns at ss, and the frequency falls with them by 0.9% (tt,
+# band 13, 0.275 V) and 1.5% (ss, band 15, 0.2575 V). The runs of the fine
+# figures wait PLATE_LEAD before their first window.
+PLATE_LEAD     = 7e-9
+
 PHASE_LOAD     = "20f"      # next stage of each phase
 CLOCK_LOAD     = "1f"       # counter clock input, or its dummy on the other phases
 EN_START       = 50e-12
@@ -133,6 +144,91 @@ def half_window_reach_pct(f_bottom, f_mid, f_top):
     return float(min(np.min(down), np.min(up)) * 100)
 
 
+def half_window_reaches_pct(f_bottom, f_mid, f_top):
+    """((least bottom-half reach, its band), (least top-half reach, its band)), in %.
+
+    The bottom half reaches f(V_mid)/f(0.2 V) - 1 and the top half f(VDD - 0.2 V)/f(V_mid) - 1,
+    both as ratios like the band step.
+    """
+    f_bottom, f_mid, f_top = (np.asarray(values, float) for values in (f_bottom, f_mid, f_top))
+    if not f_bottom.shape == f_mid.shape == f_top.shape or f_mid.size == 0:
+        raise MeasureError("need bottom, middle and top frequencies of the same bands")
+    if not np.all(f_bottom > 0):
+        raise MeasureError("every band needs a positive frequency at the bottom of the window")
+    down, up = f_mid / f_bottom - 1, f_top / f_mid - 1
+    low, high = int(np.argmin(down)), int(np.argmin(up))
+    return (float(down[low] * 100), low), (float(up[high] * 100), high)
+
+
+def fine_levels(mid, secant=SECANT_STEP, step=KVCO_STEP):
+    """Control levels of the fine run: the trim presets, the gain points either side of V_mid and V_mid."""
+    return (mid - secant, mid - step, mid, mid + step, mid + secant)
+
+
+def slope_errors_pct(found, mid, offset=SLOPE_OFFSET, secant=SECANT_STEP):
+    """Slopes at mid - offset and mid + offset over the secant from mid - secant to mid + secant, as % errors.
+
+    Each slope is the central difference over secant - offset either side of its
+    point, so the levels of fine_levels serve both slopes and the secant. found
+    maps control voltages, rounded to 0.1 mV, to frequencies.
+    """
+    half = secant - offset
+    if not 0 < half < offset:
+        raise MeasureError(f"the slope points {offset:g} V from the middle must lie inside the secant of {secant:g} V")
+
+    def at(volts):
+        key = round(volts, 4)
+        if key not in found:
+            raise MeasureError(f"no frequency at {volts:.4f} V")
+        return float(found[key])
+
+    chord = (at(mid + secant) - at(mid - secant)) / (2 * secant)
+    if not chord > 0:
+        raise MeasureError(f"the secant over {mid:.4f} +- {secant:g} V is not positive")
+    errors = []
+    for point in (mid - offset, mid + offset):
+        slope = (at(point + half) - at(point - half)) / (2 * half)
+        errors.append((slope / chord - 1) * 100)
+    return tuple(errors)
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError("need finite values to pick the largest")
+    return max(values, key=abs)
+
+
+def gain_at_frequency(found, target):
+    """(control voltage, gain in Hz/V) where a band's curve crosses target.
+
+    found maps control voltages to frequencies. The gain is the slope of the
+    quadratic through the three points nearest the crossing.
+    """
+    if len(found) < 3:
+        raise MeasureError("need three points or more of the curve")
+    volts = np.array(sorted(found), float)
+    rates = np.array([found[level] for level in sorted(found)], float)
+    if not np.all(np.isfinite(rates)) or np.any(np.diff(rates) <= 0):
+        raise MeasureError("the frequency must rise with the control voltage")
+    if not rates[0] <= target <= rates[-1]:
+        raise MeasureError(f"{target / 1e9:.4f} GHz lies outside {rates[0] / 1e9:.4f} to {rates[-1] / 1e9:.4f} GHz")
+    guess = float(np.interp(target, rates, volts))
+    nearest = np.sort(np.argsort(np.abs(volts - guess), kind="stable")[:3])
+    centre = volts[nearest[1]]
+    curve = np.polyfit(volts[nearest] - centre, rates[nearest], 2)
+    roots = np.roots(curve - np.array([0.0, 0.0, target]))
+    roots = roots[np.isreal(roots)].real + centre
+    if roots.size == 0:
+        raise MeasureError(f"the fitted curve does not reach {target / 1e9:.4f} GHz")
+    crossing = float(roots[np.argmin(np.abs(roots - guess))])
+    slope = float(np.polyval(np.polyder(curve), crossing - centre))
+    if not slope > 0:
+        raise MeasureError(f"the gain at {crossing:.4f} V is not positive")
+    return crossing, slope
+
+
 def nearest_band(f_mid, target=TARGET_HZ):
     f_mid = np.asarray(f_mid, float)
     if f_mid.size == 0:
@@ -160,6 +256,20 @@ def drift_pct(cold, hot):
             raise MeasureError(f"band {band} has no frequency at one temperature end")
         moves.append((high - low) / low * 100)
     return max(moves)
+
+
+def drifts_at_levels_pct(cold, hot, levels):
+    """Drift of one band between the temperature ends at each control level, in %, as drift_pct reads it.
+
+    cold and hot map control voltages, rounded to 0.1 mV, to frequencies.
+    """
+    drifts = []
+    for volts in levels:
+        key = round(volts, 4)
+        if key not in cold or key not in hot:
+            raise MeasureError(f"no frequency at {volts:.4f} V at one temperature end")
+        drifts.append(drift_pct({key: cold[key]}, {key: hot[key]}))
+    return drifts
 
 
 def window_span(time, volts, start, end):
@@ -190,11 +300,14 @@ def slow_period(band, speed=1.0):
     return (1 + SLOW_STEP * (BANDS - 1 - band)) / (SLOW_BAND15_HZ * speed)
 
 
-def plan(band, levels, speed=1.0):
-    """Control segments [(volts, window start, window end)], the stop time and the largest step."""
+def plan(band, levels, speed=1.0, lead=0.0):
+    """Control segments [(volts, window start, window end)], the stop time and the largest step.
+
+    lead is added time before the first window.
+    """
     period = slow_period(band, speed)
     settle, length = SETTLE_CYCLES * period, (SETTLE_CYCLES + MEASURE_CYCLES) * period
-    segments, start = [], EN_START + EN_EDGE + START_CYCLES * period
+    segments, start = [], EN_START + EN_EDGE + START_CYCLES * period + lead
     for volts in levels:
         segments.append((volts, start + settle, start + length))
         start += length + CTRL_EDGE
@@ -241,6 +354,12 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         "Nen3 EN en1 vddb vddb pmos_lvt l=20n nfin=4",
         "Nen4 EN en1 0 0 nmos_lvt l=20n nfin=4",
         "",
+        # The operating point with EN high raises the tail's enable alone. With
+        # the ring enabled too it ended in NaN at ss, -40 C, and the slow gate
+        # sees the ring only through NT's drain.
+        "* the tail's enable, raised alone for its operating point with EN high",
+        "Ven_tail ENT EN 0",
+        "",
         "* band code",
     ]
     for bit, value in enumerate(bits):
@@ -248,7 +367,7 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
     lines += [
         "",
         "* ring, buffers and their loads",
-        "xtail vddr 0 EN 0 VCTRL VGM pll_tail",
+        "xtail vddr 0 ENT 0 VCTRL VGM pll_tail",
         "xvco vddr 0 EN VGM B0 B1 B2 B3 PH0 PH90 PH180 PH270 pll_vco",
     ]
     for phase in ("0", "90", "180", "270"):
@@ -275,14 +394,16 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         lines += ["op", "let leak = -i(vctrl)", "echo \"vctrl_leak_amps: $&leak\""]
     lines += [
         f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}",
-        f"wrdata {name}.dat v(CK0) v(CK90) i(Vring) v(PH0)",
+        *spice.slow_gate_start(SLOW_GATE),
+        f"wrdata {name}.dat v(CK0) v(CK90) i(Vring) v(PH0) v(VGM)",
+        *spice.slow_gate_op("ven_tail", vdd, SLOW_GATE),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options=""):
-    segments, stop, step = plan(band, levels, speed)
+def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0):
+    segments, stop, step = plan(band, levels, speed, lead)
     name = name or f"band{band:02d}"
     text = spice.run(deck(name, band, segments, stop, step, vdd, leakage) + (f"\n{options}" if options else ""), name, folder)
     data = folder / f"{name}.dat"
@@ -349,17 +470,18 @@ def measure_band(band, levels, vdd, speed, run):
     return (*read_band(band, levels, vdd, waves, segments, slower), waves, segments, text)
 
 
-def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options=""):
+def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0):
     """Frequencies of one band at each control level, in the order run, with the run's waves and log."""
     def run(pace):
-        return simulate(band, levels, vdd, folder, pace, leakage=leakage, name=name, options=options)
+        return simulate(band, levels, vdd, folder, pace, leakage=leakage, name=name, options=options, lead=lead)
     return measure_band(band, levels, vdd, speed, run)
 
 
 def sweep(vdd, folder, speed):
+    """({band: (f at 0.2 V, VDD/2, VDD - 0.2 V, power)}, longest start, leakage, slow gate starts in mV)."""
     low, high, mid = WINDOW_MARGIN, vdd - WINDOW_MARGIN, vdd / 2
     level = vdd / 2
-    table, starts, leakage = {}, [], None
+    table, starts, leakage, gates = {}, [], None, []
     for band in range(BANDS):
         # Alternate bands start at the two window ends, so that start-up is shown at both.
         levels = (low, mid, high) if band % 2 == 0 else (high, mid, low)
@@ -367,6 +489,7 @@ def sweep(vdd, folder, speed):
         if band == 1:
             leakage = abs(leakage_amps(text))
         starts.append(delay)
+        gates.append(spice.slow_gate_start_mv(text))
         time, clock = waves["time"], waves["v(ck0)"]
         volts, start, end = segments[1]
         lag = phase_lag(time, clock, waves["v(ck90)"], level, start, end)
@@ -374,43 +497,83 @@ def sweep(vdd, folder, speed):
             raise BenchError(f"band {band}: PH90 lags PH0 by {lag:.3f} of a period, so the ring is not in its first mode")
         power = mean_power(time, waves["i(vring)"], vdd, *window_edges(time, clock, level, start, end)[[0, -1]])
         table[band] = (found[round(low, 4)], found[round(mid, 4)], found[round(high, 4)], power)
-    return table, max(starts), leakage
+    return table, max(starts), leakage, gates
 
 
-def drift_frequencies(bands, vdd, folder, speed, f_mid, temperature):
-    """{end: {band: f at VDD/2}} at both temperature ends; the end that the corner runs at comes from its table."""
-    found = {}
-    for end in DRIFT_TEMPS:
+def run_name(end, band):
+    label = {DRIFT_TEMPS[0]: "drift_cold", DRIFT_TEMPS[1]: "drift_hot"}.get(end, f"temp{end:g}")
+    return f"{label}_band{band:02d}"
+
+
+def drift_frequencies(levels, vdd, folder, speed, own, temperature, ends=DRIFT_TEMPS, lead=0.0):
+    """({end: {band: {volts: f}}}, slow gate starts in mV) at each temperature end.
+
+    levels maps each band to its control levels. The end that the corner runs at
+    takes its points from own, which maps band to {volts: f} at the corner.
+    Control voltages are rounded to 0.1 mV.
+    """
+    found, gates = {}, []
+    for end in ends:
         found[end] = {}
-        for band in bands:
+        for band, run in levels.items():
             if abs(end - temperature) < 0.5:
-                found[end][band] = f_mid[band]
+                found[end][band] = {round(volts, 4): own[band][round(volts, 4)] for volts in run}
                 continue
-            name = f"drift_{'cold' if end < 0 else 'hot'}_band{band:02d}"
-            frequencies = band_frequencies(band, (vdd / 2,), vdd, folder, speed, name=name, options=f".temp {end:g}")[0]
-            found[end][band] = frequencies[round(vdd / 2, 4)]
-    return found
+            frequencies, _, _, _, text = band_frequencies(band, run, vdd, folder, speed, name=run_name(end, band),
+                                                          options=f".temp {end:g}", lead=lead)
+            found[end][band] = frequencies
+            gates.append(spice.slow_gate_start_mv(text))
+    return found, gates
 
 
 def main():
     vdd = spice.corner_parameter("vdd")
+    temperature = spice.corner_parameter("temp", 25)
     folder = spice.work_folder()
     speed = PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
-    table, start_max, leakage = sweep(vdd, folder, speed)
+    table, start_max, leakage, gates = sweep(vdd, folder, speed)
 
     f_bottom = np.array([table[band][0] for band in range(BANDS)])
     f_mid = np.array([table[band][1] for band in range(BANDS)])
     f_top = np.array([table[band][2] for band in range(BANDS)])
     chosen = nearest_band(f_mid)
+    low, mid, high = WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN
 
-    mid = vdd / 2
-    found = band_frequencies(chosen, (mid - KVCO_STEP, mid + KVCO_STEP), vdd, folder, speed, name="kvco")[0]
-    f_low, f_high = found[round(mid - KVCO_STEP, 4)], found[round(mid + KVCO_STEP, 4)]
+    # Gain at VDD/2 and the slopes against the trim's secant
+    fine, _, _, _, text = band_frequencies(chosen, fine_levels(mid), vdd, folder, speed, name="kvco", lead=PLATE_LEAD)
+    gates.append(spice.slow_gate_start_mv(text))
+    f_low, f_high = fine[round(mid - KVCO_STEP, 4)], fine[round(mid + KVCO_STEP, 4)]
+    slope_errors = slope_errors_pct(fine, mid)
 
-    # Drift at VDD/2 between the temperature ends
+    # Drift between the temperature ends, at VDD/2 in three bands and over the window in the chosen one
+    own = {band: {round(low, 4): table[band][0], round(mid, 4): table[band][1], round(high, 4): table[band][2]}
+           for band in range(BANDS)}
+    own[chosen] |= fine
     drift_bands = sorted({0, chosen, BANDS - 1})
-    ends = drift_frequencies(drift_bands, vdd, folder, speed, f_mid, spice.corner_parameter("temp", 25))
-    cold, hot = (ends[end] for end in DRIFT_TEMPS)
+    others = {band: (mid,) for band in drift_bands if band != chosen}
+    ends, more = drift_frequencies(others, vdd, folder, speed, own, temperature)
+    gates += more
+    window = (low, mid - KVCO_STEP, mid, mid + KVCO_STEP, high)
+    found, more = drift_frequencies({chosen: window}, vdd, folder, speed, own, temperature, lead=PLATE_LEAD)
+    gates += more
+    cold, hot = (ends[end] | found[end] for end in DRIFT_TEMPS)
+    drift_mid = drift_pct({band: cold[band][round(mid, 4)] for band in drift_bands},
+                          {band: hot[band][round(mid, 4)] for band in drift_bands})
+    drift_low, drift_high = drifts_at_levels_pct(cold[chosen], hot[chosen], (low, high))
+
+    # Gain at the chosen band's frequency at VDD/2 and 25 C, at both temperature ends
+    if abs(temperature - GAIN_TEMP) < 0.5:
+        target = fine[round(mid, 4)]
+    else:
+        warm, more = drift_frequencies({chosen: (mid,)}, vdd, folder, speed, own, temperature, ends=(GAIN_TEMP,),
+                                       lead=PLATE_LEAD)
+        gates += more
+        target = warm[GAIN_TEMP][chosen][round(mid, 4)]
+    v_cold, gain_cold = gain_at_frequency(cold[chosen], target)
+    v_hot, gain_hot = gain_at_frequency(hot[chosen], target)
+
+    (reach_low, reach_low_band), (reach_high, reach_high_band) = half_window_reaches_pct(f_bottom, f_mid, f_top)
+    (chosen_low, _), (chosen_high, _) = half_window_reaches_pct(f_bottom[[chosen]], f_mid[[chosen]], f_top[[chosen]])
 
     print("band  f_bottom  f_mid  f_top (GHz)")
     for band in range(BANDS):
@@ -420,14 +583,37 @@ def main():
     print(f"overlap_min_pct = {overlap_min_pct(f_bottom, f_top):.3f}")
     print(f"band_step_max_pct = {band_step_max_pct(f_mid):.3f}")
     print(f"half_window_reach_pct = {half_window_reach_pct(f_bottom, f_mid, f_top):.3f}")
+    print(f"# least reaches in bands {reach_low_band} (bottom half) and {reach_high_band} (top half);"
+          f" band {chosen} reaches {chosen_low:.3f}% and {chosen_high:.3f}%")
+    print(f"reach_low_pct = {reach_low:.3f}")
+    print(f"reach_high_pct = {reach_high:.3f}")
     print(f"kvco_band = {chosen}")
     print(f"kvco_ghz_per_v = {kvco_ghz_per_v(f_low, f_high, 2 * KVCO_STEP):.4f}")
+    print(f"# band {chosen}: " + ", ".join(f"{fine[round(volts, 4)] / 1e9:.4f} GHz at {volts:.4f} V"
+                                           for volts in fine_levels(mid)))
+    print(f"slope_low_error_pct = {slope_errors[0]:.3f}")
+    print(f"slope_high_error_pct = {slope_errors[1]:.3f}")
+    print(f"slope_error_pct = {abs(largest_magnitude(slope_errors)):.3f}")
     print(f"ring_power_mw = {table[chosen][3] * 1e3:.4f}")
     print(f"start_ns_max = {start_max * 1e9:.4f}")
     print(f"vctrl_leakage_na = {leakage * 1e9:.4f}")
     for band in drift_bands:
-        print(f"# band {band:2d} at VDD/2: {cold[band] / 1e9:.4f} GHz at {DRIFT_TEMPS[0]} C, {hot[band] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
-    print(f"drift_pct = {drift_pct(cold, hot):.3f}")
+        print(f"# band {band:2d} at VDD/2: {cold[band][round(mid, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[0]} C,"
+              f" {hot[band][round(mid, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
+    for volts in (low, high):
+        print(f"# band {chosen:2d} at {volts:.3f} V: {cold[chosen][round(volts, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[0]} C,"
+              f" {hot[chosen][round(volts, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
+    print(f"drift_low_pct = {drift_low:.3f}")
+    print(f"drift_pct = {drift_mid:.3f}")
+    print(f"drift_high_pct = {drift_high:.3f}")
+    print(f"# gain at {target / 1e9:.4f} GHz (band {chosen} at VDD/2 and {GAIN_TEMP} C): VCTRL {v_cold:.4f} V at"
+          f" {DRIFT_TEMPS[0]} C, {v_hot:.4f} V at {DRIFT_TEMPS[1]} C")
+    print(f"gain_frequency_ghz = {target / 1e9:.4f}")
+    print(f"gain_cold_ghz_per_v = {gain_cold / 1e9:.4f}")
+    print(f"gain_hot_ghz_per_v = {gain_hot / 1e9:.4f}")
+    print(f"gain_ratio = {gain_cold / gain_hot:.4f}")
+    print(f"# slow gate at the start of {len(gates)} runs: {min(gates):+.4f} to {max(gates):+.4f} mV from its DC value")
+    print(f"slow_gate_start_mv = {largest_magnitude(gates):.4f}")
     spice.print_cpu_time()
     return 0
 

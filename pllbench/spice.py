@@ -2,6 +2,7 @@
 # spice.py: ngspice runs for the command benches
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import resource
@@ -89,8 +90,12 @@ def run(body, name, folder=None, timeout_s=1800):
     return text
 
 
-def run_waves(body, name, signals, folder=None, timeout_s=1800):
-    """Run a transient deck and return {signal: array} with 'time', from one wrdata file."""
+def run_waves(body, name, signals, folder=None, timeout_s=1800, after=(), closing=()):
+    """Run a transient deck and return {signal: array} with 'time', from one wrdata file.
+
+    after holds control lines run after the transient and closing those run
+    after its waveforms are written.
+    """
     folder = Path(folder or work_folder())
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
@@ -100,7 +105,9 @@ def run_waves(body, name, signals, folder=None, timeout_s=1800):
         "set wr_vecnames",
         "option numdgt=12",
         "run",
+        *after,
         f"wrdata {data.name} " + " ".join(signals),
+        *closing,
         ".endc",
     ])
     text = run(f"{body}\n{control}", name, folder, timeout_s)
@@ -119,6 +126,46 @@ def measures(text):
                 raise SimulationError(f"the measure {match[1]} failed")
             found[match[1].lower()] = float(match[2])
     return found
+
+
+# ------------------------------------------------------------------------------
+# Slow gate of the ring's tail at the start of a transient
+# ------------------------------------------------------------------------------
+
+def slow_gate_op(source, high, node):
+    """Control lines of an operating point with the enable source at high, which prints the slow gate's DC value.
+
+    They follow the transient and its wrdata, so the transient starts from its
+    own operating point with the enable low.
+    """
+    return [f"alter {source} dc = {high:.4f}", "op", f"let slow_gate_dc = v({node})", "print slow_gate_dc"]
+
+
+def slow_gate_start(node):
+    """Control lines after a transient that print the slow gate at its first point."""
+    return [f"let slow_gate_start = v({node})[0]", "print slow_gate_start"]
+
+
+def printed_values(text, names):
+    """{name: value} of vectors that the log prints as 'name = value'; each name exactly once."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(values) != 1:
+            raise SimulationError(f"the log holds {len(values)} values of {name}, not one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise SimulationError(f"{name} is not a number: {values[0]!r}")
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{name} is not finite")
+    return found
+
+
+def slow_gate_start_mv(text):
+    """The slow gate at the start of the transient less its DC value with the enable high, in mV, from a log."""
+    found = printed_values(text, ("slow_gate_dc", "slow_gate_start"))
+    return (found["slow_gate_start"] - found["slow_gate_dc"]) * 1e3
 
 
 def print_cpu_time():

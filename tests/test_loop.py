@@ -381,3 +381,52 @@ def test_cycles_model_needs_the_run():
         cycles_agreement(parameters, run | {"waves": garbled})
     with pytest.raises(MeasureError):
         cycles_agreement(parameters, run | {"pairs": run["pairs"][:6]})
+
+
+# ------------------------------------------------------------------------------
+# Slow gate of the ring's tail at the start of each ring run
+# ------------------------------------------------------------------------------
+
+def fake_run_waves(log):
+    calls = []
+
+    def run_waves(body, name, signals, folder=None, timeout_s=1800, after=(), closing=()):
+        calls.append({"name": name, "after": list(after), "closing": list(closing)})
+        return {"time": np.array([0.0, 1e-9])}, log
+
+    return run_waves, calls
+
+
+def test_run_ring_records_the_slow_gate_start(monkeypatch):
+    run_waves, calls = fake_run_waves("slow_gate_dc = 0.2940\nslow_gate_start = 0.2925\n")
+    monkeypatch.setattr(loop.spice, "run_waves", run_waves)
+    monkeypatch.setattr(loop, "vdd_now", lambda: 0.7)
+    monkeypatch.setattr(loop, "SLOW_GATE_STARTS", {})
+    loop.run_ring("body", "open_1", ["v(clk0)"], None, loop.CORE_SLOW_GATE)
+    loop.run_ring("body", "ring_band8", ["v(clk0)"], None, "xtail.ng", source="ven_tail")
+    assert loop.SLOW_GATE_STARTS == {"open_1": pytest.approx(-1.5), "ring_band8": pytest.approx(-1.5)}
+    assert calls[0]["after"] == ["let slow_gate_start = v(xcore.xtail.ng)[0]", "print slow_gate_start"]
+    assert calls[0]["closing"][0] == "alter ven_op dc = 0.7000"
+    assert calls[1]["closing"][0] == "alter ven_tail dc = 0.7000"
+
+
+def test_run_ring_fails_on_a_log_without_the_slow_gate(monkeypatch):
+    run_waves, _ = fake_run_waves("slow_gate_start = 0.2925\n")
+    monkeypatch.setattr(loop.spice, "run_waves", run_waves)
+    monkeypatch.setattr(loop, "vdd_now", lambda: 0.7)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_ring("body", "open_1", ["v(clk0)"], None, loop.CORE_SLOW_GATE)
+
+
+def test_run_ring_skips_a_tail_stand_in(monkeypatch):
+    run_waves, calls = fake_run_waves("")
+    monkeypatch.setattr(loop.spice, "run_waves", run_waves)
+    monkeypatch.setattr(loop, "STAND_INS", {"pll_tail"})
+    monkeypatch.setattr(loop, "SLOW_GATE_STARTS", {})
+    loop.run_ring("body", "open_1", ["v(clk0)"], None, loop.CORE_SLOW_GATE)
+    assert calls[0]["closing"] == [] and loop.SLOW_GATE_STARTS == {}
+
+
+def test_core_and_ring_decks_carry_the_enable_sources():
+    assert loop.ring_enable()[1] == "Ven_op en_vco en_vco_edge 0"
+    assert loop.ring_enable()[0].startswith("Ben_vco en_vco_edge 0 V = v(vdd)*")

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pllbench import ring
+from pllbench import ring, spice
 from pllbench.measure import MeasureError
 from pllbench.spice import SimulationError
 
@@ -171,6 +171,14 @@ def test_plan_orders_the_windows():
     assert ring.slow_period(0) > ring.slow_period(15)
 
 
+def test_plan_lead_moves_every_window_later():
+    plain, plain_stop, _ = ring.plan(13, (0.3, 0.4))
+    later, later_stop, _ = ring.plan(13, (0.3, 0.4), lead=5e-9)
+    for (_, start, end), (_, moved_start, moved_end) in zip(plain, later):
+        assert moved_start - start == pytest.approx(5e-9) and moved_end - end == pytest.approx(5e-9)
+    assert later_stop - plain_stop == pytest.approx(5e-9)
+
+
 def test_plan_caps_the_step_of_a_slow_band():
     _, _, step = ring.plan(0, (0.35,), speed=0.1)
     assert step == ring.MAX_STEP
@@ -239,23 +247,184 @@ def test_drift_rejects_unmatched_or_missing_bands():
         ring.drift_pct({0: 0.0}, {0: 1e9})
 
 
+GATE_LOG = "slow_gate_dc = 2.942786601645e-01\nslow_gate_start = 2.942788648334e-01\n"
+
+
 def test_drift_frequencies_read_the_corner_end_from_its_table(monkeypatch):
     asked = []
 
-    def fake(band, levels, vdd, folder, speed, name=None, options=""):
+    def fake(band, levels, vdd, folder, speed, name=None, options="", lead=0.0):
         asked.append((band, name, options))
-        return {round(vdd / 2, 4): 1e9 * (band + 1) * (1.05 if "-40" in options else 0.95)}, None, None, None, ""
+        scale = 1.05 if "-40" in options else 0.95
+        return ({round(volts, 4): 1e9 * (band + 1) * scale * (1 + volts) for volts in levels}, None, None, None,
+                GATE_LOG)
 
     monkeypatch.setattr(ring, "band_frequencies", fake)
-    f_mid = {0: 1.0e9, 9: 4.0e9, 15: 6.0e9}
-    found = ring.drift_frequencies([0, 9, 15], VDD, None, 1.0, f_mid, temperature=125)
-    assert found[125] == f_mid
-    assert found[-40] == {0: 1.05e9, 9: 10.5e9, 15: 16.8e9}
+    own = {band: {0.2: 0.9e9 * (band + 1), 0.35: 1e9 * (band + 1), 0.5: 1.1e9 * (band + 1)} for band in (0, 9, 15)}
+    levels = {0: (0.35,), 9: (0.2, 0.35, 0.5), 15: (0.35,)}
+    found, gates = ring.drift_frequencies(levels, VDD, None, 1.0, own, temperature=125)
+    assert found[125] == {0: {0.35: 1e9}, 9: own[9], 15: {0.35: 16e9}}
+    assert found[-40][9] == {0.2: pytest.approx(12.6e9), 0.35: pytest.approx(14.175e9), 0.5: pytest.approx(15.75e9)}
+    assert found[-40][0] == {0.35: pytest.approx(1.4175e9)}
     assert [options for _, _, options in asked] == [".temp -40"] * 3
     assert len({name for _, name, _ in asked}) == 3
+    assert gates == [pytest.approx(2.046689e-4, rel=1e-4)] * 3
     asked.clear()
-    found = ring.drift_frequencies([0, 15], VDD, None, 1.0, f_mid, temperature=25)
+    found, gates = ring.drift_frequencies({0: (0.35,), 15: (0.35,)}, VDD, None, 1.0, own, temperature=25)
     assert sorted(options for _, _, options in asked) == [".temp -40"] * 2 + [".temp 125"] * 2
+    assert len(gates) == 4
+    asked.clear()
+    found, _ = ring.drift_frequencies({9: (0.35,)}, VDD, None, 1.0, own, temperature=125, ends=(ring.GAIN_TEMP,))
+    assert [options for _, _, options in asked] == [".temp 25"]
+    assert found[25][9] == {0.35: pytest.approx(9.5e9 * 1.35)}
+
+
+def test_drift_frequencies_fail_on_a_run_without_the_slow_gate(monkeypatch):
+    def silent(band, levels, vdd, folder, speed, name=None, options="", lead=0.0):
+        return {0.35: 1e9}, None, None, None, ""
+
+    monkeypatch.setattr(ring, "band_frequencies", silent)
+    with pytest.raises(SimulationError):
+        ring.drift_frequencies({0: (0.35,)}, VDD, None, 1.0, {0: {0.35: 1e9}}, temperature=25)
+
+
+def test_drifts_at_levels_read_each_voltage():
+    # 10 % at 0.2 V (cold faster), 2 % at 0.35 V, 5 % at 0.5 V (hot faster)
+    cold = {0.2: 1.10e9, 0.35: 2.04e9, 0.5: 3.0e9}
+    hot = {0.2: 1.00e9, 0.35: 2.00e9, 0.5: 3.15e9}
+    assert ring.drifts_at_levels_pct(cold, hot, (0.2, 0.35, 0.5)) == [pytest.approx(10.0), pytest.approx(2.0),
+                                                                      pytest.approx(5.0)]
+    assert ring.drifts_at_levels_pct(hot, cold, (0.5, 0.2)) == [pytest.approx(5.0), pytest.approx(10.0)]
+
+
+def test_drifts_at_levels_refuse_a_missing_level():
+    with pytest.raises(MeasureError):
+        ring.drifts_at_levels_pct({0.2: 1e9}, {0.2: 1e9, 0.5: 2e9}, (0.5,))
+    with pytest.raises(MeasureError):
+        ring.drifts_at_levels_pct({0.2: 0.0}, {0.2: 1e9}, (0.2,))
+
+
+# ------------------------------------------------------------------------------
+# Half-window reaches, slopes against the secant, gain at a fixed frequency
+# ------------------------------------------------------------------------------
+
+def test_half_window_reaches_are_ratios_with_their_bands():
+    # band 0: 1.0 / 0.8 - 1 = 25 % down, 1.1 / 1.0 - 1 = 10 % up; band 1: 2.0 / 1.8 - 1 = 11.1 %, 2.6 / 2.0 - 1 = 30 %
+    bottom, mid, top = [0.8, 1.8], [1.0, 2.0], [1.1, 2.6]
+    (low, low_band), (high, high_band) = ring.half_window_reaches_pct(bottom, mid, top)
+    assert low == pytest.approx(100 / 9) and low_band == 1
+    assert high == pytest.approx(10.0) and high_band == 0
+    (low, low_band), (high, high_band) = ring.half_window_reaches_pct(bottom[::-1], mid[::-1], top[::-1])
+    assert low == pytest.approx(100 / 9) and low_band == 0
+    assert high == pytest.approx(10.0) and high_band == 1
+
+
+def test_half_window_reaches_refuse_garbled_bands():
+    with pytest.raises(MeasureError):
+        ring.half_window_reaches_pct([0.9], [1.0, 2.0], [1.1, 2.2])
+    with pytest.raises(MeasureError):
+        ring.half_window_reaches_pct([0.0], [1.0], [1.1])
+    with pytest.raises(MeasureError):
+        ring.half_window_reaches_pct([], [], [])
+
+
+def curve(slope, bend, mid=0.35, centre=4.0e9):
+    """f = centre + slope (v - mid) + bend (v - mid)^2, at the fine levels."""
+    return {round(volts, 4): centre + slope * (volts - mid) + bend * (volts - mid) ** 2 for volts in ring.fine_levels(mid)}
+
+
+def test_slope_errors_of_a_straight_line_are_zero():
+    low, high = ring.slope_errors_pct(curve(7e9, 0.0), 0.35)
+    assert low == pytest.approx(0.0, abs=1e-9) and high == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slope_errors_of_a_bent_curve():
+    # slope 7 GHz/V + 2 * 35 GHz/V^2 * (v - mid): at -50 mV 3.5 GHz/V, at +50 mV 10.5 GHz/V, secant 7 GHz/V
+    low, high = ring.slope_errors_pct(curve(7e9, 35e9), 0.35)
+    assert low == pytest.approx(-50.0) and high == pytest.approx(50.0)
+    # a curve that flattens at the top: +4 % at the bottom, -4 % at the top
+    low, high = ring.slope_errors_pct(curve(5e9, -2e9, mid=0.3325), 0.3325)
+    assert low == pytest.approx(4.0) and high == pytest.approx(-4.0)
+
+
+def test_slope_errors_refuse_missing_or_falling_points():
+    found = curve(7e9, 0.0)
+    del found[round(0.35 - ring.KVCO_STEP, 4)]
+    with pytest.raises(MeasureError):
+        ring.slope_errors_pct(found, 0.35)
+    with pytest.raises(MeasureError):
+        ring.slope_errors_pct(curve(-7e9, 0.0), 0.35)
+    with pytest.raises(MeasureError):
+        ring.slope_errors_pct(curve(7e9, 0.0), 0.35, offset=0.08)
+
+
+def test_largest_magnitude_in_either_order_keeps_its_sign():
+    assert ring.largest_magnitude([-3.0, 4.0]) == 4.0
+    assert ring.largest_magnitude([4.0, -3.0]) == 4.0
+    assert ring.largest_magnitude([-6.0, 4.0]) == -6.0
+    assert ring.largest_magnitude([4.0, -6.0]) == -6.0
+    with pytest.raises(MeasureError):
+        ring.largest_magnitude([])
+    with pytest.raises(MeasureError):
+        ring.largest_magnitude([1.0, float("nan")])
+
+
+def test_gain_at_frequency_of_a_line_and_a_bent_curve():
+    levels = (0.2, 0.325, 0.35, 0.375, 0.5)
+    line = {volts: 4.0e9 + 6e9 * (volts - 0.35) for volts in levels}
+    volts, gain = ring.gain_at_frequency(line, 4.06e9)
+    assert volts == pytest.approx(0.36) and gain == pytest.approx(6e9)
+    bent = {volts: 4.0e9 + 6e9 * (volts - 0.35) + 20e9 * (volts - 0.35) ** 2 for volts in levels}
+    # 4.0e9 + 6e9 x + 20e9 x^2 = 3.96e9 at x = -0.00742..., slope 6e9 + 40e9 x
+    x = (-6e9 + math.sqrt(36e18 - 4 * 20e9 * 0.04e9)) / (2 * 20e9)
+    volts, gain = ring.gain_at_frequency(bent, 3.96e9)
+    assert volts == pytest.approx(0.35 + x) and gain == pytest.approx(6e9 + 40e9 * x)
+    assert ring.gain_at_frequency(dict(reversed(list(bent.items()))), 3.96e9)[1] == pytest.approx(gain)
+
+
+def test_gain_at_frequency_refuses_a_target_outside_or_a_falling_curve():
+    levels = (0.2, 0.35, 0.5)
+    line = {volts: 4.0e9 + 6e9 * (volts - 0.35) for volts in levels}
+    with pytest.raises(MeasureError):
+        ring.gain_at_frequency(line, 5.0e9)
+    with pytest.raises(MeasureError):
+        ring.gain_at_frequency({0.2: 4.1e9, 0.35: 4.0e9, 0.5: 4.2e9}, 4.05e9)
+    with pytest.raises(MeasureError):
+        ring.gain_at_frequency({0.2: 3.9e9, 0.5: 4.2e9}, 4.0e9)
+
+
+# ------------------------------------------------------------------------------
+# Slow gate at the start
+# ------------------------------------------------------------------------------
+
+def test_slow_gate_start_is_read_from_the_log():
+    assert spice.slow_gate_start_mv(GATE_LOG) == pytest.approx(2.046689e-4, rel=1e-4)
+    swapped = "slow_gate_start = 0.300\nslow_gate_dc = 0.3025\n"
+    assert spice.slow_gate_start_mv(swapped) == pytest.approx(-2.5)
+
+
+def test_slow_gate_start_refuses_a_missing_twice_or_garbled_value():
+    with pytest.raises(SimulationError):
+        spice.slow_gate_start_mv("slow_gate_dc = 0.3\n")
+    with pytest.raises(SimulationError):
+        spice.slow_gate_start_mv(GATE_LOG + GATE_LOG)
+    with pytest.raises(SimulationError):
+        spice.slow_gate_start_mv("slow_gate_dc = 0.3\nslow_gate_start = 0.3x\n")
+    with pytest.raises(SimulationError):
+        spice.slow_gate_start_mv("slow_gate_dc = nan\nslow_gate_start = 0.3\n")
+
+
+def test_deck_runs_an_operating_point_with_en_high_after_the_waves():
+    segments, stop, step = ring.plan(5, (0.2, 0.35))
+    lines = ring.deck("band05", 5, segments, stop, step, VDD, leakage=True).splitlines()
+    control = lines[lines.index(".control"):]
+    ops = [index for index, line in enumerate(control) if line == "op"]
+    tran = next(index for index, line in enumerate(control) if line.startswith("tran"))
+    record = next(index for index, line in enumerate(control) if line.startswith("wrdata"))
+    assert len(ops) == 2 and ops[0] < tran < record < ops[1]
+    assert f"alter ven_tail dc = {VDD:.4f}" in control[record:ops[1]]
+    assert "let slow_gate_start = v(xtail.NG)[0]" in control[tran:record]
+    assert "let slow_gate_dc = v(xtail.NG)" in control[ops[1]:]
 
 
 # ------------------------------------------------------------------------------
@@ -342,7 +511,7 @@ def test_a_short_window_names_the_ring_node_span():
 def test_deck_records_the_ring_node():
     segments, stop, step = ring.plan(5, (0.2, 0.35))
     record = next(line for line in ring.deck("band05", 5, segments, stop, step, VDD).splitlines() if line.startswith("wrdata"))
-    assert record.split()[2:] == ["v(CK0)", "v(CK90)", "i(Vring)", "v(PH0)"]
+    assert record.split()[2:] == ["v(CK0)", "v(CK90)", "i(Vring)", "v(PH0)", "v(VGM)"]
 
 
 def test_a_ring_that_never_starts_fails_after_two_runs():

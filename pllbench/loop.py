@@ -77,7 +77,9 @@ class LoopError(RuntimeError):
 # Cells swapped for their stand-ins on the development bench
 STAND_INS = set()
 
-# Slow gate of the ring's tail at the start of each ring run, in mV from its DC value with EN high
+# Slow gate of the ring's tail: its DC value with EN high for each operating point run, and its
+# distance from it at the start of each ring run, in mV
+SLOW_GATE_DC = {}
 SLOW_GATE_STARTS = {}
 
 
@@ -221,7 +223,7 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     if pump_on:
         lines.append(f"Ben_pump en_pump 0 V = v(vdd)*{smooth_step(PUMP_ON)}")
     lines += [
-        *ring_enable(),
+        f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         f"Bhold hold 0 V = v(vdd)*(1 - {smooth_step(HOLD_RELEASE)})",
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold 0"
@@ -238,30 +240,61 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
     return "\n".join(lines)
 
 
-def ring_enable():
-    """The core's ring enable edge, through a zero-volt source that is raised for an operating point with EN high.
+def operating_point_body(body, replace):
+    """The deck body for the slow gate's operating point: each line that starts with a key of replace
+    becomes its value, and the transient is dropped."""
+    lines, found = [], set()
+    for line in body.splitlines():
+        if line.startswith(".tran"):
+            continue
+        for start, changed in replace.items():
+            if line.startswith(start):
+                if start in found:
+                    raise LoopError(f"the deck holds more than one line that starts with {start!r}")
+                found.add(start)
+                line = changed
+        lines.append(line)
+    missing = set(replace) - found
+    if missing:
+        raise LoopError(f"the deck holds no line that starts with {sorted(missing)[0]!r}")
+    return "\n".join(lines)
 
-    The tail's enable is the ring's inside the core, so both are raised. That
-    operating point converged at tt, ss and ff. The other ring decks raise the
-    tail's enable alone, because with the ring it found none at ss, -40 C.
-    """
-    return [f"Ben_vco en_vco_edge 0 V = v(vdd)*{smooth_step(RING_ON)}", "Ven_op en_vco en_vco_edge 0"]
 
-
-def run_ring(body, name, signals, folder, node, source="ven_op", timeout_s=1800):
+def run_ring(body, name, signals, folder, node, op_body, key=None, timeout_s=1800):
     """run_waves of a deck with the ring's tail, which also records and prints the slow gate's start.
 
-    An operating point with the enable source raised, after the transient, gives
-    the slow gate's DC value. A tail stand-in has no slow gate.
+    The slow gate's DC value with EN high comes from op_body, a deck of its own
+    that is run once for each key (once for each run without one). The
+    transient deck is left as it was, because a zero-volt source in the ring
+    deck's enable cost its transient the operating point at ss, -40 C. A tail
+    stand-in has no slow gate.
     """
     if "pll_tail" in STAND_INS:
         return spice.run_waves(body, name, signals, folder, timeout_s)
-    after, closing = spice.slow_gate_start(node), spice.slow_gate_op(source, vdd_now(), node)
-    waves, text = spice.run_waves(body, name, signals, folder, timeout_s, after=after, closing=closing)
-    SLOW_GATE_STARTS[name] = spice.slow_gate_start_mv(text)
+    waves, text = spice.run_waves(body, name, signals, folder, timeout_s, after=spice.slow_gate_start(node))
+    start = spice.printed_values(text, ("slow_gate_start",))["slow_gate_start"]
+    key = key or name
+    if key not in SLOW_GATE_DC:
+        control = "\n".join([".control", *spice.slow_gate_op(node), ".endc"])
+        found = spice.printed_values(spice.run(f"{op_body}\n{control}", f"{name}_op", folder), ("slow_gate_dc",))
+        SLOW_GATE_DC[key] = found["slow_gate_dc"]
+    SLOW_GATE_STARTS[name] = (start - SLOW_GATE_DC[key]) * 1e3
     print(f"# {name}: slow gate at the start {SLOW_GATE_STARTS[name]:+.4f} mV from its DC value with EN high",
           flush=True)
     return waves, text
+
+
+def run_core(codes, body, name, signals, folder, timeout_s=1800):
+    """run_ring of a core deck, with the ring's enable held high for the operating point.
+
+    The tail's enable is the ring's inside the core, so both are raised. At the
+    operating point every core deck of the same codes is the same circuit (the
+    reference and the pump's enable are still low, the counter is held, and .ic
+    does not bind an op), so one operating point serves them all.
+    """
+    op_body = operating_point_body(body, {"Ben_vco en_vco 0 ": "Ven_vco en_vco 0 {vdd}"})
+    return run_ring(body, name, signals, folder, CORE_SLOW_GATE, op_body, key=("core", tuple(sorted(codes.items()))),
+                    timeout_s=timeout_s)
 
 
 def filter_node():
@@ -312,9 +345,8 @@ def ring_frequency(band, vctrl, folder, tag):
     codes = bits(band, 4, "B") | bits(N_LOOP, 5, "N")
     lines = [stand_in_include()] + supplies(codes) + [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
-        "Ven_tail en_tail en_vco 0",
         f"Vctrl vctrl 0 {vctrl:.6f}",
-        f"xtail vdd 0 en_tail 0 vctrl vgm {cell('pll_tail')}",
+        f"xtail vdd 0 en_vco 0 vctrl vgm {cell('pll_tail')}",
         f"xvco vdd 0 en_vco vgm b0 b1 b2 b3 ph0 ph90 ph180 ph270 {cell('pll_vco')}",
         "Cwire_vgm vgm 0 {0.15f*wire_scale}",
     ]
@@ -324,7 +356,12 @@ def ring_frequency(band, vctrl, folder, tag):
                   f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
     lines += [f"xdiv vdd 0 clk0 0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
               SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 {MAX_STEP:.3e}"]
-    waves, _ = run_ring("\n".join(lines), f"ring_{tag}", ["v(clk0)"], folder, "xtail.ng", source="ven_tail")
+    body = "\n".join(lines)
+    # The tail's enable alone is raised for the operating point, as in the ring bench, so the ring is
+    # stopped there and one operating point serves every band and VCTRL.
+    tail = f"xtail vdd 0 en_tail 0 vctrl vgm {cell('pll_tail')}\nVen_tail en_tail 0 {{vdd}}"
+    op_body = operating_point_body(body, {"xtail vdd 0 en_vco ": tail})
+    waves, _ = run_ring(body, f"ring_{tag}", ["v(clk0)"], folder, "xtail.ng", op_body, key="ring")
     return frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=SETTLE_TIME)
 
 
@@ -344,7 +381,7 @@ def open_loop(codes, vctrl, node, folder, tag, stop=OPEN_STOP):
     """Pump off: the settled ring's frequency, the counter's edges and the delays at a preset control voltage."""
     reference = reference_source(4e-9, 1.0, 0.0)
     body = core_deck(codes, reference, vctrl, node, stop)
-    waves, _ = run_ring(body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder, CORE_SLOW_GATE)
+    waves, _ = run_core(codes, body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=OPEN_SETTLED)
     late = feedback[feedback > OPEN_SETTLED]
@@ -366,7 +403,7 @@ def aligned_reference(feedback_edge, ref_delay):
 def first_feedback(codes, vctrl, node, folder):
     """First FB edge of the core with the pump enabled as in the closed-loop runs and no reference."""
     body = core_deck(codes, reference_source(1.0, 1.0, 0.0), vctrl, node, ALIGN_STOP, pump_on=True)
-    waves, _ = run_ring(body, "align", ["v(fb)"], folder, CORE_SLOW_GATE)
+    waves, _ = run_core(codes, body, "align", ["v(fb)"], folder)
     feedback = edge_times(waves, "v(fb)")
     if feedback.size == 0:
         raise LoopError(f"the counter gave no FB edge in {ALIGN_STOP * 1e9:.0f} ns")
@@ -383,7 +420,7 @@ def full_loop(codes, vctrl, node, first_reference, folder):
     reference = reference_source(first_reference, STEP_TIME, STEP_SIZE)
     body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=True)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
-    waves = run_ring(body, "full", signals, folder, CORE_SLOW_GATE, timeout_s=3 * 60 * 60)[0]
+    waves = run_core(codes, body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
     return waves, reference, feedback, edge_times(waves, "v(clk0)")
 
@@ -463,7 +500,7 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES
     reference = reference_source(first_reference, counted - T_REF / 2, offset)
     body = core_deck(codes, reference, vctrl, node, stop, pump_on=True)
     signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
-    waves = run_ring(body, "cycles", signals, folder, CORE_SLOW_GATE, timeout_s=60 * 60)[0]
+    waves = run_core(codes, body, "cycles", signals, folder, timeout_s=60 * 60)[0]
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     reference_edges = edge_times(waves, "v(xcore.ref_sq)")
     every = phase_errors(reference_edges, feedback, T_REF)

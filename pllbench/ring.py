@@ -27,6 +27,9 @@ SLOW_GATE      = "xtail.NG"
 # figures wait PLATE_LEAD before their first window.
 PLATE_LEAD     = 7e-9
 
+# Logs of the slow gate's operating point, one for each supply and set of options
+OPERATING_POINTS = {}
+
 PHASE_LOAD     = "20f"      # next stage of each phase
 CLOCK_LOAD     = "1f"       # counter clock input, or its dummy on the other phases
 EN_START       = 50e-12
@@ -333,7 +336,15 @@ def control_source(segments):
     return " ".join(terms)
 
 
-def deck(name, band, segments, stop, step, vdd, leakage=False):
+def deck(name, band, segments, stop, step, vdd, leakage=False, operating_point=False):
+    """The ring deck; with operating_point, the same circuit with the tail's enable held high and an op alone.
+
+    The operating point raises the tail's enable alone. With the ring enabled
+    too it ended in NaN at ss, -40 C, and the slow gate sees the ring only
+    through NT's drain. It runs as a deck of its own, because a zero-volt source
+    in the tail's enable of the transient deck cost the transient its operating
+    point at ss, -40 C (band 0).
+    """
     bits = [(band >> bit) & 1 for bit in range(4)]
     latched = {"PH0": vdd, "PH180": vdd, "PH90": vdd, "PH270": vdd,
             "xvco.S1P": 0.0, "xvco.S1N": 0.0, "xvco.S3P": 0.0, "xvco.S3N": 0.0}
@@ -354,12 +365,6 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         "Nen3 EN en1 vddb vddb pmos_lvt l=20n nfin=4",
         "Nen4 EN en1 0 0 nmos_lvt l=20n nfin=4",
         "",
-        # The operating point with EN high raises the tail's enable alone. With
-        # the ring enabled too it ended in NaN at ss, -40 C, and the slow gate
-        # sees the ring only through NT's drain.
-        "* the tail's enable, raised alone for its operating point with EN high",
-        "Ven_tail ENT EN 0",
-        "",
         "* band code",
     ]
     for bit, value in enumerate(bits):
@@ -367,7 +372,7 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
     lines += [
         "",
         "* ring, buffers and their loads",
-        "xtail vddr 0 ENT 0 VCTRL VGM pll_tail",
+        f"xtail vddr 0 {'ENT' if operating_point else 'EN'} 0 VCTRL VGM pll_tail",
         "xvco vddr 0 EN VGM B0 B1 B2 B3 PH0 PH90 PH180 PH270 pll_vco",
     ]
     for phase in ("0", "90", "180", "270"):
@@ -376,6 +381,10 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
     lines += ["", "* wire loads of the nets placed here"]
     for net in ("VCTRL", "VGM", "vcs", "EN", "en1", "B0", "B1", "B2", "B3", "PH0", "PH90", "PH180", "PH270"):
         lines.append(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}")
+    if operating_point:
+        # 1 TOhm on every node moves the slow gate's DC value by 0.04 uV (tt, band 13), and without it a
+        # third of these operating points found no solution at ss, -40 C.
+        lines += ["", "* the tail's enable alone held high", "Vtail_en ENT 0 {vdd}", ".option rshunt=1e12"]
     state = " ".join(f"v({node})={volts:.4f}" for node, volts in latched.items())
     lines += [
         "",
@@ -388,6 +397,8 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         "set wr_vecnames",
         "option numdgt=12",
     ]
+    if operating_point:
+        return "\n".join(lines + [*spice.slow_gate_op(SLOW_GATE), ".endc"])
     if leakage:
         # EN is low at the operating point, so the tail sits near ground and the
         # control gates see the largest gate-to-channel voltage.
@@ -396,20 +407,34 @@ def deck(name, band, segments, stop, step, vdd, leakage=False):
         f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}",
         *spice.slow_gate_start(SLOW_GATE),
         f"wrdata {name}.dat v(CK0) v(CK90) i(Vring) v(PH0) v(VGM)",
-        *spice.slow_gate_op("ven_tail", vdd, SLOW_GATE),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0):
+def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0, start=""):
+    """Waves, windows and log of one ring run; options go to its deck and to its operating point, start to the
+    transient alone.
+
+    The slow gate's DC value with the tail's enable high is the same in every
+    band and at every VCTRL, because the ring is stopped there and VGM is near
+    ground (within 5 nV over bands 0 and 13 at 0.2 V, VDD/2 and VDD - 0.2 V, at
+    tt and at ss, -40 C). One operating point is therefore run for each supply
+    and set of options, and its log is added to the log of every run that it
+    serves.
+    """
     segments, stop, step = plan(band, levels, speed, lead)
     name = name or f"band{band:02d}"
-    text = spice.run(deck(name, band, segments, stop, step, vdd, leakage) + (f"\n{options}" if options else ""), name, folder)
+    extra = "".join(f"\n{lines}" for lines in (options, start) if lines)
+    text = spice.run(deck(name, band, segments, stop, step, vdd, leakage) + extra, name, folder)
     data = folder / f"{name}.dat"
     if not data.is_file():
         raise spice.SimulationError(f"{name}: ngspice wrote no waveforms")
-    return read_wrdata(data), segments, text
+    key = (round(vdd, 4), options)
+    if key not in OPERATING_POINTS:
+        body = deck(name, band, segments, stop, step, vdd, operating_point=True) + (f"\n{options}" if options else "")
+        OPERATING_POINTS[key] = spice.run(body, f"{name}_op", folder)
+    return read_wrdata(data), segments, text + OPERATING_POINTS[key]
 
 
 def leakage_amps(text):
@@ -470,10 +495,11 @@ def measure_band(band, levels, vdd, speed, run):
     return (*read_band(band, levels, vdd, waves, segments, slower), waves, segments, text)
 
 
-def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0):
+def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0, start=""):
     """Frequencies of one band at each control level, in the order run, with the run's waves and log."""
     def run(pace):
-        return simulate(band, levels, vdd, folder, pace, leakage=leakage, name=name, options=options, lead=lead)
+        return simulate(band, levels, vdd, folder, pace, leakage=leakage, name=name, options=options, lead=lead,
+                        start=start)
     return measure_band(band, levels, vdd, speed, run)
 
 
@@ -601,8 +627,8 @@ def main():
         print(f"# band {band:2d} at VDD/2: {cold[band][round(mid, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[0]} C,"
               f" {hot[band][round(mid, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
     for volts in (low, high):
-        print(f"# band {chosen:2d} at {volts:.3f} V: {cold[chosen][round(volts, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[0]} C,"
-              f" {hot[chosen][round(volts, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
+        print(f"# band {chosen:2d} at {volts:.3f} V: {cold[chosen][round(volts, 4)] / 1e9:.4f} GHz at"
+              f" {DRIFT_TEMPS[0]} C, {hot[chosen][round(volts, 4)] / 1e9:.4f} GHz at {DRIFT_TEMPS[1]} C")
     print(f"drift_low_pct = {drift_low:.3f}")
     print(f"drift_pct = {drift_mid:.3f}")
     print(f"drift_high_pct = {drift_high:.3f}")

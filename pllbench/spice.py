@@ -90,11 +90,10 @@ def run(body, name, folder=None, timeout_s=1800):
     return text
 
 
-def run_waves(body, name, signals, folder=None, timeout_s=1800, after=(), closing=()):
+def run_waves(body, name, signals, folder=None, timeout_s=1800, after=()):
     """Run a transient deck and return {signal: array} with 'time', from one wrdata file.
 
-    after holds control lines run after the transient and closing those run
-    after its waveforms are written.
+    after holds control lines run after the transient.
     """
     folder = Path(folder or work_folder())
     data = folder / f"{name}.dat"
@@ -107,7 +106,6 @@ def run_waves(body, name, signals, folder=None, timeout_s=1800, after=(), closin
         "run",
         *after,
         f"wrdata {data.name} " + " ".join(signals),
-        *closing,
         ".endc",
     ])
     text = run(f"{body}\n{control}", name, folder, timeout_s)
@@ -132,13 +130,14 @@ def measures(text):
 # Slow gate of the ring's tail at the start of a transient
 # ------------------------------------------------------------------------------
 
-def slow_gate_op(source, high, node):
-    """Control lines of an operating point with the enable source at high, which prints the slow gate's DC value.
+def slow_gate_op(node):
+    """Control lines of the operating point that prints the slow gate's DC value.
 
-    They follow the transient and its wrdata, so the transient starts from its
-    own operating point with the enable low.
+    It is the initial point of a transient of two picoseconds, so the deck's .ic
+    lines bind it as they bind the ring run's own start. A plain op takes them
+    only as a guess.
     """
-    return [f"alter {source} dc = {high:.4f}", "op", f"let slow_gate_dc = v({node})", "print slow_gate_dc"]
+    return ["tran 1p 2p", f"let slow_gate_dc = v({node})[0]", "print slow_gate_dc"]
 
 
 def slow_gate_start(node):

@@ -180,7 +180,7 @@ def main():
     speed = ring.PROCESS_SPEED.get(process, 1.0)
     mid = vdd / 2
     frequencies, delay, ring_waves, segments, text = ring.band_frequencies(
-        RING_BAND, (mid,), vdd, folder, speed, name="ring_start", options=ring_start_options(gate, drain))
+        RING_BAND, (mid,), vdd, folder, speed, name="ring_start", start=ring_start_options(gate, drain))
     _, start, end = segments[0]
     inside = (ring_waves["time"] >= start) & (ring_waves["time"] <= end)
     ring_vgm = float(np.mean(ring_waves["v(vgm)"][inside]))
@@ -196,8 +196,8 @@ def main():
           f" when the bypass opens; slow current residual {residual:+.5f}%")
     print(f"start_residual_pct = {abs(residual):.5f}")
     print(f"start_gate_mv = {gate_mv:.4f}")
-    print(f"# ring in band {RING_BAND} at {mid:.4f} V: {frequencies[round(mid, 4)] / 1e9:.4f} GHz, slow gate at its start"
-          f" {spice.slow_gate_start_mv(text):+.4f} mV from its DC value with EN high")
+    print(f"# ring in band {RING_BAND} at {mid:.4f} V: {frequencies[round(mid, 4)] / 1e9:.4f} GHz,"
+          f" slow gate at its start {spice.slow_gate_start_mv(text):+.4f} mV from its DC value with EN high")
     print(f"ring_start_ns = {delay * 1e9:.4f}")
     print(f"ring_vgm_v = {ring_vgm:.4f}")
     spice.print_cpu_time()

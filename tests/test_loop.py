@@ -387,46 +387,74 @@ def test_cycles_model_needs_the_run():
 # Slow gate of the ring's tail at the start of each ring run
 # ------------------------------------------------------------------------------
 
-def fake_run_waves(log):
+def fake_runs(log, op_log):
     calls = []
 
-    def run_waves(body, name, signals, folder=None, timeout_s=1800, after=(), closing=()):
-        calls.append({"name": name, "after": list(after), "closing": list(closing)})
+    def run_waves(body, name, signals, folder=None, timeout_s=1800, after=()):
+        calls.append({"name": name, "after": list(after)})
         return {"time": np.array([0.0, 1e-9])}, log
 
-    return run_waves, calls
+    def run(body, name, folder=None, timeout_s=1800):
+        calls.append({"name": name, "body": body})
+        return op_log
+
+    return run_waves, run, calls
 
 
-def test_run_ring_records_the_slow_gate_start(monkeypatch):
-    run_waves, calls = fake_run_waves("slow_gate_dc = 0.2940\nslow_gate_start = 0.2925\n")
-    monkeypatch.setattr(loop.spice, "run_waves", run_waves)
-    monkeypatch.setattr(loop, "vdd_now", lambda: 0.7)
+@pytest.fixture
+def gate_runs(monkeypatch):
+    monkeypatch.setattr(loop, "SLOW_GATE_DC", {})
     monkeypatch.setattr(loop, "SLOW_GATE_STARTS", {})
-    loop.run_ring("body", "open_1", ["v(clk0)"], None, loop.CORE_SLOW_GATE)
-    loop.run_ring("body", "ring_band8", ["v(clk0)"], None, "xtail.ng", source="ven_tail")
-    assert loop.SLOW_GATE_STARTS == {"open_1": pytest.approx(-1.5), "ring_band8": pytest.approx(-1.5)}
+
+    def install(log="slow_gate_start = 0.2925\n", op_log="slow_gate_dc = 0.2940\n"):
+        run_waves, run, calls = fake_runs(log, op_log)
+        monkeypatch.setattr(loop.spice, "run_waves", run_waves)
+        monkeypatch.setattr(loop.spice, "run", run)
+        return calls
+
+    return install
+
+
+CORE_BODY = "Vdd vdd 0 {vdd}\nBen_vco en_vco 0 V = v(vdd)*0.5\nxcore vdd 0 ref pll_core\n.tran 1p 1n 0 2p"
+CODES = {"B0": 1, "B1": 0, "T0": 1}
+
+
+def test_operating_point_body_swaps_lines_and_drops_the_transient():
+    body = loop.operating_point_body(CORE_BODY, {"Ben_vco en_vco 0 ": "Ven_vco en_vco 0 {vdd}"})
+    assert body.splitlines() == ["Vdd vdd 0 {vdd}", "Ven_vco en_vco 0 {vdd}", "xcore vdd 0 ref pll_core"]
+
+
+def test_operating_point_body_needs_exactly_one_line():
+    with pytest.raises(loop.LoopError):
+        loop.operating_point_body(CORE_BODY, {"xtail vdd 0 en_vco ": "xtail"})
+    with pytest.raises(loop.LoopError):
+        loop.operating_point_body(CORE_BODY + "\nBen_vco en_vco 0 V = 0", {"Ben_vco en_vco 0 ": "Ven_vco"})
+
+
+def test_core_runs_record_the_slow_gate_with_one_operating_point(gate_runs):
+    calls = gate_runs()
+    loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    loop.run_core(CODES, CORE_BODY.replace("0.5", "0.25"), "cycles", ["v(clk0)"], None)
+    assert loop.SLOW_GATE_STARTS == {"open_1": pytest.approx(-1.5), "cycles": pytest.approx(-1.5)}
+    assert [call["name"] for call in calls] == ["open_1", "open_1_op", "cycles"]
     assert calls[0]["after"] == ["let slow_gate_start = v(xcore.xtail.ng)[0]", "print slow_gate_start"]
-    assert calls[0]["closing"][0] == "alter ven_op dc = 0.7000"
-    assert calls[1]["closing"][0] == "alter ven_tail dc = 0.7000"
+    assert "Ven_vco en_vco 0 {vdd}" in calls[1]["body"] and ".tran" not in calls[1]["body"]
+    assert "let slow_gate_dc = v(xcore.xtail.ng)" in calls[1]["body"]
+    loop.run_core(CODES | {"B1": 1}, CORE_BODY, "open_2", ["v(clk0)"], None)
+    assert calls[-1]["name"] == "open_2_op"
 
 
-def test_run_ring_fails_on_a_log_without_the_slow_gate(monkeypatch):
-    run_waves, _ = fake_run_waves("slow_gate_start = 0.2925\n")
-    monkeypatch.setattr(loop.spice, "run_waves", run_waves)
-    monkeypatch.setattr(loop, "vdd_now", lambda: 0.7)
+def test_ring_runs_fail_on_a_log_without_the_slow_gate(gate_runs):
+    gate_runs(log="")
     with pytest.raises(loop.spice.SimulationError):
-        loop.run_ring("body", "open_1", ["v(clk0)"], None, loop.CORE_SLOW_GATE)
+        loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    gate_runs(op_log="slow_gate_dc = nan\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
 
 
-def test_run_ring_skips_a_tail_stand_in(monkeypatch):
-    run_waves, calls = fake_run_waves("")
-    monkeypatch.setattr(loop.spice, "run_waves", run_waves)
+def test_ring_runs_skip_a_tail_stand_in(gate_runs, monkeypatch):
+    calls = gate_runs(log="")
     monkeypatch.setattr(loop, "STAND_INS", {"pll_tail"})
-    monkeypatch.setattr(loop, "SLOW_GATE_STARTS", {})
-    loop.run_ring("body", "open_1", ["v(clk0)"], None, loop.CORE_SLOW_GATE)
-    assert calls[0]["closing"] == [] and loop.SLOW_GATE_STARTS == {}
-
-
-def test_core_and_ring_decks_carry_the_enable_sources():
-    assert loop.ring_enable()[1] == "Ven_op en_vco en_vco_edge 0"
-    assert loop.ring_enable()[0].startswith("Ben_vco en_vco_edge 0 V = v(vdd)*")
+    loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    assert [call["name"] for call in calls] == ["open_1"] and loop.SLOW_GATE_STARTS == {}

@@ -414,17 +414,46 @@ def test_slow_gate_start_refuses_a_missing_twice_or_garbled_value():
         spice.slow_gate_start_mv("slow_gate_dc = nan\nslow_gate_start = 0.3\n")
 
 
-def test_deck_runs_an_operating_point_with_en_high_after_the_waves():
+def test_operating_point_deck_raises_the_tail_enable_alone():
     segments, stop, step = ring.plan(5, (0.2, 0.35))
-    lines = ring.deck("band05", 5, segments, stop, step, VDD, leakage=True).splitlines()
-    control = lines[lines.index(".control"):]
-    ops = [index for index, line in enumerate(control) if line == "op"]
+    transient = ring.deck("band05", 5, segments, stop, step, VDD, leakage=True).splitlines()
+    point = ring.deck("band05", 5, segments, stop, step, VDD, operating_point=True).splitlines()
+    control = transient[transient.index(".control"):]
     tran = next(index for index, line in enumerate(control) if line.startswith("tran"))
-    record = next(index for index, line in enumerate(control) if line.startswith("wrdata"))
-    assert len(ops) == 2 and ops[0] < tran < record < ops[1]
-    assert f"alter ven_tail dc = {VDD:.4f}" in control[record:ops[1]]
-    assert "let slow_gate_start = v(xtail.NG)[0]" in control[tran:record]
-    assert "let slow_gate_dc = v(xtail.NG)" in control[ops[1]:]
+    assert "let slow_gate_start = v(xtail.NG)[0]" in control[tran:]
+    assert not any("slow_gate_dc" in line for line in transient)
+    assert "xtail vddr 0 EN 0 VCTRL VGM pll_tail" in transient
+    assert "xtail vddr 0 ENT 0 VCTRL VGM pll_tail" in point and "Vtail_en ENT 0 {vdd}" in point
+    assert "xvco vddr 0 EN VGM B0 B1 B2 B3 PH0 PH90 PH180 PH270 pll_vco" in point
+    ending = point[point.index(".control"):]
+    assert [line for line in ending if line.startswith("tran")] == ["tran 1p 2p"]
+    assert "let slow_gate_dc = v(xtail.NG)[0]" in ending and not any("wrdata" in line for line in ending)
+    circuit = [line for line in transient[:transient.index(".control")] if not line.startswith("xtail")]
+    changed = [line for line in point[:point.index(".control")] if not line.startswith("xtail")]
+    assert [line for line in changed if line not in circuit] == ["* the tail's enable alone held high",
+                                                                  "Vtail_en ENT 0 {vdd}", ".option rshunt=1e12"]
+
+
+def test_simulate_runs_one_operating_point_for_each_set_of_options(monkeypatch, tmp_path):
+    decks = []
+
+    def run(body, name, folder=None, timeout_s=1800):
+        decks.append((name, body))
+        if not name.endswith("_op"):
+            (tmp_path / f"{name}.dat").write_text("time v(ck0)\n0 0\n1e-9 0.7\n")
+            return "slow_gate_start = 0.2925\n"
+        return "slow_gate_dc = 0.2940\n"
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring, "OPERATING_POINTS", {})
+    _, _, text = ring.simulate(5, (0.35,), VDD, tmp_path, 1.0, options=".temp -40", start=".ic v(xtail.NG)=0.29")
+    assert [name for name, _ in decks] == ["band05", "band05_op"]
+    assert decks[0][1].endswith(".temp -40\n.ic v(xtail.NG)=0.29")
+    assert decks[1][1].endswith(".temp -40") and "v(xtail.NG)=0.29" not in decks[1][1]
+    assert spice.slow_gate_start_mv(text) == pytest.approx(-1.5)
+    ring.simulate(9, (0.2, 0.5), VDD, tmp_path, 1.0, options=".temp -40")
+    ring.simulate(9, (0.2, 0.5), VDD, tmp_path, 1.0, options=".temp 125")
+    assert [name for name, _ in decks] == ["band05", "band05_op", "band09", "band09", "band09_op"]
 
 
 # ------------------------------------------------------------------------------

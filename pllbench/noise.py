@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # noise.py: phase noise and integrated jitter of the locked loop
 # ------------------------------------------------------------------------------
-"""Integrated jitter of the locked loop at N = 16, estimated source by source.
+"""Integrated jitter of the locked loop at N = 16, estimated device by device.
 
 The estimate rests on the BSIM-CMG default noise parameters. The ASAP7 model
 cards have an empty noise section, so the thermal and flicker noise of every
@@ -9,33 +9,49 @@ device is the model's default, and the figure is only as good as those defaults.
 A noiseless transient gives no random jitter, so every source is carried from a
 sensitivity and a noise density to the output phase.
 
+Every transistor and resistor of the cells that the bench names is counted in
+one source, or left out with a bound from its own sensitivity. The bench prints
+the bounds and fails when they pass a tenth of the total jitter power.
+
 The ring's impulse sensitivity comes from trains of small charge kicks in one
-transient, on one stage output and on each rail of the ring (the starved tail
-and the latch rails). Each kick's settled phase shift is measured against an
-unkicked reference run of the same length, edge by edge, because the ring's
-period still creeps for tens of nanoseconds after it starts. The other stage
-outputs take the kicked one's sensitivity, shifted by their own delay in the
-cycle.
+transient, on one stage output, on each rail of the ring (VGM and the latch
+rails) and on the plate of each bank that the band switches in. Each kick's
+settled phase shift is measured against an unkicked reference run of the same
+length, edge by edge, because the ring's period still creeps for tens of
+nanoseconds after it starts. The other stage outputs and plates take the kicked
+one's sensitivity, shifted by their own delay in the cycle. The static nets of
+the ring (enables and band switch gates) and VGM take a DC current step each in
+a third run, and the slope of its edges against the reference gives the ring's
+frequency change per amp.
 
 The device noise comes from .noise at instants of the unkicked cycle with
-every node of the cell held by a source at its value at that instant. Frozen
+every node of the ring held by a source at its value at that instant. Frozen
 states keep each instant's bias exactly that of the running ring, which an
-opened ring would only approach. Each device's channel noise then flows only
-into the sources at its drain and source, so one analysis of the holding
-currents, each weighted by a distinct number, gives every device alone. The
+opened ring would only approach. Each noise source of a device flows only into
+the sources at the two terminals that it joins, so one analysis of the holding
+currents, each weighted by a distinct number, gives every source alone. The
 time-variant model of Hajimiri and Lee combines the two for each device, with
-the sensitivities of its drain and source subtracted: white noise through the
+the sensitivities of the two terminals subtracted: white noise through the
 mean square of sensitivity times noise amplitude over the cycle (Gamma_rms),
-flicker noise through the square of its mean (Gamma_dc). The band switches
-reach the ring only through the bank capacitors and their own channel, so
-they are left out, and the bench prints what they would add at most.
+flicker noise through the square of its mean (Gamma_dc). An open bank's plate
+is not kicked; its devices are left out, bounded by their stage node's
+sensitivity and a current step on the plate.
+
+The tail reaches the ring only through its current into VGM. Its devices come
+from .noise of the tail alone with VGM held at the ring's level, each device's
+share of the current into that source times the ring's frequency change per
+amp of VGM: frequency modulation, with the rest of VGM's sensitivity carrying
+the tail's white noise near the carrier's harmonics.
 
 The loop sources are the pump (UP and DN both on for the PFD's reset pulse at
-the lock point), the filter resistor, the PFD, the reference buffer and the
-counter (the timing noise of each switching node from its noise current over
-its charging current, at the instant it crosses mid-supply) and the output
-buffer of a phase outside the loop. They are shaped by the closed-loop transfer
-of the loop sampled at the reference edges, at the band and code that the
+the lock point, with its bias, and the idle preset, whose noise reaches VCTRL
+at all times), the filter resistor, the
+PFD, the reference buffer and the counter (the timing noise of each switching
+node from its noise current over its charging current, at the instant it
+crosses mid-supply, with the nets that do not switch left free so that their
+devices reach the edge through the gates they drive) and the output buffer of
+a phase outside the loop. They are shaped by the closed-loop transfer of the
+loop sampled at the reference edges, at the band and code that the
 controller's search finds, from the ring curves of the bands it visits, and
 integrated from 10 kHz to 125 MHz (half the reference rate) at the output
 frequency.
@@ -47,7 +63,6 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -55,55 +70,78 @@ from pllmodel.parameters import BITS, Curve
 from pllmodel.transfer import SampledLoop, TransferError
 
 from . import blocks, ring, spice
+from .accounting import AccountingError, Ledger, grouped
+from .impulse import (after, cycle_moments, cycle_phases, device_terms, edge_departures, fine_crossings,
+                      flicker_exponent, fm_phase_noise, free_running_phase_noise, kick_charges, kick_shifts,
+                      periodic_interpolate, sensitivity, step_sensitivities)
 from .loop import LoopError
 from .measure import MeasureError
 from .model import counted_calibration, lock_point
+from .netlists import (SUPPLIES, NetlistError, cell_nodes, device_terminals, opened, ring_banks, ring_structure,
+                       schematic_outputs, subcircuits, transistors)
+from .noise_decks import (BUFFER_CELL, COUNTER_RATIO, FROZEN_POINTS, KICK_WIDTH, RING_CELL, STEP_EDGE, TAIL_CELL,
+                          counter_deck, edge_frozen_deck, filter_noise_deck, frozen_deck, loop_noise_deck,
+                          pfd_deck, ring_deck, tail_noise_deck)
+from .rawfile import device_key, device_spectra, pair_densities, printed_values, read_raw
+from .shaping import (frequency_grid, gated_current, edge_timing, integrate_density, loop_shapes, on_grid,
+                      phase_noise_from_timing, sampled_white, timing_from_phase_noise)
 from .waves import WaveError
+
 
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
 
-F_LOW            = 10e3        # integration band
-F_HIGH           = 125e6
 F_REF            = 250e6
 DIVIDE           = 16
-GRID_PER_DECADE  = 40
 REPORT_OFFSETS   = (1e6, 6e6)
 
-# Nodes of the ring. Stage outputs are the output ports of the schematic and every node
-# that a device gated by a stage output drives; rails are the nodes other than the
-# supplies that the sources of those devices sit on (starved tail, latch rails).
-SUPPLIES         = ("VDD", "VSS")
-RING_CELL        = "pll_vco"
-BUFFER_CELL      = "pll_buf"
+# Devices of the tail by name: NAME* takes every name that starts with NAME,
+# NAME alone one device. A device of the tail that no row takes stops the bench.
+TAIL_GROUPS = {
+    "slow":   ("NR*", "RR*", "NS*"),    # reference, slow mirror and diode
+    "filter": ("RF", "NF*"),            # filter resistor and its bypass switches
+    "fast":   ("NV*", "RV"),            # resistor-set V-to-I and its copy into VGM
+    "nt":     ("NT",),
+    "enable": ("NE*",),
+}
+TAIL_GATES       = ("NG", "ND")  # the slow gate of NT, the first found
+TAIL_PORT        = "VGM"
 
-KICKS            = {"stage": 40, "rail": 20}  # the stage outputs' sensitivity has the sharper peaks
+# Cells counted device by device, by the source that carries them
+NAMED_CELLS = {
+    "ring":    (TAIL_CELL, RING_CELL),
+    "pump":    ("pll_cp", "pll_bias", "pll_preset"),
+    "filter":  ("pll_lf",),
+    "pfd":     ("pll_pfd",),
+    "refbuf":  ("pll_refbuf",),
+    "counter": ("pll_div",),
+    "buffer":  (BUFFER_CELL,),
+}
+
+KICKS            = {"stage": 40, "rail": 20, "bank": 12}  # the stage outputs' sensitivity has the sharper peaks
 KICK_SPACING     = 2           # whole periods between kicks, plus one step through the cycle
 TRAIN_GAP        = 2           # periods added between the trains of two nodes
-KICK_SETTLE      = 1.25        # periods from a kick to the first edge that counts
-KICK_GUARD       = 0.05        # periods before a kick that its tail may reach
-KICK_WIDTH       = 2e-12       # time constant of the Gaussian kick
-KICK_CHARGE      = {"stage": 2e-15, "rail": 5e-15}
+KICK_CHARGE      = {"stage": 2e-15, "rail": 5e-15, "bank": 5e-15}
 POINTS_A_CYCLE   = 200
 START_TIME       = 2e-9        # growth from the equal-output state
 STATE_CYCLES     = 4           # whole cycles after START_TIME in the state run
 INSTANTS         = 64          # frozen bias points a cycle
-FROZEN_POINTS    = (1e5, 1e6)  # .noise frequencies of the frozen decks
-WHITE_SOURCES    = ("id", "rd", "rs")
-FLICKER_SOURCES  = ("1overf",)
 
-PHASE_LOAD       = ring.PHASE_LOAD
-CLOCK_LOAD       = ring.CLOCK_LOAD
-EN_EDGE_START    = 50e-12
-EN_EDGE          = 20e-12
+STEP_CURRENT     = 10e-6       # DC step into VGM and into each static net of the ring
+PLATE_STEP       = 1e-6        # DC step into an open plate, which only its 1-fin pull-up holds
+STEP_AGREEMENT   = 0.1         # largest share by which VGM's step and kick sensitivities may differ
+STEP_SETTLE      = 2           # periods from a step to the first edge that counts
+STEP_WINDOW      = 4           # periods of edges fitted under each step
+STATIC_SWING     = 0.1         # of VDD over a cycle: a ring net that moves less is static
+BANK_SWING       = 0.75        # of its stage node's swing: a plate that moves less is switched in
 
-EDGE_STEP        = 1e-12       # time step of the PFD edge run
-COUNTER_RATIO    = 8           # the end-of-count path is the same for every N
 COUNTER_LEAD     = 1           # clock cycles after the one that ends the count
 COUNTER_STEP     = 2.5e-12     # its crossings only place the frozen instants
-SOURCE_EDGE      = 20e-12
-LOOP_NOISE_SWEEP = "dec 10 1e3 1e10"
+FREE_TOLERANCE   = 0.025       # V, a free net's operating point against the edge run
+REST_MARGIN      = 0.05        # of VDD from a rail, where a net that does not switch rests
+REST_LEAD        = 20e-12      # before a crossing, for which a free net must have rested at a rail
+MID_BAND         = 0.2         # of VDD from each rail, beyond which a held gate is in mid-transition
 
 
 class NoiseError(RuntimeError):
@@ -111,569 +149,16 @@ class NoiseError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Measurements: edges and kicks
+# Frozen bias points
 # ------------------------------------------------------------------------------
 
-def fine_crossings(time, volts, level, edge="rise"):
-    """Crossing times of level, each refined by a cubic through the four samples around it."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if time.shape != volts.shape or time.ndim != 1 or time.size < 4:
-        raise MeasureError("time and volts must be equal arrays of four samples or more")
-    if not np.all(np.isfinite(volts)) or np.any(np.diff(time) <= 0):
-        raise MeasureError("the samples must be finite and time must rise")
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"edge is rise or fall, not {edge!r}")
-    over = volts - level if edge == "rise" else level - volts
-    found = []
-    for index in np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0)):
-        step = time[index + 1] - time[index]
-        share = over[index] / (over[index] - over[index + 1])
-        first, last = index - 1, index + 3
-        if first >= 0 and last <= time.size:
-            local = (time[first:last] - time[index]) / step
-            roots = np.roots(np.polyfit(local, over[first:last], 3))
-            inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
-            if inside:
-                share = min(inside, key=lambda root: abs(root - share))
-        found.append(time[index] + step * share)
-    return np.array(found)
-
-
-def after(edges, time):
-    edges = np.asarray(edges, float)
-    return edges[edges > time]
-
-
-def edge_departures(reference, kicked, start):
-    """(kicked edge times, their delay against the same edges of the reference run) after start.
-
-    Both runs are the same until the first kick, so their edges pair off in
-    order. A pair more than half the mean edge spacing apart, or runs whose edge
-    counts differ by more than one, mean that an edge was lost, which raises.
-    """
-    reference, kicked = after(reference, start), after(kicked, start)
-    if reference.size < 4 or kicked.size < 4:
-        raise MeasureError("too few edges after the start to compare the runs")
-    if abs(reference.size - kicked.size) > 1:
-        raise MeasureError(f"the runs hold {reference.size} and {kicked.size} edges")
-    count = min(reference.size, kicked.size)
-    departures = kicked[:count] - reference[:count]
-    if np.max(np.abs(departures)) > np.median(np.diff(reference)) / 2:
-        raise MeasureError("the kicked run's edges drift more than half a period from the reference's")
-    return kicked[:count], departures
-
-
-def cycle_phases(times, rising):
-    """Phase in rad of each time within its cycle of the reference's rising edges."""
-    times, rising = np.asarray(times, float), np.asarray(rising, float)
-    if rising.ndim != 1 or rising.size < 2 or np.any(np.diff(rising) <= 0):
-        raise MeasureError("the cycles need two rising edges or more in time order")
-    if np.any(times < rising[0]) or np.any(times >= rising[-1]):
-        raise MeasureError("a time lies outside the reference's edges")
-    index = np.searchsorted(rising, times, side="right") - 1
-    return 2 * math.pi * (times - rising[index]) / (rising[index + 1] - rising[index])
-
-
-def kick_shifts(edge_times, departures, kick_times, period, settle=KICK_SETTLE, guard=KICK_GUARD, least=3):
-    """Settled delay of the edges caused by each kick, in s (positive for later edges).
-
-    The edges that count for a kick lie between settle periods after it and guard
-    periods before the next kick; those before it lie in the same span after the
-    previous kick, or in the span before the first kick.
-    """
-    edge_times, departures = np.asarray(edge_times, float), np.asarray(departures, float)
-    kick_times = np.asarray(kick_times, float)
-    if edge_times.shape != departures.shape or edge_times.ndim != 1:
-        raise MeasureError("edge times and departures must be equal arrays")
-    if kick_times.size < 1 or np.any(np.diff(kick_times) <= 0):
-        raise MeasureError("the kicks must be given in rising time order")
-    if not np.all(np.isfinite(departures)) or not period > 0:
-        raise MeasureError("the departures must be finite and the period positive")
-    spacing = np.diff(kick_times).min() if kick_times.size > 1 else 2 * settle * period
-    if spacing <= (settle + guard) * period:
-        raise MeasureError(f"kicks {spacing * 1e12:.1f} ps apart leave no settled edges")
-
-    def mean_in(start, end):
-        inside = (edge_times > start) & (edge_times < end)
-        if np.count_nonzero(inside) < least:
-            raise MeasureError(f"fewer than {least} edges between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
-        return float(np.mean(departures[inside]))
-
-    openings = np.concatenate(([kick_times[0] - spacing], kick_times))
-    closings = np.concatenate((kick_times, [kick_times[-1] + spacing]))
-    levels = [mean_in(opening + (settle * period if index else 0.0), closing - guard * period)
-              for index, (opening, closing) in enumerate(zip(openings, closings))]
-    return np.diff(levels)
-
-
-def kick_charges(time, current, kick_times, period):
-    """Charge of each kick, the trapezoidal integral of the recorded current within half a period of it.
-
-    Trapezoidal integration is what the simulator applied, so this is the charge that the node received.
-    """
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.shape != current.shape or time.size < 2:
-        raise MeasureError("time and current must be equal arrays")
-    charges = []
-    for kick in np.asarray(kick_times, float):
-        inside = (time > kick - period / 2) & (time < kick + period / 2)
-        if np.count_nonzero(inside) < 3:
-            raise MeasureError(f"no samples of the kick at {kick * 1e9:.4f} ns")
-        charges.append(float(np.trapezoid(current[inside], time[inside])))
-    charges = np.array(charges)
-    if not np.all(charges > 0):
-        raise MeasureError("a kick delivered no charge")
-    return charges
-
-
-def sensitivity(phases, shifts, charges, period):
-    """(phases in rad, sorted; sensitivity in rad/C) of a train of kicks.
-
-    A kick that makes the edges later retards the phase, so it gives a negative sensitivity.
-    """
-    phases, shifts, charges = (np.asarray(values, float) for values in (phases, shifts, charges))
-    if not phases.shape == shifts.shape == charges.shape or phases.ndim != 1 or phases.size < 8:
-        raise MeasureError("need eight kicks or more, each with a phase, a shift and a charge")
-    if not np.all(np.isfinite(shifts)) or not np.all(charges > 0) or not period > 0:
-        raise MeasureError("shifts must be finite, charges and period positive")
-    order = np.argsort(phases)
-    return phases[order], (-2 * math.pi * shifts / period / charges)[order]
-
-
-def check_phases(phases):
-    phases = np.asarray(phases, float)
-    if phases.ndim != 1 or phases.size < 8:
-        raise MeasureError("a sensitivity needs eight phases or more")
-    if np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 2 * math.pi:
-        raise MeasureError("phases must rise strictly within one cycle")
-    gap = np.max(np.diff(np.concatenate((phases, [phases[0] + 2 * math.pi]))))
-    if gap > 4 * 2 * math.pi / phases.size:
-        raise MeasureError(f"the phases leave a gap of {gap / (2 * math.pi):.2f} of a cycle")
-    return phases
-
-
-def periodic_interpolate(phases, values, at):
-    """Linear interpolation of samples over one cycle, wrapping at 2 pi."""
-    phases, values = check_phases(phases), np.asarray(values, float)
-    if values.shape != phases.shape or not np.all(np.isfinite(values)):
-        raise MeasureError("one finite value is needed at each phase")
-    return np.interp(np.mod(at, 2 * math.pi), phases, values, period=2 * math.pi)
-
-
-def cycle_moments(phases, values):
-    """(rms, mean) over one cycle, by the trapezoidal rule over the wrapped samples."""
-    phases, values = check_phases(phases), np.asarray(values, float)
-    if values.shape != phases.shape or not np.all(np.isfinite(values)):
-        raise MeasureError("one finite value is needed at each phase")
-    grid = np.concatenate((phases, [phases[0] + 2 * math.pi]))
-    wrapped = np.concatenate((values, [values[0]]))
-    mean = np.trapezoid(wrapped, grid) / (2 * math.pi)
-    square = np.trapezoid(wrapped ** 2, grid) / (2 * math.pi)
-    return float(math.sqrt(square)), float(mean)
-
-
-# ------------------------------------------------------------------------------
-# Measurements: phase noise and jitter
-# ------------------------------------------------------------------------------
-
-def device_terms(sensitivities, white, flicker):
-    """(white term, flicker term) of one device over the instants of a cycle.
-
-    sensitivities in rad/C at each instant, white and flicker one-sided current
-    densities in A^2/Hz there (flicker at one frequency). The white term is the
-    mean of sensitivity squared times density, the flicker term the square of
-    the mean of sensitivity times the flicker amplitude; both are in rad^2/s^2/Hz.
-    """
-    sensitivities, white, flicker = (np.asarray(values, float) for values in (sensitivities, white, flicker))
-    if not sensitivities.shape == white.shape == flicker.shape or sensitivities.size < 4:
-        raise MeasureError("sensitivity, white and flicker densities are needed at the same four instants or more")
-    if not np.all(np.isfinite(sensitivities)) or np.any(white < 0) or np.any(flicker < 0) \
-            or not np.all(np.isfinite(white)) or not np.all(np.isfinite(flicker)):
-        raise MeasureError("densities must be finite and not negative")
-    return float(np.mean(sensitivities ** 2 * white)), float(np.mean(sensitivities * np.sqrt(flicker)) ** 2)
-
-
-def free_running_phase_noise(offsets, white_term, flicker_term, flicker_hz, exponent=1.0):
-    """L(f) of the free-running oscillator as a power ratio a hertz, single sideband.
-
-    L = (white + flicker (flicker_hz / f)^exponent) / (2 (2 pi f)^2), the ISF
-    result of Hajimiri and Lee with Gamma / q_max folded into the terms.
-    """
-    offsets = np.asarray(offsets, float)
-    if not np.all(offsets > 0) or white_term < 0 or flicker_term < 0 or not flicker_hz > 0:
-        raise MeasureError("offsets, terms and the flicker frequency must be positive")
-    if not 0.5 <= exponent <= 1.5:
-        raise MeasureError(f"a flicker exponent of {exponent:.3f} is not 1/f noise")
-    return (white_term + flicker_term * (flicker_hz / offsets) ** exponent) / (2 * (2 * math.pi * offsets) ** 2)
-
-
-def flicker_exponent(low_hz, low_density, high_hz, high_density):
-    if not 0 < low_hz < high_hz or not low_density > 0 or not high_density > 0:
-        raise MeasureError("the flicker densities need two rising frequencies and positive values")
-    return math.log(low_density / high_density) / math.log(high_hz / low_hz)
-
-
-def frequency_grid(low=F_LOW, high=F_HIGH, per_decade=GRID_PER_DECADE):
-    if not 0 < low < high:
-        raise MeasureError("the grid needs 0 < low < high")
-    points = max(int(math.ceil(math.log10(high / low) * per_decade)), 2) + 1
-    return np.geomspace(low, high, points)
-
-
-def integrate_density(frequency, density, low=F_LOW, high=F_HIGH):
-    """Integral of a one-sided density from low to high, a power law between grid points."""
-    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
-    if frequency.shape != density.shape or frequency.ndim != 1 or frequency.size < 2:
-        raise MeasureError("frequency and density must be equal arrays of two points or more")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasureError("the frequencies must be positive and rise")
-    if not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise MeasureError("the density must be finite and not negative")
-    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or not low < high:
-        raise MeasureError(f"the band {low:.4g} to {high:.4g} Hz is not inside the grid "
-                           f"{frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
-    inner = (frequency > low) & (frequency < high)
-    points = np.concatenate(([low], frequency[inner], [high]))
-    values = np.exp(np.interp(np.log(points), np.log(frequency), np.log(np.maximum(density, 1e-300))))
-    values[~np.isfinite(values)] = 0.0
-    total = 0.0
-    for f1, f2, s1, s2 in zip(points[:-1], points[1:], values[:-1], values[1:]):
-        if s1 <= 1e-300 or s2 <= 1e-300:
-            total += 0.5 * (s1 + s2) * (f2 - f1)
-            continue
-        slope = math.log(s2 / s1) / math.log(f2 / f1)
-        if abs(slope + 1) < 1e-9:
-            total += s1 * f1 * math.log(f2 / f1)
-        else:
-            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
-    return total
-
-
-def jitter_from_timing(frequency, timing_density, low=F_LOW, high=F_HIGH):
-    """RMS jitter in s of a one-sided timing density in s^2/Hz, over the band."""
-    return math.sqrt(integrate_density(frequency, timing_density, low, high))
-
-
-def timing_from_phase_noise(phase_noise, carrier):
-    """One-sided timing density in s^2/Hz of a single-sideband phase noise L (a ratio, not dB)."""
-    phase_noise = np.asarray(phase_noise, float)
-    if not carrier > 0 or np.any(phase_noise < 0):
-        raise MeasureError("the carrier must be positive and L not negative")
-    return 2 * phase_noise / (2 * math.pi * carrier) ** 2
-
-
-def phase_noise_from_timing(timing_density, carrier):
-    """Single-sideband L in dBc/Hz of a one-sided timing density."""
-    timing_density = np.asarray(timing_density, float)
-    if not carrier > 0 or np.any(timing_density <= 0):
-        raise MeasureError("the carrier and the timing density must be positive")
-    return 10 * np.log10(timing_density * (2 * math.pi * carrier) ** 2 / 2)
-
-
-def loop_shapes(frequency, loop):
-    """|H|^2 of the reference path and |1 - H|^2 of the oscillator path of the sampled loop."""
-    return np.abs(loop.closed_loop(frequency)) ** 2, np.abs(loop.error(frequency)) ** 2
-
-
-def gated_current(white, flicker, duty):
-    """Density of a noise current that flows for a share duty of each reference cycle.
-
-    White noise keeps duty of its density, while flicker noise, which hardly
-    changes within a cycle, keeps duty squared.
-    """
-    white, flicker = np.asarray(white, float), np.asarray(flicker, float)
-    if not 0 < duty <= 1:
-        raise MeasureError(f"a duty of {duty!r} is not a share of the cycle")
-    if np.any(white < 0) or np.any(flicker < 0):
-        raise MeasureError("densities must not be negative")
-    return duty * white + duty ** 2 * flicker
-
-
-def edge_timing(white, flicker, current, slew, vdd):
-    """(variance in s^2, flicker timing density in s^2/Hz) of one switching node's edge.
-
-    Noise charge collected while the node slews from its rail to mid-supply
-    moves the crossing by charge / current. The time taken is vdd / 2 / slew,
-    so white noise adds white * time / 2 / current^2 and flicker noise
-    flicker * time^2 / current^2.
-    """
-    if not current > 0 or not slew > 0 or not vdd > 0:
-        raise MeasureError("current, slew and supply must be positive")
-    white, flicker = np.asarray(white, float), np.asarray(flicker, float)
-    if np.any(white < 0) or np.any(flicker < 0):
-        raise MeasureError("densities must not be negative")
-    window = vdd / 2 / slew
-    return white * window / 2 / current ** 2, flicker * (window / current) ** 2
-
-
-def sampled_white(variance, rate):
-    """One-sided density of a white timing sequence with one value a cycle of rate."""
-    if not rate > 0 or variance < 0:
-        raise MeasureError("the rate must be positive and the variance not negative")
-    return 2 * variance / rate
-
-
-# ------------------------------------------------------------------------------
-# Netlists
-# ------------------------------------------------------------------------------
-
-def subcircuits(text):
-    """{name in lower case: (ports, element lines)} of the .subckt blocks of a netlist."""
-    joined = re.sub(r"\n\s*\+", " ", text)
-    found, name, ports, body = {}, None, [], []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name, ports, body = words[1], [word for word in words[2:] if "=" not in word], []
-        elif head == ".ends":
-            if name is None:
-                raise NoiseError(".ends without .subckt in the netlist")
-            found[name.lower()] = (ports, body)
-            name = None
-        elif name is not None:
-            body.append(line.strip())
-    if name is not None:
-        raise NoiseError(f"the subcircuit {name} has no .ends")
-    return found
-
-
-def element_nodes(line):
-    words = line.split()
-    kind = words[0][0].upper()
-    if kind in "NM":
-        return words[1:5]
-    if kind in "CRLVI":
-        return words[1:3]
-    if kind == "X":
-        plain = [word for word in words[1:] if "=" not in word]
-        return plain[:-1]
-    raise NoiseError(f"no rule for the element {words[0]}")
-
-
-def cell_nodes(cells, cell):
-    """(ports, inner nodes) of a cell, inner nodes in the order first met."""
-    if cell.lower() not in cells:
-        raise NoiseError(f"the netlist has no subcircuit {cell}")
-    ports, body = cells[cell.lower()]
-    inner = []
-    for line in body:
-        if line.startswith("."):
-            continue
-        for node in element_nodes(line):
-            if node not in ports and node != "0" and node not in inner:
-                inner.append(node)
-    return ports, inner
-
-
-def opened(cells, cell):
-    """A copy of a cell, named cell_open, with every inner node made a port after its own ports."""
-    ports, inner = cell_nodes(cells, cell)
-    _, body = cells[cell.lower()]
-    return "\n".join([f".subckt {cell}_open {' '.join(ports + inner)}", *body, f".ends {cell}_open"])
-
-
-def transistors(cells, cell):
-    """[(name, drain, gate, source)] of a cell's transistors."""
-    _, body = cells[cell.lower()]
-    found = []
-    for line in body:
-        words = line.split()
-        if words and words[0][0].upper() in "NM":
-            found.append((words[0], words[1], words[2], words[3]))
-    return found
-
-
-def place(cells, cell, instance, connections, prefix):
-    """(instance line of the opened cell, {node: net} for every node of the cell)."""
-    ports, inner = cell_nodes(cells, cell)
-    missing = [port for port in ports if port not in connections]
-    if missing:
-        raise NoiseError(f"{cell}: no net for the ports {', '.join(missing)}")
-    nets = {port: connections[port] for port in ports}
-    nets.update({node: f"{prefix}{node.lower()}" for node in inner})
-    return f"{instance} {' '.join(nets[node] for node in ports + inner)} {cell}_open", nets
-
-
-def schematic_outputs(cell, root=None):
-    """Output pins of a cell's schematic, in the order drawn."""
-    path = Path(root or Path(__file__).resolve().parent.parent) / "sch" / f"{cell}.sch"
-    if not path.is_file():
-        raise NoiseError(f"{path} does not exist")
-    pins = re.findall(r"^C \{opin\.sym\}.*lab=([\w\[\]]+)\}", path.read_text(), re.M)
-    if not pins:
-        raise NoiseError(f"{path} draws no output pin")
-    return pins
-
-
-def ring_structure(devices, outputs, supplies=SUPPLIES):
-    """(stage nodes, rails) of a ring, from its transistors and output ports.
-
-    A stage node is an output port, or a terminal of a device gated by a stage
-    node that itself drives a gate. A rail is any other terminal of such a
-    device that is not a supply (the starved tail, the latch rails).
-    """
-    stage = list(outputs)
-    gates = {gate for _, _, gate, _ in devices}
-    grown = True
-    while grown:
-        grown = False
-        for _, drain, gate, source in devices:
-            if gate in stage:
-                for node in (drain, source):
-                    if node not in stage and node not in supplies and node in gates:
-                        stage.append(node)
-                        grown = True
-    rails = []
-    for _, drain, gate, source in devices:
-        if gate in stage:
-            for node in (drain, source):
-                if node not in stage and node not in supplies and node not in rails:
-                    rails.append(node)
-    return stage, rails
-
-
-def instance(cells, cell, name, connections):
-    """Instance line of a cell as drawn, its nets given by port name."""
-    if cell.lower() not in cells:
-        raise NoiseError(f"the netlist has no subcircuit {cell}")
-    ports, _ = cells[cell.lower()]
-    missing = [port for port in ports if port not in connections]
-    if missing:
-        raise NoiseError(f"{cell}: no net for the ports {', '.join(missing)}")
-    return f"{name} {' '.join(connections[port] for port in ports)} {cell}"
-
-
-# ------------------------------------------------------------------------------
-# Noise analyses
-# ------------------------------------------------------------------------------
-
-def read_raw(path):
-    """(plot name, [vector names], array of points by vectors) of a real ngspice ASCII raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path} does not exist")
-    lines = path.read_text().splitlines()
-    fields = {}
-    for index, line in enumerate(lines):
-        if line.startswith("Variables:") or line.startswith("Values:"):
-            fields[line[:-1]] = index
-        elif ":" in line and "Variables:" not in fields:
-            key, _, value = line.partition(":")
-            fields[key.strip()] = value.strip()
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-        first, values = fields["Variables"], fields["Values"]
-    except (KeyError, ValueError):
-        raise WaveError(f"{path}: not an ngspice ASCII raw file")
-    if fields.get("Flags", "").split()[:1] != ["real"]:
-        raise WaveError(f"{path}: only real data is read, not {fields.get('Flags')!r}")
-    names = [line.split()[1] for line in lines[first + 1:first + 1 + count] if len(line.split()) >= 2]
-    words = " ".join(lines[values + 1:]).split()
-    if len(names) != count or len(words) != points * (count + 1) or points < 1:
-        raise WaveError(f"{path}: expected {points} points of {count} vectors")
-    try:
-        table = np.array(words, float).reshape(points, count + 1)[:, 1:]
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable number ({error})")
-    if not np.all(np.isfinite(table)):
-        raise WaveError(f"{path}: holds a value that is not finite")
-    return fields.get("Plotname", ""), names, table
-
-
-def device_densities(names, table, terminals, weights):
-    """{device: (white, flicker)} channel noise current densities in A^2/Hz at each frequency.
-
-    The analysis output is the sum of the holding currents, each times its net's
-    weight, so a device's channel noise reaches it times the difference of the
-    weights of its drain and source. A device with equal weights is left out.
-    """
-    names = [name.lower() for name in names]
-    table = np.asarray(table, float)
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise MeasureError("the noise table does not match its vector names")
-    columns = {}
-    for index, name in enumerate(names):
-        for source in WHITE_SOURCES + FLICKER_SOURCES:
-            if name.startswith("onoise_") and name.endswith(f"_{source}"):
-                columns.setdefault(name[7:-len(source) - 1], {}).setdefault(source, []).append(index)
-    found = {}
-    for device, (drain, source) in terminals.items():
-        scale = (weights.get(drain, 0) - weights.get(source, 0)) ** 2
-        if scale == 0:
-            continue
-        sources = columns.get(device.lower())
-        if not sources or not any(name in sources for name in WHITE_SOURCES):
-            raise MeasureError(f"the noise analysis has no channel noise of {device}")
-        white = sum(table[:, index] ** 2 for name in WHITE_SOURCES for index in sources.get(name, []))
-        flicker = sum(table[:, index] ** 2 for name in FLICKER_SOURCES for index in sources.get(name, []))
-        found[device] = (np.asarray(white) / scale, np.asarray(flicker, float) / scale * np.ones(table.shape[0]))
-    return found
-
-
-def continued(text, width=100):
-    """A long expression broken over SPICE continuation lines."""
-    lines, line = [], ""
-    for word in text.split(" "):
-        if line and len(line) + len(word) > width:
-            lines.append(line)
-            line = "+ "
-        line += word + " "
-    lines.append(line)
-    return "\n".join(item.rstrip() for item in lines)
-
-
-def frozen_deck(definitions, instance_line, held, weights, stem, currents=False):
-    """Every net held at its value at each instant, and one noise analysis of the weighted holding currents.
-
-    held is a list of {net: volts}, one an instant. Each instant writes stem_NN.raw
-    and, with currents, prints the holding currents of its operating point.
-    """
-    nets = list(held[0])
-    lines = [definitions, instance_line, "", "* every net held"]
-    lines += [f"Vh_{net} {net} 0 dc {held[0][net]:.9g}" for net in nets]
-    sense = " + ".join(f"{weight}*i(Vh_{net})" for net, weight in weights.items() if weight)
-    lines += ["", "* weighted sum of the holding currents", continued(f"Bsense sense 0 V = {sense}"),
-              "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k",
-              ".control", "set filetype=ascii"]
-    low, high = FROZEN_POINTS
-    for index, values in enumerate(held):
-        if index:
-            lines += [f"alter vh_{net} = {values[net]:.9g}" for net in nets]
-        if currents:
-            lines += ["op", f"echo instant {index}", *[f"print i(vh_{net})" for net in nets]]
-        lines += [f"noise v(sense) vnoise_in dec 1 {low:g} {high:g} 1", f"setplot noise{2 * index + 1}",
-                  f"write {stem}_{index:02d}.raw"]
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
-def holding_currents(text, instants):
-    """[{net: current into the holding source}] of each instant printed by a frozen deck."""
-    found, current = [], None
-    for line in text.splitlines():
-        match = re.match(r"\s*instant (\d+)\s*$", line)
-        if match:
-            current = {}
-            found.append(current)
-            continue
-        match = re.match(r"\s*i\(vh_([\w.]+)\)\s*=\s*([-+0-9.eE]+)", line)
-        if match and current is not None:
-            current[match[1]] = float(match[2])
-    if len(found) != instants:
-        raise MeasureError(f"the frozen deck printed {len(found)} operating points, not {instants}")
-    return found
-
-
-def frozen_noise(cells, cell, instance_name, nets, held, stem, folder, currents=False):
-    """Channel noise of every device of a placed cell at each instant of held, with the cell's nets frozen.
+def frozen_noise(cells, cell, instance_name, nets, held, stem, folder):
+    """Noise of every device of a placed cell at each instant of held, with every net of the cell frozen.
 
     nets maps every node of the cell to its net, as place gives it. Returns
-    ({device: (white, flicker at the upper frozen point, flicker at the lower)},
-    each an array over the instants, {device: (drain node, source node)}, and
-    the holding currents when asked for).
+    ({device: {pair: (white, flicker at the upper frozen point, flicker at the
+    lower)}}, each an array over the instants, {device: {terminal: node}}),
+    devices by their netlist names and pairs as terminal letters (ds, gd, ...).
     """
     ports, inner = cell_nodes(cells, cell)
     order = [nets[node] for node in ports + inner]
@@ -684,201 +169,21 @@ def frozen_noise(cells, cell, instance_name, nets, held, stem, folder, currents=
     rows = [{net: float(values[net]) for net in free} for values in held]
     for index in range(len(rows)):
         (folder / f"{stem}_{index:02d}.raw").unlink(missing_ok=True)
-    text = spice.run(frozen_deck(opened(cells, cell), line, rows, weights, stem, currents), stem, folder)
-    terminals = {f"n.{instance_name}.{name}".lower(): (drain, source)
-                 for name, drain, _, source in transistors(cells, cell)}
-    by_net = {device: (nets[drain], nets[source]) for device, (drain, source) in terminals.items()}
-    white, high, low = {}, {}, {}
+    spice.run(frozen_deck(opened(cells, cell), line, rows, weights, stem), stem, folder)
+    terminals = device_terminals(cells, cell)
+    names = {device_key(instance_name, name): name for name in terminals}
+    by_net = {key: {terminal: nets[node] for terminal, node in terminals[name].items()} for key, name in names.items()}
+    collected = {name: {} for name in terminals}
     for index in range(len(rows)):
-        plot, names, table = read_raw(folder / f"{stem}_{index:02d}.raw")
+        plot, vectors, table = read_raw(folder / f"{stem}_{index:02d}.raw")
         if "Spectral" not in plot or table.shape[0] != 2:
             raise MeasureError(f"{stem}_{index:02d}.raw holds {plot!r}, not the two-point noise spectrum")
-        for device, (whites, flickers) in device_densities(names, table, by_net, weights).items():
-            white.setdefault(device, []).append(whites[1])
-            high.setdefault(device, []).append(flickers[1])
-            low.setdefault(device, []).append(flickers[0])
-    densities = {device: (np.array(white[device]), np.array(high[device]), np.array(low[device])) for device in white}
-    return densities, terminals, (holding_currents(text, len(rows)) if currents else None)
-
-
-def spectrum(folder, stem):
-    """(frequency, total output density, flicker output density) in units^2/Hz of a single noise analysis."""
-    plot, names, table = read_raw(folder / f"{stem}.raw")
-    lower = [name.lower() for name in names]
-    if "Spectral" not in plot or "frequency" not in lower or "onoise_spectrum" not in lower:
-        raise MeasureError(f"{stem}.raw holds no output noise spectrum")
-    frequency = table[:, lower.index("frequency")]
-    total = table[:, lower.index("onoise_spectrum")] ** 2
-    flicker = sum((table[:, index] ** 2 for index, name in enumerate(lower)
-                   if name.startswith("onoise_") and name.endswith("_1overf")), np.zeros_like(total))
-    return frequency, total, np.minimum(flicker, total)
-
-
-def on_grid(frequency, density, grid):
-    """A density interpolated in log-log onto the grid, which must lie inside its frequencies."""
-    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
-    if grid[0] < frequency[0] or grid[-1] > frequency[-1]:
-        raise MeasureError("the noise sweep does not cover the integration band")
-    if np.any(density <= 0):
-        raise MeasureError("a noise density is zero or negative")
-    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def kick_expression(kicks):
-    """Current of a train of Gaussian kicks [(time, charge)] as an expression of time."""
-    terms = []
-    for time, charge in kicks:
-        peak = charge / (KICK_WIDTH * math.sqrt(math.pi))
-        terms.append(f"{peak:.6e}*exp(-(time-{time:.9e})*(time-{time:.9e})*{1 / KICK_WIDTH ** 2:.6e})")
-    return " + ".join(terms) if terms else "0"
-
-
-def wire_loads(nets):
-    return [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
-
-
-def ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, kicked):
-    """Ring and its four buffers at a fixed control voltage, with a train of kicks on each node of kicked.
-
-    kicked is [(node, [(time, charge)])]; a train without kicks still places its
-    source, so that the reference and the kicked run hold the same elements.
-    Returns (deck body, {ring node: net}, {output port: {buffer node: net}}).
-    """
-    connections = {"VDD": "vdd", "VSS": "0", "EN": "en", "VCTRL": "vctrl",
-                   **{f"B{bit}": f"b{bit}" for bit in range(4)}, **{port: port.lower() for port in outputs}}
-    ring_line, ring_nets = place(cells, RING_CELL, "xvco", connections, "r_")
-    lines = [opened(cells, RING_CELL), opened(cells, BUFFER_CELL), "",
-             "* supply, enable edge, band code and control",
-             "Vdd vdd 0 {vdd}",
-             f"Ven en 0 PWL(0 0 {EN_EDGE_START:.4e} 0 {EN_EDGE_START + EN_EDGE:.4e} {vdd:.4f})",
-             *[f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(4)],
-             f"Vctrl vctrl 0 {vctrl:.6f}", "", "* ring, buffers and their loads", ring_line]
-    buffers = {}
-    for port in outputs:
-        net = port.lower()
-        line, buffers[port] = place(cells, BUFFER_CELL, f"xbuf_{net}",
-                                    {"VDD": "vdd", "VSS": "0", "IN": net, "OUT": f"ck_{net}"}, f"b_{net}_")
-        lines += [line, f"Cload_{net} ck_{net} 0 {{{PHASE_LOAD}+{CLOCK_LOAD}+0.15f*wire_scale}}"]
-    lines += ["", "* wire loads of the nets placed here"]
-    lines += wire_loads(["en", "vctrl", "b0", "b1", "b2", "b3", *[port.lower() for port in outputs]])
-    lines += ["", "* charge kicks"]
-    for index, (node, kicks) in enumerate(kicked):
-        lines += [continued(f"Bkick{index} 0 kick{index} I = {kick_expression(kicks)}"),
-                  f"Vkick{index} kick{index} {ring_nets[node]} 0"]
-    state = " ".join([f"v({port.lower()})={vdd:.4f}" for port in outputs] +
-                     [f"v({ring_nets[node]})=0" for node in inner_stage])
-    lines += ["", "* equal-output state, which EN low also holds", f".ic {state}", f".nodeset {state}",
-              spice.OPTIONS, f".tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}"]
-    return "\n".join(lines), ring_nets, buffers
-
-
-def edge_source(name, node, vdd, edges, high_for, edge=SOURCE_EDGE):
-    points = ["0 0"]
-    for time in edges:
-        points += [f"{time:.6e} 0", f"{time + edge:.6e} {vdd:.4f}", f"{time + high_for:.6e} {vdd:.4f}",
-                   f"{time + high_for + edge:.6e} 0"]
-    return f"V{name} {node} 0 PWL({' '.join(points)})"
-
-
-def code_sources(code, vdd):
-    return [f"Vt{bit} t{bit} 0 {vdd if code >> bit & 1 else 0.0:.4f}" for bit in range(BITS)]
-
-
-def pump_lines(cells, code, vdd, up, down):
-    """Bias, disabled preset and pump on VCTRL, which a source holds at the lock point."""
-    return [
-        "Ven en 0 {vdd}",
-        "Voff off 0 0",
-        instance(cells, "pll_bias", "xbias", {"VDD": "vdd", "VSS": "0", "EN": "en", "IBN_CP": "ibn",
-                                              "IBN_PRE": "ibn_pre"}),
-        instance(cells, "pll_preset", "xpreset", {"VDD": "vdd", "VSS": "0", "IBN": "ibn_pre", "EN": "off",
-                                                  "SEL_LO": "off", "SEL_HI": "off",
-                                                  **{port: "0" for port in ("D0", "D1", "D2", "D3", "D4", "DNEG")},
-                                                  "VCTRL": "vctrl"}),
-        *code_sources(code, vdd),
-        instance(cells, "pll_cp", "xcp", {"VDD": "vdd", "VSS": "0", "UP": up[0], "UPB": up[1], "DN": down[0],
-                                          "DNB": down[1], "EN": "en", **{f"T{bit}": f"t{bit}" for bit in range(BITS)},
-                                          "IBN": "ibn", "VCTRL": "vctrl"}),
-    ]
-
-
-def pfd_deck(cells, vdd, code, vctrl, edges, high_for):
-    """Reference buffer, PFD and pump at the lock point, REF and FB rising together at each of edges.
-
-    FB passes a copy of the reference buffer on its way in, so that both edges
-    reach the PFD together, as they do in lock.
-    """
-    from .pump import DRIVER
-
-    refbuf_line, refbuf_nets = place(cells, "pll_refbuf", "xrefbuf", {"VDD": "vdd", "VSS": "0", "IN": "ref_drv",
-                                                                     "OUT": "ref_sq"}, "f_")
-    pfd_line, pfd_nets = place(cells, "pll_pfd", "xpfd", {"VDD": "vdd", "VSS": "0", "REF": "ref_sq", "FB": "fb",
-                                                          "EN": "en", "UP": "up", "UPB": "upb", "DN": "dn",
-                                                          "DNB": "dnb"}, "p_")
-    lines = [DRIVER, opened(cells, "pll_refbuf"), opened(cells, "pll_pfd"), "",
-             "* supply and edges", "Vdd vdd 0 {vdd}",
-             edge_source("ref", "ref_src", vdd, edges, high_for), edge_source("fb", "fb_src", vdd, edges, high_for),
-             "Xrd vdd 0 ref_src ref_drv bench_drive", "Xfd vdd 0 fb_src fb_drv bench_drive",
-             instance(cells, "pll_refbuf", "xfbbuf", {"VDD": "vdd", "VSS": "0", "IN": "fb_drv", "OUT": "fb"}), "",
-             "* reference buffer, PFD, pump and monitors", refbuf_line, pfd_line,
-             *pump_lines(cells, code, vdd, ("up", "upb"), ("dn", "dnb")),
-             f"Vctrl vctrl 0 {vctrl:.6f}",
-             instance(cells, "pll_refbuf", "xmon_up", {"VDD": "vdd", "VSS": "0", "IN": "up", "OUT": "up_mon"}),
-             instance(cells, "pll_refbuf", "xmon_dn", {"VDD": "vdd", "VSS": "0", "IN": "dn", "OUT": "dn_mon"}),
-             "Cmon_up up_mon 0 {1f*cap_scale + 0.15f*wire_scale}",
-             "Cmon_dn dn_mon 0 {1f*cap_scale + 0.15f*wire_scale}", "",
-             *wire_loads(["ref_drv", "fb_drv", "fb", "ref_sq", "en", "up", "upb", "dn", "dnb", "vctrl"]),
-             spice.OPTIONS, f".tran {EDGE_STEP / 4:.4e} {edges[-1] + 2 * high_for:.4e} 0 {EDGE_STEP:.4e}"]
-    return "\n".join(lines), refbuf_nets, pfd_nets
-
-
-def counter_deck(cells, vdd, period, cycles, step):
-    """Counter at COUNTER_RATIO clocked through the PH0 buffer, started in reload where the cell has its nodes."""
-    from .counter import FB_LOAD, source_pwl
-
-    line, nets = place(cells, "pll_div", "xdiv", {"VDD": "vdd", "VSS": "0", "CLK": "clk", "HOLD": "0", "FB": "fb",
-                                                   **{f"N{bit}": "vdd" if COUNTER_RATIO >> bit & 1 else "0"
-                                                      for bit in range(5)}}, "d_")
-    pwl, stop = source_pwl([period] * cycles, 50e-12, SOURCE_EDGE)
-    reload = {"RC": "{vdd}", "LDB": "0", "HC1": "0", "HC2": "0"}
-    start = " ".join(f"v({nets[node]})={value}" for node, value in reload.items() if node in nets)
-    lines = [".subckt noise_inv a y vdd vss fins=2",
-             "N1 y a vdd vdd pmos_lvt l=20n nfin=fins",
-             "N2 y a vss vss nmos_lvt l=20n nfin=fins",
-             ".ends noise_inv", opened(cells, "pll_div"), "",
-             "Vdd vdd 0 {vdd}", f"Vsource src 0 pwl({pwl})",
-             "Xdrive1 src drive1 vdd 0 noise_inv fins=2", "Xdrive2 drive1 drive2 vdd 0 noise_inv fins=6",
-             instance(cells, "pll_buf", "xbuf", {"VDD": "vdd", "VSS": "0", "IN": "drive2", "OUT": "clk"}),
-             f"Cphase clk 0 {{{PHASE_LOAD}+0.15f*wire_scale}}", line,
-             f"Cfb fb 0 {{{FB_LOAD:.3e}+0.15f*wire_scale}}",
-             *wire_loads(["drive1", "drive2"]),
-             f".ic {start}" if start else "", spice.OPTIONS,
-             f".tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}"]
-    return "\n".join(lines), nets
-
-
-def loop_noise_deck(cells, vdd, code, vctrl):
-    """Pump with UP and DN both on at the lock point, as during the PFD's reset pulse; output is the VCTRL current."""
-    return "\n".join([
-        "Vdd vdd 0 {vdd}", "Von on 0 {vdd}",
-        *pump_lines(cells, code, vdd, ("on", "0"), ("on", "0")),
-        f"Vhold vctrl 0 dc {vctrl:.6f}", "Bsense sense 0 V = i(Vhold)",
-        "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k",
-        ".control", "set filetype=ascii",
-        f"noise v(sense) vnoise_in {LOOP_NOISE_SWEEP} 1", "setplot noise1", "write pump_noise.raw", ".endc"])
-
-
-def filter_noise_deck(cells):
-    """Filter alone, driven by an open pump; its output is the voltage noise of VCTRL."""
-    return "\n".join([
-        instance(cells, "pll_lf", "xlf", {"VCTRL": "vctrl", "VSS": "0"}),
-        "Iin 0 vctrl dc 0 ac 1", spice.OPTIONS,
-        ".control", "set filetype=ascii",
-        f"noise v(vctrl) iin {LOOP_NOISE_SWEEP} 1", "setplot noise1", "write filter_noise.raw", ".endc"])
+        for key, pairs in pair_densities(vectors, table, by_net, weights).items():
+            for pair, (white, flicker) in pairs.items():
+                collected[names[key]].setdefault(pair, []).append((white[1], flicker[1], flicker[0]))
+    densities = {name: {pair: tuple(np.array(series) for series in zip(*values)) for pair, values in pairs.items()}
+                 for name, pairs in collected.items()}
+    return densities, terminals
 
 
 # ------------------------------------------------------------------------------
@@ -969,47 +274,136 @@ def kick_plan(nodes, period, start):
     return plan, time + period
 
 
-def ring_runs(cells, outputs, vdd, band, vctrl, folder, pool):
-    """Start the unkicked state run, the unkicked reference and the kicked run; returns the plan and futures."""
-    devices = transistors(cells, RING_CELL)
-    stage, rails = ring_structure(devices, outputs)
-    inner_stage = [node for node in stage if node not in outputs]
-    period = 1 / (DIVIDE * F_REF)
-    step = period / POINTS_A_CYCLE
-    kicked_nodes = [(outputs[0], "stage")] + [(rail, "rail") for rail in rails]
-    plan, stop = kick_plan(kicked_nodes, period, START_TIME + period)
-    empty = [(node, []) for node, _ in plan]
-    ports = [f"v({port.lower()})" for port in outputs]
+def step_plan(nodes, period, start):
+    """[(node, [(on, off, amps)])] one step a node, in turn, and the stop time of the run."""
+    plan, time = [], start
+    for node, amps in nodes:
+        off = time + (STEP_SETTLE + STEP_WINDOW) * period
+        plan.append((node, [(time, off, amps)]))
+        time = off
+    return plan, time + period
 
-    body, ring_nets, buffers = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl,
-                                         START_TIME + STATE_CYCLES * period, step, empty)
+
+def ring_layout(cells, outputs):
+    """Stage nodes, rails, the ports that the deck holds, bank plates and the gate that switches each plate."""
+    stage, rails = ring_structure(transistors(cells, RING_CELL), outputs)
+    ports, _ = cell_nodes(cells, RING_CELL)
+    banks = ring_banks(cells, stage, RING_CELL)
+    gates = {}
+    for terminals in device_terminals(cells, RING_CELL).values():
+        for bank in banks:
+            if bank in (terminals["d"], terminals.get("s")) and "g" in terminals:
+                gates.setdefault(bank, set()).add(terminals["g"])
+    for bank, found in gates.items():
+        if len(found) != 1:
+            raise NetlistError(f"the bank plate {bank} is switched by {sorted(found)}, not one gate")
+    period = 1 / (DIVIDE * F_REF)
+    return {"stage": stage, "rails": rails, "inner_stage": [node for node in stage if node not in outputs],
+            "held": [port for port in ports if port not in outputs and port not in rails], "banks": banks,
+            "bank_gates": {bank: found.pop() for bank, found in gates.items()}, "period": period,
+            "step": period / POINTS_A_CYCLE}
+
+
+def ring_state(cells, outputs, layout, vdd, band, vctrl, folder):
+    """(waves, {ring node: net}, {output port: {buffer node: net}}) of the unkicked state run."""
+    body, ring_nets, buffers = ring_deck(cells, outputs, layout["inner_stage"], vdd, band, vctrl,
+                                         START_TIME + STATE_CYCLES * layout["period"], layout["step"], [])
     nets = [net for net in dict.fromkeys(ring_nets.values()) if net != "0"]
     nets += [net for names in buffers.values() for net in dict.fromkeys(names.values()) if net not in nets + ["0"]]
-    futures = {"state": pool.submit(spice.run_waves, body, "ring_state", [f"v({net})" for net in nets], folder)}
-    body, _, _ = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, empty)
+    waves, _ = spice.run_waves(body, "ring_state", [f"v({net})" for net in nets], folder)
+    return waves, ring_nets, buffers
+
+
+def last_cycle(waves, net, level):
+    """(start, period) of the last whole cycle of a net in a run."""
+    rising = fine_crossings(waves["time"], waves[f"v({net})"], level, "rise")
+    if rising.size < 4:
+        raise MeasureError("the ring does not oscillate in the state run")
+    return float(rising[-3]), float(np.median(np.diff(rising[-4:])))
+
+
+def ring_nodes(cells, layout, state, ring_nets, vdd):
+    """Classes of the ring's inner nodes from their swing over the last cycle of the state run.
+
+    A bank plate that moves much less than its stage node is switched in and is
+    kicked; one that moves with it is open. A net that hardly moves is static
+    and takes a current step. Any other node has no rule, which raises.
+    """
+    start, period = last_cycle(state, ring_nets[layout["stage"][0]], vdd / 2)
+    inside = (state["time"] >= start) & (state["time"] <= start + period)
+
+    def swing(node):
+        volts = state[f"v({ring_nets[node]})"][inside]
+        return float(np.max(volts) - np.min(volts))
+
+    closed = {bank: node for bank, node in layout["banks"].items() if swing(bank) < BANK_SWING * swing(node)}
+    opened_banks = {bank: node for bank, node in layout["banks"].items() if bank not in closed}
+    known = set(layout["stage"]) | set(layout["rails"]) | set(layout["banks"]) | set(layout["held"])
+    _, inner = cell_nodes(cells, RING_CELL)
+    static = [node for node in inner if node not in known and swing(node) < STATIC_SWING * vdd]
+    unknown = [node for node in inner if node not in known and node not in static]
+    if unknown:
+        raise NoiseError(f"no sensitivity rule for the ring nodes {', '.join(unknown)}, which move "
+                         f"{', '.join(f'{swing(node) * 1e3:.0f}' for node in unknown)} mV a cycle")
+    return {"closed": closed, "open": opened_banks, "static": static}
+
+
+def ring_runs(cells, outputs, layout, nodes, vdd, band, vctrl, folder, pool):
+    """Start the unkicked reference, the kicked run and the stepped run; returns their plans and futures.
+
+    The plate of every bank that is switched in on the first stage output is
+    kicked. VGM, every static net and every open plate of the first stage
+    output take a step each.
+    """
+    first = outputs[0]
+    plates = [bank for bank, node in nodes["closed"].items() if node == first]
+    kicked_nodes = [(first, "stage")] + [(rail, "rail") for rail in layout["rails"]] + \
+        [(plate, "bank") for plate in plates]
+    period, step = layout["period"], layout["step"]
+    plan, stop = kick_plan(kicked_nodes, period, START_TIME + period)
+    stepped = [(TAIL_PORT, STEP_CURRENT)] + [(node, STEP_CURRENT) for node in nodes["static"]] + \
+        [(plate, PLATE_STEP) for plate, node in nodes["open"].items() if node == first]
+    steps, step_stop = step_plan(stepped, period, START_TIME + period)
+    no_kicks = [(node, []) for node, _ in plan]
+    no_steps = [(node, []) for node, _ in steps]
+    ports = [f"v({port.lower()})" for port in outputs]
+    args = (cells, outputs, layout["inner_stage"], vdd, band, vctrl)
+
+    futures = {}
+    body = ring_deck(*args, stop, step, no_kicks, no_steps)[0]
     futures["reference"] = pool.submit(spice.run_waves, body, "ring_reference", ports, folder)
-    body, _, _ = ring_deck(cells, outputs, inner_stage, vdd, band, vctrl, stop, step, plan)
+    body = ring_deck(*args, stop, step, plan, no_steps)[0]
     currents = [f"i(vkick{index})" for index in range(len(plan))]
     futures["kicked"] = pool.submit(spice.run_waves, body, "ring_kicked", ports + currents, folder)
-    return {"stage": stage, "rails": rails, "plan": plan, "ring_nets": ring_nets, "buffers": buffers,
-            "futures": futures}
+    body = ring_deck(*args, step_stop, step, no_kicks, steps)[0]
+    futures["stepped"] = pool.submit(spice.run_waves, body, "ring_stepped", ports, folder)
+    return {"plan": plan, "steps": steps, "futures": futures}
+
+
+def run_departures(reference, other, outputs, level, start):
+    """(edge times, delay against the reference's same edges) of every output edge of a run, in time order.
+
+    The reference may run longer; its edges past the other run's end are not compared.
+    """
+    stop = other["time"][-1] - 1e-12
+    times, departures = [], []
+    for port in outputs:
+        for edge in ("rise", "fall"):
+            base = fine_crossings(reference["time"], reference[f"v({port.lower()})"], level, edge)
+            found = edge_departures(base[base < stop],
+                                    fine_crossings(other["time"], other[f"v({port.lower()})"], level, edge), start)
+            times.append(found[0])
+            departures.append(found[1])
+    times, departures = np.concatenate(times), np.concatenate(departures)
+    order = np.argsort(times)
+    return times[order], departures[order]
 
 
 def kick_sensitivities(reference, kicked, plan, outputs, vdd):
     """{kicked node: (phases, sensitivity in rad/C, charges)} from the kicked run against the reference."""
     level = vdd / 2
     kick_times = np.array([time for _, train in plan for time, _ in train])
-    times, departures = [], []
-    for port in outputs:
-        for edge in ("rise", "fall"):
-            found = edge_departures(fine_crossings(reference["time"], reference[f"v({port.lower()})"], level, edge),
-                                    fine_crossings(kicked["time"], kicked[f"v({port.lower()})"], level, edge),
-                                    START_TIME)
-            times.append(found[0])
-            departures.append(found[1])
-    times, departures = np.concatenate(times), np.concatenate(departures)
-    order = np.argsort(times)
-    times, departures = times[order], departures[order]
+    times, departures = run_departures(reference, kicked, outputs, level, START_TIME)
     if np.any(np.abs(departures[times < kick_times[0] - 4 * KICK_WIDTH]) > 1e-16):
         raise MeasureError("the kicked run departs from the reference before its first kick")
     rising = after(fine_crossings(reference["time"], reference[f"v({outputs[0].lower()})"], level, "rise"),
@@ -1024,6 +418,16 @@ def kick_sensitivities(reference, kicked, plan, outputs, vdd):
         phases, values = sensitivity(cycle_phases(kick_times[span], rising), shifts[span], charges, period)
         found[node] = (phases, values, charges)
     return found, period
+
+
+def step_responses(reference, stepped, steps, outputs, vdd, period):
+    """{stepped node: ring frequency change per amp into it, in Hz/A} from the stepped run against the reference."""
+    times, departures = run_departures(reference, stepped, outputs, vdd / 2, START_TIME)
+    first = steps[0][1][0][0]
+    if np.any(np.abs(departures[times < first - 20 * STEP_EDGE]) > 1e-16):
+        raise MeasureError("the stepped run departs from the reference before its first step")
+    windows = [(on + STEP_SETTLE * period, off - 0.25 * period, amps) for _, ((on, off, amps),) in steps]
+    return dict(zip([node for node, _ in steps], step_sensitivities(times, departures, windows, 1 / period)))
 
 
 def stage_delays(state, ring_nets, stage, level):
@@ -1042,68 +446,176 @@ def stage_delays(state, ring_nets, stage, level):
     return delays, origin, period
 
 
-def ring_banks(cells, stage, cell=RING_CELL, supplies=SUPPLIES):
-    """{bank node: stage node} of the nodes that a capacitor joins to a stage node and a transistor switches."""
-    switched = {node for _, drain, _, source in transistors(cells, cell) for node in (drain, source)}
-    banks = {}
-    for line in cells[cell.lower()][1]:
-        words = line.split()
-        if words[0][0].upper() == "C":
-            for node, other in ((words[1], words[2]), (words[2], words[1])):
-                if node in stage and other not in stage and other not in supplies and other in switched:
-                    banks[other] = node
-    return banks
-
-
-def sensitivity_map(kicked, delays, stage, banks=None):
+def sensitivity_map(kicked, delays, stage, closed, bank_gates):
     """{node: (kicked node, phase shift)}: kicked nodes as measured, the other stage nodes from the kicked stage
-    node shifted by their delay, and bank nodes, when given, as their own stage node."""
+    node shifted by their delay, and the other switched-in plates from the kicked plate of the same bank."""
     source = next(node for node in kicked if node in stage)
     found = {node: (node, 0.0) for node in kicked}
     for node in stage:
         found.setdefault(node, (source, delays[node] - delays[source]))
-    for bank, node in (banks or {}).items():
-        found.setdefault(bank, found[node])
+    kicked_plates = {bank_gates[plate]: plate for plate in kicked if plate in closed}
+    for plate, node in closed.items():
+        model = kicked_plates.get(bank_gates[plate])
+        if model is None:
+            raise NoiseError(f"no plate of the bank switched by {bank_gates[plate]} was kicked")
+        found.setdefault(plate, (model, delays[node] - delays[closed[model]]))
     return found
 
 
-def node_sensitivity(node, kicked, mapping, at):
-    """Sensitivity of a ring node at the phases at, in rad/C; zero for a node that has none."""
-    if node not in mapping:
-        return np.zeros_like(np.asarray(at, float))
-    source, shift = mapping[node]
-    phases, values, _ = kicked[source]
-    return periodic_interpolate(phases, values, np.asarray(at) - shift)
+class RingSensitivity:
+    """Sensitivity in rad/C of each node of the ring at the phases of the frozen instants.
+
+    Kicked and mapped nodes vary over the cycle, a static net's is the constant
+    2 pi times its measured frequency change per amp, and a net that the deck
+    holds has none. An open plate is not kicked. The charge that it receives
+    reaches its stage node at most in full through the bank capacitor, so the
+    plate's sensitivity at each harmonic of the cycle is at most the stage
+    node's; its mean, which a slow current sees, is what the plate's own step
+    measures, because such a current returns through the plate's pull-up. The
+    plate's size is therefore bounded by the stage node's departure from its
+    mean plus the size of that step's sensitivity.
+    """
+
+    def __init__(self, kicked, mapping, constants, held, open_plates, plate_means, phases):
+        self.kicked, self.mapping, self.constants = kicked, mapping, constants
+        self.held, self.open_plates, self.phases = set(held), open_plates, np.asarray(phases, float)
+        self.plate_means = plate_means
+
+    def __call__(self, node):
+        if node in self.mapping:
+            source, shift = self.mapping[node]
+            phases, values, _ = self.kicked[source]
+            return periodic_interpolate(phases, values, self.phases - shift)
+        if node in self.constants:
+            return np.full(self.phases.shape, self.constants[node])
+        if node in self.held:
+            return np.zeros(self.phases.shape)
+        return None
+
+    def bound(self, node):
+        known = self(node)
+        if known is not None:
+            return np.abs(known)
+        if node in self.open_plates:
+            stage = self(self.open_plates[node])
+            return np.abs(stage - np.mean(stage)) + abs(self.plate_means[node])
+        raise NoiseError(f"the ring node {node} has neither a sensitivity nor a bound")
 
 
 def ring_frozen(cells, state, ring_nets, level, folder):
-    """Device densities of the ring at INSTANTS points of the last whole cycle of the state run."""
-    rising = fine_crossings(state["time"], state[f"v({ring_nets[schematic_outputs(RING_CELL)[0]]})"], level, "rise")
-    period = float(np.median(np.diff(rising[-4:])))
-    instants = rising[-3] + np.arange(INSTANTS) * period / INSTANTS
+    """Device noise of the ring at INSTANTS points of the last whole cycle of the state run."""
+    start, period = last_cycle(state, ring_nets[schematic_outputs(RING_CELL)[0]], level)
+    instants = start + np.arange(INSTANTS) * period / INSTANTS
     nets = [net for net in dict.fromkeys(ring_nets.values()) if net != "0"]
     held = [values_at(state, nets, when) for when in instants]
-    densities, terminals, _ = frozen_noise(cells, RING_CELL, "xvco", ring_nets, held, "ring_frozen", folder)
-    return densities, terminals
+    return frozen_noise(cells, RING_CELL, "xvco", ring_nets, held, "ring_frozen", folder)
 
 
-def ring_terms(densities, terminals, kicked, mapping):
-    """(white term, flicker term at the upper frozen point, flicker exponent, devices left out) of the ring."""
-    phases = 2 * math.pi * np.arange(INSTANTS) / INSTANTS
-    white_term = flicker_term = high = low = 0.0
-    left_out = []
-    for device, (white, flicker_high, flicker_low) in densities.items():
-        drain, source = terminals[device]
-        weights = node_sensitivity(drain, kicked, mapping, phases) - node_sensitivity(source, kicked, mapping, phases)
-        if not np.any(weights):
-            left_out.append(device)
-            continue
-        white_part, flicker_part = device_terms(weights, white, flicker_high)
-        white_term += white_part
-        flicker_term += flicker_part
-        high += float(np.sum(flicker_high))
-        low += float(np.sum(flicker_low))
-    return white_term, flicker_term, flicker_exponent(FROZEN_POINTS[0], low, FROZEN_POINTS[1], high), left_out
+def ring_groups(terminals, layout):
+    """{device: group} of the ring: latches (cross-coupled stage nodes), stages, banks and control."""
+    pairs = {(nodes.get("g"), nodes["d"]) for nodes in terminals.values()}
+    found = {}
+    for device, nodes in terminals.items():
+        gate, ends = nodes.get("g"), (nodes["d"], nodes["s"])
+        if gate in layout["stage"]:
+            found[device] = "latches" if (nodes["d"], gate) in pairs else "stages"
+        elif any(end in layout["banks"] for end in ends):
+            found[device] = "banks"
+        else:
+            found[device] = "control"
+    return found
+
+
+def ring_devices(densities, terminals, sensitivities, layout):
+    """{device: (group, counted, white term, flicker term, flicker upper, flicker lower)} of the ring.
+
+    Each pair of terminals adds its noise through the difference of their
+    sensitivities. A device with a terminal of no measured sensitivity is left
+    out; its terms then take the sum of the sizes of the two bounds, which no
+    difference can exceed. The flicker sums give the exponent.
+    """
+    found, groups = {}, ring_groups(terminals, layout)
+    for device, pairs in densities.items():
+        counted, white_term, flicker_term, upper, lower = True, 0.0, 0.0, 0.0, 0.0
+        for pair, (white, flicker_high, flicker_low) in pairs.items():
+            if not np.any(white) and not np.any(flicker_high):
+                continue
+            first, second = (terminals[device][terminal] for terminal in pair)
+            weights = None
+            if sensitivities(first) is not None and sensitivities(second) is not None:
+                weights = sensitivities(first) - sensitivities(second)
+            else:
+                counted = False
+                weights = sensitivities.bound(first) + sensitivities.bound(second)
+            white_part, flicker_part = device_terms(weights, white, flicker_high)
+            white_term += white_part
+            flicker_term += flicker_part
+            upper += float(np.sum(flicker_high))
+            lower += float(np.sum(flicker_low))
+        found[device] = (groups[device], counted, white_term, flicker_term, upper, lower)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tail
+# ------------------------------------------------------------------------------
+
+def tail_gate(cells):
+    """The tail's slow gate, the first of TAIL_GATES that the cell holds."""
+    _, inner = cell_nodes(cells, TAIL_CELL)
+    for node in TAIL_GATES:
+        if node in inner:
+            return node
+    raise NoiseError(f"{TAIL_CELL} holds none of the gate nodes {', '.join(TAIL_GATES)}")
+
+
+def echoed(text, name):
+    match = re.search(rf"^{name}: *([-+0-9.eE]+)\s*$", text, re.M)
+    if not match:
+        raise spice.SimulationError(f"the tail deck printed no {name}")
+    return float(match[1])
+
+
+def tail_job(cells, vctrl, vgm, folder):
+    """.noise of the tail with VGM held: each device's density of the current into VGM, the slow gate's
+    noise, the transconductance from VCTRL and the tail current."""
+    gate = tail_gate(cells)
+    for stem in ("tail_noise", "tail_noise_gate"):
+        (folder / f"{stem}.raw").unlink(missing_ok=True)
+    text = spice.run(tail_noise_deck(cells, vctrl, vgm, gate, "tail_noise"), "tail_noise", folder)
+    plot, vectors, table = read_raw(folder / "tail_noise.raw")
+    lower = [vector.lower() for vector in vectors]
+    if "Spectral" not in plot or "frequency" not in lower:
+        raise MeasureError("tail_noise.raw holds no noise spectrum")
+    names = {device_key("xtail", name): name for name in device_terminals(cells, TAIL_CELL)}
+    spectra = device_spectra(vectors, table, names)
+    plot, vectors, gate_table = read_raw(folder / "tail_noise_gate.raw")
+    gate_lower = [vector.lower() for vector in vectors]
+    if "Spectral" not in plot or "onoise_spectrum" not in gate_lower:
+        raise MeasureError("tail_noise_gate.raw holds no noise spectrum")
+    return {"frequency": table[:, lower.index("frequency")],
+            "devices": {names[key]: density for key, density in spectra.items()},
+            "gate": gate, "gate_frequency": gate_table[:, gate_lower.index("frequency")],
+            "gate_density": gate_table[:, gate_lower.index("onoise_spectrum")] ** 2,
+            "transconductance": abs(echoed(text, "tail_transconductance")),
+            "current": abs(echoed(text, "tail_current"))}
+
+
+def tail_phase_noise(frequency, density, sensitivity_hz, harmonic, carrier, offsets):
+    """Free-running L at offsets of a tail current density on its sweep frequencies.
+
+    Below the carrier the current modulates the frequency. White noise near the
+    carrier's harmonics reaches the phase through the rest of VGM's impulse
+    sensitivity (harmonic, rms squared less mean squared, in (rad/C)^2), taken
+    at the largest density from the carrier up.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    above = density[frequency >= carrier]
+    if above.size == 0:
+        raise MeasureError("the tail's sweep does not reach the carrier")
+    level = on_grid(frequency, np.maximum(density, 1e-300), np.asarray(offsets, float))
+    white = free_running_phase_noise(offsets, harmonic * float(np.max(above)), 0.0, FROZEN_POINTS[1])
+    return fm_phase_noise(offsets, level, sensitivity_hz) + white
 
 
 # ------------------------------------------------------------------------------
@@ -1130,38 +642,146 @@ def gate_nets(cells, cell, nets):
     return {nets[gate] for _, _, gate, _ in transistors(cells, cell)}
 
 
-def path_timing(cells, cell, instance_name, nets, waves, crossings, stem, folder, vdd):
-    """(white variance in s^2, flicker timing density at the upper and lower frozen points, details) of an edge path.
+def at_rail(volts, vdd):
+    return abs(volts) < REST_MARGIN * vdd or abs(volts - vdd) < REST_MARGIN * vdd
 
-    details holds (net, time, slew, current, white sigma) of each crossing.
+
+def resting_nets(waves, nets, start, end, vdd):
+    """Nets that stay within REST_MARGIN of a rail from start to end."""
+    inside = (waves["time"] >= start) & (waves["time"] <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+    return [net for net in nets if all(at_rail(volts, vdd) for volts in (np.min(waves[f"v({net})"][inside]),
+                                                                          np.max(waves[f"v({net})"][inside])))
+            and np.ptp(waves[f"v({net})"][inside]) < REST_MARGIN * vdd]
+
+
+def crossing_noise(cells, cell, line, nets, waves, net, time, stem, folder, vdd):
+    """(printed values, raw file) of the frozen deck of one crossing, with the resting nets left free.
+
+    The ports, the crossing net and every gate net in motion are held at their
+    value in the edge run. A net that has rested at a rail for REST_LEAD is
+    free, tied loosely to that value, and so is a stack node between series
+    devices, which follows its gates at once. A free net downstream of a held net at mid-supply can settle where the edge
+    run has not yet taken it; such a net, driven by a device whose gate is held
+    off the rails, is held as well, and the deck runs again.
     """
-    free = [net for net in dict.fromkeys(nets.values()) if net != "0"]
-    held = [values_at(waves, free, time) for _, time, _ in crossings]
-    densities, terminals, currents = frozen_noise(cells, cell, instance_name, nets, held, stem, folder, currents=True)
+    ports, inner = cell_nodes(cells, cell)
+    every = [name for name in dict.fromkeys(nets[node] for node in ports + inner) if name != "0"]
+    drives = [(nets[terminals["g"]], {nets[terminals["d"]], nets[terminals["s"]]})
+              for terminals in device_terminals(cells, cell).values() if "g" in terminals]
+    gates = {gate for gate, _ in drives}
+    quiet = set(resting_nets(waves, every, time - REST_LEAD, time, vdd)) | {name for name in every if name not in gates}
+    held_nets = [name for name in every if name in {nets[port] for port in ports} | {net} or name not in quiet]
+    values = values_at(waves, every, time)
+
+    def downstream(names):
+        """Free gate nets driven by a device whose gate is held in mid-transition."""
+        driving = {name for name in held_nets if MID_BAND * vdd < values[name] < (1 - MID_BAND) * vdd}
+        return [name for name in names if name not in held_nets and name in gates
+                and any(gate in driving and name in ends for gate, ends in drives)]
+
+    # A free gate net driven from a gate in mid-transition would follow it at once,
+    # and a loop through such nets (the PFD's reset) has no operating point near
+    # the edge run, so the gate nets that such gates drive are held from the start.
+    held_nets += downstream(every)
+    for attempt in range(4):
+        free_nets = [name for name in every if name not in held_nets]
+        held = values_at(waves, held_nets, time)
+        expected = values_at(waves, free_nets, time)
+        (folder / f"{stem}.raw").unlink(missing_ok=True)
+        text = spice.run(edge_frozen_deck(opened(cells, cell), line, held, expected, net, stem), stem, folder)
+        printed = printed_values(text, 1)[0]
+        try:
+            strays = [name for name in free_nets if abs(printed[f"v({name})"] - expected[name]) > FREE_TOLERANCE]
+        except KeyError as missing:
+            raise MeasureError(f"{stem}: the frozen deck printed no {missing.args[0]}")
+        if not strays:
+            return printed, folder / f"{stem}.raw"
+        held_nets += [name for name in strays if name not in gates] + downstream(strays) or strays
+    raise MeasureError(f"{stem}: the free nets {', '.join(strays)} stray from the edge run however many are held")
+
+
+def path_timing(cells, cell, instance_name, nets, waves, crossings, stem, folder, vdd):
+    """Timing noise of an edge path from every device of its cell.
+
+    At each crossing .noise gives each device's noise current into the crossing
+    net's holding source, with the nets that rest at a rail left free, so that
+    a device on a net that does not switch reaches the edge through the gates
+    that the net drives.
+
+    A device whose noise reaches no crossing this way sits only on nets that
+    move through the path without crossing, and is left out. Its bound takes
+    its own noise, from one more deck with every net held, as if it flowed into
+    the path's most sensitive crossing at each instant: a net in motion passes
+    its own timing on to the crossings that follow it, and none of them is more
+    sensitive than the most sensitive of all.
+
+    Returns (white variance in s^2, flicker timing density at the upper and
+    lower frozen points, details, devices, bounds): details holds (net, time,
+    slew, current, white sigma) of each crossing, devices the same three
+    figures of each counted device alone, and bounds those of each device left
+    out.
+    """
+    ports, inner = cell_nodes(cells, cell)
+    line = f"{instance_name} {' '.join(nets[node] for node in ports + inner)} {cell}_open"
+    names = {device_key(instance_name, name): name for name in device_terminals(cells, cell)}
+    devices = {name: [0.0, 0.0, 0.0] for name in names.values()}
     variance = high = low = 0.0
     details = []
     for index, (net, time, slew) in enumerate(crossings):
-        touching = [device for device, (drain, source) in terminals.items()
-                    if device in densities and net in (nets[drain], nets[source])]
-        if not touching:
-            raise MeasureError(f"no device drives the switching net {net}")
-        white = sum(densities[device][0][index] for device in touching)
-        flicker_high = sum(densities[device][1][index] for device in touching)
-        flicker_low = sum(densities[device][2][index] for device in touching)
-        current = abs(currents[index].get(net, 0.0))
-        part, upper = edge_timing(white, flicker_high, current, slew, vdd)
-        _, lower = edge_timing(white, flicker_low, current, slew, vdd)
-        variance, high, low = variance + float(part), high + float(upper), low + float(lower)
-        details.append((net, time, slew, current, math.sqrt(float(part))))
-    return variance, high, low, details
+        printed, raw = crossing_noise(cells, cell, line, nets, waves, net, time, f"{stem}_{index:02d}", folder, vdd)
+        plot, vectors, table = read_raw(raw)
+        if "Spectral" not in plot or table.shape[0] != 2:
+            raise MeasureError(f"{raw.name} holds {plot!r}, not the two-point noise spectrum")
+        current = abs(printed.get(f"i(vh_{net})", 0.0))
+        crossing_variance = 0.0
+        for key, (total, flicker) in device_spectra(vectors, table, names).items():
+            white = max(float(total[1] - flicker[1]), 0.0)
+            part, upper = edge_timing(white, flicker[1], current, slew, vdd)
+            _, lower = edge_timing(white, flicker[0], current, slew, vdd)
+            figures = devices[names[key]]
+            figures[0], figures[1], figures[2] = figures[0] + float(part), figures[1] + float(upper), \
+                figures[2] + float(lower)
+            crossing_variance += float(part)
+            high, low = high + float(upper), low + float(lower)
+        variance += crossing_variance
+        details.append((net, time, slew, current, math.sqrt(crossing_variance)))
+    counted = {name: tuple(figures) for name, figures in devices.items() if any(figures)}
+    unreached = [name for name in devices if name not in counted]
+    return variance, high, low, details, counted, unreached_bounds(cells, cell, instance_name, nets, waves, details,
+                                                                   unreached, f"{stem}_held", folder, vdd)
 
 
-def path_density(variance, high, low, details, rate, grid):
-    """Timing density in s^2/Hz of a path whose edges come at rate, on the grid."""
+def unreached_bounds(cells, cell, instance_name, nets, waves, details, unreached, stem, folder, vdd):
+    """{device: (variance, upper, lower)} bounds of devices whose noise reaches no crossing of a path."""
+    if not unreached:
+        return {}
+    every = [net for net in dict.fromkeys(nets.values()) if net != "0"]
+    held = [values_at(waves, every, time) for _, time, _, _, _ in details]
+    densities, _ = frozen_noise(cells, cell, instance_name, nets, held, stem, folder)
+    factors = [edge_timing(1.0, 1.0, current, slew, vdd) for _, _, slew, current, _ in details]
+    white_factor, flicker_factor = (max(float(factor[index]) for factor in factors) for index in (0, 1))
+    found = {}
+    for name in unreached:
+        white = sum(float(np.sum(pair[0])) for pair in densities[name].values())
+        upper = sum(float(np.sum(pair[1])) for pair in densities[name].values())
+        lower = sum(float(np.sum(pair[2])) for pair in densities[name].values())
+        found[name] = (white * white_factor, upper * flicker_factor, lower * flicker_factor)
+    return found
+
+
+def path_density(variance, high, low, details, rate, grid, exponent=None):
+    """Timing density in s^2/Hz of a path whose edges come at rate, on the grid.
+
+    The flicker exponent is the path's own unless given, so that a device alone
+    can take that of its whole path.
+    """
     white = sampled_white(variance, rate)
     if high <= 0:
         return np.full_like(grid, white)
-    exponent = flicker_exponent(FROZEN_POINTS[0], low, FROZEN_POINTS[1], high)
+    if exponent is None:
+        exponent = flicker_exponent(FROZEN_POINTS[0], low, FROZEN_POINTS[1], high)
     return white + high * (FROZEN_POINTS[1] / grid) ** exponent
 
 
@@ -1223,13 +843,25 @@ def counter_job(cells, vdd, folder):
 
 
 def loop_noise_job(cells, vdd, point, folder):
-    """(frequency, white, flicker) of the pump current with UP and DN on, and (frequency, density) of VCTRL
-    from the filter resistor alone."""
-    spice.run(loop_noise_deck(cells, vdd, point["code"], point["v_lock"]), "pump_noise", folder)
-    frequency, total, flicker = spectrum(folder, "pump_noise")
-    spice.run(filter_noise_deck(cells), "filter_noise", folder)
-    filter_frequency, filter_total, _ = spectrum(folder, "filter_noise")
-    return (frequency, total - flicker, flicker), (filter_frequency, filter_total)
+    """{device: (white, flicker)} of the pump current with UP and DN on, on its frequencies, and the same of
+    VCTRL's voltage from the filter alone; devices by (cell, name)."""
+    found = []
+    for stem, deck, instances in (("pump_noise", loop_noise_deck(cells, vdd, point["code"], point["v_lock"]),
+                                   {"pll_cp": "xcp", "pll_bias": "xbias", "pll_preset": "xpreset"}),
+                                  ("filter_noise", filter_noise_deck(cells), {"pll_lf": "xlf"})):
+        (folder / f"{stem}.raw").unlink(missing_ok=True)
+        spice.run(deck, stem, folder)
+        plot, vectors, table = read_raw(folder / f"{stem}.raw")
+        lower = [vector.lower() for vector in vectors]
+        if "Spectral" not in plot or "frequency" not in lower:
+            raise MeasureError(f"{stem}.raw holds no noise spectrum")
+        names = {device_key(instance, name): (cell, name) for cell, instance in instances.items()
+                 for name in device_terminals(cells, cell)}
+        spectra = device_spectra(vectors, table, names)
+        found.append((table[:, lower.index("frequency")],
+                      {names[key]: (np.maximum(total - flicker, 0.0), flicker) for key, (total, flicker)
+                       in spectra.items()}))
+    return found
 
 
 def buffer_job(cells, state, buffers, port, vdd, folder):
@@ -1252,6 +884,8 @@ def main():
     cells = subcircuits(spice.environment_files()[1].read_text())
     outputs = schematic_outputs(RING_CELL)
     f_out = DIVIDE * F_REF
+    tail_groups = grouped(device_terminals(cells, TAIL_CELL), TAIL_GROUPS, TAIL_CELL)
+    ledger = Ledger(cells, [cell for named in NAMED_CELLS.values() for cell in named])
     print("# estimate from simulated sensitivities and device noise; the device noise rests on the BSIM-CMG "
           "default noise parameters, as the ASAP7 model cards have an empty noise section", flush=True)
 
@@ -1266,54 +900,123 @@ def main():
           f"peaking {peaking:.3f} dB; bands simulated {point['bands_run']}", flush=True)
     grid = frequency_grid()
     reference_shape, ring_shape = loop_shapes(grid, loop)
+    layout = ring_layout(cells, outputs)
 
     # every simulation from here on goes through the pool, two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_info = ring_runs(cells, outputs, vdd, point["band"], point["v_lock"], folder, pool)
+        state_run = pool.submit(ring_state, cells, outputs, layout, vdd, point["band"], point["v_lock"], folder)
+        loop_noise = pool.submit(loop_noise_job, cells, vdd, point, folder)
+        state, ring_nets, buffers = state_run.result()
+        nodes = ring_nodes(cells, layout, state, ring_nets, vdd)
+        runs = ring_runs(cells, outputs, layout, nodes, vdd, point["band"], point["v_lock"], folder, pool)
+        start, period = last_cycle(state, ring_nets[outputs[0]], vdd / 2)
+        inside = (state["time"] >= start) & (state["time"] <= start + period)
+        tail = pool.submit(tail_job, cells, point["v_lock"], float(np.mean(state[f"v({ring_nets[TAIL_PORT]})"][inside])),
+                           folder)
+        frozen = pool.submit(ring_frozen, cells, state, ring_nets, vdd / 2, folder)
         pfd = pool.submit(pfd_job, cells, vdd, point, folder)
         counter = pool.submit(counter_job, cells, vdd, folder)
-        loop_noise = pool.submit(loop_noise_job, cells, vdd, point, folder)
-        state, _ = ring_info["futures"]["state"].result()
-        frozen = pool.submit(ring_frozen, cells, state, ring_info["ring_nets"], vdd / 2, folder)
-        buffer = pool.submit(buffer_job, cells, state, ring_info["buffers"], outputs[1], vdd, folder)
-        reference, _ = ring_info["futures"]["reference"].result()
-        kicked_waves, _ = ring_info["futures"]["kicked"].result()
+        buffer = pool.submit(buffer_job, cells, state, buffers, outputs[1], vdd, folder)
+        reference, _ = runs["futures"]["reference"].result()
+        kicked_waves, _ = runs["futures"]["kicked"].result()
+        stepped_waves, _ = runs["futures"]["stepped"].result()
         reset, paths = pfd.result()
         paths["counter"] = counter.result()
-        (pump_frequency, pump_white, pump_flicker), (filter_frequency, filter_density) = loop_noise.result()
+        paths["buffer"] = buffer.result()
+        (pump_frequency, pump_devices), (filter_frequency, filter_devices) = loop_noise.result()
         densities, terminals = frozen.result()
-        buffer_timing = buffer.result()
+        tail = tail.result()
 
-    # ring
-    kicked, period = kick_sensitivities(reference, kicked_waves, ring_info["plan"], outputs, vdd)
-    delays, _, _ = stage_delays(state, ring_info["ring_nets"], ring_info["stage"], vdd / 2)
-    mapping = sensitivity_map(kicked, delays, ring_info["stage"])
-    white_term, flicker_term, exponent, left_out = ring_terms(densities, terminals, kicked, mapping)
+    # ring sensitivities
+    kicked, period = kick_sensitivities(reference, kicked_waves, runs["plan"], outputs, vdd)
+    steps = step_responses(reference, stepped_waves, runs["steps"], outputs, vdd, period)
+    delays, _, _ = stage_delays(state, ring_nets, layout["stage"], vdd / 2)
+    mapping = sensitivity_map(kicked, delays, layout["stage"], nodes["closed"], layout["bank_gates"])
+    constants = {node: 2 * math.pi * steps[node] for node in nodes["static"]}
+    stepped_plates = {layout["bank_gates"][plate]: plate for plate in steps if plate in nodes["open"]}
+    missing = sorted({layout["bank_gates"][plate] for plate in nodes["open"]} - set(stepped_plates))
+    if missing:
+        raise NoiseError(f"no open plate of the banks switched by {', '.join(missing)} took a step")
+    plate_means = {plate: 2 * math.pi * steps[stepped_plates[layout["bank_gates"][plate]]] for plate in nodes["open"]}
+    phases = 2 * math.pi * np.arange(INSTANTS) / INSTANTS
+    sensitivities = RingSensitivity(kicked, mapping, constants, layout["held"], nodes["open"], plate_means, phases)
+    ring_found = ring_devices(densities, terminals, sensitivities, layout)
+    counted = [figures for figures in ring_found.values() if figures[1]]
+    exponent = flicker_exponent(FROZEN_POINTS[0], sum(figures[5] for figures in counted),
+                                FROZEN_POINTS[1], sum(figures[4] for figures in counted))
+    print(f"# ring at v_lock: {1 / period / 1e9:.5f} GHz free-running; stage nodes {layout['stage']}, rails "
+          f"{layout['rails']}, switched-in plates {sorted(nodes['closed'])}, open plates {len(nodes['open'])}, "
+          f"static nets {nodes['static']}", flush=True)
 
-    # The band switches reach the ring through the bank capacitors and their own channel, so they are
-    # left out; giving each bank node the whole sensitivity of its stage node bounds what they could add.
-    banks = ring_banks(cells, ring_info["stage"])
-    bound = ring_terms(densities, terminals, kicked, sensitivity_map(kicked, delays, ring_info["stage"], banks))
-    free_running = free_running_phase_noise(grid, white_term, flicker_term, FROZEN_POINTS[1], exponent)
-    print(f"# ring at v_lock: {1 / period / 1e9:.5f} GHz free-running; stage nodes {ring_info['stage']}, "
-          f"rails {ring_info['rails']}", flush=True)
+    def variance(density):
+        return integrate_density(grid, density)
 
-    # every source at the output
-    sources = {"ring": timing_from_phase_noise(free_running, f_out) * ring_shape}
-    gated = gated_current(pump_white, pump_flicker, reset * F_REF)
-    sources["pump"] = on_grid(pump_frequency, gated, grid) / (point["icp"] * F_REF) ** 2 * reference_shape
-    sources["filter"] = on_grid(filter_frequency, filter_density, grid) * (point["kvco"] / grid) ** 2 \
-        / (2 * math.pi * f_out) ** 2 * ring_shape
-    for name in ("pfd", "refbuf", "counter"):
-        sources[name] = path_density(*paths[name], F_REF, grid) * reference_shape
-    # The first output clocks the counter, so its buffer's noise is shaped by 1 - H; a phase outside
-    # the loop carries its own buffer's noise and the first buffer's through H, which is the worse.
-    sources["buffer"] = path_density(*buffer_timing, f_out, grid) * (1 + reference_shape)
+    # ring devices
+    sources, ring_white, ring_flicker = {}, 0.0, 0.0
+    for device, (group, kept, white_term, flicker_term, _, _) in ring_found.items():
+        free_running = free_running_phase_noise(grid, white_term, flicker_term, FROZEN_POINTS[1], exponent)
+        density = timing_from_phase_noise(free_running, f_out) * ring_shape
+        if kept:
+            ledger.add(RING_CELL, device, f"ring_{group}", variance(density))
+            sources[f"ring_{group}"] = sources.get(f"ring_{group}", 0.0) + density
+            ring_white, ring_flicker = ring_white + white_term, ring_flicker + flicker_term
+        else:
+            ledger.leave_out(RING_CELL, device, f"ring_{group}", variance(density))
 
-    terms = (white_term, flicker_term, exponent)
-    jitters = report(kicked, sources, grid, terms, bound, left_out, reset, folder)
-    write_details(folder, kicked, terms, left_out, {**paths, "buffer": buffer_timing}, jitters)
+    # tail devices, through the ring's frequency change per amp into VGM, which the kicks' mean must confirm
+    sensitivity_hz = steps[TAIL_PORT]
+    phases_vgm, values_vgm, _ = kicked[TAIL_PORT]
+    rms, mean = cycle_moments(phases_vgm, values_vgm)
+    if abs(mean / (2 * math.pi) / sensitivity_hz - 1) > STEP_AGREEMENT:
+        raise NoiseError(f"the ring's frequency change per amp into {TAIL_PORT} is {sensitivity_hz * 1e-12:.4g} MHz/uA "
+                         f"from the step but {mean / (2 * math.pi) * 1e-12:.4g} from the kicks")
+    harmonic = max(rms ** 2 - mean ** 2, 0.0)
+    tail_free = {}
+    for group, names in tail_groups.items():
+        for name in names:
+            total, _ = tail["devices"][name]
+            free_running = tail_phase_noise(tail["frequency"], total, sensitivity_hz, harmonic, 1 / period, grid)
+            density = timing_from_phase_noise(free_running, f_out) * ring_shape
+            ledger.add(TAIL_CELL, name, f"tail_{group}", variance(density))
+            sources[f"tail_{group}"] = sources.get(f"tail_{group}", 0.0) + density
+            tail_free[group] = tail_free.get(group, 0.0) + tail_phase_noise(
+                tail["frequency"], total, sensitivity_hz, harmonic, 1 / period, REPORT_OFFSETS)
+
+    # loop devices; the pump and its bias reach VCTRL only while UP and DN are on, the idle preset always
+    duty = reset * F_REF
+    for (cell, name), (white, flicker) in pump_devices.items():
+        gated = gated_current(white, flicker, 1.0 if cell == "pll_preset" else duty)
+        density = on_grid(pump_frequency, np.maximum(gated, 1e-300), grid) / (point["icp"] * F_REF) ** 2 \
+            * reference_shape
+        ledger.add(cell, name, "pump", variance(density))
+        sources["pump"] = sources.get("pump", 0.0) + density
+    for (cell, name), (white, flicker) in filter_devices.items():
+        density = on_grid(filter_frequency, np.maximum(white + flicker, 1e-300), grid) * (point["kvco"] / grid) ** 2 \
+            / (2 * math.pi * f_out) ** 2 * ring_shape
+        ledger.add(cell, name, "filter", variance(density))
+        sources["filter"] = sources.get("filter", 0.0) + density
+
+    # edge paths; the first output clocks the counter, so its buffer's noise is shaped by 1 - H, and a
+    # phase outside the loop carries its own buffer's noise and the first buffer's through H, the worse
+    for name, cell, rate, shape in (("pfd", "pll_pfd", F_REF, reference_shape),
+                                    ("refbuf", "pll_refbuf", F_REF, reference_shape),
+                                    ("counter", "pll_div", F_REF, reference_shape),
+                                    ("buffer", BUFFER_CELL, f_out, 1 + reference_shape)):
+        path_variance, high, low, details, devices, bounds = paths[name]
+        sources[name] = path_density(path_variance, high, low, details, rate, grid) * shape
+        exponent_path = flicker_exponent(FROZEN_POINTS[0], low, FROZEN_POINTS[1], high) if high > 0 else 1.0
+        for device, figures in devices.items():
+            ledger.add(cell, device, name, variance(path_density(*figures, details, rate, grid, exponent_path)
+                                                     * shape))
+        for device, figures in bounds.items():
+            ledger.leave_out(cell, device, name, variance(path_density(*figures, details, rate, grid, exponent_path)
+                                                          * shape))
+
+    jitters = report(kicked, steps, tail, sources, grid, (ring_white, ring_flicker, exponent), tail_free, reset,
+                     ledger, point, folder)
+    write_details(folder, kicked, steps, (ring_white, ring_flicker, exponent), paths, jitters, ledger)
     spice.print_cpu_time()
+    ledger.check(sum(value ** 2 for value in jitters.values()))
     return 0
 
 
@@ -1324,7 +1027,7 @@ def crossing_after(waves, net, level, time):
     return float(edges[0])
 
 
-def report(kicked, sources, grid, terms, bound, left_out, reset, folder):
+def report(kicked, steps, tail, sources, grid, terms, tail_free, reset, ledger, point, folder):
     """Print the figures and write the table of phase noise by source against offset."""
     white_term, flicker_term, exponent = terms
     f_out = DIVIDE * F_REF
@@ -1332,37 +1035,77 @@ def report(kicked, sources, grid, terms, bound, left_out, reset, folder):
         rms, mean = cycle_moments(phases, values)
         say(f"isf_rms_{node.lower()}_rad_per_fc", rms * 1e-15)
         say(f"isf_dc_{node.lower()}_rad_per_fc", mean * 1e-15)
+    for node, value in steps.items():
+        say(f"step_{node.lower()}_mhz_per_ua", value * 1e-12)
+    _, mean = cycle_moments(*kicked[TAIL_PORT][:2])
+    print(f"# ring frequency per amp into {TAIL_PORT}: {steps[TAIL_PORT] * 1e-12:.4g} MHz/uA from the step, "
+          f"{mean / (2 * math.pi) * 1e-12:.4g} from the kicks' mean; {point['kvco'] / tail['transconductance'] * 1e-12:.4g}"
+          f" in size from Kvco over the tail's transconductance ({tail['transconductance'] * 1e3:.4g} mS, tail "
+          f"current {tail['current'] * 1e3:.4g} mA)", flush=True)
+
+    # ring devices, free running
     for offset in REPORT_OFFSETS:
         value = free_running_phase_noise([offset], white_term, flicker_term, FROZEN_POINTS[1], exponent)[0]
         say(f"ring_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(value))
     say("ring_flicker_corner_mhz", FROZEN_POINTS[1] * (flicker_term / white_term) ** (1 / exponent) / 1e6)
-    say("ring_devices_left_out", len(left_out))
-    say("ring_bank_bound_db", 10 * math.log10((bound[0] + bound[1]) / (white_term + flicker_term)))
+
+    # tail groups, free running, and the slow gate
+    for group, values in tail_free.items():
+        for offset, value in zip(REPORT_OFFSETS, values):
+            say(f"tail_{group}_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(max(value, 1e-300)))
+    gate = on_grid(tail["gate_frequency"], tail["gate_density"], np.array(REPORT_OFFSETS))
+    for offset, value in zip(REPORT_OFFSETS, gate):
+        say(f"tail_gate_{offset / 1e6:g}mhz_nv_per_rthz", math.sqrt(value) * 1e9)
+    print(f"# the tail's slow gate is {tail['gate']}", flush=True)
+    for offset in REPORT_OFFSETS:
+        value = free_running_phase_noise([offset], white_term, flicker_term, FROZEN_POINTS[1], exponent)[0] \
+            + sum(values[REPORT_OFFSETS.index(offset)] for values in tail_free.values())
+        say(f"oscillator_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(value))
+
+    # jitter by source and in total
     say("pfd_reset_ps", reset * 1e12)
-    jitters = {name: jitter_from_timing(grid, density) for name, density in sources.items()}
+    jitters = {name: math.sqrt(integrate_density(grid, density)) for name, density in sources.items()}
+    say("jitter_ring_ps", math.sqrt(sum(value ** 2 for name, value in jitters.items() if name.startswith("ring_")))
+        * 1e12)
     for name, value in jitters.items():
         say(f"jitter_{name}_ps", value * 1e12)
-    say("jitter_ps", math.sqrt(sum(value ** 2 for value in jitters.values())) * 1e12)
+    total = sum(value ** 2 for value in jitters.values())
+    say("jitter_ps", math.sqrt(total) * 1e12)
+    for name, value in jitters.items():
+        say(f"share_{name}_pct", value ** 2 / total * 100)
+
+    # device accounting
+    for cell, count, kept, left, bound in ledger.cells():
+        print(f"# {cell}: {count} devices, {kept} counted, {left} left out, bound {math.sqrt(bound) * 1e12:.4g} ps",
+              flush=True)
+    for value, cell, device, source in ledger.largest(8):
+        print(f"# largest: {device} of {cell} in {source}, {math.sqrt(value) * 1e12:.4g} ps", flush=True)
+    say("devices_counted", sum(row[2] for row in ledger.cells()))
+    say("devices_left_out", sum(row[3] for row in ledger.cells()))
+    say("left_out_bound_ps", math.sqrt(ledger.bound()) * 1e12)
+    say("left_out_bound_pct", ledger.bound() / total * 100)
 
     free_running = free_running_phase_noise(grid, white_term, flicker_term, FROZEN_POINTS[1], exponent)
     columns = {**sources, "total": sum(sources.values())}
     header = "offset_hz " + " ".join(f"{name}_dbc" for name in columns) + " ring_free_running_dbc"
-    table = np.column_stack([grid] + [phase_noise_from_timing(values, f_out) for values in columns.values()] +
-                            [10 * np.log10(free_running)])
+    table = np.column_stack([grid] + [phase_noise_from_timing(np.maximum(values, 1e-300), f_out)
+                                      for values in columns.values()] + [10 * np.log10(free_running)])
     np.savetxt(folder / "phase_noise.txt", table, fmt="%.6g",
                header=f"phase noise at {f_out / 1e9:g} GHz by source, single sideband, dBc/Hz\n{header}")
     return jitters
 
 
-def write_details(folder, kicked, terms, left_out, paths, jitters):
+def write_details(folder, kicked, steps, terms, paths, jitters, ledger):
     details = {
         "sensitivity": {node: {"phases_rad": phases.tolist(), "rad_per_c": values.tolist(), "charges_c": charges.tolist()}
                         for node, (phases, values, charges) in kicked.items()},
+        "steps_hz_per_a": steps,
         "ring_terms": dict(zip(("white", "flicker", "exponent"), terms), flicker_hz=FROZEN_POINTS[1]),
-        "left_out": left_out,
         "paths": {name: [dict(zip(("net", "time_s", "slew_v_per_s", "current_a", "sigma_s"), crossing))
                          for crossing in timing[3]] for name, timing in paths.items()},
         "jitter_s": jitters,
+        "devices": [{"cell": cell, "device": device, "source": source, "variance_s2": value, "counted": kept}
+                    for (cell, device), (source, value, kept) in ledger.entries.items()],
     }
     (folder / "noise_details.json").write_text(json.dumps(details, indent=1) + "\n")
 
@@ -1370,6 +1113,6 @@ def write_details(folder, kicked, terms, left_out, paths, jitters):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (NoiseError, MeasureError, WaveError, TransferError, LoopError, spice.SimulationError, blocks.BlockError,
-            ring.BenchError) as error:
+    except (NoiseError, NetlistError, AccountingError, MeasureError, WaveError, TransferError, LoopError,
+            spice.SimulationError, blocks.BlockError, ring.BenchError) as error:
         sys.exit(f"noise: {error}")

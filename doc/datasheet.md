@@ -28,7 +28,8 @@ leaf is an xschem schematic under `sch/`.
 | pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references, bias kept on while EN is low so that the first cycle after the enable gives its full charge |
 | pll_lf | VCTRL VSS | 4 kΩ in series with 72 pF, and 1.8 pF in shunt |
 | pll_preset | VDD VSS IBN EN SEL_LO SEL_HI D0..D4 DNEG VCTRL | V_mid ± I_t·R_th with R_th = 5 kΩ and I_t = 15 µA for the trim, and a signed release DAC of 31 steps of I_t/16 either side of V_mid (D0..D4 the magnitude, DNEG the sign), switched onto VCTRL |
-| pll_vco | VDD VSS EN VCTRL B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches, 16 bands, quadrature from stages 0 and 2, tail from a threshold-difference reference and a follower V-to-I that hold the frequency over temperature |
+| pll_tail | VDD VSS EN BYP VCTRL VGM | the ring's starved rail: a slow part from its own threshold-difference reference, filtered at 64 kHz (25 kΩ, 100 pF) with a bypass switch closed while BYP is high or EN is low, and a fast V-to-I, (VCTRL - Vgs)/450 Ω, copied 1:4 into VGM |
+| pll_vco | VDD VSS EN VGM B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches on the starved rail VGM, 16 bands, quadrature from stages 0 and 2 |
 | pll_buf | VDD VSS IN OUT | inverter chain, one for each phase, 20 fF load |
 | pll_div | VDD VSS CLK HOLD N0..N4 FB | Chang-Wu 5-bit down-counter, end of count on 00010, one-bit reload register; HOLD high keeps it loaded with FB low, through a two-stage synchronizer on CLK, and the first FB edge after HOLD falls comes N CLK edges after the first CLK edge that follows the fall |
 
@@ -74,7 +75,7 @@ reference cycles of 4 ns.
 
 | Step | Action | Cycles |
 |---|---|---|
-| Start | Bias and ring on, pump off, preset at V_mid | 1024 |
+| Start | Bias and ring on, pump off, preset at V_mid. The resistor of the ring tail's filter stays bypassed until the last 64 cycles, so it is back in 64 cycles before the band search starts and 128 before its first count | 1024 |
 | Band search | Binary over four bits at V_mid, each band settled for 64 cycles and counted over 256; a bit is kept when the count is at most 256. Band 0 is counted if no bit was kept, then the neighbour (band + 1 below 256, band - 1 otherwise), which is kept only when its count is strictly nearer 256 | 5 or 6 × (64 + 256) |
 | Gain trim | Preset at V_lo for 1024, count over 1024; the same at V_hi. Δcount = c_hi - c_lo, code = ⌊(2K + Δcount) / (2·Δcount)⌋ with K = 2046, by successive approximation | 4096 |
 | Release | Preset to the lock estimate through the release DAC, with the counter held (HOLD high). Then, on one rising REF edge, the preset is released, HOLD falls and CAL_DONE is set, and the pump is enabled on the falling edge that follows | 1024 |
@@ -132,6 +133,7 @@ rising edge. The controller never sets a DAC bit together with sel_lo or sel_hi.
 | dac_mag | out | 5 | release DAC magnitude m, D0..D4 (0 outside the release step) |
 | dac_neg | out | 1 | release DAC sign, DNEG (level V_mid - m·I_t·R_th/16 when high) |
 | hold | out | 1 | counter hold, HOLD (high through the release step only) |
+| tail_bypass | out | 1 | bypass of the ring tail filter's resistor, BYP (high in reset, while en_vco is low and through the start step but its last 64 cycles) |
 | band | out | 4 | band code B0..B3 |
 | trim | out | 5 | pump code T0..T4 |
 | ndiv | out | 5 | divide ratio N0..N4 |
@@ -433,8 +435,13 @@ Icarus 13 under cocotb around the loop model, with the model's parameter sets
 of tests/cases, and the reset test in Icarus. Its cases are listed below with
 the figures they check. Every case is self-checking. Every calibration checks the step lengths, the
 release DAC code against the one that the trim counts c_lo and Δcount give,
-HOLD through the release step, and the order of the release: preset off, HOLD
-low and CAL_DONE on one rising edge, the pump on the next falling edge.
+HOLD through the release step, the tail bypass from the start of the sequence
+to the last 64 cycles of the start step and low from there, and the order of
+the release: preset off, HOLD low and CAL_DONE on one rising edge, the pump on
+the next falling edge. The testbench reads the sequencer's state beside the
+outputs to find the start of the band search. The model has no tail filter,
+so tail_bypass does not reach it. The testbench stops with an error at any
+cycle where tail_bypass is low while en_vco is low.
 
 | Case | Checks |
 |---|---|
@@ -445,6 +452,7 @@ low and CAL_DONE on one rising edge, the pump on the next falling edge.
 | release_dac_clamp | the lock point 120 mV above V_mid (a code of 25 before the clamp): code 19, and lock |
 | release_order | HOLD high over exactly the 1024 cycles before the release, no FB edge while held, the first FB edge about a period after the release, the pump on 2 ns after it |
 | lock_after_four_windows | a ring released at its lock point (code 0 at V_mid): LOCK exactly 3 + 4 × 64 cycles after the release, every window counting 64 |
+| tail_bypass | the tail bypass high in reset and while the ring is disabled, falling exactly 64 cycles before the band search starts (128 before its first count) after reset, after the restart bit and after the enable is set again, and low through the band search, trim, release and lock |
 | above_range, below_range | a ring that cannot reach the target: cal_fail with cause 1 (band 15) and 2 (band 0), pump off, VCTRL back at V_mid |
 | no_tuning | a ring that falls with VCTRL: cause 4, the pump never enabled |
 | trim_range_high, trim_range_low | quotients above 31 and below 1: code clamped to 31 and 1, cause 5, the loop released and locked |
@@ -453,8 +461,8 @@ low and CAL_DONE on one rising edge, the pump on the next falling edge.
 | count_alone_blocks_lock | UP_MON and DN_MON held low with the loop one FB edge a window short: the count alone keeps LOCK low |
 | band_gap_sweep (ss, ff) | the target placed in every gap between adjacent bands: the worst lock VCTRL inside the control window |
 | override | BAND_OVR and TRIM_OVR used, no search, lock held with ±50 ps of FB jitter |
-| restart | the restart bit and the enable restart calibration |
-| auto_recalibration | a loss of lock with auto-recalibration set restarts calibration and locks again |
+| restart | the restart bit and the enable restart calibration, the tail bypass through each start step |
+| auto_recalibration | a loss of lock with auto-recalibration set restarts calibration, with the tail bypass through its start step, and locks again |
 
 ### 6.5 Trimmed at one temperature end
 
@@ -558,24 +566,59 @@ The figures below are generated by `tools/results.py` from the mismatch bench in
 
 The integrated jitter is an estimate from simulated sensitivities and device
 noise, not a measurement of a noisy transient, which ngspice cannot give for a
-random jitter. The noise bench (`pllbench/noise.py`, bench `noise`, tt) takes
-the ring's impulse sensitivity from 40 small charge kicks on a stage output and
-20 on each rail (the starved tail VGM and the latch rails LP and LN) in one
-transient, and the device noise from `.noise` at instants of the running cycle
-with every node held at its value there. The two are combined for each device
-by the time-variant model of Hajimiri and Lee (white noise through the rms of
-the sensitivity, flicker noise through its mean). The pump, filter resistor,
-PFD, reference buffer and counter are carried to the output phase by the
-closed-loop transfer of the loop sampled at the reference edges (section 5),
-at the band and code that the controller's search finds at N = 16 (4 GHz), and
-the output buffer of one phase
-adds its own timing noise. Each is integrated from 10 kHz to 125 MHz.
+random jitter. The noise bench (`pllbench/noise.py`, bench `noise`, tt) counts
+every transistor and resistor of the ten cells that it names, each in one
+source, at the band and code that the controller's search finds at N = 16
+(4 GHz). Each source is carried to the output phase by the closed-loop transfer
+of the loop sampled at the reference edges (section 5) and integrated from
+10 kHz to 125 MHz.
 
-The ASAP7 model cards have an empty noise section, so every device's thermal
-and flicker noise is the BSIM-CMG default, and the estimate rests on those
-defaults. The band switches of the ring reach it only through the bank
-capacitors, so they are left out, and the bench prints the most that they could
-add (ring_bank_bound_db).
+The ring's impulse sensitivity comes from small charge kicks in one transient:
+40 on a stage output, 20 on each rail (VGM and the latch rails LP and LN) and
+12 on the plate of each bank that the band code switches in. A third run steps
+a DC current into VGM, into each static net of the ring (ENB, ENI, SW0 to SW3)
+and into each open plate, and gives the ring's frequency change per amp there.
+The device noise comes from `.noise` at 64 instants of the running cycle with
+every node held at its value there, each source taken between the two
+terminals that it joins (the channel between drain and source, gate tunnelling
+between the gate and the drain, source or body). The time-variant model of
+Hajimiri and Lee combines the two for each device (white noise through the rms
+of the sensitivity, flicker noise through its mean).
+
+The tail reaches the ring only through its current into VGM. Its devices come
+from `.noise` of the tail alone with VGM held at the ring's level, each
+device's share of the current into that source times the ring's frequency
+change per amp of VGM. The step and the mean of the kicks on VGM must agree
+within 10% or the bench stops, and Kvco over the tail's transconductance is
+printed beside them. The tail's devices are grouped by name in one table at
+the top of the bench, given below, and a device of the tail that the table
+does not name stops the bench.
+
+| Group | Present tail | Filtered tail |
+|---|---|---|
+| slow | NBP*, NBN*, NBS*, NBK, RB, NSW, NTD, NTK | NR*, RR*, NS* |
+| filter | none | RF, NF* |
+| fast | NC1, NCP*, RC, NDIR | NV*, RV |
+| nt | NT | NT |
+| enable | NE* | NE* |
+
+The pump source is `.noise` of the pump current with UP and DN both on, with
+the bias and the idle preset, gated by the reset pulse. The PFD, reference
+buffer, counter and output buffer add the timing noise of each node that
+crosses mid-supply in their path, from its noise current over its charging
+current. At each crossing the nets that rest at a rail are left free, tied to
+their value through 1 MΩ without noise, so that a device on a static net
+reaches the edge through the gates it drives.
+
+A device whose sensitivity is not measured is left out with a bound from its
+own noise, which the bench prints. These are the devices of the open bank
+plates, bounded by their stage node's sensitivity about its mean plus the
+plate's own step, and the few counter devices whose nets move through the path
+without crossing, bounded as if their noise entered the path's most sensitive
+crossing. The bench fails when the bounds pass a tenth of the total jitter
+power. The ASAP7 model cards have an empty noise section, so every device's
+thermal and flicker noise is the BSIM-CMG default, and the estimate rests on
+those defaults.
 
 <!-- noise: begin -->
 The noise figures below are generated by `tools/results.py` from the noise bench at tt in the clean-clone sign-off run of ec05e15 (an estimate from the schematic's sensitivities and the BSIM-CMG default device noise, shaped by the model's closed-loop transfer).
@@ -800,9 +843,12 @@ Every row and part not met or not built is listed with its reason in
 temperature end are missed because the ring's gain falls by 1.6 to 2 times
 from cold to hot (design review R3-1, four attempts recorded), and the split
 ring tail with the pump's temperature share that is planned for them (R4-8,
-R4-13, R4-15 to R4-19) is not built. The noise bench leaves the tail's bias out
-of its jitter (R4-14), so its figure is low by the review's estimate. The
-trim's secant is off by up to 29.5% at ff, N = 8, in band 0 (R3-2). The
+R4-13, R4-15 to R4-19) is not built. With every device counted, the noise
+bench reads 8.60 ps at tt (`signoff sim` of the noise bench at tt on f443779,
+schematic, present tail), of which the tail's reference and mirror give
+7.17 ps and its follower and direct device 4.45 ps, so the jitter row waits for
+the split tail as well. The results tables above still show the run of ec05e15, which
+left the tail's bias out (R4-14). The trim's secant is off by up to 29.5% at ff, N = 8, in band 0 (R3-2). The
 quadrature and flow benches, the band guard after the trim (R4-9), the finer
 lock flag (R4-11) and the override codes (R4-12) are not built. The
 whole-transistor run (`make loop-full`) was stopped by the bench's 80 minute

@@ -310,7 +310,9 @@ def ring_state(cells, outputs, layout, vdd, band, vctrl, folder):
                                          START_TIME + STATE_CYCLES * layout["period"], layout["step"], [])
     nets = [net for net in dict.fromkeys(ring_nets.values()) if net != "0"]
     nets += [net for names in buffers.values() for net in dict.fromkeys(names.values()) if net not in nets + ["0"]]
-    waves, _ = spice.run_waves(body, "ring_state", [f"v({net})" for net in nets], folder)
+    waves, text = spice.run_waves(body, "ring_state", [f"v({net})" for net in nets], folder,
+                                  after=spice.slow_gate_start(f"xtail.{tail_gate(cells).lower()}"))
+    waves["slow_gate_start"] = spice.printed_values(text, ("slow_gate_start",))["slow_gate_start"]
     return waves, ring_nets, buffers
 
 
@@ -598,7 +600,7 @@ def tail_job(cells, vctrl, vgm, folder):
             "gate": gate, "gate_frequency": gate_table[:, gate_lower.index("frequency")],
             "gate_density": gate_table[:, gate_lower.index("onoise_spectrum")] ** 2,
             "transconductance": abs(echoed(text, "tail_transconductance")),
-            "current": abs(echoed(text, "tail_current"))}
+            "current": abs(echoed(text, "tail_current")), "gate_dc": echoed(text, "tail_gate_dc")}
 
 
 def tail_phase_noise(frequency, density, sensitivity_hz, harmonic, carrier, offsets):
@@ -1056,7 +1058,9 @@ def report(kicked, steps, tail, sources, grid, terms, tail_free, reset, ledger, 
     gate = on_grid(tail["gate_frequency"], tail["gate_density"], np.array(REPORT_OFFSETS))
     for offset, value in zip(REPORT_OFFSETS, gate):
         say(f"tail_gate_{offset / 1e6:g}mhz_nv_per_rthz", math.sqrt(value) * 1e9)
-    print(f"# the tail's slow gate is {tail['gate']}", flush=True)
+    print(f"# the tail's slow gate is {tail['gate']}; the ring's state run starts it"
+          f" {(state['slow_gate_start'] - tail['gate_dc']) * 1e3:+.4f} mV from its DC value with EN high", flush=True)
+    say("slow_gate_start_mv", abs(state["slow_gate_start"] - tail["gate_dc"]) * 1e3)
     for offset in REPORT_OFFSETS:
         value = free_running_phase_noise([offset], white_term, flicker_term, FROZEN_POINTS[1], exponent)[0] \
             + sum(values[REPORT_OFFSETS.index(offset)] for values in tail_free.values())

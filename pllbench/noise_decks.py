@@ -262,6 +262,7 @@ def tail_noise_deck(cells, vctrl, vgm, gate, stem):
         "ac lin 1 1e3 1e3", "let transconductance = real(i(vhold))",
         "echo \"tail_transconductance: $&transconductance\"",
         "op", "let current = i(vhold)", "echo \"tail_current: $&current\"",
+        f"let gate_dc = v(xtail.{gate.lower()})", "echo \"tail_gate_dc: $&gate_dc\"",
         ".endc"])
 
 

@@ -383,9 +383,7 @@ def deck(name, band, segments, stop, step, vdd, leakage=False, operating_point=F
     for net in ("VCTRL", "VGM", "vcs", "EN", "en1", "B0", "B1", "B2", "B3", "PH0", "PH90", "PH180", "PH270"):
         lines.append(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}")
     if operating_point:
-        # 1 TOhm on every node moves the slow gate's DC value by 0.04 uV (tt, band 13), and without it a
-        # third of these operating points found no solution at ss, -40 C.
-        lines += ["", "* the tail's enable alone held high", "Vtail_en ENT 0 {vdd}", ".option rshunt=1e12"]
+        lines += ["", "* the tail's enable alone held high", "Vtail_en ENT 0 {vdd}"]
     state = " ".join(f"v({node})={volts:.4f}" for node, volts in latched.items())
     lines += [
         "",

@@ -20,11 +20,11 @@ F_LOW        = 1e3          # Hz, below the slow filter's corner
 F_HIGH       = 10e6         # Hz, above it, near the loop's bandwidth
 DC_STEP      = 0.010        # V either side of V_mid for the DC slope
 T_REF        = 4e-9
-SUPPLY_RISE  = 1e-9
-EN_RISE      = 5e-9         # ring enable after the supply
+SUPPLY_RISE  = 20e-9        # at 1 ns the reference's start-up stopped ngspice with a vanishing step at tt
+EN_RISE      = 25e-9        # ring enable after the supply
 EDGE_TIME    = 100e-12
-BYPASS_END   = 960 * T_REF  # the last 64 cycles of the start step run with the filter's resistor
-START_END    = 1024 * T_REF
+BYPASS_END   = EN_RISE + 960 * T_REF   # the last 64 cycles of the start step run with the filter's resistor
+START_END    = EN_RISE + 1024 * T_REF
 START_STEP   = 2e-9         # largest time step of the start run
 RING_BAND    = 13
 
@@ -144,6 +144,7 @@ def start_deck(hold, vdd):
         "Bctrl vctrl 0 V = v(vdd)/2",
         *tail_lines(hold, vdd),
         ".ic v(xtail.NG)=0",
+        spice.OPTIONS,
         f".tran {START_STEP / 4:.4e} {START_END:.4e} 0 {START_STEP:.4e}",
     ])
 

@@ -12,7 +12,7 @@ C {ipin.sym} -800 -620 0 0 {name=p5 lab=VCTRL}
 C {iopin.sym} -800 -600 0 0 {name=p6 lab=VGM}
 T {Ring tail: a slow part filtered below 100 kHz and a fast resistor-set V-to-I, both sinking from VGM} 0 -1900 0 0 0.3 0.3 {}
 T {The slow part sets the frequency at VDD/2 and takes nothing from VCTRL. Its noise above the filter corner is that of RF and NT alone.} 0 -1860 0 0 0.2 0.2 {}
-T {The fast part copies (VCTRL - Vgs)/RV into VGM at 1:4 with no filter, so the loop sees all of the ring's gain. The fall of NV1's Vgs when hot raises its current by about as much as the ring needs at VDD/2, so the slow part is left nearly flat.} 0 -1830 0 0 0.2 0.2 {}
+T {The fast part copies (VCTRL - Vgs)/RV into VGM at 1:4 with no filter, so the loop sees all of the ring's gain. NV1's own 1/gm is kept near RV, so its current rises faster than linearly with VCTRL and cancels the ring's compression, which holds the slope at VDD/2 +- 50 mV within 3% of the trim's secant at tt, ss and ff.} 0 -1830 0 0 0.2 0.2 {}
 T {Both parts stay on with EN low, so CF is charged before EN rises and the V-to-I's nodes do not move at the EN edge: switching NV1's drain and source there kicked VCTRL by 4.4 mV. The stopped ring draws no current from VGM.} 0 -1800 0 0 0.2 0.2 {}
 T {Reference: threshold difference over RR, 10 uA at tt} 0 -1700 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 -1600 0 0 {name=NR1 model=pmos_lvt l=500n nfin=32}
@@ -61,19 +61,23 @@ C {lab_pin.sym} 2780 -1600 0 0 {name=l28 lab=SU}
 C {lab_pin.sym} 2820 -1570 0 0 {name=l29 lab=NA}
 C {lab_pin.sym} 2820 -1600 0 0 {name=l30 lab=VSS}
 T {kick: PB down, NA up while SU is high} 2870 -1610 0 0 0.2 0.2 {}
+C {sym/cap.sym} 3200 -1600 0 0 {name=CPB value="\{0.5p*cap_scale\}"}
+C {lab_pin.sym} 3200 -1630 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} 3200 -1570 0 0 {name=l201 lab=PB}
+T {0.5 pF on the mirror gate: with PB at gate capacitance alone the reference's loop switched faster than the time step at 0.4 V of a supply ramp (ff and ss, -40 C)} 3240 -1560 0 0 0.2 0.2 {}
 T {Slow part: mirror, filter with its bypass, and NT} 0 -1400 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 -1300 0 0 {name=NS1 model=pmos_lvt l=500n nfin=52}
+C {sym/pfet.sym} 0 -1300 0 0 {name=NS1 model=pmos_lvt l=500n nfin=312}
 C {lab_pin.sym} 20 -1330 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} -20 -1300 0 0 {name=l32 lab=PB}
 C {lab_pin.sym} 20 -1270 0 0 {name=l33 lab=ND}
 C {lab_pin.sym} 20 -1300 0 0 {name=l34 lab=VDD}
-T {52 fins: 1.6 times the reference into NS2, so NT carries about 1.05 mA at tt} 70 -1310 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 -1300 0 0 {name=NS2 model=nmos_lvt l=40n nfin=10}
+T {312 fins: 9.75 times the reference (82 uA at tt), so the bypassed filter charges CF to its DC value in about 0.4 us: 52 fins left 3.3% of the slow current at cycle 1024} 70 -1310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 -1300 0 0 {name=NS2 model=nmos_lvt l=40n nfin=60}
 C {lab_pin.sym} 420 -1330 0 0 {name=l35 lab=ND}
 C {lab_pin.sym} 380 -1300 0 0 {name=l36 lab=ND}
 C {lab_pin.sym} 420 -1270 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 420 -1300 0 0 {name=l38 lab=VSS}
-T {diode, 1:65 to NT at the same length} 470 -1310 0 0 0.2 0.2 {}
+T {diode, 60 fins at the current density of NT (850 fins, 1:14.2)} 470 -1310 0 0 0.2 0.2 {}
 C {sym/res.sym} 800 -1300 0 0 {name=RF value="\{25k*res_scale\}"}
 C {lab_pin.sym} 800 -1330 0 0 {name=l39 lab=ND}
 C {lab_pin.sym} 800 -1270 0 0 {name=l40 lab=NG}
@@ -82,47 +86,47 @@ C {sym/cap.sym} 1200 -1300 0 0 {name=CF value="\{100p*cap_scale\}"}
 C {lab_pin.sym} 1200 -1330 0 0 {name=l41 lab=NG}
 C {lab_pin.sym} 1200 -1270 0 0 {name=l42 lab=VSS}
 T {filter capacitor, returned to VSS beside NT} 1240 -1260 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1600 -1300 0 0 {name=NF1 model=nmos_lvt l=40n nfin=4}
+C {sym/nfet.sym} 1600 -1300 0 0 {name=NF1 model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 1620 -1330 0 0 {name=l43 lab=ND}
 C {lab_pin.sym} 1580 -1300 0 0 {name=l44 lab=BYP}
 C {lab_pin.sym} 1620 -1270 0 0 {name=l45 lab=NG}
 C {lab_pin.sym} 1620 -1300 0 0 {name=l46 lab=VSS}
-T {bypass while BYP is high, about 1 kOhm against RF} 1670 -1310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2000 -1300 0 0 {name=NF2 model=pmos_lvt l=40n nfin=4}
+T {bypass while BYP is high: slvt at 16 fins, because lvt at 4 fins was near RF at ss, 125 C, where NG at 0.27 V leaves the PMOS off and the NMOS weak} 1670 -1310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 -1300 0 0 {name=NF2 model=pmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 2020 -1330 0 0 {name=l47 lab=NG}
 C {lab_pin.sym} 1980 -1300 0 0 {name=l48 lab=BYPB}
 C {lab_pin.sym} 2020 -1270 0 0 {name=l49 lab=ND}
 C {lab_pin.sym} 2020 -1300 0 0 {name=l50 lab=VDD}
 T {PMOS half of the same switch} 2070 -1310 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2400 -1300 0 0 {name=NF3 model=nmos_lvt l=40n nfin=4}
+C {sym/nfet.sym} 2400 -1300 0 0 {name=NF3 model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 2420 -1330 0 0 {name=l51 lab=ND}
 C {lab_pin.sym} 2380 -1300 0 0 {name=l52 lab=ENB}
 C {lab_pin.sym} 2420 -1270 0 0 {name=l53 lab=NG}
 C {lab_pin.sym} 2420 -1300 0 0 {name=l54 lab=VSS}
 T {bypass while EN is low, in parallel, so no series node floats} 2470 -1310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2800 -1300 0 0 {name=NF4 model=pmos_lvt l=40n nfin=4}
+C {sym/pfet.sym} 2800 -1300 0 0 {name=NF4 model=pmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 2820 -1330 0 0 {name=l55 lab=NG}
 C {lab_pin.sym} 2780 -1300 0 0 {name=l56 lab=EN}
 C {lab_pin.sym} 2820 -1270 0 0 {name=l57 lab=ND}
 C {lab_pin.sym} 2820 -1300 0 0 {name=l58 lab=VDD}
 T {PMOS half of the EN switch} 2870 -1310 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 3200 -1300 0 0 {name=NT model=nmos_lvt l=40n nfin=650}
+C {sym/nfet.sym} 3200 -1300 0 0 {name=NT model=nmos_lvt l=40n nfin=850}
 C {lab_pin.sym} 3220 -1330 0 0 {name=l59 lab=VGM}
 C {lab_pin.sym} 3180 -1300 0 0 {name=l60 lab=NG}
 C {lab_pin.sym} 3220 -1270 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 3220 -1300 0 0 {name=l62 lab=VSS}
-T {slow tail, 650 fins: saturated with VGM at 0.19 V at ss, 125 C} 3270 -1310 0 0 0.2 0.2 {}
+T {slow tail, 850 fins, about 1.16 mA at tt: with the fast part's smaller share at VDD/2 it sets the band's mid-frequency; saturated with VGM at 0.19 V at ss, 125 C} 3270 -1310 0 0 0.2 0.2 {}
 T {Fast part: (VCTRL - Vgs)/RV, copied 1:4 into VGM} 0 -1100 0 0 0.3 0.3 {}
-C {sym/nfet.sym} 0 -1000 0 0 {name=NV1 model=nmos_slvt l=40n nfin=512}
+C {sym/nfet.sym} 0 -1000 0 0 {name=NV1 model=nmos_slvt l=200n nfin=200}
 C {lab_pin.sym} 20 -1030 0 0 {name=l63 lab=PV}
 C {lab_pin.sym} -20 -1000 0 0 {name=l64 lab=VCTRL}
 C {lab_pin.sym} 20 -970 0 0 {name=l65 lab=XS}
 C {lab_pin.sym} 20 -1000 0 0 {name=l66 lab=VSS}
-T {512 slvt fins keep Vgs near 0.2 V, so the input still conducts at 0.2 V at ss, -40 C, and 1/gm stays under a third of RV at VDD/2} 70 -1010 0 0 0.2 0.2 {}
-C {sym/res.sym} 400 -1000 0 0 {name=RV value="\{450*res_scale\}"}
+T {slvt, 200 fins at 200n: 1/gm near RV at VDD/2, so the slope error against the secant is under 3% at tt, ss and ff (512 fins at 40n left 8.1% at tt and 12.6% at ss); the gate area is twice that of 512 fins at 40n, for flicker noise; it still conducts at 0.2 V at ss, -40 C} 70 -1010 0 0 0.2 0.2 {}
+C {sym/res.sym} 400 -1000 0 0 {name=RV value="\{260*res_scale\}"}
 C {lab_pin.sym} 400 -1030 0 0 {name=l67 lab=XS}
 C {lab_pin.sym} 400 -970 0 0 {name=l68 lab=VSS}
-T {sets the slope: about 7 mA/V on the tail at VDD/2 with the 1:4 copy, for a half-window reach above the band step at ss} 440 -960 0 0 0.2 0.2 {}
+T {with NV1's 1/gm, sets about 7 mA/V on the tail at VDD/2 through the 1:4 copy, for a half-window reach above the band step at ss} 440 -960 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 -1000 0 0 {name=NV3 model=pmos_slvt l=40n nfin=384}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l70 lab=PV}

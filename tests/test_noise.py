@@ -184,6 +184,10 @@ def test_tail_noise_deck_holds_vgm_and_reads_the_slow_gate():
     assert "Vdd vdd 0 {vdd}" in deck and "Vctrl vctrl 0 dc 0.366800 ac 1" in deck
     assert "noise v(sense) vnoise_in" in deck and "noise v(xtail.nd) vnoise_in" in deck
     assert "write tail_noise_gate.raw" in deck and "tail_transconductance" in deck
+    # the slow gate's DC value with EN high, against which the ring's state run prints its start
+    control = deck.splitlines()
+    assert control.index("let gate_dc = v(xtail.nd)") > control.index("op")
+    assert 'echo "tail_gate_dc: $&gate_dc"' in control
 
 
 def evaluate(expression, time):

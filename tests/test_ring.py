@@ -431,7 +431,7 @@ def test_operating_point_deck_raises_the_tail_enable_alone():
     circuit = [line for line in transient[:transient.index(".control")] if not line.startswith("xtail")]
     changed = [line for line in point[:point.index(".control")] if not line.startswith("xtail")]
     assert [line for line in changed if line not in circuit] == ["* the tail's enable alone held high",
-                                                                  "Vtail_en ENT 0 {vdd}", ".option rshunt=1e12"]
+                                                                  "Vtail_en ENT 0 {vdd}"]
 
 
 def test_simulate_runs_one_operating_point_for_each_set_of_options(monkeypatch, tmp_path):

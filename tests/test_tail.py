@@ -112,12 +112,14 @@ def test_start_deck_orders_supply_enable_and_bypass():
     supply = next(line for line in lines if line.startswith("Vdd "))
     enable = next(line for line in lines if line.startswith("Ven "))
     bypass = next(line for line in lines if line.startswith("Vbyp "))
-    assert "{vdd}" in supply and source_at(supply, 0.0) == 0.0 and source_at(supply, 2e-9) == VDD
+    assert "{vdd}" in supply and source_at(supply, 0.0) == 0.0 and source_at(supply, tail.SUPPLY_RISE) == VDD
+    assert source_at(supply, tail.SUPPLY_RISE / 2) == pytest.approx(VDD / 2)
     assert source_at(enable, tail.EN_RISE - 1e-10) == 0.0 and source_at(enable, tail.EN_RISE + 1e-9) == VDD
-    assert source_at(bypass, 2e-9) == VDD and source_at(bypass, 959.9 * 4e-9) == VDD
-    assert source_at(bypass, 960.1 * 4e-9) == 0.0
-    assert ".ic v(xtail.NG)=0" in lines
-    assert any(line.startswith(".tran") and f"{1024 * 4e-9:.4e}" in line for line in lines)
+    # cycles count from the EN edge: bypass to cycle 960, run to cycle 1024
+    assert source_at(bypass, tail.SUPPLY_RISE) == VDD and source_at(bypass, tail.EN_RISE + 959.9 * 4e-9) == VDD
+    assert source_at(bypass, tail.EN_RISE + 960.1 * 4e-9) == 0.0
+    assert ".ic v(xtail.NG)=0" in lines and spice.OPTIONS in lines
+    assert any(line.startswith(".tran") and f"{tail.EN_RISE + 1024 * 4e-9:.4e}" in line for line in lines)
 
 
 def test_ring_start_sets_both_filter_nodes():

@@ -11,10 +11,10 @@ from . import ring, spice
 from .measure import MeasureError
 
 # VGM is held at the ring's own average over its cycles in band 13 at V_mid
-# with the slow gate at its DC value (schematic: band 13 of the ring bench at tt
-# and ss, 0.2407 and 0.2083 V, and the ring start run of this bench at ff,
-# 0.2738 V). The ring start run prints its own as ring_vgm_v.
-VGM_HOLD     = {"ss": 0.208, "tt": 0.241, "ff": 0.274}
+# with the slow gate at its DC value: the ring start run of this bench at each
+# corner, which prints its own as ring_vgm_v (schematic: 0.2473, 0.2253 and
+# 0.2731 V at tt, ss and ff).
+VGM_HOLD     = {"ss": 0.225, "tt": 0.247, "ff": 0.273}
 
 F_LOW        = 1e3          # Hz, below the slow filter's corner
 F_HIGH       = 10e6         # Hz, above it, near the loop's bandwidth

@@ -28,7 +28,7 @@ leaf is an xschem schematic under `sch/`.
 | pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references, bias kept on while EN is low so that the first cycle after the enable gives its full charge |
 | pll_lf | VCTRL VSS | 4 kΩ in series with 72 pF, and 1.8 pF in shunt |
 | pll_preset | VDD VSS IBN EN SEL_LO SEL_HI D0..D4 DNEG VCTRL | V_mid ± I_t·R_th with R_th = 5 kΩ and I_t = 15 µA for the trim, and a signed release DAC of 31 steps of I_t/16 either side of V_mid (D0..D4 the magnitude, DNEG the sign), switched onto VCTRL |
-| pll_tail | VDD VSS EN BYP VCTRL VGM | the ring's starved rail: a slow part from its own threshold-difference reference, filtered at 64 kHz (25 kΩ, 100 pF) with a bypass switch closed while BYP is high or EN is low, and a fast V-to-I, (VCTRL - Vgs)/450 Ω, copied 1:4 into VGM |
+| pll_tail | VDD VSS EN BYP VCTRL VGM | the ring's starved rail: a slow part from its own threshold-difference reference, filtered at 64 kHz (25 kΩ, 100 pF) with a bypass switch closed while BYP is high or EN is low, into NT; and a fast V-to-I, (VCTRL - Vgs)/(260 Ω + 1/gm), copied 1:4 into VGM |
 | pll_vco | VDD VSS EN VGM B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches on the starved rail VGM, 16 bands, quadrature from stages 0 and 2 |
 | pll_buf | VDD VSS IN OUT | inverter chain, one for each phase, 20 fF load |
 | pll_div | VDD VSS CLK HOLD N0..N4 FB | Chang-Wu 5-bit down-counter, end of count on 00010, one-bit reload register; HOLD high keeps it loaded with FB low, through a two-stage synchronizer on CLK, and the first FB edge after HOLD falls comes N CLK edges after the first CLK edge that follows the fall |
@@ -280,45 +280,101 @@ equal-output latched state through the EN edge.
 
 ![Ring tuning at tt](img/tuning_tt.png)
 
-The ring's tail current is made of a threshold-difference reference of 10 µA
-(an rvt diode against an slvt device over 11.9 kΩ, as in the bias cell) and a
-source-follower V-to-I, (VCTRL - Vgs)/8.5 kΩ, summed in one diode and mirrored
-1:65 into the starved rail, with a direct lvt device on VCTRL beside the
-mirror. A tail current that is fixed at a given VCTRL lets the ring slow by 15
-to 17% from -40 to 125 °C, because its devices run above their
-zero-temperature-coefficient point. The follower's Vgs falls by about 50 mV
-over that range, which adds the current that cancels the slowdown. Both parts
-are set by resistors and threshold differences, so the tail current does not
-follow VDD. The direct device's square-law rise keeps the top of the window
-as wide when hot as the bottom. The band bank of 11.5, 24.5, 51.3 and
-107.5 fF is weighted above binary, so that the steps from band 7 up are about
-13% at ss, inside the half-window reach.
+The ring's tail (pll_tail) sinks two currents from the starved rail VGM.
 
-This was chosen over a V-to-I whose slope alone sets the gain because it holds
-the frequency, which R3-1 of the design review asks for, while keeping every
-ring row and the straightness of the curve around VDD/2. Its gain still falls by 1.6 to 2 times
-from cold to hot, so the drift bandwidth rows are missed (section 6.5). The
-ring bench's figures of the design at each corner are given below (schematic,
-`signoff sim signoff/pll.toml ring --corner C`, nominal conditions of each
-corner).
+- The slow part sets the bands' mid-frequencies and takes nothing from VCTRL.
+  A threshold-difference reference (an rvt diode of 20 fins against an slvt
+  device of 5 fins over 7.6 kΩ, 10 µA at tt) is copied into a 60-fin diode at
+  ND, low-pass filtered at 64 kHz by RF (25 kΩ) and CF (100 pF, returned to
+  VSS), and mirrored from the filtered gate NG into NT (850 fins, 1.17 mA at
+  tt). Above the corner only RF and NT add noise, about 1.4 nV/√Hz on NG at
+  1 MHz at the last noise run (section 6.8). A switch across RF is closed while
+  EN is low and while BYP is high, so CF is charged before the ring starts
+  and through the start step: the controller raises BYP with the ring's
+  enable and lowers it 64 reference cycles before the band search (section
+  4.1).
+- The fast part is a V-to-I, (VCTRL - Vgs)/(RV + 1/gm), with an slvt input of
+  200 fins at 200 nm and RV of 260 Ω, copied 1:1 by a PMOS mirror and 1:4 by
+  an NMOS mirror into VGM, with no filter, so the loop sees all of the ring's
+  gain: 7.2 mA/V at VDD/2 at tt, 5.3 at ss and 10.1 at ff (tail bench). The
+  input's own 1/gm is near RV at VDD/2, so its current rises a little faster
+  than linearly with VCTRL, which cancels the ring's compression (the ring's
+  frequency grows about as the 0.63th power of its tail current). With a
+  512-fin input in weak inversion the slope at VDD/2 +- 50 mV was 8 to 12.6%
+  off the trim's secant; it is within 3% at the three corners now (attempts
+  note on the ring's slope).
+
+Both parts stay on while EN is low, so the V-to-I's nodes do not move at the
+EN edge and the stopped ring draws nothing from VGM. Both are set by resistors
+and threshold differences, so the tail current does not follow VDD. The
+band bank of 11.5, 24.5, 51.3 and 107.5 fF is weighted above binary, so that
+the steps from band 7 up stay inside the half-window reach.
+
+The tail bench (`pllbench/tail.py`, bench `tail`, schematic) holds VGM at the
+ring's own average and prints the tail current per volt of VCTRL at 1 kHz
+over that at 10 MHz, and a start run: the supply rises over 20 ns with CF
+discharged, EN rises 5 ns later, the bypass opens at cycle 960 and the slow
+current's distance from its DC value is read at cycle 1024. The ring is then
+started in band 13 from the state that the run ends in. Its figures (`signoff
+sim signoff/pll.toml tail --corner C`):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| f at VDD/2, band 0 / band 15 (GHz) | 1.65 / 4.79 | 1.12 / 3.72 | 2.56 / 6.30 |
-| Largest band step (%) | 15.0 | 14.6 | 14.7 |
-| Half-window reach (%) | 21.2 | 15.2 | 25.9 |
-| Frequency drift at VDD/2, -40 to 125 °C (%) | 2.42 | 3.26 | 0.45 |
-| Ring gain at VDD/2 in the band nearest 4 GHz (GHz/V) | 6.29 (band 13) | 3.31 (band 15) | 8.55 (band 9) |
-| Ring power in that band (mW) | 1.64 | 1.27 | 2.27 |
-| Start from the equal-output state (ns) | 0.74 | 1.47 | 0.50 |
+| Tail current at VDD/2, of which slow (mA) | 2.10, 1.17 | 1.59, 0.84 | 2.97, 1.62 |
+| Tail current per volt of VCTRL at VDD/2 (mA/V) | 7.21 | 5.27 | 10.14 |
+| Gain at 1 kHz over gain at 10 MHz | 1.0000 | 1.0000 | 1.0000 |
+| Slow current at cycle 1024, from its DC value (%) | 0.0001 | 0.0055 | 0.0059 |
+| Slow gate at cycle 1024, from its DC value (mV) | -0.0001 | +0.0028 | -0.0024 |
+| Ring start from that state, band 13 (ns) | 0.46 | 0.63 | 0.34 |
 
-Over the crossed supply and temperature runs of the same bench the drift at
-VDD/2 reaches 6.4% (ff, 125 °C, 0.735 V) and the tightest step against its
-reach is 11.7% against 12.2% (ff, 125 °C, 0.665 V). The bottom plate of each
-bank capacitor whose switch is off is held at VDD by a 1-fin PMOS on the same
-switch line. Left floating, the plates charged over some 30 ns after the ring
-started and moved its frequency by 700 ppm, which the loop bench's transistor
-cycles took for a phase error (failure note on the floating plates).
+Every ring deck starts at the EN edge from an operating point with EN low.
+The bypass is closed there, so the slow gate starts at ND's value; each deck
+prints its distance from the DC value with EN high (an operating point of
+the same deck with the tail's enable raised), 0.02 to 0.03 mV in the ring,
+tail, model, drift, loop and noise benches.
+
+The ring bench's figures at each corner are given below (schematic,
+`signoff sim signoff/pll.toml ring --corner C` on the drawn tail, nominal
+conditions of each corner; the band is the one nearest 4 GHz at VDD/2). The
+slope errors are the slopes at VDD/2 - 50 mV and + 50 mV over the secant from
+VDD/2 - 75 mV to + 75 mV, the trim's presets; the reaches are the least
+relative distances from VDD/2 to the bottom and to the top of the window over
+the bands. Drift is the frequency change from -40 to 125 °C at the corner's
+process and supply (at VDD/2 the largest of bands 0, 15 and the chosen band),
+and the gains are the slopes at the VCTRL where each temperature end gives the
+chosen band's frequency at VDD/2 and 25 °C.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f at VDD/2, band 0 / band 15 (GHz) | 1.57 / 4.55 | 1.03 / 3.40 | 2.55 / 6.18 |
+| Band nearest 4 GHz | 14 | 15 | 9 |
+| Ring gain at VDD/2 in that band (GHz/V) | 8.80 | 6.42 | 8.93 |
+| Slope errors at VDD/2 - / + 50 mV (%) | -1.09 / -1.60 | +0.02 / -2.89 | -0.36 / -1.55 |
+| Largest band step (%) | 15.6 | 15.3 | 14.9 |
+| Least reach, bottom / top half of the window (%) | 36.6 / 28.7 | 29.0 / 22.8 | 43.8 / 31.5 |
+| Drift -40 to 125 °C at 0.2 V / VDD/2 / VDD - 0.2 V (%) | -2.1 / -7.2 / -14.5 | -1.3 / -5.0 / -12.5 | -2.6 / -9.7 / -15.0 |
+| Gain at a fixed frequency, -40 °C / 125 °C (GHz/V) | 10.19 / 7.16 at 4.14 GHz | 8.93 / 6.39 at 3.44 GHz | 8.94 / 6.42 at 3.79 GHz |
+| Ratio of the two gains | 1.42 | 1.40 | 1.39 |
+| Ring power in the chosen band at VDD/2 (mW) | 1.87 | 1.35 | 2.78 |
+| Start from the equal-output state, slowest band (ns) | 0.82 | 1.78 | 0.54 |
+| VCTRL leakage with EN low (nA) | 0.04 | 0.07 | 0.02 |
+
+At the crossings of the same runs the slope errors are within 4.8% except at
+-40 °C and 0.665 V, where they reach -6.2% at tt, -7.9% at ss and -5.4% at ff
+(at VDD/2 - 50 mV); the gain ratio lies between 1.38 and 1.46; the drift at
+VDD/2 reaches -10.6% (ff, 125 °C crossing, 0.735 V), and no crossing has a
+reach nearer its band step than the ss corner itself, 22.5% against 15.3%.
+
+At -40 °C and 0.665 V the input sits near its threshold at the bottom of the
+window and the curve turns expansive; the crossing is listed in
+`signoff/pending`. The gain at a fixed frequency falls by 1.38 to 1.46 times
+from cold to hot, against 1.6 to 2 with the previous tail; the pump's
+temperature share that the drift rows wait for is to be sized to that ratio
+(section 6.5). The bottom plate of each bank capacitor whose switch is off is
+held at VDD by a 1-fin PMOS on the same switch line. Left floating, the plates
+charged over some 30 ns after the ring started and moved its frequency by
+700 ppm, which the loop bench's transistor cycles took for a phase error
+(failure note on the floating plates).
 
 ### 6.2 Pump, presets and bias
 

@@ -381,3 +381,80 @@ def test_cycles_model_needs_the_run():
         cycles_agreement(parameters, run | {"waves": garbled})
     with pytest.raises(MeasureError):
         cycles_agreement(parameters, run | {"pairs": run["pairs"][:6]})
+
+
+# ------------------------------------------------------------------------------
+# Slow gate of the ring's tail at the start of each ring run
+# ------------------------------------------------------------------------------
+
+def fake_runs(log, op_log):
+    calls = []
+
+    def run_waves(body, name, signals, folder=None, timeout_s=1800, after=()):
+        calls.append({"name": name, "after": list(after)})
+        return {"time": np.array([0.0, 1e-9])}, log
+
+    def run(body, name, folder=None, timeout_s=1800):
+        calls.append({"name": name, "body": body})
+        return op_log
+
+    return run_waves, run, calls
+
+
+@pytest.fixture
+def gate_runs(monkeypatch):
+    monkeypatch.setattr(loop, "SLOW_GATE_DC", {})
+    monkeypatch.setattr(loop, "SLOW_GATE_STARTS", {})
+
+    def install(log="slow_gate_start = 0.2925\n", op_log="slow_gate_dc = 0.2940\n"):
+        run_waves, run, calls = fake_runs(log, op_log)
+        monkeypatch.setattr(loop.spice, "run_waves", run_waves)
+        monkeypatch.setattr(loop.spice, "run", run)
+        return calls
+
+    return install
+
+
+CORE_BODY = "Vdd vdd 0 {vdd}\nBen_vco en_vco 0 V = v(vdd)*0.5\nxcore vdd 0 ref pll_core\n.tran 1p 1n 0 2p"
+CODES = {"B0": 1, "B1": 0, "T0": 1}
+
+
+def test_operating_point_body_swaps_lines_and_drops_the_transient():
+    body = loop.operating_point_body(CORE_BODY, {"Ben_vco en_vco 0 ": "Ven_vco en_vco 0 {vdd}"})
+    assert body.splitlines() == ["Vdd vdd 0 {vdd}", "Ven_vco en_vco 0 {vdd}", "xcore vdd 0 ref pll_core"]
+
+
+def test_operating_point_body_needs_exactly_one_line():
+    with pytest.raises(loop.LoopError):
+        loop.operating_point_body(CORE_BODY, {"xtail vdd 0 en_vco ": "xtail"})
+    with pytest.raises(loop.LoopError):
+        loop.operating_point_body(CORE_BODY + "\nBen_vco en_vco 0 V = 0", {"Ben_vco en_vco 0 ": "Ven_vco"})
+
+
+def test_core_runs_record_the_slow_gate_with_one_operating_point(gate_runs):
+    calls = gate_runs()
+    loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    loop.run_core(CODES, CORE_BODY.replace("0.5", "0.25"), "cycles", ["v(clk0)"], None)
+    assert loop.SLOW_GATE_STARTS == {"open_1": pytest.approx(-1.5), "cycles": pytest.approx(-1.5)}
+    assert [call["name"] for call in calls] == ["open_1", "open_1_op", "cycles"]
+    assert calls[0]["after"] == ["let slow_gate_start = v(xcore.xtail.ng)[0]", "print slow_gate_start"]
+    assert "Ven_vco en_vco 0 {vdd}" in calls[1]["body"] and ".tran" not in calls[1]["body"]
+    assert "let slow_gate_dc = v(xcore.xtail.ng)" in calls[1]["body"]
+    loop.run_core(CODES | {"B1": 1}, CORE_BODY, "open_2", ["v(clk0)"], None)
+    assert calls[-1]["name"] == "open_2_op"
+
+
+def test_ring_runs_fail_on_a_log_without_the_slow_gate(gate_runs):
+    gate_runs(log="")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    gate_runs(op_log="slow_gate_dc = nan\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+
+
+def test_ring_runs_skip_a_tail_stand_in(gate_runs, monkeypatch):
+    calls = gate_runs(log="")
+    monkeypatch.setattr(loop, "STAND_INS", {"pll_tail"})
+    loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    assert [call["name"] for call in calls] == ["open_1"] and loop.SLOW_GATE_STARTS == {}

@@ -235,35 +235,35 @@ The table lists each failing case with its severity and fix.
      - The compensated tail mirrors its reference and follower (about 36 µA) 1:65 into the tail through an unfiltered node that the VCTRL path shares; the locked loop gets about 8.7 ps of jitter from them.
      - high
      - Split the tail: a slow part filtered below the loop bandwidth and a fast V-to-I path without a high-ratio mirror.
-     - Open: ring tail redesign (``ring-tail-split``); row jitter with every device counted.
+     - Built: pll_tail with a slow part filtered at 64 kHz and a fast V-to-I copied 1:4; row jitter reads JITTER at tt with every device counted, the tail's groups printed as sources (noise bench).
    * - R4-14
      - The noise bench left 90 devices out as band switches, among them the tail's reference, follower and mirror, so it printed 1.69 ps where the tail's bias alone gives about 8.7 ps.
      - high
      - Count every device of every cell that the bench names; bound anything left out from its own sensitivity and fail when the bounds pass a tenth of the total.
-     - Noise bench: every transistor and resistor of its ten cells counted in one source or left out with a printed bound, the tail through .noise with VGM held and the ring's measured frequency change per amp of VGM, and the bench fails when the bounds pass a tenth of the jitter power; pytest of the groups, the ledger's fail path and a resistor-biased diode mirrored 1:50. Row jitter then reads 8.60 ps at tt with the present tail (``pll:spec:jitter``).
+     - Noise bench: every transistor and resistor of its ten cells counted in one source or left out with a printed bound, the tail through .noise with VGM held and the ring's measured frequency change per amp of VGM, and the bench fails when the bounds pass a tenth of the jitter power; pytest of the groups, the ledger's fail path and a resistor-biased diode mirrored 1:50. With the split tail row jitter reads JITTER at tt.
    * - R4-15
      - A fast path that is a plain lvt device on VCTRL bends the tuning curve (-28% to +21% against the secant at tt, band 13) and cuts the lower half-window reach below the band step.
      - high
      - Set the fast path's slope with a resistor over the whole window, with an input that conducts down to 0.2 V at ss and -40 °C, copied into the tail at 1:4 or less.
-     - Open: ring tail redesign (``ring-tail-split``).
+     - Built: (VCTRL - Vgs)/(240 Ω + 1/gm) with a 200-fin slvt input at 200 nm, copied 1:4; row ring_slope (3.2% at worst at tt, ss and ff) and both reaches printed by the ring bench at the corners and crossings; at -40 °C and 0.665 V the slope error reaches 8.2% at ss (``ring-slope-cold-crossing``).
    * - R4-16
      - A 100 kHz filter on the tail's slow part built of 1 MΩ and 1.6 pF puts 12.9 nV/√Hz on the tail's gate at 1 MHz, about 5.2 ps locked.
      - high
      - At 100 kHz, R at most 30 kΩ and C at least 53 pF, returned to VSS.
-     - Open: ring tail redesign (``ring-tail-split``).
+     - Built: RF 25 kΩ and CF 100 pF returned to VSS, 64 kHz; the noise bench prints the slow gate's noise at 1 and 6 MHz (GATE1 and GATE6 nV/√Hz at tt).
    * - R4-17
      - With the slow part's filter uncharged the ring does not start, and the filter charges with a time constant of 1.6 to 2.3 µs.
      - high
      - A switch across the filter's resistor, closed while EN is low and through the start step; every ring deck starts from an operating point with EN high.
-     - Open: ring tail redesign and its start bench (``ring-tail-split``).
+     - Built: bypass switches across RF closed while EN is low or BYP is high, the controller's BYP output falling 64 cycles before the band search (logic case); tail bench start runs at tt, ss and ff leave the slow current within 0.006% at cycle 1024 (row tail_start) and start the ring from that state; every ring deck prints the slow gate's distance from its DC value with EN high.
    * - R4-18
      - Today 65 to 82% of the ring's gain comes through the follower behind the tail's mirror; filtered, the trim would count slow gain that the loop's crossover does not see.
      - high
      - The slow part takes no VCTRL; its temperature slope comes from a source that VCTRL does not drive.
-     - Open: ring tail redesign (``ring-tail-split``).
+     - Built: the slow part takes nothing from VCTRL; row tail_vctrl_gain: 1 kHz over 10 MHz gain 1.0000 at tt, ss and ff (tail bench).
    * - R4-19
      - A plain fast device's temperature drift depends on VCTRL, so a slow part that holds the frequency at V_mid leaves -8.6% at 0.5 V, and the gain falls 1.15 to 2.0 times depending on the lock point.
      - high
      - Use the resistor-set fast path of R4-15 with the slow part's relative temperature slope, and size the pump's temperature share to the new ring's gain ratio.
-     - Open: ring tail redesign (``ring-tail-split``) and the drift rows.
+     - Partly built: the fast path is resistor-set, but its current falls when hot, so the drift from -40 to 125 °C is -2.2 to -4.5% at 0.2 V, -5.9 to -10.7% at VDD/2 and -13.4 to -15.9% at VDD - 0.2 V (ring bench at the corners); the gain at a fixed frequency falls 1.40 to 1.47 times. The pump's temperature share is not built: drift rows (``pll:spec:drift_bandwidth_low``, ``pll:spec:drift_bandwidth_high``).
 

@@ -928,6 +928,7 @@ def main():
         (pump_frequency, pump_devices), (filter_frequency, filter_devices) = loop_noise.result()
         densities, terminals = frozen.result()
         tail = tail.result()
+    tail["gate_start"] = state["slow_gate_start"]
 
     # ring sensitivities
     kicked, period = kick_sensitivities(reference, kicked_waves, runs["plan"], outputs, vdd)
@@ -1059,8 +1060,8 @@ def report(kicked, steps, tail, sources, grid, terms, tail_free, reset, ledger, 
     for offset, value in zip(REPORT_OFFSETS, gate):
         say(f"tail_gate_{offset / 1e6:g}mhz_nv_per_rthz", math.sqrt(value) * 1e9)
     print(f"# the tail's slow gate is {tail['gate']}; the ring's state run starts it"
-          f" {(state['slow_gate_start'] - tail['gate_dc']) * 1e3:+.4f} mV from its DC value with EN high", flush=True)
-    say("slow_gate_start_mv", abs(state["slow_gate_start"] - tail["gate_dc"]) * 1e3)
+          f" {(tail['gate_start'] - tail['gate_dc']) * 1e3:+.4f} mV from its DC value with EN high", flush=True)
+    say("slow_gate_start_mv", abs(tail["gate_start"] - tail["gate_dc"]) * 1e3)
     for offset in REPORT_OFFSETS:
         value = free_running_phase_noise([offset], white_term, flicker_term, FROZEN_POINTS[1], exponent)[0] \
             + sum(values[REPORT_OFFSETS.index(offset)] for values in tail_free.values())

@@ -12,9 +12,9 @@ from .measure import MeasureError
 
 # VGM is held at the ring's own average over its cycles in band 13 at V_mid
 # with the slow gate at its DC value: the ring start run of this bench at each
-# corner, which prints its own as ring_vgm_v (schematic: 0.2473, 0.2253 and
-# 0.2731 V at tt, ss and ff).
-VGM_HOLD     = {"ss": 0.225, "tt": 0.247, "ff": 0.273}
+# corner, which prints its own as ring_vgm_v (schematic: 0.2417, 0.2196 and
+# 0.2677 V at tt, ss and ff).
+VGM_HOLD     = {"ss": 0.220, "tt": 0.242, "ff": 0.268}
 
 F_LOW        = 1e3          # Hz, below the slow filter's corner
 F_HIGH       = 10e6         # Hz, above it, near the loop's bandwidth

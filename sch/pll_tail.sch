@@ -77,7 +77,7 @@ C {lab_pin.sym} 420 -1330 0 0 {name=l35 lab=ND}
 C {lab_pin.sym} 380 -1300 0 0 {name=l36 lab=ND}
 C {lab_pin.sym} 420 -1270 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 420 -1300 0 0 {name=l38 lab=VSS}
-T {diode, 60 fins at the current density of NT (850 fins, 1:14.2)} 470 -1310 0 0 0.2 0.2 {}
+T {diode, 60 fins at the current density of NT (900 fins, 1:15)} 470 -1310 0 0 0.2 0.2 {}
 C {sym/res.sym} 800 -1300 0 0 {name=RF value="\{25k*res_scale\}"}
 C {lab_pin.sym} 800 -1330 0 0 {name=l39 lab=ND}
 C {lab_pin.sym} 800 -1270 0 0 {name=l40 lab=NG}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 2780 -1300 0 0 {name=l56 lab=EN}
 C {lab_pin.sym} 2820 -1270 0 0 {name=l57 lab=ND}
 C {lab_pin.sym} 2820 -1300 0 0 {name=l58 lab=VDD}
 T {PMOS half of the EN switch} 2870 -1310 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 3200 -1300 0 0 {name=NT model=nmos_lvt l=40n nfin=850}
+C {sym/nfet.sym} 3200 -1300 0 0 {name=NT model=nmos_lvt l=40n nfin=900}
 C {lab_pin.sym} 3220 -1330 0 0 {name=l59 lab=VGM}
 C {lab_pin.sym} 3180 -1300 0 0 {name=l60 lab=NG}
 C {lab_pin.sym} 3220 -1270 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 3220 -1300 0 0 {name=l62 lab=VSS}
-T {slow tail, 850 fins, about 1.16 mA at tt: with the fast part's smaller share at VDD/2 it sets the band's mid-frequency; saturated with VGM at 0.19 V at ss, 125 C} 3270 -1310 0 0 0.2 0.2 {}
+T {slow tail, 900 fins, about 1.23 mA at tt: with the fast part it puts 4 GHz at ss at 0.42 V in band 15 and band 0 at 0.2 V at ff at 1.83 GHz; saturated with VGM at 0.19 V at ss, 125 C} 3270 -1310 0 0 0.2 0.2 {}
 T {Fast part: (VCTRL - Vgs)/RV, copied 1:4 into VGM} 0 -1100 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 0 -1000 0 0 {name=NV1 model=nmos_slvt l=200n nfin=200}
 C {lab_pin.sym} 20 -1030 0 0 {name=l63 lab=PV}
@@ -123,7 +123,7 @@ C {lab_pin.sym} -20 -1000 0 0 {name=l64 lab=VCTRL}
 C {lab_pin.sym} 20 -970 0 0 {name=l65 lab=XS}
 C {lab_pin.sym} 20 -1000 0 0 {name=l66 lab=VSS}
 T {slvt, 200 fins at 200n: 1/gm near RV at VDD/2, so the slope error against the secant is under 3% at tt, ss and ff (512 fins at 40n left 8.1% at tt and 12.6% at ss); the gate area is twice that of 512 fins at 40n, for flicker noise; it still conducts at 0.2 V at ss, -40 C} 70 -1010 0 0 0.2 0.2 {}
-C {sym/res.sym} 400 -1000 0 0 {name=RV value="\{260*res_scale\}"}
+C {sym/res.sym} 400 -1000 0 0 {name=RV value="\{240*res_scale\}"}
 C {lab_pin.sym} 400 -1030 0 0 {name=l67 lab=XS}
 C {lab_pin.sym} 400 -970 0 0 {name=l68 lab=VSS}
 T {with NV1's 1/gm, sets about 7 mA/V on the tail at VDD/2 through the 1:4 copy, for a half-window reach above the band step at ss} 440 -960 0 0 0.2 0.2 {}

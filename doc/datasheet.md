@@ -28,7 +28,7 @@ leaf is an xschem schematic under `sch/`.
 | pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references, bias kept on while EN is low so that the first cycle after the enable gives its full charge |
 | pll_lf | VCTRL VSS | 4 kΩ in series with 72 pF, and 1.8 pF in shunt |
 | pll_preset | VDD VSS IBN EN SEL_LO SEL_HI D0..D4 DNEG VCTRL | V_mid ± I_t·R_th with R_th = 5 kΩ and I_t = 15 µA for the trim, and a signed release DAC of 31 steps of I_t/16 either side of V_mid (D0..D4 the magnitude, DNEG the sign), switched onto VCTRL |
-| pll_tail | VDD VSS EN BYP VCTRL VGM | the ring's starved rail: a slow part from its own threshold-difference reference, filtered at 64 kHz (25 kΩ, 100 pF) with a bypass switch closed while BYP is high or EN is low, into NT; and a fast V-to-I, (VCTRL - Vgs)/(260 Ω + 1/gm), copied 1:4 into VGM |
+| pll_tail | VDD VSS EN BYP VCTRL VGM | the ring's starved rail: a slow part from its own threshold-difference reference, filtered at 64 kHz (25 kΩ, 100 pF) with a bypass switch closed while BYP is high or EN is low, into NT; and a fast V-to-I, (VCTRL - Vgs)/(240 Ω + 1/gm), copied 1:4 into VGM |
 | pll_vco | VDD VSS EN VGM B0..B3 PH0 PH90 PH180 PH270 | four stages with cross-coupled latches on the starved rail VGM, 16 bands, quadrature from stages 0 and 2 |
 | pll_buf | VDD VSS IN OUT | inverter chain, one for each phase, 20 fF load |
 | pll_div | VDD VSS CLK HOLD N0..N4 FB | Chang-Wu 5-bit down-counter, end of count on 00010, one-bit reload register; HOLD high keeps it loaded with FB low, through a two-stage synchronizer on CLK, and the first FB edge after HOLD falls comes N CLK edges after the first CLK edge that follows the fall |
@@ -286,7 +286,7 @@ The ring's tail (pll_tail) sinks two currents from the starved rail VGM.
   A threshold-difference reference (an rvt diode of 20 fins against an slvt
   device of 5 fins over 7.6 kΩ, 10 µA at tt) is copied into a 60-fin diode at
   ND, low-pass filtered at 64 kHz by RF (25 kΩ) and CF (100 pF, returned to
-  VSS), and mirrored from the filtered gate NG into NT (850 fins, 1.17 mA at
+  VSS), and mirrored from the filtered gate NG into NT (900 fins, 1.23 mA at
   tt). Above the corner only RF and NT add noise, about 1.4 nV/√Hz on NG at
   1 MHz at the last noise run (section 6.8). A switch across RF is closed while
   EN is low and while BYP is high, so CF is charged before the ring starts
@@ -294,9 +294,9 @@ The ring's tail (pll_tail) sinks two currents from the starved rail VGM.
   enable and lowers it 64 reference cycles before the band search (section
   4.1).
 - The fast part is a V-to-I, (VCTRL - Vgs)/(RV + 1/gm), with an slvt input of
-  200 fins at 200 nm and RV of 260 Ω, copied 1:1 by a PMOS mirror and 1:4 by
+  200 fins at 200 nm and RV of 240 Ω, copied 1:1 by a PMOS mirror and 1:4 by
   an NMOS mirror into VGM, with no filter, so the loop sees all of the ring's
-  gain: 7.2 mA/V at VDD/2 at tt, 5.3 at ss and 10.1 at ff (tail bench). The
+  gain: 7.5 mA/V at VDD/2 at tt, 5.5 at ss and 10.7 at ff (tail bench). The
   input's own 1/gm is near RV at VDD/2, so its current rises a little faster
   than linearly with VCTRL, which cancels the ring's compression (the ring's
   frequency grows about as the 0.63th power of its tail current). With a
@@ -320,12 +320,12 @@ sim signoff/pll.toml tail --corner C`):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Tail current at VDD/2, of which slow (mA) | 2.10, 1.17 | 1.59, 0.84 | 2.97, 1.62 |
-| Tail current per volt of VCTRL at VDD/2 (mA/V) | 7.21 | 5.27 | 10.14 |
+| Tail current at VDD/2, of which slow (mA) | 2.20, 1.23 | 1.66, 0.89 | 3.11, 1.72 |
+| Tail current per volt of VCTRL at VDD/2 (mA/V) | 7.49 | 5.48 | 10.66 |
 | Gain at 1 kHz over gain at 10 MHz | 1.0000 | 1.0000 | 1.0000 |
-| Slow current at cycle 1024, from its DC value (%) | 0.0001 | 0.0055 | 0.0059 |
-| Slow gate at cycle 1024, from its DC value (mV) | -0.0001 | +0.0028 | -0.0024 |
-| Ring start from that state, band 13 (ns) | 0.46 | 0.63 | 0.34 |
+| Slow current at cycle 1024, from its DC value (%) | 0.005 | 0.006 | 0.006 |
+| Slow gate at cycle 1024, from its DC value (mV) | -0.0001 | +0.0029 | -0.0024 |
+| Ring start from that state, band 13 (ns) | 0.46 | 0.62 | 0.34 |
 
 Every ring deck starts at the EN edge from an operating point with EN low.
 The bypass is closed there, so the slow gate starts at ND's value; each deck
@@ -346,28 +346,28 @@ chosen band's frequency at VDD/2 and 25 °C.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| f at VDD/2, band 0 / band 15 (GHz) | 1.57 / 4.55 | 1.03 / 3.40 | 2.55 / 6.18 |
-| Band nearest 4 GHz | 14 | 15 | 9 |
-| Ring gain at VDD/2 in that band (GHz/V) | 8.80 | 6.42 | 8.93 |
-| Slope errors at VDD/2 - / + 50 mV (%) | -1.09 / -1.60 | +0.02 / -2.89 | -0.36 / -1.55 |
-| Largest band step (%) | 15.6 | 15.3 | 14.9 |
-| Least reach, bottom / top half of the window (%) | 36.6 / 28.7 | 29.0 / 22.8 | 43.8 / 31.5 |
-| Drift -40 to 125 °C at 0.2 V / VDD/2 / VDD - 0.2 V (%) | -2.1 / -7.2 / -14.5 | -1.3 / -5.0 / -12.5 | -2.6 / -9.7 / -15.0 |
-| Gain at a fixed frequency, -40 °C / 125 °C (GHz/V) | 10.19 / 7.16 at 4.14 GHz | 8.93 / 6.39 at 3.44 GHz | 8.94 / 6.42 at 3.79 GHz |
-| Ratio of the two gains | 1.42 | 1.40 | 1.39 |
-| Ring power in the chosen band at VDD/2 (mW) | 1.87 | 1.35 | 2.78 |
-| Start from the equal-output state, slowest band (ns) | 0.82 | 1.78 | 0.54 |
+| f at VDD/2, band 0 / band 15 (GHz) | 1.62 / 4.70 | 1.06 / 3.49 | 2.63 / 6.39 |
+| Band nearest 4 GHz | 13 | 15 | 8 |
+| Ring gain at VDD/2 in that band (GHz/V) | 8.25 | 6.48 | 8.58 |
+| Slope errors at VDD/2 - / + 50 mV (%) | -1.75 / -0.93 | +0.05 / -3.24 | -0.40 / -1.60 |
+| Largest band step (%) | 15.4 | 15.1 | 14.6 |
+| Least reach, bottom / top half of the window (%) | 35.6 / 28.0 | 28.3 / 22.1 | 42.5 / 30.9 |
+| Drift -40 to 125 °C at 0.2 V / VDD/2 / VDD - 0.2 V (%) | -2.2 / -8.1 / -14.4 | -2.5 / -5.9 / -13.4 | -4.5 / -10.7 / -15.9 |
+| Gain at a fixed frequency, -40 °C / 125 °C (GHz/V) | 9.54 / 6.76 at 3.80 GHz | 9.02 / 6.44 at 3.55 GHz | 8.67 / 6.07 at 3.76 GHz |
+| Ratio of the two gains | 1.41 | 1.40 | 1.43 |
+| Ring power in the chosen band at VDD/2 (mW) | 1.95 | 1.40 | 2.90 |
+| Start from the equal-output state, slowest band (ns) | 0.80 | 1.24 | 0.53 |
 | VCTRL leakage with EN low (nA) | 0.04 | 0.07 | 0.02 |
 
-At the crossings of the same runs the slope errors are within 4.8% except at
--40 °C and 0.665 V, where they reach -6.2% at tt, -7.9% at ss and -5.4% at ff
-(at VDD/2 - 50 mV); the gain ratio lies between 1.38 and 1.46; the drift at
-VDD/2 reaches -10.6% (ff, 125 °C crossing, 0.735 V), and no crossing has a
-reach nearer its band step than the ss corner itself, 22.5% against 15.3%.
+At the crossings of the same runs the slope errors are within 5.1% except at
+-40 °C and 0.665 V, where they reach -6.6% at tt, -8.2% at ss and -5.7% at ff
+(at VDD/2 - 50 mV); the gain ratio lies between 1.40 and 1.47; the drift at
+VDD/2 reaches -11.4% (ff, 125 °C crossing, 0.735 V), and no crossing has a
+reach nearer its band step than the ss corner itself, 22.1% against 15.1%.
 
 At -40 °C and 0.665 V the input sits near its threshold at the bottom of the
 window and the curve turns expansive; the crossing is listed in
-`signoff/pending`. The gain at a fixed frequency falls by 1.38 to 1.46 times
+`signoff/pending`. The gain at a fixed frequency falls by 1.40 to 1.47 times
 from cold to hot, against 1.6 to 2 with the previous tail; the pump's
 temperature share that the drift rows wait for is to be sized to that ratio
 (section 6.5). The bottom plate of each bank capacitor whose switch is off is
@@ -526,27 +526,29 @@ The drift bench (`pllbench/model.py --drift`, bench `drift`, model) simulates
 the ring, pump, presets and filter at -40 °C and at 125 °C at the corner's
 process and supply, calibrates with the counts that the controller would take
 at one end, and finds the lock point, bandwidth and peaking with the blocks at
-the other end. Its four rows belong to the project's configuration. With the
-compensated tail (section 6.1) every lock point stays inside the control
-window and the peaking stays within its limit, so drift_window and
-drift_peaking are met. The bandwidth moves with the ring's gain, which falls
-by 1.6 to 2 times from cold to hot, so drift_bandwidth_low and
-drift_bandwidth_high are not met. The figures below come from the drift bench
-of the sign-off run (model, `signoff run signoff/pll.toml` on a clean clone),
-with the bank's plate holders.
+the other end. Its four rows belong to the project's configuration. The
+figures below come from `signoff sim signoff/pll.toml drift --corner C` on the
+split tail (model, from block simulations of the schematic; the sign-off run's
+figures are in the results table above).
 
 | Corner, VDD | Trimmed cold, run hot | Trimmed hot, run cold | Worst peaking | Window margin |
 |---|---|---|---|---|
-| ss, 0.665 V | 4.72 to 5.87 MHz, codes 6 to 7 | 12.09 to 14.30 MHz, codes 8 to 11 | 0.94 dB | 65.9 mV |
-| ss, 0.735 V | 4.97 to 6.20 MHz, codes 5 to 6 | 11.81 to 14.28 MHz, codes 8 to 10 | 0.93 dB | 129.6 mV |
-| ff, 0.665 V | 4.58 to 5.71 MHz, codes 5 to 6 | 10.55 to 13.44 MHz, codes 8 to 9 | 1.49 dB | 37.1 mV |
-| ff, 0.735 V | 4.62 to 5.83 MHz, codes 5 to 6 | 8.94 to 13.45 MHz, codes 7 to 9 | 1.48 dB | 12.9 mV |
+| ss, 0.665 V | 4.47 to 6.74 MHz, codes 5 to 6 | 9.99 to 11.27 MHz, codes 7 to 9 | 0.77 dB | 30.2 mV |
+| ss, 0.735 V | 5.22 to 6.37 MHz, codes 5 to 6 | 9.94 to 11.06 MHz, codes 7 to 8 | 0.69 dB | 94.8 mV |
+| ff, 0.665 V | 5.27 to 6.21 MHz, codes 5 to 6 | 7.88 to 9.94 MHz, codes 6 to 7 | 1.25 dB | 83.5 mV |
+| ff, 0.735 V | 5.44 to 6.06 MHz, codes 5 to 6 | 7.75 to 10.05 MHz, codes 6 to 7 | 1.22 dB | 66.5 mV |
 
-Four designs of the tail are recorded in the attempts note on the ring's gain
-over temperature. A V-to-I whose slope rises when hot met every drift row,
-but it moved band 0 by 8 to 11% over temperature, stepped past the
-half-window reach at ss and ff, and broke lock_time at ss (2.06 µs) and the
-trim's secant, so it was not drawn. The rows stay in `signoff/pending`.
+Every lock point stays inside the control window and the peaking within its
+limit, so drift_window and drift_peaking are met, and at ff both bandwidth
+rows are met. At ss the bandwidth still moves with the ring's gain, which
+falls by 1.40 times from cold to hot at a fixed frequency (ring bench,
+section 6.1; 1.40 to 1.47 over the corners and crossings), so
+drift_bandwidth_low (4.47 MHz) and drift_bandwidth_high (11.27 MHz) are
+missed at 0.665 V. With the previous tail the ratio was 1.6 to 2 and the rows
+read 4.41 and 13.4 MHz. The remedy planned is a temperature share in the
+pump's current that follows this ratio (design review R4-8 and R4-19), which
+is not built; the rows stay in `signoff/pending`. The attempts note on the
+ring's gain over temperature records the four earlier tails.
 
 ### 6.6 Crossings
 
@@ -650,13 +652,13 @@ printed beside them. The tail's devices are grouped by name in one table at
 the top of the bench, given below, and a device of the tail that the table
 does not name stops the bench.
 
-| Group | Present tail | Filtered tail |
-|---|---|---|
-| slow | NBP*, NBN*, NBS*, NBK, RB, NSW, NTD, NTK | NR*, RR*, NS* |
-| filter | none | RF, NF* |
-| fast | NC1, NCP*, RC, NDIR | NV*, RV |
-| nt | NT | NT |
-| enable | NE* | NE* |
+| Group | Devices |
+|---|---|
+| slow | NR*, RR*, NS* |
+| filter | RF, NF* |
+| fast | NV*, RV |
+| nt | NT |
+| enable | NE* |
 
 The pump source is `.noise` of the pump current with UP and DN both on, with
 the bias and the idle preset, gated by the reset pulse. The PFD, reference
@@ -697,8 +699,8 @@ The noise figures below are generated by `tools/results.py` from the noise bench
 
 The phase noise at the output by source is shown below
 (`doc/img/phase_noise_tt.png`, generated by `tools/plots.py --noise` from the
-noise bench's run folder at tt in the sign-off run of section 6). The estimate
-leaves the ring tail's bias out (design review R4-14), so it is low.
+noise bench's run folder at tt in the sign-off run of section 6). Every device of the
+ten cells is in it, the tail's groups among the sources.
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 
@@ -896,18 +898,15 @@ The ngspice CPU time of each bench run is generated by `tools/results.py` from t
 
 Every row and part not met or not built is listed with its reason in
 `signoff/pending`, which CI prints. The two bandwidth rows trimmed at one
-temperature end are missed because the ring's gain falls by 1.6 to 2 times
-from cold to hot (design review R3-1, four attempts recorded), and the split
-ring tail with the pump's temperature share that is planned for them (R4-8,
-R4-13, R4-15 to R4-19) is not built. With every device counted, the noise
-bench reads 8.60 ps at tt (`signoff sim` of the noise bench at tt on f443779,
-schematic, present tail), of which the tail's reference and mirror give
-7.17 ps and its follower and direct device 4.45 ps, so the jitter row waits for
-the split tail as well. The results tables above still show the run of ec05e15, which
-left the tail's bias out (R4-14). The trim's secant is off by up to 29.5% at ff, N = 8, in band 0 (R3-2). The
-quadrature and flow benches, the band guard after the trim (R4-9), the finer
-lock flag (R4-11) and the override codes (R4-12) are not built. The
-whole-transistor run (`make loop-full`) was stopped by the bench's 80 minute
-limit before it ended, so the model is compared only with the settling run and
-the ten transistor cycles so far. The design review table
-(`doc/design_review.rst`) names the open cases.
+temperature end are missed at ss (4.47 and 11.27 MHz at 0.665 V, drift bench
+on the split tail), because the ring's gain at a fixed frequency falls 1.38 to
+1.46 times from cold to hot; the pump's temperature share that is planned for
+them (design review R4-8 and R4-19) is not built. The ring's slope at the
+-40 °C, 0.665 V crossings lies up to 8.2% off the trim's secant (section 6.1),
+and the secant itself is off the slope at the lock point at ss where 4 GHz
+locks in the top band (R3-2). The quadrature and flow benches, the band guard
+after the trim (R4-9), the finer lock flag (R4-11) and the override codes
+(R4-12) are not built. The whole-transistor run (`make loop-full`) was stopped
+by the bench's 80 minute limit before it ended, so the model is compared only
+with the settling run and the ten transistor cycles so far. The design review
+table (`doc/design_review.rst`) names the open cases.

@@ -68,6 +68,12 @@ when hot, and band 0 at 0.2 V at ff, 125 °C rose to 2.007 GHz, past the
 
 ## Standing
 
-The ring_slope row is met at tt, ss and ff with the drawn tail (attempt 3; the
-ring bench's figures are in the datasheet). The ss, -40 °C crossing stays at
+The drawn tail is attempt 3 with NT at 900 fins and RV at 240 Ω: the model
+bench on attempt 3 locked 4 GHz at ss in band 15 at 0.435 V, 100 mV above
+V_mid, where the release preset lands 15 mV from the lock point and lock_time
+read 1.98 µs. The 6% more slow current and 8% more fast gain put that lock
+point near 0.42 V and band 0 at 0.2 V at ff at 1.83 GHz, with the slope errors
+of attempt 3 within 0.4 points (single band runs as above). The ring_slope row
+is met at tt, ss and ff with the drawn tail (the ring bench's figures are in
+the datasheet). The ss, -40 °C crossing stays at
 -8.9%, listed in `signoff/pending`.

@@ -836,12 +836,14 @@ RAIL_BACKOFF = 0.03         # lock point below the rail before the push, V
 RAIL_RAMP    = 400          # cycles of the push
 
 
-def rail_ring(base, shortfall=None, backoff=None):
-    """Ring held at the pump's rail, scaled to fall shortfall short of N f_ref there or to reach
-    N f_ref backoff below it; returns the ring, its trim code and the rails."""
+def rail_ring(base, shortfall=None, backoff=None, top=None):
+    """Ring held at the pump's rail, or at top below it, scaled to fall shortfall short of N f_ref
+    there or to reach N f_ref backoff below it; returns the ring, its trim code and the rails."""
     target = RAIL_DIVIDE * base.f_ref
     code = rounded_code(round(expected_delta(Ring(base), RAIL_BAND, RAIL_DIVIDE)))[1]
     rails = pump_rails(base, code)
+    if top is not None:
+        rails = (rails[0], min(rails[1], top))
     held = Ring(base, span=rails)
     if backoff is None:
         scale = (1 - shortfall) * target / float(held.frequency(RAIL_BAND, rails[1]))
@@ -926,7 +928,11 @@ async def count_alone_blocks_lock(dut):
     """With UP_MON and DN_MON held low, only the count keeps a loop one FB edge a window short from lock."""
     name = "count_alone_blocks_lock"
     shortfall = 1 / WINDOW
-    ring, code, rails = rail_ring(load("tt"), shortfall=shortfall)
+    base = load("tt")
+
+    # The ring's curve is steep near the rail, and VCTRL still creeps up to it through the late windows, so
+    # the ring is held from the top of the control window on to keep its count constant there.
+    ring, code, rails = rail_ring(base, shortfall=shortfall, top=control_window(base)[1])
     harness = await started(dut, ring)
     harness.monitors_stuck = True
     await set_override(harness, RAIL_BAND, code)
@@ -939,14 +945,19 @@ async def count_alone_blocks_lock(dut):
     verdicts = windows(harness, release, fail)
     # The case holds only if a detector that took one edge short as good would have locked.
     late = [window.count for window in verdicts if window.end > release + LOCK_TIMEOUT // 2]
+    volts = [cycle.vctrl for cycle in harness.trace[release + LOCK_TIMEOUT // 2:fail + 1]]
+    if volts:
+        log.info("%s: VCTRL %.4f to %.4f V over the late windows, ring held from %.4f V", name, min(volts),
+                 max(volts), rails[1])
     run, longest = 0, 0
     for count in late:
         run = run + 1 if count == WINDOW - 1 else 0
         longest = max(longest, run)
+    assert not any(cycle.lock for cycle in harness.trace[release:]), \
+        f"{name}: lock asserted on windows of {[window.count for window in verdicts]}"
     assert late and all(count < WINDOW for count in late) and longest >= LOCK_WINDOWS \
         and not any(window.flagged for window in verdicts), \
         f"{name}: the late windows counted {late}, so the case does not hold the count one short with quiet monitors"
-    assert not any(cycle.lock for cycle in harness.trace[release:]), f"{name}: lock asserted on windows of {late}"
     assert cycles is not None and status.cal_fail and status.cause in (CAUSE_ABOVE_RANGE, CAUSE_NO_LOCK), \
         f"{name}: status {status}"
     log.info("%s: rail %.3f V, windows after the first half of the timeout counted %s, cause %d", name, rails[1],

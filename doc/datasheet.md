@@ -330,8 +330,9 @@ sim signoff/pll.toml tail --corner C`):
 Every ring deck starts at the EN edge from an operating point with EN low.
 The bypass is closed there, so the slow gate starts at ND's value; each deck
 prints its distance from the DC value with EN high (an operating point of
-the same deck with the tail's enable raised), 0.02 to 0.03 mV in the ring,
-tail, model, drift, loop and noise benches.
+the same deck with the tail's enable raised). In the clean-clone sign-off
+run of 8cd40b7 that distance was at most 0.024 mV in every deck of the ring,
+tail, model, drift, mismatch, loop and noise benches.
 
 The ring bench's figures at each corner are given below (schematic,
 `signoff sim signoff/pll.toml ring --corner C` on the drawn tail, nominal
@@ -526,29 +527,30 @@ The drift bench (`pllbench/model.py --drift`, bench `drift`, model) simulates
 the ring, pump, presets and filter at -40 °C and at 125 °C at the corner's
 process and supply, calibrates with the counts that the controller would take
 at one end, and finds the lock point, bandwidth and peaking with the blocks at
-the other end. Its four rows belong to the project's configuration. The
-figures below come from `signoff sim signoff/pll.toml drift --corner C` on the
-split tail (model, from block simulations of the schematic; the sign-off run's
-figures are in the results table above).
+the other end, for every N. Its four rows belong to the project's
+configuration. The table below is read from the drift folders of the
+clean-clone sign-off run of 8cd40b7 (model, from block simulations of the
+schematic).
 
 | Corner, VDD | Trimmed cold, run hot | Trimmed hot, run cold | Worst peaking | Window margin |
 |---|---|---|---|---|
-| ss, 0.665 V | 4.47 to 6.74 MHz, codes 5 to 6 | 9.99 to 11.27 MHz, codes 7 to 9 | 0.77 dB | 30.2 mV |
-| ss, 0.735 V | 5.22 to 6.37 MHz, codes 5 to 6 | 9.94 to 11.06 MHz, codes 7 to 8 | 0.69 dB | 94.8 mV |
-| ff, 0.665 V | 5.27 to 6.21 MHz, codes 5 to 6 | 7.88 to 9.94 MHz, codes 6 to 7 | 1.25 dB | 83.5 mV |
-| ff, 0.735 V | 5.44 to 6.06 MHz, codes 5 to 6 | 7.75 to 10.05 MHz, codes 6 to 7 | 1.22 dB | 66.5 mV |
+| ss, 0.665 V | 4.68 to 6.30 MHz, codes 5 to 6 | 9.80 to 11.50 MHz, codes 7 to 9 | 0.75 dB | 46.2 mV |
+| ss, 0.735 V | 5.44 to 6.59 MHz, codes 5 to 6 | 9.11 to 11.27 MHz, codes 6 to 8 | 0.68 dB | 111.0 mV |
+| ff, 0.665 V | 5.50 to 6.37 MHz, codes 5 to 6 | 7.49 to 9.91 MHz, codes 6 to 7 | 1.21 dB | 69.4 mV |
+| ff, 0.735 V | 5.12 to 6.05 MHz, codes 5 to 6 | 7.11 to 10.06 MHz, codes 6 to 7 | 1.28 dB | 50.7 mV |
 
 Every lock point stays inside the control window and the peaking within its
-limit, so drift_window and drift_peaking are met, and at ff both bandwidth
-rows are met. At ss the bandwidth still moves with the ring's gain, which
-falls by 1.40 times from cold to hot at a fixed frequency (ring bench,
-section 6.1; 1.40 to 1.47 over the corners and crossings), so
-drift_bandwidth_low (4.47 MHz) and drift_bandwidth_high (11.27 MHz) are
-missed at 0.665 V. With the previous tail the ratio was 1.6 to 2 and the rows
-read 4.41 and 13.4 MHz. The remedy planned is a temperature share in the
-pump's current that follows this ratio (design review R4-8 and R4-19), which
-is not built; the rows stay in `signoff/pending`. The attempts note on the
-ring's gain over temperature records the four earlier tails.
+limit, so drift_window and drift_peaking are met. The bandwidth still moves
+with the ring's gain, which falls by 1.40 to 1.47 times from cold to hot at a
+fixed frequency (ring bench, section 6.1, over the corners and crossings).
+drift_bandwidth_low is missed at ss, 0.665 V (4.68 MHz, N = 16, band 15) and
+at ff, 0.735 V (5.12 MHz), and drift_bandwidth_high at ss at both supplies
+(11.50 MHz at 0.665 V, N = 16). Only ff at 0.665 V meets both. With the
+previous tail the gain ratio was 1.6 to 2 and the rows read 4.40 and
+13.4 MHz. The remedy planned is a temperature share in the pump's current
+that follows this ratio (design review R4-8 and R4-19), which is not built,
+so the rows stay in `signoff/pending`. The attempts note on the ring's gain
+over temperature records the four earlier tails.
 
 ### 6.6 Crossings
 

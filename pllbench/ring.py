@@ -35,6 +35,7 @@ CLOCK_LOAD     = "1f"       # counter clock input, or its dummy on the other pha
 EN_START       = 50e-12
 EN_EDGE        = 20e-12
 CTRL_EDGE      = 20e-12
+WAVES          = ("v(CK0)", "v(CK90)", "i(Vring)", "v(PH0)", "v(VGM)")
 
 # Each run is sized from the slowest band frequencies expected at a process over
 # its supply, temperature and wire crossings. A run whose windows hold too few
@@ -337,7 +338,7 @@ def control_source(segments):
     return " ".join(terms)
 
 
-def deck(name, band, segments, stop, step, vdd, leakage=False, operating_point=False):
+def deck(name, band, segments, stop, step, vdd, leakage=False, operating_point=False, signals=WAVES):
     """The ring deck; with operating_point, the same circuit with the tail's enable held high and an op alone.
 
     The operating point raises the tail's enable alone. With the ring enabled
@@ -410,7 +411,7 @@ def deck(name, band, segments, stop, step, vdd, leakage=False, operating_point=F
     lines += [
         f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}",
         *spice.slow_gate_start(SLOW_GATE),
-        f"wrdata {name}.dat v(CK0) v(CK90) i(Vring) v(PH0) v(VGM)",
+        f"wrdata {name}.dat {' '.join(signals)}",
         ".endc",
     ]
     return "\n".join(lines)

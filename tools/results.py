@@ -29,6 +29,7 @@ SOURCES = {
     "logic": "controller RTL in Icarus, around the model",
     "noise": "estimate from the schematic's impulse sensitivity and .noise (BSIM-CMG default noise), shaped by the model",
     "mismatch": "model, from block simulations of the schematic with fixed-seed threshold offsets",
+    "quad": "schematic, ring and buffer bench with fixed-seed threshold offsets",
 }
 
 

@@ -101,7 +101,7 @@ into `build/venv` by the Makefile.
 | Command | Does |
 |---|---|
 | `make netlist` | netlists the leaf cells from `sch/` into `build/netlist/`, with wire loads |
-| `make ring`, `tail`, `counter`, `pump`, `preset`, `model`, `drift`, `mismatch`, `noise`, `logic` | one bench at one corner (`CORNER=tt` by default) |
+| `make ring`, `tail`, `counter`, `pump`, `preset`, `model`, `drift`, `mismatch`, `quad`, `noise`, `logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make loop` | the transistor loop at one corner, with its summary |
 | `make loop-full` | the loop with every block on transistors for 500 ns, about 80 CPU minutes |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |

@@ -7,7 +7,7 @@ CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_tail pll_vc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop loop-full ring tail counter pump preset model drift logic noise mismatch quad crossings model-cases test signoff clean
+.PHONY: all venv netlist loop loop-full ring tail counter pump preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases test signoff clean
 
 all: netlist
 
@@ -49,6 +49,17 @@ crossings: netlist
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=0.665 --out build/signoff/crossings/ff_hot_low
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/crossings/ss_passives_low
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/crossings/ff_passives_high
+
+# Threshold-offset sweeps over more seeds than the benches' own; the seeds are
+# a range or a list (PLL_SEEDS), and each bench keeps its time limit
+MISMATCH_SEEDS ?= 1-96
+QUAD_SEEDS     ?= 1-64
+
+mismatch-seeds: netlist
+	-PLL_SEEDS=$(MISMATCH_SEEDS) signoff sim signoff/pll.toml mismatch --corner $(CORNER) --out build/signoff/mismatch_seeds_$(CORNER)
+
+quad-seeds: netlist
+	-PLL_SEEDS=$(QUAD_SEEDS) signoff sim signoff/pll.toml quad --corner tt --out build/signoff/quad_seeds
 
 # Model parameter sets of the logic bench, from the model bench at tt, ss and ff;
 # the sets are taken whether or not the bench's rows are met

@@ -51,6 +51,26 @@ def check_seeds(seeds, least=LEAST_SEEDS):
     return seeds
 
 
+def seeds_from(text):
+    """Seeds written as a range (1-96) or a list (3,5,8), for the make targets' longer sweeps."""
+    text = (text or "").strip()
+    match = re.fullmatch(r"(\d+)-(\d+)", text)
+    if match:
+        first, last = int(match.group(1)), int(match.group(2))
+        if last < first:
+            raise MismatchError(f"seed range {text!r} runs backwards")
+        return list(range(first, last + 1))
+    if re.fullmatch(r"\d+(,\d+)*", text):
+        return [int(word) for word in text.split(",")]
+    raise MismatchError(f"seeds {text!r} are neither a range like 1-96 nor a list like 3,5,8")
+
+
+def bench_seeds(default, variable="PLL_SEEDS"):
+    """The bench's own seeds, or those of the environment's PLL_SEEDS for a longer sweep."""
+    text = os.environ.get(variable)
+    return check_seeds(default if text is None else seeds_from(text))
+
+
 def is_transistor(words):
     return len(words) > 5 and words[0][:1].lower() == "n" and re.fullmatch(r"[np]mos_\w+", words[5].lower()) is not None
 
@@ -334,7 +354,7 @@ def loop_line(parameters, cases):
 
 
 def main():
-    seeds = check_seeds(SEEDS)
+    seeds = bench_seeds(SEEDS)
     folder = spice.work_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     _, netlist_file = spice.environment_files()

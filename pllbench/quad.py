@@ -331,7 +331,7 @@ def arguments(argv):
 
 def main(argv=None):
     cells = arguments(argv)
-    seeds = mismatch.check_seeds(SEEDS)
+    seeds = mismatch.bench_seeds(SEEDS)
     vdd = spice.corner_parameter("vdd")
     folder = spice.work_folder()
     speed = ring.PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 1.0)

@@ -250,3 +250,29 @@ def test_worst_sample_fails_on_missing_or_garbled_figures():
         mismatch.worst_samples({1: figures(float("nan"), 9.0, 0.8, 90.0)})
     with pytest.raises(MeasureError):
         mismatch.worst_samples({1: None})
+
+
+# ------------------------------------------------------------------------------
+# Seeds of the longer sweeps
+# ------------------------------------------------------------------------------
+
+def test_seeds_from_range_and_list():
+    assert mismatch.seeds_from("1-96") == list(range(1, 97))
+    assert mismatch.seeds_from("3,5,8") == [3, 5, 8]
+    assert mismatch.seeds_from("7-7") == [7]
+
+
+@pytest.mark.parametrize("text", ["", "96-1", "1..96", "a-b", "1,,2", "-3", None])
+def test_seeds_from_garbled(text):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeds_from(text)
+
+
+def test_bench_seeds_default_and_environment(monkeypatch):
+    monkeypatch.delenv("PLL_SEEDS", raising=False)
+    assert mismatch.bench_seeds(tuple(range(1, 33))) == list(range(1, 33))
+    monkeypatch.setenv("PLL_SEEDS", "101-196")
+    assert mismatch.bench_seeds(tuple(range(1, 33))) == list(range(101, 197))
+    monkeypatch.setenv("PLL_SEEDS", "1-5")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.bench_seeds(tuple(range(1, 33)))

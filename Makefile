@@ -50,16 +50,16 @@ crossings: netlist
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/signoff/crossings/ss_passives_low
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/signoff/crossings/ff_passives_high
 
-# Threshold-offset sweeps over more seeds than the benches' own; the seeds are
-# a range or a list (PLL_SEEDS), and each bench keeps its time limit
-MISMATCH_SEEDS ?= 1-96
-QUAD_SEEDS     ?= 1-64
+# Threshold-offset sweeps over more seeds than the benches' own, in sets that
+# each fit the bench's time limit; a set is a range or a list (PLL_SEEDS)
+MISMATCH_SEED_SETS ?= 33-64 65-96
+QUAD_SEED_SETS     ?= 25-48 49-72 73-96
 
 mismatch-seeds: netlist
-	-PLL_SEEDS=$(MISMATCH_SEEDS) signoff sim signoff/pll.toml mismatch --corner $(CORNER) --out build/signoff/mismatch_seeds_$(CORNER)
+	-for set in $(MISMATCH_SEED_SETS); do PLL_SEEDS=$$set signoff sim signoff/pll.toml mismatch --corner $(CORNER) --out build/signoff/mismatch_seeds_$(CORNER)_$$set; done
 
 quad-seeds: netlist
-	-PLL_SEEDS=$(QUAD_SEEDS) signoff sim signoff/pll.toml quad --corner tt --out build/signoff/quad_seeds
+	-for set in $(QUAD_SEED_SETS); do PLL_SEEDS=$$set signoff sim signoff/pll.toml quad --corner tt --out build/signoff/quad_seeds_$$set; done
 
 # Model parameter sets of the logic bench, from the model bench at tt, ss and ff;
 # the sets are taken whether or not the bench's rows are met

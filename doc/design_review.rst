@@ -240,7 +240,7 @@ The table lists each failing case with its severity and fix.
      - The noise bench left 90 devices out as band switches, among them the tail's reference, follower and mirror, so it printed 1.69 ps where the tail's bias alone gives about 8.7 ps.
      - high
      - Count every device of every cell that the bench names; bound anything left out from its own sensitivity and fail when the bounds pass a tenth of the total.
-     - Noise bench: every transistor and resistor of its ten cells counted in one source or left out with a printed bound, the tail through .noise with VGM held and the ring's measured frequency change per amp of VGM, and the bench fails when the bounds pass a tenth of the jitter power; pytest of the groups, the ledger's fail path and a resistor-biased diode mirrored 1:50. With the split tail row jitter reads 2.20 ps at tt (sign-off run of 8cd40b7).
+     - Noise bench: every transistor and resistor of its ten cells counted in one source or left out with a printed bound, the tail through .noise with VGM held and the ring's measured frequency change per amp of VGM, and the bench fails when the bounds pass a tenth of the jitter power; pytest of the groups, the ledger's fail path and a resistor-biased diode mirrored 1:50. With the split tail row jitter reads 2.20 ps at tt (sign-off run of cbfec59).
    * - R4-15
      - A fast path that is a plain lvt device on VCTRL bends the tuning curve (-28% to +21% against the secant at tt, band 13) and cuts the lower half-window reach below the band step.
      - high
@@ -250,7 +250,7 @@ The table lists each failing case with its severity and fix.
      - A 100 kHz filter on the tail's slow part built of 1 MΩ and 1.6 pF puts 12.9 nV/√Hz on the tail's gate at 1 MHz, about 5.2 ps locked.
      - high
      - At 100 kHz, R at most 30 kΩ and C at least 53 pF, returned to VSS.
-     - Built: RF 25 kΩ and CF 100 pF returned to VSS, 64 kHz; the noise bench prints the slow gate's noise at 1 and 6 MHz (1.46 and 0.24 nV/√Hz at tt, sign-off run of 8cd40b7).
+     - Built: RF 25 kΩ and CF 100 pF returned to VSS, 64 kHz; the noise bench prints the slow gate's noise at 1 and 6 MHz (1.46 and 0.24 nV/√Hz at tt, sign-off run of cbfec59).
    * - R4-17
      - With the slow part's filter uncharged the ring does not start, and the filter charges with a time constant of 1.6 to 2.3 µs.
      - high

@@ -30,6 +30,8 @@ SOURCES = {
     "noise": "estimate from the schematic's impulse sensitivity and .noise (BSIM-CMG default noise), shaped by the model",
     "mismatch": "model, from block simulations of the schematic with fixed-seed threshold offsets",
     "quad": "schematic, ring and buffer bench with fixed-seed threshold offsets",
+    "tail": "schematic, tail bench (DC and AC with VGM held, start from a supply ramp)",
+    "flow": "controller through the ORFS asap7 flow, routed, timed at the slow and fast Liberty",
 }
 
 

@@ -7,7 +7,7 @@ CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_tail pll_vc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop loop-full ring tail counter pump preset model drift logic noise mismatch crossings model-cases test signoff clean
+.PHONY: all venv netlist loop loop-full ring tail counter pump preset model drift logic noise mismatch crossings model-cases flow flow-png test signoff clean
 
 all: netlist
 
@@ -56,6 +56,14 @@ model-cases: netlist
 	signoff sim signoff/pll.toml model --corner tt,ss,ff --out build/signoff/model_cases || true
 	$(PYTHON) tools/model_cases.py build/signoff/model_cases tests/cases
 
+# Controller through the stock ORFS flow, timed at slow and fast Liberty, and
+# the routed layout drawn from its GDS
+flow: venv
+	$(PYTHON) -m pllbench.flow
+
+flow-png:
+	$$PYTHON_EXE tools/layout_png.py
+
 # Tests and sign-off
 test: netlist
 	$(PYTHON) -m pytest -q tests
@@ -65,4 +73,4 @@ signoff: netlist
 	signoff run signoff/pll.toml
 
 clean:
-	rm -rf build/netlist build/signoff build/bench
+	rm -rf build/netlist build/signoff build/bench build/flow build/work/flow

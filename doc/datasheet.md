@@ -904,9 +904,9 @@ on the split tail), because the ring's gain at a fixed frequency falls 1.40 to
 them (design review R4-8 and R4-19) is not built. The ring's slope at the
 -40 °C, 0.665 V crossings lies up to 8.2% off the trim's secant (section 6.1),
 and the secant itself is off the slope at the lock point at ss where 4 GHz
-locks in the top band (R3-2). The quadrature and flow benches, the band guard
-after the trim (R4-9), the finer lock flag (R4-11) and the override codes
-(R4-12) are not built. The whole-transistor run (`make loop-full`) was stopped
+locks in the top band (R3-2). The quadrature bench, the band guard after the
+trim (R4-9), the finer lock flag (R4-11) and the override codes (R4-12) are not
+built. The whole-transistor run (`make loop-full`) was stopped
 by the bench's 80 minute limit before it ended, so the model is compared only
 with the settling run and the ten transistor cycles so far. The design review
 table (`doc/design_review.rst`) names the open cases.

@@ -65,7 +65,9 @@ counted by a 12-bit Gray counter in its own domain, whose reset release is
 synchronised to FB. The Gray count and the buffered UP and DN monitors are
 sampled on the falling REF edge through two flip-flops, because in lock the FB
 edges sit near the rising edge. A count over a window is the difference of two
-samples.
+samples. The controller's layout through the stock ORFS flow, its constraints
+and its routed timing at the slow and fast Liberty are given in the flow note
+(`doc/flow.md`).
 
 ### 4.1 Sequence
 

@@ -33,7 +33,7 @@ The settings that differ from the platform's defaults are given below.
 | CORNER | WC | synthesis maps on the slow Liberty, where the platform default is the fast one |
 | CORNERS | slow fast | repair sees both corners (SLOW_LIB_FILES from WC_NLDM_LIB_FILES, FAST_LIB_FILES from BC_NLDM_LIB_FILES) |
 | ADDER_MAP_FILE | empty | the platform's half-adder map made the FB count a ripple of about 700 ps at the slow corner against 500 ps |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40 %, 1, 2 µm | square core with room for the pads of the padding below |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40 %, 1, 2 µm | square core, 40% filled before the padding below |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 | easier pin access, so the detailed router clears its violations in fewer passes |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | port budgets follow the built tree: the SDC is read again with `clock_tree_built` set, then timing is repaired and the cells legalised |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20 ps, 20 ps | the flow repairs with both corners in one session, the bench times one at a time |
@@ -91,9 +91,10 @@ power budget of the architecture (section 5).
 ## 5. Results
 
 The figures below come from `signoff sim signoff/pll.toml flow --corner tt
---out build/signoff/flow` on the committed configuration. They are from the
-routed layout with OpenRCX parasitics and the kit's Liberty, not from the
-schematic or the model.
+--out build/signoff/flow` on commit 0c1e8aa, whose flow files are the ones
+described here. An earlier run with the same settings gave the same figures.
+They are from the routed layout with OpenRCX parasitics and the kit's Liberty,
+not from the schematic or the model.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
@@ -109,8 +110,8 @@ The corner-free figures of the same run are given below.
 | Route violations | 0 (row ≤ 0, met) |
 | Cells, cell area | 2930, 376.79 µm² |
 | Power at 250 MHz, typical | 0.168 mW, against 0.3 mW |
-| Wall time, flow / bench | 265 s / 275 s |
-| CPU time of the bench | 420 s, against the architecture's 10 minutes |
+| Wall time, flow / bench | 264 s / 276 s |
+| CPU time of the bench | 426 s, against the architecture's 10 minutes |
 
 The worst setup path is the FB count's carry into its top bit at the slow
 corner, with 14.5 ps left of the 500 ps period after the derate.
@@ -118,13 +119,17 @@ corner, with 14.5 ps left of the 500 ps period after the derate.
 ## 6. Planted fault
 
 The fault `tests/faults/flow_derate_left_out.patch` comments out the SDC's two
-derate lines. Applied to a copy of the project and run with the same command,
-it gave derate_pct = 0 and failed the timing_derate row, while the other flow
-rows were still met. Its figures are given below.
+derate lines. It was applied to a copy of the project with `patch -p1` and run
+there with the same command. The flow then timed the routed design with no
+derate, so the timing_derate row failed and `signoff sim` exited with 1. The
+other flow rows were still met, as given below.
 
-| Figure | Value |
+| Figure | With the fault |
 |---|---|
-| derate_pct | 0.00 |
+| derate_pct | 0 (row ≥ 5, missed) |
+| setup_slack_ns, hold_slack_ns | 0.0397, 0.0201 |
+| unconstrained_endpoints, route_violations | 0, 0 |
+| CPU time of the bench | 545 s |
 
 ## 7. Not covered
 

@@ -27,9 +27,9 @@ set core_outputs [get_ports {en_bias en_vco en_pump en_preset sel_lo sel_hi dac_
 
 create_clock -name REF -period $ref_period [get_ports ref_clk]
 
-# FB is the ring over N. Its fastest is the ring's top at ff (about 9.3 GHz,
-# band 15 with VCTRL at VDD) over N = 8, a period of 865 ps, so 500 ps leaves
-# a margin above anything the ring can reach.
+# FB is the ring over N. Its fastest is the ring's top at ff (9.6 GHz, band 0
+# with VCTRL at the pump's upper rail, model bench) over N = 8, a period of
+# 833 ps, so 500 ps leaves a margin above anything the ring can reach.
 create_clock -name FB -period $fb_period [get_ports fb]
 
 set_clock_uncertainty -setup 20 [all_clocks]

@@ -55,7 +55,7 @@ before it.
 | Item | Ports or clocks | Constraint |
 |---|---|---|
 | REF | `ref_clk` | 4000 |
-| FB | `fb` | 500, against 865 for the ring's top at ff (about 9.3 GHz, band 15, VCTRL at VDD) over N = 8 |
+| FB | `fb` | 500, against 833 for the ring's top at ff (9.6 GHz, band 0, VCTRL at the pump's upper rail) over N = 8 |
 | Uncertainty | both clocks | 20 setup, 10 hold |
 | Register bus inputs | `reg_write`, `reg_addr`, `reg_wdata` | input delay 1200 max, 0 min, on REF |
 | Register bus output | `reg_rdata` | output delay 1200 max, 0 min, on REF, load 2 |

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -130,16 +131,26 @@ def test_the_largest_entries_come_first_in_either_order_of_entry():
 # A noisy bias behind a mirror
 # ------------------------------------------------------------------------------
 
-def mirror_spectra():
+def mirror_raw(folder):
+    """Runs the mirror deck in folder; a missing ngspice or a failed run fails the test."""
+    deck = folder / "tail_mirror.sp"
+    deck.write_text((CASES / "tail_mirror.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    raw = folder / "tail_mirror_noise.raw"
+    assert done.returncode == 0 and raw.is_file(), f"ngspice on tail_mirror.sp failed:\n{done.stdout[-2000:]}"
+    return raw
+
+
+def mirror_spectra(folder):
     cells = netlists.subcircuits((CASES / "tail_mirror.sp").read_text())
     names = {rawfile.device_key("xtail", name): name for name in netlists.device_terminals(cells, "toy_tail")}
-    _, vectors, table = rawfile.read_raw(CASES / "tail_mirror_noise.raw")
+    _, vectors, table = rawfile.read_raw(mirror_raw(folder))
     spectra = rawfile.device_spectra(vectors, table, names)
     return table[:, 0], {names[key]: density for key, density in spectra.items()}
 
 
-def test_the_bias_behind_a_1_to_50_mirror_is_the_dominant_source():
-    frequency, spectra = mirror_spectra()
+def test_the_bias_behind_a_1_to_50_mirror_is_the_dominant_source(tmp_path):
+    frequency, spectra = mirror_spectra(tmp_path)
     groups = accounting.grouped(list(spectra), {"bias": ("RB", "MD"), "output": ("MT",)}, "toy_tail")
     at = np.array([1e6])
     shares = {}
@@ -152,8 +163,8 @@ def test_the_bias_behind_a_1_to_50_mirror_is_the_dominant_source():
     assert shares["output"] / total < 0.05
 
 
-def test_the_mirror_carries_the_bias_resistor_with_its_gain():
-    frequency, spectra = mirror_spectra()
+def test_the_mirror_carries_the_bias_resistor_with_its_gain(tmp_path):
+    frequency, spectra = mirror_spectra(tmp_path)
     thermal = 4 * 1.380649e-23 * 300.15 / 20e3
     gain = spectra["RB"][0][np.argmin(np.abs(frequency - 1e6))] / thermal
     # 50 squared less what the diode's own conductance takes from the resistor's current
@@ -162,16 +173,16 @@ def test_the_mirror_carries_the_bias_resistor_with_its_gain():
     assert spectra["MD"][1][0] > 0.5 * spectra["MD"][0][0]
 
 
-def test_a_missing_device_in_the_noise_table_raises():
-    _, vectors, table = rawfile.read_raw(CASES / "tail_mirror_noise.raw")
+def test_a_missing_device_in_the_noise_table_raises(tmp_path):
+    _, vectors, table = rawfile.read_raw(mirror_raw(tmp_path))
     with pytest.raises(Exception, match="m.xtail.mx"):
         rawfile.device_spectra(vectors, table, ["m.xtail.md", "m.xtail.mx"])
     with pytest.raises(Exception, match="make up"):
         rawfile.device_spectra(vectors, table, ["m.xtail.md", "m.xtail.mt"])
 
 
-def test_fm_of_the_mirror_has_its_known_jitter_scale():
-    frequency, spectra = mirror_spectra()
+def test_fm_of_the_mirror_has_its_known_jitter_scale(tmp_path):
+    frequency, spectra = mirror_spectra(tmp_path)
     total = sum(density for density, _ in spectra.values())
     level = float(np.interp(1e6, frequency, total))
     assert impulse.fm_phase_noise([1e6], [level], 1e12)[0] == pytest.approx(1e24 * level / 2e12, rel=1e-12)

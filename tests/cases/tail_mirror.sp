@@ -1,4 +1,4 @@
-* tail_mirror: a resistor-biased diode mirrored 1:50 into VGM, raw file written by tools/noise_cases.py
+* tail_mirror: a resistor-biased diode mirrored 1:50 into VGM, raw file written by the test that runs it
 * The models are ngspice's own level 1, so the deck runs without the PDK.
 
 .model nbias nmos level=1 vto=0.3 kp=200u lambda=0.05 kf=1e-25 af=1

@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 
 PYTHON   := build/venv/bin/python
-CELLS    := pll_bias pll_refbuf pll_pfd pll_cp pll_lf pll_preset pll_tail pll_vco pll_buf pll_div
+CELLS    := pll_bias pll_refbuf pll_pfd pll_flag pll_cp pll_lf pll_preset pll_tail pll_vco pll_buf pll_div
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop loop-full ring tail counter pump preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases flow flow-png test signoff clean
+.PHONY: all venv netlist loop loop-full ring tail counter pump flag preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases flow flow-png test signoff clean
 
 all: netlist
 
@@ -26,7 +26,7 @@ build/netlist/%.spice: sch/%.sch tools/netlist.py $(wildcard sch/sym/*.sym) $(wi
 	$(PYTHON) tools/netlist.py $< $@
 
 # Benches at one corner
-ring tail counter pump preset model drift logic noise mismatch quad: netlist
+ring tail counter pump flag preset model drift logic noise mismatch quad: netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
 
 # Main job: the transistor loop at one corner, with the nominal wire loads

@@ -45,7 +45,7 @@ MAX_STEP     = 2e-12
 STANDIN_STEP = 3e-12        # stand-in ring: 0.3 ps from the 2 ps run over the step, 4 ps loses the step at ff
 EDGE_TIME    = 25e-12       # reference source edges
 PHASE_LOAD   = 20e-15       # external load on each clock output
-MONITOR_LOAD = 1e-15        # controller input on UP_MON and DN_MON
+FLAG_LOAD    = 1e-15        # controller input on PHASE_FLAG
 SETTLE_TIME  = 2e-9         # ring start before a count
 COUNT_TIME   = 4e-9         # ring edges counted after it
 START_LIMIT  = 10e-12       # phase error at a loop run's first REF edge
@@ -228,12 +228,11 @@ def core_deck(codes, reference, vctrl, filter_node, stop, pump_on=False, max_ste
         reference,
         "xcore vdd 0 ref en_bias en_vco en_pump en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg hold 0"
         " b0 b1 b2 b3 t0 t1 t2 t3 t4"
-        " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb up_mon dn_mon pll_core",
+        " n0 n1 n2 n3 n4 clk0 clk90 clk180 clk270 fb phase_flag pll_core",
     ]
     for phase in ("clk0", "clk90", "clk180", "clk270"):
         lines.append(f"Cload_{phase} {phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}")
-    for net in ("up_mon", "dn_mon"):
-        lines.append(f"Cload_{net} {net} 0 {{{MONITOR_LOAD}*cap_scale}}")
+    lines.append(f"Cload_phase_flag phase_flag 0 {{{FLAG_LOAD}*cap_scale}}")
     lines.append(SHUNT)
     lines.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlf.{filter_node})={vctrl:.6f}")
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.3e}")
@@ -468,8 +467,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
         "xrefbuf  vdd 0 ref ref_sq pll_refbuf",
         "xpfd     vdd 0 ref_sq fb en_pump up upb dn dnb pll_pfd",
         "xcp      vdd 0 up upb dn dnb en_pump t0 t1 t2 t3 t4 ibn_cp vctrl pll_cp",
-        "xmon_up  vdd 0 up up_mon pll_refbuf",
-        "xmon_dn  vdd 0 dn dn_mon pll_refbuf",
+        "xflag    vdd 0 ref_sq fb up dn phase_flag pll_flag",
         "xlf      vctrl 0 pll_lf",
         "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg vctrl pll_preset",
         f"xosc     vdd 0 en_vco vctrl fb phase beh_ring_counter f0={fit['f0']:.9e} k1={fit['k1']:.6e}"
@@ -477,8 +475,7 @@ def settling_loop(codes, fit, vctrl, node, folder):
     ]
     for net in ("ref_sq", "fb", "up", "upb", "dn", "dnb", "vctrl", "ibn_cp", "ibn_pre"):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
-    for net in ("up_mon", "dn_mon"):
-        lines.append(f"Cload_{net} {net} 0 {{{MONITOR_LOAD}*cap_scale + 0.15f*wire_scale}}")
+    lines.append(f"Cload_phase_flag phase_flag 0 {{{FLAG_LOAD}*cap_scale + 0.15f*wire_scale}}")
     lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f} v(phase)={phase:.6f}",
               f".tran 1p {RUN_TIME:.4e} 0 {STANDIN_STEP:.3e}"]
     signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)", f"v(xlf.{node})"]

@@ -161,13 +161,12 @@ def pfd_deck(cells, vdd, code, vctrl, edges, high_for):
              edge_source("ref", "ref_src", vdd, edges, high_for), edge_source("fb", "fb_src", vdd, edges, high_for),
              "Xrd vdd 0 ref_src ref_drv bench_drive", "Xfd vdd 0 fb_src fb_drv bench_drive",
              instance(cells, "pll_refbuf", "xfbbuf", {"VDD": "vdd", "VSS": "0", "IN": "fb_drv", "OUT": "fb"}), "",
-             "* reference buffer, PFD, pump and monitors", refbuf_line, pfd_line,
+             "* reference buffer, PFD, pump and phase flag", refbuf_line, pfd_line,
              *pump_lines(cells, code, vdd, ("up", "upb"), ("dn", "dnb")),
              f"Vctrl vctrl 0 {vctrl:.6f}",
-             instance(cells, "pll_refbuf", "xmon_up", {"VDD": "vdd", "VSS": "0", "IN": "up", "OUT": "up_mon"}),
-             instance(cells, "pll_refbuf", "xmon_dn", {"VDD": "vdd", "VSS": "0", "IN": "dn", "OUT": "dn_mon"}),
-             "Cmon_up up_mon 0 {1f*cap_scale + 0.15f*wire_scale}",
-             "Cmon_dn dn_mon 0 {1f*cap_scale + 0.15f*wire_scale}", "",
+             instance(cells, "pll_flag", "xflag", {"VDD": "vdd", "VSS": "0", "REF": "ref_sq", "FB": "fb", "UP": "up",
+                                                   "DN": "dn", "FLAG": "flag"}),
+             "Cflag flag 0 {1f*cap_scale + 0.15f*wire_scale}", "",
              *wire_loads(["ref_drv", "fb_drv", "fb", "ref_sq", "en", "up", "upb", "dn", "dnb", "vctrl"]),
              spice.OPTIONS, f".tran {EDGE_STEP / 4:.4e} {edges[-1] + 2 * high_for:.4e} 0 {EDGE_STEP:.4e}"]
     return "\n".join(lines), refbuf_nets, pfd_nets

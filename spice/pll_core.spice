@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------
 * Codes and enables are ports, driven by the controller. The four phases are
 * buffered alike. CLK0 clocks the counter, and the three other phases carry a
-* dummy of the counter's clock input so that all four see the same load. UP and
-* DN leave buffered for the controller's phase check on the falling REF edge.
+* dummy of the counter's clock input so that all four see the same load. The
+* phase flag beside the PFD sees the same REF and FB and raises PHASE_FLAG for
+* a reference cycle whose UP or DN pulse outlasts its fixed delay.
 * The release DAC code (D0 to D4, DNEG) sets the preset between the trim levels,
 * and HOLD keeps the counter loaded through the release. BYP shorts the
 * resistor of the ring tail's slow filter while EN_VCO is low and through the
@@ -26,7 +27,7 @@ Cwire_third  third  VSS {0.15f*wire_scale}
 .subckt pll_core VDD VSS REF EN_BIAS EN_VCO EN_PUMP EN_PRESET SEL_LO SEL_HI
 + D0 D1 D2 D3 D4 DNEG HOLD BYP
 + B0 B1 B2 B3 T0 T1 T2 T3 T4 N0 N1 N2 N3 N4
-+ CLK0 CLK90 CLK180 CLK270 FB UP_MON DN_MON
++ CLK0 CLK90 CLK180 CLK270 FB PHASE_FLAG
 
 * bias and reference
 xbias    VDD VSS EN_BIAS ibn_cp ibn_pre                         pll_bias
@@ -46,9 +47,8 @@ xbuf90   VDD VSS ph90  CLK90                                    pll_buf
 xbuf180  VDD VSS ph180 CLK180                                   pll_buf
 xbuf270  VDD VSS ph270 CLK270                                   pll_buf
 
-* phase check monitors
-xmon_up  VDD VSS up    UP_MON                                   pll_refbuf
-xmon_dn  VDD VSS dn    DN_MON                                   pll_refbuf
+* phase flag
+xflag    VDD VSS ref_sq FB up dn PHASE_FLAG                     pll_flag
 
 * feedback counter
 xdiv     VDD VSS CLK0 HOLD N0 N1 N2 N3 N4 FB                    pll_div
@@ -79,6 +79,5 @@ Cwire_clk0   CLK0   VSS {0.15f*wire_scale}
 Cwire_clk90  CLK90  VSS {0.15f*wire_scale}
 Cwire_clk180 CLK180 VSS {0.15f*wire_scale}
 Cwire_clk270 CLK270 VSS {0.15f*wire_scale}
-Cwire_up_mon UP_MON VSS {0.15f*wire_scale}
-Cwire_dn_mon DN_MON VSS {0.15f*wire_scale}
+Cwire_flag   PHASE_FLAG VSS {0.15f*wire_scale}
 .ends pll_core

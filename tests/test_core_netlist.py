@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_preset", "pll_tail", "pll_vco", "pll_buf", "pll_div"]
+CELLS = ["pll_bias", "pll_refbuf", "pll_pfd", "pll_flag", "pll_cp", "pll_lf", "pll_preset", "pll_tail", "pll_vco", "pll_buf", "pll_div"]
 KIT_MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("lvt", "rvt", "slvt")}
 RESISTORS_IN = {"pll_lf", "pll_preset", "pll_bias", "pll_cp", "pll_tail"}
 CAPACITORS_IN = {"pll_lf", "pll_tail", "pll_vco"}

@@ -10,6 +10,8 @@ set bus_input_max   1200
 set bus_output_max  1200
 set core_input_max  1000
 set core_output_max 1000
+set flag_input_max  800
+set flag_input_min  100
 set port_min        0
 set bus_load        2
 set core_load       4
@@ -17,7 +19,8 @@ set port_driver     BUFx2_ASAP7_75t_R
 
 set bus_inputs   [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
 set bus_outputs  [get_ports {reg_rdata[*]}]
-set core_inputs  [get_ports {rst_n up_mon dn_mon}]
+set core_inputs  [get_ports {rst_n}]
+set flag_input   [get_ports {phase_flag}]
 set core_outputs [get_ports {en_bias en_vco en_pump en_preset sel_lo sel_hi dac_mag[*] dac_neg
                              hold tail_bypass band[*] trim[*] ndiv[*] lock cal_done cal_fail}]
 
@@ -65,6 +68,12 @@ set_input_delay  {*}$outside -max $core_input_max  $core_inputs
 set_input_delay  {*}$outside -min $port_min        $core_inputs
 set_output_delay {*}$outside -max $core_output_max $core_outputs
 set_output_delay {*}$outside -min $port_min        $core_outputs
+
+# The flag sampler clocks on REF or FB delayed by 100 to 500 ps over corners,
+# plus its own clock to output and the wire. A change after an FB edge far from
+# REF is asynchronous and is taken by the two-stage synchroniser.
+set_input_delay  {*}$outside -max $flag_input_max  $flag_input
+set_input_delay  {*}$outside -min $flag_input_min  $flag_input
 
 # ------------------------------------------------------------------------------
 # Crossings

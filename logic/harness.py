@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import heapq
-import random
 import time
 from collections import namedtuple
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
@@ -22,7 +22,7 @@ PERIOD_PS      = 4000       # REF, 250 MHz
 PERIOD_S       = PERIOD_PS * 1e-12
 HALF_PS        = PERIOD_PS // 2
 FB_HIGH_PS     = 200        # FB pulse, under half the shortest FB period
-FLAG_HOLD_PS   = 1000       # UP and DN held either side of the falling REF edge
+FLAG_OUTPUT_PS = 30         # phase flag sampler, clock to output
 RELEASE_CYCLES = 4          # rst_n release to the first bus write
 
 # ------------------------------------------------------------------------------
@@ -46,6 +46,8 @@ CTRL_OVERRIDE   = 0x08
 
 STATUS_LOSS = 0x40
 STATUS_BAD  = 0x80
+
+BAND_RETRIM = 0x10          # the span guard moved the band and trimmed again
 
 CAUSE_NONE        = 0
 CAUSE_ABOVE_RANGE = 1
@@ -72,9 +74,11 @@ LEAD_CYCLES   = 3           # release to the first lock window
 DAC_LIMIT     = 19          # largest release DAC magnitude
 COUNT_LIMIT   = 4095        # largest 12-bit count
 
-# Longest band search (four bits, the base band and a neighbour) and calibration, with a margin
+# Longest band search (four bits, the base band and a neighbour) and calibration with the span
+# guard's second trim, with a margin
 SEARCH_CYCLES      = SETTLE_CYCLES + 6 * (BAND_SETTLE + M_BAND) + 16
-CALIBRATION_CYCLES = SEARCH_CYCLES + 5 * SETTLE_CYCLES + 16
+TRIM_CYCLES        = 2 * (SETTLE_CYCLES + M_TRIM)
+CALIBRATION_CYCLES = SEARCH_CYCLES + 2 * TRIM_CYCLES + SETTLE_CYCLES + 16
 
 OUTPUTS = ("band", "trim", "ndiv", "en_bias", "en_vco", "en_pump", "en_preset", "sel_lo", "sel_hi",
            "dac_mag", "dac_neg", "hold", "tail_bypass", "lock", "cal_done", "cal_fail")
@@ -148,14 +152,11 @@ class Harness:
         self.task = None
         self.reset_index = None     # trace index of the first edge after rst_n release
         self.cpu_started = None
-        self.fb_jitter_ps = 0
-        self.random = random.Random(1)
         self.first_edge_ps = None
         self.driven_edges = []      # FB rises as driven, ps
-        self.flagged_falls = []     # falling REF edges with UP or DN driven high, ps
+        self.flag_changes = []      # (ps, PHASE_FLAG level) as driven
         self.pump_changes = []      # (falling REF edge, ps; en_pump after it)
-        self.monitor = None
-        self.monitors_stuck = False # UP_MON and DN_MON held low whatever the PFD does
+        self.flag_stuck = False     # PHASE_FLAG held low whatever the PFD does
 
         # Raw simulator handles are read every cycle, since the typed values cost ten times more.
         self.handles = tuple(getattr(dut, name)._handle for name in OUTPUTS)
@@ -174,8 +175,7 @@ class Harness:
             raise HarnessError("the simulation must run at 1 ps precision")
         dut.rst_n.value = 0
         dut.fb.value = 0
-        dut.up_mon.value = 0
-        dut.dn_mon.value = 0
+        dut.phase_flag.value = 0
         dut.reg_write.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -223,10 +223,13 @@ class Harness:
 
     async def results(self):
         """(band, trim, delta) of the last calibration, from the registers."""
-        band = await self.read(BAND)
+        band = await self.read(BAND) & 0xF
         trim = await self.read(TRIM)
         delta = await self.read(DELTA) | (await self.read(DELTA_HI) & 0xF) << 8
         return band, trim, delta
+
+    async def retrimmed(self):
+        return bool(await self.read(BAND) & BAND_RETRIM)
 
     # ------------------------------------------------------------------------------
     # Waiting
@@ -245,6 +248,15 @@ class Harness:
 
     async def run(self, cycles):
         await self.until(lambda cycle: False, cycles)
+
+    def flag_levels(self, moments):
+        """PHASE_FLAG as driven at each moment, ps; a change at the moment itself is not yet seen."""
+        moments = np.asarray(moments, np.int64)
+        if not self.flag_changes:
+            return np.zeros(moments.shape, bool)
+        times, levels = (np.array(column) for column in zip(*self.flag_changes))
+        index = np.searchsorted(times, moments, side="left") - 1
+        return np.where(index >= 0, levels[np.maximum(index, 0)], False).astype(bool)
 
     @property
     def last(self):
@@ -275,7 +287,7 @@ class Harness:
 
         The outputs are read at each rising edge and en_pump again at each falling
         edge, where the controller changes it. The model then runs to the next edge,
-        and its FB and monitor edges are driven at their own times.
+        and its FB edges and flag changes are driven at their own times.
         """
         clock = self.dut.ref_clk
         await RisingEdge(clock)
@@ -308,8 +320,7 @@ class Harness:
         if kind == "fb":
             self.dut.fb.value = first
         else:
-            self.dut.up_mon.value = first
-            self.dut.dn_mon.value = second
+            self.dut.phase_flag.value = first
 
     def _edge(self, now):
         try:
@@ -355,13 +366,12 @@ class Harness:
             if self.cycle >= deadline or condition(self.trace[-1]):
                 event.set()
 
-        # First half: up to the model's own falling edge, where the monitors are sampled.
-        # Its time can differ from the simulator's in the last bit, so it is taken as it is.
+        # First half, up to the model's own falling edge. Its time can differ from the
+        # simulator's in the last bit, so it is taken as it is.
         loop = self.loop
         fall = loop.reference_time(loop.fall_index) + loop.period / 2
         half = (now + HALF_PS) * 1e-12
         loop.advance(fall if abs(fall - half) < 0.5e-12 else min(fall, half))
-        self.monitor = (int(loop.up), int(loop.down)) if loop.pump_on and loop.bias_on else None
         self._emit(now)
 
     def _fall(self, now):
@@ -376,31 +386,24 @@ class Harness:
         self._emit(now)
 
     def _emit(self, now):
-        """FB pulses and monitor levels that the model added, driven no earlier than a step after now."""
+        """FB pulses and flag changes that the model added, driven no earlier than a step after now."""
         loop = self.loop
         edges = loop.feedback_edges
         for index in range(self.feedback_seen, len(edges)):
-            rise = round(edges[index] * 1e12)
-            if self.fb_jitter_ps:
-                rise += self.random.randint(-self.fb_jitter_ps, self.fb_jitter_ps)
-            rise = max(rise, now + 1)
+            rise = max(round(edges[index] * 1e12), now + 1)
             self.driven_edges.append(rise)
             heapq.heappush(self.events, (rise, "fb", 1, 0))
             heapq.heappush(self.events, (rise + FB_HIGH_PS, "fb", 0, 0))
         self.feedback_seen = len(edges)
 
-        # UP and DN as the PFD held them at the falling edge
+        # Flag changes after the sampler's clock to output
         flags = loop.flags
         for index in range(self.flags_seen, len(flags)):
             moment, high = flags[index]
-            if high and not self.monitors_stuck:
-                if self.monitor is None:
-                    raise HarnessError(f"cycle {self.cycle}: the model flags UP or DN with the pump off")
-                up, down = self.monitor
-                fall = round(moment * 1e12)
-                if fall - FLAG_HOLD_PS <= now:
-                    raise HarnessError(f"cycle {self.cycle}: the model's falling edge at {fall} ps came too late to drive")
-                self.flagged_falls.append(fall)
-                heapq.heappush(self.events, (fall - FLAG_HOLD_PS, "pfd", up, down))
-                heapq.heappush(self.events, (fall + FLAG_HOLD_PS, "pfd", 0, 0))
+            level = bool(high) and not self.flag_stuck
+            driven = self.flag_changes[-1][1] if self.flag_changes else False
+            if level != driven:
+                change = max(round(moment * 1e12) + FLAG_OUTPUT_PS, now + 1)
+                self.flag_changes.append((change, level))
+                heapq.heappush(self.events, (change, "flag", int(level), 0))
         self.flags_seen = len(flags)

@@ -9,8 +9,7 @@ module reset_test;
   logic       ref_clk;
   logic       rst_n;
   logic       fb;
-  logic       up_mon;
-  logic       dn_mon;
+  logic       phase_flag;
   logic       reg_write;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
@@ -40,8 +39,7 @@ module reset_test;
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .fb          (fb),
-    .up_mon      (up_mon),
-    .dn_mon      (dn_mon),
+    .phase_flag  (phase_flag),
     .reg_write   (reg_write),
     .reg_addr    (reg_addr),
     .reg_wdata   (reg_wdata),
@@ -95,8 +93,7 @@ module reset_test;
 
   initial begin
     rst_n         = 1'b1;
-    up_mon        = 1'b0;
-    dn_mon        = 1'b0;
+    phase_flag    = 1'b0;
     reg_write     = 1'b0;
     reg_addr      = 4'h0;
     reg_wdata     = 8'h00;

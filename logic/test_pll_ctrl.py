@@ -4,6 +4,7 @@
 
 import dataclasses
 import logging
+import random
 import time
 from collections import namedtuple
 from pathlib import Path
@@ -13,12 +14,15 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from logic.harness import (BAND, BAND_OVR, BAND_SETTLE, CALIBRATION_CYCLES, CAUSE_ABOVE_RANGE, CAUSE_BELOW_RANGE,
-                           CAUSE_NO_LOCK, CAUSE_NO_TUNING, CAUSE_NONE, CAUSE_TRIM_RANGE, COUNT_LIMIT, CTRL,
-                           CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, DAC_LIMIT, DELTA, DELTA_HI,
-                           HALF_PS, LEAD_CYCLES, LOCK_TIMEOUT, LOCK_WINDOWS, LOSS_WINDOWS, M_BAND, M_TRIM, NDIV,
-                           PERIOD_PS, SEARCH_CYCLES, SETTLE_CYCLES, STATUS, STATUS_BAD, STATUS_LOSS, TAIL_SETTLE, TRIM,
-                           TRIM_OVR, WINDOW, Harness, dac_code, decode_status, preset_of, release_code, rounded_code)
+from logic.harness import (BAND, BAND_OVR, BAND_RETRIM, BAND_SETTLE, CALIBRATION_CYCLES, CAUSE_ABOVE_RANGE,
+                           CAUSE_BELOW_RANGE, CAUSE_NO_LOCK, CAUSE_NO_TUNING, CAUSE_NONE, CAUSE_TRIM_RANGE,
+                           COUNT_LIMIT, CTRL, CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, DAC_LIMIT,
+                           DELTA, DELTA_HI, HALF_PS, LEAD_CYCLES, LOCK_TIMEOUT, LOCK_WINDOWS, LOSS_WINDOWS, M_BAND,
+                           M_TRIM, NDIV, PERIOD_PS, PERIOD_S, SEARCH_CYCLES, SETTLE_CYCLES, STATES, STATUS,
+                           STATUS_BAD, STATUS_LOSS, TAIL_SETTLE, TRIM, TRIM_CYCLES, TRIM_OVR, WINDOW, Harness,
+                           dac_code, decode_status, preset_of, release_code, rounded_code)
+from pllbench.edges import phase_errors
+from pllmodel.loop import FLAG_DELAY_S
 from pllmodel.parameters import BANDS, Parameters, preset_level
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,6 +91,25 @@ class Ring:
         return self.factor * np.interp(vctrl, self.volts, self.table[band])
 
 
+class JitteredRing(Ring):
+    """A Ring whose counter delay takes a fresh uniform draw of up to jitter_ps either way at every FB edge,
+    so that the jitter reaches the PFD, the flag sampler and the controller's FB pin alike."""
+
+    def __init__(self, parameters, seed=1, **shape):
+        self.jitter_ps = 0
+        self.random = random.Random(seed)
+        super().__init__(parameters, **shape)
+
+    @property
+    def fb_delay_s(self):
+        offset = self.random.randint(-self.jitter_ps, self.jitter_ps) if self.jitter_ps else 0
+        return self.nominal_fb_delay_s + offset * 1e-12
+
+    @fb_delay_s.setter
+    def fb_delay_s(self, value):
+        self.nominal_fb_delay_s = value
+
+
 # ------------------------------------------------------------------------------
 # Expected figures
 # ------------------------------------------------------------------------------
@@ -153,14 +176,17 @@ def windows(harness, release, last):
     Window j is judged at edge release + 3 + 64 j. Its count holds the FB edges between
     the falling edges three cycles before the previous judging edge and before its
     own (two sampling stages and the count register), and its flag the falling-edge
-    samples two cycles before them. An FB edge on a sampling edge makes it unsure.
+    samples of PHASE_FLAG two cycles before them. An FB edge on a sampling edge
+    makes it unsure.
     """
     first = harness.first_edge_ps
     edges = np.array(harness.driven_edges, np.int64)
-    flagged = set(harness.flagged_falls)
 
     def fall(cycle):
         return first + cycle * PERIOD_PS + PERIOD_PS // 2
+
+    span = range(release + LEAD_CYCLES - 2, last)
+    flagged = {cycle for cycle, level in zip(span, harness.flag_levels([fall(cycle) for cycle in span])) if level}
 
     result = []
     end = release + LEAD_CYCLES + WINDOW
@@ -169,7 +195,7 @@ def windows(harness, release, last):
         low, high = fall(start - 3), fall(end - 3)
         count = int(np.count_nonzero((edges >= low) & (edges < high)))
         unsure = bool(np.any(edges == low) or np.any(edges == high))
-        flag = any(fall(cycle) in flagged for cycle in range(start - 2, end - 2))
+        flag = any(cycle in flagged for cycle in range(start - 2, end - 2))
         result.append(Window(end, count, flag, unsure))
         end += WINDOW
     return result
@@ -506,7 +532,8 @@ async def release_dac_below_span(dut):
 
 @cocotb.test()
 async def release_dac_clamp(dut):
-    await release_near(dut, 0.120, "release_dac_clamp")
+    # The line gives about 22, past the clamp at 19 and short of the span guard's 24
+    await release_near(dut, 0.105, "release_dac_clamp")
 
 
 @cocotb.test()
@@ -766,17 +793,17 @@ async def trim_code_every_delta(dut):
     """Every delta count from 1 to 4095 through the controller's divider.
 
     The counts are set in the count registers at the end of the V_hi count, since
-    a calibration for each of 4095 deltas would take hours.
+    a calibration for each of 4095 deltas would take hours. The span guard is
+    marked as spent, so that every pair goes to the divider.
     """
-    names = ("state", "timer", "count_start", "low_count", "fb_count", "cal_fail", "fail_cause")
+    names = ("state", "timer", "count_start", "low_count", "fb_count", "cal_fail", "fail_cause", "retrimmed")
     missing = [name for name in names if not hasattr(dut, name)]
     assert not missing, f"pll_ctrl has no {', '.join(missing)}, which this case sets"
     high_count = 7      # state_t encoding of HIGH_COUNT
 
     dut.rst_n.value = 0
     dut.fb.value = 0
-    dut.up_mon.value = 0
-    dut.dn_mon.value = 0
+    dut.phase_flag.value = 0
     dut.reg_write.value = 0
     dut.reg_wdata.value = 0
     dut.reg_addr.value = TRIM
@@ -798,6 +825,7 @@ async def trim_code_every_delta(dut):
         dut.low_count.value = low
         dut.cal_fail.value = 0
         dut.fail_cause.value = CAUSE_NONE
+        dut.retrimmed.value = 1
         await Timer(8 * PERIOD_PS, "ps")
         figures = [int(dut.trim.value)]
         for address in (TRIM, DELTA, DELTA_HI, STATUS):
@@ -925,7 +953,7 @@ async def rail_short_loss_of_lock(dut, shortfall):
 
 @cocotb.test()
 async def count_alone_blocks_lock(dut):
-    """With UP_MON and DN_MON held low, only the count keeps a loop one FB edge a window short from lock."""
+    """With PHASE_FLAG held low, only the count keeps a loop one FB edge a window short from lock."""
     name = "count_alone_blocks_lock"
     shortfall = 1 / WINDOW
     base = load("tt")
@@ -934,7 +962,7 @@ async def count_alone_blocks_lock(dut):
     # the ring is held from the top of the control window on to keep its count constant there.
     ring, code, rails = rail_ring(base, shortfall=shortfall, top=control_window(base)[1])
     harness = await started(dut, ring)
-    harness.monitors_stuck = True
+    harness.flag_stuck = True
     await set_override(harness, RAIL_BAND, code)
     cycles = await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT)
     assert cycles is not None, f"{name}: no release"
@@ -957,7 +985,7 @@ async def count_alone_blocks_lock(dut):
         f"{name}: lock asserted on windows of {[window.count for window in verdicts]}"
     assert late and all(count < WINDOW for count in late) and longest >= LOCK_WINDOWS \
         and not any(window.flagged for window in verdicts), \
-        f"{name}: the late windows counted {late}, so the case does not hold the count one short with quiet monitors"
+        f"{name}: the late windows counted {late}, so the case does not hold the count one short with a quiet flag"
     assert cycles is not None and status.cal_fail and status.cause in (CAUSE_ABOVE_RANGE, CAUSE_NO_LOCK), \
         f"{name}: status {status}"
     log.info("%s: rail %.3f V, windows after the first half of the timeout counted %s, cause %d", name, rails[1],
@@ -1015,7 +1043,7 @@ JITTER_PS     = 50
 
 @cocotb.test()
 async def override(dut):
-    ring = Ring(load("tt"))
+    ring = JitteredRing(load("tt"))
     harness = await started(dut, ring)
     begin = harness.reset_index
     await set_override(harness, OVERRIDE_BAND, OVERRIDE_CODE)
@@ -1032,7 +1060,7 @@ async def override(dut):
     lock = await locked(harness, ring, 16, release, "override")
 
     # Lock held through FB jitter
-    harness.fb_jitter_ps = JITTER_PS
+    ring.jitter_ps = JITTER_PS
     await harness.run(8 * WINDOW)
     status = await harness.status()
     assert all(cycle.lock for cycle in harness.trace[lock:]) and not status.loss, \
@@ -1115,3 +1143,269 @@ async def auto_recalibration(dut):
     log.info("auto_recal: loss %d cycles after the ring was forced three bands up, lock again %d cycles later",
              loss - forced, len(harness.trace) - 1 - loss)
     report_time(harness, "auto_recalibration")
+
+
+@cocotb.test()
+async def override_code_zero(dut):
+    """TRIM_OVR = 0 reaches the pump as code 1 with cal_fail and the trim-range cause, and the loop is released."""
+    name = "override_code_zero"
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    await set_override(harness, OVERRIDE_BAND, 0)
+    written = len(harness.trace) - 1
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    status = await harness.status()
+    band, trim, delta = await harness.results()
+    after = await following(harness, release)
+    codes = sorted({cycle.trim for cycle in harness.trace[written + SETTLE_CYCLES:]})
+    assert codes == [1], f"{name}: codes {codes} driven after the start step, not 1"
+    assert (band, trim, delta) == (OVERRIDE_BAND, 1, 0), f"{name}: BAND, TRIM, DELTA read {band}, {trim}, {delta}"
+    assert status.cal_done and status.cal_fail and status.cause == CAUSE_TRIM_RANGE, f"{name}: status {status}"
+    assert after.en_pump and not after.en_preset and not after.hold, f"{name}: loop not released ({after})"
+    assert await harness.read(TRIM_OVR) == 0, f"{name}: TRIM_OVR no longer reads the 0 written"
+
+    cycles = await harness.until(lambda cycle: cycle.lock or not cycle.en_pump, LOCK_LIMIT)
+    status = await harness.status()
+    log.info("%s: code 1 on the pump, BAND %d, TRIM %d, DELTA %d, cause %d at release; %s", name, band, trim, delta,
+             CAUSE_TRIM_RANGE, "lock" if status.lock else f"no lock within {LOCK_LIMIT} cycles, cause {status.cause}")
+    report_time(harness, name)
+
+
+@cocotb.test()
+async def override_results(dut):
+    """After an automatic calibration, an override calibration leaves its own codes in BAND and TRIM and 0 in DELTA."""
+    name = "override_results"
+    ring = Ring(load("tt"))
+    harness = await started(dut, ring)
+    _, band, trim, delta = await calibrate(harness, ring, 16, harness.reset_index, name)
+    assert (band, trim) != (OVERRIDE_BAND, OVERRIDE_CODE) and delta > 0, \
+        f"{name}: the automatic calibration gave band {band}, code {trim}, delta {delta}, which the case cannot tell apart"
+
+    await set_override(harness, OVERRIDE_BAND, OVERRIDE_CODE, CTRL_RESTART)
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    status = await harness.status()
+    results = await harness.results()
+    retrimmed = await harness.retrimmed()
+    assert results == (OVERRIDE_BAND, OVERRIDE_CODE, 0) and not retrimmed, \
+        f"{name}: BAND, TRIM, DELTA read {results}, retrim bit {retrimmed}"
+    assert (harness.trace[release].band, harness.trace[release].trim) == (OVERRIDE_BAND, OVERRIDE_CODE), \
+        f"{name}: band {harness.trace[release].band} and code {harness.trace[release].trim} driven"
+    assert status.cal_done and not status.cal_fail, f"{name}: status {status}"
+    log.info("%s: automatic band %d, code %d, delta %d; after the override BAND %d, TRIM %d, DELTA %d", name, band,
+             trim, delta, *results)
+    report_time(harness, name)
+
+
+# ------------------------------------------------------------------------------
+# Phase flag
+# ------------------------------------------------------------------------------
+
+JUMP_CORNER  = "ss"
+JUMP_BAND    = 11
+JUMP_CODE    = 4
+JUMP_DIVIDE  = 11
+JUMP         = 0.02         # step of the ring's curve in lock
+JUMP_OFFSET  = 0.03         # lock point above V_mid before the jump, V
+FLAG_LATENCY = 3            # REF edge to pfd_flag, two falling-edge stages and a register
+
+
+def phase_error_cycles(harness, begin):
+    """(trace index, FB less REF in s) of every REF edge from trace index begin on."""
+    loop = harness.loop
+    origin = harness.trace[0].time
+    start = harness.trace[begin].time - PERIOD_S / 2
+    pairs = phase_errors([edge for edge in loop.reference_edges if edge >= start], loop.feedback_edges, PERIOD_S)
+    return [(int(round((edge - origin) / PERIOD_S)), float(error)) for edge, error in pairs]
+
+
+@cocotb.test()
+async def flag_ring_jump(dut):
+    """A weak loop in lock takes a 2% jump of its ring's curve; LOCK falls within two windows of the phase error
+    passing the flag sampler's delay."""
+    name = "flag_ring_jump"
+    base = load(JUMP_CORNER)
+
+    # Band 11 at ss meets 11 f_ref near the top of the control window, which code 4 does not reach from V_mid
+    # within the lock timeout, so the ring is scaled to lock near V_mid.
+    target = JUMP_DIVIDE * base.f_ref
+    ring = Ring(base, scale=target / float(base.frequency(JUMP_BAND, middle(base) + JUMP_OFFSET)))
+    harness = await started(dut, ring)
+    await set_override(harness, JUMP_BAND, JUMP_CODE)
+    await harness.write(NDIV, JUMP_DIVIDE)
+    assert await harness.until(lambda cycle: cycle.cal_done, OVERRIDE_LIMIT) is not None, f"{name}: no release"
+    release = len(harness.trace) - 1
+    lock = await locked(harness, ring, JUMP_DIVIDE, release, name)
+    await harness.run(2 * WINDOW)
+    assert harness.last.lock, f"{name}: lock lost before the jump"
+
+    # Jump
+    jump = len(harness.trace)
+    ring.factor = 1 + JUMP
+    limit = 16 * WINDOW
+    cycles = await harness.until(lambda cycle: not cycle.lock, limit)
+    assert cycles is not None, f"{name}: LOCK held {limit} cycles after the jump"
+    loss = len(harness.trace) - 1
+    status = await harness.status()
+    assert status.loss, f"{name}: loss of lock not flagged in STATUS"
+
+    errors = phase_error_cycles(harness, jump)
+    crossing = next((index for index, error in errors if abs(error) > FLAG_DELAY_S), None)
+    assert crossing is not None, f"{name}: the phase error never passed {FLAG_DELAY_S * 1e12:.0f} ps"
+    worst = max(abs(error) for index, error in errors if index <= loss)
+    verdicts = windows(harness, release, loss)
+    expected = loss_edges(verdicts, lock)
+    assert loss in expected, \
+        f"{name}: lock lost at window edge {loss - release}, the windows give {[edge - release for edge in expected]}"
+    assert loss - crossing <= LOSS_WINDOWS * WINDOW + FLAG_LATENCY, \
+        f"{name}: LOCK fell {loss - crossing} cycles after the error passed {FLAG_DELAY_S * 1e12:.0f} ps"
+    log.info("%s: ring +%.0f%% at cycle %d, error past %.0f ps at cycle %d, LOCK low at cycle %d (%d cycles later), "
+             "largest error before it %.0f ps, windows %s", name, 100 * JUMP, jump, FLAG_DELAY_S * 1e12, crossing,
+             loss, loss - crossing, worst * 1e12,
+             ", ".join(f"{window.count}{'F' if window.flagged else ''}" for window in verdicts[-4:]))
+    report_time(harness, name)
+
+
+# ------------------------------------------------------------------------------
+# Span guard
+# ------------------------------------------------------------------------------
+
+SWAPPED_BANDS    = {14: 15, 15: 14}
+GUARD_CORNER     = "ss"
+GUARD_DIVIDE     = 16
+LOCK_TIME_CYCLES = 500      # 2 us from the release
+HIGH_COUNT_STATE = STATES.index("HIGH_COUNT")
+
+
+def trims_of(trace, begin, end):
+    """Trace indices at which a V_lo count starts between begin and end."""
+    return [index for index in range(max(begin, 1), end)
+            if preset_of(trace[index]) == "lo" and preset_of(trace[index - 1]) != "lo"]
+
+
+def span_share(ring, band, divide):
+    """Lock estimate x = (M - c_lo) / delta from the model's curves."""
+    volts = ring.preset_volts
+    low, high = (M_TRIM * float(ring.frequency(band, volts[name])) / (divide * ring.f_ref) for name in ("lo", "hi"))
+    return (M_TRIM - low) / (high - low)
+
+
+@cocotb.test()
+async def span_guard_swapped_bands(dut):
+    """Bands 14 and 15 swapped at ss: the search keeps band 15, the guard moves to 14 and trims again, and the loop
+    locks inside the control window within 2 us of the release."""
+    name = "span_guard_swapped_bands"
+    base = load(GUARD_CORNER)
+    ring = Ring(base, curve=lambda band, volts: base.frequency(SWAPPED_BANDS.get(band, band), volts))
+    harness = await started(dut, ring)
+    begin = harness.reset_index
+    cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
+    assert cycles is not None, f"{name}: the calibration did not end within {CALIBRATION_LIMIT} cycles"
+    release = len(harness.trace) - 1
+    status = await harness.status()
+    band, trim, delta = await harness.results()
+    retrimmed = await harness.retrimmed()
+    trace = harness.trace
+    trims = trims_of(trace, begin, release)
+    first = trace[trims[0]].band if trims else None
+    assert status.cal_done and not status.cal_fail, f"{name}: status {status}"
+    assert retrimmed and len(trims) == 2 and first == 15 and band == 14 and trace[release].band == 14, \
+        f"{name}: trims on bands {[trace[index].band for index in trims]}, BAND {band}, retrim bit {retrimmed}"
+    assert trims[1] - trims[0] == TRIM_CYCLES, f"{name}: second trim {trims[1] - trims[0]} cycles after the first"
+    expected = expected_delta(ring, band, GUARD_DIVIDE)
+    assert abs(delta - expected) <= DELTA_TOLERANCE and trim == rounded_code(delta)[1], \
+        f"{name}: delta {delta} (model {expected:.1f}), code {trim}"
+
+    cycles = await harness.until(lambda cycle: cycle.lock or cycle.cal_fail, LOCK_TIME_CYCLES)
+    assert cycles is not None and harness.last.lock, f"{name}: no lock within {LOCK_TIME_CYCLES} cycles of release"
+    lock = len(harness.trace) - 1
+    low, high = control_window(ring)
+    vctrl = harness.loop.v2
+    assert low <= vctrl <= high, f"{name}: lock at {vctrl:.4f} V, outside {low:.3f} to {high:.3f} V"
+    log.info("%s: first trim on band 15 at x = %.2f, second on band 14 at x = %.2f (model curves), code %d, "
+             "delta %d, DAC code %d, LOCK %.2f us after release at %.4f V", name,
+             span_share(ring, 15, GUARD_DIVIDE), span_share(ring, 14, GUARD_DIVIDE), trim, delta,
+             dac_code(trace[release - 1]), (lock - release) * PERIOD_PS * 1e-6, vctrl)
+    report_time(harness, name)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def span_guard_quiet(dut, corner):
+    """A monotonic bank at each corner and end N: one trim, retrim bit low, x inside -0.25 to 1.25."""
+    ring = Ring(load(corner))
+    harness = await started(dut, ring)
+    for divide in (8, 16):
+        name = f"span_guard_quiet {corner} N = {divide}"
+        await harness.write(NDIV, divide)
+        written = len(harness.trace) - 1
+        cycles = await harness.until(lambda cycle: cycle.cal_done or cycle.cal_fail, CALIBRATION_LIMIT)
+        assert cycles is not None and harness.last.cal_done, f"{name}: no release"
+        release = len(harness.trace) - 1
+        band, trim, delta = await harness.results()
+        retrimmed = await harness.retrimmed()
+        trims = trims_of(harness.trace, written, release)
+        low = int(harness.dut.low_count.value)
+        share = (M_TRIM - low) / delta
+        assert not retrimmed and len(trims) == 1, f"{name}: retrim bit {retrimmed}, {len(trims)} trims"
+        assert -0.25 <= share <= 1.25, f"{name}: x = {share:.3f} from the counts without the guard firing"
+        log.info("%s: band %d, delta %d, code %d, x = %.3f from the counts (model %.3f), one trim", name, band, delta,
+                 trim, share, span_share(ring, band, divide))
+    report_time(harness, f"span_guard_quiet {corner}")
+
+
+@cocotb.test()
+async def span_guard_rule(dut):
+    """The guard's choice at the end of the V_hi count, for counts just inside and outside x = 1.25 and x = -0.25,
+    at a middle band, at both end bands and once spent. The counts are set in the registers as in
+    trim_code_every_delta."""
+    names = ("state", "timer", "count_start", "low_count", "fb_count", "inner_count", "search_count", "retrimmed",
+             "band")
+    missing = [name for name in names if not hasattr(dut, name)]
+    assert not missing, f"pll_ctrl has no {', '.join(missing)}, which this case sets"
+    delta = 100
+    at_high, past_high = M_TRIM - 125, M_TRIM - 126     # x = 1.25 and 1.26
+    at_low, past_low = M_TRIM + 25, M_TRIM + 26         # x = -0.25 and -0.26
+
+    # (band, c_lo, inner band's count, kept band's count, spent, band after, trims again)
+    rows = [(8, at_high, 0, 0, 0, 8, False), (8, past_high, 0, 0, 0, 9, True),
+            (8, at_low, 0, 0, 0, 8, False), (8, past_low, 0, 0, 0, 7, True),
+            (15, past_high, 230, 200, 0, 14, True), (15, past_high, 190, 200, 0, 15, False),
+            (0, past_low, 250, 260, 0, 1, True), (0, past_low, 270, 260, 0, 0, False),
+            (14, past_high, 0, 0, 0, 15, True), (1, past_low, 0, 0, 0, 0, True),
+            (8, past_high, 0, 0, 1, 8, False), (3, past_low, 0, 0, 1, 3, False)]
+
+    dut.rst_n.value = 0
+    dut.fb.value = 0
+    dut.phase_flag.value = 0
+    dut.reg_write.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_addr.value = BAND
+    Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
+    for _ in range(4):
+        await RisingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await RisingEdge(dut.ref_clk)
+
+    misses = []
+    for band, low, inner, kept, spent, after, again in rows:
+        await FallingEdge(dut.ref_clk)
+        count = int(dut.fb_count.value)
+        dut.state.value = HIGH_COUNT_STATE
+        dut.timer.value = 0
+        dut.count_start.value = (count - low - delta) % (COUNT_LIMIT + 1)
+        dut.low_count.value = low
+        dut.inner_count.value = inner
+        dut.search_count.value = kept
+        dut.retrimmed.value = spent
+        dut.band.value = band
+        await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        state = STATES[int(dut.state.value)]
+        figures = (int(dut.band.value), state == "LOW_SETTLE", bool(int(dut.reg_rdata.value) & BAND_RETRIM))
+        if figures != (after, again, bool(again or spent)):
+            misses.append((band, low, inner, kept, spent, figures))
+    log.info("span_guard_rule: %d cases, %d misses", len(rows), len(misses))
+    assert not misses, f"(band, c_lo, inner count, kept count, spent, (band, trims again, retrim bit)) misses: {misses}"

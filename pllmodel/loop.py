@@ -2,6 +2,7 @@
 # loop.py: edge-by-edge model of the charge-pump loop
 # ------------------------------------------------------------------------------
 
+import heapq
 import math
 
 import numpy as np
@@ -14,6 +15,8 @@ GAUSS_NODES   = 0.5 * (_NODES + 1)
 GAUSS_WEIGHTS = 0.5 * _WEIGHTS
 
 PRESETS = (None, "mid", "lo", "hi")
+
+FLAG_DELAY_S = 250e-12      # phase flag sampler delay at tt
 
 
 class ModelError(RuntimeError):
@@ -36,10 +39,16 @@ class Loop:
     hold is set the counter stays loaded and FB low; once it falls the count
     starts at the next CLK0 edge, so the first FB edge follows it by N ring cycles
     and the counter's delay.
+
+    flags holds the phase flag cell's output as (sampling time, level). One
+    flip-flop takes UP flag_delay after each REF edge, the other DN flag_delay
+    after each FB edge inside the PFD, and the level is their OR. The samples
+    are read when the model passes them and do not split its steps.
     """
 
     def __init__(self, parameters, vctrl, band=0, code=1, divide=16, *, start=0.0, first_reference=0.0,
-                 to_count=None, pump_on=False, vco_on=True, bias_on=True, preset=None, hold=False, v1=None):
+                 to_count=None, pump_on=False, vco_on=True, bias_on=True, preset=None, hold=False, v1=None,
+                 flag_delay=FLAG_DELAY_S):
         if parameters.pfd_reset_s is None or parameters.fb_delay_s is None:
             raise ModelError("the parameter set has no PFD or counter timing, so it serves the static analysis only")
         self.parameters = parameters
@@ -64,6 +73,9 @@ class Loop:
             self.fall_index += 1
         self.pending_divide = None
         self.reference_edges, self.feedback_edges, self.flags, self.samples = [], [], [], []
+        self.flag_delay = float(flag_delay)
+        self.flag_late = self.flag_early = False
+        self._flag_due = []             # (sampling time, side), side 0 for UP and 1 for DN
         self._check_controls()
 
         r, c1, c2 = parameters.r_ohm, parameters.c1_f, parameters.c2_f
@@ -238,6 +250,7 @@ class Loop:
                 self.time = horizon
             if quiet:
                 self._record_quiet(horizon)
+            self._take_flags(horizon)
 
             if counted is not None:
                 self._end_of_count(p)
@@ -251,7 +264,6 @@ class Loop:
                 self.up = self.down = False
                 self.reset_at = None
             elif horizon == fall:
-                self.flags.append((fall, self.up or self.down))
                 self.fall_index += 1
             else:
                 return
@@ -259,15 +271,34 @@ class Loop:
     def _record_quiet(self, until):
         """Edges up to until, recorded in order while the pump is off."""
         while self.arrivals and self.arrivals[0][1] <= until:
-            self.feedback_edges.append(self.arrivals.pop(0)[0])
+            pin, inside = self.arrivals.pop(0)
+            self.feedback_edges.append(pin)
+            self._due_flag(inside, 1)
         while self.reference_time(self.reference_index) <= until:
             edge = self.reference_time(self.reference_index)
             self.reference_edges.append(edge)
             self.samples.append((edge, self.v2))
+            self._due_flag(edge, 0)
             self.reference_index += 1
         while self.reference_time(self.fall_index) + self.period / 2 <= until:
-            self.flags.append((self.reference_time(self.fall_index) + self.period / 2, False))
             self.fall_index += 1
+
+    # ------------------------------------------------------------------------------
+    # Phase flag
+    # ------------------------------------------------------------------------------
+
+    def _due_flag(self, edge, side):
+        heapq.heappush(self._flag_due, (edge + self.flag_delay, side))
+
+    def _take_flags(self, until):
+        """Samples up to until, taken before the event at until changes UP or DN."""
+        while self._flag_due and self._flag_due[0][0] <= until:
+            moment, side = heapq.heappop(self._flag_due)
+            if side == 0:
+                self.flag_late = bool(self.up)
+            else:
+                self.flag_early = bool(self.down)
+            self.flags.append((moment, self.flag_late or self.flag_early))
 
     def _end_of_count(self, p):
         self.theta = self.next_count
@@ -279,8 +310,9 @@ class Loop:
         self.arrivals.sort(key=lambda pair: pair[1])
 
     def _feedback(self, arrival):
-        pin, _ = arrival
+        pin, inside = arrival
         self.feedback_edges.append(pin)
+        self._due_flag(inside, 1)
         if self.pump_on and self.bias_on and self.reset_at is None:
             self.down = True
             if self.up:
@@ -289,6 +321,7 @@ class Loop:
     def _reference(self, edge):
         self.reference_edges.append(edge)
         self.samples.append((edge, self.v2))
+        self._due_flag(edge, 0)
         self.reference_index += 1
         if self.pump_on and self.bias_on and self.reset_at is None:
             self.up = True

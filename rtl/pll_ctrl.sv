@@ -17,8 +17,7 @@ module pll_ctrl #(
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       fb,
-  input  logic       up_mon,
-  input  logic       dn_mon,
+  input  logic       phase_flag,
   input  logic       reg_write,
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -60,6 +59,9 @@ module pll_ctrl #(
   localparam int DIVIDER_WIDTH = larger($clog2(2 * K_TRIM + 1), COUNT_WIDTH) + CODE_BITS + 2;
   localparam int RELEASE_WIDTH = COUNT_WIDTH + CODE_BITS + 4;
   localparam int LEAD_CYCLES   = 3;
+
+  // Span guard: a release code beyond ±24 (x outside -0.25 to 1.25) moves the band
+  localparam int GUARD_CODE    = 24;
 
   // Release DAC limit, in steps of I_t·R_th/16 about V_mid. The trim step
   // I_t·R_th reaches up to 108 mV at 125 °C, and at VDD = 0.665 V the control
@@ -153,8 +155,7 @@ module pll_ctrl #(
   logic [COUNT_WIDTH-1:0] fb_gray;
   logic [COUNT_WIDTH-1:0] gray_stage1;
   logic [COUNT_WIDTH-1:0] gray_stage2;
-  logic [1:0]             up_stage;
-  logic [1:0]             dn_stage;
+  logic [1:0]             flag_stage;
   logic [COUNT_WIDTH-1:0] fb_count;
   logic                   pfd_flag;
 
@@ -180,18 +181,17 @@ module pll_ctrl #(
 
   // Falling-edge samples. In lock the FB edges sit near the rising REF edge, so
   // sampling on the falling edge keeps the first stage half a period away from
-  // any change of the Gray count and of UP and DN.
+  // any change of the Gray count. The phase flag changes about 300 ps after the
+  // REF or FB edge and holds until the next one, so it is also quiet there.
   always_ff @(negedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
       gray_stage1 <= '0;
       gray_stage2 <= '0;
-      up_stage    <= 2'b00;
-      dn_stage    <= 2'b00;
+      flag_stage  <= 2'b00;
     end else begin
       gray_stage1 <= fb_gray;
       gray_stage2 <= gray_stage1;
-      up_stage    <= {up_stage[0], up_mon};
-      dn_stage    <= {dn_stage[0], dn_mon};
+      flag_stage  <= {flag_stage[0], phase_flag};
     end
 
   always_ff @(posedge ref_clk or negedge ref_reset_n)
@@ -200,7 +200,7 @@ module pll_ctrl #(
       pfd_flag <= 1'b0;
     end else begin
       fb_count <= gray_to_binary(gray_stage2);
-      pfd_flag <= up_stage[1] | dn_stage[1];
+      pfd_flag <= flag_stage[1];
     end
 
   // ------------------------------------------------------------------------------
@@ -216,6 +216,7 @@ module pll_ctrl #(
   logic        bad_write;
   logic [2:0]  fail_cause;
   logic [3:0]  band_result;
+  logic        retrimmed;
   logic [4:0]  trim_result;
   logic [11:0] delta_result;
   logic [7:0]  delta_low;
@@ -289,7 +290,7 @@ module pll_ctrl #(
       ADDR_BAND_OVR: reg_rdata = {4'b0, band_override};
       ADDR_TRIM_OVR: reg_rdata = {3'b0, trim_override};
       ADDR_STATUS:   reg_rdata = {bad_write, loss_sticky, fail_cause, cal_fail, cal_done, lock};
-      ADDR_BAND:     reg_rdata = {4'b0, band_result};
+      ADDR_BAND:     reg_rdata = {3'b0, retrimmed, band_result};
       ADDR_TRIM:     reg_rdata = {3'b0, trim_result};
       ADDR_DELTA:    reg_rdata = delta_low;
       ADDR_DELTA_HI: reg_rdata = {4'b0, delta_high};
@@ -310,6 +311,7 @@ module pll_ctrl #(
   logic [3:0]               search_band,    search_band_next;
   logic [COUNT_WIDTH-1:0]   search_count,   search_count_next;
   logic [COUNT_WIDTH-1:0]   low_count,      low_count_next;
+  logic [COUNT_WIDTH-1:0]   inner_count,    inner_count_next;
 
   logic                     divider_busy,   divider_busy_next;
   logic [2:0]               divider_bit,    divider_bit_next;
@@ -340,6 +342,7 @@ module pll_ctrl #(
   logic                     cal_fail_next;
   logic [2:0]               fail_cause_next;
   logic [3:0]               band_result_next;
+  logic                     retrimmed_next;
   logic [4:0]               trim_result_next;
   logic [11:0]              delta_result_next;
 
@@ -358,6 +361,9 @@ module pll_ctrl #(
   logic [COUNT_WIDTH-1:0]          trim_magnitude;
   logic signed [RELEASE_WIDTH-1:0] lock_offset;
   logic [RELEASE_WIDTH-1:0]        offset_magnitude;
+  logic signed [RELEASE_WIDTH-1:0] guard_limit;
+  logic                            beyond_high;
+  logic                            beyond_low;
 
   assign count_value    = fb_count - count_start;
   assign trim_delta     = $signed({1'b0, count_value}) - $signed({1'b0, low_count});
@@ -369,6 +375,10 @@ module pll_ctrl #(
   assign lock_offset      = (($signed(RELEASE_WIDTH'(M_TRIM)) - $signed(RELEASE_WIDTH'(low_count))) <<< 5)
                             - $signed(RELEASE_WIDTH'(trim_delta) <<< 4);
   assign offset_magnitude = (lock_offset < 0) ? RELEASE_WIDTH'(-lock_offset) : RELEASE_WIDTH'(lock_offset);
+
+  assign guard_limit = $signed(RELEASE_WIDTH'(trim_magnitude) * RELEASE_WIDTH'(GUARD_CODE));
+  assign beyond_high = lock_offset > guard_limit;
+  assign beyond_low  = lock_offset < -guard_limit;
 
   function automatic logic [COUNT_WIDTH-1:0] band_error(input logic [COUNT_WIDTH-1:0] count);
     return (count >= BAND_TARGET) ? count - BAND_TARGET : BAND_TARGET - count;
@@ -390,6 +400,8 @@ module pll_ctrl #(
     logic [CODE_BITS-1:0]     code;
     logic [CODE_BITS-1:0]     offset_code;
     logic                     window_good;
+    logic                     guard_move;
+    logic [3:0]               guard_band;
 
     state_next          = state;
     timer_next          = (timer != '0) ? timer - 1'b1 : timer;
@@ -399,6 +411,7 @@ module pll_ctrl #(
     search_band_next    = search_band;
     search_count_next   = search_count;
     low_count_next      = low_count;
+    inner_count_next    = inner_count;
     divider_busy_next   = divider_busy;
     divider_bit_next    = divider_bit;
     divider_code_next   = divider_code;
@@ -426,6 +439,7 @@ module pll_ctrl #(
     cal_fail_next       = cal_fail;
     fail_cause_next     = fail_cause;
     band_result_next    = band_result;
+    retrimmed_next      = retrimmed;
     trim_result_next    = trim_result;
     delta_result_next   = delta_result;
     loss_event          = 1'b0;
@@ -441,15 +455,25 @@ module pll_ctrl #(
     code             = divider_code;
     offset_code      = release_code;
     window_good      = 1'b0;
+    guard_move       = 1'b0;
+    guard_band       = band;
 
     case (state)
       START:
         if (timer_done) begin
           release_mag_next = 5'd0;
           release_neg_next = 1'b0;
+          retrimmed_next   = 1'b0;
           if (override) begin
-            band_next  = band_override;
-            trim_next  = trim_override;
+            band_next         = band_override;
+            trim_next         = (trim_override == 5'd0) ? 5'd1 : trim_override;
+            band_result_next  = band_override;
+            trim_result_next  = trim_next;
+            delta_result_next = 12'd0;
+            if (trim_override == 5'd0) begin
+              cal_fail_next   = 1'b1;
+              fail_cause_next = CAUSE_TRIM_RANGE;
+            end
             state_next = RELEASE;
             timer_next = SETTLE_LOAD;
           end else begin
@@ -472,6 +496,10 @@ module pll_ctrl #(
       // Binary search, then the base band if no bit was kept, then one neighbour
       BAND_COUNT:
         if (timer_done) begin
+          // Inner neighbours of the end bands, for the span guard
+          if ((band == 4'd1) || (band == 4'd14))
+            inner_count_next = count_value;
+
           case (search_phase)
             SEARCH_BITS: begin
               if (count_value <= BAND_TARGET) begin
@@ -495,8 +523,10 @@ module pll_ctrl #(
             end
 
             default: begin
-              if (band_error(count_value) < band_error(search_count))
+              if (band_error(count_value) < band_error(search_count)) begin
                 final_band = band;
+                base_count = count_value;
+              end
               search_finished = 1'b1;
             end
           endcase
@@ -554,12 +584,40 @@ module pll_ctrl #(
       // its length of SETTLE_CYCLES. The DAC stays at V_mid until its code is ready.
       HIGH_COUNT:
         if (timer_done) begin
+          // Span guard. An end band moves inwards only if the search counted its
+          // inner neighbour on the far side, as in a bank whose top two bands are
+          // swapped.
+          if (beyond_high) begin
+            if (band != 4'd15) begin
+              guard_move = 1'b1;
+              guard_band = band + 1'b1;
+            end else if (inner_count > search_count) begin
+              guard_move = 1'b1;
+              guard_band = 4'd14;
+            end
+          end else if (beyond_low) begin
+            if (band != 4'd0) begin
+              guard_move = 1'b1;
+              guard_band = band - 1'b1;
+            end else if (inner_count < search_count) begin
+              guard_move = 1'b1;
+              guard_band = 4'd1;
+            end
+          end
+
           if (trim_delta <= 0) begin
             delta_result_next = 12'd0;
             trim_result_next  = 5'd0;
             cal_fail_next     = 1'b1;
             fail_cause_next   = CAUSE_NO_TUNING;
             state_next        = HALT;
+          end else if (guard_move && !retrimmed) begin
+            band_next         = guard_band;
+            band_result_next  = guard_band;
+            retrimmed_next    = 1'b1;
+            delta_result_next = 12'(trim_magnitude);
+            state_next        = LOW_SETTLE;
+            timer_next        = SETTLE_LOAD;
           end else begin
             delta_result_next   = 12'(trim_magnitude);
             divider_busy_next   = 1'b1;
@@ -744,6 +802,7 @@ module pll_ctrl #(
       search_band    <= 4'd0;
       search_count   <= '0;
       low_count      <= '0;
+      inner_count    <= '0;
       divider_busy   <= 1'b0;
       divider_bit    <= '0;
       divider_code   <= '0;
@@ -771,6 +830,7 @@ module pll_ctrl #(
       cal_fail       <= 1'b0;
       fail_cause     <= CAUSE_NONE;
       band_result    <= 4'd0;
+      retrimmed      <= 1'b0;
       trim_result    <= 5'd0;
       delta_result   <= 12'd0;
       en_bias        <= 1'b0;
@@ -792,6 +852,7 @@ module pll_ctrl #(
       search_band    <= search_band_next;
       search_count   <= search_count_next;
       low_count      <= low_count_next;
+      inner_count    <= inner_count_next;
       divider_busy   <= divider_busy_next;
       divider_bit    <= divider_bit_next;
       divider_code   <= divider_code_next;
@@ -819,6 +880,7 @@ module pll_ctrl #(
       cal_fail       <= cal_fail_next;
       fail_cause     <= fail_cause_next;
       band_result    <= band_result_next;
+      retrimmed      <= retrimmed_next;
       trim_result    <= trim_result_next;
       delta_result   <= delta_result_next;
       en_bias        <= en_bias_next;

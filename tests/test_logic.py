@@ -5,9 +5,12 @@
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from logic.harness import release_code
 from pllbench.logic import LogicBenchError, failures, read_cases, reset_unknowns
+from pllmodel.loop import Loop
+from pllmodel.parameters import Parameters
 
 CASES = Path(__file__).parent / "cases"
 
@@ -111,3 +114,40 @@ def test_release_code_rounds_halves_away_from_zero():
 @pytest.mark.parametrize("delta", [0, -5])
 def test_release_code_without_tuning_is_v_mid(delta):
     assert release_code(900, delta) == 0
+
+
+# ------------------------------------------------------------------------------
+# Phase flag record of the loop model
+# ------------------------------------------------------------------------------
+
+PERIOD = 4e-9
+
+
+def first_flags(late_s, flag_delay=250e-12, band=12, divide=16):
+    """Flag record over the first cycle of a loop whose first FB edge comes late_s after its first REF edge."""
+    parameters = Parameters.from_json(CASES / "model_tt.json")
+    volts = brentq(lambda level: float(parameters.frequency(band, level)) - divide / PERIOD, 0.0, 0.7)
+    reference = PERIOD + parameters.fb_delay_s - late_s
+    loop = Loop(parameters, volts, band=band, code=9, divide=divide, pump_on=True, first_reference=reference,
+                flag_delay=flag_delay)
+    loop.advance(reference + PERIOD / 2)
+    return reference, loop.flags
+
+
+@pytest.mark.parametrize("late_ps, high", [(400, True), (100, False), (-100, False), (-400, True)])
+def test_flag_beyond_the_delay_either_way(late_ps, high):
+    _, flags = first_flags(late_ps * 1e-12)
+    assert any(level for _, level in flags) == high
+
+
+def test_flag_samples_the_delay_after_each_edge():
+    reference, flags = first_flags(400e-12)
+    assert [moment for moment, _ in flags][:2] == pytest.approx([reference + 250e-12, reference + 650e-12], abs=5e-12)
+    assert [level for _, level in flags][:2] == [True, True]
+
+
+def test_flag_delay_is_the_threshold():
+    _, flags = first_flags(400e-12, flag_delay=500e-12)
+    assert not any(level for _, level in flags)
+    _, flags = first_flags(-400e-12, flag_delay=500e-12)
+    assert not any(level for _, level in flags)

@@ -74,10 +74,17 @@ K·(I_unit/I_t)·(R/R_th)/(2·M·T_ref) whatever Kvco, N, the bias current and R
 The controller `rtl/pll_ctrl.sv` runs on REF. Its reset is asserted
 asynchronously by RST_N and released through two flip-flops on REF. FB is
 counted by a 12-bit Gray counter in its own domain, whose reset release is
-synchronised to FB. The Gray count and the buffered UP and DN monitors are
-sampled on the falling REF edge through two flip-flops, because in lock the FB
-edges sit near the rising edge. A count over a window is the difference of two
-samples. The controller's layout through the stock ORFS flow, its constraints
+synchronised to FB. The Gray count and PHASE_FLAG are sampled on the falling
+REF edge through two flip-flops, because in lock the FB edges sit near the
+rising edge. A count over a window is the difference of two samples.
+
+PHASE_FLAG comes from a sampler next to the PFD. One flip-flop takes UP on the
+rising edge of REF delayed by t_d, another takes DN on the rising edge of FB
+delayed by t_d, and the flag is their OR. t_d is about 250 ps at tt and lies
+between 100 and 500 ps at every corner. The flag is therefore high for a cycle
+in which FB is late or early by more than about t_d less the PFD's reset pulse.
+It changes t_d plus the flip-flop's clock to output after the REF or FB edge
+and holds until the next sample, so it is stable at the falling REF edge. The controller's layout through the stock ORFS flow, its constraints
 and its routed timing at the slow and fast Liberty are given in the flow note
 (`doc/flow.md`).
 
@@ -92,11 +99,14 @@ reference cycles of 4 ns.
 | Start | Bias and ring on, pump off, preset at V_mid. The resistor of the ring tail's filter stays bypassed until the last 64 cycles, so it is back in 64 cycles before the band search starts and 128 before its first count | 1024 |
 | Band search | Binary over four bits at V_mid, each band settled for 64 cycles and counted over 256; a bit is kept when the count is at most 256. Band 0 is counted if no bit was kept, then the neighbour (band + 1 below 256, band - 1 otherwise), which is kept only when its count is strictly nearer 256 | 5 or 6 × (64 + 256) |
 | Gain trim | Preset at V_lo for 1024, count over 1024; the same at V_hi. Δcount = c_hi - c_lo, code = ⌊(2K + Δcount) / (2·Δcount)⌋ with K = 2046, by successive approximation | 4096 |
+| Span guard | A lock estimate beyond the trim span by more than a quarter of it moves the band by one towards it, and the trim is run again, once a calibration | 0 or 4096 |
 | Release | Preset to the lock estimate through the release DAC, with the counter held (HOLD high). Then, on one rising REF edge, the preset is released, HOLD falls and CAL_DONE is set, and the pump is enabled on the falling edge that follows | 1024 |
-| Lock detection | Windows of 64 cycles, the first opened 3 cycles after the release. A window is good when its count is exactly 64 and no cycle in it had UP or DN high at the falling REF edge. LOCK after 4 good windows in a row, loss of lock after 2 that are not | 64 a window |
+| Lock detection | Windows of 64 cycles, the first opened 3 cycles after the release. A window is good when its count is exactly 64 and PHASE_FLAG was low at every falling REF edge in it. LOCK after 4 good windows in a row, loss of lock after 2 that are not | 64 a window |
 
-Calibration takes about 8,300 cycles (33 µs). With override set the band search
-and trim are skipped and BAND_OVR and TRIM_OVR are used.
+Calibration takes about 8,300 cycles (33 µs), or 12,400 (50 µs) when the span
+guard trims again. With override set the band search and trim are skipped and
+BAND_OVR and TRIM_OVR are used. A TRIM_OVR of 0 is applied as code 1 and sets
+cal_fail with cause 5, and the loop is still released.
 
 The lock estimate is where the straight line through (V_lo, c_lo) and
 (V_hi, c_hi) reaches 1024, at the fraction x = (1024 - c_lo)/Δcount of the way
@@ -107,6 +117,18 @@ The code is clamped to ±19. The trim step I_t·R_th reaches up to 108 mV at
 125 °C, and at VDD = 0.665 V the control window leaves 132 mV either side of
 V_mid, so 19 steps (128 mV) is the most that stays inside it. With override
 set the release is from code 0 (V_mid).
+
+The span guard acts at the end of the V_hi count, on the exact estimate x
+rather than the rounded code. For x > 1.25 (d > 24) the ring is too slow in its
+band and the next band up is taken, and for x < -0.25 (d < -24) the next band
+down. Band 15 can only move to band 14, and band 0 to band 1. Such a move is
+made only if the band search counted that inner neighbour on the far side of the
+kept band (faster than band 15, or slower than band 0), as in a bank whose end
+bands are swapped. Otherwise there is nowhere to go and the calibration goes on
+as without the guard. The first trim's code is not computed when the guard
+moves, so a trim-range fail can only come from the trim that is released. The
+guard is spent until the next calibration, and BAND[4] reads 1 after it has
+moved the band.
 
 The counter is held through the release step, so the loop closes with an FB
 phase under one CLK0 cycle. The pump is enabled half a period after the REF
@@ -125,22 +147,24 @@ clock is still available.
 | below range | 2 | the same with band 0 and the last window over 64 | pump off, preset at V_mid |
 | no lock | 3 | no lock 1000 cycles after release otherwise | pump off, preset at V_mid |
 | no tuning | 4 | Δcount ≤ 0 | no release, pump off, preset at V_mid |
-| trim range | 5 | the rounded code above 31 or below 1, clamped | the loop is still released |
+| trim range | 5 | the rounded code above 31 or below 1, clamped, or TRIM_OVR = 0 with override | the loop is still released |
 
 ### 4.2 Ports
 
 The ports of pll_ctrl are listed below. Every output but reg_rdata is a
 register in the REF domain, en_pump on the falling edge and the others on the
-rising edge. The controller never sets a DAC bit together with sel_lo or sel_hi.
+rising edge. reg_rdata is not registered: it is decoded from reg_addr and the
+registers, so it follows reg_addr within the same cycle. The controller never
+sets a DAC bit together with sel_lo or sel_hi.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | ref_clk | in | 1 | reference clock, 250 MHz |
 | rst_n | in | 1 | reset, asserted low asynchronously, released on REF |
 | fb | in | 1 | divided clock from the core |
-| up_mon, dn_mon | in | 1 | buffered PFD outputs (UP_MON, DN_MON of the core) |
+| phase_flag | in | 1 | PHASE_FLAG of the core, FB late or early beyond the sampler's delay, sampled on the falling REF edge |
 | reg_write, reg_addr, reg_wdata | in | 1, 4, 8 | synchronous register write on REF |
-| reg_rdata | out | 8 | register read of reg_addr, combinational from reg_addr |
+| reg_rdata | out | 8 | register read of reg_addr, combinational from reg_addr and the registers |
 | en_bias, en_vco, en_preset | out | 1 | block enables of the core |
 | en_pump | out | 1 | pump enable, from the falling REF edge |
 | sel_lo, sel_hi | out | 1 | trim preset selects V_lo and V_hi (the release DAC when both are low) |
@@ -164,12 +188,15 @@ The register map is given below. Unused bits read 0.
 | BAND_OVR | 0x2 | [3:0] | 8 | band used with override |
 | TRIM_OVR | 0x3 | [4:0] | 9 | code used with override |
 | STATUS | 0x4 | [0] lock, [1] cal_done, [2] cal_fail, [5:3] cause, [6] loss of lock, [7] bad write | 0x00 | bits 6 and 7 are sticky and cleared by writing 1 |
-| BAND | 0x5 | [3:0] | 0 | band of the last calibration |
-| TRIM | 0x6 | [4:0] | 0 | code of the last calibration |
+| BAND | 0x5 | [3:0] band, [4] retrim | 0 | band of the last calibration; retrim is 1 when the span guard moved the band and trimmed again |
+| TRIM | 0x6 | [4:0] | 0 | code of the last calibration, after the clamp |
 | DELTA | 0x7 | [7:0] | 0 | Δcount of the last trim, low byte |
 | DELTA_HI | 0x8 | [3:0] | 0 | Δcount bits 11 to 8 |
 
-A write to a read-only or unmapped address is ignored and sets bad write.
+A write to a read-only or unmapped address is ignored and sets bad write. After
+an override calibration BAND and TRIM hold the codes applied (TRIM reads 1 for
+a TRIM_OVR of 0), retrim reads 0 and DELTA reads 0, because nothing was
+counted. After a no-tuning fail TRIM and DELTA read 0.
 
 ## 5. Loop model
 
@@ -517,7 +544,9 @@ the release: preset off, HOLD low and CAL_DONE on one rising edge, the pump on
 the next falling edge. The testbench reads the sequencer's state beside the
 outputs to find the start of the band search. The model has no tail filter,
 so tail_bypass does not reach it. The testbench stops with an error at any
-cycle where tail_bypass is low while en_vco is low.
+cycle where tail_bypass is low while en_vco is low. PHASE_FLAG is driven from
+the model's own record of the flag sampler (t_d = 250 ps), 30 ps after each
+sample.
 
 | Case | Checks |
 |---|---|
@@ -525,18 +554,24 @@ cycle where tail_bypass is low while en_vco is low.
 | lock_n8_written_during_search | N written during the band search restarts calibration, lock at N = 8; bad writes of 7, 17, read-only and unmapped addresses flagged and ignored |
 | reset_during_gain_trim | reset in the middle of the trim, outputs at their reset values, a clean new calibration |
 | release_dac_inside_span, release_dac_above_span, release_dac_below_span | a straight ring with its lock point 40 mV above, 85 mV above and 85 mV below V_mid: the DAC code of the line through the trim presets (9, 18 and -18), VCTRL at release within 2 mV of the code's level and within half a step and 2 mV of the lock point, and lock |
-| release_dac_clamp | the lock point 120 mV above V_mid (a code of 25 before the clamp): code 19, and lock |
+| release_dac_clamp | the lock point 105 mV above V_mid (a code of 22 before the clamp, inside the span guard's 24): code 19, and lock |
 | release_order | HOLD high over exactly the 1024 cycles before the release, no FB edge while held, the first FB edge about a period after the release, the pump on 2 ns after it |
 | lock_after_four_windows | a ring released at its lock point (code 0 at V_mid): LOCK exactly 3 + 4 × 64 cycles after the release, every window counting 64 |
 | tail_bypass | the tail bypass high in reset and while the ring is disabled, falling exactly 64 cycles before the band search starts (128 before its first count) after reset, after the restart bit and after the enable is set again, and low through the band search, trim, release and lock |
 | above_range, below_range | a ring that cannot reach the target: cal_fail with cause 1 (band 15) and 2 (band 0), pump off, VCTRL back at V_mid |
 | no_tuning | a ring that falls with VCTRL: cause 4, the pump never enabled |
 | trim_range_high, trim_range_low | quotients above 31 and below 1: code clamped to 31 and 1, cause 5, the loop released and locked |
-| trim_code_every_delta | the code against the rounded quotient for every Δcount from 1 to 4095 |
+| trim_code_every_delta | the code against the rounded quotient for every Δcount from 1 to 4095, with the span guard marked spent so that every count pair reaches the divider |
 | rail_short_no_lock, rail_short_loss_of_lock | the loop 0.3% and 0.5% short of the target at the pump's rail: no lock, and loss of lock flagged at the window that the phase flag gives |
-| count_alone_blocks_lock | UP_MON and DN_MON held low with the loop one FB edge a window short: the count alone keeps LOCK low |
+| count_alone_blocks_lock | PHASE_FLAG held low with the loop one FB edge a window short: the count alone keeps LOCK low |
 | band_gap_sweep (ss, ff) | the target placed in every gap between adjacent bands: the worst lock VCTRL inside the control window |
-| override | BAND_OVR and TRIM_OVR used, no search, lock held with ±50 ps of FB jitter |
+| override | BAND_OVR and TRIM_OVR used, no search, lock held over 8 windows with ±50 ps of FB jitter, which reaches the PFD, the flag sampler and the FB pin alike |
+| override_code_zero | TRIM_OVR = 0: code 1 on the pump from the end of the start step, TRIM reads 1, DELTA 0, cal_fail with cause 5, and the loop released |
+| override_results | an automatic calibration, then an override one: BAND and TRIM read the override's codes, DELTA 0 and retrim 0 |
+| flag_ring_jump | override band 11, code 4, N = 11 at ss, the ring scaled to lock 30 mV above V_mid, then a 2% jump of its curve in lock: LOCK falls within 2 × 64 + 3 cycles of the first REF edge whose phase error passes 250 ps, at the window that the driven flag gives |
+| span_guard_swapped_bands | bands 14 and 15 swapped at ss, N = 16: the search keeps band 15, the guard moves to band 14 and trims again, BAND reads 14 with retrim, no fail, and LOCK within 2 µs of the release with VCTRL inside the control window |
+| span_guard_quiet (tt, ss, ff) | the monotonic bank at N = 8 and 16: one trim, retrim 0, and x from the counts inside -0.25 to 1.25 |
+| span_guard_rule | the guard's choice for counts at x = 1.25 and -0.25 and just past them, at band 8, at both end bands with the inner neighbour on either side, and once spent |
 | restart | the restart bit and the enable restart calibration, the tail bypass through each start step |
 | auto_recalibration | a loss of lock with auto-recalibration set restarts calibration, with the tail bypass through its start step, and locks again |
 

@@ -215,7 +215,7 @@ The table lists each failing case with its severity and fix.
      - The binary band search cannot return to a band that it counted: with bands 14 and 15 swapped at ss, N = 16 locks 46 mV above the control window after 3.69 µs.
      - low
      - After the trim, a lock estimate outside the trim span by more than a quarter of it moves one band towards it and trims again, once.
-     - Open: logic case with a non-monotonic bank (``trim-span-guard``).
+     - Built: the guard trims again once on the next band when x > 1.25 or x < -0.25 (BAND[4] reads 1 after it moved); logic cases span_guard_swapped_bands (bands 14 and 15 swapped at ss, N = 16: second trim on band 14, lock at 0.419 V inside the window 1.29 µs after release), span_guard_quiet (never fires on the tt, ss and ff sets at N = 8 and 16) and span_guard_rule.
    * - R4-10
      - The planted end-of-count fault makes the counter divide by N - 1, and the counter bench stops with an error instead of a figure, so the fault is not counted as caught.
      - medium
@@ -225,12 +225,12 @@ The table lists each failing case with its severity and fix.
      - The lock detector's phase check samples UP and DN at the falling REF edge, so it flags only errors beyond half a period; LOCK stayed high for 224 cycles with the FB edge up to 1.44 ns from REF.
      - medium
      - Flag a reference cycle whose UP or DN is still high a short, fixed delay after the REF edge, by a sampler next to the PFD.
-     - Open: lock flag sampler and its logic case (``lock-flag``).
+     - Built: pll_flag beside the PFD samples UP on REF delayed by about 250 ps and the reference on FB delayed alike, and the controller counts flagged cycles per window; flag bench rows flag_threshold_low, flag_threshold_high, flag_false and flag_clear at tt, ss and ff (187 to 365 ps); logic cases flag_ring_jump (LOCK falls 124 cycles after the error passes 250 ps), override with ±50 ps FB jitter (lock held) and the 0.3% and 0.5% rail cases.
    * - R4-12
      - TRIM_OVR = 0 reaches the pump as code 0 with no fail cause, an override calibration leaves the result registers at the last automatic values, and the register read port is combinational.
      - low
      - Clamp an override code of 0 to 1 with cause 5, state in the map what the result registers hold after an override, and make the port table true.
-     - Open: override logic cases (``override-codes``).
+     - Built: override code 0 drives code 1 with cal_fail and cause 5; BAND and TRIM hold the applied codes and DELTA reads 0 after an override; the datasheet's port table says which outputs are registered; logic cases override_code_zero and override_results.
    * - R4-13
      - The compensated tail mirrors its reference and follower (about 36 µA) 1:65 into the tail through an unfiltered node that the VCTRL path shares; the locked loop gets about 8.7 ps of jitter from them.
      - high

@@ -42,7 +42,7 @@ loop-full: netlist
 
 # Each block's shortest bench at the crossings of the specification's ranges;
 # a crossing that fails is kept in its log, so every crossing runs
-CROSSING_BENCHES := ring counter pump preset model
+CROSSING_BENCHES := ring counter pump preset model flag
 
 crossings: netlist
 	-signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 --out build/signoff/crossings/ss_cold

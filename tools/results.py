@@ -31,6 +31,7 @@ SOURCES = {
     "mismatch": "model, from block simulations of the schematic with fixed-seed threshold offsets",
     "quad": "schematic, ring and buffer bench with fixed-seed threshold offsets",
     "tail": "schematic, tail bench (DC and AC with VGM held, start from a supply ramp)",
+    "flag": "schematic, flag bench (PFD loaded by the pump, phase flag cell)",
     "flow": "controller through the ORFS asap7 flow, routed, timed at the slow and fast Liberty",
 }
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllbench import accounting, impulse, netlists, noise, rawfile
+from pllbench import accounting, impulse, netlists, noise_sources, rawfile
 from pllbench.accounting import AccountingError, Ledger
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,7 +50,7 @@ def test_two_groups_that_claim_a_device_equally_raise():
 def test_the_present_tail_falls_into_its_groups():
     devices = netlists.device_terminals(netlists.subcircuits((ROOT / "build/netlist/pll_tail.spice").read_text()),
                                         "pll_tail")
-    found = accounting.grouped(devices, noise.TAIL_GROUPS, "pll_tail")
+    found = accounting.grouped(devices, noise_sources.TAIL_GROUPS, "pll_tail")
     assert sorted(found["slow"]) == ["NR1", "NR2", "NR3", "NR4", "NR5", "NR6", "NR7", "NS1", "NS2", "RR"]
     assert sorted(found["filter"]) == ["NF1", "NF2", "NF3", "NF4", "RF"]
     assert sorted(found["fast"]) == ["NV1", "NV3", "NV4", "NV5", "NV6", "RV"]
@@ -59,11 +59,11 @@ def test_the_present_tail_falls_into_its_groups():
 
 def test_the_filtered_tail_falls_into_its_groups_and_an_unknown_device_stops_the_bench():
     names = ["NR1", "NR2", "RR", "NS1", "NSD", "RF", "NF1", "NF2", "NV1", "NVP", "RV", "NT", "NE1", "NE2"]
-    found = accounting.grouped(names, noise.TAIL_GROUPS, "pll_tail")
+    found = accounting.grouped(names, noise_sources.TAIL_GROUPS, "pll_tail")
     assert found == {"slow": ["NR1", "NR2", "RR", "NS1", "NSD"], "filter": ["RF", "NF1", "NF2"],
                      "fast": ["NV1", "NVP", "RV"], "nt": ["NT"], "enable": ["NE1", "NE2"]}
     with pytest.raises(AccountingError, match="NX1"):
-        accounting.grouped(names + ["NX1"], noise.TAIL_GROUPS, "pll_tail")
+        accounting.grouped(names + ["NX1"], noise_sources.TAIL_GROUPS, "pll_tail")
 
 
 # ------------------------------------------------------------------------------

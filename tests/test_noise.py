@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pllbench import netlists, noise, noise_decks, rawfile, shaping
+from pllbench import netlists, noise_decks, noise_paths, noise_point, noise_ring, noise_sources, rawfile, shaping
 from pllbench.measure import MeasureError
 from pllbench.waves import WaveError
 
@@ -207,24 +207,24 @@ def test_step_expression_is_exactly_zero_until_its_step_and_holds_its_amps():
 
 
 def test_step_plan_gives_each_node_its_own_window_in_turn():
-    plan, stop = noise.step_plan([("VGM", 10e-6), ("ENB", 10e-6), ("PH0_C0", 1e-6)], PERIOD, 2e-9)
+    plan, stop = noise_ring.step_plan([("VGM", 10e-6), ("ENB", 10e-6), ("PH0_C0", 1e-6)], PERIOD, 2e-9)
     assert [node for node, _ in plan] == ["VGM", "ENB", "PH0_C0"]
     windows = [window for _, (window,) in plan]
-    length = (noise.STEP_SETTLE + noise.STEP_WINDOW) * PERIOD
+    length = (noise_ring.STEP_SETTLE + noise_ring.STEP_WINDOW) * PERIOD
     assert [on for on, _, _ in windows] == pytest.approx([2e-9, 2e-9 + length, 2e-9 + 2 * length])
     assert all(off == pytest.approx(on + length) for on, off, _ in windows)
     assert windows[2][2] == 1e-6 and stop == pytest.approx(2e-9 + 3 * length + PERIOD)
 
 
 def test_kick_plan_steps_through_the_cycle_and_parts_the_trains():
-    plan, stop = noise.kick_plan([("PA", "stage"), ("TAIL", "rail")], PERIOD, 2e-9)
+    plan, stop = noise_ring.kick_plan([("PA", "stage"), ("TAIL", "rail")], PERIOD, 2e-9)
     (first_node, first), (second_node, second) = ((node, np.array([time for time, _ in train])) for node, train in plan)
     assert (first_node, second_node) == ("PA", "TAIL")
-    assert first.size == noise.KICKS["stage"] and second.size == noise.KICKS["rail"]
+    assert first.size == noise_ring.KICKS["stage"] and second.size == noise_ring.KICKS["rail"]
     assert np.diff(first) == pytest.approx((2 + 1 / first.size) * PERIOD)
     assert np.diff(second) == pytest.approx((2 + 1 / second.size) * PERIOD)
     assert second[0] - first[-1] > 3 * PERIOD and stop > second[-1] + PERIOD
-    assert all(charge == noise.KICK_CHARGE["rail"] for _, charge in plan[1][1])
+    assert all(charge == noise_ring.KICK_CHARGE["rail"] for _, charge in plan[1][1])
 
 
 # ------------------------------------------------------------------------------
@@ -242,8 +242,8 @@ def test_measured_bands_calibrate_as_the_model_does(monkeypatch, tmp_path):
         runs.append((band, tuple(levels)))
         return {round(volts, 4): float(model.frequency(band, volts)) for volts in levels}, 0.0, None, None, ""
 
-    monkeypatch.setattr(noise.ring, "band_frequencies", band_frequencies)
-    bands = noise.MeasuredBands(0.7, model.preset_volts, tmp_path)
+    monkeypatch.setattr(noise_point.ring, "band_frequencies", band_frequencies)
+    bands = noise_point.MeasuredBands(0.7, model.preset_volts, tmp_path)
     assert counted_calibration(bands, 16) == counted_calibration(model, 16)
     band = counted_calibration(bands, 16)[0]
     assert lock_point(bands, band, 4e9) == pytest.approx(lock_point(model, band, 4e9), abs=1e-5)
@@ -256,16 +256,16 @@ def test_path_crossings_keep_to_their_window_and_give_the_slew():
     time = np.linspace(0, 1e-9, 2001)
     waves = {"time": time, "v(a)": VDD * np.clip((time - 0.2e-9) / 40e-12, 0, 1),
              "v(b)": VDD * (1 - np.clip((time - 0.6e-9) / 20e-12, 0, 1))}
-    found = noise.path_crossings(waves, ["a", "b"], 0.1e-9, 0.5e-9, VDD / 2)
+    found = noise_paths.path_crossings(waves, ["a", "b"], 0.1e-9, 0.5e-9, VDD / 2)
     assert [(net, round(when * 1e12, 3)) for net, when, _ in found] == [("a", 220.0)]
     assert found[0][2] == pytest.approx(VDD / 40e-12, rel=1e-3)
     with pytest.raises(MeasureError):
-        noise.path_crossings(waves, ["a", "b"], 0.7e-9, 0.9e-9, VDD / 2)
+        noise_paths.path_crossings(waves, ["a", "b"], 0.7e-9, 0.9e-9, VDD / 2)
 
 
 def test_path_density_adds_flicker_to_the_sampled_white_floor():
     grid = shaping.frequency_grid()
-    density = noise.path_density(1e-26, 1e-36, 1e-35, [], 250e6, grid)
+    density = noise_paths.path_density(1e-26, 1e-36, 1e-35, [], 250e6, grid)
     assert density == pytest.approx(2e-26 / 250e6 + 1e-36 * (1e6 / grid))
 
 
@@ -281,7 +281,7 @@ def toy_layout():
 
 def test_ring_devices_fall_into_stages_latches_banks_and_control():
     layout, cells = toy_layout()
-    groups = noise.ring_groups(netlists.device_terminals(cells, "toy_ring"), layout)
+    groups = noise_sources.ring_groups(netlists.device_terminals(cells, "toy_ring"), layout)
     assert groups["N2"] == "stages" and groups["N5"] == "stages"
     assert groups["N7"] == "latches" and groups["N8"] == "latches"
     assert groups["N13"] == "banks" and groups["N10"] == "control"
@@ -292,7 +292,7 @@ def sensitivity_table():
     kicked = {"PA": (phases, 1e12 * (0.5 + np.cos(phases)), np.ones(16))}
     mapping = {"PA": ("PA", 0.0), "PB": ("PA", math.pi)}
     at = 2 * math.pi * np.arange(8) / 8
-    return noise.RingSensitivity(kicked, mapping, {"SA": 3e12}, ["VDD", "VSS", "EN"], {"PA_C0": "PA"},
+    return noise_ring.RingSensitivity(kicked, mapping, {"SA": 3e12}, ["VDD", "VSS", "EN"], {"PA_C0": "PA"},
                                  {"PA_C0": -0.2e12}, at), at
 
 
@@ -304,7 +304,7 @@ def test_ring_sensitivity_maps_nodes_and_bounds_an_open_plate():
     assert sensitivities("PA_C0") is None and sensitivities("LN") is None
     # the stage node's departure from its mean plus the plate's own step
     assert sensitivities.bound("PA_C0") == pytest.approx(1e12 * np.abs(np.cos(at)) + 0.2e12)
-    with pytest.raises(noise.NoiseError):
+    with pytest.raises(noise_point.NoiseError):
         sensitivities.bound("LN")
 
 
@@ -315,7 +315,7 @@ def test_ring_devices_subtract_terminal_sensitivities_and_bound_a_plate_device()
     densities = {"N1": {"ds": (white, flicker, 10 * flicker)}, "N13": {"ds": (white, flicker, 10 * flicker)}}
     terminals = {"N1": {"d": "PA", "g": "SA", "s": "VDD", "b": "VDD"},
                  "N13": {"d": "PA_C0", "g": "EN", "s": "VSS", "b": "VSS"}}
-    found = noise.ring_devices(densities, terminals, sensitivities, layout)
+    found = noise_sources.ring_devices(densities, terminals, sensitivities, layout)
     weights = 1e12 * (0.5 + np.cos(at))
     assert found["N1"][1] and found["N1"][2] == pytest.approx(np.mean(weights ** 2) * 1e-22)
     assert found["N1"][3] == pytest.approx(np.mean(weights) ** 2 * 4e-22)
@@ -329,23 +329,23 @@ def test_tail_phase_noise_adds_the_harmonic_white_noise_to_the_modulation():
     frequency = np.geomspace(1e3, 1e10, 71)
     density = np.full(71, 1e-20)
     offsets = np.array([1e6, 6e6])
-    plain = noise.tail_phase_noise(frequency, density, 1e12, 0.0, 4e9, offsets)
+    plain = noise_sources.tail_phase_noise(frequency, density, 1e12, 0.0, 4e9, offsets)
     assert plain == pytest.approx(1e24 * 1e-20 / (2 * offsets ** 2), rel=1e-9)
-    harmonic = noise.tail_phase_noise(frequency, density, 1e12, 1e26, 4e9, offsets)
+    harmonic = noise_sources.tail_phase_noise(frequency, density, 1e12, 1e26, 4e9, offsets)
     assert harmonic - plain == pytest.approx(1e26 * 1e-20 / (2 * (2 * math.pi * offsets) ** 2), rel=1e-9)
     with pytest.raises(MeasureError):
-        noise.tail_phase_noise(frequency[:50], density[:50], 1e12, 0.0, 4e9, offsets)
+        noise_sources.tail_phase_noise(frequency[:50], density[:50], 1e12, 0.0, 4e9, offsets)
 
 
 def test_resting_nets_stay_near_a_rail_through_the_window():
     time = np.linspace(0, 1e-9, 1001)
     waves = {"time": time, "v(a)": np.full(1001, 0.69), "v(b)": np.where(time < 0.5e-9, 0.0, 0.35),
              "v(c)": 0.01 * np.sin(2 * math.pi * time / 0.1e-9), "v(d)": np.full(1001, 0.6)}
-    assert noise.resting_nets(waves, ["a", "b", "c", "d"], 0.1e-9, 0.4e-9, VDD) == ["a", "b", "c"]
-    assert noise.resting_nets(waves, ["a", "b", "c", "d"], 0.1e-9, 0.6e-9, VDD) == ["a", "c"]
+    assert noise_paths.resting_nets(waves, ["a", "b", "c", "d"], 0.1e-9, 0.4e-9, VDD) == ["a", "b", "c"]
+    assert noise_paths.resting_nets(waves, ["a", "b", "c", "d"], 0.1e-9, 0.6e-9, VDD) == ["a", "c"]
 
 
 def test_path_density_of_a_device_takes_its_paths_exponent():
     grid = shaping.frequency_grid()
-    density = noise.path_density(1e-26, 1e-36, 1e-36, [], 250e6, grid, exponent=1.0)
+    density = noise_paths.path_density(1e-26, 1e-36, 1e-36, [], 250e6, grid, exponent=1.0)
     assert density == pytest.approx(2e-26 / 250e6 + 1e-36 * (1e6 / grid))

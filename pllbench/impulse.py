@@ -10,6 +10,7 @@ from .measure import MeasureError
 
 KICK_SETTLE      = 1.25        # periods from a kick to the first edge that counts
 KICK_GUARD       = 0.05        # periods before a kick that its tail may reach
+DEPARTURE_LIMIT  = 0.01        # of a period, the kicked run's largest departure at a kick
 
 
 # ------------------------------------------------------------------------------
@@ -76,12 +77,12 @@ def cycle_phases(times, rising):
     return 2 * math.pi * (times - rising[index]) / (rising[index + 1] - rising[index])
 
 
-def kick_shifts(edge_times, departures, kick_times, period, settle=KICK_SETTLE, guard=KICK_GUARD, least=3):
-    """Settled delay of the edges caused by each kick, in s (positive for later edges).
+def kick_windows(edge_times, departures, kick_times, period, settle=KICK_SETTLE, guard=KICK_GUARD, least=3):
+    """[(edge times, departures)] of the settled edges before the first kick and after each kick.
 
     The edges that count for a kick lie between settle periods after it and guard
-    periods before the next kick; those before it lie in the same span after the
-    previous kick, or in the span before the first kick.
+    periods before the next kick; those before the first kick lie in a span as
+    long as the kicks' spacing.
     """
     edge_times, departures = np.asarray(edge_times, float), np.asarray(departures, float)
     kick_times = np.asarray(kick_times, float)
@@ -95,27 +96,76 @@ def kick_shifts(edge_times, departures, kick_times, period, settle=KICK_SETTLE, 
     if spacing <= (settle + guard) * period:
         raise MeasureError(f"kicks {spacing * 1e12:.1f} ps apart leave no settled edges")
 
-    def mean_in(start, end):
+    openings = np.concatenate(([kick_times[0] - spacing], kick_times))
+    closings = np.concatenate((kick_times, [kick_times[-1] + spacing]))
+    windows = []
+    for index, (opening, closing) in enumerate(zip(openings, closings)):
+        start, end = opening + (settle * period if index else 0.0), closing - guard * period
         inside = (edge_times > start) & (edge_times < end)
         if np.count_nonzero(inside) < least:
             raise MeasureError(f"fewer than {least} edges between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
-        return float(np.mean(departures[inside]))
-
-    openings = np.concatenate(([kick_times[0] - spacing], kick_times))
-    closings = np.concatenate((kick_times, [kick_times[-1] + spacing]))
-    levels = [mean_in(opening + (settle * period if index else 0.0), closing - guard * period)
-              for index, (opening, closing) in enumerate(zip(openings, closings))]
-    return np.diff(levels)
+        windows.append((edge_times[inside], departures[inside]))
+    return windows
 
 
-def kick_charges(time, current, kick_times, period):
+def kick_shifts(edge_times, departures, kick_times, period, settle=KICK_SETTLE, guard=KICK_GUARD, least=3):
+    """Settled delay of the edges caused by each kick, in s (positive for later edges).
+
+    Each shift is the step in the mean departure between the settled edges before
+    and after its kick.
+    """
+    windows = kick_windows(edge_times, departures, kick_times, period, settle, guard, least)
+    return np.diff([float(np.mean(values)) for _, values in windows])
+
+
+def kick_departures(edge_times, departures, kick_times, period, settle=KICK_SETTLE, guard=KICK_GUARD, least=3):
+    """Departure of the kicked run from the reference at each kick, in s.
+
+    A straight line through the settled edges before the kick, taken at the kick,
+    follows a run that still drifts there as well as one that has settled.
+    """
+    windows = kick_windows(edge_times, departures, kick_times, period, settle, guard, least)
+    found = []
+    for kick, (times, values) in zip(np.asarray(kick_times, float), windows[:-1]):
+        _, level = np.polyfit(times - kick, values, 1)
+        found.append(float(level))
+    return np.array(found)
+
+
+def kick_phases(kick_times, departures, rising, period, limit=DEPARTURE_LIMIT):
+    """Phase in rad of each kick within the kicked run's own cycle.
+
+    The kicked run's edges lie departures later than the reference's rising
+    edges, so each kick is placed against the reference at its time less the
+    departure there. A departure past limit of a period raises, because the
+    kicked run has then drifted away from the reference whose cycle the frozen
+    bias points follow.
+    """
+    kick_times, departures = np.asarray(kick_times, float), np.asarray(departures, float)
+    if kick_times.shape != departures.shape or kick_times.ndim != 1:
+        raise MeasureError("one departure is needed at each kick")
+    if not np.all(np.isfinite(departures)) or not period > 0:
+        raise MeasureError("the departures must be finite and the period positive")
+    worst = int(np.argmax(np.abs(departures)))
+    if abs(departures[worst]) > limit * period:
+        raise MeasureError(f"the kicked run departs {departures[worst] * 1e12:+.3f} ps from the reference at the kick "
+                           f"at {kick_times[worst] * 1e9:.4f} ns, more than {limit:.0%} of a period")
+    return cycle_phases(kick_times - departures, rising)
+
+
+def kick_charges(time, current, kick_times, period, planned):
     """Charge of each kick, the trapezoidal integral of the recorded current within half a period of it.
 
-    Trapezoidal integration is what the simulator applied, so this is the charge that the node received.
+    Trapezoidal integration is what the simulator applied, so this is the charge
+    that the node received. Each must have the sign of its planned charge and
+    come within a tenth of it.
     """
     time, current = np.asarray(time, float), np.asarray(current, float)
+    planned = np.asarray(planned, float)
     if time.shape != current.shape or time.size < 2:
         raise MeasureError("time and current must be equal arrays")
+    if planned.shape != np.shape(kick_times) or not np.all(planned != 0):
+        raise MeasureError("each kick needs a planned charge that is not zero")
     charges = []
     for kick in np.asarray(kick_times, float):
         inside = (time > kick - period / 2) & (time < kick + period / 2)
@@ -123,21 +173,25 @@ def kick_charges(time, current, kick_times, period):
             raise MeasureError(f"no samples of the kick at {kick * 1e9:.4f} ns")
         charges.append(float(np.trapezoid(current[inside], time[inside])))
     charges = np.array(charges)
-    if not np.all(charges > 0):
-        raise MeasureError("a kick delivered no charge")
+    if not np.all(np.abs(charges / planned - 1) < 0.1):
+        worst = int(np.argmax(np.abs(charges / planned - 1)))
+        raise MeasureError(f"the kick at {kick_times[worst] * 1e9:.4f} ns delivered {charges[worst] * 1e15:.4g} fC, "
+                           f"not the planned {planned[worst] * 1e15:.4g} fC")
     return charges
 
 
 def sensitivity(phases, shifts, charges, period):
     """(phases in rad, sorted; sensitivity in rad/C) of a train of kicks.
 
-    A kick that makes the edges later retards the phase, so it gives a negative sensitivity.
+    A kick that makes the edges later retards the phase, so a positive charge
+    that does so gives a negative sensitivity. Charges may be of either sign.
     """
     phases, shifts, charges = (np.asarray(values, float) for values in (phases, shifts, charges))
     if not phases.shape == shifts.shape == charges.shape or phases.ndim != 1 or phases.size < 8:
         raise MeasureError("need eight kicks or more, each with a phase, a shift and a charge")
-    if not np.all(np.isfinite(shifts)) or not np.all(charges > 0) or not period > 0:
-        raise MeasureError("shifts must be finite, charges and period positive")
+    if not np.all(np.isfinite(shifts)) or not np.all(np.isfinite(charges)) or not np.all(charges != 0) \
+            or not period > 0:
+        raise MeasureError("shifts must be finite, charges finite and not zero, and the period positive")
     order = np.argsort(phases)
     return phases[order], (-2 * math.pi * shifts / period / charges)[order]
 

@@ -156,7 +156,7 @@ def main():
     tail["gate_start"] = state["slow_gate_start"]
 
     # ring sensitivities
-    kicked, period = kick_sensitivities(reference, kicked_waves, runs["plan"], outputs, vdd)
+    kicked, period, drift = kick_sensitivities(reference, kicked_waves, runs["plan"], outputs, vdd)
     steps = step_responses(reference, stepped_waves, runs["steps"], outputs, vdd, period)
     delays, _, _ = stage_delays(state, ring_nets, layout["stage"], vdd / 2)
     mapping = sensitivity_map(kicked, delays, layout["stage"], nodes["closed"], layout["bank_gates"])
@@ -240,9 +240,9 @@ def main():
             ledger.leave_out(cell, device, name, variance(path_density(*figures, details, rate, grid, exponent_path)
                                                           * shape))
 
-    jitters = report(kicked, steps, tail, sources, grid, (ring_white, ring_flicker, exponent), tail_free, reset,
-                     ledger, point, folder)
-    write_details(folder, kicked, steps, (ring_white, ring_flicker, exponent), paths, jitters, ledger)
+    jitters = report(kicked, (drift, period), steps, tail, sources, grid, (ring_white, ring_flicker, exponent),
+                     tail_free, reset, ledger, point, folder)
+    write_details(folder, kicked, drift, steps, (ring_white, ring_flicker, exponent), paths, jitters, ledger)
     spice.print_cpu_time()
     ledger.check(sum(value ** 2 for value in jitters.values()))
     return 0

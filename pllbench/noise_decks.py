@@ -46,12 +46,14 @@ def continued(text, width=100):
 
 
 def kick_expression(kicks):
-    """Current of a train of Gaussian kicks [(time, charge)] as an expression of time."""
-    terms = []
+    """Current of a train of Gaussian kicks [(time, charge)] as an expression of time; charges may be negative."""
+    text = ""
     for time, charge in kicks:
         peak = charge / (KICK_WIDTH * math.sqrt(math.pi))
-        terms.append(f"{peak:.6e}*exp(-(time-{time:.9e})*(time-{time:.9e})*{1 / KICK_WIDTH ** 2:.6e})")
-    return " + ".join(terms) if terms else "0"
+        term = f"{abs(peak):.6e}*exp(-(time-{time:.9e})*(time-{time:.9e})*{1 / KICK_WIDTH ** 2:.6e})"
+        sign = "-" if peak < 0 else "+"
+        text += f" {sign} {term}" if text else ("-" if peak < 0 else "") + term
+    return text or "0"
 
 
 def step_expression(windows):

@@ -20,7 +20,7 @@ def say(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def report(kicked, steps, tail, sources, grid, terms, tail_free, reset, ledger, point, folder):
+def report(kicked, drift, steps, tail, sources, grid, terms, tail_free, reset, ledger, point, folder):
     """Print the figures and write the table of phase noise by source against offset."""
     white_term, flicker_term, exponent = terms
     f_out = DIVIDE * F_REF
@@ -28,6 +28,13 @@ def report(kicked, steps, tail, sources, grid, terms, tail_free, reset, ledger, 
         rms, mean = cycle_moments(phases, values)
         say(f"isf_rms_{node.lower()}_rad_per_fc", rms * 1e-15)
         say(f"isf_dc_{node.lower()}_rad_per_fc", mean * 1e-15)
+
+    # departure of the kicked run at its kicks
+    departures, period = drift
+    for node, values in departures.items():
+        print(f"# kicked run against the reference at the kicks on {node}: {np.min(values) * 1e12:+.3f} to "
+              f"{np.max(values) * 1e12:+.3f} ps", flush=True)
+    say("kick_departure_pct", max(float(np.max(np.abs(values))) for values in departures.values()) / period * 100)
     for node, value in steps.items():
         say(f"step_{node.lower()}_mhz_per_ua", value * 1e-12)
     _, mean = cycle_moments(*kicked[TAIL_PORT][:2])
@@ -90,10 +97,11 @@ def report(kicked, steps, tail, sources, grid, terms, tail_free, reset, ledger, 
     return jitters
 
 
-def write_details(folder, kicked, steps, terms, paths, jitters, ledger):
+def write_details(folder, kicked, departures, steps, terms, paths, jitters, ledger):
     details = {
         "sensitivity": {node: {"phases_rad": phases.tolist(), "rad_per_c": values.tolist(), "charges_c": charges.tolist()}
                         for node, (phases, values, charges) in kicked.items()},
+        "departures_s": {node: values.tolist() for node, values in departures.items()},
         "steps_hz_per_a": steps,
         "ring_terms": dict(zip(("white", "flicker", "exponent"), terms), flicker_hz=FROZEN_POINTS[1]),
         "paths": {name: [dict(zip(("net", "time_s", "slew_v_per_s", "current_a", "sigma_s"), crossing))

@@ -7,8 +7,8 @@ import math
 import numpy as np
 
 from . import spice
-from .impulse import (after, cycle_phases, edge_departures, fine_crossings, kick_charges, kick_shifts,
-                      periodic_interpolate, sensitivity, step_sensitivities)
+from .impulse import (after, edge_departures, fine_crossings, kick_charges, kick_departures, kick_phases,
+                      kick_shifts, periodic_interpolate, sensitivity, step_sensitivities)
 from .measure import MeasureError
 from .netlists import (NetlistError, cell_nodes, device_terminals, ring_banks, ring_structure,
                        schematic_outputs, transistors)
@@ -42,13 +42,15 @@ def kick_plan(nodes, period, start):
 
     Each kick of a train of n falls 1/n of a cycle later in the cycle than the
     one before, so neighbouring kicks sit at nearly the same phase and what one
-    leaves unsettled is largely taken back by the next. A gap parts the trains.
+    leaves unsettled is largely taken back by the next. The kicks alternate in
+    sign, so that the shifts of neighbours nearly cancel and the kicked run
+    stays within about one shift of the reference. A gap parts the trains.
     """
     plan, time = [], start
     for node, kind in nodes:
         count = KICKS[kind]
         spacing = (KICK_SPACING + 1 / count) * period
-        plan.append((node, [(time + kick * spacing, KICK_CHARGE[kind]) for kick in range(count)]))
+        plan.append((node, [(time + kick * spacing, KICK_CHARGE[kind] * (-1) ** kick) for kick in range(count)]))
         time += count * spacing + TRAIN_GAP * period
     return plan, time + period
 
@@ -181,9 +183,11 @@ def run_departures(reference, other, outputs, level, start):
 
 
 def kick_sensitivities(reference, kicked, plan, outputs, vdd):
-    """{kicked node: (phases, sensitivity in rad/C, charges)} from the kicked run against the reference."""
+    """({kicked node: (phases, sensitivity in rad/C, charges)}, period, {kicked node: departure at each kick})
+    from the kicked run against the reference."""
     level = vdd / 2
     kick_times = np.array([time for _, train in plan for time, _ in train])
+    planned = np.array([charge for _, train in plan for _, charge in train])
     times, departures = run_departures(reference, kicked, outputs, level, START_TIME)
     if np.any(np.abs(departures[times < kick_times[0] - 4 * KICK_WIDTH]) > 1e-16):
         raise MeasureError("the kicked run departs from the reference before its first kick")
@@ -191,14 +195,16 @@ def kick_sensitivities(reference, kicked, plan, outputs, vdd):
                    START_TIME)
     period = float(np.median(np.diff(rising)))
     shifts = kick_shifts(times, departures, kick_times, period)
-    found, first = {}, 0
+    at_kicks = kick_departures(times, departures, kick_times, period)
+    phases = kick_phases(kick_times, at_kicks, rising, period)
+    found, drift, first = {}, {}, 0
     for index, (node, train) in enumerate(plan):
         span = slice(first, first + len(train))
         first += len(train)
-        charges = kick_charges(kicked["time"], kicked[f"i(vkick{index})"], kick_times[span], period)
-        phases, values = sensitivity(cycle_phases(kick_times[span], rising), shifts[span], charges, period)
-        found[node] = (phases, values, charges)
-    return found, period
+        charges = kick_charges(kicked["time"], kicked[f"i(vkick{index})"], kick_times[span], period, planned[span])
+        found[node] = (*sensitivity(phases[span], shifts[span], charges, period), charges)
+        drift[node] = at_kicks[span]
+    return found, period, drift
 
 
 def step_responses(reference, stepped, steps, outputs, vdd, period):

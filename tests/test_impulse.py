@@ -104,14 +104,72 @@ def test_kick_shifts_refuse_unordered_kicks_and_empty_windows():
         impulse.kick_shifts(times, departures[:-1], kicks, PERIOD)
 
 
-def test_kick_charges_integrate_each_gaussian():
+def test_kick_charges_integrate_each_gaussian_with_its_sign():
     time = np.arange(0, 3e-9, 0.5e-12)
     kicks = np.array([1e-9, 2e-9])
+    planned = np.array([2e-15, -5e-15])
     current = sum(charge / (2e-12 * math.sqrt(math.pi)) * np.exp(-((time - kick) / 2e-12) ** 2)
-                  for kick, charge in zip(kicks, (2e-15, 5e-15)))
-    assert impulse.kick_charges(time, current, kicks, PERIOD) == pytest.approx([2e-15, 5e-15], rel=1e-6)
+                  for kick, charge in zip(kicks, planned))
+    assert impulse.kick_charges(time, current, kicks, PERIOD, planned) == pytest.approx(planned, rel=1e-6)
+    with pytest.raises(MeasureError, match="planned"):
+        impulse.kick_charges(time, -current, kicks, PERIOD, planned)
+    with pytest.raises(MeasureError, match="planned"):
+        impulse.kick_charges(time, 2 * current, kicks, PERIOD, planned)
     with pytest.raises(MeasureError):
-        impulse.kick_charges(time, -current, kicks, PERIOD)
+        impulse.kick_charges(time, current, kicks, PERIOD, [2e-15, 0.0])
+    with pytest.raises(MeasureError):
+        impulse.kick_charges(time, current, kicks, PERIOD, planned[:1])
+
+
+def drifting_run(kicks, steps, ramp, stop=8e-9):
+    """Edges of a kicked run, eight a period, and their departures: a ramp from the first kick and a step at each."""
+    times = np.arange(0.3e-9, stop, PERIOD / 8)
+    departures = ramp * np.clip(times - kicks[0], 0.0, None)
+    for kick, step in zip(kicks, steps):
+        departures += np.where(times > kick, step, 0.0)
+    return times, departures
+
+
+def test_kick_phases_follow_a_kicked_run_that_drifts():
+    kicks = 1e-9 + np.arange(8) * (2 + 1 / 8) * PERIOD + 0.1 * PERIOD
+    steps = np.array([0.8, -0.6, 0.9, -0.7, 0.5, -0.4, 0.6, -0.5]) * 1e-12
+    ramp = 2e-4
+    times, departures = drifting_run(kicks, steps, ramp)
+    expected = ramp * (kicks - kicks[0]) + np.concatenate(([0.0], np.cumsum(steps)[:-1]))
+    found = impulse.kick_departures(times, departures, kicks, PERIOD)
+    assert found == pytest.approx(expected, abs=1e-18)
+
+    # the reference rises at 1 ns plus whole periods; each kick sits its departure earlier in the kicked cycle
+    rising = 1e-9 + PERIOD * np.arange(40)
+    phases = impulse.kick_phases(kicks, found, rising, PERIOD)
+    truth = 2 * math.pi * np.mod((kicks - expected - 1e-9) / PERIOD, 1.0)
+    assert phases == pytest.approx(truth, abs=1e-6)
+    plain = impulse.cycle_phases(kicks, rising)
+    assert np.max(np.abs(plain - truth)) > 0.04
+
+
+def test_kick_phases_fail_past_one_percent_of_a_period():
+    kicks = 1e-9 + np.arange(8) * (2 + 1 / 8) * PERIOD + 0.1 * PERIOD
+    times, departures = drifting_run(kicks, np.full(8, 0.5e-12), 0.0)
+    found = impulse.kick_departures(times, departures, kicks, PERIOD)
+    assert found[-1] == pytest.approx(3.5e-12, abs=1e-18)
+    rising = 1e-9 + PERIOD * np.arange(40)
+    with pytest.raises(MeasureError, match="1%"):
+        impulse.kick_phases(kicks, found, rising, PERIOD)
+    with pytest.raises(MeasureError, match="1%"):
+        impulse.kick_phases(kicks, -found, rising, PERIOD)
+    impulse.kick_phases(kicks[:5], found[:5], rising, PERIOD)
+
+    # the kick named is the one of the largest departure, first or last
+    drift = np.array([2.6, 0.1, 0.0, 0.2, -3.1]) * 1e-12
+    with pytest.raises(MeasureError, match=r"-3\.100 ps .* at 3\.1500"):
+        impulse.kick_phases(kicks[:5], drift, rising, PERIOD)
+    with pytest.raises(MeasureError, match=r"-3\.100 ps .* at 1\.0250"):
+        impulse.kick_phases(kicks[:5], drift[::-1], rising, PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.kick_phases(kicks[:5], np.array([0.0, np.nan, 0.0, 0.0, 0.0]), rising, PERIOD)
+    with pytest.raises(MeasureError):
+        impulse.kick_departures(times, departures[:-1], kicks, PERIOD)
 
 
 def test_cycle_phases_count_from_the_rising_edge():
@@ -131,8 +189,10 @@ def test_sensitivity_is_negative_for_later_edges_and_sorted_by_phase():
     assert values == pytest.approx(np.full(10, -2 * math.pi * 100e-15 / PERIOD / 2e-15))
     with pytest.raises(MeasureError):
         impulse.sensitivity(phases[:5], shifts[:5], charges[:5], PERIOD)
+    # a negative charge that makes the edges earlier has the same sensitivity
+    assert impulse.sensitivity(phases, -shifts, -charges, PERIOD)[1] == pytest.approx(values)
     with pytest.raises(MeasureError):
-        impulse.sensitivity(phases, shifts, -charges, PERIOD)
+        impulse.sensitivity(phases, shifts, np.where(np.arange(10) == 3, 0.0, charges), PERIOD)
 
 
 # ------------------------------------------------------------------------------

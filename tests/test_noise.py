@@ -168,6 +168,15 @@ def test_kick_expression_places_each_charge():
     assert noise_decks.kick_expression([]) == "0"
 
 
+def test_kick_expression_gives_each_kick_its_charge_and_sign():
+    kicks = [(1e-9, -2e-15), (1.5e-9, 5e-15), (2e-9, -3e-15)]
+    time = np.arange(0, 3e-9, 0.1e-12)
+    current = evaluate(noise_decks.kick_expression(kicks), time)
+    for when, charge in kicks:
+        inside = np.abs(time - when) < 50e-12
+        assert np.trapezoid(current[inside], time[inside]) == pytest.approx(charge, rel=1e-6)
+
+
 def test_edge_frozen_deck_holds_ties_and_senses_the_crossing_net():
     deck = noise_decks.edge_frozen_deck(".subckt cell_open A B C\n.ends", "x1 a b c cell_open", {"a": 0.35},
                                         {"b": 0.7, "c": 0.0}, "a", "pfd_frozen_03")
@@ -224,7 +233,10 @@ def test_kick_plan_steps_through_the_cycle_and_parts_the_trains():
     assert np.diff(first) == pytest.approx((2 + 1 / first.size) * PERIOD)
     assert np.diff(second) == pytest.approx((2 + 1 / second.size) * PERIOD)
     assert second[0] - first[-1] > 3 * PERIOD and stop > second[-1] + PERIOD
-    assert all(charge == noise_ring.KICK_CHARGE["rail"] for _, charge in plan[1][1])
+    charges = np.array([charge for _, charge in plan[1][1]])
+    assert charges[::2] == pytest.approx(noise_ring.KICK_CHARGE["rail"]) and charges[1::2] == \
+        pytest.approx(-noise_ring.KICK_CHARGE["rail"])
+    assert np.sum(charges) == pytest.approx(0.0, abs=1e-30)
 
 
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ from .noise_decks import KICK_WIDTH, RING_CELL, STEP_EDGE, ring_deck
 from .noise_point import DIVIDE, F_REF, NoiseError
 from .noise_sources import TAIL_PORT, frozen_noise, tail_gate, values_at
 
-KICKS            = {"stage": 40, "rail": 20, "bank": 12}  # the stage outputs' sensitivity has the sharper peaks
+KICKS            = {"stage": 40, "rail": 12, "bank": 12}  # sharp peaks on a stage output, nearly flat on a rail
 KICK_SPACING     = 2           # whole periods between kicks, plus one step through the cycle
 TRAIN_GAP        = 2           # periods added between the trains of two nodes
 KICK_CHARGE      = {"stage": 2e-15, "rail": 5e-15, "bank": 5e-15}

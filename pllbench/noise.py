@@ -18,11 +18,14 @@ transient, on one stage output, on each rail of the ring (VGM and the latch
 rails) and on the plate of each bank that the band switches in. Each kick's
 settled phase shift is measured against an unkicked reference run of the same
 length, edge by edge, because the ring's period still creeps for tens of
-nanoseconds after it starts. The other stage outputs and plates take the kicked
-one's sensitivity, shifted by their own delay in the cycle. The static nets of
-the ring (enables and band switch gates) and VGM take a DC current step each in
-a third run, and the slope of its edges against the reference gives the ring's
-frequency change per amp.
+nanoseconds after it starts. Each kick's phase is taken in the kicked run's own
+cycle, from the reference's edges and the kicked run's departure from them at
+the kick. The kicks alternate in sign to keep that departure small, and the
+bench fails when it passes 1% of a period. The other stage outputs and plates
+take the kicked one's sensitivity, shifted by their own delay in the cycle. The
+static nets of the ring (enables and band switch gates) and VGM take a DC
+current step each in a third run, and the slope of its edges against the
+reference gives the ring's frequency change per amp.
 
 The device noise comes from .noise at instants of the unkicked cycle with
 every node of the ring held by a source at its value at that instant. Frozen

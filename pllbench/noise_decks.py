@@ -51,8 +51,10 @@ def kick_expression(kicks):
     for time, charge in kicks:
         peak = charge / (KICK_WIDTH * math.sqrt(math.pi))
         term = f"{abs(peak):.6e}*exp(-(time-{time:.9e})*(time-{time:.9e})*{1 / KICK_WIDTH ** 2:.6e})"
-        sign = "-" if peak < 0 else "+"
-        text += f" {sign} {term}" if text else ("-" if peak < 0 else "") + term
+        if text:
+            text += f" {'-' if peak < 0 else '+'} {term}"
+        else:
+            text = f"-{term}" if peak < 0 else term
     return text or "0"
 
 

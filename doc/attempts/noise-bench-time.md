@@ -43,3 +43,7 @@ shortens the kicked and reference runs by about a fifth. The same command on
 9f1f535: 268.1 s at a load average near 7. Jitter 2.2186 ps, and the rails'
 sensitivities moved by 0.2% (LN) to 1.5% (LP). No quiet machine was available,
 so the time on one was not measured.
+
+A rerun of the same command on e119521, whose changes since 9f1f535 touch no
+deck or figure, printed every figure as before and took 258.1 s at a load
+average of 7 to 9. The entry's 20 minutes stay above twice the CPU time.

@@ -2,6 +2,7 @@
 # counter.py: feedback counter speed and power bench
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 
 import numpy as np
@@ -40,6 +41,17 @@ HOLD_LENGTH     = 8             # cycles held the second time
 HOLD_PHASES     = {"early": 0.35, "late": 0.85}      # HOLD's fall in the CLK cycle at the pins
 HOLD_WINDOWS    = {"early": (0.2, 0.5), "late": (0.7, 0.97)}
 CLOCK_DELAY     = 40e-12        # source edge to CLK at the counter, about
+
+# Brackets of the last sign-off run, (highest passing rung, lowest failing rung or
+# None) in GHz for each N, keyed by (process, VDD, temperature, wire scale). The
+# search starts from them, so an unchanged counter closes in one run for each N,
+# and a changed one is searched on from there. Refresh them from the bench's log
+# after a change to pll_div or pll_buf.
+STARTS = {
+    ("tt", 0.700, 25.0, 1.0):  {ratio: (16.0, None) for ratio in RATIOS},
+    ("ss", 0.665, 125.0, 1.0): {8: (11.814609, 12.337687),
+                                **{ratio: (11.814609, 12.405340) for ratio in range(9, 17)}},
+}
 
 # ------------------------------------------------------------------------------
 # Clock schedule
@@ -339,11 +351,35 @@ def next_rungs(passed, failed):
     return inside(passed, failed, FINE_RUNGS)
 
 
-def search(ratio, guess=None):
-    """(f_max, failure) at this ratio. f_max is the highest input frequency divided right, within
+def start_rungs(start):
+    """Rungs of a stored bracket (passing, failing or None), in Hz, inside the search's range."""
+    passing, failing = start
+    if not F_FLOOR <= passing * 1e9 <= F_CEILING * 1.0001 or failing is not None and not passing < failing:
+        raise MeasureError(f"the stored bracket {start} GHz is not a rising pair inside the search")
+    rungs = [min(passing * 1e9, F_CEILING)]
+    if failing is not None and rungs[0] < F_CEILING / 1.0001:
+        rungs.append(min(failing * 1e9, F_CEILING))
+    return rungs
+
+
+def floor_rungs(failed):
+    """Coarse ladder from F_FLOOR to one step under a failing rung."""
+    top = failed / RESOLUTION
+    return ladder(F_FLOOR, top, COARSE_RUNGS) if top > F_FLOOR * RESOLUTION else [F_FLOOR]
+
+
+def search(ratio, guess=None, start=None):
+    """(f_max, failure, bracket) at this ratio. f_max is the highest input frequency divided right, within
     RESOLUTION of the lowest failing one, and 0 when the lowest tried frequency fails too.
-    failure is (frequency, count) of the lowest failing rung, count None when FB stopped."""
-    if guess is None:
+    failure is (frequency, count) of the lowest failing rung, count None when FB stopped.
+    bracket is (f_max, lowest failing frequency or None), as STARTS holds it.
+
+    start is a stored bracket, tried first. When its lower rung fails too, the
+    stored bracket no longer holds, and the search goes on from a coarse ladder
+    up from F_FLOOR, as a search without a start would."""
+    if start is not None:
+        frequencies = start_rungs(start)
+    elif guess is None:
         frequencies = ladder(F_FLOOR, F_CEILING, COARSE_RUNGS)
     else:
         frequencies = [guess] + ([min(guess * RESOLUTION, F_CEILING)] if guess < F_CEILING / 1.0001 else [])
@@ -354,10 +390,25 @@ def search(ratio, guess=None):
             passed = best if passed is None else max(passed, best)
         if failing is not None and (failure is None or failing[0] < failure[0]):
             failure = failing
+        if run == 1 and start is not None and passed is None and failure[0] > F_FLOOR * 1.0001:
+            frequencies = floor_rungs(failure[0])
+            continue
         frequencies = next_rungs(passed, None if failure is None else failure[0])
         if frequencies is None:
-            return (0.0 if passed is None else passed), failure
+            f_max = 0.0 if passed is None else passed
+            return f_max, failure, (f_max, None if failure is None else failure[0])
     raise MeasureError(f"N = {ratio}: the search did not close")
+
+
+def stored_starts():
+    """The STARTS entry of this run's corner and crossing, or None."""
+    try:
+        key = (os.environ["SIGNOFF_PROCESS"], round(float(os.environ["SIGNOFF_VDD"]), 3),
+               round(float(os.environ.get("SIGNOFF_TEMP", 25)), 1),
+               round(float(os.environ.get("SIGNOFF_WIRE_SCALE", 1)), 2))
+    except (KeyError, ValueError):
+        return None
+    return STARTS.get(key)
 
 
 # ------------------------------------------------------------------------------
@@ -471,10 +522,14 @@ def power(name="power"):
 
 def main():
     results, failures, guess = {}, {}, None
+    starts = stored_starts() or {}
+    print(f"# search from {'the stored brackets' if starts else 'the bottom of the search'}", file=sys.stderr)
     for ratio in RATIOS:
-        results[ratio], failures[ratio] = search(ratio, guess)
+        results[ratio], failures[ratio], (passing, failing) = search(ratio, guess, starts.get(ratio))
         guess = results[ratio]
-        print(f"# N = {ratio}: {guess / 1e9:.2f} GHz", file=sys.stderr)
+        above = "none failed" if failing is None else f"{failing / 1e9:.6f} GHz failed"
+        print(f"# N = {ratio}: {guess / 1e9:.2f} GHz; bracket {passing / 1e9:.6f} GHz passed, {above}",
+              file=sys.stderr)
         if guess == 0:
             break
     lowest, ratio = worst(results)

@@ -19,6 +19,13 @@ SECANT_STEP    = 0.075      # V either side of VDD/2, the trim presets
 TARGET_HZ      = 4.0e9
 DRIFT_TEMPS    = (-40, 125) # degC, where the drift is read
 GAIN_TEMP      = 25         # degC, where the fixed frequency of the gain figures is taken
+
+# The drift runs over the whole window size their windows from the chosen band at
+# the bottom of the window at the corner, which the other temperature end moves by
+# up to 4%. A window needs three whole cycles to hold three rising edges at any
+# phase. Sized from the expected slowest period, the first window of band 15 at ss
+# held two, and each of those runs was made twice.
+DRIFT_SHARE    = 0.8
 SLOW_GATE      = "xtail.NG"
 
 # After the start the bank's off plates settle with a time constant of about
@@ -305,15 +312,22 @@ def slow_period(band, speed=1.0):
     return (1 + SLOW_STEP * (BANDS - 1 - band)) / (SLOW_BAND15_HZ * speed)
 
 
-def plan(band, levels, speed=1.0, lead=0.0):
+def plan(band, levels, speed=1.0, lead=0.0, window_periods=None):
     """Control segments [(volts, window start, window end)], the stop time and the largest step.
 
-    lead is added time before the first window.
+    lead is added time before the first window. window_periods, where given,
+    holds a period for each level that sizes its window in place of the expected
+    slowest one (None keeps that). The start and the step stay as the speed sets
+    them.
     """
     period = slow_period(band, speed)
-    settle, length = SETTLE_CYCLES * period, (SETTLE_CYCLES + MEASURE_CYCLES) * period
+    sizes = [None] * len(levels) if window_periods is None else list(window_periods)
+    if len(sizes) != len(levels) or any(size is not None and not size > 0 for size in sizes):
+        raise MeasureError(f"need a positive window period or None for each of the {len(levels)} levels")
     segments, start = [], EN_START + EN_EDGE + START_CYCLES * period + lead
-    for volts in levels:
+    for volts, size in zip(levels, sizes):
+        cycle = period if size is None else size
+        settle, length = SETTLE_CYCLES * cycle, (SETTLE_CYCLES + MEASURE_CYCLES) * cycle
         segments.append((volts, start + settle, start + length))
         start += length + CTRL_EDGE
     return segments, start, min(period / POINTS_A_CYCLE, MAX_STEP)
@@ -417,7 +431,8 @@ def deck(name, band, segments, stop, step, vdd, leakage=False, operating_point=F
     return "\n".join(lines)
 
 
-def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0, start=""):
+def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0, start="",
+             window_periods=None):
     """Waves, windows and log of one ring run; options go to its deck and to its operating point, start to the
     transient alone.
 
@@ -428,7 +443,7 @@ def simulate(band, levels, vdd, folder, speed, leakage=False, name=None, options
     and set of options, and its log is added to the log of every run that it
     serves.
     """
-    segments, stop, step = plan(band, levels, speed, lead)
+    segments, stop, step = plan(band, levels, speed, lead, window_periods)
     name = name or f"band{band:02d}"
     extra = "".join(f"\n{lines}" for lines in (options, start) if lines)
     text = spice.run(deck(name, band, segments, stop, step, vdd, leakage) + extra, name, folder)
@@ -500,11 +515,16 @@ def measure_band(band, levels, vdd, speed, run):
     return (*read_band(band, levels, vdd, waves, segments, slower), waves, segments, text)
 
 
-def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0, start=""):
-    """Frequencies of one band at each control level, in the order run, with the run's waves and log."""
+def band_frequencies(band, levels, vdd, folder, speed, leakage=False, name=None, options="", lead=0.0, start="",
+                     window_periods=None):
+    """Frequencies of one band at each control level, in the order run, with the run's waves and log.
+
+    window_periods sizes the windows (see plan). A second run, where one is
+    needed, is planned from its speed alone.
+    """
     def run(pace):
         return simulate(band, levels, vdd, folder, pace, leakage=leakage, name=name, options=options, lead=lead,
-                        start=start)
+                        start=start, window_periods=window_periods if pace == speed else None)
     return measure_band(band, levels, vdd, speed, run)
 
 
@@ -536,12 +556,13 @@ def run_name(end, band):
     return f"{label}_band{band:02d}"
 
 
-def drift_frequencies(levels, vdd, folder, speed, own, temperature, ends=DRIFT_TEMPS, lead=0.0):
+def drift_frequencies(levels, vdd, folder, speed, own, temperature, ends=DRIFT_TEMPS, lead=0.0, sizes=None):
     """({end: {band: {volts: f}}}, slow gate starts in mV) at each temperature end.
 
     levels maps each band to its control levels. The end that the corner runs at
     takes its points from own, which maps band to {volts: f} at the corner.
-    Control voltages are rounded to 0.1 mV.
+    Control voltages are rounded to 0.1 mV. sizes maps a band to the window
+    periods of its runs (see plan).
     """
     found, gates = {}, []
     for end in ends:
@@ -551,7 +572,8 @@ def drift_frequencies(levels, vdd, folder, speed, own, temperature, ends=DRIFT_T
                 found[end][band] = {round(volts, 4): own[band][round(volts, 4)] for volts in run}
                 continue
             frequencies, _, _, _, text = band_frequencies(band, run, vdd, folder, speed, name=run_name(end, band),
-                                                          options=f".temp {end:g}", lead=lead)
+                                                          options=f".temp {end:g}", lead=lead,
+                                                          window_periods=(sizes or {}).get(band))
             found[end][band] = frequencies
             gates.append(spice.slow_gate_start_mv(text))
     return found, gates
@@ -585,7 +607,9 @@ def main():
     ends, more = drift_frequencies(others, vdd, folder, speed, own, temperature)
     gates += more
     window = (low, mid - KVCO_STEP, mid, mid + KVCO_STEP, high)
-    found, more = drift_frequencies({chosen: window}, vdd, folder, speed, own, temperature, lead=PLATE_LEAD)
+    sizes = {chosen: [1 / (DRIFT_SHARE * table[chosen][0])] * len(window)}
+    found, more = drift_frequencies({chosen: window}, vdd, folder, speed, own, temperature, lead=PLATE_LEAD,
+                                    sizes=sizes)
     gates += more
     cold, hot = (ends[end] | found[end] for end in DRIFT_TEMPS)
     drift_mid = drift_pct({band: cold[band][round(mid, 4)] for band in drift_bands},

@@ -236,23 +236,82 @@ def standin(divide, latency=50e-12, top=None):
 
 def test_search_of_a_right_counter_closes_under_its_top(monkeypatch):
     monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio, top=9.3e9))
-    f_max, failure = counter.search(8)
+    f_max, failure, bracket = counter.search(8)
     assert 9.3e9 / counter.RESOLUTION < f_max <= 9.3e9
     assert f_max < failure[0] <= f_max * counter.RESOLUTION * 1.0001
+    assert bracket == (f_max, failure[0])
 
 
 def test_search_of_a_counter_short_by_one_measures_zero(monkeypatch):
     monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio - 1))
-    f_max, failure = counter.search(8)
+    f_max, failure, _ = counter.search(8)
     assert f_max == 0
     assert failure == (pytest.approx(counter.F_FLOOR), 7)
-    f_max, failure = counter.search(12, guess=6e9)
+    f_max, failure, _ = counter.search(12, guess=6e9)
     assert f_max == 0 and failure[1] == 11
 
 
 def test_search_of_a_counter_long_by_one_measures_zero(monkeypatch):
     monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio + 1))
-    assert counter.search(16) == (0.0, (pytest.approx(counter.F_FLOOR), 17))
+    assert counter.search(16)[:2] == (0.0, (pytest.approx(counter.F_FLOOR), 17))
+
+
+def counted(simulate):
+    """simulate() that also records the rungs of every run."""
+    runs = []
+
+    def wrapped(ratio, periods, name, reload_start=True, hold=None):
+        runs.append(sorted(set(np.round(1 / np.asarray(periods), -6))))
+        return simulate(ratio, periods, name, reload_start, hold)
+    return wrapped, runs
+
+
+def test_a_stored_bracket_closes_in_one_run(monkeypatch):
+    simulate, runs = counted(standin(lambda ratio: ratio, top=9.3e9))
+    monkeypatch.setattr(counter, "simulate", simulate)
+    f_max, failure, bracket = counter.search(8)
+    searched = len(runs)
+    runs.clear()
+    assert counter.search(8, start=(bracket[0] / 1e9, bracket[1] / 1e9)) == (f_max, failure, bracket)
+    assert len(runs) == 1 < searched
+
+
+def test_a_stored_bracket_off_either_way_is_searched_on(monkeypatch):
+    monkeypatch.setattr(counter, "simulate", standin(lambda ratio: ratio, top=9.3e9))
+    for start in ((6.0, 6.2), (12.0, 12.5), (16.0, None)):
+        f_max, failure, _ = counter.search(8, start=start)
+        assert 9.3e9 / counter.RESOLUTION < f_max <= 9.3e9 < failure[0] <= f_max * counter.RESOLUTION * 1.0001
+
+
+def test_a_wrong_counter_from_a_stored_bracket_measures_zero_in_two_runs(monkeypatch):
+    simulate, runs = counted(standin(lambda ratio: ratio - 1))
+    monkeypatch.setattr(counter, "simulate", simulate)
+    f_max, failure, bracket = counter.search(8, start=(11.8, 12.4))
+    assert f_max == 0 and failure == (pytest.approx(counter.F_FLOOR), 7) and bracket[0] == 0
+    assert len(runs) == 2 and min(runs[1]) == pytest.approx(counter.F_FLOOR, rel=1e-3)
+
+
+def test_start_rungs_of_a_bracket_and_of_the_top():
+    assert counter.start_rungs((11.8, 12.4)) == pytest.approx([11.8e9, 12.4e9])
+    assert counter.start_rungs((16.0, None)) == pytest.approx([counter.F_CEILING])
+    for garbled in ((12.4, 11.8), (1.0, 1.2), (20.0, None), (8.0, 8.0)):
+        with pytest.raises(MeasureError):
+            counter.start_rungs(garbled)
+
+
+def test_stored_starts_follow_the_corner_and_crossing(monkeypatch):
+    monkeypatch.setitem(counter.STARTS, ("ss", 0.665, -40.0, 1.0), {8: (13.0, 13.6)})
+    monkeypatch.setitem(counter.STARTS, ("ss", 0.665, 125.0, 2.0), {8: (8.0, 8.4)})
+    for name, value in (("PROCESS", "ss"), ("VDD", "0.665"), ("TEMP", "-40.0"), ("WIRE_SCALE", "1.0")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert counter.stored_starts() == {8: (13.0, 13.6)}
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2.0")
+    assert counter.stored_starts() == {8: (8.0, 8.4)}
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    assert counter.stored_starts() is None
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert counter.stored_starts() is None
 
 
 def test_main_prints_zero_for_a_wrong_counter_and_exits_zero(monkeypatch, capsys):
@@ -346,8 +405,8 @@ def test_hold_counts_without_fb_or_with_a_garbled_run():
         counter.hold_counts(clock, fb, [("early", clock[2] + 60e-12)], [0.0])
 
 
-def right_search(ratio, guess=None):
-    return 11e9, (11.5e9, ratio + 1)
+def right_search(ratio, guess=None, start=None):
+    return 11e9, (11.5e9, ratio + 1), (11e9, 11.5e9)
 
 
 def test_main_fails_on_a_wrong_hold_count(monkeypatch, capsys):

@@ -186,6 +186,38 @@ def test_plan_caps_the_step_of_a_slow_band():
     assert step == pytest.approx(ring.slow_period(15, 1.8) / ring.POINTS_A_CYCLE)
 
 
+def test_plan_sizes_each_window_from_its_own_period():
+    plain, plain_stop, plain_step = ring.plan(15, (0.2, 0.35, 0.5))
+    sized, sized_stop, sized_step = ring.plan(15, (0.2, 0.35, 0.5), window_periods=(None, 1e-9, 0.5e-9))
+    assert sized_step == plain_step and sized[0] == plain[0]
+    lengths = [end - start for _, start, end in sized]
+    assert lengths[1] == pytest.approx(ring.MEASURE_CYCLES * 1e-9)
+    assert lengths[2] == pytest.approx(ring.MEASURE_CYCLES * 0.5e-9)
+    assert sized[1][1] - plain[0][2] == pytest.approx(ring.CTRL_EDGE + ring.SETTLE_CYCLES * 1e-9)
+    assert sized_stop - sized[2][2] == pytest.approx(ring.CTRL_EDGE)
+
+
+def test_plan_refuses_garbled_window_periods():
+    for periods in ((1e-9,), (1e-9, 0.0), (1e-9, -1e-9), (None, None, None)):
+        with pytest.raises(MeasureError):
+            ring.plan(15, (0.2, 0.35), window_periods=periods)
+
+
+def test_a_second_run_is_planned_from_its_speed_alone(monkeypatch):
+    asked = []
+
+    def simulate(band, levels, vdd, folder, speed, window_periods=None, **_):
+        asked.append(window_periods)
+        segments, _, _ = ring.plan(band, levels, speed, window_periods=window_periods)
+        time = np.linspace(0, segments[-1][2], 4000)
+        return {"time": time, "v(ck0)": np.full_like(time, VDD)}, segments, ""
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    with pytest.raises(ring.BenchError):
+        ring.band_frequencies(15, (0.2, 0.35), VDD, None, 1.0, window_periods=(2e-9, 2e-9))
+    assert asked == [(2e-9, 2e-9), None]
+
+
 def control_at(expression, time):
     return eval(expression.replace("tanh", "np.tanh").replace("time", repr(time)), {"np": np})
 
@@ -253,7 +285,7 @@ GATE_LOG = "slow_gate_dc = 2.942786601645e-01\nslow_gate_start = 2.942788648334e
 def test_drift_frequencies_read_the_corner_end_from_its_table(monkeypatch):
     asked = []
 
-    def fake(band, levels, vdd, folder, speed, name=None, options="", lead=0.0):
+    def fake(band, levels, vdd, folder, speed, name=None, options="", lead=0.0, window_periods=None):
         asked.append((band, name, options))
         scale = 1.05 if "-40" in options else 0.95
         return ({round(volts, 4): 1e9 * (band + 1) * scale * (1 + volts) for volts in levels}, None, None, None,
@@ -279,8 +311,21 @@ def test_drift_frequencies_read_the_corner_end_from_its_table(monkeypatch):
     assert found[25][9] == {0.35: pytest.approx(9.5e9 * 1.35)}
 
 
+def test_drift_frequencies_pass_each_band_its_own_window_periods(monkeypatch):
+    asked = {}
+
+    def fake(band, levels, vdd, folder, speed, name=None, options="", lead=0.0, window_periods=None):
+        asked[(band, options)] = window_periods
+        return {round(volts, 4): 1e9 for volts in levels}, None, None, None, GATE_LOG
+
+    monkeypatch.setattr(ring, "band_frequencies", fake)
+    own = {band: {0.35: 1e9} for band in (0, 9)}
+    ring.drift_frequencies({0: (0.35,), 9: (0.35,)}, VDD, None, 1.0, own, temperature=125, sizes={9: [4e-10]})
+    assert asked == {(0, ".temp -40"): None, (9, ".temp -40"): [4e-10]}
+
+
 def test_drift_frequencies_fail_on_a_run_without_the_slow_gate(monkeypatch):
-    def silent(band, levels, vdd, folder, speed, name=None, options="", lead=0.0):
+    def silent(band, levels, vdd, folder, speed, name=None, options="", lead=0.0, window_periods=None):
         return {0.35: 1e9}, None, None, None, ""
 
     monkeypatch.setattr(ring, "band_frequencies", silent)

@@ -51,6 +51,9 @@ STARTS = {
     ("tt", 0.700, 25.0, 1.0):  {ratio: (16.0, None) for ratio in RATIOS},
     ("ss", 0.665, 125.0, 1.0): {8: (11.814609, 12.337687),
                                 **{ratio: (11.814609, 12.405340) for ratio in range(9, 17)}},
+    ("ff", 0.735, -40.0, 1.0): {ratio: (16.0, None) for ratio in RATIOS},
+    ("ss", 0.665, -40.0, 1.0): {8: (14.050017, 14.672065),
+                                **{ratio: (14.050017, 14.752518) for ratio in range(9, 17)}},
 }
 
 # ------------------------------------------------------------------------------
@@ -368,17 +371,20 @@ def floor_rungs(failed):
     return ladder(F_FLOOR, top, COARSE_RUNGS) if top > F_FLOOR * RESOLUTION else [F_FLOOR]
 
 
-def search(ratio, guess=None, start=None):
+def search(ratio, guess=None, start=None, floor=False):
     """(f_max, failure, bracket) at this ratio. f_max is the highest input frequency divided right, within
     RESOLUTION of the lowest failing one, and 0 when the lowest tried frequency fails too.
     failure is (frequency, count) of the lowest failing rung, count None when FB stopped.
     bracket is (f_max, lowest failing frequency or None), as STARTS holds it.
 
-    start is a stored bracket, tried first. When its lower rung fails too, the
-    stored bracket no longer holds, and the search goes on from a coarse ladder
-    up from F_FLOOR, as a search without a start would."""
+    start is a stored bracket, tried first, with a rung at F_FLOOR below it where
+    floor is set. When its lowest rung fails, the stored bracket no longer holds,
+    and the search goes on from a coarse ladder up from F_FLOOR, as a search
+    without a start would."""
     if start is not None:
         frequencies = start_rungs(start)
+        if floor and frequencies[0] > F_FLOOR * RESOLUTION:
+            frequencies.insert(0, F_FLOOR)
     elif guess is None:
         frequencies = ladder(F_FLOOR, F_CEILING, COARSE_RUNGS)
     else:
@@ -525,7 +531,9 @@ def main():
     starts = stored_starts() or {}
     print(f"# search from {'the stored brackets' if starts else 'the bottom of the search'}", file=sys.stderr)
     for ratio in RATIOS:
-        results[ratio], failures[ratio], (passing, failing) = search(ratio, guess, starts.get(ratio))
+        # The first ratio keeps its rung at the bottom of the search, where the ring runs in the loop.
+        results[ratio], failures[ratio], (passing, failing) = search(ratio, guess, starts.get(ratio),
+                                                                     floor=ratio == RATIOS[0])
         guess = results[ratio]
         above = "none failed" if failing is None else f"{failing / 1e9:.6f} GHz failed"
         print(f"# N = {ratio}: {guess / 1e9:.2f} GHz; bracket {passing / 1e9:.6f} GHz passed, {above}",

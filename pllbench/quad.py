@@ -32,9 +32,12 @@ SEARCH_TOLERANCE = 1e-3     # of the target frequency
 SEARCH_STEPS     = 3        # secant steps after the curve's fit
 
 # Sample runs
+# Over 8 cycles the spacing errors of the nominal ring and of seeds 15, 20 and 24
+# at tt came within 0.003 ps of those over 16. At 50 points a cycle the ring ran
+# 0.12% slow and seed 20 moved by 0.014 ps, so the step stays at 80.
 POINTS_A_CYCLE = 80
 START_TIME     = 4e-9       # after the enable edge, before the first measured cycle
-MEASURE_CYCLES = 16
+MEASURE_CYCLES = 8
 TAIL_CYCLES    = 1.5        # run past the last measured edge of phase 0
 
 # VCTRL is held at the nominal ring's value, so each offset sample runs at its

@@ -291,6 +291,52 @@ def test_a_wrong_counter_from_a_stored_bracket_measures_zero_in_two_runs(monkeyp
     assert len(runs) == 2 and min(runs[1]) == pytest.approx(counter.F_FLOOR, rel=1e-3)
 
 
+def test_a_stored_bracket_with_the_floor_checks_the_bottom_in_the_same_run(monkeypatch):
+    simulate, runs = counted(standin(lambda ratio: ratio, top=9.3e9))
+    monkeypatch.setattr(counter, "simulate", simulate)
+    f_max, failure, bracket = counter.search(8)
+    runs.clear()
+    start = (bracket[0] / 1e9, bracket[1] / 1e9)
+    assert counter.search(8, start=start, floor=True) == (f_max, failure, bracket)
+    assert len(runs) == 1 and runs[0][0] == pytest.approx(counter.F_FLOOR, rel=1e-3) and len(runs[0]) == 3
+
+
+def test_a_wrong_counter_fails_at_the_floor_rung_of_a_stored_bracket(monkeypatch):
+    simulate, runs = counted(standin(lambda ratio: ratio - 1))
+    monkeypatch.setattr(counter, "simulate", simulate)
+    f_max, failure, _ = counter.search(8, start=(11.8, 12.4), floor=True)
+    assert f_max == 0 and failure == (pytest.approx(counter.F_FLOOR), 7) and len(runs) == 1
+
+
+def test_a_counter_wrong_only_at_the_floor_is_not_passed_by_its_bracket(monkeypatch):
+    right, wrong = standin(lambda ratio: ratio, top=12e9), standin(lambda ratio: ratio + 1)
+
+    def simulate(ratio, periods, name, reload_start=True, hold=None):
+        slow = 1 / np.asarray(periods).max() < counter.F_FLOOR * 1.01
+        return (wrong if slow else right)(ratio, periods, name, reload_start, hold)
+
+    monkeypatch.setattr(counter, "simulate", simulate)
+    assert counter.search(8, start=(11.8, 12.3))[0] == pytest.approx(11.8e9)
+    assert counter.search(8, start=(11.8, 12.3), floor=True)[0] == 0
+
+
+def test_main_starts_every_ratio_from_its_stored_bracket_and_the_first_from_the_floor(monkeypatch, capsys):
+    asked = []
+
+    def search(ratio, guess=None, start=None, floor=False):
+        asked.append((ratio, start, floor))
+        return 11e9, (11.5e9, ratio + 1), (11e9, 11.5e9)
+
+    monkeypatch.setattr(counter, "search", search)
+    monkeypatch.setattr(counter, "stored_starts", lambda: {ratio: (11.0, 11.5) for ratio in counter.RATIOS})
+    monkeypatch.setattr(counter, "power", lambda: 14e-6)
+    monkeypatch.setattr(counter.spice, "print_cpu_time", lambda: None)
+    monkeypatch.setattr(counter, "hold_check", lambda ratio, frequency: ({"early": (0.35, 16), "late": (0.85, 16)}, 0))
+    assert counter.main() == 0
+    assert asked == [(ratio, (11.0, 11.5), ratio == 8) for ratio in counter.RATIOS]
+    assert "bracket 11.000000 GHz passed, 11.500000 GHz failed" in capsys.readouterr().err
+
+
 def test_start_rungs_of_a_bracket_and_of_the_top():
     assert counter.start_rungs((11.8, 12.4)) == pytest.approx([11.8e9, 12.4e9])
     assert counter.start_rungs((16.0, None)) == pytest.approx([counter.F_CEILING])
@@ -405,7 +451,7 @@ def test_hold_counts_without_fb_or_with_a_garbled_run():
         counter.hold_counts(clock, fb, [("early", clock[2] + 60e-12)], [0.0])
 
 
-def right_search(ratio, guess=None, start=None):
+def right_search(ratio, guess=None, start=None, floor=False):
     return 11e9, (11.5e9, ratio + 1), (11e9, 11.5e9)
 
 

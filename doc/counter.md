@@ -152,7 +152,7 @@ A ripple never passes through 00010, because every state within a ripple has bit
 
 The bench (`pllbench.counter`) drives CLK from a PWL source through two kit inverters (2 and 6 fins) and pll_buf, with 20 fF and a wire load on CLK as in the loop. FB is loaded with 1 fF and a wire load. N is tied to VDD and VSS in the deck, and HOLD to VSS for the speed search and the power run. The counter starts in reload (LDB held low by an initial condition, the synchronizer not holding), so its FB edges follow clock edges N, 2N and so on.
 
-Each run is a ladder of frequency rungs after N - 1 cycles at 4 GHz (or at the first rung, if lower). Each rung holds three whole FB periods and ends with the cycle that opens at its last FB edge's clock edge. A period passes when its closing FB edge follows its own clock edge by the latency of the first FB edge, within half a clock period, so a count of N ± 1, a missing or an extra FB edge all fail it. A first FB edge that does not lie within the clock period after edge N - 1 fails every period of the run. A rung passes when its three periods pass, the rungs below it pass and every source edge reached CLK. The first ratio (N = 8) is searched from 2 to 16 GHz in four rungs, then in brackets of three rungs until the last pass and the first fail are within 5%. The other ratios start from the previous result with two rungs and widen only if needed. Power is the counter's supply power at 4 GHz and N = 16, from a power-up start, over three FB periods after the first reload, with the count checked.
+Each run is a ladder of frequency rungs after N - 1 cycles at 4 GHz (or at the first rung, if lower). Each rung holds three whole FB periods and ends with the cycle that opens at its last FB edge's clock edge. A period passes when its closing FB edge follows its own clock edge by the latency of the first FB edge, within half a clock period, so a count of N ± 1, a missing or an extra FB edge all fail it. A first FB edge that does not lie within the clock period after edge N - 1 fails every period of the run. A rung passes when its three periods pass, the rungs below it pass and every source edge reached CLK. The bench holds, for each corner and crossing of the sign-off configuration, the bracket that the last search found at each ratio (the last passing and the first failing rung). Each ratio starts from its bracket with two rungs, or one at the 16 GHz top, and N = 8 also keeps its rung at 2 GHz below them, so an unchanged counter closes in one run a ratio. A bracket whose rungs both pass is widened upward, and one whose lower rung fails is searched again from a ladder of four rungs up from 2 GHz. Under any other condition the first ratio is searched from 2 to 16 GHz in four rungs, then in brackets of three rungs until the last pass and the first fail are within 5%, and the other ratios start from the previous result with two rungs and widen only if needed. The log lists each ratio's bracket to 1 kHz, from which the stored brackets are refreshed after a change to pll_div or pll_buf. Power is the counter's supply power at 4 GHz and N = 16, from a power-up start, over three FB periods after the first reload, with the count checked.
 
 A counter that divides wrongly down to 2 GHz, the bottom of the search, is a measured result. The bench then prints `f_max_ghz = 0`, the ratio (`n_worst`), the lowest failing frequency (`fail_ghz`) and the clock cycles of the first period that failed (`fail_count`), searches no further ratio and exits 0, so that counter_speed fails on its figure. The bench exits non-zero when a simulation fails or an input to a measurement is missing.
 
@@ -190,4 +190,4 @@ In runs of the HOLD deck by hand at ss with the early fall moved (schematic), a 
 
 ### 7.3 Not covered
 
-The bench checks the ratios 8 to 16 only. Frequencies below the first rung of a ratio's search are not rerun for that ratio, except through N = 8, whose first rung is 2 GHz. Start-up from power-up is checked at N = 16 and 4 GHz only, and HOLD at N = 16 and one frequency only. A fall of HOLD within the sampling window, and the metastability that it can cause, are not simulated. Mismatch was not simulated.
+The bench checks the ratios 8 to 16 only. Frequencies below the first rung of a ratio's search are not rerun for that ratio, except through N = 8, whose first rung is 2 GHz. Started from its stored bracket, N = 8 runs at 2 GHz and at the bracket alone, with no rung between them. Start-up from power-up is checked at N = 16 and 4 GHz only, and HOLD at N = 16 and one frequency only. A fall of HOLD within the sampling window, and the metastability that it can cause, are not simulated. Mismatch was not simulated.

@@ -835,7 +835,7 @@ threshold offset on every transistor (20 mV sigma for one fin, divided by the
 square root of the fin count, seeds 1 to 24). The band and VCTRL come from the
 nominal ring (band 13, 0.37364 V at tt) and are held for every sample. The
 spacing error of a sample is the largest departure of a mean adjacent phase
-spacing over 16 cycles from a quarter of its own period. The method is given in
+spacing over 8 cycles (16 in the release run) from a quarter of its own period. The method is given in
 full in the quadrature note (`doc/quad.md`). The figures below come from the
 quad bench at tt in the release run of f70a29a (section 9).
 

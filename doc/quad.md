@@ -27,16 +27,17 @@ inverters, as in the ring bench. The tail's slow gate starts at its DC value
 with EN high, as an operating point of the same deck with the tail's enable
 high shows for every sample (section 3). The run waits 4 ns for the start transient and
 then takes the rising crossings of CLK0, CLK90, CLK180 and CLK270 at VDD/2 over
-16 whole cycles of CLK0. Integration is trapezoidal with the step capped at
+8 whole cycles of CLK0. Integration is trapezoidal with the step capped at
 3.125 ps, 80 points a cycle at 4 GHz. In a trial of the nominal deck and of one
 offset sample over 16 ns the spacing error had settled within 2.5 ns of the
 enable, and a cap of a two-hundredth of a period moved the nominal figure by
-0.003 ps.
+0.003 ps. Averaged over 8 cycles in place of 16, the spacing errors of the
+nominal ring and of seeds 15, 20 and 24 moved by 0.0022 ps at most.
 
 For each cycle the four spacings 0 to 90, 90 to 180, 180 to 270 and 270 to the
 next 0 are taken. Every other phase must rise exactly once inside the cycle,
 in order, and no spacing may reach half the cycle, or the bench fails. Each
-spacing is averaged over the 16 cycles. The spacing error of a sample is the
+spacing is averaged over the 8 cycles. The spacing error of a sample is the
 largest departure of a mean spacing from a quarter of that sample's own mean
 period, and the row's figure is the worst over the samples.
 
@@ -53,30 +54,34 @@ in one ngspice thread.
 ## 3. Results
 
 The figures below come from the schematic, from
-`signoff sim signoff/pll.toml quad --corner tt --out build/signoff/quad` on
-the commit that adds this note (tt, 0.70 V, 25 °C). The last three rows come
-from three further runs of the same bench with `--cells pll_buf`,
-`--cells pll_vco` and `--cells pll_tail`, which put offsets on the named cell
-alone, started by hand as `build/venv/bin/python -m pllbench.quad --cells ...`
-with the model header, cell netlist and ngspice start-up file of that run.
+`signoff sim signoff/pll.toml quad --corner tt --at temp=25 --at vdd=0.7 --at wire_scale=1.0`
+on the commit that averages over 8 cycles (tt, 0.70 V, 25 °C), with the
+machine's 8 cores shared by other runs at a load average of about 8. The
+last three rows come from three earlier runs of the bench over 16 cycles with
+`--cells pll_buf`, `--cells pll_vco` and `--cells pll_tail`, which put
+offsets on the named cell alone, started by hand as
+`build/venv/bin/python -m pllbench.quad --cells ...` with the model header,
+cell netlist and ngspice start-up file of that run.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| spacing_error_ps | 3.125 ps | worst sample, limit 4 ps (stretch row quadrature) |
-| spacing_error_seed | 15 | its seed, 0 to 90 long by 3.125 ps |
-| spacing_error_mean_ps | 1.472 ps | mean over the 24 samples |
-| spacing_spread_ps | 0.691 ps | sample standard deviation (n - 1) of the 24 samples' spacing errors, nominal left out |
-| nominal_spacing_error_ps | 0.131 ps | nominal ring, no offsets |
-| nominal_frequency_ghz | 3.99963 GHz | nominal ring at band 13, VCTRL = 0.37364 V |
+| spacing_error_ps | 3.123 ps | worst sample, limit 4 ps (stretch row quadrature) |
+| spacing_error_seed | 15 | its seed, 0 to 90 long by 3.123 ps |
+| spacing_error_mean_ps | 1.471 ps | mean over the 24 samples |
+| spacing_spread_ps | 0.690 ps | sample standard deviation (n - 1) of the 24 samples' spacing errors, nominal left out |
+| nominal_spacing_error_ps | 0.132 ps | nominal ring, no offsets |
+| nominal_frequency_ghz | 4.00001 GHz | nominal ring at band 13, VCTRL = 0.37359 V |
 | frequency_min_ghz, frequency_max_ghz | 3.582, 4.393 GHz | slowest and fastest sample at the held VCTRL |
 | frequency_spread_pct | 4.86% | sample standard deviation over the mean of the samples' frequencies |
 | slow_gate_start_mv | 0.0198 mV | largest start of the tail's slow gate from its DC value with EN high |
-| bench_cpu_s | 207.5 s | ngspice CPU time of the whole bench (2 min 10 s of wall time) |
+| bench_cpu_s | 175.3 s | ngspice CPU time of the whole bench, against 232.8 s over 16 cycles in a run under the same load |
 | pll_buf offsets alone | 2.821 ps | worst sample (seed 20), mean 1.422 ps |
 | pll_vco offsets alone | 1.001 ps | worst sample (seed 24), mean 0.446 ps |
 | pll_tail offsets alone | 0.146 ps | worst sample (seed 2), mean 0.130 ps, frequency 3.583 to 4.404 GHz |
 
-The stretch row is met with 0.87 ps to spare. The buffers' offsets set most of
+Over 16 cycles the same bench gave 3.125 ps (seed 15), a mean of 1.472 ps and
+a nominal error of 0.131 ps at VCTRL = 0.37364 V. The stretch row is met with
+0.88 ps to spare. The buffers' offsets set most of
 the error. The rising edge of each clock passes through the buffer's first
 pull-down, a 3-fin device of 11.5 mV sigma, and its 20-fin output pull-up. The
 ring's own offsets add about a third as much, and the tail's move the
@@ -85,8 +90,8 @@ value. In the nominal ring 0 to 90 is 0.13 ps long, a figure that the finer
 step leaves unchanged. The row holds the worst of 24 samples and says nothing
 of a larger population.
 
-The bench takes 207.5 s of ngspice CPU time at tt, within the 5 minutes that
-the architecture allows it.
+The bench takes 175.3 s of ngspice CPU time at tt on the loaded machine, within
+the 4 minutes that the architecture allows it.
 
 ## 4. What the bench leaves out
 

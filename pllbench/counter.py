@@ -54,6 +54,8 @@ STARTS = {
     ("ff", 0.735, -40.0, 1.0): {ratio: (16.0, None) for ratio in RATIOS},
     ("ss", 0.665, -40.0, 1.0): {8: (14.050017, 14.672065),
                                 **{ratio: (14.050017, 14.752518) for ratio in range(9, 17)}},
+    ("ss", 0.665, 125.0, 2.0): {8: (8.724062, 9.110309),
+                                **{ratio: (8.724062, 9.160265) for ratio in range(9, 17)}},
 }
 
 # ------------------------------------------------------------------------------
@@ -377,14 +379,14 @@ def search(ratio, guess=None, start=None, floor=False):
     failure is (frequency, count) of the lowest failing rung, count None when FB stopped.
     bracket is (f_max, lowest failing frequency or None), as STARTS holds it.
 
-    start is a stored bracket, tried first, with a rung at F_FLOOR below it where
-    floor is set. When its lowest rung fails, the stored bracket no longer holds,
-    and the search goes on from a coarse ladder up from F_FLOOR, as a search
-    without a start would."""
+    start is a stored bracket, tried first, with rungs at F_FLOOR and F_SETTLE
+    below it where floor is set. When its lowest rung fails, the stored bracket
+    no longer holds, and the search goes on from a coarse ladder up from
+    F_FLOOR, as a search without a start would."""
     if start is not None:
         frequencies = start_rungs(start)
-        if floor and frequencies[0] > F_FLOOR * RESOLUTION:
-            frequencies.insert(0, F_FLOOR)
+        if floor:
+            frequencies = [low for low in (F_FLOOR, F_SETTLE) if low * RESOLUTION < frequencies[0]] + frequencies
     elif guess is None:
         frequencies = ladder(F_FLOOR, F_CEILING, COARSE_RUNGS)
     else:
@@ -531,7 +533,9 @@ def main():
     starts = stored_starts() or {}
     print(f"# search from {'the stored brackets' if starts else 'the bottom of the search'}", file=sys.stderr)
     for ratio in RATIOS:
-        # The first ratio keeps its rung at the bottom of the search, where the ring runs in the loop.
+        # The first ratio keeps its rungs at the bottom of the search, where the ring runs in the loop.
+        # A bracket is entered from F_SETTLE, as it was found: at ss the counter divided right at
+        # 11.81 GHz after 4 GHz and stopped after 2 GHz.
         results[ratio], failures[ratio], (passing, failing) = search(ratio, guess, starts.get(ratio),
                                                                      floor=ratio == RATIOS[0])
         guess = results[ratio]

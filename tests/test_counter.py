@@ -298,7 +298,12 @@ def test_a_stored_bracket_with_the_floor_checks_the_bottom_in_the_same_run(monke
     runs.clear()
     start = (bracket[0] / 1e9, bracket[1] / 1e9)
     assert counter.search(8, start=start, floor=True) == (f_max, failure, bracket)
-    assert len(runs) == 1 and runs[0][0] == pytest.approx(counter.F_FLOOR, rel=1e-3) and len(runs[0]) == 3
+    assert len(runs) == 1 and len(runs[0]) == 4
+    assert runs[0][:2] == [pytest.approx(counter.F_FLOOR, rel=1e-3), pytest.approx(counter.F_SETTLE, rel=1e-3)]
+    runs.clear()
+    counter.search(8, start=(3.0, 3.1), floor=True)
+    assert runs[0] == [pytest.approx(counter.F_FLOOR, rel=1e-3), pytest.approx(3.0e9, rel=1e-3),
+                       pytest.approx(3.1e9, rel=1e-3)]
 
 
 def test_a_wrong_counter_fails_at_the_floor_rung_of_a_stored_bracket(monkeypatch):

@@ -20,11 +20,11 @@ TARGET_HZ      = 4.0e9
 DRIFT_TEMPS    = (-40, 125) # degC, where the drift is read
 GAIN_TEMP      = 25         # degC, where the fixed frequency of the gain figures is taken
 
-# The drift runs over the whole window size their windows from the chosen band at
-# the bottom of the window at the corner, which the other temperature end moves by
-# up to 4%. A window needs three whole cycles to hold three rising edges at any
-# phase. Sized from the expected slowest period, the first window of band 15 at ss
-# held two, and each of those runs was made twice.
+# The drift runs over the whole window size their first window, at the bottom of
+# the window, from the chosen band there at the corner, which the other
+# temperature end moves by up to 4%. A window needs three whole cycles to hold
+# three rising edges at any phase. Sized from the expected slowest period alone,
+# that window of band 15 at ss held two, and each of those runs was made twice.
 DRIFT_SHARE    = 0.8
 SLOW_GATE      = "xtail.NG"
 
@@ -607,7 +607,7 @@ def main():
     ends, more = drift_frequencies(others, vdd, folder, speed, own, temperature)
     gates += more
     window = (low, mid - KVCO_STEP, mid, mid + KVCO_STEP, high)
-    sizes = {chosen: [1 / (DRIFT_SHARE * table[chosen][0])] * len(window)}
+    sizes = {chosen: [max(slow_period(chosen, speed), 1 / (DRIFT_SHARE * table[chosen][0]))] + [None] * 4}
     found, more = drift_frequencies({chosen: window}, vdd, folder, speed, own, temperature, lead=PLATE_LEAD,
                                     sizes=sizes)
     gates += more

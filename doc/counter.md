@@ -184,7 +184,9 @@ No FB edge appeared while HOLD was in force in any run. The f_max figures are th
 
 At tt and ff every ratio divided right at 16 GHz, the top of the search, so those figures are lower bounds. At ss every ratio failed at the same rung, which fits the common two-cycle path of section 6. The specification requires 5 GHz at ss, cold and with doubled wire loads, and the architecture asks for 6 GHz at ff. A tie is reported as the lowest N. The CPU time is above the 3 minutes a corner budgeted in the architecture at ss, because of the 5 ps and 2.5 ps steps. The HOLD run takes 15 s of it at ss (a run of its deck by hand).
 
-With the planted end-of-count fault (the NAND3's bit-0 input on Q0) the bench at ss prints f_max_ghz = 0, n_worst = 8, fail_ghz = 2.000 and fail_count = 7, and exits 0 after 30 s of ngspice CPU, so counter_speed fails on its figure.
+The search from stored brackets (section 7.1) was run against the search from 2 GHz at tt, ss, ss at -40 °C, ss with doubled wires and ff, each pair through `signoff sim` at the one condition on a machine shared with other runs (load average 5 to 12 on 8 cores). Every figure of the bench was the same in each pair. The bench's time points fell by 3% at tt and ff, where every ratio divides at 16 GHz, and by 12% at the three ss conditions, where N = 8 needed three runs before.
+
+With the planted end-of-count fault (the NAND3's bit-0 input on Q0) the bench at ss prints f_max_ghz = 0, n_worst = 8, fail_ghz = 2.000 and fail_count = 7, and exits 0 after 30 s of ngspice CPU, so counter_speed fails on its figure. Started from the stored brackets, it printed the same figures at tt after 23 s, from the 2 GHz rung of its first run.
 
 In runs of the HOLD deck by hand at ss with the early fall moved (schematic), a fall 0.2 ps after a CLK edge at the pins was taken by that edge (first count 15) and falls from 12.5 ps after it were taken by the next one (first count 16).
 

@@ -54,12 +54,23 @@ A search run costs one run of the deck a ratio once the first rungs bracket
 the counter's limit within 5%. The first ratio was searched from a ladder of
 2, 4, 8 and 16 GHz and two brackets, three runs and 45 ns of clock at ss.
 
-### Attempt 1: stored brackets (kept)
+### Attempt 1: stored brackets with the 2 GHz rung (not kept)
 
-The bench holds the bracket of each ratio from the last run at each condition
-of the sign-off configuration and starts there, with the 2 GHz rung kept at
-N = 8. An unchanged counter then closes in one run a ratio. The saving is the
-two bracket runs and the 4 and 8 GHz rungs of N = 8.
+The bench held the bracket of each ratio from the last run at each condition
+of the sign-off configuration and started there, with the 2 GHz rung kept
+below the bracket at N = 8. At ss the counter then stopped giving FB edges in
+the 11.81 GHz rung, which follows the 2 GHz rung, after dividing right there
+when that rung followed the 4 GHz lead-in. Near its limit the counter depends
+on the frequency it comes from, so the search read 11.49 GHz.
+
+### Attempt 2: stored brackets with the 2 and 4 GHz rungs (kept)
+
+N = 8 runs 2 and 4 GHz and then its bracket, in one run, and the other ratios
+run their brackets after the 4 GHz lead-in, as they were found. Every figure
+at tt, ss, ss at -40 °C and ff was unchanged. The saving is the 8 GHz rung and
+the two bracket runs of N = 8, which leaves the points of the bench 3% lower
+at tt and 12% lower at ss and at ss, -40 °C. The rest is the eight runs of N = 9
+to 16, the power run from power-up and the HOLD run.
 
 The N - 1 cycles before the first FB edge still run at 4 GHz, about a quarter
 of each search run. They were not moved to the rung's frequency, which would
@@ -77,6 +88,7 @@ and seeds 15, 20 and 24 at tt were run with each change alone.
 | 8 measured cycles (kept) | 0.0022 ps | +0.009% | 5.1 to 7.0 s |
 | 50 points a cycle | 0.0143 ps (seed 20) | -0.12% | 4.8 to 6.7 s |
 | start 2.5 ns after the enable | 0.0078 ps (seed 15) | +0.03% | 5.6 to 8.1 s |
+| 8 cycles from 3 ns after the enable | 0.0101 ps (seed 24) | +0.03% | 4.4 to 6.3 s |
 
 Only the shorter average was taken, because the coarser step moves the
 nominal ring's frequency by more than the 0.1% to which its VCTRL is searched.

@@ -19,9 +19,10 @@ depending on the phase, and two are too few.
 
 ## 3. Fix
 
-The drift runs over the window size their windows from the chosen band's
-frequency at 0.2 V at the corner over 0.8, which holds three whole cycles for a
-move of up to 7.7% between the temperature ends (4% was the largest seen). The
-step is still set by the expected slowest period. At ss the run is now made
-once, reads 3.6811 GHz at VDD/2 and -40 °C, and the bench took 88.3 s of CPU
-against 96.2 s.
+The first window of the drift runs over the window, at 0.2 V, is sized from
+the chosen band's frequency at 0.2 V at the corner over 0.8, where that is
+longer than the expected slowest period. It then holds three whole cycles for
+a move of up to 7.7% between the temperature ends (4% was the largest seen).
+The other windows and the step are still set by the expected slowest period.
+At ss the run is now made once and reads band 15 at VDD/2 and -40 °C within
+0.01% of the ss, -40 °C run's own sweep.

@@ -556,6 +556,14 @@ def run_name(end, band):
     return f"{label}_band{band:02d}"
 
 
+def drift_window_periods(band, speed, bottom, count):
+    """Window periods of a drift run over count levels from the bottom of the window, whose frequency at the
+    corner is bottom: the first sized for the other temperature end, the rest as planned."""
+    if not bottom > 0 or count < 1:
+        raise MeasureError(f"need a positive bottom frequency and a level, not {bottom!r} and {count}")
+    return [max(slow_period(band, speed), 1 / (DRIFT_SHARE * bottom))] + [None] * (count - 1)
+
+
 def drift_frequencies(levels, vdd, folder, speed, own, temperature, ends=DRIFT_TEMPS, lead=0.0, sizes=None):
     """({end: {band: {volts: f}}}, slow gate starts in mV) at each temperature end.
 
@@ -607,7 +615,7 @@ def main():
     ends, more = drift_frequencies(others, vdd, folder, speed, own, temperature)
     gates += more
     window = (low, mid - KVCO_STEP, mid, mid + KVCO_STEP, high)
-    sizes = {chosen: [max(slow_period(chosen, speed), 1 / (DRIFT_SHARE * table[chosen][0]))] + [None] * 4}
+    sizes = {chosen: drift_window_periods(chosen, speed, table[chosen][0], len(window))}
     found, more = drift_frequencies({chosen: window}, vdd, folder, speed, own, temperature, lead=PLATE_LEAD,
                                     sizes=sizes)
     gates += more

@@ -324,6 +324,18 @@ def test_drift_frequencies_pass_each_band_its_own_window_periods(monkeypatch):
     assert asked == {(0, ".temp -40"): None, (9, ".temp -40"): [4e-10]}
 
 
+def test_drift_window_periods_size_the_first_window_for_the_slower_end():
+    planned = ring.slow_period(15, 1.0)
+    slow = 0.9 / planned
+    periods = ring.drift_window_periods(15, 1.0, slow, 5)
+    assert periods[0] == pytest.approx(1 / (ring.DRIFT_SHARE * slow)) and periods[1:] == [None] * 4
+    assert ring.MEASURE_CYCLES * periods[0] * slow * 0.96 >= 3
+    assert ring.drift_window_periods(15, 1.0, 2 / planned, 3) == [pytest.approx(planned), None, None]
+    for bottom, count in ((0.0, 5), (-1e9, 5), (3e9, 0)):
+        with pytest.raises(MeasureError):
+            ring.drift_window_periods(15, 1.0, bottom, count)
+
+
 def test_drift_frequencies_fail_on_a_run_without_the_slow_gate(monkeypatch):
     def silent(band, levels, vdd, folder, speed, name=None, options="", lead=0.0, window_periods=None):
         return {0.35: 1e9}, None, None, None, ""

@@ -42,11 +42,35 @@ sweep was left as it was.
 
 At ss and at ss, -40 °C the drift run over the whole window in band 15 at the
 other temperature end held two edges in its first window (VCTRL = 0.2 V) and
-was made twice, the second time with a coarser step. Its windows are now
-sized from the chosen band at 0.2 V at the corner, over 0.8. The run at ss
-took 88.3 s against 96.2 s with no second run, and its cold frequencies of
-band 15 (3.6811 GHz at VDD/2) equal those of the ss, -40 °C run's own sweep,
-where the second run had read 3.6788 GHz.
+was made twice, the second time with a coarser step (failure note on the drift
+run made twice). Sizing all five windows of that run from the chosen band at
+0.2 V at the corner, over 0.8, cost 88.3 s at ss against 96.2 s. Sizing the
+first window alone, which is kept, moves the gain points less. Run side by
+side with the bench as it was, under the same load (load average about 5):
+
+| Condition | CPU before (s) | CPU after (s) | Figures that moved |
+|---|---|---|---|
+| tt | 116.7 | 114.6 | gain_cold_ghz_per_v 9.5443 to 9.5295, gain_ratio 1.4112 to 1.4093 |
+| ss | 107.6 | 93.8 | drift_low_pct 2.485 to 2.527, drift_pct 5.942 to 5.992, gain_cold_ghz_per_v 9.0229 to 9.0439 |
+
+Every other figure of the bench was the same to its printed digits. At ss the
+moved figures come from the cold end, which the bench before read from its
+second, coarser run, and the cold run now reads band 15 at VDD/2 within 0.01%
+of the ss, -40 °C bench's own sweep. At tt the first window of the drift runs
+is 8% longer than before. The gain figures are slopes of a quadratic through
+points 25 mV apart and moved by +0.07%, -0.18% and -0.16% over the three
+window sizes tried at tt, which is their accuracy. At ss, -40 °C (run apart,
+load 5 to 10) the bench took 97.8 s against 103.2 s and the drift figures moved
+from the hot end's second run in the same way (drift_low_pct 3.833 to 3.800).
+
+At ff the planned first window is already the longer one, so every deck of
+the bench is the same as before and every figure is unchanged. Those same
+decks took 92.3 s and 116.8 s in two runs an hour apart, which shows the
+spread of CPU times on the shared machine.
+
+The saving at tt is within the spread of the CPU times, so the ring bench
+stays near the 1.6 CPU minutes a run of the last quiet sign-off run, against
+the 1 minute of the allocation.
 
 ## Counter bench
 
@@ -67,15 +91,33 @@ on the frequency it comes from, so the search read 11.49 GHz.
 
 N = 8 runs 2 and 4 GHz and then its bracket, in one run, and the other ratios
 run their brackets after the 4 GHz lead-in, as they were found. Every figure
-at tt, ss, ss at -40 °C and ff was unchanged. The saving is the 8 GHz rung and
-the two bracket runs of N = 8, which leaves the points of the bench 3% lower
-at tt and 12% lower at ss and at ss, -40 °C. The rest is the eight runs of N = 9
-to 16, the power run from power-up and the HOLD run.
+of the bench was unchanged at each condition below. The saving is the 8 GHz
+rung and the two bracket runs of N = 8. The rest is the eight runs of N = 9 to
+16, the power run from power-up and the HOLD run.
+
+| Condition | Points before | Points after | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|
+| tt | 28737 | 27873 | 163.0 | 126.4 |
+| ss, side by side | 43781 | 38337 | 215.2 | 187.1 |
+| ss, -40 °C | 70949 | 62349 | 279.9 | 257.1 |
+| ss, wire_scale 2.0 | 48025 | 42381 | 215.5 | 196.2 |
+| ff | 49477 | 47989 | 193.2 | 201.8 |
+
+Apart from the ss pair, the runs before and after were made at different times
+under load averages from 5 to 12, which moves the CPU time by more than the
+3% saving at tt and ff. The counter stays over its 2 minutes a run at ss and
+at the cold conditions, where the step is held to 2.5 ps.
 
 The N - 1 cycles before the first FB edge still run at 4 GHz, about a quarter
 of each search run. They were not moved to the rung's frequency, which would
 add a start from reload at full speed to what each rung tests. This was not
 run.
+
+## Tail bench
+
+The tail bench took 4.1 s at tt after these changes (it runs one ring start
+through the ring bench's functions, whose plan is unchanged for it), under
+the 0.3 minutes of its allocation, and was left as it was.
 
 ## Quadrature bench
 
@@ -91,4 +133,10 @@ and seeds 15, 20 and 24 at tt were run with each change alone.
 | 8 cycles from 3 ns after the enable | 0.0101 ps (seed 24) | +0.03% | 4.4 to 6.3 s |
 
 Only the shorter average was taken, because the coarser step moves the
-nominal ring's frequency by more than the 0.1% to which its VCTRL is searched.
+nominal ring's frequency by more than the 0.1% to which its VCTRL is searched,
+and the earlier starts move a spacing error by more than the 0.003 ps of a
+finer step. The whole bench at tt then took 175.3 s against 232.8 s (73472
+points against 94272, load average about 8 for both). Its worst spacing error
+read 3.1232 ps against 3.1254 ps (seed 15 both times), the mean 1.4713 ps
+against 1.4717 ps and the nominal 0.1318 ps against 0.1313 ps, with VCTRL at
+0.37359 V against 0.37364 V after the same secant step.

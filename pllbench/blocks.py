@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from pllmodel.parameters import BANDS, BITS, Parameters
+from pllmodel.parameters import BANDS, BITS, MissingBand, Parameters
 
 from . import counter, pump, ring, spice
 from .measure import MeasureError
@@ -39,24 +39,80 @@ def ring_levels(vdd):
 # Ring
 # ------------------------------------------------------------------------------
 
+def band_curve(band, vdd, folder, levels, top=False, options=OPTIONS, tag="model"):
+    """([f at each level], f with VCTRL at VDD or None without top, slow gate at the start in mV) of one band."""
+    speed = ring.PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
+    run = list(levels) + ([vdd] if top else [])
+    found, *_, text = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}",
+                                            options=options)
+    curve = [found[round(volts, 4)] for volts in levels]
+    if np.any(np.diff(curve) <= 0):
+        raise BlockError(f"band {band}: the ring's frequency does not rise with VCTRL: {np.round(curve, -6)}")
+    return curve, found[round(vdd, 4)] if top else None, spice.slow_gate_start_mv(text)
+
+
+def report_gates(tag, gates, bands=None):
+    where = "" if bands is None else f" (bands {' '.join(map(str, sorted(bands)))})"
+    print(f"# {tag} ring runs{where}: slow gate at the start {ring.largest_magnitude(gates):+.4f} mV from its DC value"
+          f" with EN high, largest of {len(gates)}", flush=True)
+
+
 def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1, options=OPTIONS, tag="model"):
     """({band: [f at each level]}, levels, f of top_band with VCTRL at VDD, or None without a top_band)."""
     levels = levels or ring_levels(vdd)
-    speed = ring.PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
     curves, top, gates = {}, None, []
     for band in bands:
-        run = list(levels) + ([vdd] if band == top_band else [])
-        found, *_, text = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}",
-                                                options=options)
-        gates.append(spice.slow_gate_start_mv(text))
-        curves[band] = [found[round(volts, 4)] for volts in levels]
+        curves[band], found, gate = band_curve(band, vdd, folder, levels, band == top_band, options, tag)
+        gates.append(gate)
         if band == top_band:
-            top = found[round(vdd, 4)]
-        if np.any(np.diff(curves[band]) <= 0):
-            raise BlockError(f"band {band}: the ring's frequency does not rise with VCTRL: {np.round(curves[band], -6)}")
-    print(f"# {tag} ring runs: slow gate at the start {ring.largest_magnitude(gates):+.4f} mV from its DC value"
-          f" with EN high, largest of {len(gates)}", flush=True)
+            top = found
+    report_gates(tag, gates)
     return curves, list(levels), top
+
+
+class Bands:
+    """Ring curves of one corner and temperature, each band simulated when an analysis first reads it."""
+
+    def __init__(self, vdd, folder, options=OPTIONS, tag="model"):
+        self.vdd, self.folder, self.options, self.tag = vdd, folder, options, tag
+        self.levels = ring_levels(vdd)
+        self.curves, self.gates = {}, []
+
+    def ring_hz(self):
+        return [self.curves.get(band) for band in range(BANDS)]
+
+    def measure(self, band):
+        if band in self.curves:
+            raise BlockError(f"band {band} is measured and still missing")
+        if not 0 <= band < BANDS:
+            raise BlockError(f"no band {band}")
+        self.curves[band], _, gate = band_curve(band, self.vdd, self.folder, self.levels, options=self.options,
+                                                tag=self.tag)
+        self.gates.append(gate)
+
+    def report(self):
+        if self.gates:
+            report_gates(self.tag, self.gates, self.curves)
+
+
+def on_demand(analyse, *sources):
+    """analyse(*sets), each set built as build(ring_hz) from a (Bands, build) source.
+
+    Each time the analysis stops on a band that a set lacks, that band is
+    simulated and the analysis runs again from the start. A band's deck is the
+    same whenever it runs, so the result is that of sets with every band measured.
+    """
+    for _ in range(BANDS * len(sources) + 1):
+        rows = [bands.ring_hz() for bands, _ in sources]
+        sets = [build(row) for (_, build), row in zip(sources, rows)]
+        try:
+            return analyse(*sets)
+        except MissingBand as missing:
+            owners = [bands for (bands, _), row in zip(sources, rows) if row is missing.rows]
+            if len(owners) != 1:
+                raise BlockError(f"band {missing.band} is missing from a set that no source built")
+            owners[0].measure(missing.band)
+    raise BlockError("the analysis asked for more bands than the sets have")
 
 
 # ------------------------------------------------------------------------------
@@ -123,12 +179,17 @@ def pump_tables(vdd, folder, options=OPTIONS, tag="model"):
 
 
 def preset_deck(options=OPTIONS):
-    """Presets on their own loaded filter; the mid one twice, once with a current into VCTRL."""
+    """Presets on their own loaded filter; the mid one twice, once with a current into VCTRL.
+
+    The operating point is asked for in the control section alone. A batch run
+    with .op in the netlist as well solves it a second time after the control
+    section and prints every node.
+    """
     lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
     selections = {"mid": ("low", "low"), "lo": ("high", "low"), "hi": ("low", "high"), "load": ("low", "low")}
     for name, (select_lo, select_hi) in selections.items():
         lines += preset_copy(name, f"{select_lo} {select_hi} 0 0 0 0 0 0")
-    lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", options, ".op", ".control", "run",
+    lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", options, ".control", "op",
               *[f"print v(vctrl_{name})" for name in selections], ".endc"]
     return "\n".join(lines), list(selections)
 
@@ -182,7 +243,7 @@ def preset_dac_deck(options=OPTIONS, codes=DAC_CODES):
             raise BlockError(f"a DAC code is a whole number from -31 to 31, not {code!r}")
         bits = ["high" if abs(code) >> bit & 1 else "low" for bit in range(DAC_BITS)]
         lines += preset_copy(dac_name(code), f"low low {' '.join(bits)} {'high' if code < 0 else 'low'}")
-    lines += [options, ".op", ".control", "run", *[f"print v(vctrl_{dac_name(code)})" for code in codes], ".endc"]
+    lines += [options, ".control", "op", *[f"print v(vctrl_{dac_name(code)})" for code in codes], ".endc"]
     return "\n".join(lines)
 
 

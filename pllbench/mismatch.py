@@ -245,7 +245,7 @@ def worst_samples(samples):
 # ------------------------------------------------------------------------------
 
 def nominal_parameters(folder, corner):
-    """Ring, pump, presets and filter at the corner, without offsets."""
+    """Pump, presets and filter at the corner, without offsets, and the ring's bands as (Bands, build)."""
     return model.block_parameters(folder, corner, "mismatch", offsets=None)
 
 
@@ -306,16 +306,9 @@ def sample_pump(nominal, span, bits, include, name, folder):
     return volts, np.array(up), np.array(down), amps["idle"], leak_off
 
 
-def sample(seed, devices, netlist, nominal, folder):
-    """Offsets of one seed: presets, calibration at every N, pump near the lock points, loop figures."""
-    cells = folder / f"cells_seed{seed:03d}.spice"
-    cells.write_text(offset_netlist(netlist, device_offsets(devices, seed)))
-    include = f'.include "{cells.resolve()}"'
-    tag = f"mismatch_seed{seed:03d}"
-
-    presets = sample_presets(include, f"{tag}_presets", folder)
-    trimmed = dataclasses.replace(nominal, preset_volts=presets)
-    codes, points = {RATIO_CODE}, [presets["mid"]]
+def lock_points(seed, trimmed):
+    """Trim codes and lock points of a set at every N."""
+    codes, points = {RATIO_CODE}, [trimmed.preset_volts["mid"]]
     for divide in model.RATIOS:
         band, code, _ = model.counted_calibration(trimmed, divide)
         v_lock = model.lock_point(trimmed, band, divide * trimmed.f_ref)
@@ -323,19 +316,41 @@ def sample(seed, devices, netlist, nominal, folder):
             raise MeasureError(f"seed {seed}, N = {divide}: band {band} has no lock point between the rails")
         codes.add(code)
         points.append(v_lock)
+    return codes, points
 
-    span = sweep_span(points, blocks.PUMP_STEP, 0.0, nominal.vdd)
+
+def sample(seed, devices, netlist, nominal, folder):
+    """Offsets of one seed: presets, calibration at every N, pump near the lock points, loop figures.
+
+    nominal is the (Bands, build) pair of the nominal blocks.
+    """
+    cells = folder / f"cells_seed{seed:03d}.spice"
+    cells.write_text(offset_netlist(netlist, device_offsets(devices, seed)))
+    include = f'.include "{cells.resolve()}"'
+    tag = f"mismatch_seed{seed:03d}"
+    bands, build = nominal
+
+    presets = sample_presets(include, f"{tag}_presets", folder)
+    codes, points = blocks.on_demand(lambda base: lock_points(seed, dataclasses.replace(base, preset_volts=presets)),
+                                     nominal)
+
+    base = build(bands.ring_hz())
+    span = sweep_span(points, blocks.PUMP_STEP, 0.0, base.vdd)
     bits = code_bits(codes)
-    volts, up, down, leak_on, leak_off = sample_pump(nominal, span, bits, include, f"{tag}_pump", folder)
+    volts, up, down, leak_on, leak_off = sample_pump(base, span, bits, include, f"{tag}_pump", folder)
     for bit in bits:
         if not np.all(up[bit] > 0) or not np.all(down[bit] > 0):
             raise MeasureError(f"seed {seed}: pump bit {bit} gives no UP or DN current near the lock points")
-    parameters = dataclasses.replace(trimmed, pump_volts=volts.tolist(), up_amps=up.tolist(),
-                                     down_amps=down.tolist(), leak_on_amps=leak_on.tolist(),
-                                     leak_off_amps=leak_off.tolist(),
-                                     source=nominal.source | {"offsets": seed})
-    cases = [model.drift_case(parameters, parameters, divide) for divide in model.RATIOS]
-    return parameters, cases
+
+    def offset_set(base):
+        return dataclasses.replace(base, preset_volts=presets, pump_volts=volts.tolist(), up_amps=up.tolist(),
+                                   down_amps=down.tolist(), leak_on_amps=leak_on.tolist(),
+                                   leak_off_amps=leak_off.tolist(), source=base.source | {"offsets": seed})
+
+    def analyse(base):
+        parameters = offset_set(base)
+        return parameters, [model.drift_case(parameters, parameters, divide) for divide in model.RATIOS]
+    return blocks.on_demand(analyse, nominal)
 
 
 # ------------------------------------------------------------------------------
@@ -364,13 +379,15 @@ def main():
     print(f"# seeds {' '.join(map(str, seeds))}")
     print(f"# threshold offsets of {SIGMA_ONE_FIN * 1e3:g} mV / sqrt(nfin) on the {count} transistors of {', '.join(CELLS)}")
 
+    # Only the bands that a calibration visits or a lock point lies in are simulated.
     nominal = nominal_parameters(folder, corner)
-    cases = [model.drift_case(nominal, nominal, divide) for divide in model.RATIOS]
+    parameters, cases = blocks.on_demand(
+        lambda base: (base, [model.drift_case(base, base, divide) for divide in model.RATIOS]), nominal)
     if any(case["v_lock"] is None for case in cases):
         raise MeasureError("the nominal set has no lock point at some N")
-    line, nominal_figures = loop_line(nominal, cases)
+    line, nominal_figures = loop_line(parameters, cases)
     print(f"# nominal   {line}", flush=True)
-    nominal_ratio = pump_to_step(nominal)[0]
+    nominal_ratio = pump_to_step(parameters)[0]
 
     ratios, samples = [], {}
     for seed in seeds:
@@ -379,6 +396,7 @@ def main():
         line, samples[seed] = loop_line(parameters, cases)
         print(f"# seed {seed:3d}  {line}  ratio {ratios[-1][0] / nominal_ratio - 1:+.2%}", flush=True)
 
+    nominal[0].report()
     for name, (value, seed) in worst_samples(samples).items():
         model.say(name, value)
         model.say(WORST[name][1], seed)

@@ -222,40 +222,50 @@ def drift_figures(cases):
 
 
 def block_parameters(folder, corner, tag, options=blocks.OPTIONS, **source):
-    """Ring, pump, presets and filter for the static analysis, with no PFD or counter timing."""
+    """Pump, presets and filter for the static analysis, with no PFD or counter timing, and the ring's bands
+    as (Bands, build), where build(ring_hz) gives the set."""
     vdd = spice.corner_parameter("vdd")
     volts, up, down, leak_on, leak_off = blocks.pump_tables(vdd, folder, options=options, tag=tag)
     v_mid, v_lo, v_hi, preset_ohm = blocks.preset_levels(folder, options=options, tag=tag)
     r, c1, c2 = blocks.filter_parameters(folder, options=options, tag=tag)
-    curves, levels, _ = blocks.ring_curves(vdd, folder, options=options, tag=tag, top_band=None)
-    return Parameters(corner=corner, vdd=vdd, f_ref=250e6, r_ohm=r, c1_f=c1, c2_f=c2,
-                      pump_volts=volts.tolist(), up_amps=up.tolist(), down_amps=down.tolist(),
-                      leak_on_amps=leak_on.tolist(), leak_off_amps=leak_off.tolist(),
-                      pfd_reset_s=None, pfd_skew_s=None, fb_delay_s=None,
-                      ring_volts=levels, ring_hz=[curves[band] for band in range(BANDS)],
-                      preset_volts={"mid": v_mid, "lo": v_lo, "hi": v_hi}, preset_ohm=preset_ohm,
-                      source={"corner": corner, "vdd": vdd, **source})
+    bands = blocks.Bands(vdd, folder, options=options, tag=tag)
+
+    def build(ring_hz):
+        return Parameters(corner=corner, vdd=vdd, f_ref=250e6, r_ohm=r, c1_f=c1, c2_f=c2,
+                          pump_volts=volts.tolist(), up_amps=up.tolist(), down_amps=down.tolist(),
+                          leak_on_amps=leak_on.tolist(), leak_off_amps=leak_off.tolist(),
+                          pfd_reset_s=None, pfd_skew_s=None, fb_delay_s=None,
+                          ring_volts=bands.levels, ring_hz=ring_hz,
+                          preset_volts={"mid": v_mid, "lo": v_lo, "hi": v_hi}, preset_ohm=preset_ohm,
+                          source={"corner": corner, "vdd": vdd, **source})
+    return bands, build
 
 
 def static_parameters(folder, temperature, corner):
-    """Ring, pump, presets and filter at one temperature."""
+    """Pump, presets and filter at one temperature, and the ring's bands there."""
     tag = f"drift_{'cold' if temperature < 0 else 'hot'}"
     return block_parameters(folder, corner, tag, options=f"{blocks.OPTIONS}\n.temp {temperature:g}",
                             temp=temperature)
 
 
+def drift_cases(cold, hot):
+    sets = dict(zip(DRIFT_TEMPS, (cold, hot)))
+    return [(calibrated, running, drift_case(sets[calibrated], sets[running], divide))
+            for calibrated, running in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]) for divide in RATIOS]
+
+
 def drift_main(folder, corner):
-    sets = {temperature: static_parameters(folder, temperature, corner) for temperature in DRIFT_TEMPS}
-    cases = []
-    for calibrated, running in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]):
-        for divide in RATIOS:
-            case = drift_case(sets[calibrated], sets[running], divide)
-            cases.append(case)
-            locked = "no lock point" if case["v_lock"] is None else \
-                f"v_lock {case['v_lock']:.4f} V  bandwidth {case['bandwidth_mhz']:.3f} MHz  peaking {case['peaking_db']:.3f} dB"
-            print(f"# trimmed at {calibrated:g} C, run at {running:g} C, N = {divide:2d}: band {case['band']:2d}"
-                  f"  code {case['code']:2d} {case['fault'] or ''}  {locked}", flush=True)
-    for name, value in drift_figures(cases).items():
+    """Only the bands that a calibration visits or a lock point lies in are simulated."""
+    sources = [static_parameters(folder, temperature, corner) for temperature in DRIFT_TEMPS]
+    cases = blocks.on_demand(drift_cases, *sources)
+    for bands, _ in sources:
+        bands.report()
+    for calibrated, running, case in cases:
+        locked = "no lock point" if case["v_lock"] is None else \
+            f"v_lock {case['v_lock']:.4f} V  bandwidth {case['bandwidth_mhz']:.3f} MHz  peaking {case['peaking_db']:.3f} dB"
+        print(f"# trimmed at {calibrated:g} C, run at {running:g} C, N = {case['divide']:2d}: band {case['band']:2d}"
+              f"  code {case['code']:2d} {case['fault'] or ''}  {locked}", flush=True)
+    for name, value in drift_figures([case for _, _, case in cases]).items():
         say(name, value)
     spice.print_cpu_time()
     return 0

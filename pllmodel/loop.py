@@ -13,6 +13,7 @@ from .parameters import ParameterError, is_dac_code, preset_level
 _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(5)
 GAUSS_NODES   = 0.5 * (_NODES + 1)
 GAUSS_WEIGHTS = 0.5 * _WEIGHTS
+GAUSS_PAIRS   = tuple(zip(GAUSS_NODES.tolist(), GAUSS_WEIGHTS.tolist()))
 
 PRESETS = (None, "mid", "lo", "hi")
 
@@ -61,6 +62,7 @@ class Loop:
         self.pump_on, self.vco_on, self.bias_on, self.preset = pump_on, vco_on, bias_on, preset
         self.hold = bool(hold)
         self._source_key, self._source = None, None
+        self._terms_key, self._terms = None, None
         self.next_count = divide if to_count is None else float(to_count)
         self.up = self.down = False
         self.reset_at = None
@@ -148,9 +150,9 @@ class Loop:
         """Net current into VCTRL from pump and leakage, constant until the next event."""
         p = self.parameters
         if not (self.pump_on and self.bias_on):
-            return p.leakage(self.v2, False)
-        up, down = p.pump_currents(self.code, self.v2)
-        return self.up * up - self.down * down + p.leakage(self.v2, True)
+            return p.leakage_at(self.v2, False)
+        up, down = p.pump_currents_at(self.code, self.v2)
+        return self.up * up - self.down * down + p.leakage_at(self.v2, True)
 
     def _state_after(self, elapsed, current):
         """(v2, v1) after elapsed seconds of a constant current, elapsed scalar or array."""
@@ -173,6 +175,37 @@ class Loop:
         return (settled[0] + vectors[0, 0] * first + vectors[0, 1] * second,
                 settled[1] + vectors[1, 0] * first + vectors[1, 1] * second)
 
+    def _state_at(self, elapsed, current):
+        """_state_after for one float elapsed, in plain floats with the same steps, so the same bits."""
+        p = self.parameters
+        if self.preset is None or not self.bias_on:
+            c1, c2 = p.c1_f, p.c2_f
+            charge = c1 * self.v1 + c2 * self.v2 + current * elapsed
+            settled = current * p.r_ohm * c1 / (c1 + c2)
+            difference = settled + (self.v2 - self.v1 - settled) * math.exp(-elapsed / self._tau)
+            v2 = (charge + c1 * difference) / (c1 + c2)
+            return v2, v2 - difference
+        settled, weights, values, vectors = self._preset_terms(current)
+        first = weights[0] * math.exp(elapsed * values[0])
+        second = weights[1] * math.exp(elapsed * values[1])
+        return (settled[0] + vectors[0][0] * first + vectors[0][1] * second,
+                settled[1] + vectors[1][0] * first + vectors[1][1] * second)
+
+    def _preset_terms(self, current):
+        """Settled state, mode weights, rates and mode vectors of the preset's solution, as floats."""
+        key = (current, self.v2, self.v1, self.preset, id(self.parameters))
+        if self._terms_key != key:
+            p = self.parameters
+            drive = (current + self._preset_source() / p.preset_ohm) / p.c2_f
+            settled = (-self._preset_inverse[:, 0] * drive).tolist()
+            values, vectors, inverse = self._preset_modes
+
+            # numpy's product of two by two, which can round otherwise than plain floats
+            weights = (inverse @ np.array([self.v2 - settled[0], self.v1 - settled[1]])).tolist()
+            self._terms_key = key
+            self._terms = (settled, weights, values.tolist(), vectors.tolist())
+        return self._terms
+
     def _preset_source(self):
         key = (id(self.parameters), self.preset)
         if key != self._source_key:
@@ -187,9 +220,27 @@ class Loop:
         """Ring cycles gained over elapsed seconds."""
         if not self.vco_on or elapsed <= 0:
             return 0.0
-        nodes = elapsed * GAUSS_NODES
-        v2, _ = self._state_after(nodes, current)
-        return float(elapsed * GAUSS_WEIGHTS @ self.parameters.frequency(self.band, v2))
+        p = self.parameters
+        frequency, band, total = p.frequency_at, self.band, 0.0
+
+        # The steps of _state_at for v2 alone, written out once for the five nodes
+        if self.preset is None or not self.bias_on:
+            c1, c2, v1, v2 = p.c1_f, p.c2_f, self.v1, self.v2
+            start = c1 * v1 + c2 * v2
+            settled = current * p.r_ohm * c1 / (c1 + c2)
+            offset, tau, total_c = v2 - v1 - settled, self._tau, c1 + c2
+            for node, weight in GAUSS_PAIRS:
+                time = elapsed * node
+                difference = settled + offset * math.exp(-time / tau)
+                total += elapsed * weight * frequency(band, (start + current * time + c1 * difference) / total_c)
+            return total
+        settled, weights, values, vectors = self._preset_terms(current)
+        for node, weight in GAUSS_PAIRS:
+            time = elapsed * node
+            volts = (settled[0] + vectors[0][0] * (weights[0] * math.exp(time * values[0]))
+                     + vectors[0][1] * (weights[1] * math.exp(time * values[1])))
+            total += elapsed * weight * frequency(band, volts)
+        return total
 
     def _count_time(self, horizon, current):
         """Elapsed time at which the ring reaches the counter's end of count, or None before horizon."""
@@ -214,7 +265,7 @@ class Loop:
                 low = guess
             else:
                 high = guess
-            rate = float(self.parameters.frequency(self.band, self._state_after(guess, current)[0]))
+            rate = self.parameters.frequency_at(self.band, self._state_at(guess, current)[0])
             step = guess + (needed - gained) / rate
             guess = step if low < step < high else 0.5 * (low + high)
             if high - low < 1e-17:
@@ -246,7 +297,7 @@ class Loop:
             elapsed = horizon - self.time
             if elapsed > 0:
                 self.theta += self._phase_gain(elapsed, current)
-                self.v2, self.v1 = (float(value) for value in self._state_after(elapsed, current))
+                self.v2, self.v1 = self._state_at(elapsed, current)
                 self.time = horizon
             if quiet:
                 self._record_quiet(horizon)

@@ -2,7 +2,9 @@
 # parameters.py: block parameters of the loop model
 # ------------------------------------------------------------------------------
 
+import bisect
 import json
+import math
 import numbers
 import re
 from dataclasses import asdict, dataclass, field
@@ -14,6 +16,14 @@ from scipy.interpolate import CubicSpline
 
 class ParameterError(ValueError):
     pass
+
+
+class MissingBand(ParameterError):
+    """A band of the ring that the set was built without."""
+
+    def __init__(self, band, rows=None):
+        super().__init__(f"band {band} of the ring was not measured")
+        self.band, self.rows = band, rows
 
 
 class Curve:
@@ -54,6 +64,30 @@ class Curve:
         return float((3 * c[0] * offset + 2 * c[1]) * offset + c[2])
 
 
+def interpolate(x, xs, ys):
+    """np.interp of one value in plain floats, held at the end values past the grid.
+
+    The steps are numpy's own, so the result is the same to the last bit, at a
+    tenth of the cost of a numpy call on one value.
+    """
+    if x != x:
+        return math.nan
+    if x >= xs[-1]:
+        return ys[-1]
+    if x < xs[0]:
+        return ys[0]
+    index = bisect.bisect_right(xs, x) - 1
+    if xs[index] == x:
+        return ys[index]
+    slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
+    value = slope * (x - xs[index]) + ys[index]
+    if value != value:
+        value = slope * (x - xs[index + 1]) + ys[index + 1]
+        if value != value and ys[index] == ys[index + 1]:
+            value = ys[index]
+    return value
+
+
 BANDS      = 16
 BITS       = 5
 DAC_CODES  = 31             # release DAC codes run -31 to 31
@@ -82,7 +116,7 @@ class Parameters:
     pfd_reset_s:     float | None
     pfd_skew_s:      float | None    # FB path minus REF path inside the PFD
     ring_volts:      list
-    ring_hz:         list            # [band][point]
+    ring_hz:         list            # [band][point], None for a band not measured
     fb_delay_s:      float | None    # CLK0 edge to the FB pin
     preset_volts:    dict            # mid, lo, hi
     preset_ohm:      float
@@ -97,13 +131,20 @@ class Parameters:
         self._leak_on = np.asarray(self.leak_on_amps, float)
         self._leak_off = np.asarray(self.leak_off_amps, float)
         self._codes = {}
-        self._ring = [Curve(self.ring_volts, row) for row in self.ring_hz]
+        self._ring = [None if row is None else Curve(self.ring_volts, row) for row in self.ring_hz]
 
         # The loop model asks for f(VCTRL) some ten times an FB edge, so each curve is also
         # tabulated every 0.5 mV from 0.1 V below ground to 0.1 V above VDD; between those
         # points the straight line is within a few hertz of the spline.
         self._table_volts = np.arange(-0.1, self.vdd + 0.1 + TABLE_STEP / 2, TABLE_STEP)
-        self._table = np.array([curve(self._table_volts) for curve in self._ring])
+        self._table = [None if curve is None else curve(self._table_volts) for curve in self._ring]
+
+        # Plain lists for the one-value calls of the loop model
+        self._table_list = self._table_volts.tolist()
+        self._band_lists = [None if row is None else row.tolist() for row in self._table]
+        self._pump_list = self._pump_volts.tolist()
+        self._leak_lists = (self._leak_off.tolist(), self._leak_on.tolist())
+        self._code_lists = {}
 
     # ------------------------------------------------------------------------------
     # Checks
@@ -134,9 +175,11 @@ class Parameters:
             table = np.asarray(getattr(self, name), float)
             if table.shape != pump_volts.shape or not np.all(np.isfinite(table)):
                 raise ParameterError(f"{name} must hold {pump_volts.size} finite currents")
-        ring = np.asarray(self.ring_hz, float)
-        if ring.shape != (BANDS, ring_volts.size) or not np.all(ring > 0):
-            raise ParameterError(f"ring_hz must hold {BANDS} rows of {ring_volts.size} positive frequencies")
+        rows = list(self.ring_hz) if isinstance(self.ring_hz, (list, tuple, np.ndarray)) else []
+        if len(rows) != BANDS or any(row is not None and not (np.shape(row) == ring_volts.shape
+                                                             and np.all(np.asarray(row, float) > 0)) for row in rows):
+            raise ParameterError(f"ring_hz must hold {BANDS} rows of {ring_volts.size} positive frequencies, "
+                                 "or None for a band not measured")
         if set(self.preset_volts) != {"mid", "lo", "hi"}:
             raise ParameterError("preset_volts must give mid, lo and hi")
         if not self.preset_volts["lo"] < self.preset_volts["mid"] < self.preset_volts["hi"]:
@@ -158,22 +201,50 @@ class Parameters:
         up, down = self._codes[code]
         return float(np.interp(vctrl, self._pump_volts, up)), float(np.interp(vctrl, self._pump_volts, down))
 
+    def pump_currents_at(self, code, vctrl):
+        """pump_currents for one float VCTRL, to the same bit."""
+        lists = self._code_lists.get(code)
+        if lists is None:
+            self.pump_currents(code, vctrl)
+            lists = self._code_lists[code] = tuple(row.tolist() for row in self._codes[code])
+        return interpolate(vctrl, self._pump_list, lists[0]), interpolate(vctrl, self._pump_list, lists[1])
+
     def preset_level(self, preset):
         return preset_level(self, preset)
 
     def leakage(self, vctrl, pump_on):
         return float(np.interp(vctrl, self._pump_volts, self._leak_on if pump_on else self._leak_off))
 
+    def leakage_at(self, vctrl, pump_on):
+        """leakage for one float VCTRL, to the same bit."""
+        return interpolate(vctrl, self._pump_list, self._leak_lists[bool(pump_on)])
+
+    def frequency_at(self, band, vctrl):
+        """frequency for one float VCTRL, to the same bit."""
+        row = self._band_lists[band]
+        if row is None:
+            raise MissingBand(band, self.ring_hz)
+        return max(interpolate(vctrl, self._table_list, row), 1e6)
+
+    def measured_bands(self):
+        return [band for band, row in enumerate(self.ring_hz) if row is not None]
+
     def frequency(self, band, vctrl):
         """Ring frequency of a band; straight lines continue the curve past the measured points.
 
         VCTRL beyond 0.1 V outside the rails is held at that edge of the table.
         """
-        return np.maximum(np.interp(vctrl, self._table_volts, self._table[band]), 1e6)
+        row = self._table[band]
+        if row is None:
+            raise MissingBand(band, self.ring_hz)
+        return np.maximum(np.interp(vctrl, self._table_volts, row), 1e6)
 
     def gain(self, band, vctrl):
         """Ring gain df/dV in Hz per V."""
-        return self._ring[band].slope(vctrl)
+        curve = self._ring[band]
+        if curve is None:
+            raise MissingBand(band, self.ring_hz)
+        return curve.slope(vctrl)
 
     # ------------------------------------------------------------------------------
     # Files

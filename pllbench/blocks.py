@@ -73,10 +73,10 @@ def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1
 class Bands:
     """Ring curves of one corner and temperature, each band simulated when an analysis first reads it."""
 
-    def __init__(self, vdd, folder, options=OPTIONS, tag="model"):
-        self.vdd, self.folder, self.options, self.tag = vdd, folder, options, tag
+    def __init__(self, vdd, folder, options=OPTIONS, tag="model", top_band=None):
+        self.vdd, self.folder, self.options, self.tag, self.top_band = vdd, folder, options, tag, top_band
         self.levels = ring_levels(vdd)
-        self.curves, self.gates = {}, []
+        self.curves, self.gates, self.top = {}, [], None
 
     def ring_hz(self):
         return [self.curves.get(band) for band in range(BANDS)]
@@ -86,9 +86,11 @@ class Bands:
             raise BlockError(f"band {band} is measured and still missing")
         if not 0 <= band < BANDS:
             raise BlockError(f"no band {band}")
-        self.curves[band], _, gate = band_curve(band, self.vdd, self.folder, self.levels, options=self.options,
-                                                tag=self.tag)
+        self.curves[band], top, gate = band_curve(band, self.vdd, self.folder, self.levels, band == self.top_band,
+                                                  options=self.options, tag=self.tag)
         self.gates.append(gate)
+        if band == self.top_band:
+            self.top = top
 
     def report(self):
         if self.gates:
@@ -386,14 +388,21 @@ def analog_parameters(folder):
                        "static_offset_ps": pulse["static_offset_ps"]}}
 
 
-def measure(folder, corner):
-    """Every block simulation of the model at this corner, as (Parameters, extra figures)."""
+def measure(folder, corner, all_bands=False):
+    """Every block simulation of the model at this corner but the ring's, as (Bands, build, extra figures).
+
+    The top band is simulated here, at VDD as well, for the counter's margin.
+    build(ring_hz) gives the parameter set. With all_bands every band is run.
+    """
     analog = analog_parameters(folder)
-    curves, levels, top = ring_curves(analog["vdd"], folder)
-    margin, ratio, delay = counter_margin(top)
+    bands = Bands(analog["vdd"], folder, top_band=BANDS - 1)
+    for band in range(BANDS) if all_bands else [BANDS - 1]:
+        bands.measure(band)
+    margin, ratio, delay = counter_margin(bands.top)
     figures = {"pfd_reset_ps": analog["pfd_reset_s"] * 1e12, "static_offset_ps": analog["source"]["static_offset_ps"],
-               "ring_top_ghz": top / 1e9, "counter_margin": margin, "counter_margin_n": ratio,
+               "ring_top_ghz": bands.top / 1e9, "counter_margin": margin, "counter_margin_n": ratio,
                "counter_delay_ps": delay * 1e12}
-    parameters = Parameters(corner=corner, ring_volts=levels, ring_hz=[curves[band] for band in range(BANDS)],
-                            fb_delay_s=delay, **analog)
-    return parameters, figures
+
+    def build(ring_hz):
+        return Parameters(corner=corner, ring_volts=bands.levels, ring_hz=ring_hz, fb_delay_s=delay, **analog)
+    return bands, build, figures

@@ -6,13 +6,14 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from pllmodel.parameters import BANDS, Parameters, ParameterError
+from pllmodel.parameters import BANDS, MissingBand, Parameters, ParameterError
 from pllmodel.transfer import SampledLoop, TransferError
 
 from . import blocks, spice
@@ -143,6 +144,35 @@ def worst_figures(rows, vdd, run_us):
 # Calibration around the model
 # ------------------------------------------------------------------------------
 
+def missing_band(text):
+    """The band that a failed calibration stopped on for want of its curve, or None."""
+    found = {int(band) for band in re.findall(r"MissingBand: band (\d+) of the ring was not measured", text)}
+    if len(found) > 1:
+        raise ModelBenchError(f"the calibration log names bands {sorted(found)} as missing")
+    return found.pop() if found else None
+
+
+def calibrate_measuring(bands, build, divide, folder):
+    """(parameters, result) of one calibration, after simulating each band that it stops on."""
+    parameter_file = folder / "model_parameters.json"
+    for _ in range(BANDS + 1):
+        parameters = build(bands.ring_hz())
+        parameters.to_json(parameter_file)
+        try:
+            return parameters, calibrate(parameter_file, divide, folder)
+        except MissingBand as missing:
+            print(f"# N = {divide}: the calibration reads band {missing.band}, simulated now", flush=True)
+            bands.measure(missing.band)
+    raise ModelBenchError(f"N = {divide}: the calibration asked for more bands than the ring has")
+
+
+def visited_bands(parameters):
+    """Band, code and lock point of the whole-window counts at every N, which read the bands that the
+    controller's search will visit."""
+    return [(band, code, lock_point(parameters, band, divide * parameters.f_ref))
+            for divide in RATIOS for band, code, _ in [counted_calibration(parameters, divide)]]
+
+
 def calibrate(parameter_file, divide, folder):
     """The controller in Icarus calibrates the model at one ratio; returns the run's result."""
     from logic.run import run_cocotb
@@ -151,8 +181,11 @@ def calibrate(parameter_file, divide, folder):
     result_file.unlink(missing_ok=True)
     environment = {"PLL_PARAMETERS": str(parameter_file), "PLL_DIVIDE": str(divide),
                    "PLL_RESULT": str(result_file), "PLL_AFTER_RELEASE_US": f"{AFTER_RELEASE_US}"}
-    run_cocotb("calibration", folder / "cocotb", environment, testcase="calibrate")
+    log = run_cocotb("calibration", folder / "cocotb", environment, testcase="calibrate").parent / "calibration.log"
     if not result_file.is_file():
+        missing = missing_band(log.read_text(errors="replace") if log.is_file() else "")
+        if missing is not None:
+            raise MissingBand(missing)
         raise ModelBenchError(f"N = {divide}: the calibration run wrote no result")
     try:
         result = json.loads(result_file.read_text())
@@ -287,14 +320,14 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if arguments.drift:
         return drift_main(folder, corner)
-    parameters, figures = blocks.measure(folder, corner)
-    parameter_file = folder / "model_parameters.json"
-    parameters.to_json(parameter_file)
-    print(f"# parameters written to {parameter_file}")
+    bands, build, figures = blocks.measure(folder, corner, all_bands=os.environ.get("PLL_ALL_BANDS") == "1")
 
+    # The ring is simulated in the bands that the calibrations read, first those of the counts
+    # from the curves, then any other that a calibration stops on.
+    blocks.on_demand(visited_bands, (bands, build))
     rows = []
     for divide in RATIOS:
-        result = calibrate(parameter_file, divide, folder)
+        parameters, result = calibrate_measuring(bands, build, divide, folder)
         rows.append(loop_figures(parameters, result) | release_figures(result))
         row = rows[-1]
         print(f"# N = {divide:2d}  band {row['band']:2d}  code {row['code']:2d}  delta {row['delta']:4d}"
@@ -304,6 +337,8 @@ def main(argv=None):
               f"  detect {microseconds(row['detect_us'])}"
               f"  secant/slope {row['secant_over_slope']:.4f}", flush=True)
 
+    bands.report()
+    print(f"# parameters written to {folder / 'model_parameters.json'}")
     for name, value in worst_figures(rows, parameters.vdd, AFTER_RELEASE_US).items():
         say(name, value)
     say("release_distance_mv", worst_release_distance(rows))

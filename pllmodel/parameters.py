@@ -11,7 +11,6 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 
 class ParameterError(ValueError):
@@ -33,13 +32,61 @@ class Curve:
     reference microsecond and scipy's own call costs more than the arithmetic.
     """
 
-    def __init__(self, volts, values):
+    def __init__(self, volts, values, state=None):
+        if state is not None and self._take(volts, values, state):
+            return
+
+        # scipy is imported here alone, because its import costs each calibration run two seconds.
+        from scipy.interpolate import CubicSpline
         spline = CubicSpline(np.asarray(volts, float), np.asarray(values, float))
         self.knots = spline.x
         self.coefficients = spline.c
         self.ends = (self.knots[0], self.knots[-1])
         self.end_values = (float(spline(self.knots[0])), float(spline(self.knots[-1])))
         self.end_slopes = (float(spline(self.knots[0], 1)), float(spline(self.knots[-1], 1)))
+
+    def state(self, values):
+        """The spline as plain lists, with the values it was built from."""
+        return {"volts": self.knots.tolist(), "hz": [float(value) for value in values],
+                "coefficients": self.coefficients.tolist(), "end_values": list(self.end_values),
+                "end_slopes": list(self.end_slopes)}
+
+    def _take(self, volts, values, state):
+        """Adopt a spline saved by state(); False when it was built from other points.
+
+        A saved spline that does not pass through its own points is garbled and fails.
+        """
+        try:
+            same = state["volts"] == [float(volt) for volt in volts] and state["hz"] == [float(value) for value in values]
+        except (KeyError, TypeError):
+            raise ParameterError("a saved ring curve has no points")
+        if not same:
+            return False
+        try:
+            knots = np.array(state["volts"], float)
+            coefficients = np.array(state["coefficients"], float)
+            end_values = tuple(float(value) for value in state["end_values"])
+            end_slopes = tuple(float(value) for value in state["end_slopes"])
+        except (KeyError, TypeError, ValueError):
+            raise ParameterError("a saved ring curve is garbled")
+        points = np.array(state["hz"], float)
+        if coefficients.shape != (4, knots.size - 1) or len(end_values) != 2 or len(end_slopes) != 2 \
+                or not np.all(np.isfinite(coefficients)) or not np.all(np.isfinite(end_values + end_slopes)):
+            raise ParameterError("a saved ring curve is garbled")
+        widths = np.diff(knots)
+        reached = ((coefficients[0] * widths + coefficients[1]) * widths + coefficients[2]) * widths + coefficients[3]
+        slopes = (3 * coefficients[0] * widths + 2 * coefficients[1]) * widths + coefficients[2]
+        scale = np.max(np.abs(points))
+        if np.any(coefficients[3] != points[:-1]) or np.any(np.abs(reached - points[1:]) > 1e-9 * scale) \
+                or abs(end_values[0] - points[0]) > 1e-9 * scale or abs(end_values[1] - points[-1]) > 1e-9 * scale \
+                or abs(end_slopes[0] - coefficients[2][0]) > 1e-9 * abs(end_slopes[0]) \
+                or abs(end_slopes[1] - slopes[-1]) > 1e-9 * abs(end_slopes[1]) \
+                or np.any(np.abs(slopes[:-1] - coefficients[2][1:]) > 1e-9 * np.max(np.abs(slopes))):
+            raise ParameterError("a saved ring curve does not pass through its own points")
+        self.knots, self.coefficients = knots, coefficients
+        self.ends = (self.knots[0], self.knots[-1])
+        self.end_values, self.end_slopes = end_values, end_slopes
+        return True
 
     def __call__(self, volts):
         volts = np.asarray(volts, float)
@@ -122,6 +169,7 @@ class Parameters:
     preset_ohm:      float
     preset_dac_volts: dict | None = None    # release DAC level of each measured code, keys "-31" to "31"
     source:          dict = field(default_factory=dict)
+    ring_curves:     list | None = field(default=None, compare=False, repr=False)   # each band's spline, saved
 
     def __post_init__(self):
         self.check()
@@ -131,7 +179,11 @@ class Parameters:
         self._leak_on = np.asarray(self.leak_on_amps, float)
         self._leak_off = np.asarray(self.leak_off_amps, float)
         self._codes = {}
-        self._ring = [None if row is None else Curve(self.ring_volts, row) for row in self.ring_hz]
+        # A set read back from its file takes the splines it was written with, to the bit.
+        saved = self.ring_curves if isinstance(self.ring_curves, list) and len(self.ring_curves) == BANDS else [None] * BANDS
+        self._ring = [None if row is None else Curve(self.ring_volts, row, state)
+                      for row, state in zip(self.ring_hz, saved)]
+        self.ring_curves = [None if curve is None else curve.state(row) for curve, row in zip(self._ring, self.ring_hz)]
 
         # The loop model asks for f(VCTRL) some ten times an FB edge, so each curve is also
         # tabulated every 0.5 mV from 0.1 V below ground to 0.1 V above VDD; between those
@@ -186,6 +238,10 @@ class Parameters:
             raise ParameterError("the presets must rise from lo through mid to hi")
         if self.preset_dac_volts is not None:
             dac_table(self.preset_dac_volts)
+        if self.ring_curves is not None and (not isinstance(self.ring_curves, list) or len(self.ring_curves) != BANDS
+                                             or any(state is not None and not isinstance(state, dict)
+                                                    for state in self.ring_curves)):
+            raise ParameterError(f"ring_curves must hold {BANDS} saved splines or None")
 
     # ------------------------------------------------------------------------------
     # Block responses
@@ -262,7 +318,7 @@ class Parameters:
         except (OSError, json.JSONDecodeError) as error:
             raise ParameterError(f"{path}: {error}")
         known = {name for name in cls.__dataclass_fields__}
-        missing = known - set(data) - {"source", "preset_dac_volts"}
+        missing = known - set(data) - {"source", "preset_dac_volts", "ring_curves"}
         if missing:
             raise ParameterError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{name: value for name, value in data.items() if name in known})

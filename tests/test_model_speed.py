@@ -3,7 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import json
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +16,8 @@ from model_sets import linear_set
 from pllbench import blocks, model
 from pllmodel.loop import GAUSS_NODES, GAUSS_WEIGHTS, Loop
 from pllmodel.parameters import MissingBand, ParameterError, Parameters, interpolate
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def bent_set():
@@ -186,3 +192,54 @@ def test_the_preset_decks_solve_their_operating_point_once(body):
     lines = [line.strip().lower() for line in body.splitlines()]
     assert lines.count("op") == 1 and ".op" not in lines and "run" not in lines
     assert lines.index(".control") < lines.index("op") < lines.index(".endc")
+
+
+# ------------------------------------------------------------------------------
+# Saved splines
+# ------------------------------------------------------------------------------
+
+def test_a_set_read_back_has_the_same_curves_to_the_bit(tmp_path):
+    first = bent_set()
+    first.to_json(tmp_path / "set.json")
+    again = Parameters.from_json(tmp_path / "set.json")
+    volts = np.linspace(-0.3, 1.0, 777)
+    for band in range(16):
+        assert np.array_equal(first.frequency(band, volts), again.frequency(band, volts))
+        assert [first.gain(band, v) for v in volts[::50]] == [again.gain(band, v) for v in volts[::50]]
+
+
+def test_reading_a_saved_set_needs_no_scipy(tmp_path):
+    bent_set().to_json(tmp_path / "set.json")
+    script = ("import sys; from pllmodel.parameters import Parameters; "
+              f"Parameters.from_json({str(tmp_path / 'set.json')!r}); print(any(m.startswith('scipy') for m in sys.modules))")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT, check=True)
+    assert done.stdout.strip() == "False"
+
+
+def test_a_changed_row_builds_its_own_spline():
+    first = bent_set()
+    rows = [list(row) for row in first.ring_hz]
+    rows[6] = [value * 1.5 for value in rows[6]]
+    changed = dataclasses.replace(first, ring_hz=rows)
+    assert changed.frequency_at(6, 0.33) == pytest.approx(1.5 * first.frequency_at(6, 0.33), rel=1e-12)
+    assert changed.frequency_at(7, 0.33) == first.frequency_at(7, 0.33)
+
+
+@pytest.mark.parametrize("garble", ["coefficient", "slope", "knot_value", "shape", "text"])
+def test_a_garbled_saved_spline_fails(tmp_path, garble):
+    bent_set().to_json(tmp_path / "set.json")
+    data = json.loads((tmp_path / "set.json").read_text())
+    state = data["ring_curves"][4]
+    if garble == "coefficient":
+        state["coefficients"][1][1] *= 1.001
+    elif garble == "slope":
+        state["end_slopes"][1] *= 2
+    elif garble == "knot_value":
+        state["coefficients"][3][2] += 1.0
+    elif garble == "shape":
+        state["coefficients"] = state["coefficients"][:3]
+    else:
+        data["ring_curves"] = "garbled"
+    (tmp_path / "set.json").write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(tmp_path / "set.json")

@@ -243,3 +243,43 @@ def test_a_garbled_saved_spline_fails(tmp_path, garble):
     (tmp_path / "set.json").write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         Parameters.from_json(tmp_path / "set.json")
+
+
+# ------------------------------------------------------------------------------
+# Calibrations that stop on a band not measured
+# ------------------------------------------------------------------------------
+
+LOG = """     0.00ns INFO     cocotb.regression                  running calibration.calibrate (1/1)
+                                                        File "pllmodel/parameters.py", line 215, in frequency_at
+                                                            raise MissingBand(band, self.ring_hz)
+                                                        pllmodel.parameters.MissingBand: band 12 of the ring was not measured
+"""
+
+
+def test_the_band_that_a_calibration_stopped_on_is_read_from_its_log():
+    assert model.missing_band(LOG) == 12
+    assert model.missing_band(LOG.replace("band 12", "band 3")) == 3
+    assert model.missing_band("calibration.calibrate failed: AssertionError") is None
+    assert model.missing_band("") is None
+
+
+def test_a_log_that_names_two_missing_bands_fails():
+    with pytest.raises(model.ModelBenchError):
+        model.missing_band(LOG + LOG.replace("band 12", "band 2"))
+
+
+def test_a_calibration_runs_again_after_the_band_it_stopped_on(tmp_path, monkeypatch):
+    known = linear_set()
+    bands, build = source(known)
+    calls = []
+
+    def calibrate(parameter_file, divide, folder):
+        calls.append(Parameters.from_json(parameter_file).measured_bands())
+        for band in (7, 9):
+            if band not in calls[-1]:
+                raise MissingBand(band)
+        return {"divide": divide}
+    monkeypatch.setattr(model, "calibrate", calibrate)
+    parameters, result = model.calibrate_measuring(bands, build, 11, tmp_path)
+    assert result == {"divide": 11} and bands.runs == [7, 9]
+    assert calls == [[], [7], [7, 9]] and parameters.measured_bands() == [7, 9]

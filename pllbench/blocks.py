@@ -51,25 +51,6 @@ def band_curve(band, vdd, folder, levels, top=False, options=OPTIONS, tag="model
     return curve, found[round(vdd, 4)] if top else None, spice.slow_gate_start_mv(text)
 
 
-def report_gates(tag, gates, bands=None):
-    where = "" if bands is None else f" (bands {' '.join(map(str, sorted(bands)))})"
-    print(f"# {tag} ring runs{where}: slow gate at the start {ring.largest_magnitude(gates):+.4f} mV from its DC value"
-          f" with EN high, largest of {len(gates)}", flush=True)
-
-
-def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1, options=OPTIONS, tag="model"):
-    """({band: [f at each level]}, levels, f of top_band with VCTRL at VDD, or None without a top_band)."""
-    levels = levels or ring_levels(vdd)
-    curves, top, gates = {}, None, []
-    for band in bands:
-        curves[band], found, gate = band_curve(band, vdd, folder, levels, band == top_band, options, tag)
-        gates.append(gate)
-        if band == top_band:
-            top = found
-    report_gates(tag, gates)
-    return curves, list(levels), top
-
-
 class Bands:
     """Ring curves of one corner and temperature, each band simulated when an analysis first reads it."""
 
@@ -83,7 +64,7 @@ class Bands:
 
     def measure(self, band):
         if band in self.curves:
-            raise BlockError(f"band {band} is measured and still missing")
+            raise BlockError(f"band {band} is simulated already")
         if not 0 <= band < BANDS:
             raise BlockError(f"no band {band}")
         self.curves[band], top, gate = band_curve(band, self.vdd, self.folder, self.levels, band == self.top_band,
@@ -94,7 +75,9 @@ class Bands:
 
     def report(self):
         if self.gates:
-            report_gates(self.tag, self.gates, self.curves)
+            print(f"# {self.tag} ring runs (bands {' '.join(map(str, sorted(self.curves)))}): slow gate at the start"
+                  f" {ring.largest_magnitude(self.gates):+.4f} mV from its DC value with EN high,"
+                  f" largest of {len(self.gates)}", flush=True)
 
 
 def on_demand(analyse, *sources):

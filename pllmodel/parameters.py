@@ -180,7 +180,7 @@ class Parameters:
         self._leak_off = np.asarray(self.leak_off_amps, float)
         self._codes = {}
         # A set read back from its file takes the splines it was written with, to the bit.
-        saved = self.ring_curves if isinstance(self.ring_curves, list) and len(self.ring_curves) == BANDS else [None] * BANDS
+        saved = self.ring_curves or [None] * BANDS
         self._ring = [None if row is None else Curve(self.ring_volts, row, state)
                       for row, state in zip(self.ring_hz, saved)]
         self.ring_curves = [None if curve is None else curve.state(row) for curve, row in zip(self._ring, self.ring_hz)]

@@ -132,7 +132,7 @@ class FakeBands(blocks.Bands):
 
     def measure(self, band):
         if band in self.curves:
-            raise blocks.BlockError(f"band {band} is measured and still missing")
+            raise blocks.BlockError(f"band {band} is simulated already")
         self.runs.append(band)
         self.curves[band] = self.known.ring_hz[band]
 

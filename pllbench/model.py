@@ -281,8 +281,9 @@ def static_parameters(folder, temperature, corner):
                             temp=temperature)
 
 
-def drift_cases(cold, hot):
-    sets = dict(zip(DRIFT_TEMPS, (cold, hot)))
+def drift_cases(*sets):
+    """(calibrated at, run at, case) for every N both ways, from one set at each of DRIFT_TEMPS."""
+    sets = dict(zip(DRIFT_TEMPS, sets, strict=True))
     return [(calibrated, running, drift_case(sets[calibrated], sets[running], divide))
             for calibrated, running in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]) for divide in RATIOS]
 

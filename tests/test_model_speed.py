@@ -283,3 +283,14 @@ def test_a_calibration_runs_again_after_the_band_it_stopped_on(tmp_path, monkeyp
     parameters, result = model.calibrate_measuring(bands, build, 11, tmp_path)
     assert result == {"divide": 11} and bands.runs == [7, 9]
     assert calls == [[], [7], [7, 9]] and parameters.measured_bands() == [7, 9]
+
+
+def test_drift_cases_on_demand_equal_those_of_whole_sets_in_their_order():
+    cold, hot = linear_set(), linear_set(kvco_share=1.2, band_step=0.055)
+    sources = source(cold), source(hot)
+    cases = blocks.on_demand(model.drift_cases, *sources)
+    assert cases == model.drift_cases(cold, hot) != model.drift_cases(hot, cold)
+    assert [(first, second) for first, second, _ in cases[::9]] == [(-40.0, 125.0), (125.0, -40.0)]
+    assert all(0 < len(bands.runs) < 16 for bands, _ in sources)
+    with pytest.raises(ValueError):
+        model.drift_cases(cold)

@@ -1,6 +1,7 @@
 # Cost of the model, drift and mismatch benches
 
-The architecture's section 6 allocates 3 CPU minutes to each run of the model
+Section 6 of the architecture (Clock PLL for the DRAM controller PHY:
+architecture) allocates 3 CPU minutes to each run of the model
 bench, 2.5 to each drift run and 2 to each mismatch run, so that a clean
 `.ci/run` fits about 150 CPU minutes on two cores. The runs of edcd559 took 4
 to 6 minutes each. This note records what was cut and what each bench still
@@ -62,6 +63,7 @@ the bands simulated after the change.
 | model | tt | 333.2 | 244.6 | 4 to 15 |
 | model | ss | 281.9 | 211.4 | 8 to 15 |
 | model | ff | 296.1 | 261.5 | 0 to 10, 12, 15 |
+| model | ss, doubled wires | 284.4 | 211.7 | 8 to 15 |
 | drift | ss, 0.665 V | 223.3 | 124.2 | 8 to 15 at each end |
 | drift | ff, 0.735 V | 222.1 | 164.2 | 0 to 10 and 12 at each end |
 | mismatch | tt | 207.1 | 154.9 | 4 to 14 |
@@ -82,9 +84,11 @@ before and after (model, from block simulations of the schematic).
 
 The other figures of these runs (secant error, counter margin and delay,
 release distance, lock detection, window margin, trim codes, seeds) are also
-unchanged. The model run at ss with doubled wire loads and the drift runs at
-ss, 0.735 V and ff, 0.665 V were run after the change only. The planted pump
-fault was not rerun.
+unchanged, and so are those of the model run at ss with doubled wire loads.
+The drift runs at ss, 0.735 V (141.9 s, bands 8 to 15) and at ff, 0.665 V
+(197.1 s, bands 0 to 12) were made after the change only, and give the figures
+of the sign-off run of cbfec59 (5.44 to 11.27 MHz, 0.68 dB and 111.0 mV, and
+5.50 to 9.91 MHz, 1.21 dB and 69.4 mV). The planted pump fault was not rerun.
 
 ## 4. What is left
 

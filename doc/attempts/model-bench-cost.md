@@ -69,6 +69,20 @@ the bands simulated after the change.
 | mismatch | tt | 207.1 | 154.9 | 4 to 14 |
 | mismatch | ss | 219.6 | 142.7 | 8 to 15 |
 
+Because the load changed between those runs, three were repeated in pairs,
+the commit before the change and the change itself started together on the
+same machine (load average 3.5 to 6), with the results below.
+
+| Bench | Corner | Before (s) | After (s) |
+|---|---|---|---|
+| model | tt | 306.3 | 237.1 |
+| drift | ss, 0.665 V | 251.5 | 157.5 |
+| mismatch | tt | 222.1 | 160.6 |
+
+With every band simulated (`PLL_ALL_BANDS=1`) the model run at tt took
+253.0 s and wrote a parameter set whose ring curves and other values equal
+those of the run before the change.
+
 The figures of the rows that these runs gate are listed below, each identical
 before and after (model, from block simulations of the schematic).
 

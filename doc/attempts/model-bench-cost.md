@@ -55,7 +55,7 @@ calibration records of the model bench are the same byte for byte.
 ## 3. Result
 
 The CPU time of each run before and after is given below, as the bench printed
-it (`bench_cpu_s`), under the same load as section 1. The bands column gives
+it (`bench_cpu_s`), on the shared machine of section 1 (load average 5 to 12). The bands column gives
 the bands simulated after the change.
 
 | Bench | Corner | Before (s) | After (s) | Bands |

@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from pllmodel.parameters import BANDS, BITS, Parameters
+from pllmodel.parameters import BANDS, BITS, MissingBand, Parameters
 
 from . import counter, pump, ring, spice
 from .measure import MeasureError
@@ -39,24 +39,65 @@ def ring_levels(vdd):
 # Ring
 # ------------------------------------------------------------------------------
 
-def ring_curves(vdd, folder, bands=range(BANDS), levels=None, top_band=BANDS - 1, options=OPTIONS, tag="model"):
-    """({band: [f at each level]}, levels, f of top_band with VCTRL at VDD, or None without a top_band)."""
-    levels = levels or ring_levels(vdd)
+def band_curve(band, vdd, folder, levels, top=False, options=OPTIONS, tag="model"):
+    """([f at each level], f with VCTRL at VDD or None without top, slow gate at the start in mV) of one band."""
     speed = ring.PROCESS_SPEED.get(os.environ.get("SIGNOFF_PROCESS", "ss"), 1.0)
-    curves, top, gates = {}, None, []
-    for band in bands:
-        run = list(levels) + ([vdd] if band == top_band else [])
-        found, *_, text = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}",
-                                                options=options)
-        gates.append(spice.slow_gate_start_mv(text))
-        curves[band] = [found[round(volts, 4)] for volts in levels]
-        if band == top_band:
-            top = found[round(vdd, 4)]
-        if np.any(np.diff(curves[band]) <= 0):
-            raise BlockError(f"band {band}: the ring's frequency does not rise with VCTRL: {np.round(curves[band], -6)}")
-    print(f"# {tag} ring runs: slow gate at the start {ring.largest_magnitude(gates):+.4f} mV from its DC value"
-          f" with EN high, largest of {len(gates)}", flush=True)
-    return curves, list(levels), top
+    run = list(levels) + ([vdd] if top else [])
+    found, *_, text = ring.band_frequencies(band, run, vdd, folder, speed, name=f"{tag}_band{band:02d}",
+                                            options=options)
+    curve = [found[round(volts, 4)] for volts in levels]
+    if np.any(np.diff(curve) <= 0):
+        raise BlockError(f"band {band}: the ring's frequency does not rise with VCTRL: {np.round(curve, -6)}")
+    return curve, found[round(vdd, 4)] if top else None, spice.slow_gate_start_mv(text)
+
+
+class Bands:
+    """Ring curves of one corner and temperature, each band simulated when an analysis first reads it."""
+
+    def __init__(self, vdd, folder, options=OPTIONS, tag="model", top_band=None):
+        self.vdd, self.folder, self.options, self.tag, self.top_band = vdd, folder, options, tag, top_band
+        self.levels = ring_levels(vdd)
+        self.curves, self.gates, self.top = {}, [], None
+
+    def ring_hz(self):
+        return [self.curves.get(band) for band in range(BANDS)]
+
+    def measure(self, band):
+        if band in self.curves:
+            raise BlockError(f"band {band} is simulated already")
+        if not 0 <= band < BANDS:
+            raise BlockError(f"no band {band}")
+        self.curves[band], top, gate = band_curve(band, self.vdd, self.folder, self.levels, band == self.top_band,
+                                                  options=self.options, tag=self.tag)
+        self.gates.append(gate)
+        if band == self.top_band:
+            self.top = top
+
+    def report(self):
+        if self.gates:
+            print(f"# {self.tag} ring runs (bands {' '.join(map(str, sorted(self.curves)))}): slow gate at the start"
+                  f" {ring.largest_magnitude(self.gates):+.4f} mV from its DC value with EN high,"
+                  f" largest of {len(self.gates)}", flush=True)
+
+
+def on_demand(analyse, *sources):
+    """analyse(*sets), each set built as build(ring_hz) from a (Bands, build) source.
+
+    Each time the analysis stops on a band that a set lacks, that band is
+    simulated and the analysis runs again from the start. A band's deck is the
+    same whenever it runs, so the result is that of sets with every band measured.
+    """
+    for _ in range(BANDS * len(sources) + 1):
+        rows = [bands.ring_hz() for bands, _ in sources]
+        sets = [build(row) for (_, build), row in zip(sources, rows)]
+        try:
+            return analyse(*sets)
+        except MissingBand as missing:
+            owners = [bands for (bands, _), row in zip(sources, rows) if row is missing.rows]
+            if len(owners) != 1:
+                raise BlockError(f"band {missing.band} is missing from a set that no source built")
+            owners[0].measure(missing.band)
+    raise BlockError("the analysis asked for more bands than the sets have")
 
 
 # ------------------------------------------------------------------------------
@@ -123,12 +164,17 @@ def pump_tables(vdd, folder, options=OPTIONS, tag="model"):
 
 
 def preset_deck(options=OPTIONS):
-    """Presets on their own loaded filter; the mid one twice, once with a current into VCTRL."""
+    """Presets on their own loaded filter; the mid one twice, once with a current into VCTRL.
+
+    The operating point is asked for in the control section alone. A batch run
+    with .op in the netlist as well solves it a second time after the control
+    section and prints every node.
+    """
     lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
     selections = {"mid": ("low", "low"), "lo": ("high", "low"), "hi": ("low", "high"), "load": ("low", "low")}
     for name, (select_lo, select_hi) in selections.items():
         lines += preset_copy(name, f"{select_lo} {select_hi} 0 0 0 0 0 0")
-    lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", options, ".op", ".control", "run",
+    lines += [f"Iload 0 vctrl_load {INJECTION:.3e}", options, ".control", "op",
               *[f"print v(vctrl_{name})" for name in selections], ".endc"]
     return "\n".join(lines), list(selections)
 
@@ -182,7 +228,7 @@ def preset_dac_deck(options=OPTIONS, codes=DAC_CODES):
             raise BlockError(f"a DAC code is a whole number from -31 to 31, not {code!r}")
         bits = ["high" if abs(code) >> bit & 1 else "low" for bit in range(DAC_BITS)]
         lines += preset_copy(dac_name(code), f"low low {' '.join(bits)} {'high' if code < 0 else 'low'}")
-    lines += [options, ".op", ".control", "run", *[f"print v(vctrl_{dac_name(code)})" for code in codes], ".endc"]
+    lines += [options, ".control", "op", *[f"print v(vctrl_{dac_name(code)})" for code in codes], ".endc"]
     return "\n".join(lines)
 
 
@@ -325,14 +371,21 @@ def analog_parameters(folder):
                        "static_offset_ps": pulse["static_offset_ps"]}}
 
 
-def measure(folder, corner):
-    """Every block simulation of the model at this corner, as (Parameters, extra figures)."""
+def measure(folder, corner, all_bands=False):
+    """Every block simulation of the model at this corner but the ring's, as (Bands, build, extra figures).
+
+    The top band is simulated here, at VDD as well, for the counter's margin.
+    build(ring_hz) gives the parameter set. With all_bands every band is run.
+    """
     analog = analog_parameters(folder)
-    curves, levels, top = ring_curves(analog["vdd"], folder)
-    margin, ratio, delay = counter_margin(top)
+    bands = Bands(analog["vdd"], folder, top_band=BANDS - 1)
+    for band in range(BANDS) if all_bands else [BANDS - 1]:
+        bands.measure(band)
+    margin, ratio, delay = counter_margin(bands.top)
     figures = {"pfd_reset_ps": analog["pfd_reset_s"] * 1e12, "static_offset_ps": analog["source"]["static_offset_ps"],
-               "ring_top_ghz": top / 1e9, "counter_margin": margin, "counter_margin_n": ratio,
+               "ring_top_ghz": bands.top / 1e9, "counter_margin": margin, "counter_margin_n": ratio,
                "counter_delay_ps": delay * 1e12}
-    parameters = Parameters(corner=corner, ring_volts=levels, ring_hz=[curves[band] for band in range(BANDS)],
-                            fb_delay_s=delay, **analog)
-    return parameters, figures
+
+    def build(ring_hz):
+        return Parameters(corner=corner, ring_volts=bands.levels, ring_hz=ring_hz, fb_delay_s=delay, **analog)
+    return bands, build, figures

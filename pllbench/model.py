@@ -6,13 +6,14 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from pllmodel.parameters import BANDS, Parameters, ParameterError
+from pllmodel.parameters import BANDS, MissingBand, Parameters, ParameterError
 from pllmodel.transfer import SampledLoop, TransferError
 
 from . import blocks, spice
@@ -143,6 +144,35 @@ def worst_figures(rows, vdd, run_us):
 # Calibration around the model
 # ------------------------------------------------------------------------------
 
+def missing_band(text):
+    """The band that a failed calibration stopped on for want of its curve, or None."""
+    found = {int(band) for band in re.findall(r"MissingBand: band (\d+) of the ring was not measured", text)}
+    if len(found) > 1:
+        raise ModelBenchError(f"the calibration log names bands {sorted(found)} as missing")
+    return found.pop() if found else None
+
+
+def calibrate_measuring(bands, build, divide, folder):
+    """(parameters, result) of one calibration, after simulating each band that it stops on."""
+    parameter_file = folder / "model_parameters.json"
+    for _ in range(BANDS + 1):
+        parameters = build(bands.ring_hz())
+        parameters.to_json(parameter_file)
+        try:
+            return parameters, calibrate(parameter_file, divide, folder)
+        except MissingBand as missing:
+            print(f"# N = {divide}: the calibration reads band {missing.band}, simulated now", flush=True)
+            bands.measure(missing.band)
+    raise ModelBenchError(f"N = {divide}: the calibration asked for more bands than the ring has")
+
+
+def visited_bands(parameters):
+    """Band, code and lock point of the whole-window counts at every N, which read the bands that the
+    controller's search will visit."""
+    return [(band, code, lock_point(parameters, band, divide * parameters.f_ref))
+            for divide in RATIOS for band, code, _ in [counted_calibration(parameters, divide)]]
+
+
 def calibrate(parameter_file, divide, folder):
     """The controller in Icarus calibrates the model at one ratio; returns the run's result."""
     from logic.run import run_cocotb
@@ -151,8 +181,11 @@ def calibrate(parameter_file, divide, folder):
     result_file.unlink(missing_ok=True)
     environment = {"PLL_PARAMETERS": str(parameter_file), "PLL_DIVIDE": str(divide),
                    "PLL_RESULT": str(result_file), "PLL_AFTER_RELEASE_US": f"{AFTER_RELEASE_US}"}
-    run_cocotb("calibration", folder / "cocotb", environment, testcase="calibrate")
+    log = run_cocotb("calibration", folder / "cocotb", environment, testcase="calibrate").parent / "calibration.log"
     if not result_file.is_file():
+        missing = missing_band(log.read_text(errors="replace") if log.is_file() else "")
+        if missing is not None:
+            raise MissingBand(missing)
         raise ModelBenchError(f"N = {divide}: the calibration run wrote no result")
     try:
         result = json.loads(result_file.read_text())
@@ -222,40 +255,51 @@ def drift_figures(cases):
 
 
 def block_parameters(folder, corner, tag, options=blocks.OPTIONS, **source):
-    """Ring, pump, presets and filter for the static analysis, with no PFD or counter timing."""
+    """Pump, presets and filter for the static analysis, with no PFD or counter timing, and the ring's bands
+    as (Bands, build), where build(ring_hz) gives the set."""
     vdd = spice.corner_parameter("vdd")
     volts, up, down, leak_on, leak_off = blocks.pump_tables(vdd, folder, options=options, tag=tag)
     v_mid, v_lo, v_hi, preset_ohm = blocks.preset_levels(folder, options=options, tag=tag)
     r, c1, c2 = blocks.filter_parameters(folder, options=options, tag=tag)
-    curves, levels, _ = blocks.ring_curves(vdd, folder, options=options, tag=tag, top_band=None)
-    return Parameters(corner=corner, vdd=vdd, f_ref=250e6, r_ohm=r, c1_f=c1, c2_f=c2,
-                      pump_volts=volts.tolist(), up_amps=up.tolist(), down_amps=down.tolist(),
-                      leak_on_amps=leak_on.tolist(), leak_off_amps=leak_off.tolist(),
-                      pfd_reset_s=None, pfd_skew_s=None, fb_delay_s=None,
-                      ring_volts=levels, ring_hz=[curves[band] for band in range(BANDS)],
-                      preset_volts={"mid": v_mid, "lo": v_lo, "hi": v_hi}, preset_ohm=preset_ohm,
-                      source={"corner": corner, "vdd": vdd, **source})
+    bands = blocks.Bands(vdd, folder, options=options, tag=tag)
+
+    def build(ring_hz):
+        return Parameters(corner=corner, vdd=vdd, f_ref=250e6, r_ohm=r, c1_f=c1, c2_f=c2,
+                          pump_volts=volts.tolist(), up_amps=up.tolist(), down_amps=down.tolist(),
+                          leak_on_amps=leak_on.tolist(), leak_off_amps=leak_off.tolist(),
+                          pfd_reset_s=None, pfd_skew_s=None, fb_delay_s=None,
+                          ring_volts=bands.levels, ring_hz=ring_hz,
+                          preset_volts={"mid": v_mid, "lo": v_lo, "hi": v_hi}, preset_ohm=preset_ohm,
+                          source={"corner": corner, "vdd": vdd, **source})
+    return bands, build
 
 
 def static_parameters(folder, temperature, corner):
-    """Ring, pump, presets and filter at one temperature."""
+    """Pump, presets and filter at one temperature, and the ring's bands there."""
     tag = f"drift_{'cold' if temperature < 0 else 'hot'}"
     return block_parameters(folder, corner, tag, options=f"{blocks.OPTIONS}\n.temp {temperature:g}",
                             temp=temperature)
 
 
+def drift_cases(*sets):
+    """(calibrated at, run at, case) for every N both ways, from one set at each of DRIFT_TEMPS."""
+    sets = dict(zip(DRIFT_TEMPS, sets, strict=True))
+    return [(calibrated, running, drift_case(sets[calibrated], sets[running], divide))
+            for calibrated, running in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]) for divide in RATIOS]
+
+
 def drift_main(folder, corner):
-    sets = {temperature: static_parameters(folder, temperature, corner) for temperature in DRIFT_TEMPS}
-    cases = []
-    for calibrated, running in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]):
-        for divide in RATIOS:
-            case = drift_case(sets[calibrated], sets[running], divide)
-            cases.append(case)
-            locked = "no lock point" if case["v_lock"] is None else \
-                f"v_lock {case['v_lock']:.4f} V  bandwidth {case['bandwidth_mhz']:.3f} MHz  peaking {case['peaking_db']:.3f} dB"
-            print(f"# trimmed at {calibrated:g} C, run at {running:g} C, N = {divide:2d}: band {case['band']:2d}"
-                  f"  code {case['code']:2d} {case['fault'] or ''}  {locked}", flush=True)
-    for name, value in drift_figures(cases).items():
+    """Only the bands that a calibration visits or a lock point lies in are simulated."""
+    sources = [static_parameters(folder, temperature, corner) for temperature in DRIFT_TEMPS]
+    cases = blocks.on_demand(drift_cases, *sources)
+    for bands, _ in sources:
+        bands.report()
+    for calibrated, running, case in cases:
+        locked = "no lock point" if case["v_lock"] is None else \
+            f"v_lock {case['v_lock']:.4f} V  bandwidth {case['bandwidth_mhz']:.3f} MHz  peaking {case['peaking_db']:.3f} dB"
+        print(f"# trimmed at {calibrated:g} C, run at {running:g} C, N = {case['divide']:2d}: band {case['band']:2d}"
+              f"  code {case['code']:2d} {case['fault'] or ''}  {locked}", flush=True)
+    for name, value in drift_figures([case for _, _, case in cases]).items():
         say(name, value)
     spice.print_cpu_time()
     return 0
@@ -277,14 +321,14 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if arguments.drift:
         return drift_main(folder, corner)
-    parameters, figures = blocks.measure(folder, corner)
-    parameter_file = folder / "model_parameters.json"
-    parameters.to_json(parameter_file)
-    print(f"# parameters written to {parameter_file}")
+    bands, build, figures = blocks.measure(folder, corner, all_bands=os.environ.get("PLL_ALL_BANDS") == "1")
 
+    # The ring is simulated in the bands that the calibrations read, first those of the counts
+    # from the curves, then any other that a calibration stops on.
+    blocks.on_demand(visited_bands, (bands, build))
     rows = []
     for divide in RATIOS:
-        result = calibrate(parameter_file, divide, folder)
+        parameters, result = calibrate_measuring(bands, build, divide, folder)
         rows.append(loop_figures(parameters, result) | release_figures(result))
         row = rows[-1]
         print(f"# N = {divide:2d}  band {row['band']:2d}  code {row['code']:2d}  delta {row['delta']:4d}"
@@ -294,6 +338,8 @@ def main(argv=None):
               f"  detect {microseconds(row['detect_us'])}"
               f"  secant/slope {row['secant_over_slope']:.4f}", flush=True)
 
+    bands.report()
+    print(f"# parameters written to {folder / 'model_parameters.json'}")
     for name, value in worst_figures(rows, parameters.vdd, AFTER_RELEASE_US).items():
         say(name, value)
     say("release_distance_mv", worst_release_distance(rows))

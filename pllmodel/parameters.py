@@ -2,18 +2,27 @@
 # parameters.py: block parameters of the loop model
 # ------------------------------------------------------------------------------
 
+import bisect
 import json
+import math
 import numbers
 import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 
 class ParameterError(ValueError):
     pass
+
+
+class MissingBand(ParameterError):
+    """A band of the ring that the set was built without."""
+
+    def __init__(self, band, rows=None):
+        super().__init__(f"band {band} of the ring was not measured")
+        self.band, self.rows = band, rows
 
 
 class Curve:
@@ -23,13 +32,61 @@ class Curve:
     reference microsecond and scipy's own call costs more than the arithmetic.
     """
 
-    def __init__(self, volts, values):
+    def __init__(self, volts, values, state=None):
+        if state is not None and self._take(volts, values, state):
+            return
+
+        # scipy is imported here alone, because its import costs each calibration run two seconds.
+        from scipy.interpolate import CubicSpline
         spline = CubicSpline(np.asarray(volts, float), np.asarray(values, float))
         self.knots = spline.x
         self.coefficients = spline.c
         self.ends = (self.knots[0], self.knots[-1])
         self.end_values = (float(spline(self.knots[0])), float(spline(self.knots[-1])))
         self.end_slopes = (float(spline(self.knots[0], 1)), float(spline(self.knots[-1], 1)))
+
+    def state(self, values):
+        """The spline as plain lists, with the values it was built from."""
+        return {"volts": self.knots.tolist(), "hz": [float(value) for value in values],
+                "coefficients": self.coefficients.tolist(), "end_values": list(self.end_values),
+                "end_slopes": list(self.end_slopes)}
+
+    def _take(self, volts, values, state):
+        """Adopt a spline saved by state(); False when it was built from other points.
+
+        A saved spline that does not pass through its own points is garbled and fails.
+        """
+        try:
+            same = state["volts"] == [float(volt) for volt in volts] and state["hz"] == [float(value) for value in values]
+        except (KeyError, TypeError):
+            raise ParameterError("a saved ring curve has no points")
+        if not same:
+            return False
+        try:
+            knots = np.array(state["volts"], float)
+            coefficients = np.array(state["coefficients"], float)
+            end_values = tuple(float(value) for value in state["end_values"])
+            end_slopes = tuple(float(value) for value in state["end_slopes"])
+        except (KeyError, TypeError, ValueError):
+            raise ParameterError("a saved ring curve is garbled")
+        points = np.array(state["hz"], float)
+        if coefficients.shape != (4, knots.size - 1) or len(end_values) != 2 or len(end_slopes) != 2 \
+                or not np.all(np.isfinite(coefficients)) or not np.all(np.isfinite(end_values + end_slopes)):
+            raise ParameterError("a saved ring curve is garbled")
+        widths = np.diff(knots)
+        reached = ((coefficients[0] * widths + coefficients[1]) * widths + coefficients[2]) * widths + coefficients[3]
+        slopes = (3 * coefficients[0] * widths + 2 * coefficients[1]) * widths + coefficients[2]
+        scale = np.max(np.abs(points))
+        if np.any(coefficients[3] != points[:-1]) or np.any(np.abs(reached - points[1:]) > 1e-9 * scale) \
+                or abs(end_values[0] - points[0]) > 1e-9 * scale or abs(end_values[1] - points[-1]) > 1e-9 * scale \
+                or abs(end_slopes[0] - coefficients[2][0]) > 1e-9 * abs(end_slopes[0]) \
+                or abs(end_slopes[1] - slopes[-1]) > 1e-9 * abs(end_slopes[1]) \
+                or np.any(np.abs(slopes[:-1] - coefficients[2][1:]) > 1e-9 * np.max(np.abs(slopes))):
+            raise ParameterError("a saved ring curve does not pass through its own points")
+        self.knots, self.coefficients = knots, coefficients
+        self.ends = (self.knots[0], self.knots[-1])
+        self.end_values, self.end_slopes = end_values, end_slopes
+        return True
 
     def __call__(self, volts):
         volts = np.asarray(volts, float)
@@ -52,6 +109,30 @@ class Curve:
         offset = inside - self.knots[index]
         c = self.coefficients[:, index]
         return float((3 * c[0] * offset + 2 * c[1]) * offset + c[2])
+
+
+def interpolate(x, xs, ys):
+    """np.interp of one value in plain floats, held at the end values past the grid.
+
+    The steps are numpy's own, so the result is the same to the last bit, at a
+    tenth of the cost of a numpy call on one value.
+    """
+    if x != x:
+        return math.nan
+    if x >= xs[-1]:
+        return ys[-1]
+    if x < xs[0]:
+        return ys[0]
+    index = bisect.bisect_right(xs, x) - 1
+    if xs[index] == x:
+        return ys[index]
+    slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
+    value = slope * (x - xs[index]) + ys[index]
+    if value != value:
+        value = slope * (x - xs[index + 1]) + ys[index + 1]
+        if value != value and ys[index] == ys[index + 1]:
+            value = ys[index]
+    return value
 
 
 BANDS      = 16
@@ -82,12 +163,13 @@ class Parameters:
     pfd_reset_s:     float | None
     pfd_skew_s:      float | None    # FB path minus REF path inside the PFD
     ring_volts:      list
-    ring_hz:         list            # [band][point]
+    ring_hz:         list            # [band][point], None for a band not measured
     fb_delay_s:      float | None    # CLK0 edge to the FB pin
     preset_volts:    dict            # mid, lo, hi
     preset_ohm:      float
     preset_dac_volts: dict | None = None    # release DAC level of each measured code, keys "-31" to "31"
     source:          dict = field(default_factory=dict)
+    ring_curves:     list | None = field(default=None, compare=False, repr=False)   # each band's spline, saved
 
     def __post_init__(self):
         self.check()
@@ -97,13 +179,24 @@ class Parameters:
         self._leak_on = np.asarray(self.leak_on_amps, float)
         self._leak_off = np.asarray(self.leak_off_amps, float)
         self._codes = {}
-        self._ring = [Curve(self.ring_volts, row) for row in self.ring_hz]
+        # A set read back from its file takes the splines it was written with, to the bit.
+        saved = self.ring_curves or [None] * BANDS
+        self._ring = [None if row is None else Curve(self.ring_volts, row, state)
+                      for row, state in zip(self.ring_hz, saved)]
+        self.ring_curves = [None if curve is None else curve.state(row) for curve, row in zip(self._ring, self.ring_hz)]
 
         # The loop model asks for f(VCTRL) some ten times an FB edge, so each curve is also
         # tabulated every 0.5 mV from 0.1 V below ground to 0.1 V above VDD; between those
         # points the straight line is within a few hertz of the spline.
         self._table_volts = np.arange(-0.1, self.vdd + 0.1 + TABLE_STEP / 2, TABLE_STEP)
-        self._table = np.array([curve(self._table_volts) for curve in self._ring])
+        self._table = [None if curve is None else curve(self._table_volts) for curve in self._ring]
+
+        # Plain lists for the one-value calls of the loop model
+        self._table_list = self._table_volts.tolist()
+        self._band_lists = [None if row is None else row.tolist() for row in self._table]
+        self._pump_list = self._pump_volts.tolist()
+        self._leak_lists = (self._leak_off.tolist(), self._leak_on.tolist())
+        self._code_lists = {}
 
     # ------------------------------------------------------------------------------
     # Checks
@@ -134,15 +227,21 @@ class Parameters:
             table = np.asarray(getattr(self, name), float)
             if table.shape != pump_volts.shape or not np.all(np.isfinite(table)):
                 raise ParameterError(f"{name} must hold {pump_volts.size} finite currents")
-        ring = np.asarray(self.ring_hz, float)
-        if ring.shape != (BANDS, ring_volts.size) or not np.all(ring > 0):
-            raise ParameterError(f"ring_hz must hold {BANDS} rows of {ring_volts.size} positive frequencies")
+        rows = list(self.ring_hz) if isinstance(self.ring_hz, (list, tuple, np.ndarray)) else []
+        if len(rows) != BANDS or any(row is not None and not (np.shape(row) == ring_volts.shape
+                                                             and np.all(np.asarray(row, float) > 0)) for row in rows):
+            raise ParameterError(f"ring_hz must hold {BANDS} rows of {ring_volts.size} positive frequencies, "
+                                 "or None for a band not measured")
         if set(self.preset_volts) != {"mid", "lo", "hi"}:
             raise ParameterError("preset_volts must give mid, lo and hi")
         if not self.preset_volts["lo"] < self.preset_volts["mid"] < self.preset_volts["hi"]:
             raise ParameterError("the presets must rise from lo through mid to hi")
         if self.preset_dac_volts is not None:
             dac_table(self.preset_dac_volts)
+        if self.ring_curves is not None and (not isinstance(self.ring_curves, list) or len(self.ring_curves) != BANDS
+                                             or any(state is not None and not isinstance(state, dict)
+                                                    for state in self.ring_curves)):
+            raise ParameterError(f"ring_curves must hold {BANDS} saved splines or None")
 
     # ------------------------------------------------------------------------------
     # Block responses
@@ -158,22 +257,50 @@ class Parameters:
         up, down = self._codes[code]
         return float(np.interp(vctrl, self._pump_volts, up)), float(np.interp(vctrl, self._pump_volts, down))
 
+    def pump_currents_at(self, code, vctrl):
+        """pump_currents for one float VCTRL, to the same bit."""
+        lists = self._code_lists.get(code)
+        if lists is None:
+            self.pump_currents(code, vctrl)
+            lists = self._code_lists[code] = tuple(row.tolist() for row in self._codes[code])
+        return interpolate(vctrl, self._pump_list, lists[0]), interpolate(vctrl, self._pump_list, lists[1])
+
     def preset_level(self, preset):
         return preset_level(self, preset)
 
     def leakage(self, vctrl, pump_on):
         return float(np.interp(vctrl, self._pump_volts, self._leak_on if pump_on else self._leak_off))
 
+    def leakage_at(self, vctrl, pump_on):
+        """leakage for one float VCTRL, to the same bit."""
+        return interpolate(vctrl, self._pump_list, self._leak_lists[bool(pump_on)])
+
+    def frequency_at(self, band, vctrl):
+        """frequency for one float VCTRL, to the same bit."""
+        row = self._band_lists[band]
+        if row is None:
+            raise MissingBand(band, self.ring_hz)
+        return max(interpolate(vctrl, self._table_list, row), 1e6)
+
+    def measured_bands(self):
+        return [band for band, row in enumerate(self.ring_hz) if row is not None]
+
     def frequency(self, band, vctrl):
         """Ring frequency of a band; straight lines continue the curve past the measured points.
 
         VCTRL beyond 0.1 V outside the rails is held at that edge of the table.
         """
-        return np.maximum(np.interp(vctrl, self._table_volts, self._table[band]), 1e6)
+        row = self._table[band]
+        if row is None:
+            raise MissingBand(band, self.ring_hz)
+        return np.maximum(np.interp(vctrl, self._table_volts, row), 1e6)
 
     def gain(self, band, vctrl):
         """Ring gain df/dV in Hz per V."""
-        return self._ring[band].slope(vctrl)
+        curve = self._ring[band]
+        if curve is None:
+            raise MissingBand(band, self.ring_hz)
+        return curve.slope(vctrl)
 
     # ------------------------------------------------------------------------------
     # Files
@@ -191,7 +318,7 @@ class Parameters:
         except (OSError, json.JSONDecodeError) as error:
             raise ParameterError(f"{path}: {error}")
         known = {name for name in cls.__dataclass_fields__}
-        missing = known - set(data) - {"source", "preset_dac_volts"}
+        missing = known - set(data) - {"source", "preset_dac_volts", "ring_curves"}
         if missing:
             raise ParameterError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{name: value for name, value in data.items() if name in known})

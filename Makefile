@@ -64,7 +64,7 @@ quad-seeds: netlist
 # Model parameter sets of the logic bench, from the model bench at tt, ss and ff;
 # the sets are taken whether or not the bench's rows are met
 model-cases: netlist
-	signoff sim signoff/pll.toml model --corner tt,ss,ff --out build/signoff/model_cases || true
+	PLL_ALL_BANDS=1 signoff sim signoff/pll.toml model --corner tt,ss,ff --out build/signoff/model_cases || true
 	$(PYTHON) tools/model_cases.py build/signoff/model_cases tests/cases
 
 # Controller through the stock ORFS flow, timed at slow and fast Liberty, and

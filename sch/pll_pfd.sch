@@ -318,13 +318,13 @@ C {lab_pin.sym} 1320 1370 0 0 {name=l237 lab=D6_s1}
 C {lab_pin.sym} 1320 1430 0 0 {name=l238 lab=VSS}
 C {lab_pin.sym} 1280 1400 0 0 {name=l239 lab=RB}
 C {lab_pin.sym} 1320 1400 0 0 {name=l240 lab=VSS}
-T {Reset: NAND of both outputs, delay, gated by EN} -20 1505 0 0 0.22 0.22 {}
+T {Reset: NAND of both outputs, gated by EN} -20 1505 0 0 0.22 0.22 {}
 C {sym/pfet.sym} 0 1600 0 0 {name=NR0p0 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1570 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} 20 1630 0 0 {name=l242 lab=RX0}
 C {lab_pin.sym} -20 1600 0 0 {name=l243 lab=UQ}
 C {lab_pin.sym} 20 1600 0 0 {name=l244 lab=VDD}
-T {both set: reset pulse 45 ps at tt} -30 1645 0 0 0.15 0.15 {}
+T {both set: reset pulse 43 ps at tt, the delay is the latch outputs' load} -30 1645 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 260 1600 0 0 {name=NR0p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 1570 0 0 {name=l245 lab=VDD}
 C {lab_pin.sym} 280 1630 0 0 {name=l246 lab=RX0}
@@ -340,32 +340,10 @@ C {lab_pin.sym} 800 1570 0 0 {name=l253 lab=R0_s0}
 C {lab_pin.sym} 800 1630 0 0 {name=l254 lab=VSS}
 C {lab_pin.sym} 760 1600 0 0 {name=l255 lab=DQ}
 C {lab_pin.sym} 800 1600 0 0 {name=l256 lab=VSS}
-C {sym/pfet.sym} 1040 1600 0 0 {name=NR1p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1570 0 0 {name=l257 lab=VDD}
-C {lab_pin.sym} 1060 1630 0 0 {name=l258 lab=RX1}
-C {lab_pin.sym} 1020 1600 0 0 {name=l259 lab=RX0}
-C {lab_pin.sym} 1060 1600 0 0 {name=l260 lab=VDD}
-T {delay} 1010 1645 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1300 1600 0 0 {name=NR1n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1320 1570 0 0 {name=l261 lab=RX1}
-C {lab_pin.sym} 1320 1630 0 0 {name=l262 lab=VSS}
-C {lab_pin.sym} 1280 1600 0 0 {name=l263 lab=RX0}
-C {lab_pin.sym} 1320 1600 0 0 {name=l264 lab=VSS}
-C {sym/pfet.sym} 1560 1600 0 0 {name=NR2p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1580 1570 0 0 {name=l265 lab=VDD}
-C {lab_pin.sym} 1580 1630 0 0 {name=l266 lab=RX2}
-C {lab_pin.sym} 1540 1600 0 0 {name=l267 lab=RX1}
-C {lab_pin.sym} 1580 1600 0 0 {name=l268 lab=VDD}
-T {delay} 1530 1645 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1820 1600 0 0 {name=NR2n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1840 1570 0 0 {name=l269 lab=RX2}
-C {lab_pin.sym} 1840 1630 0 0 {name=l270 lab=VSS}
-C {lab_pin.sym} 1800 1600 0 0 {name=l271 lab=RX1}
-C {lab_pin.sym} 1840 1600 0 0 {name=l272 lab=VSS}
 C {sym/pfet.sym} 0 1800 0 0 {name=NR3p0 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1770 0 0 {name=l273 lab=VDD}
 C {lab_pin.sym} 20 1830 0 0 {name=l274 lab=RX3}
-C {lab_pin.sym} -20 1800 0 0 {name=l275 lab=RX2}
+C {lab_pin.sym} -20 1800 0 0 {name=l275 lab=RX0}
 C {lab_pin.sym} 20 1800 0 0 {name=l276 lab=VDD}
 T {EN low holds reset} -30 1845 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 260 1800 0 0 {name=NR3p1 model=pmos_lvt l=20n nfin=2}
@@ -376,7 +354,7 @@ C {lab_pin.sym} 280 1800 0 0 {name=l280 lab=VDD}
 C {sym/nfet.sym} 520 1800 0 0 {name=NR3n0 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 540 1770 0 0 {name=l281 lab=RX3}
 C {lab_pin.sym} 540 1830 0 0 {name=l282 lab=R3_s0}
-C {lab_pin.sym} 500 1800 0 0 {name=l283 lab=RX2}
+C {lab_pin.sym} 500 1800 0 0 {name=l283 lab=RX0}
 C {lab_pin.sym} 540 1800 0 0 {name=l284 lab=VSS}
 C {sym/nfet.sym} 780 1800 0 0 {name=NR3n1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 800 1770 0 0 {name=l285 lab=R3_s0}
@@ -395,87 +373,89 @@ C {lab_pin.sym} 1320 1830 0 0 {name=l294 lab=VSS}
 C {lab_pin.sym} 1280 1800 0 0 {name=l295 lab=RX3}
 C {lab_pin.sym} 1320 1800 0 0 {name=l296 lab=VSS}
 T {Outputs UP, UPB: two inverters against a pass gate and one} -20 1905 0 0 0.22 0.22 {}
+T {from the latched state UQ, so UP lasts until the reset however short REF is} -30 2045 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 2000 0 0 {name=NUAp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1970 0 0 {name=l297 lab=VDD}
 C {lab_pin.sym} 20 2030 0 0 {name=l298 lab=UX}
-C {lab_pin.sym} -20 2000 0 0 {name=l299 lab=UN2}
+C {lab_pin.sym} -20 2000 0 0 {name=l299 lab=UQ}
 C {lab_pin.sym} 20 2000 0 0 {name=l300 lab=VDD}
 C {sym/nfet.sym} 260 2000 0 0 {name=NUAn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 1970 0 0 {name=l301 lab=UX}
 C {lab_pin.sym} 280 2030 0 0 {name=l302 lab=VSS}
-C {lab_pin.sym} 240 2000 0 0 {name=l303 lab=UN2}
+C {lab_pin.sym} 240 2000 0 0 {name=l303 lab=UQ}
 C {lab_pin.sym} 280 2000 0 0 {name=l304 lab=VSS}
 C {sym/pfet.sym} 520 2000 0 0 {name=NUBp model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 540 1970 0 0 {name=l305 lab=VDD}
-C {lab_pin.sym} 540 2030 0 0 {name=l306 lab=UPB}
+C {lab_pin.sym} 540 2030 0 0 {name=l306 lab=UP}
 C {lab_pin.sym} 500 2000 0 0 {name=l307 lab=UX}
 C {lab_pin.sym} 540 2000 0 0 {name=l308 lab=VDD}
 C {sym/nfet.sym} 780 2000 0 0 {name=NUBn model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 800 1970 0 0 {name=l309 lab=UPB}
+C {lab_pin.sym} 800 1970 0 0 {name=l309 lab=UP}
 C {lab_pin.sym} 800 2030 0 0 {name=l310 lab=VSS}
 C {lab_pin.sym} 760 2000 0 0 {name=l311 lab=UX}
 C {lab_pin.sym} 800 2000 0 0 {name=l312 lab=VSS}
 C {sym/nfet.sym} 1040 2000 0 0 {name=NUTn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1060 1970 0 0 {name=l313 lab=UY}
-C {lab_pin.sym} 1060 2030 0 0 {name=l314 lab=UN2}
+C {lab_pin.sym} 1060 2030 0 0 {name=l314 lab=UQ}
 C {lab_pin.sym} 1020 2000 0 0 {name=l315 lab=VDD}
 C {lab_pin.sym} 1060 2000 0 0 {name=l316 lab=VSS}
 T {matches one inverter} 1010 2045 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1300 2000 0 0 {name=NUTp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1320 1970 0 0 {name=l317 lab=UN2}
+C {lab_pin.sym} 1320 1970 0 0 {name=l317 lab=UQ}
 C {lab_pin.sym} 1320 2030 0 0 {name=l318 lab=UY}
 C {lab_pin.sym} 1280 2000 0 0 {name=l319 lab=VSS}
 C {lab_pin.sym} 1320 2000 0 0 {name=l320 lab=VDD}
 C {sym/pfet.sym} 1560 2000 0 0 {name=NUCp model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1580 1970 0 0 {name=l321 lab=VDD}
-C {lab_pin.sym} 1580 2030 0 0 {name=l322 lab=UP}
+C {lab_pin.sym} 1580 2030 0 0 {name=l322 lab=UPB}
 C {lab_pin.sym} 1540 2000 0 0 {name=l323 lab=UY}
 C {lab_pin.sym} 1580 2000 0 0 {name=l324 lab=VDD}
 C {sym/nfet.sym} 1820 2000 0 0 {name=NUCn model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1840 1970 0 0 {name=l325 lab=UP}
+C {lab_pin.sym} 1840 1970 0 0 {name=l325 lab=UPB}
 C {lab_pin.sym} 1840 2030 0 0 {name=l326 lab=VSS}
 C {lab_pin.sym} 1800 2000 0 0 {name=l327 lab=UY}
 C {lab_pin.sym} 1840 2000 0 0 {name=l328 lab=VSS}
 T {Outputs DN, DNB: two inverters against a pass gate and one} -20 2105 0 0 0.22 0.22 {}
+T {from DQ, so DN lasts until the reset after FB falls} -30 2245 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 2200 0 0 {name=NDAp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 2170 0 0 {name=l329 lab=VDD}
 C {lab_pin.sym} 20 2230 0 0 {name=l330 lab=DX}
-C {lab_pin.sym} -20 2200 0 0 {name=l331 lab=DN2}
+C {lab_pin.sym} -20 2200 0 0 {name=l331 lab=DQ}
 C {lab_pin.sym} 20 2200 0 0 {name=l332 lab=VDD}
 C {sym/nfet.sym} 260 2200 0 0 {name=NDAn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 2170 0 0 {name=l333 lab=DX}
 C {lab_pin.sym} 280 2230 0 0 {name=l334 lab=VSS}
-C {lab_pin.sym} 240 2200 0 0 {name=l335 lab=DN2}
+C {lab_pin.sym} 240 2200 0 0 {name=l335 lab=DQ}
 C {lab_pin.sym} 280 2200 0 0 {name=l336 lab=VSS}
 C {sym/pfet.sym} 520 2200 0 0 {name=NDBp model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 540 2170 0 0 {name=l337 lab=VDD}
-C {lab_pin.sym} 540 2230 0 0 {name=l338 lab=DNB}
+C {lab_pin.sym} 540 2230 0 0 {name=l338 lab=DN}
 C {lab_pin.sym} 500 2200 0 0 {name=l339 lab=DX}
 C {lab_pin.sym} 540 2200 0 0 {name=l340 lab=VDD}
-C {sym/nfet.sym} 780 2200 0 0 {name=NDBn model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 800 2170 0 0 {name=l341 lab=DNB}
+C {sym/nfet.sym} 780 2200 0 0 {name=NDBn model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 800 2170 0 0 {name=l341 lab=DN}
 C {lab_pin.sym} 800 2230 0 0 {name=l342 lab=VSS}
 C {lab_pin.sym} 760 2200 0 0 {name=l343 lab=DX}
 C {lab_pin.sym} 800 2200 0 0 {name=l344 lab=VSS}
 C {sym/nfet.sym} 1040 2200 0 0 {name=NDTn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1060 2170 0 0 {name=l345 lab=DY}
-C {lab_pin.sym} 1060 2230 0 0 {name=l346 lab=DN2}
+C {lab_pin.sym} 1060 2230 0 0 {name=l346 lab=DQ}
 C {lab_pin.sym} 1020 2200 0 0 {name=l347 lab=VDD}
 C {lab_pin.sym} 1060 2200 0 0 {name=l348 lab=VSS}
 T {matches one inverter} 1010 2245 0 0 0.15 0.15 {}
+T {2-fin pull-down: DN ends 1.6 ps after UPB at tt, against the PMOS source-node charge} 490 2245 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1300 2200 0 0 {name=NDTp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1320 2170 0 0 {name=l349 lab=DN2}
+C {lab_pin.sym} 1320 2170 0 0 {name=l349 lab=DQ}
 C {lab_pin.sym} 1320 2230 0 0 {name=l350 lab=DY}
 C {lab_pin.sym} 1280 2200 0 0 {name=l351 lab=VSS}
 C {lab_pin.sym} 1320 2200 0 0 {name=l352 lab=VDD}
 C {sym/pfet.sym} 1560 2200 0 0 {name=NDCp model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1580 2170 0 0 {name=l353 lab=VDD}
-C {lab_pin.sym} 1580 2230 0 0 {name=l354 lab=DN}
+C {lab_pin.sym} 1580 2230 0 0 {name=l354 lab=DNB}
 C {lab_pin.sym} 1540 2200 0 0 {name=l355 lab=DY}
 C {lab_pin.sym} 1580 2200 0 0 {name=l356 lab=VDD}
-T {2-fin pull-down: DN ends 5 ps late, cancelling the PMOS source-node charge} 1530 2245 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1820 2200 0 0 {name=NDCn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1840 2170 0 0 {name=l357 lab=DN}
+C {sym/nfet.sym} 1820 2200 0 0 {name=NDCn model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1840 2170 0 0 {name=l357 lab=DNB}
 C {lab_pin.sym} 1840 2230 0 0 {name=l358 lab=VSS}
 C {lab_pin.sym} 1800 2200 0 0 {name=l359 lab=DY}
 C {lab_pin.sym} 1840 2200 0 0 {name=l360 lab=VSS}

@@ -7,7 +7,7 @@ CELLS    := pll_bias pll_refbuf pll_pfd pll_flag pll_cp pll_lf pll_preset pll_ta
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop loop-full ring tail counter pump flag preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases flow flow-png test signoff clean
+.PHONY: all venv netlist loop loop-full ring tail counter pump pump-enable flag preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases flow flow-png test signoff clean
 
 all: netlist
 
@@ -39,6 +39,10 @@ loop: netlist
 # Whole loop on transistors, about 80 CPU minutes at tt
 loop-full: netlist
 	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --at wire_scale=1.0 --out build/signoff/loop_full
+
+# Pump bench with the enable runs, which CI leaves out for their time
+pump-enable: netlist
+	PUMP_ENABLE=1 signoff sim signoff/pll.toml pump --corner $(CORNER) --out build/signoff/pump_enable_$(CORNER)
 
 # Each block's shortest bench at the crossings of the specification's ranges;
 # a crossing that fails is kept in its log, so every crossing runs

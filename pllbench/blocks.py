@@ -297,6 +297,13 @@ def pfd_skew(reset_s, offset_s, up_amps, down_amps):
     return reset_s * (down_amps - up_amps) / up_amps - offset_s
 
 
+def charge_gain_ratio(gain_amps, up_amps, down_amps):
+    """Charge gain of PFD and pump over the mean of their static currents at the same code."""
+    if not gain_amps > 0 or not up_amps > 0 or not down_amps > 0:
+        raise BlockError("the charge gain and both currents must be positive")
+    return gain_amps / (0.5 * (up_amps + down_amps))
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -315,6 +322,7 @@ def analog_parameters(folder):
             "pump_volts": volts.tolist(), "up_amps": up.tolist(), "down_amps": down.tolist(),
             "leak_on_amps": leak_on.tolist(), "leak_off_amps": leak_off.tolist(),
             "pfd_reset_s": reset_s, "pfd_skew_s": pfd_skew(reset_s, offset_s, up_code, down_code),
+            "charge_gain_ratio": charge_gain_ratio(pulse["charge_gain_ua"] * 1e-6, up_code, down_code),
             "preset_volts": {"mid": v_mid, "lo": v_lo, "hi": v_hi}, "preset_ohm": preset_ohm,
             "preset_dac_volts": {str(code): level for code, level in preset_dac_levels(folder).items()},
             "source": {"corner": os.environ.get("SIGNOFF_CORNER", ""), "process": os.environ.get("SIGNOFF_PROCESS", ""),

@@ -6,26 +6,25 @@ import sys
 
 import numpy as np
 
-from . import spice
+from . import pump, spice
 from .measure import MeasureError, crossings
-from .noise_decks import continued
 from .pump import CODE, DRIVER, MAX_STEP, REF_PERIOD, SHUNT, bias_lines, code_lines, wire
 from .waves import WaveError
 
 FB_HIGH      = 250e-12     # one ring period at 4 GHz, the shortest FB pulse in lock
-EDGE_TAU     = 9e-12       # 10 to 90 % in 20 ps
-START        = 1e-9
+START        = 0.3e-9
 FLAG_LOAD    = 1e-15       # controller input on PHASE_FLAG
 QUIET        = 50e-12      # largest |error| that must never flag
 SEARCH_LOW   = 50e-12
 SEARCH_HIGH  = 1000e-12
-PROBES       = 3           # errors of each sign tried in one search run
-SEARCH_RUNS  = 4           # (1000 - 50) ps / 4^4 leaves a bracket under 4 ps
+PROBES       = 3           # errors of each sign tried in the first run
+HALVINGS     = 6           # runs of one probe a sign after it: (1000 - 50) ps / 4 / 2^6 is under 4 ps
 HIGH_SHARE   = 0.8
 LOW_SHARE    = 0.2
+TAIL         = 0.6         # reference periods from the last REF edge to the end of a run
 
 # Warm-up cycle, the quiet errors, one large error of each sign, each followed by zero
-CHECK_ERRORS = (0.0, 0.0, QUIET, -QUIET, 0.0, SEARCH_HIGH, 0.0, -SEARCH_HIGH, 0.0)
+CHECK_ERRORS = (0.0, 0.0, QUIET, -QUIET, SEARCH_HIGH, 0.0, -SEARCH_HIGH, 0.0)
 
 
 class FlagError(MeasureError):
@@ -113,18 +112,14 @@ def threshold_range(late, early):
 # ------------------------------------------------------------------------------
 
 def edge_source(name, node, vdd, delays, high):
-    """Pulses as tanh edges of time, one a cycle; a PWL corner near a time point can lose the step."""
-    scale = 1 / EDGE_TAU
-    terms = []
-    for cycle, delay in enumerate(delays):
-        rise = START + cycle * REF_PERIOD + delay
-        terms.append(f"tanh((time-{rise:.6e})*{scale:.6e})-tanh((time-{rise + high:.6e})*{scale:.6e})")
-    return continued(f"B{name} {node} 0 V = {vdd / 2:.4f}*({' + '.join(terms)})")
+    """One pulse a cycle, each delayed from its reference edge and high for the same time."""
+    rises = [START + cycle * REF_PERIOD + delay for cycle, delay in enumerate(delays)]
+    return pump.edge_source(name, node, vdd, rises, [high] * len(rises))
 
 
 def flag_deck(vdd, errors):
     """Reference and feedback through their buffers into the PFD, pump and flag; FB late by each error in turn."""
-    stop = START + (len(errors) + 0.75) * REF_PERIOD
+    stop = START + (len(errors) - 1 + TAIL) * REF_PERIOD
     return "\n".join([
         DRIVER,
         "Vdd vdd 0 {vdd}",
@@ -167,25 +162,31 @@ def run_errors(vdd, errors, name):
 # Search
 # ------------------------------------------------------------------------------
 
-def search(simulate, runs=SEARCH_RUNS, low=SEARCH_LOW, high=SEARCH_HIGH):
-    """{sign: (largest clear, smallest flagged |error|)}, FB late for sign 1 and early for -1.
+def search(simulate, first=(), low=SEARCH_LOW, high=SEARCH_HIGH):
+    """({sign: (largest clear, smallest flagged |error|)}, flags of the first errors), FB late for sign 1 and early for -1.
 
-    simulate takes the list of errors of one run and returns its flags. Late
-    and early probes share each run, after a zero cycle that settles the samplers.
+    simulate takes the list of errors of one run and returns its flags. The first
+    run holds the given errors and then PROBES probes of each sign; every later
+    run halves each bracket with one probe of each sign, late before early.
     """
     brackets = {1: (low, high), -1: (low, high)}
-    for run in range(runs):
-        tried = {sign: probes(*brackets[sign]) for sign in brackets}
-        errors = [0.0] + [sign * value for sign in brackets for value in tried[sign]]
+    leading, found = list(first), None
+    for run in range(1 + HALVINGS):
+        tried = {sign: probes(*brackets[sign], PROBES if run == 0 else 1) for sign in brackets}
+        errors = leading + [sign * value for sign in brackets for value in tried[sign]]
         flags = simulate(errors, run)
         if len(flags) != len(errors):
             raise FlagError(f"{len(errors)} errors against {len(flags)} flags")
+        if run == 0:
+            found = list(flags[:len(leading)])
+        errors, flags = errors[len(leading):], flags[len(leading):]
         for sign in brackets:
             picked = [flag for error, flag in zip(errors, flags) if error * sign > 0]
             brackets[sign] = narrow(*brackets[sign], tried[sign], picked)
+        leading = []
         print(f"# search {run}: late {brackets[1][0] * 1e12:.1f} to {brackets[1][1] * 1e12:.1f} ps, "
               f"early {brackets[-1][0] * 1e12:.1f} to {brackets[-1][1] * 1e12:.1f} ps")
-    return brackets
+    return brackets, found
 
 
 # ------------------------------------------------------------------------------
@@ -217,8 +218,8 @@ def threshold_figures(brackets):
 
 def main():
     vdd = spice.corner_parameter("vdd")
-    figures = check_figures(CHECK_ERRORS, run_errors(vdd, CHECK_ERRORS, "flag_check"))
-    figures |= threshold_figures(search(lambda errors, run: run_errors(vdd, errors, f"flag_search{run}")))
+    brackets, checked = search(lambda errors, run: run_errors(vdd, errors, f"flag_run{run}"), CHECK_ERRORS)
+    figures = check_figures(CHECK_ERRORS, checked) | threshold_figures(brackets)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise FlagError(f"{name} is not finite")

@@ -2,12 +2,14 @@
 # pump.py: PFD, charge pump and loop filter bench
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 
 import numpy as np
 
-from . import spice
+from . import counter, spice
 from .measure import MeasureError, crossings
+from .noise_decks import continued
 from .waves import WaveError
 
 REF_PERIOD = 4e-9
@@ -15,14 +17,30 @@ CODE       = 14
 WINDOW_GAP = 0.20
 MID_SPAN   = 0.06
 SWEEP_STEP = 2.5e-3
-SKEW_STEP  = 20e-12
+
+# Edges
+START    = 0.3e-9
+EDGE_TAU = 9e-12           # 10 to 90 % in 20 ps
+FB_HIGH  = 250e-12         # one ring period at 4 GHz, the counter's FB high time at N = 16
+
+# Pulse run: a warm-up cycle, then the errors of the reset pulse, offset and charge gain
+SMALL_ERRORS  = (-50e-12, -20e-12, 0.0, 20e-12, 50e-12)
+OFFSET_ERRORS = 20e-12     # the static offset is fitted within this, the charge gain over them all
+
+# Charge range: FB late by each error, with FB high for one ring period at each N
+RANGE_RATIOS  = {16: 4e9, 8: 2e9}
+RANGE_ERRORS  = (1e-9, 3.5e-9)
+LINE_FLOOR    = 100e-12    # an error under this is judged against the line's charge at it
+WINDOW_LEAD   = 100e-12    # a cycle's charge window opens this long before its first edge
+SETTLE_GAP    = 300e-12    # and closes no sooner than this after its last edge
 
 # Enable run: FB leads REF by a fixed step, so each cycle gives net DN charge.
 ENABLE_LEAD   = 100e-12
 ENABLE_CYCLES = 10
 ENABLE_SHOWN  = (1, 2, 5)
 
-# ASAP7 devices lose the time step at the first PFD edge at ff with a 5 ps cap on the step.
+# ASAP7 devices lose the time step at the first PFD edge with a 5 ps cap on the step (ss)
+# and with 10 ps (tt), whether the edges are PWL or tanh and with gear integration too.
 MAX_STEP   = 2e-12
 
 
@@ -163,6 +181,81 @@ def kick(enabled, reference, start, stop):
     return charge(*enabled, start, stop) - charge(*reference, start, stop)
 
 
+def fb_high_time(time, fb, level, clock_edges, ratio):
+    """High time of the counter's first FB pulse after a start in reload.
+
+    FB must rise after clock edge ratio - 1 (counted from zero) and fall after
+    edge ratio, each within the clock period that follows.
+    """
+    clock_edges = np.asarray(clock_edges, float)
+    if ratio < 2 or clock_edges.size < ratio + 1:
+        raise MeasureError(f"{clock_edges.size} clock edges cannot close an FB pulse at N = {ratio}")
+    rises = crossings(time, fb, level, "rise")
+    falls = crossings(time, fb, level, "fall")
+    rises, falls = rises[rises > clock_edges[0]], falls[falls > clock_edges[0]]
+    if rises.size == 0:
+        raise MeasureError("FB never rises")
+    rise = rises[0]
+    if not clock_edges[ratio - 1] < rise < clock_edges[ratio]:
+        raise MeasureError(f"FB rises at {rise * 1e9:.4f} ns, not in the clock period after edge {ratio - 1}")
+    later = falls[falls > rise]
+    if later.size == 0:
+        raise MeasureError(f"the FB pulse at {rise * 1e9:.4f} ns never ends")
+    period = clock_edges[ratio] - clock_edges[ratio - 1]
+    if not clock_edges[ratio] < later[0] < clock_edges[ratio] + period:
+        raise MeasureError(f"FB falls at {later[0] * 1e9:.4f} ns, not in the clock period after edge {ratio}")
+    return float(later[0] - rise)
+
+
+def cycle_windows(reference, feedback, lead=WINDOW_LEAD, gap=SETTLE_GAP):
+    """Charge window of each cycle, from lead before its first edge to lead before the next cycle's.
+
+    reference holds one more edge than feedback, which closes the last window.
+    A window that closes less than gap after its cycle's last edge raises.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if feedback.size < 1 or reference.size != feedback.size + 1:
+        raise MeasureError(f"{reference.size} REF edges against {feedback.size} FB edges; one more REF edge is needed")
+    starts = np.minimum(reference[:-1], feedback) - lead
+    stops = np.append(starts[1:], reference[-1] - lead)
+    last = np.maximum(reference[:-1], feedback)
+    short = np.flatnonzero(stops - last < gap)
+    if short.size:
+        cycle = short[0]
+        raise MeasureError(f"cycle {cycle}'s window closes {(stops[cycle] - last[cycle]) * 1e12:.0f} ps after its last edge")
+    return list(zip(starts, stops))
+
+
+def line_deviation_pct(errors, charges, up_amps, down_amps, floor=LINE_FLOOR):
+    """|charge - Icp·error| of each cycle in % of |Icp·error|, or of Icp·floor for errors under floor.
+
+    Icp is the UP current for FB late (positive error) and the DN current for FB early.
+    """
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size == 0:
+        raise MeasureError("need one charge for each error")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
+        raise MeasureError("errors and charges must be finite")
+    if not up_amps > 0 or not down_amps > 0 or not floor > 0:
+        raise MeasureError("both currents and the floor must be positive")
+    current = np.where(errors >= 0, up_amps, down_amps)
+    line = current * errors
+    scale = current * np.maximum(np.abs(errors), floor)
+    return np.abs(charges - line) / scale * 100
+
+
+def worst_by_ratio(ratios, deviations):
+    """{N: largest deviation of its cycles}."""
+    if len(ratios) != len(deviations) or not ratios:
+        raise MeasureError(f"{len(ratios)} ratios against {len(deviations)} deviations")
+    worst = {}
+    for ratio, deviation in zip(ratios, deviations):
+        if not np.isfinite(deviation):
+            raise MeasureError(f"N = {ratio} has a deviation of {deviation}")
+        worst[ratio] = max(worst.get(ratio, 0.0), float(deviation))
+    return worst
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -239,30 +332,27 @@ def static_deck(vdd):
     return "\n".join(body), list(cases)
 
 
-def fb_schedule():
-    """FB delay after REF for each reference cycle, and the cycles that are measured."""
-    delays = [0.0, 0.0, -SKEW_STEP, -SKEW_STEP, SKEW_STEP, SKEW_STEP]
-    measured = [1, 3, 5]
-    return delays, measured
+def edge_source(name, node, vdd, rises, highs):
+    """Pulses as tanh edges of time, each rise its 50 % point; a PWL corner near a time point can lose the step."""
+    if len(rises) != len(highs):
+        raise MeasureError(f"{len(rises)} rises against {len(highs)} high times")
+    scale = 1 / EDGE_TAU
+    terms = [f"tanh((time-{rise:.6e})*{scale:.6e})-tanh((time-{rise + high:.6e})*{scale:.6e})"
+             for rise, high in zip(rises, highs)]
+    return continued(f"B{name} {node} 0 V = {vdd / 2:.4f}*({' + '.join(terms)})")
 
 
-def edge_source(name, node, vdd, delays, start, slope=20e-12):
-    points = ["0 0"]
-    for cycle, delay in enumerate(delays):
-        rise = start + cycle * REF_PERIOD + delay
-        fall = rise + REF_PERIOD / 2
-        points += [f"{rise:.6e} 0", f"{rise + slope:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + slope:.6e} 0"]
-    return f"V{name} {node} 0 PWL({' '.join(points)})"
+def pfd_pump_deck(vdd, reference, feedback, enable, stop):
+    """Reference and feedback edges through their buffers into PFD, pump and filter, with VCTRL held at VDD/2.
 
-
-def pfd_pump_deck(vdd, reference_delays, feedback_delays, start, enable, stop):
-    """Reference and feedback edges through their buffers into PFD, pump and filter, with VCTRL held at VDD/2."""
+    reference and feedback are (rises, high times) of their sources.
+    """
     return "\n".join([
         DRIVER,
         "Vdd vdd 0 {vdd}",
         bias_lines(),
-        edge_source("ref", "ref_src", vdd, reference_delays, start),
-        edge_source("fb", "fb_src", vdd, feedback_delays, start),
+        edge_source("ref", "ref_src", vdd, *reference),
+        edge_source("fb", "fb_src", vdd, *feedback),
         "Xrd vdd 0 ref_src ref_drv bench_drive",
         "Xfd vdd 0 fb_src fb_drv bench_drive",
         "Xrb vdd 0 ref_drv ref pll_refbuf",
@@ -283,12 +373,32 @@ def pfd_pump_deck(vdd, reference_delays, feedback_delays, start, enable, stop):
     ])
 
 
-def pulse_deck(vdd):
-    delays, measured = fb_schedule()
-    start = 1e-9
-    stop = start + len(delays) * REF_PERIOD
-    body = pfd_pump_deck(vdd, [0.0] * len(delays), delays, start, f"Ven en_src 0 {vdd}", stop)
-    return body, delays, measured
+def cycle_deck(vdd, schedule):
+    """Deck of one cycle for each (error, FB high time), and a last REF edge that closes the last window.
+
+    The first REF edge comes late enough for the first FB edge to lead it.
+    """
+    start = START + max(0.0, -schedule[0][0])
+    reference = [start + cycle * REF_PERIOD for cycle in range(len(schedule) + 1)]
+    feedback = [edge + cycle[0] for edge, cycle in zip(reference, schedule)]
+    stop = reference[-1] + 0.1 * REF_PERIOD
+    return pfd_pump_deck(vdd, (reference, [REF_PERIOD / 2] * len(reference)),
+                         (feedback, [cycle[1] for cycle in schedule]), f"Ven en_src 0 {vdd}", stop)
+
+
+def pulse_schedule():
+    """Warm-up cycle and the small errors, FB high for one ring period at 4 GHz."""
+    return [(0.0, FB_HIGH)] + [(error, FB_HIGH) for error in SMALL_ERRORS]
+
+
+def range_schedule(highs):
+    """(error, FB high time, N) of every range error of both signs at each N, and of the small errors at the largest N.
+
+    In rising order of error each FB edge comes after the last cycle's pulse and reset.
+    """
+    cycles = [(sign * error, highs[ratio], ratio) for sign in (-1, 1) for error in RANGE_ERRORS for ratio in sorted(highs)]
+    cycles += [(error, highs[max(highs)], max(highs)) for error in SMALL_ERRORS]
+    return sorted(cycles, key=lambda cycle: cycle[0])
 
 
 def enable_schedule():
@@ -310,7 +420,10 @@ def enable_deck(vdd, from_start):
         en = f"Ven en_src 0 {vdd}"
     else:
         en = f"Ven en_src 0 PWL(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {vdd})"
-    return pfd_pump_deck(vdd, [0.0] * ENABLE_CYCLES, [-ENABLE_LEAD] * ENABLE_CYCLES, first, en, stop)
+    reference = [first + cycle * REF_PERIOD for cycle in range(ENABLE_CYCLES)]
+    feedback = [edge - ENABLE_LEAD for edge in reference]
+    return pfd_pump_deck(vdd, (reference, [REF_PERIOD / 2] * ENABLE_CYCLES),
+                         (feedback, [REF_PERIOD / 2] * ENABLE_CYCLES), en, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -342,34 +455,76 @@ def static_figures(vdd):
     }
 
 
-def pulse_figures(vdd):
-    body, delays, measured = pulse_deck(vdd)
-    waves, _ = spice.run_waves(body, "pump_pulse", ["v(ref)", "v(up)", "v(upb)", "v(dn)", "i(vctrl)"])
-    time = waves["time"]
-    level = vdd / 2
-    ref_edges = crossings(time, waves["v(ref)"], level, "rise")
-    if ref_edges.size != len(delays):
-        raise MeasureError(f"expected {len(delays)} REF edges at the PFD, found {ref_edges.size}")
-    skews, charges = [], []
-    for cycle in measured:
-        edge = ref_edges[cycle]
-        charges.append(charge(time, waves["i(vctrl)"], edge - REF_PERIOD / 4, edge + 3 * REF_PERIOD / 4))
-        skews.append(delays[cycle])
-    offset, slope = zero_charge_delay(skews, charges)
+def fb_high_times():
+    """{N: FB high time} of the counter at the ring frequency of each N, from a start in reload."""
+    vdd = spice.corner_parameter("vdd")
+    highs = {}
+    for ratio, frequency in RANGE_RATIOS.items():
+        waves, clock, _ = counter.simulate(ratio, [1 / frequency] * (ratio + 2), f"pump_counter_n{ratio}")
+        highs[ratio] = fb_high_time(waves["time"], waves["v(fb)"], vdd / 2, clock, ratio)
+    return highs
 
-    edge = ref_edges[measured[0]]
-    window = (edge - REF_PERIOD / 4, edge + REF_PERIOD / 4)
-    up = pulse_widths(time, waves["v(up)"], level, *window)
-    down = pulse_widths(time, waves["v(dn)"], level, *window)
-    upb = pulse_widths(time, waves["v(upb)"], level, *window, polarity="low")
+
+def run_cycles(vdd, schedule, name):
+    """Errors at the PFD pins, charge of each cycle, and the waveforms of a cycle deck."""
+    waves, _ = spice.run_waves(cycle_deck(vdd, schedule), name,
+                               ["v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "i(vctrl)"])
+    time, level = waves["time"], vdd / 2
+    reference = crossings(time, waves["v(ref)"], level, "rise")
+    feedback = crossings(time, waves["v(fb)"], level, "rise")
+    if reference.size != len(schedule) + 1 or feedback.size != len(schedule):
+        raise MeasureError(f"{name}: expected {len(schedule) + 1} REF and {len(schedule)} FB edges at the PFD, "
+                           f"found {reference.size} and {feedback.size}")
+    windows = cycle_windows(reference, feedback)
+    charges = np.array([charge(time, waves["i(vctrl)"], *window) for window in windows])
+    return feedback - reference[:-1], charges, windows, waves
+
+
+def small_signal(errors, charges, windows, waves, vdd):
+    """Reset pulse, DN's extra width, static offset and charge gain from the cycles within the small errors."""
+    reach = max(abs(error) for error in SMALL_ERRORS) + 5e-12
+    small = np.abs(errors) <= reach
+    _, slope = zero_charge_delay(errors[small], charges[small])
+    near = np.abs(errors) <= OFFSET_ERRORS + 5e-12
+    offset, _ = zero_charge_delay(errors[near], charges[near])
+    zero = int(np.argmin(np.abs(errors)))
+    if abs(errors[zero]) > 5e-12:
+        raise MeasureError(f"no cycle has zero error; the nearest is {errors[zero] * 1e12:.1f} ps")
+    time, level = waves["time"], vdd / 2
+    up = pulse_widths(time, waves["v(up)"], level, *windows[zero])
+    down = pulse_widths(time, waves["v(dn)"], level, *windows[zero])
+    upb = pulse_widths(time, waves["v(upb)"], level, *windows[zero], polarity="low")
     if not up.size == down.size == upb.size == 1:
-        raise MeasureError("expected one UP and one DN pulse at zero delay")
+        raise MeasureError("expected one UP and one DN pulse at zero error")
     return {
         "pfd_reset_ps": min(up[0], down[0]) * 1e12,
         "pfd_dn_extra_ps": (down[0] - upb[0]) * 1e12,
         "static_offset_ps": offset * 1e12,
         "charge_gain_ua": slope * 1e6,
     }
+
+
+def pulse_figures(vdd):
+    schedule = pulse_schedule()
+    errors, charges, windows, waves = run_cycles(vdd, schedule, "pump_pulse")
+    return small_signal(errors[1:], charges[1:], windows[1:], waves, vdd)
+
+
+def range_figures(vdd, highs, up_amps, down_amps):
+    """Charge against error over the range at each N's FB high time, against the static current's line."""
+    schedule = range_schedule(highs)
+    errors, charges, windows, waves = run_cycles(vdd, schedule, "pump_range")
+    deviation = line_deviation_pct(errors, charges, up_amps, down_amps)
+    ratios = [ratio for _, _, ratio in schedule]
+    for ratio, error, amount, off in zip(ratios, errors, charges, deviation):
+        line = (up_amps if error >= 0 else down_amps) * error
+        print(f"# range N = {ratio:2d}: error {error * 1e12:+8.1f} ps, charge {amount * 1e15:+8.2f} fC, "
+              f"line {line * 1e15:+8.2f} fC, off {off:5.2f} %")
+    worst = worst_by_ratio(ratios, deviation)
+    figures = small_signal(errors, charges, windows, waves, vdd)
+    figures |= {f"charge_error_n{ratio}_pct": worst[ratio] for ratio in sorted(highs)}
+    figures["charge_error_pct"] = max(worst.values())
+    return figures
 
 
 def enable_figures(vdd):
@@ -397,8 +552,15 @@ def enable_figures(vdd):
 def main():
     vdd = spice.corner_parameter("vdd")
     figures = static_figures(vdd)
-    figures.update(pulse_figures(vdd))
-    figures.update(enable_figures(vdd))
+    highs = fb_high_times()
+    figures |= {f"fb_high_n{ratio}_ps": high * 1e12 for ratio, high in sorted(highs.items())}
+    up, down = figures["icp_up_ua"] * 1e-6, figures["icp_dn_ua"] * 1e-6
+    figures.update(range_figures(vdd, highs, up, down))
+    figures["charge_gain_ratio"] = figures["charge_gain_ua"] / (0.5 * (figures["icp_up_ua"] + figures["icp_dn_ua"]))
+
+    # The enable runs take twice the rest of the bench and carry no row, so they run on request.
+    if os.environ.get("PUMP_ENABLE"):
+        figures.update(enable_figures(vdd))
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

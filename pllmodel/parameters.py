@@ -88,6 +88,7 @@ class Parameters:
     preset_ohm:      float
     preset_dac_volts: dict | None = None    # release DAC level of each measured code, keys "-31" to "31"
     source:          dict = field(default_factory=dict)
+    charge_gain_ratio: float = 1.0   # charge a cycle per second of error, small errors, over the static current
 
     def __post_init__(self):
         self.check()
@@ -143,17 +144,23 @@ class Parameters:
             raise ParameterError("the presets must rise from lo through mid to hi")
         if self.preset_dac_volts is not None:
             dac_table(self.preset_dac_volts)
+        ratio = self.charge_gain_ratio
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0.5 < ratio < 1.5:
+            raise ParameterError(f"charge_gain_ratio must lie between 0.5 and 1.5, not {ratio!r}")
 
     # ------------------------------------------------------------------------------
     # Block responses
     # ------------------------------------------------------------------------------
 
     def pump_currents(self, code, vctrl):
-        """(UP, DN) current magnitudes of a trim code at a control voltage, held flat past the sweep."""
+        """(UP, DN) current magnitudes of a trim code at a control voltage, held flat past the sweep.
+
+        The static currents are scaled by the charge gain ratio, so a pulse carries the charge that the PFD and pump give.
+        """
         if code not in self._codes:
             if not 0 <= code < 1 << BITS:
                 raise ParameterError(f"code {code} is outside 0 to 31")
-            weights = np.array([(code >> bit) & 1 for bit in range(BITS)], float)
+            weights = np.array([(code >> bit) & 1 for bit in range(BITS)], float) * self.charge_gain_ratio
             self._codes[code] = (weights @ self._up, weights @ self._down)
         up, down = self._codes[code]
         return float(np.interp(vctrl, self._pump_volts, up)), float(np.interp(vctrl, self._pump_volts, down))
@@ -191,7 +198,7 @@ class Parameters:
         except (OSError, json.JSONDecodeError) as error:
             raise ParameterError(f"{path}: {error}")
         known = {name for name in cls.__dataclass_fields__}
-        missing = known - set(data) - {"source", "preset_dac_volts"}
+        missing = known - set(data) - {"source", "preset_dac_volts", "charge_gain_ratio"}
         if missing:
             raise ParameterError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{name: value for name, value in data.items() if name in known})

@@ -146,7 +146,8 @@ def test_search_finds_each_sign_to_five_picoseconds(late, early):
     def simulate(errors, run):
         return [error >= late if error > 0 else -error >= early if error < 0 else False for error in errors]
 
-    brackets = flag.search(simulate)
+    brackets, checked = flag.search(simulate)
+    assert checked == []
     assert late <= brackets[1][1] <= late + 5e-12
     assert early <= brackets[-1][1] <= early + 5e-12
     assert brackets[1][0] < late and brackets[-1][0] < early
@@ -155,6 +156,22 @@ def test_search_finds_each_sign_to_five_picoseconds(late, early):
     assert figures["threshold_min_ps"] == pytest.approx(min(brackets[1][1], brackets[-1][1]) * 1e12)
     assert figures["threshold_max_ps"] == pytest.approx(max(brackets[1][1], brackets[-1][1]) * 1e12)
     assert figures["resolution_ps"] <= 5
+
+
+def test_first_run_carries_the_check_and_later_runs_one_probe_a_sign():
+    runs = []
+
+    def simulate(errors, run):
+        runs.append(list(errors))
+        return [abs(error) >= 300e-12 for error in errors]
+
+    brackets, checked = flag.search(simulate, flag.CHECK_ERRORS)
+    assert runs[0][:len(flag.CHECK_ERRORS)] == list(flag.CHECK_ERRORS)
+    assert checked == [abs(error) >= 300e-12 for error in flag.CHECK_ERRORS]
+    assert len(runs[0]) == len(flag.CHECK_ERRORS) + 2 * flag.PROBES
+    assert len(runs) == 1 + flag.HALVINGS
+    assert all(len(errors) == 2 and errors[0] > 0 > errors[1] for errors in runs[1:])
+    assert brackets[1][0] < 300e-12 <= brackets[1][1] and brackets[1][1] - brackets[1][0] < 4e-12
 
 
 def test_search_refuses_a_short_answer():

@@ -148,6 +148,15 @@ def test_impedances_are_read_and_a_missing_line_fails():
         blocks.impedances(text.replace("filter_1", "filter_x"))
 
 
+def test_charge_gain_ratio_against_the_mean_current():
+    assert blocks.charge_gain_ratio(36.5e-6, 36e-6, 38e-6) == pytest.approx(36.5 / 37)
+    assert blocks.charge_gain_ratio(36.5e-6, 38e-6, 36e-6) == pytest.approx(36.5 / 37)
+    with pytest.raises(blocks.BlockError):
+        blocks.charge_gain_ratio(-36.5e-6, 36e-6, 38e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.charge_gain_ratio(36.5e-6, 0.0, 38e-6)
+
+
 def test_pfd_skew_sign():
     # DN 10% stronger: charge is zero with FB 4 ps late; measured at 2.9 ps, so FB runs 1.1 ps late inside
     assert blocks.pfd_skew(40e-12, 2.9e-12, 35e-6, 38.5e-6) == pytest.approx(1.1e-12, rel=1e-9)

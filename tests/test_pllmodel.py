@@ -155,6 +155,22 @@ def test_parameters_round_trip(tmp_path):
     assert again.pump_currents(9, 0.35) == pytest.approx((22.5e-6, 22.5e-6))
 
 
+def test_charge_gain_ratio_scales_the_pump_and_survives_json(tmp_path):
+    parameters = linear_set()
+    fields = {name: getattr(parameters, name) for name in parameters.__dataclass_fields__}
+    steeper = Parameters(**{**fields, "charge_gain_ratio": 1.08})
+    assert steeper.pump_currents(9, 0.35) == pytest.approx((1.08 * 22.5e-6, 1.08 * 22.5e-6))
+    steeper.to_json(tmp_path / "set.json")
+    assert Parameters.from_json(tmp_path / "set.json").charge_gain_ratio == pytest.approx(1.08)
+    data = json.loads((tmp_path / "set.json").read_text())
+    del data["charge_gain_ratio"]
+    (tmp_path / "older.json").write_text(json.dumps(data))
+    assert Parameters.from_json(tmp_path / "older.json").pump_currents(9, 0.35) == pytest.approx((22.5e-6, 22.5e-6))
+    for wrong in (0.2, 2.0, math.nan, True, "1.0"):
+        with pytest.raises(ParameterError):
+            Parameters(**{**fields, "charge_gain_ratio": wrong})
+
+
 def test_a_missing_or_garbled_set_fails(tmp_path):
     with pytest.raises(ParameterError):
         Parameters.from_json(tmp_path / "none.json")

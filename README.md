@@ -110,6 +110,7 @@ into `build/venv` by the Makefile.
 |---|---|
 | `make netlist` | netlists the leaf cells from `sch/` into `build/netlist/`, with wire loads |
 | `make ring`, `tail`, `counter`, `pump`, `preset`, `model`, `drift`, `mismatch`, `quad`, `noise`, `logic` | one bench at one corner (`CORNER=tt` by default) |
+| `make pump-enable` | the pump bench with its enable runs, which CI leaves out |
 | `make loop` | the transistor loop at one corner, with its summary |
 | `make loop-full` | the loop with every block on transistors for 500 ns, about 80 CPU minutes |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |

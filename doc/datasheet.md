@@ -36,7 +36,7 @@ leaf is an xschem schematic under `sch/`.
 |---|---|---|
 | pll_bias | VDD VSS EN IBN_CP IBN_PRE | threshold-difference beta multiplier, 10 µA sinks with I·R flat over temperature |
 | pll_refbuf | VDD VSS IN OUT | two inverters that square the reference |
-| pll_pfd | VDD VSS REF FB EN UP UPB DN DNB | NAND-latch tri-state PFD, reset delay about 40 ps at tt |
+| pll_pfd | VDD VSS REF FB EN UP UPB DN DNB | NAND-latch tri-state PFD, outputs from the latched state, reset pulse 43 ps at tt |
 | pll_flag | VDD VSS REF FB UP DN FLAG | phase error flag, set for a reference cycle whose error exceeds a fixed delay of about 250 ps at tt (section 6.12) |
 | pll_cp | VDD VSS UP UPB DN DNB EN T0..T4 IBN VCTRL | source-switched pump, dummy branch, binary trim of 1 to 31 × 2.5 µA, degenerated input diode with separate UP and DN references, bias kept on while EN is low so that the first cycle after the enable gives its full charge |
 | pll_lf | VCTRL VSS | 4 kΩ in series with 72 pF, and 1.8 pF in shunt |
@@ -217,7 +217,8 @@ ring's phase is the integral of its band's f(VCTRL) over that solution, taken
 by five-point Gauss-Legendre quadrature, and the counter fires every N ring
 cycles. The PFD is a tri-state detector whose second input edge starts its
 reset pulse. UP drives the sum of the UP currents of the code's bits, DN the
-sum of their DN currents, and the pump's leakage flows all the time.
+sum of their DN currents, each scaled by the measured charge gain ratio, and
+the pump's leakage flows all the time.
 
 Every parameter comes from a block simulation at the corner, listed below.
 Nothing is typed in but the reference frequency.
@@ -227,6 +228,7 @@ Nothing is typed in but the reference frequency.
 | R, C1, C2 | AC impedance of pll_lf at 1 kHz and 100 GHz, checked at 1 MHz |
 | UP and DN current of each bit against VCTRL, leakage enabled and disabled | DC sweeps of pll_cp with its bias and the disabled presets, 10 mV steps from 0 to VDD |
 | PFD reset pulse, PFD skew | the pump bench's pulse run; the skew makes the model's charge-zero delay equal to the measured static offset |
+| charge gain ratio | the same run: slope of the charge a cycle over errors of -50 to 50 ps, over the mean of the UP and DN currents of code 14 at V_mid from the sweeps |
 | V_mid, V_lo, V_hi, preset source resistance | operating points of pll_preset on its own loaded filter, with and without 1 µA into VCTRL |
 | f(VCTRL) of each band | the loaded ring at VCTRL = 0.20 V, the quarter points, V_mid and VDD - 0.20 V |
 | counter delay | CLK0 edge to FB at N = 16 |
@@ -430,11 +432,15 @@ charged over some 30 ns after the ring started and moved its frequency by
 
 ### 6.2 Pump, presets and bias
 
-No row of the specification reads the pump and preset benches, so they are not
-part of the sign-off run. The figures below come from
+The pump bench holds the project's row pfd_charge_range, described below with
+the PFD. No row reads the preset bench. The figures below come from
 `signoff sim signoff/pll.toml pump` and `signoff sim signoff/pll.toml preset`
 at each corner (schematic), run on the pump whose input chain was rebuilt for
-mismatch (section 6.7) and with the UP and DN monitors on the PFD outputs, which pll_flag has since replaced (section 6.12).
+mismatch (section 6.7). The pump's static figures and the PFD's reset pulse and
+static offset are from the pump bench on the PFD with its outputs on the
+latched state, with pll_flag as the PFD's load. The enable figures are from the
+earlier PFD with the UP and DN monitors as its load, because the enable runs now
+run only with `make pump-enable`, which has not been run since.
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -445,8 +451,8 @@ mismatch (section 6.7) and with the UP and DN monitors on the PFD outputs, which
 | Pump leakage onto VCTRL, bench with its shunt (nA) | 2.75 | 3.28 | 3.11 | 8 |
 | Net DN charge of the 1st / 2nd / 5th cycle after the enable (% of settled) | 100.8 / 100.1 / 100.0 | 100.3 / 100.1 / 100.0 | 100.7 / 100.0 / 100.0 | |
 | Charge of the enable edge onto VCTRL (fC) | 0.009 | 0.022 | 0.006 | |
-| PFD reset pulse at zero error (ps) | 40.2 | 56.3 | 29.5 | |
-| Static offset of PFD and pump (ps) | 3.38 | 1.77 | 3.79 | |
+| PFD reset pulse at zero error (ps) | 42.9 | 58.4 | 32.9 | |
+| Static offset of PFD and pump (ps) | 1.92 | -0.39 | 2.39 | |
 | V_lo / V_mid / V_hi (V) | 0.2732 / 0.3500 / 0.4253 | 0.2560 / 0.3325 / 0.4071 | 0.2897 / 0.3675 / 0.4437 | |
 | Preset step (mV) | 76.08 | 75.57 | 76.96 | 75 |
 | Preset residue after 512 cycles (mV) | 2.13 | 5.47 | 0.38 | 1 |
@@ -479,6 +485,84 @@ bench's 10 GΩ shunt on every inner node. The bias's I·R moves by 2.8
 to 3.3% over temperature, slightly more than the 3% that the plan gives it. It
 moved 2.2 to 2.9% before the bias sinks were drawn four times larger for
 mismatch. The drift rows of section 6.5 carry this drift with the ring's.
+
+The PFD takes UP and DN from the latched state of its flip-flops (UQ and DQ),
+so each pulse lasts until the reset whatever the high time of REF and FB. It
+took them from the set nodes before, which follow REF and FB, so DN ended when
+FB fell and UP when REF fell (design review R5-10). The added load on UQ and DQ
+lengthened the reset loop, and the two delay inverters of the reset were
+removed to keep the pulse near 40 ps (failure note
+`doc/failures/pfd-latched-outputs-reset.md`). The reset pulse grew by 2.1 to
+3.4 ps at the three corners, and no dead zone appears, because every pulse
+reaches its full width at zero error.
+
+The pump bench measures the counter's FB high time in a short run of pll_div
+from a start in reload, at 2 GHz for N = 8 and 4 GHz for N = 16. It then drives
+PFD, pump and filter (VCTRL held at V_mid, code 14) through one deck of cycles,
+each FB edge late or early by its error, in rising order of error so that every
+FB edge comes after the previous cycle's reset. A cycle's charge is the
+integral of the pump's current into VCTRL from 100 ps before its first edge to
+100 ps before the next cycle's. It is compared with the static current's line
+(the UP current at V_mid times the error for FB late, the DN current for FB
+early). The deviation is taken in % of the line's charge at the error, and for
+errors under 100 ps in % of its charge at 100 ps, so that the static offset
+does not dominate near zero. The small-signal charge gain is the slope of the
+charge over the errors of -50 to 50 ps, and the static offset the charge-zero
+error of the line through -20, 0 and 20 ps. The results of each corner are given
+below.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Counter's FB high time, N = 8 at 2 GHz (ps) | 501.1 | 501.1 | 500.8 | |
+| Counter's FB high time, N = 16 at 4 GHz (ps) | 251.1 | 251.1 | 250.8 | |
+| Charge off the static line, N = 8, worst over ±1 and ±3.5 ns (%) | 1.83 | 2.24 | 1.66 | |
+| Charge off the static line, N = 16, worst over ±1, ±3.5 ns and the small errors (%) | 2.06 | 2.28 | 2.73 | |
+| pfd_charge_range, worst (%) | 2.06 | 2.28 | 2.73 | at most 10 |
+| Small-signal charge gain (µA) | 36.33 | 29.99 | 46.56 | |
+| Mean static current, UP and DN (µA) | 36.20 | 30.03 | 45.83 | |
+| Charge gain over static current | 1.004 | 0.999 | 1.016 | |
+| Bench CPU time (s), machine at a load of 5 to 8 | 158.9 | 141.9 | 133.5 | |
+
+The charge per cycle follows the line to within 2.8% from -3.5 to 3.5 ns at
+both N and every corner. With the earlier PFD the same measure gave a flat
+-8.23 fC from -250 ps to -3.5 ns at N = 16 (R5-10), 94% off the line at
+-3.5 ns. The same deck with the earlier PFD at tt (a trial run with the FB
+high times above) gave -7.52 fC at -3.5 ns for N = 16, -17.29 fC for N = 8 and
++72 fC at +3.5 ns, so the row reads 94% and fails. Beyond 1 ns the charge lies
+0.7 to 2.3% above the line at both signs, because the pump's current runs
+slightly above its DC value during a long pulse.
+
+The small-signal charge gain lies within -0.1% and +1.6% of the static current
+at the same code. The 8% gap of design review R5-12 compares the bench's charge
+gain at code 14 (36.5 µA at tt) with the static current of code 16 (41.3 µA,
+16/14 of code 14's); at the same code there is none to explain. The model
+nevertheless takes the measured ratio, at no extra cost, because the model bench
+already runs the pulse run for the reset pulse and offset: every pump current of
+the model is scaled by the charge gain over the mean static current of code 14
+(section 5). The model bench, whose pump sweeps carry the disabled presets on
+VCTRL, gave ratios of 1.006 to 1.022, and the bandwidth and lock time rows stay
+met. The figures below come from `signoff sim signoff/pll.toml model --corner X`
+at ff, tt and ss (model from block simulations of the schematic, both wire
+scales). The tables of section 6.3 are from the earlier run of edcd559.
+
+| Row | Limit | tt | ss | ff | Earlier worst (edcd559) |
+|---|---|---|---|---|---|
+| bandwidth_low (MHz) | at least 5.2 | 7.33 | 7.35 | 6.05 | 5.92 at ff |
+| bandwidth_high (MHz) | at most 10.8 | 8.21 | 8.57 | 8.01 | 8.51 at ss |
+| peaking (dB) | at most 1.5 | 0.71 | 0.55 | 1.13 | 1.15 at ff |
+| lock_time (µs) | at most 2 | 0.908 | 1.216 | 0.78 | 1.288 at ss |
+| Charge gain ratio taken | | 1.012 | 1.006 | 1.022 | none |
+
+With doubled wire loads the same runs gave 6.09 MHz at least (ff),
+8.57 MHz at most (ss), 1.12 dB (ff) and 1.468 µs (ss). Each model run took
+295 to 332 CPU s at a load of 5 to 8, against 5.4 to 6.0 CPU minutes in the CI
+run of edcd559, because the pulse run kept its six cycles.
+
+The bench leaves out its enable runs, which cost about twice the rest, so that
+it can run in CI with the row. It took 134 to 159 CPU s a corner on a machine
+at a load of 5 to 8, over the aim of about 1 CPU minute, because ASAP7 loses the
+time step at the PFD with a step cap above 2 ps (attempts note
+`doc/attempts/pump-flag-bench-time.md`).
 
 ### 6.3 Loop model
 
@@ -897,10 +981,11 @@ the two samples, buffered to drive the controller's input. Both samplers are
 static master-slave flip-flops, so the flag holds for the whole cycle and is
 rewritten by every REF and FB edge.
 
-DN is not sampled, because the PFD's DN output falls with FB, one ring period
-after the FB edge (failure note `doc/failures/flag-dn-follows-fb.md`). DN
-drives a dummy inverter, so UP and DN carry equal loads, and REF and FB see the
-same 2-fin input each. The delay stages use 120 nm devices on the edge that
+DN is not sampled. When the flag was drawn, the PFD's DN output fell with FB,
+one ring period after the FB edge (failure note `doc/failures/flag-dn-follows-fb.md`),
+and the REF sample was kept after the PFD's outputs were moved to its latched
+state (section 6.2). DN drives a dummy inverter, so UP and DN carry equal loads,
+and REF and FB see the same 2-fin input each. The delay stages use 120 nm devices on the edge that
 follows the rising input and 160 nm devices on the other, so each stage widens
 the pulse. A 100 ps FB pulse (one period at the ring's top at ff) left the FB
 line 137 to 161 ps wide at tt, ss and ff in a trial run of the cell alone, and
@@ -909,21 +994,31 @@ the delay of the line was 334 ps at tt, 456 ps at ss and 252 ps at ff.
 The flag bench (`signoff sim signoff/pll.toml flag --corner X`, schematic)
 drives REF and FB through pll_refbuf into the PFD, loaded by pll_cp at code 14
 with its bias as in the pump bench, and loads FLAG with 1 fF and its wire. FB
-is a 250 ps pulse, one period at 4 GHz. A check run holds errors of 0, +50,
--50, +1000 and -1000 ps, each large error followed by a zero cycle. Four search
-runs then narrow the threshold of each sign from 50 to 1000 ps by three probes
-a run, to a bracket of 3.7 ps. A threshold below is the smallest error that set
-the flag. The results of each corner are given below.
+is a 250 ps pulse, one period at 4 GHz. The first run holds errors of 0, +50,
+-50, +1000 and -1000 ps, each large error followed by a zero cycle, and then
+three probes of each sign between 50 and 1000 ps. Six more runs of two cycles
+each halve the bracket of each sign with one probe, to 3.7 ps. A threshold
+below is the smallest error that set the flag. The results of each corner are
+given below, from the PFD with its outputs on the latched state (section 6.2).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Threshold, FB late (ps) | 254.1 | 358.0 | 187.3 | |
+| Threshold, FB late (ps) | 250.4 | 350.6 | 183.6 | |
 | Threshold, FB early (ps) | 265.2 | 365.4 | 198.4 | |
-| Least threshold (ps) | 254.1 | 358.0 | 187.3 | at least 100 |
+| Least threshold (ps) | 250.4 | 350.6 | 183.6 | at least 100 |
 | Greatest threshold (ps) | 265.2 | 365.4 | 198.4 | at most 500 |
 | Flagged cycles at 0 and ±50 ps | 0 | 0 | 0 | 0 |
 | Flag clear after each flagged cycle | yes | yes | yes | yes |
-| Bench CPU time (s) | 348.6 | 399.9 | 341.9 | |
+| Bench CPU time (s), machine at a load of 5 to 8 | 216.8 | 260.5 | 228.4 | |
+
+Each figure comes from `signoff sim signoff/pll.toml flag --corner X` on the
+schematic. The FB-early thresholds are those of the earlier PFD, because the
+REF sample does not see the PFD, and the FB-late thresholds are 3.7 to 7.4 ps
+lower, one or two steps of the bracket. The earlier bench, with a check run and
+four search runs of three probes, took 342 to 400 CPU s on a quiet machine and
+7.8 to 8.1 CPU minutes in the CI run of edcd559 (section 8). The new one is
+over the 2 CPU minutes that CI gives it (attempts note
+`doc/attempts/pump-flag-bench-time.md`).
 
 The flag cell took the place of the two UP and DN monitors as the PFD's load
 in the pump and noise decks. The pump bench at tt gave a PFD reset pulse of
@@ -933,7 +1028,7 @@ against 2.1955 ps from the same bench with the monitors. The noise bench counts
 no device of pll_flag, as it counted none of the monitors, because neither
 reaches VCTRL.
 
-The flag bench was also run once at two crossings (`make crossings` now runs
+Before the PFD's outputs were moved to the latched state, the flag bench was also run once at two crossings (`make crossings` now runs
 it with the other short benches). Slow and cold (ss, -40 °C) gave 250.4 ps FB
 late and 268.9 ps FB early, and fast, hot and at low supply (ff, 125 °C,
 0.665 V) gave 298.6 and 302.3 ps, with no false flag and a clear flag after
@@ -1137,8 +1232,7 @@ crossings (up to 8.2% off the trim's secant), the secant at ss and ff where
 4 GHz and 2 GHz lock in the end bands (R3-2), the pump-to-I_t ratio's sigma
 against the plan's 3%, the CI budget, the whole-transistor run, which was
 stopped by the bench's 80 minute limit before it ended, the counter's cold
-operating point, the release DAC's settling, and the PFD's DN pulse, which
-ends when FB falls (section 6.12). The design review table
+operating point and the release DAC's settling. The design review table
 (`doc/design_review.rst`) names the open cases.
 
 The release run predates the phase flag cell, the band guard after the trim

@@ -170,6 +170,7 @@ class Parameters:
     preset_dac_volts: dict | None = None    # release DAC level of each measured code, keys "-31" to "31"
     source:          dict = field(default_factory=dict)
     ring_curves:     list | None = field(default=None, compare=False, repr=False)   # each band's spline, saved
+    charge_gain_ratio: float = 1.0   # charge a cycle per second of error, small errors, over the static current
 
     def __post_init__(self):
         self.check()
@@ -242,17 +243,23 @@ class Parameters:
                                              or any(state is not None and not isinstance(state, dict)
                                                     for state in self.ring_curves)):
             raise ParameterError(f"ring_curves must hold {BANDS} saved splines or None")
+        ratio = self.charge_gain_ratio
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0.5 < ratio < 1.5:
+            raise ParameterError(f"charge_gain_ratio must lie between 0.5 and 1.5, not {ratio!r}")
 
     # ------------------------------------------------------------------------------
     # Block responses
     # ------------------------------------------------------------------------------
 
     def pump_currents(self, code, vctrl):
-        """(UP, DN) current magnitudes of a trim code at a control voltage, held flat past the sweep."""
+        """(UP, DN) current magnitudes of a trim code at a control voltage, held flat past the sweep.
+
+        The static currents are scaled by the charge gain ratio, so a pulse carries the charge that the PFD and pump give.
+        """
         if code not in self._codes:
             if not 0 <= code < 1 << BITS:
                 raise ParameterError(f"code {code} is outside 0 to 31")
-            weights = np.array([(code >> bit) & 1 for bit in range(BITS)], float)
+            weights = np.array([(code >> bit) & 1 for bit in range(BITS)], float) * self.charge_gain_ratio
             self._codes[code] = (weights @ self._up, weights @ self._down)
         up, down = self._codes[code]
         return float(np.interp(vctrl, self._pump_volts, up)), float(np.interp(vctrl, self._pump_volts, down))
@@ -318,7 +325,7 @@ class Parameters:
         except (OSError, json.JSONDecodeError) as error:
             raise ParameterError(f"{path}: {error}")
         known = {name for name in cls.__dataclass_fields__}
-        missing = known - set(data) - {"source", "preset_dac_volts", "ring_curves"}
+        missing = known - set(data) - {"source", "preset_dac_volts", "ring_curves", "charge_gain_ratio"}
         if missing:
             raise ParameterError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{name: value for name, value in data.items() if name in known})

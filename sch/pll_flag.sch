@@ -298,7 +298,7 @@ C {lab_pin.sym} 540 1970 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 540 2030 0 0 {name=l218 lab=DX}
 C {lab_pin.sym} 500 2000 0 0 {name=l219 lab=DN}
 C {lab_pin.sym} 540 2000 0 0 {name=l220 lab=VDD}
-T {dummy load only, because DN falls with FB and cannot be sampled late} 490 2045 0 0 0.15 0.15 {}
+T {dummy load only, the FB side samples the delayed reference} 490 2045 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 780 2000 0 0 {name=NDIn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 800 1970 0 0 {name=l221 lab=DX}
 C {lab_pin.sym} 800 2030 0 0 {name=l222 lab=VSS}

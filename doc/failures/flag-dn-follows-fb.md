@@ -16,3 +16,7 @@ The FB-side sampler now takes the reference itself. An inverter on the second st
 
 - With a uniform chain of 160 nm stages, a 100 ps FB pulse (one period at the ring's top at ff) did not reach the end of the line at tt and ss, which would leave a stale flag while FB is short. The stages are now skewed (120 nm on the edge that follows the rising input, 160 nm on the other), so each stage widens the pulse, and a 100 ps pulse leaves the line at least 137 ps wide at every corner in a trial run of the cell alone.
 - A skew of 120 nm against 200 to 320 nm made the cell's operating point fail (every node NaN, gmin and source stepping failed) at tt and ff, both alone and in the flag bench. The 120 nm and 160 nm pair solves at tt, ss and ff.
+
+## 5. Later change of the PFD
+
+The PFD now drives UP and DN from the latched outputs of its flip-flops, so DN lasts until the reset whatever the FB high time (doc/failures/pfd-latched-outputs-reset.md, pump bench row pfd_charge_range). The flag keeps sampling the delayed reference on the FB side, which needs no change, and DN still drives only the dummy.

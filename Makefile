@@ -31,14 +31,18 @@ ring tail counter pump flag preset model drift logic noise mismatch quad: netlis
 
 # Main job: the transistor loop at one corner, with the nominal wire loads
 # alone. The summary judges the lock, because signoff sim also fails on rows of
-# the bench that are still open.
-loop: netlist
-	signoff sim signoff/pll.toml loop --corner $(CORNER) --at wire_scale=1.0 --out build/signoff/loop_$(CORNER) || true
-	$(PYTHON) tools/loop_summary.py build/signoff/loop_$(CORNER)/spec/loop/$(CORNER)_wire_scale_1.0/command.log --corner $(CORNER)
+# the bench that are still open. N sets the loop's division (the rows run at 16).
+N    ?= 16
+WIRE ?= 1.0
 
-# Whole loop on transistors, about 80 CPU minutes at tt
+loop: netlist
+	LOOP_N=$(N) signoff sim signoff/pll.toml loop --corner $(CORNER) --at wire_scale=$(WIRE) --out build/signoff/loop_$(CORNER)_n$(N)_wire$(WIRE) || true
+	$(PYTHON) tools/loop_summary.py build/signoff/loop_$(CORNER)_n$(N)_wire$(WIRE)/spec/loop/$(CORNER)_wire_scale_*/command.log --corner $(CORNER)
+
+# Whole loop on transistors, about 85 CPU minutes at tt, under its own time limit
 loop-full: netlist
-	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --at wire_scale=1.0 --out build/signoff/loop_full
+	LOOP_N=$(N) signoff sim signoff/pll.toml loop_full --corner $(CORNER) --at wire_scale=$(WIRE) --out build/signoff/loop_full_$(CORNER)_n$(N)_wire$(WIRE) || true
+	$(PYTHON) tools/loop_summary.py build/signoff/loop_full_$(CORNER)_n$(N)_wire$(WIRE)/spec/loop_full/$(CORNER)_wire_scale_*/command.log --corner $(CORNER) --full
 
 # Each block's shortest bench at the crossings of the specification's ranges;
 # a crossing that fails is kept in its log, so every crossing runs

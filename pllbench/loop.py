@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -27,7 +28,7 @@ STAND_IN_FILE = ROOT / "spice" / "pll_standin.spice"
 
 F_REF        = 250e6
 T_REF        = 1 / F_REF
-N_LOOP       = 16
+N_LOOP       = int(os.environ.get("LOOP_N", "16"))   # make loop N=8 sets LOOP_N; the rows run at 16
 M_BAND       = 256          # reference cycles a band count
 M_TRIM       = 1024         # reference cycles a trim count
 R_RATIO      = 5e3 / 4e3    # R_th over the filter resistor
@@ -51,18 +52,27 @@ COUNT_TIME   = 4e-9         # ring edges counted after it
 START_LIMIT  = 10e-12       # phase error at a loop run's first REF edge
 RING_ON      = 60e-12       # ring enable in the core decks
 RING_LEAD    = 10e-9        # ring enable ahead of the first counted REF edge
-OPEN_STOP    = 19e-9        # open-loop runs, two FB edges after OPEN_SETTLED with the counter held until 3.5 ns
+OPEN_STOP    = 19e-9        # second open-loop run, two FB edges after OPEN_SETTLED with the counter held until 3.5 ns
+OPEN_FIRST   = 13e-9        # first open-loop run, whose frequency only places the second within 0.01%
 OPEN_SETTLED = 8e-9         # ring frequency and counter delay read after this
 ALIGN_STOP   = 10e-9        # run that finds the first FB edge
 PUMP_ON      = 3e-9         # PFD and pump enabled once the held counter has cleared FB
 HOLD_RELEASE = 3.5e-9       # counter held from the operating point until then
-START_PHASE  = 4.5          # stand-in's ring cycles past its FB fall at time zero
+START_SHARE  = 4.5 / 16     # stand-in's phase past its FB fall at time zero, share of the division
 CYCLES       = 10
 CYCLE_OFFSET = 60e-12       # reference step that starts the counted cycles
 AGREEMENT_LIMIT = 20.0      # % of CYCLE_OFFSET, model against the transistor cycles
 
+# Tail of the step: error = offset + amplitude exp(-(t - TAIL_START) / tau), with tau held between
+# TAIL_BOUNDS times the filter's R C1. The loop's fast modes (about 30 ns) are gone by TAIL_START.
+TAIL_START   = STEP_TIME + 150e-9
+TAIL_BOUNDS  = (0.5, 1.5)
+TAIL_LEAST   = 20           # REF edges in the fit
+FILTER_RC1   = 4e3 * 72e-12
+
 SHUNT = spice.OPTIONS
 CORE_SLOW_GATE = "xcore.xtail.ng"
+SLOW_FILTER_RC = 25e3 * 100e-12   # RF times CF of pll_tail, before res_scale and cap_scale
 
 # The loop bench runs the preset only off or at its trim levels, so the release DAC stays at code 0.
 RELEASE_DAC_OFF = {name: 0 for name in ("D0", "D1", "D2", "D3", "D4", "DNEG")}
@@ -81,6 +91,19 @@ STAND_INS = set()
 # distance from it at the start of each ring run, in mV
 SLOW_GATE_DC = {}
 SLOW_GATE_STARTS = {}
+
+
+# ngspice CPU time of each run, in s
+RUN_CPU = {}
+
+
+def timed(name, call, *args, **kwargs):
+    """call(*args, **kwargs), with the CPU time of the ngspice runs that it starts recorded under name."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = call(*args, **kwargs)
+    RUN_CPU[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"# {name}: {RUN_CPU[name]:.1f} s of ngspice CPU", flush=True)
+    return result
 
 
 def cell(name):
@@ -147,6 +170,15 @@ def supplies(codes):
     for name, level in codes.items():
         lines.append(f"V{name.lower()} {name.lower()} 0 {{{level}*vdd}}")
     return lines
+
+
+def dummy_text():
+    """The counter's clock input dummy, as pll_core defines it."""
+    text = (ROOT / "spice" / "pll_core.spice").read_text()
+    match = re.search(r"(?ms)^\.subckt\s+pll_div_clock_dummy\b.*?^\.ends\b.*?$", text)
+    if not match:
+        raise LoopError("pll_core.spice holds no pll_div_clock_dummy")
+    return match[0]
 
 
 def core_text():
@@ -260,27 +292,53 @@ def operating_point_body(body, replace):
 
 
 def run_ring(body, name, signals, folder, node, op_body, key=None, timeout_s=1800):
-    """run_waves of a deck with the ring's tail, which also records and prints the slow gate's start.
+    """run_waves of a deck with the ring's tail, its slow gate started at its DC value with EN high.
 
-    The slow gate's DC value with EN high comes from op_body, a deck of its own
-    that is run once for each key (once for each run without one). The
-    transient deck is left as it was, because a zero-volt source in the ring
-    deck's enable cost its transient the operating point at ss, -40 C. A tail
+    The DC value comes from op_body, a deck of its own that is run once for
+    each key (once for each run without one), and binds the slow gate through
+    .ic. The controller keeps the filter's resistor bypassed only through the
+    start step and runs tens of microseconds with it in before the release, so
+    the slow gate has settled there. The transient's own operating point has EN
+    low and the bypass closed, which would start the slow gate at the filter's
+    input, above its settled value by the drop of the output device's gate
+    current across the resistor, and the ring would creep with the 2.5 us
+    filter. A zero-volt source in the ring deck's enable cost its transient the
+    operating point at ss, -40 C, so the enable is left as it was. A tail
     stand-in has no slow gate.
     """
     if "pll_tail" in STAND_INS:
-        return spice.run_waves(body, name, signals, folder, timeout_s)
-    waves, text = spice.run_waves(body, name, signals, folder, timeout_s, after=spice.slow_gate_start(node))
-    start = spice.printed_values(text, ("slow_gate_start",))["slow_gate_start"]
+        return timed(name, spice.run_waves, body, name, signals, folder, timeout_s)
     key = key or name
     if key not in SLOW_GATE_DC:
         control = "\n".join([".control", *spice.slow_gate_op(node), ".endc"])
-        found = spice.printed_values(spice.run(f"{op_body}\n{control}", f"{name}_op", folder), ("slow_gate_dc",))
+        found = spice.printed_values(timed(f"{name}_op", spice.run, f"{op_body}\n{control}", f"{name}_op", folder),
+                                     ("slow_gate_dc",))
         SLOW_GATE_DC[key] = found["slow_gate_dc"]
+    body = f"{body}\n.ic v({node})={SLOW_GATE_DC[key]:.9f}"
+    waves, text = timed(name, spice.run_waves, body, name, signals, folder, timeout_s, after=spice.slow_gate_start(node))
+    start = spice.printed_values(text, ("slow_gate_start",))["slow_gate_start"]
     SLOW_GATE_STARTS[name] = (start - SLOW_GATE_DC[key]) * 1e3
     print(f"# {name}: slow gate at the start {SLOW_GATE_STARTS[name]:+.4f} mV from its DC value with EN high",
           flush=True)
     return waves, text
+
+
+def slow_gate_running(time, gate, start, dc, time_constant):
+    """Value that the slow gate settles to in the running ring, less dc, from its drift after start.
+
+    The gate relaxes with the filter's time constant, so its settled value is
+    its value at the end plus the time constant times its slope there, which a
+    straight line fitted after start gives.
+    """
+    time, gate = np.asarray(time, float), np.asarray(gate, float)
+    window = time >= start
+    if time.shape != gate.shape or np.count_nonzero(window) < 10 or not np.all(np.isfinite(gate[window])):
+        raise MeasureError("the slow gate needs ten finite samples after the start")
+    if time[window][-1] - time[window][0] < 10e-9:
+        raise MeasureError("the slow gate's drift needs 10 ns")
+    slope, intercept = np.polyfit(time[window] - time[window][0], gate[window], 1)
+    end = intercept + slope * (time[window][-1] - time[window][0])
+    return float(end + time_constant * slope - dc)
 
 
 def run_core(codes, body, name, signals, folder, timeout_s=1800):
@@ -292,8 +350,20 @@ def run_core(codes, body, name, signals, folder, timeout_s=1800):
     does not bind an op), so one operating point serves them all.
     """
     op_body = operating_point_body(body, {"Ben_vco en_vco 0 ": "Ven_vco en_vco 0 {vdd}"})
-    return run_ring(body, name, signals, folder, CORE_SLOW_GATE, op_body, key=("core", tuple(sorted(codes.items()))),
-                    timeout_s=timeout_s)
+    return run_ring(body, name, signals, folder, CORE_SLOW_GATE, op_body, key=core_key(codes), timeout_s=timeout_s)
+
+
+def core_key(codes):
+    return ("core", tuple(sorted(codes.items())))
+
+
+def running_gate_figure(codes, waves, start):
+    """slow_gate_running in mV for a core run whose waves hold the slow gate, from start on."""
+    if "pll_tail" in STAND_INS:
+        return {}
+    rc = SLOW_FILTER_RC * spice.corner_parameter("res_scale") * spice.corner_parameter("cap_scale")
+    value = slow_gate_running(waves["time"], waves[f"v({CORE_SLOW_GATE})"], start, SLOW_GATE_DC[core_key(codes)], rc)
+    return {"slow_gate_running_mv": value * 1e3}
 
 
 def filter_node():
@@ -329,7 +399,7 @@ def preset_voltages(folder):
                   f" vctrl_{name} {cell('pll_preset')}",
                   f"xlf_{name} vctrl_{name} 0 {cell('pll_lf')}"]
     lines += [SHUNT, ".op", ".control", "run", *[f"print v(vctrl_{name})" for name in selections], ".endc"]
-    text = spice.run("\n".join(lines), "presets", folder)
+    text = timed("presets", spice.run, "\n".join(lines), "presets", folder)
     found = {}
     for name in selections:
         match = re.search(rf"(?m)^v\(vctrl_{name}\)\s*=\s*([-+0-9.eE]+)", text)
@@ -340,9 +410,14 @@ def preset_voltages(folder):
 
 
 def ring_frequency(band, vctrl, folder, tag):
-    """Frequency of the loaded ring (ring, buffers, counter) at a band and control voltage."""
-    codes = bits(band, 4, "B") | bits(N_LOOP, 5, "N")
-    lines = [stand_in_include()] + supplies(codes) + [
+    """Frequency of the loaded ring (ring, buffers, counter's clock input) at a band and control voltage.
+
+    CLK0 carries the counter's clock input dummy of the core in place of the
+    counter, as the three other phases do there. The counter's other 280
+    devices would load nothing on CLK0 and took two thirds of each run.
+    """
+    codes = bits(band, 4, "B")
+    lines = [stand_in_include(), dummy_text()] + supplies(codes) + [
         f"Ben_vco en_vco 0 V = v(vdd)*{smooth_step(RING_ON)}",
         f"Vctrl vctrl 0 {vctrl:.6f}",
         f"xtail vdd 0 en_vco 0 vctrl vgm {cell('pll_tail')}",
@@ -353,8 +428,7 @@ def ring_frequency(band, vctrl, folder, tag):
         lines += [f"xbuf{phase} vdd 0 ph{phase} clk{phase} {cell('pll_buf')}",
                   f"Cload{phase} clk{phase} 0 {{{PHASE_LOAD}*cap_scale + 0.15f*wire_scale}}",
                   f"Cwire{phase} ph{phase} 0 {{0.15f*wire_scale}}"]
-    lines += [f"xdiv vdd 0 clk0 0 n0 n1 n2 n3 n4 fb {cell('pll_div')}", "Cfb fb 0 {0.15f*wire_scale}",
-              SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 {MAX_STEP:.3e}"]
+    lines += ["xdummy0 vdd 0 clk0 pll_div_clock_dummy", SHUNT, f".tran 1p {SETTLE_TIME + COUNT_TIME:.4e} 0 {MAX_STEP:.3e}"]
     body = "\n".join(lines)
     # The tail's enable alone is raised for the operating point, as in the ring bench, so the ring is
     # stopped there and one operating point serves every band and VCTRL.
@@ -376,22 +450,38 @@ def edge_times(waves, name):
     return crossings(waves["time"], waves[name], 0.5 * vdd_now(), "rise")
 
 
-def open_loop(codes, vctrl, node, folder, tag, stop=OPEN_STOP):
-    """Pump off: the settled ring's frequency, the counter's edges and the delays at a preset control voltage."""
+def open_loop(codes, vctrl, node, folder, tag, stop=OPEN_STOP, least_edges=2):
+    """Pump off: the settled ring's frequency, the counter's edges and the delays at a preset control voltage.
+
+    The counter's ratio is checked over the FB edges after OPEN_SETTLED, of which there must be least_edges.
+    """
     reference = reference_source(4e-9, 1.0, 0.0)
     body = core_deck(codes, reference, vctrl, node, stop)
-    waves, _ = run_core(codes, body, f"open_{tag}", ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)"], folder)
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(ref_drive)", "v(xcore.vgm)"]
+    waves, _ = run_core(codes, body, f"open_{tag}", signals, folder)
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     rate = frequency(waves["time"], waves["v(clk0)"], 0.5 * vdd_now(), after=OPEN_SETTLED)
     late = feedback[feedback > OPEN_SETTLED]
-    if late.size < 2:
+    if late.size < least_edges:
         raise LoopError(f"open_{tag}: the counter gave {late.size} edges after {OPEN_SETTLED * 1e9:.1f} ns")
     periods = np.round(np.diff(late) * rate).astype(int)
     if np.any(periods != N_LOOP):
         raise LoopError(f"open_{tag}: the counter divides by {sorted(set(periods))}, not {N_LOOP}")
     previous = np.array([clock[clock < edge][-1] for edge in late])
+    falls = crossings(waves["time"], waves["v(fb)"], 0.5 * vdd_now(), "fall")
     return {"frequency": rate, "fb": feedback, "fb_delay": float(np.median(late - previous)),
+            "fb_high": high_time(late, falls),
+            "vgm": time_average(waves["time"], waves["v(xcore.vgm)"], OPEN_SETTLED, waves["time"][-1]),
             "ref_delay": float(np.median(edge_times(waves, "v(xcore.ref_sq)")[:2] - edge_times(waves, "v(ref_drive)")[:2]))}
+
+
+def high_time(rises, falls):
+    """Median time from each rising edge to the next falling edge."""
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    widths = [falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)]
+    if not widths:
+        raise LoopError("FB never falls after a rising edge")
+    return float(np.median(widths))
 
 
 def aligned_reference(feedback_edge, ref_delay):
@@ -418,20 +508,24 @@ def full_loop(codes, vctrl, node, first_reference, folder):
     """Every block on transistors, 500 ns with the reference step."""
     reference = reference_source(first_reference, STEP_TIME, STEP_SIZE)
     body = core_deck(codes, reference, vctrl, node, RUN_TIME, pump_on=True)
-    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)",
+               f"v({CORE_SLOW_GATE})"]
     waves = run_core(codes, body, "full", signals, folder, timeout_s=3 * 60 * 60)[0]
     reference, feedback = edge_times(waves, "v(xcore.ref_sq)"), edge_times(waves, "v(fb)")
     return waves, reference, feedback, edge_times(waves, "v(clk0)")
 
 
-def stand_in_start(fit, vctrl, divide=N_LOOP, start_phase=START_PHASE):
+def stand_in_start(fit, vctrl, divide=N_LOOP, start_phase=None):
     """(first FB edge, lag, phase at time zero) of the stand-in held at vctrl.
 
-    The stand-in's FB falls when its phase reaches divide/4 plus the lag and
-    rises at 3/4 of the division. Its phase is set start_phase ring cycles past
-    the fall at the operating point, so the PFD sees FB low there. The rate is
-    the fitted curve at vctrl, not f0, which belongs to v0.
+    The stand-in's FB rises when its phase, less the lag, reaches 3/4 of the
+    division, and falls one counter high time later. Its phase is set
+    start_phase ring cycles (START_SHARE of the division unless given) past
+    divide/4 plus the lag, so the PFD sees FB low at the operating point. The
+    rate is the fitted curve at vctrl, not f0, which belongs to v0.
     """
+    if start_phase is None:
+        start_phase = START_SHARE * divide
     if not 0 < start_phase < divide / 2:
         raise LoopError(f"the stand-in's start phase {start_phase} does not leave FB low")
     rate = stand_in_frequency(fit, vctrl)
@@ -439,6 +533,14 @@ def stand_in_start(fit, vctrl, divide=N_LOOP, start_phase=START_PHASE):
         raise LoopError(f"the fitted ring gives {rate:.4g} Hz at {vctrl:.4f} V")
     lag = fit["fb_delay"] * rate
     return (0.5 * divide - start_phase) / rate, lag, 0.25 * divide + lag + start_phase
+
+
+def stand_in_width(fit, vctrl, divide=N_LOOP):
+    """FB's high time in ring cycles at vctrl, from the counter's measured high time."""
+    width = fit["fb_high"] * stand_in_frequency(fit, vctrl)
+    if not 0.25 <= width < divide / 4:
+        raise LoopError(f"the counter's FB is high for {width:.2f} ring cycles")
+    return width
 
 
 def start_error(reference, pairs, limit=START_LIMIT):
@@ -455,8 +557,14 @@ def start_error(reference, pairs, limit=START_LIMIT):
 
 
 def settling_loop(codes, fit, vctrl, node, folder):
-    """Ring and counter as the fitted stand-in, every other block on transistors, 500 ns with the reference step."""
+    """Ring and counter as the fitted stand-in, every other block on transistors, 500 ns with the reference step.
+
+    The ring's tail is kept for its load on VCTRL, with VGM held at its mean in
+    the second open-loop run. Zero-volt sources measure what the pump, the
+    presets and the tail's control input each put onto VCTRL.
+    """
     feedback_edge, lag, phase = stand_in_start(fit, vctrl)
+    width = stand_in_width(fit, vctrl)
     first_reference = aligned_reference(feedback_edge, fit["ref_delay"])
     levels = {name: codes[name] for name in ("T0", "T1", "T2", "T3", "T4")}
     levels |= {"EN_BIAS": 1, "EN_PUMP": 1, "EN_PRESET": 0, "SEL_LO": 0, "SEL_HI": 0} | RELEASE_DAC_OFF
@@ -466,21 +574,53 @@ def settling_loop(codes, fit, vctrl, node, folder):
         "xbias    vdd 0 en_bias ibn_cp ibn_pre pll_bias",
         "xrefbuf  vdd 0 ref ref_sq pll_refbuf",
         "xpfd     vdd 0 ref_sq fb en_pump up upb dn dnb pll_pfd",
-        "xcp      vdd 0 up upb dn dnb en_pump t0 t1 t2 t3 t4 ibn_cp vctrl pll_cp",
+        "xcp      vdd 0 up upb dn dnb en_pump t0 t1 t2 t3 t4 ibn_cp vctrl_cp pll_cp",
         "xflag    vdd 0 ref_sq fb up dn phase_flag pll_flag",
         "xlf      vctrl 0 pll_lf",
-        "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg vctrl pll_preset",
+        "xpreset  vdd 0 ibn_pre en_preset sel_lo sel_hi d0 d1 d2 d3 d4 dneg vctrl_preset pll_preset",
+        "xtail    vdd 0 en_vco 0 vctrl_tail vgm pll_tail",
+        f"Vvgm     vgm 0 {fit['vgm']:.6f}",
+        "Vcp_meter     vctrl_cp vctrl 0",
+        "Vpreset_meter vctrl_preset vctrl 0",
+        "Vtail_meter   vctrl vctrl_tail 0",
         f"xosc     vdd 0 en_vco vctrl fb phase beh_ring_counter f0={fit['f0']:.9e} k1={fit['k1']:.6e}"
-        f" k2={fit['k2']:.6e} v0={fit['v0']:.6f} divide={N_LOOP} lag={lag:.6f}",
+        f" k2={fit['k2']:.6e} v0={fit['v0']:.6f} divide={N_LOOP} lag={lag:.6f} width={width:.6f}",
     ]
     for net in ("ref_sq", "fb", "up", "upb", "dn", "dnb", "vctrl", "ibn_cp", "ibn_pre"):
         lines.append(f"Cwire_{net} {net} 0 {{0.15f*wire_scale}}")
     lines.append(f"Cload_phase_flag phase_flag 0 {{{FLAG_LOAD}*cap_scale + 0.15f*wire_scale}}")
     lines += [SHUNT, f".ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f} v(phase)={phase:.6f}",
               f".tran 1p {RUN_TIME:.4e} 0 {STANDIN_STEP:.3e}"]
-    signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)", f"v(xlf.{node})"]
-    waves = spice.run_waves("\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
+    signals = ["v(fb)", "v(ref_sq)", "v(vctrl)", "v(phase)", f"v(xlf.{node})", "v(up)", "v(dn)", "i(vcp_meter)",
+               "i(vpreset_meter)", "i(vtail_meter)"]
+    waves = timed("settling", spice.run_waves, "\n".join(lines), "settling", signals, folder, timeout_s=60 * 60)[0]
     return waves, edge_times(waves, "v(ref_sq)"), edge_times(waves, "v(fb)")
+
+
+def time_average(time, values, start, end):
+    """Time average of a wave from start to end, by the trapezoid rule on the simulator's own points."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    inside = (time >= start) & (time <= end)
+    if end <= start or np.count_nonzero(inside) < 2 or not np.all(np.isfinite(values[inside])):
+        raise MeasureError("the average needs finite samples between start and end")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def lock_sources(waves, reference, cycles=CYCLES):
+    """What each block puts onto VCTRL, and the UP and DN pulse widths, over the last cycles of the settling run."""
+    reference = np.asarray(reference, float)
+    if reference.size < cycles + 1:
+        raise MeasureError(f"{reference.size} REF edges; {cycles + 1} are needed")
+    start, end = reference[-cycles - 1], reference[-1]
+    time, level = waves["time"], 0.5 * vdd_now()
+    figures = {f"lock_{name}_current_na": time_average(time, waves[f"i(v{name}_meter)"], start, end) * 1e9
+               for name in ("cp", "preset")}
+    figures["lock_tail_current_na"] = -time_average(time, waves["i(vtail_meter)"], start, end) * 1e9
+    for name in ("up", "dn"):
+        rises = crossings(time, waves[f"v({name})"], level, "rise")
+        figures[f"{name}_width_ps"] = high_time(rises[(rises >= start) & (rises < end)],
+                                                crossings(time, waves[f"v({name})"], level, "fall")) * 1e12
+    return figures
 
 
 def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES, offset=CYCLE_OFFSET):
@@ -496,7 +636,8 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES
     stop = counted + (cycles + 0.25) * T_REF
     reference = reference_source(first_reference, counted - T_REF / 2, offset)
     body = core_deck(codes, reference, vctrl, node, stop, pump_on=True)
-    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)"]
+    signals = ["v(clk0)", "v(fb)", "v(xcore.ref_sq)", "v(xcore.vctrl)", f"v(xcore.xlf.{node})", "i(vdd)",
+               f"v({CORE_SLOW_GATE})"]
     waves = run_core(codes, body, "cycles", signals, folder, timeout_s=60 * 60)[0]
     clock, feedback = edge_times(waves, "v(clk0)"), edge_times(waves, "v(fb)")
     reference_edges = edge_times(waves, "v(xcore.ref_sq)")
@@ -521,7 +662,7 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES
     figures = {"align_error_ps": align * 1e12, "count_min": min(counts) if counts else 0,
                "count_max": max(counts) if counts else 0, "error_first_ps": pairs[0, 1] * 1e12,
                "error_last_ps": pairs[-1, 1] * 1e12, "vctrl_change_mv": change * 1e3,
-               "power_mw": power * vdd_now() * 1e3}
+               "power_mw": power * vdd_now() * 1e3} | running_gate_figure(codes, waves, float(first[0]))
     run = {"waves": waves, "reference": reference_edges, "feedback": feedback, "pairs": pairs, "counts": counts,
            "first": float(first[0]), "change": change}
     return figures, run
@@ -543,12 +684,61 @@ def check_cycles(counted, divide, error_first, error_last, vctrl_change):
         raise LoopError(f"the phase error grew from {error_first * 1e12:+.1f} to {error_last * 1e12:+.1f} ps")
 
 
-def settled_figures(reference, feedback):
+def tail_fit(pairs, bounds, start=TAIL_START, least=TAIL_LEAST):
+    """(offset, amplitude, tau) of offset + amplitude exp(-(t - t0) / tau) fitted to the (edge, error) pairs from start.
+
+    t0 is the first edge in the fit and tau lies within bounds. For each tau the
+    offset and amplitude are a linear least-squares fit, so only tau is
+    searched: on a grid, then by golden section about the best point.
+    """
+    pairs = np.asarray(pairs, float)
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
+        raise MeasureError("the tail fit needs finite (edge, error) pairs")
+    low, high = bounds
+    if not 0 < low < high:
+        raise MeasureError(f"the tail's time constant needs bounds 0 < low < high, not {bounds}")
+    window = pairs[pairs[:, 0] >= start]
+    if window.shape[0] < least:
+        raise MeasureError(f"{window.shape[0]} REF edges in the tail; {least} are needed")
+    if np.any(np.diff(window[:, 0]) <= 0):
+        raise MeasureError("the REF edges of the tail do not increase")
+    time, error = window[:, 0] - window[0, 0], window[:, 1]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
+        coefficients = np.linalg.lstsq(basis, error, rcond=None)[0]
+        residue = error - basis @ coefficients
+        return float(residue @ residue), coefficients
+
+    grid = np.geomspace(low, high, 81)
+    best = int(np.argmin([solve(tau)[0] for tau in grid]))
+    left, right = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        inner_left, inner_right = right - golden * (right - left), left + golden * (right - left)
+        if solve(math.exp(inner_left))[0] <= solve(math.exp(inner_right))[0]:
+            right = inner_right
+        else:
+            left = inner_left
+    tau = math.exp(0.5 * (left + right))
+    offset, amplitude = solve(tau)[1]
+    return float(offset), float(amplitude), tau
+
+
+def tail_bounds():
+    """Time constants allowed to the step's tail at this corner, from the filter's R C1."""
+    rc = FILTER_RC1 * spice.corner_parameter("res_scale") * spice.corner_parameter("cap_scale")
+    return TAIL_BOUNDS[0] * rc, TAIL_BOUNDS[1] * rc
+
+
+def settled_figures(reference, feedback, bounds):
     pairs = phase_errors(reference, feedback, T_REF)
     after = pairs[pairs[:, 0] > STEP_TIME]
     worst_last, worst_previous, offset = lock_figures(after[:, 1])
+    settled, amplitude, tau = tail_fit(after, bounds)
     return {"lock_error_ps": worst_last * 1e12, "previous_error_ps": worst_previous * 1e12,
-            "static_offset_ps": offset * 1e12}, pairs
+            "static_offset_ps": offset * 1e12, "settled_offset_ps": settled * 1e12,
+            "tail_amplitude_ps": amplitude * 1e12, "tail_time_constant_ns": tau * 1e9}, pairs
 
 
 # ------------------------------------------------------------------------------
@@ -668,7 +858,7 @@ def lock_voltage(fit, target):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Calibrate on transistors and close the loop at N = 16")
+    parser = argparse.ArgumentParser(description="Calibrate on transistors and close the loop at N (LOOP_N, 16 unless set)")
     parser.add_argument("--behavioural", default="", help="comma-separated cells to swap for stand-ins")
     parser.add_argument("--full", action="store_true", help="run the 500 ns loop with every block on transistors")
     arguments = parser.parse_args(argv)
@@ -676,6 +866,9 @@ def main(argv=None):
         if name not in CELLS:
             raise LoopError(f"no stand-in for {name}")
         STAND_INS.add(name)
+    if not 8 <= N_LOOP <= 16:
+        raise LoopError(f"LOOP_N is {N_LOOP}; the counter divides by 8 to 16")
+    say("divide", N_LOOP)
     folder = spice.work_folder()
 
     # presets on transistors
@@ -712,31 +905,35 @@ def main(argv=None):
     codes = bits(band, 4, "B") | bits(code, 5, "T") | bits(N_LOOP, 5, "N")
     node = filter_node()
     first = lock_voltage(fit, target)
-    run_one = open_loop(codes, first, node, folder, "1")
+    run_one = open_loop(codes, first, node, folder, "1", OPEN_FIRST, 1)
+    say("first_preset_error_ppm", (run_one["frequency"] - target) / target * 1e6)
     second = first + (target - run_one["frequency"]) / fit["k1"]
     run_two = open_loop(codes, second, node, folder, "2")
     say("v_lock", second)
     say("preset_error_ppm", (run_two["frequency"] - target) / target * 1e6)
     say("counter_delay_ps", run_two["fb_delay"] * 1e12)
+    say("fb_high_ps", run_two["fb_high"] * 1e12)
 
     # the stand-in is the quadratic moved onto the measured open-loop point
     fit = fit | {"f0": run_two["frequency"] + fit["k1"] * (fit["v0"] - second), "ref_delay": run_two["ref_delay"],
-                 "fb_delay": run_two["fb_delay"]}
+                 "fb_delay": run_two["fb_delay"], "fb_high": run_two["fb_high"], "vgm": run_two["vgm"]}
     fit["f0"] -= fit["k2"] * (second - fit["v0"]) ** 2
     full = arguments.full or os.environ.get("LOOP_FULL") == "1"
 
     if full:
         first_reference = aligned_reference(first_feedback(codes, second, node, folder), run_two["ref_delay"])
         waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
-        figures, pairs = settled_figures(reference, feedback)
+        figures, pairs = settled_figures(reference, feedback, tail_bounds())
         figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)
+        figures |= running_gate_figure(codes, waves, float(reference[0]))
         vctrl_name, inner_name = "v(xcore.vctrl)", f"v(xcore.xlf.{node})".lower()
     else:
         # settling run, then ten cycles on transistors
         waves, reference, feedback = settling_loop(codes, fit, second, node, folder)
-        figures, pairs = settled_figures(reference, feedback)
+        figures, pairs = settled_figures(reference, feedback, tail_bounds())
         window = waves["time"] >= RUN_TIME - 10 * T_REF
         figures["spur_dbc"] = spur_from_phase(waves["time"][window], waves["v(phase)"][window], F_REF)
+        figures |= lock_sources(waves, reference)
         vctrl_name, inner_name = "v(vctrl)", f"v(xlf.{node})".lower()
     figures["start_error_ps"] = start_error(reference, pairs, math.inf) * 1e12
     vctrl_wave = waves[vctrl_name]

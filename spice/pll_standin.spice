@@ -86,12 +86,14 @@ Bout OUT VSS V = v(VDD)*(0.5 + 0.5*tanh(30*(v(IN) - 0.5*v(VDD))))
 .ends beh_pll_buf
 
 * ring and counter lumped: the divided clock taken straight from the phase.
-* f(V) is the quadratic fitted to the loaded ring, and lag is the counter's
-* clock-to-output delay in input cycles.
-.subckt beh_ring_counter VDD VSS EN VCTRL FB PHASE f0=4e9 k1=4e9 k2=0 v0=0.35 divide=16 lag=0
+* f(V) is the quadratic fitted to the loaded ring, lag is the counter's
+* clock-to-output delay and width its FB high time, both in input cycles.
+.subckt beh_ring_counter VDD VSS EN VCTRL FB PHASE f0=4e9 k1=4e9 k2=0 v0=0.35 divide=16 lag=0 width=1
 Cphase PHASE VSS 1
 Rphase PHASE VSS 1e15
 Bfreq VSS PHASE I = (v(EN) > 0.5*v(VDD) && time > 0) ? f0 + k1*(v(VCTRL) - v0) + k2*(v(VCTRL) - v0)*(v(VCTRL) - v0) : 0
-* FB starts high and first rises at 3/4 of a division, so no early edge reaches the PFD.
-Bfb   FB    VSS V = v(VDD)*(0.5 + 0.5*tanh(40*sin(2*pi*((v(PHASE) - lag)/divide + 0.25))))
+* FB rises at 3/4 of a division and stays high for width cycles. The gain over
+* sin(pi*width/divide) keeps its edges as steep as those of a square wave.
+Bfb   FB    VSS V = v(VDD)*(0.5 + 0.5*tanh(40/sin(pi*width/divide)*(cos(2*pi*(v(PHASE) - lag)/divide
++ + pi/2 - pi*width/divide) - cos(pi*width/divide))))
 .ends beh_ring_counter

@@ -148,13 +148,17 @@ def test_reference_lands_with_the_feedback_edge():
 FIT = {"v0": 0.35, "f0": 3.9e9, "k1": 6e9, "k2": -4e9, "fb_delay": 40e-12}
 
 
-def stand_in_feedback(time, phase, lag, divide=16, vdd=0.7):
+def stand_in_feedback(time, phase, lag, divide=16, vdd=0.7, width=1.0):
     """FB of beh_ring_counter, evaluated from its own line in the stand-in deck."""
     text = loop.STAND_IN_FILE.read_text()
     body = text[text.index(".subckt beh_ring_counter"):]
     line = next(line for line in body.splitlines() if line.startswith("Bfb"))
+    following = body.splitlines()[body.splitlines().index(line) + 1]
+    if following.startswith("+"):
+        line += following[1:]
     expression = line.split("V =", 1)[1].replace("v(VDD)", "vdd").replace("v(PHASE)", "phase")
-    names = {"vdd": vdd, "phase": phase, "lag": lag, "divide": divide, "tanh": np.tanh, "sin": np.sin, "pi": np.pi}
+    names = {"vdd": vdd, "phase": phase, "lag": lag, "divide": divide, "width": width, "tanh": np.tanh,
+             "sin": np.sin, "cos": np.cos, "pi": np.pi}
     return eval(expression, {"__builtins__": {}}, names)
 
 
@@ -177,6 +181,42 @@ def test_stand_in_edge_where_its_deck_puts_it():
     rises = crossings(time, level, 0.35, "rise")
     assert rises[0] == pytest.approx(edge, abs=0.05e-12)
     assert rises[1] - rises[0] == pytest.approx(4e-9, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("divide, width", [(16, 1.0), (8, 1.0), (16, 0.8)])
+def test_stand_in_feedback_is_high_for_the_counter_high_time(divide, width):
+    fit = FIT | {"fb_high": width / 4.0e9}
+    vctrl = loop.lock_voltage(fit, 4.0e9)
+    edge, lag, phase = loop.stand_in_start(fit, vctrl, divide=divide)
+    assert loop.stand_in_width(fit, vctrl, divide) == pytest.approx(width)
+    time = np.linspace(0, 3 * divide / 4.0e9, 600001)
+    level = stand_in_feedback(time, phase + 4.0e9 * time, lag, divide=divide, width=width)
+    assert level[0] < 0.01
+    rises, falls = crossings(time, level, 0.35, "rise"), crossings(time, level, 0.35, "fall")
+    assert rises[0] == pytest.approx(edge, abs=0.05e-12)
+    assert rises[1] - rises[0] == pytest.approx(divide / 4.0e9, abs=0.05e-12)
+    assert falls[falls > rises[0]][0] - rises[0] == pytest.approx(width / 4.0e9, abs=0.2e-12)
+
+
+def test_stand_in_start_scales_with_the_division():
+    vctrl = loop.lock_voltage(FIT, 4.0e9)
+    edge, _, phase = loop.stand_in_start(FIT, vctrl, divide=8)
+    assert edge == pytest.approx((4 - 2.25) / 4.0e9)
+    assert phase == pytest.approx(2 + 0.16 + 2.25)
+
+
+@pytest.mark.parametrize("high", [0.0, 0.05e-9, 2e-9])
+def test_stand_in_width_outside_the_division_fails(high):
+    with pytest.raises(loop.LoopError, match="high for"):
+        loop.stand_in_width(FIT | {"fb_high": high}, 0.36)
+
+
+def test_high_time_from_each_rise_to_the_next_fall():
+    rises = np.array([1e-9, 5e-9, 9e-9])
+    falls = np.array([0.5e-9, 1.25e-9, 5.26e-9, 9.24e-9])
+    assert loop.high_time(rises, falls) == pytest.approx(0.25e-9)
+    with pytest.raises(loop.LoopError):
+        loop.high_time(rises, np.array([0.5e-9]))
 
 
 @pytest.mark.parametrize("start_phase", [0.0, 8.0, 9.5])
@@ -391,7 +431,7 @@ def fake_runs(log, op_log):
     calls = []
 
     def run_waves(body, name, signals, folder=None, timeout_s=1800, after=()):
-        calls.append({"name": name, "after": list(after)})
+        calls.append({"name": name, "after": list(after), "body": body})
         return {"time": np.array([0.0, 1e-9])}, log
 
     def run(body, name, folder=None, timeout_s=1800):
@@ -436,18 +476,21 @@ def test_core_runs_record_the_slow_gate_with_one_operating_point(gate_runs):
     loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
     loop.run_core(CODES, CORE_BODY.replace("0.5", "0.25"), "cycles", ["v(clk0)"], None)
     assert loop.SLOW_GATE_STARTS == {"open_1": pytest.approx(-1.5), "cycles": pytest.approx(-1.5)}
-    assert [call["name"] for call in calls] == ["open_1", "open_1_op", "cycles"]
-    assert calls[0]["after"] == ["let slow_gate_start = v(xcore.xtail.ng)[0]", "print slow_gate_start"]
-    assert "Ven_vco en_vco 0 {vdd}" in calls[1]["body"] and ".tran" not in calls[1]["body"]
-    assert "let slow_gate_dc = v(xcore.xtail.ng)" in calls[1]["body"]
+    assert [call["name"] for call in calls] == ["open_1_op", "open_1", "cycles"]
+    assert calls[1]["after"] == ["let slow_gate_start = v(xcore.xtail.ng)[0]", "print slow_gate_start"]
+    assert "Ven_vco en_vco 0 {vdd}" in calls[0]["body"] and ".tran" not in calls[0]["body"]
+    assert "let slow_gate_dc = v(xcore.xtail.ng)" in calls[0]["body"]
+    assert calls[1]["body"].splitlines()[-1] == ".ic v(xcore.xtail.ng)=0.294000000"
+    assert ".ic v(xcore.xtail.ng)" not in calls[0]["body"]
     loop.run_core(CODES | {"B1": 1}, CORE_BODY, "open_2", ["v(clk0)"], None)
-    assert calls[-1]["name"] == "open_2_op"
+    assert [call["name"] for call in calls[-2:]] == ["open_2_op", "open_2"]
 
 
 def test_ring_runs_fail_on_a_log_without_the_slow_gate(gate_runs):
     gate_runs(log="")
     with pytest.raises(loop.spice.SimulationError):
         loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
+    loop.SLOW_GATE_DC.clear()
     gate_runs(op_log="slow_gate_dc = nan\n")
     with pytest.raises(loop.spice.SimulationError):
         loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
@@ -458,3 +501,123 @@ def test_ring_runs_skip_a_tail_stand_in(gate_runs, monkeypatch):
     monkeypatch.setattr(loop, "STAND_INS", {"pll_tail"})
     loop.run_core(CODES, CORE_BODY, "open_1", ["v(clk0)"], None)
     assert [call["name"] for call in calls] == ["open_1"] and loop.SLOW_GATE_STARTS == {}
+
+
+# ------------------------------------------------------------------------------
+# Tail of the step and the settled offset
+# ------------------------------------------------------------------------------
+
+BOUNDS = (144e-9, 432e-9)
+
+
+def tail(offset, amplitude, tau, first=104e-9, last=500e-9):
+    edges = np.arange(first, last, 4e-9)
+    return np.column_stack([edges, offset + amplitude * np.exp(-(edges - loop.TAIL_START) / tau)])
+
+
+@pytest.mark.parametrize("offset, amplitude, tau", [(2.5e-12, 8e-12, 280e-9), (-3.2e-12, -6e-12, 200e-9),
+                                                    (-1e-12, 5e-12, 400e-9)])
+def test_tail_fit_of_a_known_decay(offset, amplitude, tau):
+    found, height, constant = loop.tail_fit(tail(offset, amplitude, tau), BOUNDS)
+    start = np.arange(104e-9, 500e-9, 4e-9)
+    first = start[start >= loop.TAIL_START][0]
+    assert found == pytest.approx(offset, abs=0.01e-12)
+    assert height == pytest.approx(amplitude * math.exp(-(first - loop.TAIL_START) / tau), rel=1e-3)
+    assert constant == pytest.approx(tau, rel=1e-3)
+
+
+def test_tail_fit_reads_only_edges_after_its_start():
+    pairs = tail(2e-12, 5e-12, 250e-9)
+    pairs[pairs[:, 0] < loop.TAIL_START, 1] = 90e-12
+    assert loop.tail_fit(pairs, BOUNDS)[0] == pytest.approx(2e-12, abs=0.01e-12)
+
+
+def test_tail_fit_of_a_trace_with_no_decay():
+    offset, amplitude, _ = loop.tail_fit(tail(-3e-12, 0.0, 300e-9), BOUNDS)
+    assert offset == pytest.approx(-3e-12, abs=1e-16)
+    assert abs(amplitude) < 1e-16
+
+
+def test_tail_fit_is_not_the_last_cycles_mean():
+    pairs = tail(1e-12, 10e-12, 288e-9)
+    assert loop.tail_fit(pairs, BOUNDS)[0] == pytest.approx(1e-12, abs=0.01e-12)
+    assert pairs[-10:, 1].mean() > 2e-12
+
+
+def test_tail_fit_of_a_garbled_or_short_trace_fails():
+    pairs = tail(2e-12, 5e-12, 250e-9)
+    garbled = pairs.copy()
+    garbled[40, 1] = np.nan
+    with pytest.raises(MeasureError):
+        loop.tail_fit(garbled, BOUNDS)
+    with pytest.raises(MeasureError):
+        loop.tail_fit(pairs[-12:], BOUNDS)
+    with pytest.raises(MeasureError):
+        loop.tail_fit(pairs[::-1], BOUNDS)
+    with pytest.raises(MeasureError):
+        loop.tail_fit(pairs[:, 1], BOUNDS)
+    with pytest.raises(MeasureError):
+        loop.tail_fit(pairs, (300e-9, 100e-9))
+
+
+# ------------------------------------------------------------------------------
+# Slow gate in the running ring
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("distance", [0.04e-3, -0.02e-3])
+def test_slow_gate_settles_where_its_drift_points(distance):
+    time = np.arange(0, 60e-9, 2e-12)
+    rc = 2.5e-6
+    gate = 0.294 + distance * (1 - np.exp(-time / rc)) + 2e-6 * np.sin(2 * np.pi * 8e9 * time)
+    found = loop.slow_gate_running(time, gate, 10e-9, 0.294, rc)
+    assert found == pytest.approx(distance, abs=0.002e-3)
+
+
+def test_slow_gate_running_needs_its_samples():
+    time = np.arange(0, 60e-9, 2e-12)
+    gate = np.full(time.size, 0.294)
+    assert loop.slow_gate_running(time, gate, 10e-9, 0.294, 2.5e-6) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        loop.slow_gate_running(time, gate, 55e-9, 0.294, 2.5e-6)
+    gate[-5] = np.nan
+    with pytest.raises(MeasureError):
+        loop.slow_gate_running(time, gate, 10e-9, 0.294, 2.5e-6)
+
+
+# ------------------------------------------------------------------------------
+# What each block puts onto VCTRL in lock
+# ------------------------------------------------------------------------------
+
+def test_time_average_of_a_known_wave():
+    time = np.sort(np.concatenate([np.linspace(0, 8e-9, 4001), [1.0001e-9, 3.3e-9]]))
+    wave = 5e-9 + 2e-9 * np.sin(2 * np.pi * 250e6 * time)
+    assert loop.time_average(time, wave, 0.0, 8e-9) == pytest.approx(5e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop.time_average(time, wave, 4e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        loop.time_average(time, np.full(time.size, np.nan), 0.0, 8e-9)
+
+
+def pulses(time, starts, width, vdd=0.7):
+    level = np.zeros(time.size)
+    for start in starts:
+        level += vdd * ((time >= start) & (time < start + width))
+    return level
+
+
+@pytest.mark.parametrize("up, down", [(45e-12, 38e-12), (38e-12, 45e-12)])
+def test_lock_sources_from_known_pulses_and_currents(monkeypatch, up, down):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    reference = 100e-9 + 4e-9 * np.arange(14)
+    time = np.arange(90e-9, 160e-9, 0.5e-12)
+    waves = {"time": time, "v(up)": pulses(time, reference, up), "v(dn)": pulses(time, reference + 1e-12, down),
+             "i(vcp_meter)": np.full(time.size, 3e-9), "i(vpreset_meter)": np.full(time.size, -1.5e-9),
+             "i(vtail_meter)": np.full(time.size, 0.25e-9)}
+    found = loop.lock_sources(waves, reference)
+    assert found["up_width_ps"] == pytest.approx(up * 1e12, abs=0.6)
+    assert found["dn_width_ps"] == pytest.approx(down * 1e12, abs=0.6)
+    assert found["lock_cp_current_na"] == pytest.approx(3.0)
+    assert found["lock_preset_current_na"] == pytest.approx(-1.5)
+    assert found["lock_tail_current_na"] == pytest.approx(-0.25)
+    with pytest.raises(MeasureError):
+        loop.lock_sources(waves, reference[:5])

@@ -10,12 +10,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import loop_summary  # noqa: E402
 
-LOG = ("v_mid = 0.35\nband = 13\ntrim_code = 9\nlock_error_ps = {error}\nstart_error_ps = {start}\n"
-       "cycles_agreement_pct = {agreement}\npower_mw = 2.301\nbench_cpu_s = 1076\n")
+LOG = ("v_mid = 0.35\nband = 13\ntrim_code = 9\nlock_error_ps = {error}\nsettled_offset_ps = {offset}\n"
+       "start_error_ps = {start}\ncycles_agreement_pct = {agreement}\npower_mw = 2.301\nbench_cpu_s = 1076\n")
 
 
-def log(error=1.25, start=0.13, agreement=7.2):
-    return LOG.format(error=error, start=start, agreement=agreement)
+def log(error=1.25, start=0.13, agreement=7.2, offset=1.5):
+    return LOG.format(error=error, start=start, agreement=agreement, offset=offset)
 
 
 def test_the_locked_limit_is_read():
@@ -37,8 +37,29 @@ def test_verdict_needs_the_bench_checks(start, agreement, locked):
     assert f"start {start:+.2f} ps" in line and f"{agreement:.1f}% of the model" in line
 
 
+def test_the_offset_limit_is_read_from_the_rows():
+    assert loop_summary.row_limit(loop_summary.ROWS.read_text(), "static_offset") == 4
+    with pytest.raises(loop_summary.SummaryError):
+        loop_summary.row_limit(loop_summary.ROWS.read_text(), "no_such_row")
+
+
+@pytest.mark.parametrize("offset, locked", [(3.9, True), (-3.9, True), (4.1, False), (-4.1, False)])
+def test_verdict_needs_the_settled_offset(offset, locked):
+    line, verdict = loop_summary.summary(loop_summary.figures(log(offset=offset)), 10.0, "tt", 4.0)
+    assert verdict is locked
+    assert f"settled offset {offset:+.2f} ps" in line
+
+
+def test_a_whole_loop_run_needs_no_cycles():
+    text = "\n".join(line for line in log().splitlines() if not line.startswith(("cycles_", "power_")))
+    line, verdict = loop_summary.summary(loop_summary.figures(text), 10.0, "tt", 4.0, full=True)
+    assert verdict and line.startswith("whole loop at tt")
+    with pytest.raises(loop_summary.SummaryError, match="cycles_agreement_pct"):
+        loop_summary.summary(loop_summary.figures(text), 10.0, "tt", 4.0)
+
+
 def test_a_run_that_stopped_early_fails(tmp_path):
-    with pytest.raises(loop_summary.SummaryError, match="lock_error_ps, start_error_ps, cycles_agreement_pct, power_mw"):
+    with pytest.raises(loop_summary.SummaryError, match="lock_error_ps, settled_offset_ps, start_error_ps, cycles_agreement_pct, power_mw"):
         loop_summary.summary(loop_summary.figures("band = 13\ntrim_code = 9\n"), 10.0, "tt")
     assert loop_summary.main([str(tmp_path / "missing.log")]) == 1
     (tmp_path / "garbled.log").write_text("lock_error_ps = 1..2\nband = x\n")

@@ -2,9 +2,10 @@
 # ------------------------------------------------------------------------------
 # loop_summary.py: lock verdict of one loop bench run
 # ------------------------------------------------------------------------------
-# Reads the figures that the loop bench printed (command.log in its run folder)
-# and the lock limit of the locked specification. Exits 0 only when the loop
-# locked within that limit and the bench's own start and model checks held.
+# Reads the figures that the loop bench printed (command.log in its run folder),
+# the lock limit of the locked specification and the settled offset's limit of
+# the project's rows. Exits 0 only when the loop locked within both and the
+# bench's own start and model checks held.
 
 import argparse
 import re
@@ -17,7 +18,9 @@ sys.path.insert(0, str(ROOT))
 from pllbench.loop import AGREEMENT_LIMIT, START_LIMIT  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
-NEEDED = ("band", "trim_code", "lock_error_ps", "start_error_ps", "cycles_agreement_pct", "power_mw")
+ROWS   = ROOT / "signoff" / "pll.toml"
+NEEDED = ("band", "trim_code", "lock_error_ps", "settled_offset_ps", "start_error_ps")
+CYCLES = ("cycles_agreement_pct", "power_mw")
 
 
 class SummaryError(ValueError):
@@ -34,30 +37,39 @@ def figures(text):
     return found
 
 
-def lock_limit(limits_text):
-    rows = tomllib.loads(limits_text).get("spec", [])
+def row_limit(text, name, bound="max"):
+    rows = tomllib.loads(text).get("spec", [])
     for row in rows:
-        if row.get("name") == "lock_typical":
-            return float(row["max"])
-    raise SummaryError("the limits hold no lock_typical row")
+        if row.get("name") == name:
+            return float(row[bound])
+    raise SummaryError(f"the configuration holds no {name} row")
 
 
-def summary(values, limit, corner):
-    """(line, locked) for the figures of one loop run."""
-    missing = [name for name in NEEDED if name not in values]
+def lock_limit(limits_text):
+    return row_limit(limits_text, "lock_typical")
+
+
+def summary(values, limit, corner, offset_limit=4.0, full=False):
+    """(line, locked) for the figures of one loop run; a whole-loop run has no transistor cycles."""
+    missing = [name for name in NEEDED + (() if full else CYCLES) if name not in values]
     if missing:
         raise SummaryError(f"the loop run printed no {', '.join(missing)}, so it did not complete")
-    start, agreement = values["start_error_ps"], values["cycles_agreement_pct"]
+    start, offset = values["start_error_ps"], values["settled_offset_ps"]
     faults = []
     if abs(start) > START_LIMIT * 1e12:
-        faults.append(f"settling run started {start:+.1f} ps from alignment")
-    if agreement > AGREEMENT_LIMIT:
-        faults.append(f"ten cycles {agreement:.1f}% from the model")
+        faults.append(f"{'whole loop' if full else 'settling run'} started {start:+.1f} ps from alignment")
+    if abs(offset) > offset_limit:
+        faults.append(f"settled offset over {offset_limit:g} ps")
+    if not full and values["cycles_agreement_pct"] > AGREEMENT_LIMIT:
+        faults.append(f"ten cycles {values['cycles_agreement_pct']:.1f}% from the model")
     locked = values["lock_error_ps"] <= limit and not faults
-    line = (f"loop at {corner}: band {values['band']:.0f}, code {values['trim_code']:.0f}, "
+    line = (f"{'whole loop' if full else 'loop'} at {corner}: band {values['band']:.0f}, code {values['trim_code']:.0f}, "
             f"start {start:+.2f} ps, lock error {values['lock_error_ps']:.2f} ps (limit {limit:g} ps), "
-            f"ten cycles within {agreement:.1f}% of the model, power {values['power_mw']:.2f} mW: "
-            + ("locked" if locked else "NOT locked") + "".join(f", {fault}" for fault in faults))
+            f"settled offset {offset:+.2f} ps")
+    if not full:
+        line += (f", ten cycles within {values['cycles_agreement_pct']:.1f}% of the model, "
+                 f"power {values['power_mw']:.2f} mW")
+    line += ": " + ("locked" if locked else "NOT locked") + "".join(f", {fault}" for fault in faults)
     return line, locked
 
 
@@ -65,11 +77,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock verdict of a loop bench run")
     parser.add_argument("log", type=Path, help="command.log of the loop bench's run folder")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--full", action="store_true", help="a whole-loop run, which has no transistor cycles")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.log.is_file():
             raise SummaryError(f"{arguments.log} does not exist, so the loop bench did not run")
-        line, locked = summary(figures(arguments.log.read_text()), lock_limit(LIMITS.read_text()), arguments.corner)
+        offset_limit = row_limit(ROWS.read_text(), "static_offset")
+        line, locked = summary(figures(arguments.log.read_text()), lock_limit(LIMITS.read_text()), arguments.corner,
+                               offset_limit, arguments.full)
     except (SummaryError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

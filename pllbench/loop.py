@@ -490,7 +490,12 @@ def aligned_reference(feedback_edge, ref_delay):
 
 
 def first_feedback(codes, vctrl, node, folder):
-    """First FB edge of the core with the pump enabled as in the closed-loop runs and no reference."""
+    """First FB edge of the core with the pump enabled as in the closed-loop runs and no reference.
+
+    The whole loop aligns its reference to it. The ten transistor cycles take
+    the second open-loop run's first FB edge instead, which came 0.2 ps later
+    at tt because only the pump's enable differs before it.
+    """
     body = core_deck(codes, reference_source(1.0, 1.0, 0.0), vctrl, node, ALIGN_STOP, pump_on=True)
     waves, _ = run_core(codes, body, "align", ["v(fb)"], folder)
     feedback = edge_times(waves, "v(fb)")
@@ -666,6 +671,13 @@ def transistor_cycles(codes, vctrl, node, first_reference, folder, cycles=CYCLES
     run = {"waves": waves, "reference": reference_edges, "feedback": feedback, "pairs": pairs, "counts": counts,
            "first": float(first[0]), "change": change}
     return figures, run
+
+
+def check_alignment(error, limit=START_LIMIT):
+    """The ten cycles take their first REF edge from the second open-loop run's first FB edge, which must hold."""
+    if not math.isfinite(error) or abs(error) > limit:
+        raise LoopError(f"the transistor cycles start {error * 1e12:+.1f} ps from alignment, more than"
+                        f" {limit * 1e12:.0f} ps")
 
 
 def check_cycles(counted, divide, error_first, error_last, vctrl_change):
@@ -882,7 +894,8 @@ def main(argv=None):
     frequencies = {}
 
     def band_count(band):
-        frequencies[band] = ring_frequency(band, presets["mid"], folder, f"band{band}")
+        if band not in frequencies:
+            frequencies[band] = ring_frequency(band, presets["mid"], folder, f"band{band}")
         return count(frequencies[band], N_LOOP, M_BAND)
 
     band, counts = band_search(band_count)
@@ -909,27 +922,29 @@ def main(argv=None):
     say("first_preset_error_ppm", (run_one["frequency"] - target) / target * 1e6)
     second = first + (target - run_one["frequency"]) / fit["k1"]
     run_two = open_loop(codes, second, node, folder, "2")
-    say("v_lock", second)
     say("preset_error_ppm", (run_two["frequency"] - target) / target * 1e6)
     say("counter_delay_ps", run_two["fb_delay"] * 1e12)
     say("fb_high_ps", run_two["fb_high"] * 1e12)
 
-    # the stand-in is the quadratic moved onto the measured open-loop point
+    # The stand-in is the quadratic moved onto the second open-loop point, and every loop run starts where it
+    # gives the target, so the second run's own error does not start the loop off frequency.
     fit = fit | {"f0": run_two["frequency"] + fit["k1"] * (fit["v0"] - second), "ref_delay": run_two["ref_delay"],
                  "fb_delay": run_two["fb_delay"], "fb_high": run_two["fb_high"], "vgm": run_two["vgm"]}
     fit["f0"] -= fit["k2"] * (second - fit["v0"]) ** 2
+    lock = lock_voltage(fit, target)
+    say("v_lock", lock)
     full = arguments.full or os.environ.get("LOOP_FULL") == "1"
 
     if full:
-        first_reference = aligned_reference(first_feedback(codes, second, node, folder), run_two["ref_delay"])
-        waves, reference, feedback, clock = full_loop(codes, second, node, first_reference, folder)
+        first_reference = aligned_reference(first_feedback(codes, lock, node, folder), run_two["ref_delay"])
+        waves, reference, feedback, clock = full_loop(codes, lock, node, first_reference, folder)
         figures, pairs = settled_figures(reference, feedback, tail_bounds())
         figures["spur_dbc"] = spur_dbc(clock[clock >= RUN_TIME - 10 * T_REF], F_REF)
         figures |= running_gate_figure(codes, waves, float(reference[0]))
         vctrl_name, inner_name = "v(xcore.vctrl)", f"v(xcore.xlf.{node})".lower()
     else:
         # settling run, then ten cycles on transistors
-        waves, reference, feedback = settling_loop(codes, fit, second, node, folder)
+        waves, reference, feedback = settling_loop(codes, fit, lock, node, folder)
         figures, pairs = settled_figures(reference, feedback, tail_bounds())
         window = waves["time"] >= RUN_TIME - 10 * T_REF
         figures["spur_dbc"] = spur_from_phase(waves["time"][window], waves["v(phase)"][window], F_REF)
@@ -948,8 +963,8 @@ def main(argv=None):
     # ten cycles on transistors, and the model from their start
     cycles = None
     if not full:
-        first_reference = aligned_reference(first_feedback(codes, second, node, folder), run_two["ref_delay"])
-        cycle_figures, cycles = transistor_cycles(codes, second, node, first_reference, folder)
+        first_reference = aligned_reference(float(run_two["fb"][0]), run_two["ref_delay"])
+        cycle_figures, cycles = transistor_cycles(codes, lock, node, first_reference, folder)
         cycle_model, cycle_start = model_over_cycles(parameters, band, code, cycles, "v(xcore.vctrl)",
                                                      f"v(xcore.xlf.{node})".lower())
         cycle_figures["agreement_pct"] = step_agreement(cycles["pairs"], cycle_model, cycle_start, CYCLE_OFFSET)
@@ -971,6 +986,7 @@ def main(argv=None):
     # the verdicts of the bench's own checks, after every figure is out
     start_error(reference, pairs)
     if cycles is not None:
+        check_alignment(figures["cycles_align_error_ps"] * 1e-12)
         check_cycles(cycles["counts"], N_LOOP, cycles["pairs"][0, 1], cycles["pairs"][-1, 1], cycles["change"])
         check_agreement(figures["cycles_agreement_pct"])
     return 0

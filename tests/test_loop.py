@@ -621,3 +621,14 @@ def test_lock_sources_from_known_pulses_and_currents(monkeypatch, up, down):
     assert found["lock_tail_current_na"] == pytest.approx(-0.25)
     with pytest.raises(MeasureError):
         loop.lock_sources(waves, reference[:5])
+
+
+@pytest.mark.parametrize("error", [9.9e-12, -9.9e-12, 0.2e-12])
+def test_cycles_aligned_within_the_limit_pass(error):
+    loop.check_alignment(error)
+
+
+@pytest.mark.parametrize("error", [10.1e-12, -25e-12, float("nan")])
+def test_cycles_off_alignment_fail(error):
+    with pytest.raises(loop.LoopError, match="from alignment"):
+        loop.check_alignment(error)

@@ -7,7 +7,7 @@ CELLS    := pll_bias pll_refbuf pll_pfd pll_flag pll_cp pll_lf pll_preset pll_ta
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER   ?= tt
 
-.PHONY: all venv netlist loop loop-full ring tail counter pump flag preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases flow flow-png test signoff clean
+.PHONY: all venv netlist loop loop-full ring tail counter pump pump-enable flag preset model drift logic noise mismatch quad crossings mismatch-seeds quad-seeds model-cases flow flow-png test signoff clean
 
 all: netlist
 
@@ -43,6 +43,10 @@ loop: netlist
 loop-full: netlist
 	LOOP_N=$(N) signoff sim signoff/pll.toml loop_full --corner $(CORNER) --at wire_scale=$(WIRE) --out build/signoff/loop_full_$(CORNER)_n$(N)_wire$(WIRE) || true
 	$(PYTHON) tools/loop_summary.py build/signoff/loop_full_$(CORNER)_n$(N)_wire$(WIRE)/spec/loop_full/$(CORNER)_wire_scale_*/command.log --corner $(CORNER) --full
+
+# Pump bench with the enable runs, which CI leaves out for their time
+pump-enable: netlist
+	PUMP_ENABLE=1 signoff sim signoff/pll.toml pump --corner $(CORNER) --out build/signoff/pump_enable_$(CORNER)
 
 # Each block's shortest bench at the crossings of the specification's ranges;
 # a crossing that fails is kept in its log, so every crossing runs

@@ -943,66 +943,91 @@ run with doubled wire loads or with threshold offsets.
 ## 7. Transistor loop
 
 The loop bench (`pllbench/loop.py`) calibrates on transistors and then closes
-the loop at N = 16. At its corner it takes V_mid, V_lo and V_hi from the
-operating points of pll_bias and pll_preset, each on its own loaded filter. It
-then runs the loaded ring (ring, four buffers with 20 fF loads, counter and
-dummies) for 6 ns at each band that the band search asks for, counts as the
-controller would over 256 reference cycles, and keeps the band whose count is
-nearer 256 after a binary search and one neighbouring band. Two more runs at
-V_lo and V_hi in that band give Δcount over 1024 cycles and the pump code
-K/Δcount. A quadratic through the three frequencies in the band gives a first
-lock voltage, and two open-loop runs of the whole core (pump off) refine it,
-reading the ring's frequency after 8 ns, once its start has passed, and give
-the counter's clock-to-FB delay and the reference path delay. The release DAC
-stays at code 0 and HOLD stays low in every deck of this bench.
+the loop at N = 16 (`make loop N=8` runs another ratio outside the sign-off;
+the bench reads it from LOOP_N). At its corner it takes V_mid, V_lo and V_hi
+from the operating points of pll_bias and pll_preset, each on its own loaded
+filter. It then runs the loaded ring (tail, ring, four buffers with 20 fF
+loads, and on CLK0 the counter's clock input dummy of the core) for 6 ns at
+each band that the band search asks for, counts as the controller would over
+256 reference cycles, and keeps the band whose count is nearer 256 after a
+binary search and one neighbouring band. A band already counted is not run
+again. Two more runs at V_lo and V_hi in that band give Δcount over 1024
+cycles and the pump code K/Δcount. A quadratic through the three frequencies
+in the band gives a first lock voltage, and two open-loop runs of the whole
+core (pump off, 13 ns and 19 ns) refine it. They read the ring's frequency
+after 8 ns, once its start has passed, and the second gives the counter's
+clock-to-FB delay, its FB high time, the mean of VGM and the reference path
+delay. The quadratic is moved onto the second open-loop point, and every loop
+run starts at the voltage where it gives 4 GHz. The release DAC stays at code
+0 and HOLD stays low in every deck of this bench.
+
+Every ring and core deck starts the tail's slow gate at its DC value with EN
+high, from an operating point of its own, through `.ic`. The deck's own
+operating point has EN low, which closes the filter's bypass and would start
+the gate about 19 µV above its settled value at tt, and the ring would creep
+by about -13 ppm per 100 ns with the 2.5 µs filter (failure note on the slow
+gate). Closing the bypass until shortly before the loop starts, as the
+controller's start step does, left the gate 40 µV high in a trial, so the
+bypass stays open. The bench prints the gate's distance at each run's start
+(slow_gate_start_mv) and, from its drift over the ten transistor cycles, the
+distance of its settled value in the running ring
+(cycles_slow_gate_running_mv).
 
 A loop of the whole core on transistors runs at about 6 ns of simulated time a
-minute at tt, so 500 ns would take about 80 minutes, well over the 30 minutes a
-corner allowed. The bench therefore uses the two-run form:
+minute at tt, so the bench uses the two-run form:
 
-- The settling run keeps pll_bias, pll_refbuf, pll_pfd, pll_cp, pll_lf and
-  pll_preset on transistors and replaces the ring, buffers and counter by a
-  stand-in (`beh_ring_counter`) whose frequency is the quadratic fitted to the
-  loaded ring at this corner, moved onto the measured open-loop point, and
-  whose divided clock lags by the measured counter delay. It starts from the
-  lock voltage with the PFD and pump on from the operating point and the
-  reference aligned to the stand-in's first divided edge, timed with the fitted
-  curve at the lock voltage. The bench prints that start error
-  (start_error_ps) and fails when it passes 10 ps. The run takes a 100 ps
-  reference phase step at 100 ns and runs to 500 ns. Lock error, static offset
-  and the reference spur come from this run.
+- The settling run keeps pll_bias, pll_refbuf, pll_pfd, pll_flag, pll_cp,
+  pll_lf, pll_preset and pll_tail on transistors and replaces the ring,
+  buffers and counter by a stand-in (`beh_ring_counter`). Its frequency is the
+  moved quadratic, its FB lags by the measured counter delay and stays high
+  for the measured FB high time (one CLK0 period), and the tail's VCTRL input
+  is kept as a load with VGM held at its open-loop mean. It starts with the
+  reference aligned to the stand-in's first FB edge at the PFD and the
+  stand-in's phase 0.28 of a division past an FB fall, and the bench prints
+  that start error (start_error_ps) and fails above 10 ps. The run takes a
+  100 ps reference phase step at 100 ns and runs to 500 ns. Lock error, the
+  settled offset, the reference spur and what each block puts onto VCTRL come
+  from this run.
 - Ten reference cycles then run with every block on transistors. The counter
   is held from the operating point until 3.5 ns and the PFD and pump are
-  enabled at 3 ns, once the held counter has cleared FB. A 10 ns run of the
-  same deck gives the first FB edge, the reference is aligned to it at the
-  PFD, and the
-  reference steps 60 ps late at the first REF edge at least 10 ns after the
-  ring's enable, once the ring's start has passed. The cycles show the count
-  (CLK0 edges in each FB period), the sign of the correction (VCTRL falls while
-  FB leads) and the supply power of the whole core with four buffered phases.
-  The bench fails unless every FB period of these cycles holds exactly 16 CLK0
-  edges, VCTRL moves the way that shrinks the error, and the error shrinks.
-  The model is started half a period before the first counted edge from the
-  run's VCTRL, filter node, FB phase and REF edge, and cycles_agreement_pct is
-  the largest difference of the phase error at each REF edge, model against
-  transistors, as a share of the 60 ps start. The bench fails above 20%.
-  The counter's latches can solve at the operating point with FB high, and a
-  PFD enabled there starts with DN on, so neither is allowed at the operating
-  point. The pump's own enable is measured by the pump bench.
+  enabled at 3 ns, once the held counter has cleared FB. The reference is
+  aligned at the PFD to the first FB edge of the second open-loop run, whose
+  deck differs only in the pump's enable before that edge, and steps 60 ps
+  late at the first REF edge at least 10 ns after the ring's enable. The bench
+  prints the alignment (cycles_align_error_ps) and fails above 10 ps. The
+  cycles show the count (CLK0 edges in each FB period), the sign of the
+  correction (VCTRL falls while FB leads) and the supply power of the whole
+  core with four buffered phases. The bench fails unless every FB period of
+  these cycles holds exactly 16 CLK0 edges, VCTRL moves the way that shrinks
+  the error, and the error shrinks. The model is started half a period before
+  the first counted edge from the run's VCTRL, filter node, FB phase and REF
+  edge, and cycles_agreement_pct is the largest difference of the phase error
+  at each REF edge, model against transistors, as a share of the 60 ps start.
+  The bench fails above 20%.
 - After the settling run the model (section 5) is started from the run's
-  state half a reference period before the step: the same band and code, the
-  run's VCTRL and filter node, the stand-in's tuning curve and the FB phase of
-  the run. Its pump, PFD, presets and filter come from the same block
-  simulations as in the model bench at this corner. step_agreement_pct is the
+  state half a reference period before the step, and step_agreement_pct is the
   largest difference of the phase error at each REF edge after the step,
   model against settling run, as a share of the 100 ps step.
 
-The runs with the ring on transistors cap the time step at 2 ps, below the
-5 ps of the plan, because ngspice lost the time step at a reference edge with a
-5 ps cap. The settling run, whose ring is the smooth stand-in, caps it at 3 ps:
-over the step its phase errors lie within 0.33 ps of a 2 ps run, and at 4 ps it
-lost the time step at ff (see the failure note on the loop bench). The
-whole-transistor run is kept as the make target `loop-full`.
+Lock error is the worst phase error over the last ten cycles, and so still
+holds the step's slow tail, which falls by about 1.3 ps per 100 ns at 500 ns.
+The bench therefore fits the phase error at the REF edges from 150 ns after
+the step (once the loop's fast modes have gone) to the end with an offset plus
+a decaying exponential. For each time constant the offset and amplitude are a
+linear least-squares fit. The time constant is searched between 0.5 and 1.5
+times R·C1 at the corner and comes out at about 0.91 R·C1 (262 ns at tt). The
+offset is settled_offset_ps, which the rows static_offset and
+static_offset_wire2 hold within ±4 ps.
+
+The runs with the ring on transistors cap the time step at 2 ps, because
+ngspice lost the time step at a reference edge with a 5 ps cap. The settling
+run, whose ring is the smooth stand-in, caps it at 3 ps: over the step its
+phase errors lie within 0.33 ps of a 2 ps run, and at 4 ps it lost the time
+step at ff (see the failure note on the loop bench). The whole-transistor run
+is the bench `loop_full` with a limit of its own (180 minutes), which no row
+names, so the sign-off does not run it. `make loop-full` runs it at tt
+(`WIRE=2.0` for doubled wire loads) and prints the lock verdict with the
+settled offset.
 
 <!-- loop: begin -->
 The loop figures below are generated by `tools/results.py` from the loop bench at tt in the clean-clone .ci/run of edcd559 (schematic).

@@ -1,0 +1,57 @@
+# Loop bench CPU time
+
+The plan gives the loop bench 15 CPU minutes a run on a quiet machine, four
+runs in CI (tt, ss, ff, and ss with doubled wire loads), with every figure, run
+and check kept.
+
+## Attempt 1: profile of the bench as built
+
+Run: `signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0`
+(schematic, the design before this work), on the shared 8-core machine with a
+load average of 6 to 13. The bench printed 1909.9 s of ngspice CPU
+(31.8 minutes). The ngspice log does not print its CPU time in batch mode, so
+the bench now prints the CPU time of each run (`# NAME: s of ngspice CPU`,
+from the children's rusage). The next run of the bench (same load, the changes
+of attempt 2 but the ring runs, the first open-loop run and the band count
+already cut) gave the split below.
+
+| Run | Simulated | Devices | CPU (s) |
+|---|---|---|---|
+| presets, operating points | | 160 | under 1 |
+| ring runs, 6 (band search and trim) | 6 ns each | 160 | 6 each, 37 in all |
+| slow gate operating points, 2 | | | 8 |
+| first open-loop run of the core | 13 ns | 920 | 110 |
+| second open-loop run of the core | 19 ns | 920 | 156 |
+| settling run (stand-in ring and counter) | 500 ns | 490 | 870 |
+| model's block runs | | | under 10 |
+| first FB edge of the core (align) | 10 ns | 920 | 84 |
+| ten transistor cycles | 52.6 ns | 920 | 418 |
+| whole bench | | | 1762 |
+
+Every run is held at its time-step cap for nearly all of its points (the
+settling run wrote 166,677 points over 500 ns at a 3 ps cap, the open-loop run
+9,510 over 19 ns at 2 ps), so the CPU time is the simulated time over the cap
+times the device count. The settling run alone takes half the bench.
+
+## Attempt 2: cuts that keep every figure
+
+- The ring runs of the band search and trim carry the counter's clock input
+  dummy on CLK0 in place of the counter (280 devices that load nothing on
+  CLK0). At tt the band (13), its count (243), Δcount (313) and the code (7)
+  stayed the same, and the gain moved from 8.0515 to 8.0525 GHz/V. A ring run
+  fell from about 23 s of wall time to 6 s of CPU.
+- A band that the band search has counted is not run again (the neighbouring
+  band was band 14, counted in the binary search).
+- The first open-loop run stops at 13 ns instead of 19 ns. It only places the
+  second run, which now also no longer needs to land on the target, because
+  every loop run starts where the moved fit gives 4 GHz.
+- The run that found the first FB edge for the ten transistor cycles is
+  dropped. The second open-loop run's first FB edge came 0.20 ps after it at
+  tt, since the decks differ only in the pump's enable before that edge, and
+  the ten cycles now print and check their alignment instead.
+
+These remove about 250 s of CPU at tt at the same load. The settling run
+(870 s) is left as it was. The bench is still over 15 minutes, and the
+settling run alone takes 14.5 minutes at this load. It can only be cut by its
+time-step cap (3 ps, the others are at 2 ps), by fewer devices (the phase flag
+is 105 of its 490) or by a shorter run, none of which was tried here.

@@ -55,3 +55,8 @@ These remove about 250 s of CPU at tt at the same load. The settling run
 settling run alone takes 14.5 minutes at this load. It can only be cut by its
 time-step cap (3 ps, the others are at 2 ps), by fewer devices (the phase flag
 is 105 of its 490) or by a shorter run, none of which was tried here.
+
+The final runs, with the PFD's latched outputs, printed 1819 s (tt), 1783 s
+(ss), 1880 s (ff) and 1751 s (ss, doubled wires) at a load average of 2 to 6,
+the settling run 942 to 966 s and the ten cycles 404 to 501 s of it. The
+pending list carries the budget as loop-cpu-budget.

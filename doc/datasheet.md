@@ -1078,7 +1078,7 @@ wire_scale=W`, schematic, settling run with the fitted ring and counter, on an
 The settled offset is small next to the lock error, which still holds 5 to
 11 ps of the step's tail at the fit's start. The leakage onto VCTRL (presets,
 the tail's control input and the bench's 2 GΩ shunt on VCTRL and the filter
-node) is 1.2 to 1.4 nA, worth 0.3 ps at the pump's current, so most of the
+node) is 1.15 to 1.4 nA, worth 0.3 ps at the pump's current, so most of the
 offset comes from the PFD and pump: the DN pulse is 7 to 10 ps wider than the
 UP pulse at every corner. The pump's mean current over the last cycles
 (14 to 18 nA) mostly carries the step's tail into C1 and is not leakage. At tt

@@ -32,6 +32,7 @@ SOURCES = {
     "quad": "schematic, ring and buffer bench with fixed-seed threshold offsets",
     "tail": "schematic, tail bench (DC and AC with VGM held, start from a supply ramp)",
     "flag": "schematic, flag bench (PFD loaded by the pump, phase flag cell)",
+    "pump": "schematic, pump bench (PFD and pump, FB at the counter's high time)",
     "flow": "controller through the ORFS asap7 flow, routed, timed at the slow and fast Liberty",
 }
 
@@ -91,12 +92,19 @@ def printed(log):
 LOOP_FIGURES = [
     ("trim_code", "", "pump code K/Δcount", "transistor calibration runs"),
     ("kvco_ghz_per_v", "GHz/V", "ring gain at V_mid in the chosen band", "transistor calibration runs"),
-    ("preset_error_ppm", "ppm", "open-loop frequency error at the lock voltage", "second open-loop run"),
+    ("preset_error_ppm", "ppm", "open-loop frequency error at the second open-loop point", "second open-loop run"),
+    ("fb_high_ps", "ps", "FB high time of the counter, taken by the stand-in", "second open-loop run"),
     ("start_error_ps", "ps", "phase error at the settling run's first REF edge", "settling run"),
     ("lock_error_ps", "ps", "worst phase error, last ten reference cycles", "settling run"),
     ("previous_error_ps", "ps", "worst phase error, the ten cycles before", "settling run"),
     ("static_offset_ps", "ps", "mean phase error, last ten cycles", "settling run"),
+    ("settled_offset_ps", "ps", "offset of the exponential fitted to the step's tail", "settling run"),
+    ("tail_amplitude_ps", "ps", "amplitude of the fitted tail at its first edge", "settling run"),
+    ("tail_time_constant_ns", "ns", "time constant of the fitted tail", "settling run"),
+    ("up_width_ps", "ps", "mean UP pulse width, last ten cycles", "settling run"),
+    ("dn_width_ps", "ps", "mean DN pulse width, last ten cycles", "settling run"),
     ("spur_dbc", "dBc", "reference spur", "settling run"),
+    ("cycles_align_error_ps", "ps", "first FB edge of the ten cycles against the aligned reference", "ten cycles on transistors"),
     ("cycles_count_min", "", "least CLK0 edges in an FB period", "ten cycles on transistors"),
     ("cycles_count_max", "", "most CLK0 edges in an FB period", "ten cycles on transistors"),
     ("cycles_error_first_ps", "ps", "phase error at the first cycle (reference 60 ps late)", "ten cycles on transistors"),

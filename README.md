@@ -111,8 +111,8 @@ into `build/venv` by the Makefile.
 | `make netlist` | netlists the leaf cells from `sch/` into `build/netlist/`, with wire loads |
 | `make ring`, `tail`, `counter`, `pump`, `preset`, `model`, `drift`, `mismatch`, `quad`, `noise`, `logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make pump-enable` | the pump bench with its enable runs, which CI leaves out |
-| `make loop` | the transistor loop at one corner, with its summary |
-| `make loop-full` | the loop with every block on transistors for 500 ns, about 80 CPU minutes |
+| `make loop` | the transistor loop at one corner (`CORNER`), division (`N`, 16 by default) and wire scale (`WIRE`), with its summary |
+| `make loop-full` | the loop with every block on transistors for 500 ns (bench loop_full, outside the sign-off), about 85 CPU minutes at tt |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make model-cases` | the logic bench's model parameter sets, from the model bench at tt, ss and ff |
 | `make test` | pytest, then the whole sign-off |

@@ -13,7 +13,10 @@ the blocks where the blocks exist. The block benches then showed the cases
 B-1 to B-5, where the drawn blocks differ from the plan. A reading of the built
 bias and trim chain and of the loop bench, with short ngspice runs where
 reading gave no number, added R3-1 to R3-6. A reading of the sign-off logs and
-waveforms of the calibrated loop over corners added R4-1 to R4-19. The last
+waveforms of the calibrated loop over corners added R4-1 to R4-19. A review of
+the built specification, with the whole loop on transistors, the PFD driven at
+the counter's real FB high time and the sign-off timed on a loaded machine,
+added R5-1 to R5-16. The last
 column names the test, bench or run that covers each case, or the key under
 which it waits in ``signoff/pending``.
 
@@ -267,3 +270,83 @@ The table lists each failing case with its severity and fix.
      - Use the resistor-set fast path of R4-15 with the slow part's relative temperature slope, and size the pump's temperature share to the new ring's gain ratio.
      - Partly built: the fast path is resistor-set, but its current falls when hot, so the drift from -40 to 125 °C is -2.2 to -4.5% at 0.2 V, -5.9 to -10.7% at VDD/2 and -13.4 to -15.9% at VDD - 0.2 V (ring bench at the corners); the gain at a fixed frequency falls 1.40 to 1.47 times. The pump's temperature share is not built: drift rows (``pll:spec:drift_bandwidth_low``, ``pll:spec:drift_bandwidth_high``).
 
+   * - R5-1
+     - The sign-off's cost does not fit a two-core machine: the release run took 233 CPU minutes and the loop bench 21 to 41 CPU minutes a run, and on a machine loaded twice over the loop at tt and the flow passed their time limits.
+     - high
+     - An allocation of about 150 CPU minutes, CI timed on two cores within 90 minutes of wall time, each bench's limit at least twice its CPU time, with no row, corner or fault left out.
+     - Partly met: every bench's limit is at least twice its CPU time, and the model, drift, mismatch, noise, quadrature, counter, ring and flag benches were made cheaper with every figure unchanged or within its accuracy (doc/attempts/bench-cost.md, model-bench-cost.md, noise-bench-time.md, pump-flag-bench-time.md). The loop bench still takes about 29 CPU minutes a run against 15 (doc/attempts/loop-bench-time.md). The two-core time of the clean-clone ``.ci/run`` is in the datasheet's bench table and the pending line ``ci-budget``.
+   * - R5-2
+     - A temperature share that holds Icp·Kvco within ±15% still fails bandwidth_low at ff, N = 8, and the codes of 5 to 9 give ±10% of quantisation.
+     - high
+     - A share within ±10% over corners, supplies, bands and N, with I_unit 1.25 µA, K doubled, a step of at most 65 mV at 125 °C and M = 2048.
+     - Open: the share is not built (``pll:spec:drift_bandwidth_low``, ``pll:spec:drift_bandwidth_high``).
+   * - R5-3
+     - Output dividers stopped from the REF domain at one instant cut a high pulse, a release on CLK0 opens CLK270 inside its high time, a bypass clocked by CLK0 never starts with the ring off, and the /2 latches load two phases alone.
+     - high
+     - A gate on each phase enabled in its own clock, the stop acknowledged into REF, a glitch-free two-clock selector and dummy loads.
+     - Open: the output dividers are not built (``output-dividers``).
+   * - R5-4
+     - A frequency set calibrated cold and selected hot misses its lock point by 55 to 60 mV, so a relock passes 5 µs.
+     - high
+     - Count FB for 256 cycles at the stored code and correct it with the stored counts per step, and speed the preset while a switch settles.
+     - Open: the frequency sets are not built (``frequency-sets``).
+   * - R5-5
+     - A restart for one set would recalibrate all four and drop a good clock for 133 to 200 µs.
+     - medium
+     - Calibrate the active set alone, mark another set stale on a write, hold requests during a calibration.
+     - Open: the frequency sets are not built (``frequency-sets``).
+   * - R5-6
+     - The noise bench placed each kick against the unkicked run's edges while the kicked run fell behind, so the latch devices read 2.3 times low in power and the ring 0.9 dB low at 1 MHz.
+     - medium
+     - Take each kick's phase from the kicked run's own cycle and fail when the departure passes 1% of a period.
+     - Built: the departure at each kick is taken from a line through the settled edges before it, kicks alternate in sign, and the bench fails above 1% (``kick_departure_pct``, 0.51% at tt); pytest cases of a drifting kicked run with a known answer and of departures above 1%. A replay of the earlier run with the correction alone gave the latches 2.5 times the power and the ring -92.84 dBc/Hz at 1 MHz; row jitter reads 2.219 ps at tt (noise bench, schematic).
+   * - R5-7
+     - The release DAC's clamp and the span guard leave a gap: at ss with the ring 2.5% slow, N = 16 is released 18 mV under the lock point and takes 2.05 µs.
+     - medium
+     - Set the clamp from the control window at the hot end and flag a clamped release.
+     - Open (``release-clamp-gap``).
+   * - R5-8
+     - On each exit from tracking the preset and the pump drive VCTRL together for 2 ns.
+     - low
+     - Enable the preset on the falling REF edge that turns the pump off.
+     - Open (``preset-pump-overlap``).
+   * - R5-9
+     - With auto-recalibration off, a permanent loss of lock leaves the controller tracking, and setting auto_recal later does not restart it.
+     - low
+     - Restart when auto_recal is written while the loss bit is set.
+     - Open (``auto-recal-restart``).
+   * - R5-10
+     - The PFD drove UP and DN from its set nodes, so DN ended when FB fell: with FB at the counter's real high time the net charge was flat at -8.23 fC from -250 ps to -3.5 ns at N = 16.
+     - high
+     - UP and DN from the latched outputs; the pump bench drives FB at the counter's high time; the stand-in's FB takes it too.
+     - Built: pll_pfd takes UP and DN from UQ and DQ, with the reset path's two delay inverters removed (reset pulse 42.9, 58.4 and 32.9 ps at tt, ss and ff). Row pfd_charge_range (pump bench, N = 8 and 16 at the counter's measured FB high time, ±3.5 ns): 2.06, 2.28 and 2.73% against 10%, where the earlier PFD read 94% at tt. The flag rows stay met. The loop's stand-in FB is high for the counter's measured high time (``fb_high_ps``).
+   * - R5-11
+     - The loop bench could not run at N = 8, because N was fixed and the stand-in's start phase was 4.5 ring cycles.
+     - low
+     - N a bench option and the start phase scaled with N.
+     - Built: ``make loop N=8`` (LOOP_N, 8 to 16) with the start phase at 0.28 of the division; the run at N = 8 is recorded in the datasheet's loop section.
+   * - R5-12
+     - The pump's charge within ±50 ps gave 36.5 to 38.2 µA against a static current of 41.3 µA, while the model took the static current.
+     - low
+     - Print the small-signal charge gain beside the static current, and have the model take it or explain the difference.
+     - Built: at the same code the charge gain lies within -0.1 to +1.6% of the static current (36.33 against 36.20 µA at tt, code 14); the 8% of the review compared code 14 with code 16. The model scales its pump currents by the measured ratio (1.006 to 1.022).
+   * - R5-13
+     - The lock_time row is one release per N; over eight release phases the worst at ss is 1.344 µs.
+     - low
+     - The model bench takes the worst of eight release phases.
+     - Open (``lock-time-release-phases``).
+   * - R5-14
+     - The settling run read the lock error 36% low against the whole loop on transistors, partly because the ring crept -13 ppm per 100 ns while its slow gate settled from the operating point.
+     - high
+     - Start the slow gate settled, compare it with its value in a running ring, and show the settling run within 1 ps of the whole loop.
+     - Built: a trial with the bypass closed until 30 ns left the slow gate 42 µV off and the ring still creeping 12 ppm per 100 ns, because the operating point with EN low closes the bypass and the gate settles lower by NT's gate current across RF. Every ring and core deck therefore starts the slow gate at its DC value with EN high, through ``.ic``, with the bypass open (doc/failures/loop-slow-gate-bypass.md): ``slow_gate_start_mv`` about 1e-7 mV and ``cycles_slow_gate_running_mv`` under 0.0043 mV at every corner. The comparison with ``make loop-full`` is in the datasheet's loop section.
+   * - R5-15
+     - Lock error and static offset measured the step's tail: every trace still fell by about 1.1 ps per 100 ns at 500 ns.
+     - medium
+     - Fit the tail, print the settled offset, find its sources and hold it under 4 ps at every corner.
+     - Built: rows static_offset (tt, ss, ff) and static_offset_wire2 (ss, doubled wires), ±4 ps, from an offset plus exponential fitted from 150 ns after the step; pytest cases of the fit. Leakage onto VCTRL (1.15 to 1.4 nA) gives about 0.3 ps, and the rest comes from the DN pulse lasting 7 to 10 ps longer than UP.
+   * - R5-16
+     - ``make loop-full`` passed the loop bench's 80 minute limit, so the whole loop had no recorded figure.
+     - low
+     - A limit of its own, outside CI, at least 1.5 times its run.
+     - Built: bench loop_full (180 minutes, no rows, so ``signoff run`` leaves it out), run by ``make loop-full`` at tt with nominal and doubled wires; its figures are in the datasheet's loop section.

@@ -159,12 +159,7 @@ class Loop:
         p = self.parameters
         elapsed = np.asarray(elapsed, float)
         if self.preset is None or not self.bias_on:
-            c1, c2 = p.c1_f, p.c2_f
-            charge = c1 * self.v1 + c2 * self.v2 + current * elapsed
-            settled = current * p.r_ohm * c1 / (c1 + c2)
-            difference = settled + (self.v2 - self.v1 - settled) * np.exp(-elapsed / self._tau)
-            v2 = (charge + c1 * difference) / (c1 + c2)
-            return v2, v2 - difference
+            return self._filter_alone(elapsed, current, np.exp)
         source = self._preset_source()
         drive = (current + source / p.preset_ohm) / p.c2_f
         settled = -self._preset_inverse[:, 0] * drive
@@ -177,19 +172,23 @@ class Loop:
 
     def _state_at(self, elapsed, current):
         """_state_after for one float elapsed, in plain floats with the same steps, so the same bits."""
-        p = self.parameters
         if self.preset is None or not self.bias_on:
-            c1, c2 = p.c1_f, p.c2_f
-            charge = c1 * self.v1 + c2 * self.v2 + current * elapsed
-            settled = current * p.r_ohm * c1 / (c1 + c2)
-            difference = settled + (self.v2 - self.v1 - settled) * math.exp(-elapsed / self._tau)
-            v2 = (charge + c1 * difference) / (c1 + c2)
-            return v2, v2 - difference
+            return self._filter_alone(elapsed, current, math.exp)
         settled, weights, values, vectors = self._preset_terms(current)
         first = weights[0] * math.exp(elapsed * values[0])
         second = weights[1] * math.exp(elapsed * values[1])
         return (settled[0] + vectors[0][0] * first + vectors[0][1] * second,
                 settled[1] + vectors[1][0] * first + vectors[1][1] * second)
+
+    def _filter_alone(self, elapsed, current, exp):
+        """(v2, v1) of the filter with no preset, through exp of numpy or of math."""
+        p = self.parameters
+        c1, c2 = p.c1_f, p.c2_f
+        charge = c1 * self.v1 + c2 * self.v2 + current * elapsed
+        settled = current * p.r_ohm * c1 / (c1 + c2)
+        difference = settled + (self.v2 - self.v1 - settled) * exp(-elapsed / self._tau)
+        v2 = (charge + c1 * difference) / (c1 + c2)
+        return v2, v2 - difference
 
     def _preset_terms(self, current):
         """Settled state, mode weights, rates and mode vectors of the preset's solution, as floats."""

@@ -339,12 +339,12 @@ The table lists each failing case with its severity and fix.
      - The settling run read the lock error 36% low against the whole loop on transistors, partly because the ring crept -13 ppm per 100 ns while its slow gate settled from the operating point.
      - high
      - Start the slow gate settled, compare it with its value in a running ring, and show the settling run within 1 ps of the whole loop.
-     - Built: a trial with the bypass closed until 30 ns left the slow gate 42 µV off and the ring still creeping 12 ppm per 100 ns, because the operating point with EN low closes the bypass and the gate settles lower by NT's gate current across RF. Every ring and core deck therefore starts the slow gate at its DC value with EN high, through ``.ic``, with the bypass open (doc/failures/loop-slow-gate-bypass.md): ``slow_gate_start_mv`` about 1e-7 mV and ``cycles_slow_gate_running_mv`` under 0.0043 mV at every corner. The comparison with ``make loop-full`` is in the datasheet's loop section.
+     - Partly built: a trial with the bypass closed until 30 ns left the slow gate 42 µV off and the ring still creeping 12 ppm per 100 ns, because the operating point with EN low closes the bypass and the gate settles lower by NT's gate current across RF. Every ring and core deck therefore starts the slow gate at its DC value with EN high, through ``.ic``, with the bypass open (doc/failures/loop-slow-gate-bypass.md): ``slow_gate_start_mv`` about 1e-7 mV and ``cycles_slow_gate_running_mv`` under 0.0043 mV at every corner. ``make loop-full`` at tt reads a lock error of 7.54 ps and a settled offset of +5.13 ps (8.64 ps and +6.05 ps with doubled wires) against the settling run's 5.17 ps and +2.12 ps, so the settling run is not yet within 1 ps of the whole loop (``loop-full-comparison``).
    * - R5-15
      - Lock error and static offset measured the step's tail: every trace still fell by about 1.1 ps per 100 ns at 500 ns.
      - medium
      - Fit the tail, print the settled offset, find its sources and hold it under 4 ps at every corner.
-     - Built: rows static_offset (tt, ss, ff) and static_offset_wire2 (ss, doubled wires), ±4 ps, from an offset plus exponential fitted from 150 ns after the step; pytest cases of the fit. Leakage onto VCTRL (1.15 to 1.4 nA) gives about 0.3 ps, and the rest comes from the DN pulse lasting 7 to 10 ps longer than UP.
+     - Partly built: rows static_offset (tt, ss, ff) and static_offset_wire2 (ss, doubled wires), ±4 ps, from an offset plus exponential fitted from 150 ns after the step; pytest cases of the fit. Leakage onto VCTRL (1.15 to 1.4 nA) gives about 0.3 ps, and the rest comes from the DN pulse lasting 7 to 10 ps longer than UP. The whole loop's settled offset, +5.13 ps at tt, passes 4 ps, and its extra 3 ps has no source found yet (``loop-full-comparison``).
    * - R5-16
      - ``make loop-full`` passed the loop bench's 80 minute limit, so the whole loop had no recorded figure.
      - low

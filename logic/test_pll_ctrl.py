@@ -69,7 +69,9 @@ class Ring:
         for field in dataclasses.fields(parameters):
             setattr(self, field.name, getattr(parameters, field.name))
         self.pump_currents = parameters.pump_currents
+        self.pump_currents_at = parameters.pump_currents_at
         self.leakage = parameters.leakage
+        self.leakage_at = parameters.leakage_at
         self.factor = 1.0
         low, high = span if span is not None else (0.0, parameters.vdd)
         self.span = (low, high)
@@ -89,6 +91,9 @@ class Ring:
 
     def frequency(self, band, vctrl):
         return self.factor * np.interp(vctrl, self.volts, self.table[band])
+
+    def frequency_at(self, band, vctrl):
+        return float(self.frequency(band, vctrl))
 
 
 class JitteredRing(Ring):

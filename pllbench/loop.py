@@ -57,6 +57,8 @@ OPEN_FIRST   = 13e-9        # first open-loop run, whose frequency only places t
 OPEN_SETTLED = 8e-9         # ring frequency and counter delay read after this
 ALIGN_STOP   = 10e-9        # run that finds the first FB edge
 PUMP_ON      = 3e-9         # PFD and pump enabled once the held counter has cleared FB
+GATE_HOLD    = PUMP_ON      # the core decks hold the tail's slow gate at its DC value until the pump's enable
+GATE_HOLD_S  = 1.0          # conductance of that hold: 0.1 ns on the filter's 100 pF
 HOLD_RELEASE = 3.5e-9       # counter held from the operating point until then
 START_SHARE  = 4.5 / 16     # stand-in's phase past its FB fall at time zero, share of the division
 CYCLES       = 10
@@ -291,7 +293,21 @@ def operating_point_body(body, replace):
     return "\n".join(lines)
 
 
-def run_ring(body, name, signals, folder, node, op_body, key=None, timeout_s=1800):
+def gate_hold(node, value, until=GATE_HOLD, conductance=GATE_HOLD_S):
+    """A bench source that holds the slow gate at value until the given time, then lets it go.
+
+    The ring's enable lifts VGM from 0 to about 0.24 V within 0.5 ns, and the
+    output device's gate-drain capacitance kicks the slow gate by about 34 uV
+    at tt, which then relaxes over the filter's 2.5 us and makes the ring creep
+    by about -15 ppm per 100 ns (open core at a held VCTRL, tt). In the product
+    the controller calibrates for tens of microseconds with the ring running
+    before it releases the loop, so the kick is long gone. The hold stands in
+    for that time, and lets go as the PFD and pump are enabled.
+    """
+    return f"Bslow_gate_hold {node} 0 I = {conductance:g}*(v({node}) - {value:.9f})*(1 - {smooth_step(until)})"
+
+
+def run_ring(body, name, signals, folder, node, op_body, key=None, timeout_s=1800, hold=False):
     """run_waves of a deck with the ring's tail, its slow gate started at its DC value with EN high.
 
     The DC value comes from op_body, a deck of its own that is run once for
@@ -315,6 +331,8 @@ def run_ring(body, name, signals, folder, node, op_body, key=None, timeout_s=180
                                      ("slow_gate_dc",))
         SLOW_GATE_DC[key] = found["slow_gate_dc"]
     body = f"{body}\n.ic v({node})={SLOW_GATE_DC[key]:.9f}"
+    if hold:
+        body = f"{body}\n{gate_hold(node, SLOW_GATE_DC[key])}"
     waves, text = timed(name, spice.run_waves, body, name, signals, folder, timeout_s, after=spice.slow_gate_start(node))
     start = spice.printed_values(text, ("slow_gate_start",))["slow_gate_start"]
     SLOW_GATE_STARTS[name] = (start - SLOW_GATE_DC[key]) * 1e3
@@ -350,7 +368,8 @@ def run_core(codes, body, name, signals, folder, timeout_s=1800):
     does not bind an op), so one operating point serves them all.
     """
     op_body = operating_point_body(body, {"Ben_vco en_vco 0 ": "Ven_vco en_vco 0 {vdd}"})
-    return run_ring(body, name, signals, folder, CORE_SLOW_GATE, op_body, key=core_key(codes), timeout_s=timeout_s)
+    return run_ring(body, name, signals, folder, CORE_SLOW_GATE, op_body, key=core_key(codes), timeout_s=timeout_s,
+                    hold=True)
 
 
 def core_key(codes):

@@ -90,6 +90,15 @@ def test_smooth_step_is_half_way_at_its_start():
     assert evaluate(expression, time) == pytest.approx([0.0, 0.5, 1.0], abs=1e-6)
 
 
+def test_slow_gate_hold_is_on_at_the_start_and_off_after_the_pump_enable():
+    line = loop.gate_hold("xcore.xtail.ng", 0.294)
+    name, plus, minus, current = line.split(None, 3)
+    assert (name, plus, minus) == ("Bslow_gate_hold", "xcore.xtail.ng", "0")
+    expression = current.removeprefix("I = ").replace("v(xcore.xtail.ng)", "0.295")
+    time = np.array([0.0, loop.GATE_HOLD - 0.2e-9, loop.PUMP_ON + 0.2e-9])
+    assert evaluate(expression, time) == pytest.approx([1e-3, 1e-3, 0.0], abs=1e-6)
+
+
 def test_filter_node_read_from_the_netlist(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt pll_lf VCTRL VSS\nR1 VCTRL zero {4k*res_scale}\nC1 zero VSS {72p*cap_scale}\n"
@@ -480,8 +489,9 @@ def test_core_runs_record_the_slow_gate_with_one_operating_point(gate_runs):
     assert calls[1]["after"] == ["let slow_gate_start = v(xcore.xtail.ng)[0]", "print slow_gate_start"]
     assert "Ven_vco en_vco 0 {vdd}" in calls[0]["body"] and ".tran" not in calls[0]["body"]
     assert "let slow_gate_dc = v(xcore.xtail.ng)" in calls[0]["body"]
-    assert calls[1]["body"].splitlines()[-1] == ".ic v(xcore.xtail.ng)=0.294000000"
-    assert ".ic v(xcore.xtail.ng)" not in calls[0]["body"]
+    assert calls[1]["body"].splitlines()[-2:] == [".ic v(xcore.xtail.ng)=0.294000000",
+                                                  loop.gate_hold("xcore.xtail.ng", 0.294)]
+    assert ".ic v(xcore.xtail.ng)" not in calls[0]["body"] and "Bslow_gate_hold" not in calls[0]["body"]
     loop.run_core(CODES | {"B1": 1}, CORE_BODY, "open_2", ["v(clk0)"], None)
     assert [call["name"] for call in calls[-2:]] == ["open_2_op", "open_2"]
 

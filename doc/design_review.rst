@@ -274,7 +274,7 @@ The table lists each failing case with its severity and fix.
      - The sign-off's cost does not fit a two-core machine: the release run took 233 CPU minutes and the loop bench 21 to 41 CPU minutes a run, and on a machine loaded twice over the loop at tt and the flow passed their time limits.
      - high
      - An allocation of about 150 CPU minutes, CI timed on two cores within 90 minutes of wall time, each bench's limit at least twice its CPU time, with no row, corner or fault left out.
-     - Partly met: every bench's limit is at least twice its CPU time, and the model, drift, mismatch, noise, quadrature, counter, ring and flag benches were made cheaper with every figure unchanged or within its accuracy (doc/attempts/bench-cost.md, model-bench-cost.md, noise-bench-time.md, pump-flag-bench-time.md). The loop bench still takes about 29 CPU minutes a run against 15 (doc/attempts/loop-bench-time.md). The two-core time of the clean-clone ``.ci/run`` is in the datasheet's bench table and the pending line ``ci-budget``.
+     - Partly met: every bench's limit is at least twice its CPU time, and the model, drift, mismatch, noise, quadrature, counter, ring and flag benches were made cheaper with every figure unchanged or within its accuracy (doc/attempts/bench-cost.md, model-bench-cost.md, noise-bench-time.md, pump-flag-bench-time.md). The loop bench still takes 25.6 to 27.0 CPU minutes a run against 15, and a longer time step loses the step at the PFD's transitions (doc/attempts/loop-bench-time.md). The clean-clone ``.ci/run`` of f7dd67d took 123.5 minutes of wall time and 239.7 CPU minutes on two cores (datasheet, bench times; ``ci-budget``).
    * - R5-2
      - A temperature share that holds Icp·Kvco within ±15% still fails bandwidth_low at ff, N = 8, and the codes of 5 to 9 give ±10% of quantisation.
      - high
@@ -339,12 +339,12 @@ The table lists each failing case with its severity and fix.
      - The settling run read the lock error 36% low against the whole loop on transistors, partly because the ring crept -13 ppm per 100 ns while its slow gate settled from the operating point.
      - high
      - Start the slow gate settled, compare it with its value in a running ring, and show the settling run within 1 ps of the whole loop.
-     - Partly built: a trial with the bypass closed until 30 ns left the slow gate 42 µV off and the ring still creeping 12 ppm per 100 ns, because the operating point with EN low closes the bypass and the gate settles lower by NT's gate current across RF. Every ring and core deck therefore starts the slow gate at its DC value with EN high, through ``.ic``, with the bypass open (doc/failures/loop-slow-gate-bypass.md): ``slow_gate_start_mv`` about 1e-7 mV and ``cycles_slow_gate_running_mv`` under 0.0043 mV at every corner. ``make loop-full`` at tt reads a lock error of 7.54 ps and a settled offset of +5.13 ps (8.64 ps and +6.05 ps with doubled wires) against the settling run's 5.17 ps and +2.12 ps, so the settling run is not yet within 1 ps of the whole loop (``loop-full-comparison``).
+     - Partly built: a trial with the bypass closed until 30 ns left the slow gate 42 µV off and the ring still creeping 12 ppm per 100 ns, because the operating point with EN low closes the bypass and the gate settles lower by NT's gate current across RF. Every ring and core deck therefore starts the slow gate at its DC value with EN high, through ``.ic``, with the bypass open (doc/failures/loop-slow-gate-bypass.md). The ring's enable then kicks the gate by about 34 µV through NT's gate-drain capacitance, so every core deck also holds the gate at its DC value until the pump's enable (doc/failures/loop-slow-gate-kick.md): ``cycles_slow_gate_running_mv`` -0.0004 mV at tt. ``make loop-full`` at tt now reads a lock error of 7.02 ps and a settled offset of +4.41 ps (8.15 ps and +5.40 ps with doubled wires) against the settling run's 5.17 ps and +2.12 ps, so the settling run is not yet within 1 ps of the whole loop (``loop-full-comparison``).
    * - R5-15
      - Lock error and static offset measured the step's tail: every trace still fell by about 1.1 ps per 100 ns at 500 ns.
      - medium
      - Fit the tail, print the settled offset, find its sources and hold it under 4 ps at every corner.
-     - Partly built: rows static_offset (tt, ss, ff) and static_offset_wire2 (ss, doubled wires), ±4 ps, from an offset plus exponential fitted from 150 ns after the step; pytest cases of the fit. Leakage onto VCTRL (1.15 to 1.4 nA) gives about 0.3 ps, and the rest comes from the DN pulse lasting 7 to 10 ps longer than UP. The whole loop's settled offset, +5.13 ps at tt, passes 4 ps, and its extra 3 ps has no source found yet (``loop-full-comparison``).
+     - Partly built: rows static_offset (tt, ss, ff) and static_offset_wire2 (ss, doubled wires), ±4 ps, from an offset plus exponential fitted from 150 ns after the step; pytest cases of the fit. Leakage onto VCTRL (1.15 to 1.4 nA) gives about 0.3 ps, and the rest comes from the DN pulse lasting 7 to 10 ps longer than UP. The whole loop's settled offset, +4.41 ps at tt, passes 4 ps. Of its extra 2.3 ps, the counter's FB edge and the ring's coupling onto VCTRL were measured and do not account for it, nor does a lag of up to 300 ps in the stand-in's control (``loop-full-comparison``).
    * - R5-16
      - ``make loop-full`` passed the loop bench's 80 minute limit, so the whole loop had no recorded figure.
      - low

@@ -1404,7 +1404,12 @@ OPEN, and of the four planted faults three were caught. With pump bit 3 at
 half its fins, bandwidth_low read 5.34 MHz at ss against its 5.2 MHz floor,
 so no row went from pass to fail, where the clean-clone run of edcd559, before
 the PFD's latched outputs, caught it. The fault stays as it is and is listed as
-a miss in `signoff/pending` (`pll:faults:pump_bit3_half`).
+a miss in `signoff/pending` (`pll:faults:pump_bit3_half`). A clean-clone `.ci/run` of 4f73307 (the
+same benches, with that miss listed), run with an empty HOME under
+`taskset -c 2-7` on the 8-core machine while two single-core trial runs held
+the other two cores, ended SIGNOFF OPEN with exit status 0 in 61.9 minutes of
+wall time: spec 49 of 51 (the two drift rows), faults 3 of 4 with
+pump_bit3_half shown as the listed miss, and 772 pytest cases passed.
 
 The two drift rows, which the pump's temperature share is
 planned to meet (design review R4-8, R4-19 and R5-2), are the only rows that
